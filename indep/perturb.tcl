@@ -1,0 +1,189 @@
+# indep/perturb.tcl: write a damaged copy of a Liberty file (for the limit and damage tests).
+#   tclsh indep/perturb.tcl IN OUT OP ARGS...
+# A selector SEL is a list of steps from the (first) cell down: type, type:name, or
+# type@attr=value[@attr=value...]; e.g.  {pin:Q timing@related_pin=BL cell_rise}
+# OPs:
+#   scale SEL F          multiply every value of table SEL by F
+#   scaleattr SEL A F    multiply the numbers of attribute A of group SEL by F
+#   shiftmin SEL D       add D to the smallest value of table SEL (one entry)
+#   drop SEL             remove group SEL
+#   swap SEL1 SEL2       exchange the values of two tables
+#   copy SEL1 SEL2       values of table SEL1 written into table SEL2
+#   fillmin SEL          every value of table SEL set to the table's smallest value
+#   setattr SEL A V      set simple attribute A of group SEL to V
+#   swapattr SEL A B     exchange simple attributes A and B of group SEL
+#   none                 plain copy (through the reader and writer)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here liberty.tcl]
+
+# index path (for lindex/lset) of the group a selector names, starting at the first cell
+namespace eval pt {}
+proc pt::find {lib sel} {
+    set path {}
+    set g $lib
+    set i 0
+    foreach c [lib::groups $lib] { if {[lib::type $c] eq "cell"} break; incr i }
+    set path [list 3 $i]
+    set g [lindex $lib $path]
+    foreach step $sel {
+        set parts [split $step @]
+        lassign [split [lindex $parts 0] :] type name
+        set conds [lrange $parts 1 end]
+        set hit -1
+        set k 0
+        foreach c [lib::groups $g] {
+            set ok [expr {[lib::type $c] eq $type && ($name eq "" || [lib::name $c] eq $name)}]
+            foreach cond $conds {
+                lassign [split $cond =] a v
+                if {[lib::attr $c $a] ne $v} { set ok 0 }
+            }
+            if {$ok} { set hit $k; break }
+            incr k
+        }
+        if {$hit < 0} { error "perturb: no $step under [lib::type $g] [lib::name $g]" }
+        lappend path 3 $hit
+        set g [lindex $g 3 $hit]
+    }
+    return $path
+}
+
+# apply a command to every number of the values of a table group; returns the new group
+proc pt::map_values {g cmd} {
+    set attrs {}
+    foreach a [lib::attrs $g] {
+        if {[lindex $a 0] eq "values"} {
+            set rows {}
+            foreach r [lindex $a 2] {
+                set nr {}
+                foreach x [lib::nums $r] { lappend nr [format %.10g [{*}$cmd $x]] }
+                lappend rows [join $nr ", "]
+            }
+            lset a 2 $rows
+        }
+        lappend attrs $a
+    }
+    lset g 2 $attrs
+    return $g
+}
+
+proc pt::all_values {g} {
+    set out {}
+    foreach r [lib::attr $g values] { lappend out {*}[lib::nums $r] }
+    return $out
+}
+
+proc pt::values_attr {g} {
+    foreach a [lib::attrs $g] { if {[lindex $a 0] eq "values"} { return $a } }
+    error "perturb: table has no values"
+}
+
+proc pt::set_values {g va} {
+    set attrs {}
+    foreach a [lib::attrs $g] {
+        if {[lindex $a 0] eq "values"} { set a $va }
+        lappend attrs $a
+    }
+    lset g 2 $attrs
+    return $g
+}
+
+proc pt::mul {f x} { expr {$x * $f} }
+proc pt::const {c x} { return $c }
+
+lassign $argv in out op
+set rest [lrange $argv 3 end]
+set L [lib::read $in]
+switch $op {
+    none {}
+    scale {
+        lassign $rest sel f
+        set p [pt::find $L $sel]
+        lset L $p [pt::map_values [lindex $L $p] [list pt::mul $f]]
+    }
+    scaleattr {
+        lassign $rest sel a f
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        set attrs {}
+        foreach x [lib::attrs $g] {
+            if {[lindex $x 0] eq $a} { lset x 2 [format %.10g [expr {[lindex $x 2] * $f}]] }
+            lappend attrs $x
+        }
+        lset g 2 $attrs
+        lset L $p $g
+    }
+    shiftmin {
+        lassign $rest sel d
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        set vals [pt::all_values $g]
+        set m [lindex [lsort -real $vals] 0]
+        set done 0
+        set attrs {}
+        foreach a [lib::attrs $g] {
+            if {[lindex $a 0] eq "values"} {
+                set rows {}
+                foreach r [lindex $a 2] {
+                    set nr {}
+                    foreach x [lib::nums $r] {
+                        if {!$done && $x == $m} { set x [format %.10g [expr {$x + $d}]]; set done 1 }
+                        lappend nr $x
+                    }
+                    lappend rows [join $nr ", "]
+                }
+                lset a 2 $rows
+            }
+            lappend attrs $a
+        }
+        lset g 2 $attrs
+        lset L $p $g
+        puts "perturb: $m -> [expr {$m + $d}]"
+    }
+    drop {
+        lassign $rest sel
+        set p [pt::find $L $sel]
+        set parent [lrange $p 0 end-2]
+        set k [lindex $p end]
+        set pg [lindex $L $parent]
+        lset pg 3 [lreplace [lindex $pg 3] $k $k]
+        if {[llength $parent]} { lset L $parent $pg } else { set L $pg }
+    }
+    swap - copy {
+        lassign $rest s1 s2
+        set p1 [pt::find $L $s1]
+        set p2 [pt::find $L $s2]
+        set g1 [lindex $L $p1]
+        set g2 [lindex $L $p2]
+        set v1 [pt::values_attr $g1]
+        set v2 [pt::values_attr $g2]
+        lset L $p2 [pt::set_values $g2 $v1]
+        if {$op eq "swap"} { lset L $p1 [pt::set_values $g1 $v2] }
+    }
+    fillmin {
+        lassign $rest sel
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        set m [lindex [lsort -real [pt::all_values $g]] 0]
+        lset L $p [pt::map_values $g [list pt::const $m]]
+    }
+    setattr - swapattr {
+        lassign $rest sel a v
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        set va [lib::attr $g $a]
+        set vb [lib::attr $g $v]
+        set attrs {}
+        foreach x [lib::attrs $g] {
+            if {$op eq "setattr" && [lindex $x 0] eq $a} { lset x 2 $v }
+            if {$op eq "swapattr" && [lindex $x 0] eq $a} { lset x 2 $vb }
+            if {$op eq "swapattr" && [lindex $x 0] eq $v} { lset x 2 $va }
+            lappend attrs $x
+        }
+        lset g 2 $attrs
+        lset L $p $g
+    }
+    default { error "perturb: unknown op $op" }
+}
+file mkdir [file dirname $out]
+lib::write $L $out

@@ -1,0 +1,224 @@
+# Damaged copies for the physical gates' tests (klayout.db). Writes into build/ only.
+#
+#   damage.py spacing IN_GDS CELL OUT_GDS LAYER DELTA
+#       Add one tab to an existing LAYER (li1|met1) shape of CELL so that it faces another
+#       shape at exactly rule+DELTA um (li.3 0.17, m1.2 0.14), e.g. DELTA -0.005 (must fail)
+#       or 0 (must pass). The tab is checked here with klayout.db: at DELTA 0 the layer has
+#       no new spacing or width fault; at DELTA < 0 the spacing rule+DELTA occurs once.
+#   damage.py kitcopy KIT_GDS KIT_CELL NEW_NAME OUT_GDS ORIENT EDIT
+#       The kit cell under our name (for the XOR gate), ORIENT N|FN|FS|S, EDIT none |
+#       L/D (add a 0.005 x 0.17 sliver to the leftmost shape of layer L/D).
+#   damage.py lefmove IN_LEF GDS CELL OUT_LEF PIN DIR SHIFT
+#       Move the first port rect of PIN in direction DIR (E|W|N|S) by SHIFT: a number (um),
+#       "edge" (as far as it stays on its labelled shape: its edge then lies on the shape
+#       edge) or "edge+K" (K grid steps of 0.005 further).
+import sys
+import klayout.db as db
+import lefcheck
+
+DBU = 0.001
+GRID = 5  # dbu
+RULES = {"li1": ((67, 20), 170, 170), "met1": ((68, 20), 140, 140)}  # layer, space, width
+
+
+def die(msg):
+    sys.stderr.write("damage: " + msg + "\n")
+    sys.exit(2)
+
+
+def read_cell(path, name):
+    ly = db.Layout()
+    ly.read(path)
+    if not ly.has_cell(name):
+        die("no cell %s in %s" % (name, path))
+    if abs(ly.dbu - DBU) > 1e-9:
+        die("dbu %g in %s" % (ly.dbu, path))
+    return ly, ly.cell(name)
+
+
+def boundary(ly, cell):
+    li = ly.find_layer(236, 0)
+    bb = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
+    if bb.empty():
+        die("no prBoundary 236/0 in %s" % cell.name)
+    return bb
+
+
+def space_pairs(region, d):
+    return region.space_check(d, False, db.Metrics.Euclidian).count()
+
+
+def spacing(argv):
+    src, name, out, layer, delta = argv
+    if layer not in RULES:
+        die("layer %s: one of %s" % (layer, " ".join(RULES)))
+    (ln, dt), rule, width = RULES[layer]
+    target = rule + int(round(float(delta) / DBU))
+    if target % GRID or target <= 0 or target > rule:
+        die("target spacing %d dbu not on grid or not in (0, rule]" % target)
+    ly, cell = read_cell(src, name)
+    cell.flatten(True)
+    li = ly.layer(ln, dt)
+    reg = db.Region(cell.shapes(li))
+    reg.merge()
+    if space_pairs(reg, rule) or reg.width_check(width).count():
+        die("%s of %s already has width/space faults" % (layer, name))
+    inner = boundary(ly, cell).enlarged(-200, -200)
+    tw = width + 30       # tab width along the edge
+    reach = 4000          # look this far for a facing shape (across a 3.33 row)
+    # edges of merged polygons run clockwise: the outside is on the left
+    for e in sorted(reg.edges().each(), key=lambda e: (e.p1.y, e.p1.x, e.p2.y, e.p2.x)):
+        dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
+        if dx and dy:
+            continue
+        length = abs(dx) + abs(dy)
+        if length < tw:
+            continue
+        # outward unit normal (left of the direction of travel)
+        nx, ny = (-1 if dy > 0 else 1, 0) if dx == 0 else (0, 1 if dx > 0 else -1)
+        lo = min(e.p1.y, e.p2.y) if dx == 0 else min(e.p1.x, e.p2.x)
+        for k in range(0, (length - tw) // 50 + 1):   # windows every 0.05 um, count-limited
+            a = lo + 50 * k
+            if dx == 0:
+                x = e.p1.x
+                strip = db.Box(x, a, x + nx * reach, a + tw)
+            else:
+                y = e.p1.y
+                strip = db.Box(a, y, a + tw, y + ny * reach)
+            hit = reg & db.Region(strip)
+            if hit.is_empty():
+                continue
+            hb = hit.bbox()
+            if dx == 0:
+                gap = (hb.left - x) if nx > 0 else (x - hb.right)
+            else:
+                gap = (hb.bottom - y) if ny > 0 else (y - hb.top)
+            # the same place must take both the limit (rule) and the damage (rule-0.005),
+            # so that a pass/fail pair differs only in the one spacing
+            if gap - rule < GRID:
+                continue
+            tabs = {}
+            for tg in sorted({rule, rule - GRID, target}):
+                L = gap - tg
+                if dx == 0:
+                    tabs[tg] = db.Box(x, a, x + nx * L, a + tw)
+                else:
+                    tabs[tg] = db.Box(a, y, a + tw, y + ny * L)
+            if not all(inner.contains(t.p1) and inner.contains(t.p2) for t in tabs.values()):
+                continue
+            ok = True
+            for tg, t in tabs.items():
+                new = (reg + db.Region(t)).merged()
+                if new.width_check(width).count():
+                    ok = False
+                elif tg == rule:
+                    ok = ok and space_pairs(new, rule) == 0
+                else:
+                    ok = ok and space_pairs(new, rule) == 1 and space_pairs(new, tg) == 0
+            if not ok:
+                continue
+            tab = tabs[target]
+            cell.shapes(li).insert(tab)
+            opts = db.SaveLayoutOptions()
+            opts.select_cell(cell.cell_index())
+            ly.write(out, opts)
+            print("damage spacing %s: tab %s, spacing %.3f um (rule %.3f)" % (
+                layer, tab.to_dtype(DBU), target * DBU, rule * DBU))
+            return 0
+    die("no place for a %s tab at spacing %d dbu in %s" % (layer, target, name))
+
+
+def kitcopy(argv):
+    kit, kname, new, out, orient, edit = argv
+    ly, cell = read_cell(kit, kname)
+    o = db.Layout()
+    o.dbu = DBU
+    c = o.create_cell(new)
+    c.copy_tree(cell)
+    c.flatten(True)
+    trans = {"N": db.Trans(0, False, 0, 0), "FN": db.Trans(2, True, 0, 0),
+             "FS": db.Trans(0, True, 0, 0), "S": db.Trans(2, False, 0, 0)}
+    if orient not in trans:
+        die("orientation %s" % orient)
+    bb = boundary(o, c)
+    t = trans[orient]
+    tb = bb.transformed(t)
+    c.transform(db.Trans(-tb.left, -tb.bottom) * t)
+    if edit != "none":
+        ln, dt = (int(v) for v in edit.split("/"))
+        li = o.layer(ln, dt)
+        r = db.Region(c.shapes(li)).merged()
+        if r.is_empty():
+            die("no %s in %s" % (edit, kname))
+        p = min(r.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+        b = p.bbox()
+        c.shapes(li).insert(db.Box(b.left - GRID, b.bottom, b.left, b.bottom + min(170, b.height())))
+    o.write(out)
+    print("damage kitcopy: %s as %s, %s, edit %s" % (kname, new, orient, edit))
+    return 0
+
+
+def lefmove(argv):
+    src, gds, name, out, pin, d, shift = argv
+    vec = {"E": (1, 0), "W": (-1, 0), "N": (0, 1), "S": (0, -1)}.get(d)
+    if vec is None:
+        die("direction %s" % d)
+    m = lefcheck.parse_macro(lefcheck.tokens(src), name)
+    if m is None or not m["pins"].get(pin):
+        die("no pin %s of %s in %s" % (pin, name, src))
+    layer, poly = m["pins"][pin][0]
+    if shift.startswith("edge"):
+        ly, cell = read_cell(gds, name)
+        nets = lefcheck.layout_nets(ly, cell, boundary(ly, cell))
+        own = [db.Region(p) for p, nm in nets.get(layer, []) if pin in nm]
+        home = [r for r in own if (db.Region(poly) - r).is_empty()]
+        if not home:
+            die("pin %s rect is not on its shape to start with" % pin)
+        s = 0
+        for _ in range(4000):       # at most 20 um, count-limited
+            moved = poly.moved(vec[0] * (s + GRID), vec[1] * (s + GRID))
+            if not (db.Region(moved) - home[0]).is_empty():
+                break
+            s += GRID
+        k = int(shift[5:] or 0) if shift != "edge" else 0
+        dist = s + k * GRID
+    else:
+        dist = int(round(float(shift) / DBU))
+    # rewrite the first RECT line of PIN in MACRO name
+    lines = open(src).read().split("\n")
+    in_macro = in_pin = False
+    done = False
+    for i, l in enumerate(lines):
+        w = l.split()
+        if w[:2] == ["MACRO", name]:
+            in_macro = True
+        elif in_macro and w[:2] == ["END", name]:
+            in_macro = False
+        elif in_macro and w[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and w[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and not done and w and w[0] == "RECT":
+            vals = [float(v) for v in w[1:5]]
+            dx, dy = vec[0] * dist * DBU, vec[1] * dist * DBU
+            vals = [vals[0] + dx, vals[1] + dy, vals[2] + dx, vals[3] + dy]
+            indent = l[:len(l) - len(l.lstrip())]
+            lines[i] = indent + "RECT %.3f %.3f %.3f %.3f ;" % tuple(vals)
+            done = True
+    if not done:
+        die("no RECT for pin %s (MASK or POLYGON ports are not handled)" % pin)
+    open(out, "w").write("\n".join(lines))
+    print("damage lefmove: pin %s rect moved %s by %.3f um" % (pin, d, dist * DBU))
+    return 0
+
+
+def main(argv):
+    modes = {"spacing": (spacing, 5), "kitcopy": (kitcopy, 6), "lefmove": (lefmove, 7)}
+    if len(argv) < 2 or argv[1] not in modes or len(argv) - 2 != modes[argv[1]][1]:
+        die("usage: see the head of phys/damage.py")
+    f, _ = modes[argv[1]]
+    return f(argv[2:])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# DRC gate driver: one tool on one GDS top cell, short report, exit 0 only on zero errors.
+#
+#   tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR
+#
+# magic  : drc(full) on the flattened top cell (phys/magic_drc.tcl)
+# klayout: the kit deck sky130A_mr.drc with feol, beol, offgrid and floating_met on,
+#          2 threads; errors = number of <item> in the lyrdb (the deck exits 0 with violations).
+# A tool that fails or leaves no result is a failed gate, never a pass.
+
+proc usage {} {
+    puts stderr "usage: tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR"
+    exit 2
+}
+array set opt {-tool {} -gds {} -top {} -rpt {} -work {}}
+foreach {k v} $argv {
+    if {![info exists opt($k)]} usage
+    set opt($k) $v
+}
+foreach k [array names opt] { if {$opt($k) eq ""} usage }
+
+set pdk [file join $env(PDK_ROOT) $env(PDK)]
+set gds [file normalize $opt(-gds)]
+set work [file normalize $opt(-work)]
+set rpt [file normalize $opt(-rpt)]
+set top $opt(-top)
+set tool $opt(-tool)
+file mkdir $work [file dirname $rpt]
+if {![file exists $gds]} {
+    puts stderr "drc.tcl: no GDS $gds"
+    exit 2
+}
+
+proc fail_run {msg} {
+    global rpt tool
+    set f [open $rpt w]
+    puts $f "drc $tool: RUN FAILED: $msg"
+    close $f
+    puts stderr "drc.tcl ($tool): $msg"
+    exit 2
+}
+
+set t0 [clock milliseconds]
+set errs {}
+switch -- $tool {
+    magic {
+        set res [file join $work $top.magic.txt]
+        file delete -force $res
+        set env(PHYS_GDS) $gds
+        set env(PHYS_TOP) $top
+        set env(PHYS_OUT) $res
+        set script [file normalize [file join [file dirname [info script]] magic_drc.tcl]]
+        set log [file join $work $top.magic.log]
+        # run in the work folder: Magic may write files beside what it reads
+        set here [pwd]
+        cd $work
+        set rc [catch {exec magic -dnull -noconsole \
+            -rcfile [file join $pdk libs.tech magic $env(PDK).magicrc] $script >& $log < /dev/null} msg]
+        cd $here
+        if {![file exists $res]} { fail_run "magic left no result (see $log)" }
+        set f [open $res]
+        set lines [split [string trimright [read $f] \n] \n]
+        close $f
+        if {![regexp {^count (\d+)$} [lindex $lines 0] -> n]} { fail_run "bad result file $res" }
+        foreach l [lrange $lines 1 end] {
+            lassign [split $l \t] why box
+            lappend errs [list $why $box]
+        }
+        if {[llength $errs] != $n} { fail_run "result count mismatch in $res" }
+        set style "drc(full), flattened"
+    }
+    klayout {
+        set db [file join $work $top.lyrdb]
+        file delete -force $db
+        set log [file join $work $top.klayout.log]
+        set deck [file join $pdk libs.tech klayout drc $env(PDK)_mr.drc]
+        set rc [catch {exec klayout -b -r $deck -rd input=$gds -rd top_cell=$top \
+            -rd report=$db -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 \
+            -rd thr=2 >& $log < /dev/null} msg]
+        if {![file exists $db]} { fail_run "klayout left no report (see $log)" }
+        set f [open $db]
+        set x [read $f]
+        close $f
+        # the deck ran: every rule group logs its section
+        set lf [open $log]
+        set lx [read $lf]
+        close $lf
+        foreach sec {{FEOL section} {BEOL section} {OFFGRID-ANGLES section}} {
+            if {[string first $sec $lx] < 0} { fail_run "deck did not run '$sec' (see $log)" }
+        }
+        # floating_met logs no section: its category must be in the report
+        if {![regexp {<name>'?m1\.x'?</name>} $x]} { fail_run "deck did not run floating_met (no m1.x category)" }
+        set pos 0
+        while {[regexp -start $pos -indices {<item>(.*?)</item>} $x all]} {
+            set it [string range $x [lindex $all 0] [lindex $all 1]]
+            set pos [expr {[lindex $all 1] + 1}]
+            set cat ?
+            regexp {<category>'?([^<']*)'?</category>} $it -> cat
+            set box ""
+            regexp {<value>[^<]*?\(([-0-9.,; ]+)\)} $it -> box
+            lappend errs [list $cat $box]
+        }
+        set style "sky130A_mr.drc feol beol offgrid floating_met"
+    }
+    default usage
+}
+set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+
+# short report: total, per-rule counts, the first 20 error locations
+set n [llength $errs]
+array set per {}
+foreach e $errs { incr per([lindex $e 0]) }
+set f [open $rpt w]
+puts $f "drc $tool ($style)"
+puts $f "input [file tail $gds] top $top"
+puts $f "errors $n"
+puts $f "runtime_s $secs"
+foreach r [lsort [array names per]] { puts $f "rule $per($r)\t$r" }
+foreach e [lrange $errs 0 19] { puts $f "at [lindex $e 1]\t[lindex $e 0]" }
+puts $f [expr {$n == 0 ? "PASS" : "FAIL"}]
+close $f
+puts "drc $tool $top: $n errors ($secs s)"
+exit [expr {$n == 0 ? 0 : 1}]

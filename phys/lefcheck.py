@@ -1,0 +1,247 @@
+# LEF-against-layout gate (klayout.db).
+#
+#   python3 phys/lefcheck.py GDS CELL_NAME REPORT LEF [LEF ...]
+#
+# For the macro CELL_NAME in each LEF:
+#  - SIZE must equal the prBoundary (236/0) box, ORIGIN must be 0 0 and the box must
+#    start at 0,0 (hs row convention, so LEF and GDS coordinates coincide);
+#  - every PIN has at least one port shape, and every port RECT/POLYGON lies wholly on
+#    one merged same-layer drawing shape of the GDS that carries a label of the pin's
+#    name and no label of another net.
+# Layer map (LEF layer: drawing shapes; label texts):
+#   li1 67/20; 67/5 67/16 67/20     met1 68/20; 68/5 68/16 68/20
+#   met2 69/20; 69/5 69/16 69/20    nwell 64/20; 64/5 64/16 64/20
+#   pwell: the p substrate, i.e. (prBoundary box - nwell 64/20) + pwell 64/44; 64/59 122/16 64/44
+# A pin on any other layer fails (it cannot be checked). OBS is not checked.
+# Exit 0 = pass, 1 = a check failed, 2 = run error.
+import sys
+import klayout.db as db
+
+DBU = 0.001
+MAP = {
+    "li1": ([(67, 20)], [(67, 5), (67, 16), (67, 20)]),
+    "met1": ([(68, 20)], [(68, 5), (68, 16), (68, 20)]),
+    "met2": ([(69, 20)], [(69, 5), (69, 16), (69, 20)]),
+    "nwell": ([(64, 20)], [(64, 5), (64, 16), (64, 20)]),
+    "pwell": ([(64, 44)], [(64, 59), (122, 16), (64, 44)]),
+}
+
+
+def tokens(path):
+    out = []
+    with open(path) as f:
+        for line in f:
+            line = line.split("#", 1)[0]
+            out.extend(line.replace(";", " ; ").split())
+    return out
+
+
+def parse_macro(toks, name):
+    """Return dict(size, origin, pins={pin: [(layer, polygon in dbu)]}) or None."""
+    def num(s):
+        return int(round(float(s) / DBU))
+
+    i, n = 0, len(toks)
+    while i < n:
+        if toks[i] == "MACRO" and i + 1 < n and toks[i + 1] == name:
+            break
+        i += 1
+    if i >= n:
+        return None
+    i += 2
+    m = {"size": None, "origin": (0, 0), "pins": {}}
+
+    def skip_stmt(i):
+        while i < n and toks[i] != ";":
+            i += 1
+        return i + 1
+
+    while i < n:
+        t = toks[i]
+        if t == "END" and i + 1 < n and toks[i + 1] == name:
+            return m
+        if t == "SIZE":
+            m["size"] = (num(toks[i + 1]), num(toks[i + 3]))
+            i = skip_stmt(i)
+        elif t == "ORIGIN":
+            m["origin"] = (num(toks[i + 1]), num(toks[i + 2]))
+            i = skip_stmt(i)
+        elif t == "PIN":
+            pin = toks[i + 1]
+            shapes = m["pins"].setdefault(pin, [])
+            i += 2
+            while i < n and not (toks[i] == "END" and toks[i + 1] == pin):
+                if toks[i] == "PORT":
+                    i += 1
+                    layer = None
+                    while i < n and toks[i] != "END":
+                        k = toks[i]
+                        if k == "LAYER":
+                            layer = toks[i + 1]
+                            i = skip_stmt(i)
+                        elif k in ("RECT", "POLYGON"):
+                            j = i + 1
+                            if toks[j] == "MASK":
+                                j += 2
+                            vals = []
+                            while toks[j] != ";":
+                                vals.append(num(toks[j]))
+                                j += 1
+                            pts = [db.Point(vals[q], vals[q + 1]) for q in range(0, len(vals) - 1, 2)]
+                            if k == "RECT":
+                                shapes.append((layer, db.Polygon(db.Box(pts[0], pts[1]))))
+                            else:
+                                shapes.append((layer, db.Polygon(pts)))
+                            i = j + 1
+                        else:
+                            i = skip_stmt(i)
+                    i += 1  # END of PORT
+                else:
+                    i = skip_stmt(i)
+            i += 2
+        elif t == "OBS":
+            while i < n and toks[i] != "END":
+                i += 1
+            i += 1
+        else:
+            i = skip_stmt(i)
+    return None
+
+
+def layout_nets(ly, cell, boundary):
+    """layer -> list of (merged polygon region, set of label strings)."""
+    def region(ld):
+        li = ly.find_layer(*ld)
+        return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
+
+    def texts(ld):
+        li = ly.find_layer(*ld)
+        out = []
+        if li is None:
+            return out
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                t = s.text.transformed(it.trans())
+                out.append((t.string, db.Point(t.x, t.y)))
+            it.next()
+        return out
+
+    nets = {}
+    for lname, (draw, labels) in MAP.items():
+        r = db.Region()
+        for ld in draw:
+            r += region(ld)
+        if lname == "pwell":
+            r += db.Region(boundary) - region((64, 20))
+        r.merge()
+        tx = [x for ld in labels for x in texts(ld)]
+        items = []
+        for p in r.each():
+            names = set(s for s, pt in tx if p.inside(pt))
+            items.append((p, names))
+        nets[lname] = items
+    return nets
+
+
+def main(argv):
+    if len(argv) < 5:
+        sys.stderr.write("usage: lefcheck.py GDS CELL_NAME REPORT LEF...\n")
+        return 2
+    gds, name, rpt = argv[1:4]
+    lefs = argv[4:]
+    ly = db.Layout()
+    ly.read(gds)
+    if abs(ly.dbu - DBU) > 1e-9:
+        sys.stderr.write("lefcheck: GDS dbu %g, expected %g\n" % (ly.dbu, DBU))
+        return 2
+    errs = []
+    lines = []
+    if not ly.has_cell(name):
+        errs.append("no cell %s in %s" % (name, gds))
+        nets, bb = {}, None
+    else:
+        cell = ly.cell(name)
+        li = ly.find_layer(236, 0)
+        bb = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
+        if bb.empty():
+            extra = ""
+            lb = ly.find_layer(235, 4)
+            if lb is not None and not db.Region(cell.begin_shapes_rec(lb)).is_empty():
+                extra = " (it has 235/4, Magic's BOUND layer)"
+            errs.append("GDS cell has no prBoundary 236/0" + extra)
+            bb = None
+            nets = {}
+        else:
+            if bb.left != 0 or bb.bottom != 0:
+                errs.append("prBoundary does not start at 0,0: %s" % bb.to_dtype(DBU))
+            nets = layout_nets(ly, cell, bb)
+
+    for lef in lefs:
+        tag = lef.split("/")[-1]
+        m = parse_macro(tokens(lef), name)
+        if m is None:
+            errs.append("%s: no MACRO %s" % (tag, name))
+            continue
+        if bb is not None:
+            if m["size"] != (bb.width(), bb.height()):
+                sz = m["size"]
+                errs.append("%s: SIZE %s differs from prBoundary %.3f x %.3f" % (
+                    tag, "missing" if sz is None else "%.3f x %.3f" % (sz[0] * DBU, sz[1] * DBU),
+                    bb.width() * DBU, bb.height() * DBU))
+        if m["origin"] != (0, 0):
+            errs.append("%s: ORIGIN %.3f %.3f is not 0 0" % (tag, m["origin"][0] * DBU, m["origin"][1] * DBU))
+        if not m["pins"]:
+            errs.append("%s: macro has no pins" % tag)
+        for pin in sorted(m["pins"]):
+            shapes = m["pins"][pin]
+            if not shapes:
+                errs.append("%s: pin %s has no port shape" % (tag, pin))
+            for layer, poly in shapes:
+                where = "%s %s %s" % (pin, layer, poly.bbox().to_dtype(DBU))
+                if layer not in MAP:
+                    errs.append("%s: pin %s: layer not checkable" % (tag, where))
+                    continue
+                if not nets:
+                    continue
+                pr = db.Region(poly)
+                on = [(p, nm) for p, nm in nets[layer] if (pr - db.Region(p)).is_empty()]
+                if not on:
+                    # not wholly on one shape: say how far it sticks out of the pin's net
+                    own = db.Region()
+                    for p, nm in nets[layer]:
+                        if pin in nm:
+                            own.insert(p)
+                    out = (pr - own).area() * DBU * DBU
+                    errs.append("%s: pin %s not on one %s shape labelled %s (%.6f um2 outside)" % (
+                        tag, where, layer, pin, out))
+                    continue
+                p, nm = on[0]
+                if pin not in nm:
+                    errs.append("%s: pin %s lies on a %s shape labelled %s, not %s" % (
+                        tag, where, layer, " ".join(sorted(nm)) or "nothing", pin))
+                elif len(nm) > 1:
+                    errs.append("%s: pin %s lies on a %s shape that also carries %s" % (
+                        tag, where, layer, " ".join(sorted(nm - {pin}))))
+                else:
+                    lines.append("ok %s: %s" % (tag, where))
+
+    with open(rpt, "w") as f:
+        f.write("lefcheck %s: GDS %s, LEF %s\n" % (name, gds.split("/")[-1], " ".join(l.split("/")[-1] for l in lefs)))
+        if bb is not None:
+            f.write("prBoundary %.3f x %.3f\n" % (bb.width() * DBU, bb.height() * DBU))
+        f.write("errors %d\n" % len(errs))
+        for e in errs:
+            f.write("error " + e + "\n")
+        for l in lines:
+            f.write(l + "\n")
+        f.write("PASS\n" if not errs else "FAIL\n")
+    print("lefcheck %s: %d errors, %d pin shapes ok" % (name, len(errs), len(lines)))
+    for e in errs[:5]:
+        print("  " + e)
+    return 0 if not errs else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
