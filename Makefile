@@ -12,14 +12,26 @@ REPO  := $(CURDIR)
 TOP    = $(LIB)__$(CELL)
 CB     = $(BUILD)/$(CELL)
 
+# Refuse before doing anything: an unknown kit (nokit), an unknown cell or drive.
+BASES := $(sort $(foreach c,$(CELLS),$(firstword $(subst _, ,$(c)))))
+REFUSE :=
 ifeq ($(filter $(PDK),$(KNOWN_KITS)),)
-$(error nokit: PDK '$(PDK)' is not a kit Mazlat knows (known: $(KNOWN_KITS)))
+REFUSE := nokit: PDK '$(PDK)' is not a kit Mazlat knows (known: $(KNOWN_KITS)); nothing was written
+else ifeq ($(filter $(CELL),$(CELLS)),)
+ifneq ($(filter $(firstword $(subst _, ,$(CELL))),$(BASES)),)
+REFUSE := unsupported drive: '$(CELL)' (cells with drives: $(CELLS))
+else
+REFUSE := unknown cell: '$(CELL)' (cells: $(CELLS))
 endif
-ifeq ($(filter $(CELL),$(CELLS)),)
-$(error unknown cell '$(CELL)' (cells: $(CELLS)))
 endif
 
-.PHONY: all layout test
+ifneq ($(REFUSE),)
+.DEFAULT_GOAL := refuse
+refuse: ; @echo "$(REFUSE)" >&2; exit 2
+%:: ; @echo "$(REFUSE)" >&2; exit 2
+else
+
+.PHONY: all layout test release unmet
 all: layout
 
 layout: $(CB)/$(TOP).gds
@@ -28,4 +40,15 @@ $(CB)/$(TOP).gds: gen/build_cell.tcl gen/mazlat.tcl gen/rules.tcl cells/$(CELL)/
 	cd $(CB) && MZ_REPO=$(REPO) MZ_CELL=$(CELL) MZ_LIB=$(LIB) $(MAGIC) $(REPO)/gen/build_cell.tcl > layout.log 2>&1 || { tail -20 layout.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; tail -20 $(CB)/layout.log; exit 1; }
 
--include mk/*.mk
+# The one list of figures not yet met; a release is refused while it holds a row.
+unmet:
+	@echo "== Figures not yet met (unmet.tsv) =="; column -t -s $$'\t' unmet.tsv; \
+	 echo "$$(tail -n +2 unmet.tsv | grep -c .) row(s)"
+release: unmet
+	@n=$$(tail -n +2 unmet.tsv | grep -c .); if [ $$n -gt 0 ]; then echo "release refused: unmet.tsv holds $$n row(s)"; exit 1; fi
+
+test:
+	tests/run.sh
+
+include $(wildcard mk/*.mk)
+endif

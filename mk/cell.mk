@@ -8,8 +8,9 @@ lef-commit: layout
 	cp $(CB)/$(TOP).lef views/$(TOP).lef
 
 # Committed LEF equals the regenerated one.
+LEF_COMMITTED ?= views/$(TOP).lef
 lefdiff: layout
-	@if diff -u views/$(TOP).lef $(CB)/$(TOP).lef > $(CB)/lefdiff.rpt; then echo "LEF $(TOP): committed = regenerated" | tee -a $(CB)/lefdiff.rpt; \
+	@if diff -u $(LEF_COMMITTED) $(CB)/$(TOP).lef > $(CB)/lefdiff.rpt; then echo "LEF $(TOP): committed = regenerated" | tee -a $(CB)/lefdiff.rpt; \
 	 else echo "LEF $(TOP): committed differs from regenerated"; head -20 $(CB)/lefdiff.rpt; exit 1; fi
 
 # Each case in tests/cases/lvs/ damages a copy of the layout; LVS must fail on every one.

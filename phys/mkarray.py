@@ -8,6 +8,7 @@
 #             beside itself in every left/right edge pairing, mirrored in X, and
 #             beside the kit tap and inv_1                       (top cell phys_abut)
 #
+# The array is written flat (one cell).
 # Cells are placed by their prBoundary (236/0); the cell's boundary must start at 0,0.
 # Kit cells are only instanced from the kit GDS into the array under build/.
 import sys
@@ -96,6 +97,9 @@ def main(argv):
         row(H, True, "T CF T I CF C T C CF T")
         row(-H, True, "T I C C T CF CF I T")
 
+    # flat: the kit deck in deep mode reports one fault once per cell context,
+    # so a flat array makes its <item> count the number of faults
+    top.flatten(-1, True)
     out.write(out_gds)
 
 
