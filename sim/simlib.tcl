@@ -250,10 +250,11 @@ proc simlib::ngspice {deck} {
 }
 
 # ---------------------------------------------------------------- Liberty
-# min_pulse_width of the WL high pulse in ns from a Liberty file, or "" when the file or the figure is missing.
-# Reads `min_pulse_width_high : v;` in pin(WL), or a timing group of pin(WL) with timing_type min_pulse_width
-# (its rise_constraint: the largest value of the table).
-proc simlib::liberty_mpw {path} {
+# WL high min_pulse_width in ns from a Liberty file at WL slew `slew` (ns), or "" when the file or the figure is
+# missing. Reads `min_pulse_width_high : v;` in pin(WL), or a timing group of pin(WL) with timing_type
+# min_pulse_width: its rise_constraint table, interpolated linearly over index_1 (the WL slew) at `slew`,
+# clamped to the table's ends (a scalar table is used as it is).
+proc simlib::liberty_mpw {path slew} {
     if {![file exists $path]} { return "" }
     set f [open $path]; set t [read $f]; close $f
     set unit 1.0
@@ -270,12 +271,24 @@ proc simlib::liberty_mpw {path} {
         set start [expr {[lindex $m 1] + 1}]
         if {![regexp {timing_type\s*:\s*"?min_pulse_width"?} $tb]} { continue }
         set rc [group_body $tb {rise_constraint\s*\([^)]*\)}]
-        if {[regexp {values\s*\(([^)]*)\)} $rc -> vals]} {
-            set best ""
-            foreach v [regexp -all -inline {[-0-9.eE+]+} $vals] {
-                if {$best eq "" || $v > $best} { set best $v }
+        if {![regexp {values\s*\(([^)]*)\)} $rc -> vals]} { continue }
+        set vs [regexp -all -inline {[-0-9.eE+]+} $vals]
+        set xs {}
+        if {[regexp {index_1\s*\(([^)]*)\)} $rc -> idx]} { set xs [regexp -all -inline {[-0-9.eE+]+} $idx] }
+        if {[llength $vs] == 0} { continue }
+        if {[llength $vs] == 1 || [llength $xs] != [llength $vs]} {
+            if {[llength $vs] != 1} { continue }
+            return [expr {[lindex $vs 0] * $unit}]
+        }
+        set s [expr {$slew / $unit}]
+        if {$s <= [lindex $xs 0]} { return [expr {[lindex $vs 0] * $unit}] }
+        if {$s >= [lindex $xs end]} { return [expr {[lindex $vs end] * $unit}] }
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set x0 [lindex $xs [expr {$i - 1}]]; set x1 [lindex $xs $i]
+            if {$s <= $x1} {
+                set v0 [lindex $vs [expr {$i - 1}]]; set v1 [lindex $vs $i]
+                return [expr {($v0 + ($v1 - $v0) * ($s - $x0) / ($x1 - $x0)) * $unit}]
             }
-            if {$best ne ""} { return [expr {$best * $unit}] }
         }
     }
     return ""

@@ -149,7 +149,7 @@ proc do_corner {nl cname} {
     set c [simlib::corner $cname]
     set r [dict create corner $cname]
     set libf [file join views ${lib}__$cname.lib]
-    set pw [simlib::liberty_mpw $libf]
+    set pw [simlib::liberty_mpw $libf $::slew]
     if {$::pw ne ""} {
         dict set r pwsrc "given on the command line"
         set pw $::pw
