@@ -171,7 +171,7 @@ set FAST 0.01       ;# table slew of edges that are not measured (ns)
 set MPW_MARGIN 1.10 ;# min pulse width reported = 1.10 x the shortest pulse that writes
 set PUSHOUT 0.10    ;# setup criterion: BL->Q delay may grow by at most 10 %
 set GLITCH 0.10     ;# hold criterion: outputs move by less than 10 % of VDD
-set NBISECT 14      ;# bisection steps
+set NBISECT 15      ;# bisection steps
 
 proc ramp {s} { return [expr {$s / 0.6}] }
 proc sec {t} { return [format %.9e [expr {$t * 1e-9}]] }
@@ -716,7 +716,12 @@ dict for {id s} $SEARCH {
     set phi [judge [dict get $s kind] [dict get $res $id.hi] [dict get $s dir] [dict get $s extra]]
     if {!$phi} { die "search $id: upper end [dict get $s hi] ns does not pass" }
     if {$plo} {
-        if {[dict get $s kind] eq "mpw"} { dict set SEARCH $id hi [dict get $s lo]; continue }
+        if {[dict get $s kind] eq "mpw"} {
+            # a pulse that only just reaches VDD writes: the ramp floor is the answer
+            dict set SEARCH $id hi [dict get $s lo]
+            dict set SEARCH $id floor 1
+            continue
+        }
         die "search $id: lower end [dict get $s lo] ns passes"
     }
     lappend OPEN $id
@@ -752,7 +757,11 @@ proc sres {kind dir sw sb} {
 }
 foreach sw $CSLEWS {
     set w [expr {max([sres mpw rise $sw x], [sres mpw fall $sw x])}]
-    set MPW($sw) [expr {max([ramp $sw], $MPW_MARGIN * $w)}]
+    if {[dict exists $SEARCH mpw.rise.$sw floor] && [dict exists $SEARCH mpw.fall.$sw floor]} {
+        set MPW($sw) [ramp $sw]
+    } else {
+        set MPW($sw) [expr {max([ramp $sw], $MPW_MARGIN * $w)}]
+    }
     set MPWRAW($sw) $w
 }
 
@@ -793,8 +802,8 @@ append lib "   switch no output, worst of the stored states and slews; input int
 append lib "   Constraints and min pulse width with $CCON pF on Q and Q_N, found by bisection ($NBISECT steps):\n"
 append lib "   setup_falling passes when Q reaches 50 % of the new value within d0 + [expr {int($PUSHOUT*100)}] % |d0| of BL's 50 % point\n"
 append lib "   (d0: same BL edge with WL held high) and the new state holds; hold_falling passes when\n"
-append lib "   Q and Q_N stay within [expr {int($GLITCH*100)}] % of VDD of the captured state; min_pulse_width = max(s/0.6,\n"
-append lib "   [format %.2f $MPW_MARGIN] x shortest WL high pulse that writes both values).\n"
+append lib "   Q and Q_N stay within [expr {int($GLITCH*100)}] % of VDD of the captured state; min_pulse_width = s/0.6 (WL ramp time) when a\n"
+append lib "   pulse that just reaches VDD writes both values, else max(s/0.6, [format %.2f $MPW_MARGIN] x the shortest that does).\n"
 append lib "   Leakage: DC with gmin 1e-15, power from VPWR, VPB, BL and WL. */\n"
 append lib "library (\"${LIBNAME}__$corner\") \{\n"
 foreach l [list \

@@ -5,13 +5,16 @@
 #
 # Tolerances (|regenerated - committed| <= max(rel * |committed|, floor)):
 #   time (delays, slews, constraints, pulse widths)   1 %  or 0.5 ps
-#   capacitance (pin caps)                            1 %  or 0.01 fF  (a 0.1 um wire; 0.5 % of a 2 fF pin)
-#   energy (internal_power tables)                    1 %  or 0.1 fJ   (1.2 % of C V^2/2 for the 5 fF
-#                                                                       evaluation load at 1.8 V; fall
-#                                                                       energies sit near zero where 1 % is noise)
-#   leakage (leakage_power, cell_leakage_power)       1 %  or 0.5 pW   (0.3 % of the 0.16 nW leakage target)
+#   capacitance (pin caps)                            1 %  or 0.01 fF  (a 0.1 um wire; 0.6 % of the
+#                                                                       smallest pin cap, 1.55 fF)
+#   energy (internal_power tables)                    1 %  or 0.01 fJ  (about 1 % of the input-pin
+#                                                                       energies, 0.1-0.9 fJ; values near
+#                                                                       zero make 1 % meaningless)
+#   leakage (leakage_power, cell_leakage_power)       1 %  or 0.05 pW  (1.2 % of this cell's 4.2 pW)
 #   indices                                           1e-6 relative  (chosen, not measured)
 #   any other number                                  1e-6 relative  (not measured: area, voltage, ...)
+# Regeneration is deterministic (same tools, same inputs): the floors are far above numerical noise
+# and only matter for figures close to zero.
 # Floors are given in SI and converted with the library's own units.
 
 set here [file dirname [file normalize [info script]]]
@@ -27,17 +30,7 @@ namespace eval chk {
 
 proc chk::units {lib} {
     variable scale
-    set mul {1 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    regexp {^([0-9.]+)\s*([munpf]?)s$} [lib::attr $lib time_unit 1ns] -> a p
-    set scale(time) [expr {$a * [dict get $mul [expr {$p eq "" ? 1 : $p}]]}]
-    set cu [lib::attr $lib capacitive_load_unit {1 pf}]
-    set p [string index [lindex $cu 1] 0]
-    set scale(cap) [expr {[lindex $cu 0] * [dict get $mul $p]}]
-    regexp {^([0-9.]+)\s*([munpf]?)V$} [lib::attr $lib voltage_unit 1V] -> a p
-    set v [expr {$a * [dict get $mul [expr {$p eq "" ? 1 : $p}]]}]
-    set scale(energy) [expr {$scale(cap) * $v * $v}]
-    regexp {^([0-9.]+)\s*([munpf]?)W$} [lib::attr $lib leakage_power_unit 1nW] -> a p
-    set scale(leak) [expr {$a * [dict get $mul [expr {$p eq "" ? 1 : $p}]]}]
+    array set scale [lib::units $lib]
 }
 
 # {rel floor-in-library-units} of a class
@@ -46,8 +39,8 @@ proc chk::tol {cls} {
     switch $cls {
         time   { return [list 0.01 [expr {0.5e-12 / $scale(time)}]] }
         cap    { return [list 0.01 [expr {0.01e-15 / $scale(cap)}]] }
-        energy { return [list 0.01 [expr {0.1e-15 / $scale(energy)}]] }
-        leak   { return [list 0.01 [expr {0.5e-12 / $scale(leak)}]] }
+        energy { return [list 0.01 [expr {0.01e-15 / $scale(energy)}]] }
+        leak   { return [list 0.01 [expr {0.05e-12 / $scale(leak)}]] }
         default { return {1e-6 1e-15} }
     }
 }

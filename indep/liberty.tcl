@@ -318,3 +318,21 @@ proc lib::write {g file} {
     puts -nonewline $f [lib::write_group $g]
     close $f
 }
+
+# --- units ----------------------------------------------------------------------------------
+
+# SI value of one library unit of each kind: dict time cap energy leak volt
+proc lib::units {lib} {
+    set mul {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set out {}
+    foreach {k attr def sym} {time time_unit 1ns s volt voltage_unit 1V V leak leakage_power_unit 1nW W} {
+        set v [lib::attr $lib $attr $def]
+        if {![regexp "^(\[0-9.\]+)\\s*(\[munpf\]?)$sym\$" $v -> a p]} { error "liberty: unit $attr '$v'" }
+        dict set out $k [expr {$a * [dict get $mul $p]}]
+    }
+    set cu [lib::attr $lib capacitive_load_unit {1 pf}]
+    set p [string tolower [string index [lindex $cu 1] 0]]
+    dict set out cap [expr {[lindex $cu 0] * [dict get $mul $p]}]
+    dict set out energy [expr {[dict get $out cap] * [dict get $out volt] ** 2}]
+    return $out
+}

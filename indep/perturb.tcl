@@ -4,7 +4,8 @@
 # type@attr=value[@attr=value...]; e.g.  {pin:Q timing@related_pin=BL cell_rise}
 # OPs:
 #   scale SEL F          multiply every value of table SEL by F
-#   scaleattr SEL A F    multiply the numbers of attribute A of group SEL by F
+#   scaleattr SEL A F    multiply the number of simple attribute A of group SEL by F
+#   shiftattr SEL A D    add D to the number of simple attribute A of group SEL
 #   shiftmin SEL D       add D to the smallest value of table SEL (one entry)
 #   drop SEL             remove group SEL
 #   swap SEL1 SEL2       exchange the values of two tables
@@ -101,13 +102,17 @@ switch $op {
         set p [pt::find $L $sel]
         lset L $p [pt::map_values [lindex $L $p] [list pt::mul $f]]
     }
-    scaleattr {
+    scaleattr - shiftattr {
         lassign $rest sel a f
-        set p [pt::find $L $sel]
+        set p [expr {$sel eq "" ? [pt::find $L {}] : [pt::find $L $sel]}]
         set g [lindex $L $p]
         set attrs {}
         foreach x [lib::attrs $g] {
-            if {[lindex $x 0] eq $a} { lset x 2 [format %.10g [expr {[lindex $x 2] * $f}]] }
+            if {[lindex $x 0] eq $a} {
+                set y [expr {$op eq "scaleattr" ? [lindex $x 2] * $f : [lindex $x 2] + $f}]
+                puts "perturb: $a [lindex $x 2] -> $y"
+                lset x 2 [format %.10g $y]
+            }
             lappend attrs $x
         }
         lset g 2 $attrs

@@ -1,15 +1,18 @@
-# mk/char.mk: Liberty characterisation of the cell (ngspice driven by Tcl).
+# mk/char.mk: Liberty characterisation of the cell (ngspice driven by Tcl), see char/README.md.
 #   make models      flat ngspice model includes build/models/{tt,ss}.spice
-#   make lib         build/lib/$(LIB)__tt_025C_1v80.lib and __ss_100C_1v60.lib
-#   make lib-commit  copy those into views/ (CI compares regenerated ones with them)
+#   make lib         build/lib/$(LIB)__tt_025C_1v80.lib and __ss_100C_1v60.lib (corners in parallel,
+#                    one ngspice thread each); reports build/char/<corner>.report
+#   make lib-check   regenerated Liberty = committed views/ within 1 % or 0.5 ps (char/libcmp.tcl)
+#   make lib-commit  copy the regenerated Liberty into views/
 
 CHAR_MODELS   := $(BUILD)/models/tt.spice $(BUILD)/models/ss.spice
 CHAR_CORNERS  := tt_025C_1v80 ss_100C_1v60
 CHAR_LIBS     := $(foreach c,$(CHAR_CORNERS),$(BUILD)/lib/$(LIB)__$(c).lib)
-CHAR_SRC      := char/char.tcl cells/$(CELL)/$(LIB)__$(CELL).spice \
-                 $(wildcard $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice $(BUILD)/$(CELL)/$(LIB)__$(CELL).lef)
+# char.tcl uses the extracted netlist (written by `make layout` with the GDS) and the LEF area
+CHAR_SRC      := char/char.tcl cells/$(CELL)/$(LIB)__$(CELL).spice $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 
-.PHONY: models lib lib-commit
+.PHONY: models lib lib-commit lib-check
+all: lib
 models: $(CHAR_MODELS)
 
 $(CHAR_MODELS) &: char/flatten_models.tcl
@@ -17,13 +20,18 @@ $(CHAR_MODELS) &: char/flatten_models.tcl
 
 lib: $(CHAR_LIBS)
 
-# one process per corner; make -j2 (or the grouped rule below) runs them in parallel
 $(CHAR_LIBS) &: $(CHAR_SRC) $(CHAR_MODELS)
 	@mkdir -p $(BUILD)/lib $(BUILD)/char
-	tclsh char/char.tcl -corner tt_025C_1v80 -out $(BUILD)/lib/$(LIB)__tt_025C_1v80.lib > $(BUILD)/char/tt_025C_1v80.log 2>&1 & p1=$$!; \
-	tclsh char/char.tcl -corner ss_100C_1v60 -out $(BUILD)/lib/$(LIB)__ss_100C_1v60.lib > $(BUILD)/char/ss_100C_1v60.log 2>&1 & p2=$$!; \
-	s=0; wait $$p1 || s=1; wait $$p2 || s=1; \
-	tail -n 3 $(BUILD)/char/tt_025C_1v80.log $(BUILD)/char/ss_100C_1v60.log; exit $$s
+	@echo "char: $(CHAR_CORNERS) in parallel (logs build/char/<corner>.log)"
+	@for c in $(CHAR_CORNERS); do \
+	   tclsh char/char.tcl -corner $$c -out $(BUILD)/lib/$(LIB)__$$c.lib > $(BUILD)/char/$$c.log 2>&1 & pids="$$pids $$!"; \
+	 done; s=0; for p in $$pids; do wait $$p || s=1; done; \
+	 for c in $(CHAR_CORNERS); do tail -n 2 $(BUILD)/char/$$c.log; done; \
+	 if [ $$s -ne 0 ]; then for c in $(CHAR_CORNERS); do grep -h 'error' $(BUILD)/char/$$c.log; done; exit 1; fi
+
+lib-check: $(CHAR_LIBS)
+	@s=0; for c in $(CHAR_CORNERS); do \
+	   tclsh char/libcmp.tcl views/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib || s=1; done; exit $$s
 
 lib-commit: $(CHAR_LIBS)
 	cp $(CHAR_LIBS) views/

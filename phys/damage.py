@@ -5,6 +5,12 @@
 #       shape at exactly rule+DELTA um (li.3 0.17, m1.2 0.14), e.g. DELTA -0.005 (must fail)
 #       or 0 (must pass). The tab is checked here with klayout.db: at DELTA 0 the layer has
 #       no new spacing or width fault; at DELTA < 0 the spacing rule+DELTA occurs once.
+#   damage.py edgetab IN_GDS CELL OUT_GDS LAYER SIDE DIST
+#       Extend one LAYER shape toward the cell edge SIDE (W|E) so that it ends DIST um
+#       inside the boundary box (where no shape can be extended: add a lone minimum box
+#       there); the cell alone stays clean (checked here). Mirrored
+#       beside itself (edge to edge) the spacing is 2*DIST: 0.16 (li1) must fail the
+#       abutment array, 0.17 passes.
 #   damage.py kitcopy KIT_GDS KIT_CELL NEW_NAME OUT_GDS ORIENT EDIT
 #       The kit cell under our name (for the XOR gate), ORIENT N|FN|FS|S, EDIT none |
 #       L/D (add a 0.005 x 0.17 sliver to the leftmost shape of layer L/D).
@@ -15,6 +21,7 @@
 import sys
 import klayout.db as db
 import lefcheck
+import physlib
 
 DBU = 0.001
 GRID = 5  # dbu
@@ -37,10 +44,9 @@ def read_cell(path, name):
 
 
 def boundary(ly, cell):
-    li = ly.find_layer(236, 0)
-    bb = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
-    if bb.empty():
-        die("no prBoundary 236/0 in %s" % cell.name)
+    bb, _, err = physlib.boundary(ly, cell)
+    if bb is None:
+        die("%s: %s" % (cell.name, err))
     return bb
 
 
@@ -128,6 +134,106 @@ def spacing(argv):
     die("no place for a %s tab at spacing %d dbu in %s" % (layer, target, name))
 
 
+def edgetab(argv):
+    src, name, out, layer, side, dist = argv
+    if layer not in RULES or side not in ("W", "E"):
+        die("edgetab LAYER li1|met1, SIDE W|E")
+    (ln, dt), rule, width = RULES[layer]
+    d = int(round(float(dist) / DBU))
+    ly, cell = read_cell(src, name)
+    cell.flatten(True)
+    li = ly.layer(ln, dt)
+    reg = db.Region(cell.shapes(li)).merged()
+    bb = boundary(ly, cell)
+    tw = width + 30
+    # the place must also take the limit distance (half the rule, so mirrored edge to edge
+    # the spacing is exactly the rule) so that the pass/fail pair differs in 0.005 only
+    half = -(-rule // 2 // GRID) * GRID
+    dists = sorted({d, half})
+    ends = [bb.left + v if side == "W" else bb.right - v for v in dists]
+    for e in sorted(reg.edges().each(), key=lambda e: (e.p1.y, e.p1.x)):
+        if e.p1.x != e.p2.x:
+            continue
+        going_up = e.p2.y > e.p1.y
+        if (side == "W") != going_up:    # outside on the left of travel: up = faces west
+            continue
+        x = e.p1.x
+        if min(abs(x - xe) for xe in ends) < GRID or any((xe >= x) if side == "W" else (xe <= x) for xe in ends):
+            continue
+        lo, hi = sorted((e.p1.y, e.p2.y))
+        for k in range(0, max(0, (hi - lo - tw)) // 50 + 1):
+            a = lo + 50 * k
+            if a + tw > hi:
+                break
+            good = True
+            for xe in ends:
+                tab = db.Box(min(x, xe), a, max(x, xe), a + tw)
+                # the tab touches its own shape only
+                if not (reg & db.Region(tab)).is_empty() or reg.interacting(db.Region(tab)).count() != 1:
+                    good = False
+                    break
+                new = (reg + db.Region(tab)).merged()
+                if new.width_check(width).count() or space_pairs(new, rule):
+                    good = False
+                    break
+            if not good:
+                continue
+            xe = ends[dists.index(d)]
+            tab = db.Box(min(x, xe), a, max(x, xe), a + tw)
+            cell.shapes(li).insert(tab)
+            opts = db.SaveLayoutOptions()
+            opts.select_cell(cell.cell_index())
+            ly.write(out, opts)
+            print("damage edgetab %s: tab %s ends %.3f um from the %s edge" % (
+                layer, tab.to_dtype(DBU), d * DBU, side))
+            return 0
+    # no shape to extend: a lone box of minimum width (and li1/met1 minimum area) instead
+    bw, bh = width, 340
+    ins = bb.enlarged(0, -200)
+    for k in range(0, (ins.height() - bh) // 50 + 1):
+        y = ins.bottom + 50 * k
+        good = True
+        for xe in ends:
+            box = db.Box(xe, y, xe + bw, y + bh) if side == "W" else db.Box(xe - bw, y, xe, y + bh)
+            new = (reg + db.Region(box)).merged()
+            if not reg.interacting(db.Region(box)).is_empty() or new.width_check(width).count() \
+                    or space_pairs(new, rule):
+                good = False
+                break
+        if good:
+            xe = ends[dists.index(d)]
+            box = db.Box(xe, y, xe + bw, y + bh) if side == "W" else db.Box(xe - bw, y, xe, y + bh)
+            cell.shapes(li).insert(box)
+            opts = db.SaveLayoutOptions()
+            opts.select_cell(cell.cell_index())
+            ly.write(out, opts)
+            print("damage edgetab %s: box %s ends %.3f um from the %s edge" % (
+                layer, box.to_dtype(DBU), d * DBU, side))
+            return 0
+    die("no place for a %s tab to %.3f um from the %s edge" % (layer, d * DBU, side))
+
+
+def lefsize(argv):
+    src, name, out, dw, dh = argv
+    lines = open(src).read().split("\n")
+    in_macro, done = False, False
+    for i, l in enumerate(lines):
+        w = l.split()
+        if w[:2] == ["MACRO", name]:
+            in_macro = True
+        elif in_macro and w[:2] == ["END", name]:
+            in_macro = False
+        elif in_macro and w[:1] == ["SIZE"] and not done:
+            indent = l[:len(l) - len(l.lstrip())]
+            lines[i] = indent + "SIZE %.3f BY %.3f ;" % (float(w[1]) + float(dw), float(w[3]) + float(dh))
+            done = True
+    if not done:
+        die("no SIZE in MACRO %s" % name)
+    open(out, "w").write("\n".join(lines))
+    print("damage lefsize: SIZE changed by %s x %s" % (dw, dh))
+    return 0
+
+
 def kitcopy(argv):
     kit, kname, new, out, orient, edit = argv
     ly, cell = read_cell(kit, kname)
@@ -164,9 +270,16 @@ def lefmove(argv):
     if vec is None:
         die("direction %s" % d)
     m = lefcheck.parse_macro(lefcheck.tokens(src), name)
+    if m is not None and pin.startswith("@"):
+        pick = [p for p in m["pin_order"] if m["pins"][p] and m["pins"][p][0][0] == pin[1:]]
+        if not pick:
+            die("no pin on layer %s" % pin[1:])
+        pin = pick[0]
     if m is None or not m["pins"].get(pin):
         die("no pin %s of %s in %s" % (pin, name, src))
     layer, poly = m["pins"][pin][0]
+    if not poly.is_box():
+        die("first port shape of %s is not a RECT" % pin)
     if shift.startswith("edge"):
         ly, cell = read_cell(gds, name)
         nets = lefcheck.layout_nets(ly, cell, boundary(ly, cell))
@@ -199,6 +312,8 @@ def lefmove(argv):
         elif in_pin and w[:2] == ["END", pin]:
             in_pin = False
         elif in_pin and not done and w and w[0] == "RECT":
+            if w[1] == "MASK":
+                die("RECT MASK is not handled")
             vals = [float(v) for v in w[1:5]]
             dx, dy = vec[0] * dist * DBU, vec[1] * dist * DBU
             vals = [vals[0] + dx, vals[1] + dy, vals[2] + dx, vals[3] + dy]
@@ -213,7 +328,8 @@ def lefmove(argv):
 
 
 def main(argv):
-    modes = {"spacing": (spacing, 5), "kitcopy": (kitcopy, 6), "lefmove": (lefmove, 7)}
+    modes = {"spacing": (spacing, 5), "edgetab": (edgetab, 6), "kitcopy": (kitcopy, 6),
+             "lefmove": (lefmove, 7), "lefsize": (lefsize, 5)}
     if len(argv) < 2 or argv[1] not in modes or len(argv) - 2 != modes[argv[1]][1]:
         die("usage: see the head of phys/damage.py")
     f, _ = modes[argv[1]]

@@ -3,7 +3,8 @@
 #   python3 phys/lefcheck.py GDS CELL_NAME REPORT LEF [LEF ...]
 #
 # For the macro CELL_NAME in each LEF:
-#  - SIZE must equal the prBoundary (236/0) box, ORIGIN must be 0 0 and the box must
+#  - SIZE must equal the boundary box (236/0 as in the kit cells, or 235/4, the PDK's
+#    prBoundary.boundary that Magic writes; with both they must agree), ORIGIN must be 0 0 and the box must
 #    start at 0,0 (hs row convention, so LEF and GDS coordinates coincide);
 #  - every PIN has at least one port shape, and every port RECT/POLYGON lies wholly on
 #    one merged same-layer drawing shape of the GDS that carries a label of the pin's
@@ -11,11 +12,13 @@
 # Layer map (LEF layer: drawing shapes; label texts):
 #   li1 67/20; 67/5 67/16 67/20     met1 68/20; 68/5 68/16 68/20
 #   met2 69/20; 69/5 69/16 69/20    nwell 64/20; 64/5 64/16 64/20
-#   pwell: the p substrate, i.e. (prBoundary box - nwell 64/20) + pwell 64/44; 64/59 122/16 64/44
+#   pwell: the p substrate, i.e. (boundary box - nwell 64/20) + pwell 64/44; 64/59 122/16 64/44
 # A pin on any other layer fails (it cannot be checked). OBS is not checked.
 # Exit 0 = pass, 1 = a check failed, 2 = run error.
 import sys
+import os
 import klayout.db as db
+from physlib import boundary
 
 DBU = 0.001
 MAP = {
@@ -49,7 +52,7 @@ def parse_macro(toks, name):
     if i >= n:
         return None
     i += 2
-    m = {"size": None, "origin": (0, 0), "pins": {}}
+    m = {"size": None, "origin": (0, 0), "pins": {}, "pin_order": []}
 
     def skip_stmt(i):
         while i < n and toks[i] != ";":
@@ -68,6 +71,8 @@ def parse_macro(toks, name):
             i = skip_stmt(i)
         elif t == "PIN":
             pin = toks[i + 1]
+            if pin not in m["pins"]:
+                m["pin_order"].append(pin)
             shapes = m["pins"].setdefault(pin, [])
             i += 2
             while i < n and not (toks[i] == "END" and toks[i + 1] == pin):
@@ -163,23 +168,20 @@ def main(argv):
         nets, bb = {}, None
     else:
         cell = ly.cell(name)
-        li = ly.find_layer(236, 0)
-        bb = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
-        if bb.empty():
-            extra = ""
-            lb = ly.find_layer(235, 4)
-            if lb is not None and not db.Region(cell.begin_shapes_rec(lb)).is_empty():
-                extra = " (it has 235/4, Magic's BOUND layer)"
-            errs.append("GDS cell has no prBoundary 236/0" + extra)
-            bb = None
+        bb, blayers, err = boundary(ly, cell)
+        if bb is None:
+            errs.append("GDS cell: " + err)
             nets = {}
         else:
             if bb.left != 0 or bb.bottom != 0:
-                errs.append("prBoundary does not start at 0,0: %s" % bb.to_dtype(DBU))
+                errs.append("boundary does not start at 0,0: %s" % bb.to_dtype(DBU))
             nets = layout_nets(ly, cell, bb)
 
     for lef in lefs:
         tag = lef.split("/")[-1]
+        if not os.path.isfile(lef):
+            errs.append("%s: no such LEF file" % lef)
+            continue
         m = parse_macro(tokens(lef), name)
         if m is None:
             errs.append("%s: no MACRO %s" % (tag, name))
@@ -187,7 +189,7 @@ def main(argv):
         if bb is not None:
             if m["size"] != (bb.width(), bb.height()):
                 sz = m["size"]
-                errs.append("%s: SIZE %s differs from prBoundary %.3f x %.3f" % (
+                errs.append("%s: SIZE %s differs from boundary %.3f x %.3f" % (
                     tag, "missing" if sz is None else "%.3f x %.3f" % (sz[0] * DBU, sz[1] * DBU),
                     bb.width() * DBU, bb.height() * DBU))
         if m["origin"] != (0, 0):
@@ -214,8 +216,10 @@ def main(argv):
                         if pin in nm:
                             own.insert(p)
                     out = (pr - own).area() * DBU * DBU
-                    errs.append("%s: pin %s not on one %s shape labelled %s (%.6f um2 outside)" % (
-                        tag, where, layer, pin, out))
+                    under = sorted(set(x for p, nm in nets[layer] if pr.overlapping(db.Region(p)).count()
+                                       for x in (nm or {"(unlabelled)"})))
+                    errs.append("%s: pin %s not on one %s shape labelled %s (%.6f um2 outside; overlaps %s)" % (
+                        tag, where, layer, pin, out, " ".join(under) or "nothing"))
                     continue
                 p, nm = on[0]
                 if pin not in nm:
@@ -230,7 +234,7 @@ def main(argv):
     with open(rpt, "w") as f:
         f.write("lefcheck %s: GDS %s, LEF %s\n" % (name, gds.split("/")[-1], " ".join(l.split("/")[-1] for l in lefs)))
         if bb is not None:
-            f.write("prBoundary %.3f x %.3f\n" % (bb.width() * DBU, bb.height() * DBU))
+            f.write("boundary %.3f x %.3f (layer %s)\n" % (bb.width() * DBU, bb.height() * DBU, blayers))
         f.write("errors %d\n" % len(errs))
         for e in errs:
             f.write("error " + e + "\n")

@@ -9,29 +9,19 @@
 #             beside the kit tap and inv_1                       (top cell phys_abut)
 #
 # The array is written flat (one cell).
-# Cells are placed by their prBoundary (236/0); the cell's boundary must start at 0,0.
+# Cells are placed by their boundary box (236/0 or Magic's 235/4), which must start at 0,0.
 # Kit cells are only instanced from the kit GDS into the array under build/.
 import sys
 import klayout.db as db
+from physlib import boundary
 
 TAP = "sky130_fd_sc_hs__tapvpwrvgnd_1"
 INV = "sky130_fd_sc_hs__inv_1"
-BOUNDARY = db.LayerInfo(236, 0)
 
 
 def fail(msg):
     sys.stderr.write("mkarray: " + msg + "\n")
     sys.exit(2)
-
-
-def boundary_box(layout, cell):
-    li = layout.find_layer(BOUNDARY)
-    if li is None:
-        return None
-    r = db.Region(cell.begin_shapes_rec(li))
-    if r.is_empty():
-        return None
-    return r.bbox()
 
 
 def main(argv):
@@ -49,11 +39,11 @@ def main(argv):
         if not src.has_cell(name):
             fail("no cell %s in %s" % (name, path))
         sc = src.cell(name)
-        bb = boundary_box(src, sc)
+        bb, _, err = boundary(src, sc)
         if bb is None:
-            fail("cell %s has no prBoundary 236/0" % name)
+            fail("cell %s: %s" % (name, err))
         if bb.left != 0 or bb.bottom != 0:
-            fail("cell %s prBoundary does not start at 0,0: %s" % (name, bb.to_dtype(src.dbu)))
+            fail("cell %s boundary does not start at 0,0: %s" % (name, bb.to_dtype(src.dbu)))
         tc = out.create_cell(name)
         tc.copy_tree(sc)
         w = int(round(bb.width() * src.dbu / out.dbu))

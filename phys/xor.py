@@ -3,13 +3,14 @@
 #   python3 phys/xor.py CELL_GDS CELL_NAME REPORT KIT_GDS [KIT_GDS ...]
 #
 # Layers diff 65/20, poly 66/20, li1 67/20, met1 68/20. A kit cell is "equal" when
-# the XOR of all four layers is empty with the prBoundary (236/0) lower-left corners
+# the XOR of all four layers is empty with the boundary (236/0 or 235/4) lower-left corners
 # aligned, in any of the orientations N, FN (mirror x), FS (mirror y), S (rotate 180).
-# Cells without a prBoundary are aligned by their bounding box.
+# Cells without a boundary are aligned by their bounding box.
 # Also fails when our cell has no shape on one of the four layers (a vacuous compare).
 # Exit 0 = no kit cell equal; 1 = equal kit cell found or empty layer; 2 = run error.
 import sys
 import klayout.db as db
+from physlib import boundary
 
 LAYERS = [("diff", 65, 20), ("poly", 66, 20), ("li1", 67, 20), ("met1", 68, 20)]
 ORIENT = [("N", db.Trans(0, False, 0, 0)), ("FN", db.Trans(2, True, 0, 0)),
@@ -27,9 +28,8 @@ def regions(layout, cell):
             r = r.transformed(db.ICplxTrans(layout.dbu / DBU))
         r.merge()
         out.append(r)
-    li = layout.find_layer(236, 0)
-    bb = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
-    if bb.empty():
+    bb, _, _ = boundary(layout, cell)
+    if bb is None:
         bb = cell.bbox()
     if abs(layout.dbu - DBU) > 1e-9:
         bb = bb.transformed(db.ICplxTrans(layout.dbu / DBU))
@@ -88,7 +88,7 @@ def main(argv):
             f.write("equal %s %s\n" % (r[1], r[2]))
         f.write("closest (area um2, cell, orientation, diff poly li1 met1):\n")
         for r in results[:5]:
-            f.write("  %.4f %s %s %s\n" % (r[0], r[1], r[2], " ".join("%.4f" % a for a in r[3])))
+            f.write("  %.6f %s %s %s\n" % (r[0], r[1], r[2], " ".join("%.6f" % a for a in r[3])))
         f.write("PASS\n" if ok else "FAIL\n")
     c = results[0] if results else None
     print("xor %s: %d equal kit cells of %d; closest %s %s %.4f um2" % (

@@ -20,7 +20,7 @@ source [file join $here simlib.tcl]
 
 set o [simlib::opts $argv [dict create netlist "" out build/cfglat_1/writefight.rpt run build/wf \
     corners "tt_025C_1v80 ss_100C_1v60" steps 12 margin 0.20 gatecorner ss_100C_1v60 \
-    cell cfglat_1 lib sky130_mz_ef slew 0.1 cload 5f settle 3.0 grid 0.005 hmaxf 10.0 wmaxw 4.0 \
+    pwscan 1 cell cfglat_1 lib sky130_mz_ef slew 0.1 cload 5f settle 3.0 grid 0.005 hmaxf 10.0 wmaxw 4.0 \
     mode main corner "" part "" pw ""]]
 dict with o {}
 
@@ -134,6 +134,20 @@ proc bisect {lo hi okhi cmd} {
     return [list $lo $hi $trace]
 }
 
+# Shortest writing WL pulse (50 %-50 %) at the netlist's sizes, by bisection between the ramp and 4 ns
+# (at most -steps simulations, 1 ps resolution). Returns {fails writes}; writes = "none" if 4 ns does not write.
+proc pw_bisect {nl c dir tag} {
+    global steps slew
+    set lo [expr {$slew / 0.6}]
+    set hi 4.0
+    if {![lindex [write_sim $nl $c $dir $hi ${tag}_max] 0]} { return [list $hi none] }
+    for {set s 0} {$s < $steps && $hi - $lo > 0.0015} {incr s} {
+        set mid [expr {round(($lo + $hi) / 2 * 1000) / 1000.0}]
+        if {[lindex [write_sim $nl $c $dir $mid ${tag}_$s] 0]} { set hi $mid } else { set lo $mid }
+    }
+    return [list $lo $hi]
+}
+
 proc try_holder {nl c dir pw tag mode w s} {
     return [lindex [write_sim [grow_holders $nl $dir $mode $w] $c $dir $pw ${tag}_$s] 0]
 }
@@ -173,6 +187,11 @@ proc do_corner {nl cname} {
         set h0 [simlib::role_width $nl [dict get $ro [expr {$dir eq "w0" ? "P1" : "P2"}]]]
         lassign [write_sim $nl $c $dir $pw ${tag}_drawn] ok vq vqn
         dict set r $dir drawn [list $ok $vq $vqn]
+        # shortest writing WL pulse at drawn sizes (information: compare with the Liberty), 1 ps resolution
+        if {$::pwscan} {
+            lassign [pw_bisect $nl $c $dir ${tag}_pw] plo phi
+            dict set r $dir pwmin [list $plo $phi]
+        }
         dict set r $dir h0 $h0
         if {$ok} {
             foreach mode {both one} {
@@ -227,7 +246,7 @@ foreach cn $corners {
     file delete $part
     set cmd [list [info nameofexecutable] [info script] -mode corner -corner $cn -part $part -netlist $netlist \
         -run $run -steps $steps -slew $slew -cload $cload -settle $settle -grid $grid -hmaxf $hmaxf -wmaxw $wmaxw \
-        -lib $lib -pw $pw]
+        -lib $lib -pw $pw -pwscan $pwscan]
     lappend pipes $cn [open |[concat $cmd [list 2>@1]] r]
 }
 set res {}
@@ -305,6 +324,11 @@ foreach cn $corners {
         set h0 [dict get $dd h0]
         lappend L [format "    %s drawn sizes: %s (Q %.3f V, Q_N %.3f V at the check)" $dir [expr {$ok ? "writes" : "DOES NOT WRITE"}] $vq $vqn]
         chk "write_drawn_${cn}_$dir" $ok [format "Q %.3f V, Q_N %.3f V" $vq $vqn]
+        if {[dict exists $dd pwmin]} {
+            lassign [dict get $dd pwmin] plo phi
+            lappend L [format "    %s shortest writing WL pulse at these sizes: %s ns (fails at %.3f ns); WL pulse used / shortest = %s" \
+                $dir [expr {$phi eq "none" ? "> 4" : [format %.3f $phi]}] $plo [expr {$phi eq "none" ? "-" : [format %.2f [expr {[dict get $r pw] / $phi}]]}]]
+        }
         foreach mode {both one} {
             if {![dict exists $dd hold_$mode]} continue
             lassign [dict get $dd hold_$mode] lo hi tr

@@ -37,3 +37,5 @@ export CORE_MARGIN      ?= 2
 
 export OR_SEED ?= 7
 export PDN_TCL = $(MZ_ROOT)/flow/block/pdn.tcl
+export PRE_CTS_TCL = $(MZ_ROOT)/flow/block/pre_cts.tcl
+export POST_FLOORPLAN_TCL = $(MZ_ROOT)/flow/block/post_floorplan.tcl

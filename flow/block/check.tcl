@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+# check.tcl GATE ARGS...: the block's gates. Prints one line "PASS gate: ..." or "FAIL gate: ...",
+# exit 0 on PASS, 1 on FAIL, 2 on bad use.
+#   drt LOG                 the last "DRT-0199 Number of violations = N" of the detailed-route log: N == 0
+#   cells DEF PATTERN...    every placed component's master matches one of the glob PATTERNs
+#   sta STA_RPT             every "slack <corner> <max|min> S" has S >= 0, every "limits <corner> violators N" has N == 0
+#   pinaccess RPT MIN       every "pin <name> aps N ..." line has N >= MIN (and there is at least one)
+#   drc RPT                 every "<tool> errors N" line has N == 0 (at least one such line)
+#   lvs NETGEN_OUT          netgen's final result is a unique match, no pin mismatch
+proc rd { p } { set f [open $p]; set t [read $f]; close $f; return $t }
+proc done { ok gate msg } {
+  puts "[expr { $ok ? "PASS" : "FAIL" }] $gate: $msg"
+  exit [expr { $ok ? 0 : 1 }]
+}
+set argv [lassign $argv gate]
+switch -- $gate {
+  drt {
+    lassign $argv log
+    set n ""
+    foreach {- v} [regexp -all -inline {DRT-0199\]\s+Number of violations = (\d+)} [rd $log]] { set n $v }
+    if { $n eq "" } { done 0 drt "no DRT-0199 violation count in [file tail $log] (detailed route did not finish)" }
+    done [expr { $n == 0 }] drt "$n violation(s) after detailed routing (last DRT-0199)"
+  }
+  cells {
+    set pats [lassign $argv def]
+    set t [rd $def]
+    if { ![regexp {(?s)\nCOMPONENTS (\d+) ;(.*?)\nEND COMPONENTS} $t -> n body] } { done 0 cells "no COMPONENTS in [file tail $def]" }
+    set count [dict create]; set bad {}
+    foreach {- inst master} [regexp -all -inline {\n\s*-\s+(\S+)\s+(\S+)} $body] {
+      dict incr count $master
+      set ok 0
+      foreach p $pats { if { [string match $p $master] } { set ok 1; break } }
+      if { !$ok } { lappend bad "$inst ($master)" }
+    }
+    set summary [join [lmap {m k} $count { string cat "$k $m" }] ", "]
+    if { [llength $bad] } { done 0 cells "[llength $bad] instance(s) of masters not allowed: [lrange $bad 0 4]; all: $summary" }
+    done 1 cells "$n components: $summary"
+  }
+  sta {
+    lassign $argv rptf
+    set t [rd $rptf]; set bad {}; set seen 0
+    foreach {- c d s} [regexp -all -inline -line {^slack (\S+) (max|min) (\S+)$} $t] {
+      incr seen
+      if { ![string is double -strict $s] || $s < 0 } { lappend bad "$c $d slack $s" }
+    }
+    foreach {- c n} [regexp -all -inline -line {^limits (\S+) violators (\d+)$} $t] {
+      incr seen
+      if { $n != 0 } { lappend bad "$c $n limit violator(s)" }
+    }
+    if { !$seen } { done 0 sta "no slack lines in [file tail $rptf]" }
+    if { [llength $bad] } { done 0 sta [join $bad "; "] }
+    done 1 sta "setup and hold slack >= 0 and no limit violators at every corner"
+  }
+  pinaccess {
+    lassign $argv rptf min
+    set t [rd $rptf]; set bad {}; set all {}
+    foreach {- p n} [regexp -all -inline -line {^pin (\S+) aps (\d+)} $t] {
+      lappend all "$p=$n"
+      if { $n < $min } { lappend bad "$p has $n" }
+    }
+    if { ![llength $all] } { done 0 pinaccess "no pin lines in [file tail $rptf]" }
+    if { [llength $bad] } { done 0 pinaccess "fewer than $min access points: [join $bad {, }] (all: $all)" }
+    done 1 pinaccess "every signal pin has >= $min access points ($all)"
+  }
+  drc {
+    lassign $argv rptf
+    set t [rd $rptf]; set bad {}; set all {}
+    foreach {- tool n} [regexp -all -inline -line {^(\S+) errors (\S+)$} $t] {
+      lappend all "$tool $n"
+      if { ![string is integer -strict $n] || $n != 0 } { lappend bad "$tool $n" }
+    }
+    if { ![llength $all] } { done 0 drc "no '<tool> errors N' lines in [file tail $rptf]" }
+    if { [llength $bad] } { done 0 drc "errors: [join $bad {, }]" }
+    done 1 drc "0 errors ([join $all {, }])"
+  }
+  lvs {
+    lassign $argv outf
+    set t [rd $outf]
+    if { ![regexp {Final result:\s*([^\n]*)} $t -> fin] } { done 0 lvs "no final result in [file tail $outf]" }
+    if { ![string match "Circuits match uniquely*" $fin] } { done 0 lvs "final result: $fin" }
+    if { [regexp {Cells have no pins in common|pin mismatch|Pin mismatch|Netlists do not match|do not match} $t m] } { done 0 lvs "match, but netgen says: $m" }
+    done 1 lvs "circuits match uniquely"
+  }
+  default { puts "usage: check.tcl drt|cells|sta|pinaccess|drc|lvs ..."; exit 2 }
+}

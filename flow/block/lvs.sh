@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# lvs.sh RESULTS_DIR TOP CELL_SPICE WORKDIR REPORT: LVS of the routed block (no `make lvs` of the flow).
+# layout   : Magic extracts RESULTS_DIR/6_final.gds (flow/block/lvs_extract.tcl)
+# schematic: write_verilog -include_pwr_gnd of 6_final.odb without tap/fill (flow/block/lvs_verilog.tcl)
+#            + CELL_SPICE, the cell's hand schematic (transistors, independent of the layout)
+# netgen with the kit's sky130A_setup.tcl (which ignores hs fill/tap classes); gate: unique match.
+set -u
+res=$1; top=$2; spice=$3; work=$4; rpt=$5
+check=${BLK_CHECK:-tclsh flow/block/check.tcl}
+remove=${LVS_REMOVE:-sky130_fd_sc_hs__tapvpwrvgnd_* sky130_fd_sc_hs__fill_*}
+gds=${LVS_GDS:-$res/6_final.gds}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+t0=$(date +%s)
+rm -f "$work/$top.lay.spice" "$work/$top.sch.v" "$work/lvs.out"
+MZ_ODB=$res/6_final.odb MZ_OUT=$work/$top.sch.v MZ_REMOVE="$remove" \
+  openroad -no_init -exit flow/block/lvs_verilog.tcl > "$work/verilog.log" 2>&1
+gdsabs=$(cd "$(dirname "$gds")" && pwd)/$(basename "$gds")
+( cd "$work" && rm -f *.ext && MZ_GDS=$gdsabs MZ_TOP=$top MZ_OUT=$work/$top.lay.spice \
+  magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "$OLDPWD/flow/block/lvs_extract.tcl" \
+  > "$work/extract.log" 2>&1 < /dev/null )
+spiceabs=$(cd "$(dirname "$spice")" && pwd)/$(basename "$spice")
+cat > "$work/lvs.tcl" <<NG
+set lay [readnet spice $work/$top.lay.spice]
+set sch [readnet spice $spiceabs]
+readnet verilog $work/$top.sch.v \$sch
+lvs "\$lay $top" "\$sch $top" $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl $work/lvs.out
+NG
+if [ -s "$work/$top.lay.spice" ] && [ -s "$work/$top.sch.v" ]; then
+  ( cd "$work" && netgen -batch source "$work/lvs.tcl" > "$work/netgen.log" 2>&1 < /dev/null )
+fi
+{ echo "# lvs.rpt: $top, $(basename "$gds") (Magic extraction) vs $(basename "$res")/6_final.odb write_verilog + $(basename "$spice") (flow/block/lvs.sh)"
+  echo "layout devices: $(grep -c '^X' "$work/$top.lay.spice" 2>/dev/null), schematic instances: $(grep -cE '^\s*sky130_mz_ef__' "$work/$top.sch.v" 2>/dev/null)"
+  grep -E "^(Number of devices|Number of nets|Circuits match|Netlists do not match|Final result|Cell pin lists)" "$work/lvs.out" 2>/dev/null | tail -8
+} > "$rpt"
+s=0
+$check lvs "$work/lvs.out" >> "$rpt" 2>/dev/null || s=1
+[ -f "$work/lvs.out" ] || echo "FAIL lvs: netgen wrote no result (see $work)" >> "$rpt"
+echo "runtime lvs $(( $(date +%s) - t0 )) s" >> "$rpt"
+cat "$rpt"
+exit $s

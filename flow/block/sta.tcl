@@ -1,0 +1,58 @@
+# sta.tcl: sign-off STA of the routed block at both corners of spec/block.spec (openroad -exit).
+# Each corner: its Liberty (MZ_LIB_<CORNER> + the hs tt Liberty, which only links: the block holds
+# no hs cell with timing arcs) and its own extraction of 6_final.odb with the corner's OpenRCX rules.
+# Env: MZ_ROOT, MZ_SPEC, MZ_RESULTS (ORFS results dir), MZ_OUT (dir for spef and sta.rpt),
+#      MZ_LIB_TT, MZ_LIB_SS, FLOW_HOME, PDK_ROOT, PDK.
+source $::env(MZ_ROOT)/flow/block/spec.tcl
+set spec [mz_read_spec $::env(MZ_SPEC)]
+set corners [mz_spec_get $spec corners]
+set platform $::env(FLOW_HOME)/platforms/sky130hs
+set out $::env(MZ_OUT)
+set rpt [open $out/sta.rpt w]
+proc say { line } { global rpt; puts $rpt $line; puts $line }
+
+define_corners {*}$corners
+foreach c $corners {
+  read_liberty -corner $c $platform/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+  read_liberty -corner $c $::env(MZ_LIB_[string toupper $c])
+}
+read_db $::env(MZ_RESULTS)/6_final.odb
+read_sdc $::env(MZ_RESULTS)/6_final.sdc
+
+say "# sta.rpt: sign-off STA of [mz_spec_get $spec design] (flow/block/sta.tcl)"
+foreach c $corners {
+  lassign [dict get [mz_spec_get $spec rcx] $c] root rel
+  switch $root {
+    platform { set rules $platform/$rel }
+    pdk { set rules $::env(PDK_ROOT)/$::env(PDK)/$rel }
+    default { error "spec rcx: unknown root $root" }
+  }
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $rules
+  write_spef $out/$c.spef
+  set lib [file tail $::env(MZ_LIB_[string toupper $c])]
+  say "corner $c liberty $lib rcx [file tail $rules]"
+}
+foreach c $corners { read_spef -corner $c $out/$c.spef }
+
+say "used clock [get_name [get_clocks *]] period [get_property [get_clocks *] period]"
+foreach c $corners {
+  foreach d {max min} {
+    # the body runs inside with_output_to_variable (no caller variables): pass it as a built list
+    sta::with_output_to_variable v [list report_checks -corner $c -path_delay $d \
+      -format full_clock_expanded -fields {slew cap}]
+    set slack ""
+    regexp {\n\s*(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)} $v -> slack
+    if { $slack eq "" } { set slack none }
+    say "slack $c $d $slack"
+    lappend details "== $c $d\n$v"
+  }
+  sta::with_output_to_variable v [list report_check_types -corner $c -violators \
+    -max_slew -max_capacitance -max_fanout -min_pulse_width]
+  set nviol [regexp -all {VIOLATED} $v]
+  say "limits $c violators $nviol"
+  lappend details "== $c limits\n$v"
+}
+puts $rpt "\n# details"
+puts $rpt [join $details "\n"]
+close $rpt

@@ -1,0 +1,272 @@
+# indep/compare.tcl: compare a Liberty with the independent simulation (indep/sim.tcl output).
+#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only arc]
+# -only arc: just the BL->Q cell_rise / cell_fall entries (the one-arc check).
+# Exit 0 when every entry is within its tolerance, 1 otherwise.
+#
+# Points: tables of delay, transition and internal power at input slew SLEW and load LOAD (the
+# simulation's, 0.1 ns and 5 fF), bilinear interpolation; constraint and pulse-width tables at
+# CSLEW (0.01 ns, an index point) on both pins; input power at SLEW.
+# Tolerance of each entry: |liberty - sim| <= max(rel * |sim|, abs), see tolerances below.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here liberty.tcl]
+
+namespace eval cmp {
+    variable rows {}
+    variable nfail 0
+    # kind -> {rel abs(SI) unit-name unit-scale}
+    variable tols {
+        delay      {0.05 2e-12    ps 1e-12}
+        transition {0.05 2e-12    ps 1e-12}
+        constraint {0.02 3e-12    ps 1e-12}
+        mpw        {0.02 3e-12    ps 1e-12}
+        cap        {0.05 0.02e-15 fF 1e-15}
+        power      {0.05 0.3e-15  fJ 1e-15}
+        inpower    {0.10 0.1e-15  fJ 1e-15}
+        leak       {0.02 0.05e-12 pW 1e-12}
+    }
+}
+
+proc cmp::tol {kind sim} {
+    variable tols
+    lassign [dict get $tols $kind] rel abs
+    return [expr {max($rel * abs($sim), $abs)}]
+}
+
+# one entry: lib and sim in SI; alts: list of {damage-name value} for the detection columns
+proc cmp::entry {name kind lib sim {alts {}}} {
+    variable rows
+    variable nfail
+    variable tols
+    set t [cmp::tol $kind $sim]
+    set ok [expr {abs($lib - $sim) <= $t}]
+    if {!$ok} { incr nfail }
+    set det {}
+    foreach a $alts {
+        lassign $a dn v
+        if {$v eq ""} { lappend det "$dn -"; continue }
+        lappend det "$dn [expr {abs($v - $sim) > $t ? "caught" : "NOT"}]"
+    }
+    lappend rows [list $name $kind $lib $sim $t $ok $det]
+}
+
+proc cmp::text_entry {name want got} {
+    variable rows
+    variable nfail
+    set ok [expr {$want eq $got}]
+    if {!$ok} { incr nfail }
+    lappend rows [list $name text $got $want 0 $ok {}]
+}
+
+proc cmp::read_meas {file} {
+    set m {}
+    set f [open $file r]
+    foreach line [split [read $f] \n] {
+        if {[llength $line] >= 2} { dict set m [lindex $line 0] [lrange $line 1 end] }
+    }
+    close $f
+    return $m
+}
+
+# value of a table at a point, and the table's smallest value
+proc cmp::tab {L g type point} {
+    set c [lib::children $g $type]
+    if {[llength $c] == 0} { return {} }
+    set t [lib::table $L [lindex $c 0]]
+    set all {}
+    foreach r [dict get $t rows] { lappend all {*}$r }
+    return [list [lib::eval_tdict $t $point] [tcl::mathfunc::min {*}$all]]
+}
+
+proc cmp::swapname {t} {
+    return [string map {rise fall fall rise} $t]
+}
+
+proc cmp::main {argv} {
+    variable rows
+    variable nfail
+    variable tols
+    array set o {-only all -report ""}
+    array set o $argv
+    set L [lib::read $o(-lib)]
+    set M [cmp::read_meas $o(-meas)]
+    set u [lib::units $L]
+    set ut [dict get $u time]; set uc [dict get $u cap]; set ue [dict get $u energy]; set ul [dict get $u leak]
+    set slew [dict get $M info/slew]; set load [dict get $M info/load]; set cslew [dict get $M info/cslew]
+    set P [lib::point [expr {$slew / $ut}] [expr {$load / $uc}]]
+    set PC [lib::point [expr {$cslew / $ut}] 0]
+    set cell [lindex [lib::children $L cell] 0]
+    set missing {}
+    # --- conventions the benches assume
+    if {$o(-only) eq "all"} {
+        foreach {a v} {slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+                       slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+                       input_threshold_pct_rise 50 input_threshold_pct_fall 50
+                       output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_derate_from_library 1} {
+            set x [lib::attr $L $a]
+            cmp::text_entry "library $a" $v [expr {$x eq "" ? "absent" : [format %g $x]}]
+        }
+    }
+    # --- the flattened model file against the kit's combined .lib (BL -> Q delays, 0.1 %)
+    dict for {k v} $M {
+        if {[regexp {^guard/(.*)$} $k -> what]} {
+            cmp::text_entry "models: flat vs combined .lib $what" "<0.1%" [expr {abs($v) < 0.001 ? "<0.1%" : [format %.3f%% [expr {100 * $v}]]}]
+        }
+    }
+    # --- arcs: delay, transition, sense, internal power
+    foreach O {Q Q_N} {
+        set pin [lib::pin $cell $O]
+        foreach in {BL WL} {
+            if {$o(-only) eq "arc" && ($O ne "Q" || $in ne "BL")} continue
+            set tg [lib::timings $pin $in]
+            if {[llength $tg] == 0} { cmp::text_entry "$in->$O timing group" present absent; continue }
+            set tg [lindex $tg 0]
+            set tables [expr {$o(-only) eq "arc" ? {cell_rise cell_fall} : {cell_rise cell_fall rise_transition fall_transition}}]
+            foreach t $tables {
+                set v [cmp::tab $L $tg $t $P]
+                if {$v eq ""} { cmp::text_entry "$in->$O $t" present absent; continue }
+                set kind [expr {[string match cell_* $t] ? "delay" : "transition"}]
+                set sw [cmp::tab $L $tg [cmp::swapname $t] $P]
+                set lv [expr {[lindex $v 0] * $ut}]
+                cmp::entry "$in->$O $t" $kind $lv [dict get $M arc/$in/$O/$t] \
+                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] \
+                         [list swap [expr {$sw eq "" ? "" : [lindex $sw 0] * $ut}]] [list min [expr {[lindex $v 1] * $ut}]]]
+            }
+            if {$o(-only) eq "arc"} continue
+            set tt [lib::attr $tg timing_type combinational]
+            set ts [lib::attr $tg timing_sense]
+            if {$in eq "BL"} {
+                cmp::text_entry "$in->$O timing_type" combinational $tt
+                cmp::text_entry "$in->$O timing_sense" [dict get $M sense/BL/$O] $ts
+            } else {
+                cmp::text_entry "$in->$O timing_type" rising_edge $tt
+                cmp::text_entry "$in->$O timing_sense" non_unate [expr {$ts eq "" ? "non_unate" : $ts}]
+            }
+            set ip {}
+            foreach g [lib::children $pin internal_power] {
+                if {[lib::attr $g related_pin] eq $in} { set ip $g }
+            }
+            if {$ip eq ""} { cmp::text_entry "$in->$O internal_power" present absent; continue }
+            foreach t {rise_power fall_power} {
+                set v [cmp::tab $L $ip $t $P]
+                set sw [cmp::tab $L $ip [cmp::swapname $t] $P]
+                set lv [expr {[lindex $v 0] * $ue}]
+                cmp::entry "$in->$O $t" power $lv [dict get $M pow/$in/$O/$t] \
+                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] \
+                         [list swap [expr {[lindex $sw 0] * $ue}]] [list min [expr {[lindex $v 1] * $ue}]]]
+            }
+        }
+    }
+    if {$o(-only) eq "all"} {
+        # --- constraints of BL against WL falling, at CSLEW
+        set bl [lib::pin $cell BL]
+        foreach {tt key} {setup_falling setup hold_falling hold} {
+            set tg [lib::timings $bl WL $tt]
+            if {[llength $tg] == 0} { cmp::text_entry "BL $tt" present absent; continue }
+            set tg [lindex $tg 0]
+            set other [lindex [lib::timings $bl WL [expr {$key eq "setup" ? "hold_falling" : "setup_falling"}]] 0]
+            foreach t {rise_constraint fall_constraint} e {rise fall} {
+                set v [cmp::tab $L $tg $t $PC]
+                set sw [cmp::tab $L $tg [cmp::swapname $t] $PC]
+                set ot [cmp::tab $L $other $t $PC]
+                set lv [expr {[lindex $v 0] * $ut}]
+                cmp::entry "BL $tt $t" constraint $lv [dict get $M $key/$e] \
+                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] \
+                         [list swap [expr {[lindex $sw 0] * $ut}]] \
+                         [list min [expr {$key eq "setup" ? [lindex $ot 0] * $ut : ""}]]]
+            }
+        }
+        # --- min pulse width of WL (high pulse)
+        set wl [lib::pin $cell WL]
+        set tg [lib::timings $wl WL min_pulse_width]
+        if {[llength $tg] == 0} { cmp::text_entry "WL min_pulse_width" present absent } else {
+            set v [cmp::tab $L [lindex $tg 0] rise_constraint $PC]
+            set lv [expr {[lindex $v 0] * $ut}]
+            cmp::entry "WL min_pulse_width rise_constraint" mpw $lv [dict get $M mpw/WL] \
+                [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min [expr {[lindex $v 1] * $ut}]]]
+        }
+        # --- input pins: capacitance (worst of the stored values) and internal power (mean)
+        foreach pn {BL WL} {
+            set pin [lib::pin $cell $pn]
+            set cr [expr {max([dict get $M cap/$pn/rise/0], [dict get $M cap/$pn/rise/1])}]
+            set cf [expr {max([dict get $M cap/$pn/fall/0], [dict get $M cap/$pn/fall/1])}]
+            set lr [expr {[lib::attr $pin rise_capacitance 0] * $uc}]
+            set lf [expr {[lib::attr $pin fall_capacitance 0] * $uc}]
+            set lc [expr {[lib::attr $pin capacitance 0] * $uc}]
+            cmp::entry "$pn rise_capacitance" cap $lr $cr [list [list x2 [expr {2 * $lr}]] [list /2 [expr {$lr / 2}]] [list swap $lf] [list min ""]]
+            cmp::entry "$pn fall_capacitance" cap $lf $cf [list [list x2 [expr {2 * $lf}]] [list /2 [expr {$lf / 2}]] [list swap $lr] [list min ""]]
+            cmp::entry "$pn capacitance" cap $lc [expr {($cr + $cf) / 2}] [list [list x2 [expr {2 * $lc}]] [list /2 [expr {$lc / 2}]] [list swap ""] [list min ""]]
+            set ip [lindex [lib::children $pin internal_power] 0]
+            if {$ip eq ""} { cmp::text_entry "$pn internal_power" present absent; continue }
+            foreach t {rise_power fall_power} e {rise fall} {
+                set v [cmp::tab $L $ip $t $P]
+                set sw [cmp::tab $L $ip [cmp::swapname $t] $P]
+                set lv [expr {[lindex $v 0] * $ue}]
+                set sv [expr {([dict get $M inpow/$pn/$e/0] + [dict get $M inpow/$pn/$e/1]) / 2}]
+                cmp::entry "$pn $t (input)" inpower $lv $sv \
+                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap [expr {[lindex $sw 0] * $ue}]] [list min [expr {[lindex $v 1] * $ue}]]]
+            }
+        }
+        # --- leakage per when-state and the cell value (mean of the states)
+        set states {}
+        dict for {k v} $M { if {[regexp {^leak/([01]{3})/total$} $k -> s]} { lappend states $s } }
+        set sum 0.0
+        set seen {}
+        foreach g [lib::children $cell leakage_power] {
+            set w [lib::attr $g when]
+            set hit {}
+            foreach s $states {
+                lassign [split $s ""] b e q
+                set x [string map {& && | || + || * &&} $w]
+                set x [regsub -all {\mQ_N\M} $x [expr {!$q}]]
+                set x [regsub -all {\mQ\M} $x $q]
+                set x [regsub -all {\mBL\M} $x $b]
+                set x [regsub -all {\mWL\M} $x $e]
+                if {[expr $x]} { lappend hit $s }
+            }
+            if {[llength $hit] != 1} { cmp::text_entry "leakage when $w" "one state" "[llength $hit] states"; continue }
+            lappend seen $hit
+            set lv [expr {[lib::attr $g value] * $ul}]
+            set sv [dict get $M leak/$hit/total]
+            cmp::entry "leakage $w" leak $lv $sv [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min ""]]
+        }
+        foreach s $states {
+            if {$s ni $seen} { cmp::text_entry "leakage state BL,WL,Q=$s" present absent }
+            set sum [expr {$sum + [dict get $M leak/$s/total]}]
+        }
+        set lv [expr {[lib::attr $cell cell_leakage_power 0] * $ul}]
+        cmp::entry "cell_leakage_power (mean)" leak $lv [expr {$sum / [llength $states]}] \
+            [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min ""]]
+    }
+    # --- report
+    set out {}
+    lappend out "indep: $o(-lib) vs independent simulation ([dict get $M info/netlist], [dict get $M info/corner])"
+    lappend out [format "  point: slew %g ns, load %g fF (other output %g fF); constraints and pulse width at %g ns" \
+                     [expr {$slew * 1e9}] [expr {$load * 1e15}] [expr {[dict get $M info/c0] * 1e15}] [expr {$cslew * 1e9}]]
+    lappend out "  tolerance: |liberty - sim| <= max(rel x |sim|, abs); damage columns: would a Liberty value"
+    lappend out "  doubled (x2), halved (/2), swapped with its rise/fall partner (swap), or the table minimum /"
+    lappend out "  the hold value in a setup entry (min) be caught by that tolerance?"
+    lappend out [format "  %-38s %10s %10s %8s %7s  %-4s %s" entry liberty sim diff tol result damages]
+    foreach r $rows {
+        lassign $r name kind lib sim t ok det
+        if {$kind eq "text"} {
+            lappend out [format "  %-38s %10s %10s %8s %7s  %-4s" $name $lib $sim "" "" [expr {$ok ? "ok" : "FAIL"}]]
+            continue
+        }
+        lassign [dict get $tols $kind] rel abs un us
+        set d [expr {$sim != 0 ? 100.0 * ($lib - $sim) / abs($sim) : 0}]
+        lappend out [format "  %-38s %8.4f%-2s %8.4f%-2s %7.2f%% %7.3f  %-4s %s" $name [expr {$lib / $us}] $un \
+                         [expr {$sim / $us}] $un $d [expr {$t / $us}] [expr {$ok ? "ok" : "FAIL"}] [join $det ", "]]
+    }
+    lappend out "  tolerances: [join [lmap {k v} $tols {format "%s %g%%/%g%s" $k [expr {100 * [lindex $v 0]}] [expr {[lindex $v 1] / [lindex $v 3]}] [lindex $v 2]}] {; }]"
+    lappend out [expr {$nfail ? "FAIL: $nfail entries outside tolerance" : "PASS: [llength $rows] entries within tolerance"}]
+    set text [join $out \n]
+    if {$o(-report) ne ""} {
+        file mkdir [file dirname $o(-report)]
+        set f [open $o(-report) w]; puts $f $text; close $f
+    }
+    puts $text
+    exit [expr {$nfail ? 1 : 0}]
+}
+
+cmp::main $argv

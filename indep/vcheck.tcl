@@ -1,0 +1,142 @@
+# indep/vcheck.tcl: check the Verilog view against the Liberty.
+#   tclsh indep/vcheck.tcl -lib TT.lib -v VIEW.v [-report FILE] [-tb TB.v -rundir DIR]
+# 1. Reparse every specify statement and compare its numbers with the Liberty tables evaluated at
+#    input slew 0.1 ns, load 0.005 pF (bilinear), constraints at 0.1 ns on both pins: equal within
+#    0.0005 ns (the view prints 3 decimals). Every timing group of the Liberty must be in the
+#    specify block and every specify statement must name a Liberty entry.
+# 2. With -tb: compile the view with Icarus (-gspecify), run the testbench, and compare the
+#    output delays it prints ("EDGE <in> <in-edge> <out> <out-edge> <delay ns>") with the Liberty
+#    (within 0.0015 ns: 1 ps time precision on both ends plus the 3-decimal rounding).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here liberty.tcl]
+
+array set o {-lib "" -v "" -report "" -tb "" -rundir build/indep/verilog}
+array set o $argv
+set L [lib::read $o(-lib)]
+set P [lib::point 0.1 0.005]
+set fails {}
+set out {}
+set n 0
+
+proc val {g type} {
+    global L P
+    set c [lib::children $g $type]
+    if {[llength $c] == 0} { return "" }
+    return [lib::eval_table $L [lindex $c 0] $P]
+}
+
+proc check {what spec lib {tol 0.0005}} {
+    global fails out n
+    incr n
+    if {$lib eq ""} { lappend fails "$what: no Liberty table"; return }
+    set d [expr {abs($spec - $lib)}]
+    set ok [expr {$d <= $tol + 1e-12}]
+    lappend out [format "  %-44s verilog %8.4f  liberty %8.5f  %s" $what $spec $lib [expr {$ok ? "ok" : "FAIL"}]]
+    if {!$ok} { lappend fails [format "%s: verilog %.4f != liberty %.5f" $what $spec $lib] }
+}
+
+set f [open $o(-v) r]; set src [read $f]; close $f
+regsub -all {//[^\n]*} $src "" src
+set used {}
+foreach {all mod body} [regexp -all -inline {module\s+(\w+)(.*?)endmodule} $src] {
+    set cell [lib::cell $L $mod]
+    if {![regexp {specify(.*?)endspecify} $body -> spec]} { lappend fails "$mod: no specify block"; continue }
+    set data [lib::attr [lindex [lib::children $cell latch] 0] data_in]
+    foreach st [split $spec ";"] {
+        set st [string trim [regsub -all {\s+} $st " "]]
+        if {$st eq ""} continue
+        set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+        if {[regexp "^\\((\\w+) (-?)=> (\\w+)\\) = \\(($num), ($num)\\)\$" $st -> in neg outp r fl]} {
+            set t [lib::timings [lib::pin $cell $outp] $in combinational]
+            if {[llength $t] == 0} { lappend fails "$mod: ($in => $outp) has no Liberty arc"; continue }
+            set t [lindex $t 0]
+            set sense [lib::attr $t timing_sense]
+            if {($neg eq "-") != ($sense eq "negative_unate")} { lappend fails "$mod: ($in => $outp) polarity '$neg' vs $sense" }
+            check "$mod ($in => $outp) rise" $r [val $t cell_rise]
+            check "$mod ($in => $outp) fall" $fl [val $t cell_fall]
+            lappend used "$outp/$in/combinational"
+        } elseif {[regexp "^\\((posedge|negedge) (\\w+) => \\((\\w+) (\[-+\]):\\s*(\\w+)\\)\\) = \\(($num), ($num)\\)\$" $st -> e in outp pol d r fl]} {
+            set tt [expr {$e eq "posedge" ? "rising_edge" : "falling_edge"}]
+            set t [lib::timings [lib::pin $cell $outp] $in $tt]
+            if {[llength $t] == 0} { lappend fails "$mod: ($e $in => $outp) has no Liberty arc"; continue }
+            if {$d ne $data} { lappend fails "$mod: ($e $in => $outp) data $d, latch data_in $data" }
+            set t [lindex $t 0]
+            check "$mod ($e $in => $outp) rise" $r [val $t cell_rise]
+            check "$mod ($e $in => $outp) fall" $fl [val $t cell_fall]
+            lappend used "$outp/$in/$tt"
+        } elseif {[regexp "^\\\$setuphold\\((posedge|negedge) (\\w+), (posedge|negedge) (\\w+), ($num), ($num)\\)\$" $st -> re ref de dp s h]} {
+            set kind [expr {$re eq "negedge" ? "falling" : "rising"}]
+            set c [expr {$de eq "posedge" ? "rise_constraint" : "fall_constraint"}]
+            set pin [lib::pin $cell $dp]
+            set ts [lib::timings $pin $ref setup_$kind]
+            set th [lib::timings $pin $ref hold_$kind]
+            if {[llength $ts] == 0 || [llength $th] == 0} { lappend fails "$mod: $st: no Liberty setup/hold"; continue }
+            check "$mod setup_$kind $dp $c" $s [val [lindex $ts 0] $c]
+            check "$mod hold_$kind $dp $c" $h [val [lindex $th 0] $c]
+            lappend used "$dp/$ref/setup_$kind/$c" "$dp/$ref/hold_$kind/$c"
+        } elseif {[regexp "^\\\$width\\((posedge|negedge) (\\w+), ($num)\\)\$" $st -> e p w]} {
+            set t [lib::timings [lib::pin $cell $p] $p min_pulse_width]
+            if {[llength $t] == 0} { lappend fails "$mod: $st: no Liberty min_pulse_width"; continue }
+            set c [expr {$e eq "posedge" ? "rise_constraint" : "fall_constraint"}]
+            check "$mod min_pulse_width $p $c" $w [val [lindex $t 0] $c]
+            lappend used "$p/$p/min_pulse_width/$c"
+        } else {
+            lappend fails "$mod: specify statement not understood: $st"
+        }
+    }
+    # every Liberty timing group (and constraint table) must appear
+    foreach pin [lib::children $cell pin] {
+        set pn [lib::name $pin]
+        foreach t [lib::children $pin timing] {
+            set rel [lib::attr $t related_pin]
+            set tt [lib::attr $t timing_type combinational]
+            if {[string match setup_* $tt] || [string match hold_* $tt] || $tt eq "min_pulse_width"} {
+                foreach c {rise_constraint fall_constraint} {
+                    if {[llength [lib::children $t $c]] && "$pn/$rel/$tt/$c" ni $used} {
+                        lappend fails "$mod: Liberty $tt $c of $pn vs $rel missing from specify"
+                    }
+                }
+            } elseif {"$pn/$rel/$tt" ni $used} {
+                lappend fails "$mod: Liberty arc $rel -> $pn ($tt) missing from specify"
+            }
+        }
+    }
+}
+
+# Icarus: compile (and run the testbench)
+if {$o(-tb) ne ""} {
+    file mkdir $o(-rundir)
+    set exe [file join $o(-rundir) tb.vvp]
+    if {[catch {exec iverilog -gspecify -o $exe $o(-tb) $o(-v) 2>@1} msg]} {
+        lappend fails "iverilog: $msg"
+    } else {
+        lappend out "  iverilog -gspecify: compiled"
+        if {[catch {exec vvp -n $exe} sim]} { lappend fails "vvp: $sim" } else {
+            set cell [lindex [lib::children $L cell] 0]
+            set nev 0
+            foreach line [split $sim \n] {
+                if {![regexp {^EDGE (\w+) (rise|fall) (\w+) (rise|fall) ([-0-9.eE+]+)} $line -> in ie outp oe d]} continue
+                incr nev
+                set pin [lib::pin $cell $outp]
+                set t [expr {$in eq "WL" ? [lib::timings $pin $in rising_edge] : [lib::timings $pin $in combinational]}]
+                check "icarus $in $ie -> $outp $oe" $d [val [lindex $t 0] cell_$oe] 0.0015
+            }
+            if {$nev == 0} { lappend fails "testbench printed no EDGE lines: $sim" }
+            if {[string match *FAIL* $sim]} { lappend fails "testbench: [lsearch -all -inline [split $sim \n] *FAIL*]" }
+        }
+    }
+}
+
+set text "vcheck: $o(-v) vs $o(-lib) (slew 0.1 ns, load 0.005 pF, constraints 0.1 ns)\n[join $out \n]\n"
+if {[llength $fails]} {
+    append text "FAIL: [llength $fails]\n  [join $fails "\n  "]\n"
+} else {
+    append text "PASS: $n numbers equal to the Liberty within tolerance\n"
+}
+puts -nonewline $text
+if {$o(-report) ne ""} {
+    file mkdir [file dirname $o(-report)]
+    set f [open $o(-report) w]; puts -nonewline $f $text; close $f
+}
+exit [expr {[llength $fails] ? 1 : 0}]

@@ -1,0 +1,89 @@
+# mk/block.mk: the routed test block mz_cfg4x4 (tests/cases/mz_cfg4x4.v, 16 x our cell) through
+# OpenROAD-flow-scripts on sky130hs, and its sign-off steps. Scripts in flow/block/, values in spec/block.spec.
+#   make block      ORFS flow in build/block/ (2 cores, fixed seed), then gates: last DRT-0199 count = 0,
+#                   only our cells + hs tap/fill in the block, STA at tt (nominal RC) and ss (max RC)
+#                   -> build/block/block.rpt, sta.rpt
+#   make block-drc  merged 6_final.gds: routing on the kit layers, pins x/16 copied to x/20, kit KLayout deck
+#                   (feol beol offgrid floating_met) and Magic drc(full) -> build/block/drc.rpt
+#   make block-lvs  Magic extracts 6_final.gds; netgen compares it with write_verilog -include_pwr_gnd
+#                   (tap/fill removed) + the cell's hand schematic -> build/block/lvs.rpt
+#   make pinaccess  pin_access on the placed block: access points per pin of our cell -> build/block/pinaccess.rpt
+# Sweep (later): make block FLOW_VARIANT=u60 CORE_UTILIZATION=60 PLACE_DENSITY=0.7 (reports in build/block/u60/).
+
+BLK          := $(BUILD)/block
+BLK_DESIGN   := mz_cfg4x4
+FLOW_VARIANT ?= base
+BLK_OUT      := $(if $(filter base,$(FLOW_VARIANT)),$(BLK),$(BLK)/$(FLOW_VARIANT))
+BLK_RES       = $(BLK)/results/sky130hs/$(BLK_DESIGN)/$(FLOW_VARIANT)
+BLK_LOGS      = $(BLK)/logs/sky130hs/$(BLK_DESIGN)/$(FLOW_VARIANT)
+
+# views of our cell: layout outputs of `make layout`, Liberty as committed (else the regenerated copy)
+BLK_GDS    ?= $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
+BLK_LEF    ?= $(BUILD)/$(CELL)/$(LIB)__$(CELL).lef
+BLK_LIB_TT ?= $(firstword $(wildcard views/$(LIB)__tt_025C_1v80.lib) $(BUILD)/lib/$(LIB)__tt_025C_1v80.lib)
+BLK_LIB_SS ?= $(firstword $(wildcard views/$(LIB)__ss_100C_1v60.lib) $(BUILD)/lib/$(LIB)__ss_100C_1v60.lib)
+BLK_SPICE  ?= cells/$(CELL)/$(LIB)__$(CELL).spice
+# kit cells allowed in the block: physical only (no timing arcs), see flow/block/config.mk
+BLK_KIT_CELLS := sky130_fd_sc_hs__tapvpwrvgnd_1 sky130_fd_sc_hs__fill_*
+PA_MIN_AP  ?= 16
+PA_GATE    ?= 2
+BLK_CHECK   = tclsh flow/block/check.tcl
+BLK_PY     ?= $(or $(PYTHON_EXE),python3)
+
+BLK_ORFS_IN := tests/cases/$(BLK_DESIGN).v spec/block.spec mk/block.mk \
+  $(addprefix flow/block/,config.mk post_synth.tcl pre_cts.tcl post_floorplan.tcl pdn.tcl \
+    spec.tcl make_sdc.tcl make_rc.tcl fix_lyt.tcl)
+
+BLK_ORFS = $(MAKE) --no-print-directory -C $(BLK) -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(REPO)/flow/block/config.mk WORK_HOME=. FLOW_VARIANT=$(FLOW_VARIANT) NUM_CORES=2 \
+  MZ_ROOT=$(REPO) MZ_BLOCK=$(REPO)/$(BLK) MZ_CELL_LEF=$(abspath $(BLK_LEF)) MZ_CELL_GDS=$(abspath $(BLK_GDS)) \
+  MZ_LIB_TT=$(abspath $(BLK_LIB_TT)) MZ_LIB_SS=$(abspath $(BLK_LIB_SS)) \
+  KLAYOUT_TECH_FILE=$(REPO)/$(BLK)/sky130hs_fixed.lyt
+
+.PHONY: block block-drc block-lvs pinaccess block-clean
+block: $(BLK_OUT)/block.ok
+block-drc: $(BLK_OUT)/drc.ok
+block-lvs: $(BLK_OUT)/lvs.ok
+pinaccess: $(BLK_OUT)/pinaccess.ok
+
+# ORFS from scratch whenever an input changed (its own make does not see our views change)
+$(BLK_OUT)/orfs.ok: $(BLK_GDS) $(BLK_LIB_TT) $(BLK_LIB_SS) $(BLK_ORFS_IN)
+	@mkdir -p $(BLK_OUT)
+	@rm -f $@
+	tclsh flow/block/fix_lyt.tcl $(FLOW_HOME)/platforms/sky130hs/sky130hs.lyt $(BLK)/sky130hs_fixed.lyt
+	tclsh flow/block/make_sdc.tcl spec/block.spec $(BLK)/$(BLK_DESIGN).sdc
+	tclsh flow/block/make_rc.tcl spec/block.spec $(BLK)/layer_rc.tcl
+	rm -rf $(foreach d,results logs objects reports,$(BLK)/$(d)/sky130hs/$(BLK_DESIGN)/$(FLOW_VARIANT))
+	@t0=$$(date +%s); \
+	if ! $(BLK_ORFS) finish > $(BLK_OUT)/orfs.log 2>&1; then tail -25 $(BLK_OUT)/orfs.log; echo "FAIL block: ORFS stopped (see $(BLK_OUT)/orfs.log)"; exit 1; fi; \
+	echo "runtime orfs $$(( $$(date +%s) - t0 )) s" > $@
+
+$(BLK_OUT)/block.ok: $(BLK_OUT)/orfs.ok flow/block/check.tcl flow/block/sta.tcl
+	@rm -f $@
+	@t0=$$(date +%s); r=$(BLK_OUT)/block.rpt; s=0; \
+	{ echo "# block.rpt: $(BLK_DESIGN) variant $(FLOW_VARIANT), cell views $(BLK_GDS) $(BLK_LEF) $(BLK_LIB_TT) $(BLK_LIB_SS)"; \
+	  cat $(BLK_OUT)/orfs.ok; } > $$r; \
+	$(BLK_CHECK) drt $(BLK_LOGS)/5_2_route.log >> $$r || s=1; \
+	$(BLK_CHECK) cells $(BLK_RES)/6_final.def '$(LIB)__*' $(BLK_KIT_CELLS) >> $$r || s=1; \
+	MZ_ROOT=$(REPO) MZ_SPEC=spec/block.spec MZ_RESULTS=$(BLK_RES) MZ_OUT=$(BLK_OUT) \
+	  MZ_LIB_TT=$(BLK_LIB_TT) MZ_LIB_SS=$(BLK_LIB_SS) openroad -no_init -exit flow/block/sta.tcl > $(BLK_OUT)/sta.log 2>&1 || s=1; \
+	$(BLK_CHECK) sta $(BLK_OUT)/sta.rpt >> $$r || s=1; \
+	grep -E '^(slack|limits|corner) ' $(BLK_OUT)/sta.rpt >> $$r; \
+	echo "runtime checks+sta $$(( $$(date +%s) - t0 )) s" >> $$r; \
+	cat $$r; [ $$s = 0 ] && touch $@
+
+$(BLK_OUT)/drc.ok: $(BLK_OUT)/orfs.ok flow/block/gds_prep.py flow/block/drc.sh flow/block/check.tcl phys/drc.tcl phys/magic_drc.tcl
+	@rm -f $@; mkdir -p $(BLK_OUT)/drc
+	@BLK_CHECK='$(BLK_CHECK)' flow/block/drc.sh $(BLK_RES)/6_final.gds $(BLK_DESIGN) $(BLK_OUT)/drc $(BLK_OUT)/drc.rpt && touch $@
+
+$(BLK_OUT)/lvs.ok: $(BLK_OUT)/orfs.ok $(BLK_SPICE) flow/block/lvs.sh flow/block/lvs_extract.tcl flow/block/lvs_verilog.tcl flow/block/check.tcl
+	@rm -f $@; mkdir -p $(BLK_OUT)/lvs
+	@BLK_CHECK='$(BLK_CHECK)' flow/block/lvs.sh $(BLK_RES) $(BLK_DESIGN) $(BLK_SPICE) $(BLK_OUT)/lvs $(BLK_OUT)/lvs.rpt && touch $@
+
+$(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl flow/block/check.tcl
+	@rm -f $@; mkdir -p $(BLK_OUT)/pinaccess
+	@BLK_CHECK='$(BLK_CHECK)' flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
+	  $(BLK_OUT)/pinaccess $(BLK_OUT)/pinaccess.rpt && touch $@
+
+block-clean:
+	rm -rf $(BLK)

@@ -1,0 +1,54 @@
+# mk/phys.mk: physical sign-off gates of one cell (scripts in phys/).
+#   make drc       cell between two hs tap cells: Magic drc(full) + kit KLayout deck
+#                  -> $(BUILD)/$(CELL)/drc_magic.rpt, drc_klayout.rpt
+#   make abut      abutment array (itself, mirrored, rows sharing VPWR/VGND, hs tap, inv_1)
+#                  -> $(BUILD)/$(CELL)/abut_magic.rpt, abut_klayout.rpt
+#   make xor       diff/poly/li1/met1 XOR against every hd and hs kit cell -> xor.rpt
+#   make lefcheck  LEF pins on same-net layout shapes, SIZE = boundary box -> lefcheck.rpt
+#   make phys      all four;  make phys-test  the tests/test_phys_*.sh
+# Each gate writes its report, then fails when the report says FAIL.
+# Another cell or a stand-in: make drc PHYS_NAME=... PHYS_GDS=... PHYS_LEF=...
+
+PYTHON_EXE   ?= python3
+PDK          ?= sky130A
+PHYS_NAME    ?= $(LIB)__$(CELL)
+PHYS_GDS     ?= $(BUILD)/$(CELL)/$(PHYS_NAME).gds
+PHYS_LEF     ?= $(BUILD)/$(CELL)/$(PHYS_NAME).lef $(wildcard views/$(PHYS_NAME).lef)
+PHYS_RPT     ?= $(BUILD)/$(CELL)
+PHYS_WORK    ?= $(BUILD)/phys/$(CELL)
+PHYS_HS_GDS  := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+PHYS_HD_GDS  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+PHYS_DRC      = tclsh phys/drc.tcl
+
+.PHONY: drc abut xor lefcheck phys phys-test
+
+# $(1) taps|abut, $(2) report prefix
+define phys_drc_recipe
+	@mkdir -p $(PHYS_WORK) $(PHYS_RPT)
+	$(PYTHON_EXE) phys/mkarray.py $(1) $(PHYS_GDS) $(PHYS_NAME) $(PHYS_HS_GDS) $(PHYS_WORK)/$(1).gds
+	@s=0; \
+	$(PHYS_DRC) -tool magic -gds $(PHYS_WORK)/$(1).gds -top phys_$(1) -rpt $(PHYS_RPT)/$(2)_magic.rpt -work $(PHYS_WORK) || s=1; \
+	$(PHYS_DRC) -tool klayout -gds $(PHYS_WORK)/$(1).gds -top phys_$(1) -rpt $(PHYS_RPT)/$(2)_klayout.rpt -work $(PHYS_WORK) || s=1; \
+	exit $$s
+endef
+
+drc: $(PHYS_GDS)
+	$(call phys_drc_recipe,taps,drc)
+
+abut: $(PHYS_GDS)
+	$(call phys_drc_recipe,abut,abut)
+
+xor: $(PHYS_GDS)
+	@mkdir -p $(PHYS_RPT)
+	$(PYTHON_EXE) phys/xor.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_RPT)/xor.rpt $(PHYS_HD_GDS) $(PHYS_HS_GDS)
+
+lefcheck: $(PHYS_GDS) $(PHYS_LEF)
+	@mkdir -p $(PHYS_RPT)
+	$(PYTHON_EXE) phys/lefcheck.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_RPT)/lefcheck.rpt $(PHYS_LEF)
+
+# all four gates run; fails if any failed
+phys:
+	@s=0; for g in drc abut xor lefcheck; do $(MAKE) --no-print-directory $$g || s=1; done; exit $$s
+
+phys-test:
+	@s=0; for t in tests/test_phys_*.sh; do bash $$t || s=1; done; exit $$s

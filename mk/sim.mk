@@ -1,0 +1,29 @@
+# mk/sim.mk: simulation sign-off of the cell on its extracted netlist (ngspice driven by Tcl; Icarus for the model).
+#   make writefight         write-fight study and gate   -> $(BUILD)/$(CELL)/writefight.rpt (run folder $(BUILD)/wf)
+#   make writefight-commit  copy that report to cells/$(CELL)/writefight.rpt (committed)
+#   make vecsim             vectors, ngspice vs Verilog   -> $(BUILD)/$(CELL)/vecsim.rpt   (run folder $(BUILD)/vec)
+#   make test-sim           the tests of both gates (tests/test_sim_*.sh)
+# Both gates take the WL min_pulse_width from views/$(LIB)__<corner>.lib (1 ns, stated, while it is missing).
+
+SIM_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
+SIM_MODELS  := $(BUILD)/models/tt.spice $(BUILD)/models/ss.spice
+SIM_VEC     := tests/cases/sim/$(CELL).vec
+
+.PHONY: writefight writefight-commit vecsim test-sim
+
+# the extracted netlist is written by the layout step (with the GDS)
+$(SIM_NETLIST): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
+
+writefight: $(SIM_NETLIST) $(SIM_MODELS)
+	tclsh sim/writefight.tcl -netlist $(SIM_NETLIST) -out $(BUILD)/$(CELL)/writefight.rpt -run $(BUILD)/wf \
+	  -cell $(CELL) -lib $(LIB) > $(BUILD)/wf.log 2>&1; s=$$?; grep -E '^(CHECK|GATE)' $(BUILD)/$(CELL)/writefight.rpt || tail -5 $(BUILD)/wf.log; exit $$s
+
+writefight-commit: writefight
+	cp $(BUILD)/$(CELL)/writefight.rpt cells/$(CELL)/writefight.rpt
+
+vecsim: $(SIM_NETLIST) $(SIM_MODELS)
+	tclsh sim/vecsim.tcl -netlist $(SIM_NETLIST) -vec $(SIM_VEC) -out $(BUILD)/$(CELL)/vecsim.rpt -run $(BUILD)/vec \
+	  -cell $(CELL) -lib $(LIB) > $(BUILD)/vec.log 2>&1; s=$$?; grep -E 'FAIL|^GATE' $(BUILD)/$(CELL)/vecsim.rpt || tail -5 $(BUILD)/vec.log; exit $$s
+
+test-sim: $(SIM_NETLIST) $(SIM_MODELS)
+	@s=0; for t in tests/test_sim_*.sh; do bash $$t || s=1; done; exit $$s

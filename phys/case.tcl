@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# Run one physical-gate test case (tests/cases/phys/*.case) on a cell.
+#
+#   tclsh phys/case.tcl -case FILE -name CELL -gds GDS -lef "LEF [LEF...]" -work DIR
+#
+# Case file, one statement a line ('#' starts a comment):
+#   gate drc|abut|lefcheck|xor       the gate to run (drc/abut run Magic and KLayout)
+#   damage MODE ARGS...              optional damaged copy made by phys/damage.py:
+#       spacing LAYER DELTA | edgetab LAYER SIDE DIST      (on the cell's GDS)
+#       kitcopy hs|hd KITCELL ORIENT EDIT                  (a kit cell under our name)
+#       lefmove PIN DIR SHIFT | lefsize DW DH              (on the first LEF)
+#   expect pass|fail                 every tool of the gate must give this outcome
+#   expect_text TOOL TEXT            the report of TOOL (magic|klayout|lefcheck|xor) contains TEXT
+# Prints "ok NAME: ..." or "bad NAME: reason"; exit 0 when the case behaves as expected.
+# A tool run error (no result) never counts as the expected outcome.
+
+array set opt {-case {} -name {} -gds {} -lef {} -work {}}
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { puts stderr "case.tcl: unknown option $k"; exit 2 }
+    set opt($k) $v
+}
+set here [file dirname [file normalize [info script]]]
+set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set kit(hs) [file join $env(FLOW_HOME) platforms sky130hs gds sky130_fd_sc_hs.gds]
+set kit(hd) [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+
+set cname [file rootname [file tail $opt(-case)]]
+set work [file normalize [file join $opt(-work) $cname]]
+file delete -force $work
+file mkdir $work
+
+proc bad {msg} {
+    global cname
+    puts "bad $cname: $msg"
+    exit 1
+}
+
+set gate ""
+set damage {}
+set expect ""
+set texts {}
+set f [open $opt(-case)]
+foreach line [split [read $f] \n] {
+    set line [string trim [lindex [split $line #] 0]]
+    if {$line eq ""} continue
+    set key [lindex $line 0]
+    set rest [lrange $line 1 end]
+    switch -- $key {
+        gate { set gate $rest }
+        damage { set damage $rest }
+        expect { set expect $rest }
+        expect_text {
+            if {![regexp {^expect_text\s+(\S+)\s+(.*)$} $line -> tool text]} { bad "expect_text TOOL TEXT" }
+            lappend texts $tool $text
+        }
+        default { bad "unknown statement '$key'" }
+    }
+}
+close $f
+if {$gate ni {drc abut lefcheck xor} || $expect ni {pass fail}} { bad "case needs gate and expect" }
+
+set gds [file normalize $opt(-gds)]
+set lefs {}
+foreach l $opt(-lef) { lappend lefs [file normalize $l] }
+set name $opt(-name)
+
+proc run {args} {
+    # returns exit code; output to the log
+    global work
+    set rc [catch {exec {*}$args >>& [file join $work case.log] < /dev/null} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [lindex [dict get $opts -errorcode] 0]
+    if {$ec eq "CHILDSTATUS"} { return [lindex [dict get $opts -errorcode] 2] }
+    return 2
+}
+
+# damaged copy
+if {[llength $damage]} {
+    set mode [lindex $damage 0]
+    set a [lrange $damage 1 end]
+    set dmg [file join $work damaged]
+    switch -- $mode {
+        spacing - edgetab {
+            set rc [run $py $here/damage.py $mode $gds $name $dmg.gds {*}$a]
+            set gds $dmg.gds
+        }
+        kitcopy {
+            set rc [run $py $here/damage.py kitcopy $kit([lindex $a 0]) [lindex $a 1] $name $dmg.gds {*}[lrange $a 2 end]]
+            set gds $dmg.gds
+        }
+        lefmove {
+            set rc [run $py $here/damage.py lefmove [lindex $lefs 0] $gds $name $dmg.lef {*}$a]
+            set lefs [list $dmg.lef]
+        }
+        lefsize {
+            set rc [run $py $here/damage.py lefsize [lindex $lefs 0] $name $dmg.lef {*}$a]
+            set lefs [list $dmg.lef]
+        }
+        default { bad "unknown damage $mode" }
+    }
+    if {$rc != 0} { bad "damage '$damage' could not be made (see $work/case.log)" }
+}
+
+# the gate
+set outcomes {}
+set reports {}
+switch -- $gate {
+    drc - abut {
+        set mode [expr {$gate eq "drc" ? "taps" : "abut"}]
+        if {[run $py $here/mkarray.py $mode $gds $name $kit(hs) $work/array.gds]} { bad "array not built" }
+        foreach tool {magic klayout} {
+            set r $work/$tool.rpt
+            lappend outcomes $tool [run tclsh $here/drc.tcl -tool $tool -gds $work/array.gds \
+                -top phys_$mode -rpt $r -work $work]
+            lappend reports $tool $r
+        }
+    }
+    lefcheck {
+        set r $work/lefcheck.rpt
+        lappend outcomes lefcheck [run $py $here/lefcheck.py $gds $name $r {*}$lefs]
+        lappend reports lefcheck $r
+    }
+    xor {
+        set r $work/xor.rpt
+        lappend outcomes xor [run $py $here/xor.py $gds $name $r $kit(hd) $kit(hs)]
+        lappend reports xor $r
+    }
+}
+
+set want [expr {$expect eq "pass" ? 0 : 1}]
+set summary {}
+foreach {tool rc} $outcomes {
+    if {$rc ni {0 1}} { bad "$tool run error (rc $rc, see $work)" }
+    set got [dict get {0 pass 1 fail} $rc]
+    if {$rc != $want} { bad "$tool gave $got, expected $expect (see $work)" }
+    lappend summary "$tool $got"
+}
+foreach {tool text} $texts {
+    if {![dict exists $reports $tool]} { bad "expect_text: gate $gate has no $tool report" }
+    set fh [open [dict get $reports $tool]]
+    set x [read $fh]
+    close $fh
+    if {[string first $text $x] < 0} { bad "$tool report lacks '$text'" }
+}
+puts "ok $cname: [join $summary {, }]"
+exit 0

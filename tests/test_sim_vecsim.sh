@@ -1,0 +1,66 @@
+#!/bin/bash
+# tests/test_sim_vecsim.sh: the vector-simulation gate (sim/vecsim.tcl) on the extracted netlist, damaged copies
+# of it and samples placed on Q's edge. Run from the repo root. Cases:
+#   real      the extracted netlist                                   -> PASS
+#   swap      BL and WL swapped in the subckt pin list                -> FAIL
+#   noN2      Q_N's storage pull-down (nfet Q_N-VGND, gate Q) removed -> FAIL (X at hold1_agr: the aggressor
+#             lifts Q_N, which nothing pulls back down)
+#   noNBNC    Q_N's write pull-down (stack XNB+XNC) removed           -> FAIL
+#   mid       extra sample where Q crosses 0.5 VDD while writing 1 (tt)   -> FAIL, that sample X
+#   before    extra sample 10 ps before Q crosses 0.8 VDD                 -> FAIL, that sample X
+#   after     extra sample 10 ps after Q crosses 0.8 VDD                  -> PASS
+name=sim_vecsim
+BUILD=${BUILD:-build}
+NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
+VEC=tests/cases/sim/cfglat_1.vec
+T=$BUILD/vec/test
+LOG=$T/test.log
+TT=tt_025C_1v80
+mkdir -p $T
+: > $LOG
+fail() { echo "FAIL $name: $*"; exit 1; }
+[ -f "$NET" ] || fail "no extracted netlist $NET (make layout)"
+
+# vs <case> <netlist> <vec> [corners]: runs the gate, leaves $T/<case>.rpt, returns its exit code
+vs() {
+    tclsh sim/vecsim.tcl -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -corners "${4:-$TT ss_100C_1v60}" >> $LOG 2>&1
+}
+sample() { awk -v s=$1 '$1==s {print $NF}' $T/$2.rpt | head -1; }
+
+vs real "$NET" $VEC; rc=$?
+[ $rc -eq 0 ] || fail "real: exit $rc, want 0 (see $T/real.rpt)"
+
+tclsh sim/damage.tcl -in "$NET" -out $T/swap.spice -swap BL,WL >> $LOG || fail "damage.tcl"
+vs swap $T/swap.spice $VEC; rc=$?
+[ $rc -eq 1 ] || fail "swap: exit $rc, want 1"
+
+tclsh sim/damage.tcl -in "$NET" -out $T/noN2.spice -remove N2 >> $LOG || fail "damage.tcl"
+vs noN2 $T/noN2.spice $VEC; rc=$?
+[ $rc -eq 1 ] || fail "noN2: exit $rc, want 1"
+[ "$(sample hold1_agr noN2)" = X ] || fail "noN2: hold1_agr is not X"
+
+tclsh sim/damage.tcl -in "$NET" -out $T/noNBNC.spice -remove NB,NC >> $LOG || fail "damage.tcl"
+vs noNBNC $T/noNBNC.spice $VEC; rc=$?
+[ $rc -eq 1 ] || fail "noNBNC: exit $rc, want 1"
+
+# samples on Q's rising edge of the first write of 1 (WL rises at 3.0 ns, falls at 5.0 ns)
+t50=$(awk -v c=$TT '$1=="CROSS" && $2==c && $3=="Q" && $4=="rise" && $5=="0.5" && $6>3 && $6<5 {print $6; exit}' $T/run_real/crossings.txt)
+t80=$(awk -v c=$TT '$1=="CROSS" && $2==c && $3=="Q" && $4=="rise" && $5=="0.8" && $6>3 && $6<5 {print $6; exit}' $T/run_real/crossings.txt)
+[ -n "$t50" ] && [ -n "$t80" ] || fail "real: no Q rise crossings between 3 and 5 ns at $TT"
+for c in mid before after; do
+    case $c in
+        mid)    t=$t50 ;;
+        before) t=$(awk -v t=$t80 'BEGIN{printf "%.5f", t - 0.010}') ;;
+        after)  t=$(awk -v t=$t80 'BEGIN{printf "%.5f", t + 0.010}') ;;
+    esac
+    awk -v t=$t '{print} $1=="3.0" && $2=="WL" && $3=="1" {printf "%s S probe\n", t}' $VEC > $T/$c.vec
+    grep -q " S probe" $T/$c.vec || fail "$c: could not insert the probe"
+    vs $c "$NET" $T/$c.vec $TT; rc=$?
+    got=$(awk '$1=="probe" {print $(NF-1), $NF}' $T/$c.rpt)
+    if [ $c = after ]; then
+        [ $rc -eq 0 ] && [ "${got##* }" = OK ] || fail "after (t $t): exit $rc, probe '$got'; want PASS"
+    else
+        [ $rc -eq 1 ] && [ "$got" = "FAIL X" ] || fail "$c (t $t): exit $rc, probe '$got'; want FAIL X"
+    fi
+done
+echo "PASS $name"
