@@ -130,14 +130,17 @@ namespace eval mz {
 namespace eval mz {
     # The hs cells' LEF gives the body pins as 0.25 um met1 squares on their rails (VNB at the
     # lower-left of VGND, VPB at the upper-left of VPWR); the platform's tech LEF has no well
-    # layers. Magic writes VNB/VPB on pwell/nwell, so rewrite those two ports the hs way.
+    # layers. Magic writes VNB/VPB on pwell/nwell, so rewrite those two ports the hs way
+    # (phys/lefcheck.py checks each square lies on its supply's rail).
     proc body_pins_hs_style {lef w} {
         variable row
         set p $row(power_pin)
         set h $row(height)
         set f [open $lef]; set text [read $f]; close $f
-        set sq(VNB) [format "        RECT 0.000 0.000 %.3f %.3f ;" $p $p]
-        set sq(VPB) [format "        RECT 0.000 %.3f %.3f %.3f ;" [expr {$h - $p}] $p $h]
+        # Squares kept inside the rails (the hs squares stick 5 nm out of them).
+        set r $row(rail_met1_hw)
+        set sq(VNB) [format "        RECT 0.000 0.000 %.3f %.3f ;" $p $r]
+        set sq(VPB) [format "        RECT 0.000 %.3f %.3f %.3f ;" [expr {$h - $r}] $p $h]
         foreach pin {VNB VPB} {
             set re "(  PIN $pin\n(?:\[^\n\]*\n)*?    PORT\n)      LAYER \[a-z\]+ ;\n(?:        RECT\[^\n\]*\n)+"
             set n [regsub $re $text "\\1      LAYER met1 ;\n$sq($pin)\n" text]

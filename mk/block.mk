@@ -30,7 +30,7 @@ PA_GATE    ?= 2
 BLK_CHECK   = tclsh flow/block/check.tcl
 BLK_PY     ?= $(or $(PYTHON_EXE),python3)
 
-BLK_ORFS_IN := tests/cases/$(BLK_DESIGN).v spec/block.spec mk/block.mk \
+BLK_ORFS_IN := tests/cases/$(BLK_DESIGN).v spec/block.spec \
   $(addprefix flow/block/,config.mk post_synth.tcl pre_cts.tcl post_floorplan.tcl pdn.tcl \
     spec.tcl make_sdc.tcl make_rc.tcl fix_lyt.tcl)
 
@@ -80,7 +80,7 @@ $(BLK_OUT)/lvs.ok: $(BLK_OUT)/orfs.ok $(BLK_SPICE) flow/block/lvs.sh flow/block/
 	@rm -f $@; mkdir -p $(BLK_OUT)/lvs
 	@BLK_CHECK='$(BLK_CHECK)' flow/block/lvs.sh $(BLK_RES) $(BLK_DESIGN) $(BLK_SPICE) $(BLK_OUT)/lvs $(BLK_OUT)/lvs.rpt && touch $@
 
-$(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl flow/block/check.tcl
+$(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl flow/block/pinaccess.sh flow/block/check.tcl
 	@rm -f $@; mkdir -p $(BLK_OUT)/pinaccess
 	@BLK_CHECK='$(BLK_CHECK)' flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
 	  $(BLK_OUT)/pinaccess $(BLK_OUT)/pinaccess.rpt && touch $@

@@ -10,7 +10,6 @@ INDEP_TT      := tt_025C_1v80
 # the committed tt Liberty; before it exists, the regenerated one
 INDEP_LIB_TT  := $(firstword $(wildcard views/$(LIB)__$(INDEP_TT).lib) $(BUILD)/lib/$(LIB)__$(INDEP_TT).lib)
 INDEP_PEX     := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
-INDEP_SCH     := cells/$(CELL)/$(LIB)__$(CELL).spice
 INDEP_DIR     := $(BUILD)/indep
 INDEP_MEAS    := $(INDEP_DIR)/$(INDEP_TT)/meas.txt
 INDEP_SRC     := indep/sim.tcl
@@ -25,11 +24,10 @@ INDEP_HS_LIB   = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v
 .PHONY: libcheck verilog vcheck indep indep-sim peer
 
 libcheck: lib
-	@mkdir -p $(BUILD)/$(CELL)
+	@mkdir -p $(BUILD)/$(CELL) $(INDEP_DIR)
 	@s=0; for c in $(CHAR_CORNERS); do \
 	  tclsh indep/libcheck.tcl views/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib $(BUILD)/$(CELL)/libcheck_$$c.rpt \
-	    | tail -n 1 | sed "s/^/libcheck $$c: /" || s=1; \
-	  [ -s $(BUILD)/$(CELL)/libcheck_$$c.rpt ] && grep -q '^PASS' $(BUILD)/$(CELL)/libcheck_$$c.rpt || s=1; \
+	    > $(INDEP_DIR)/libcheck_$$c.log 2>&1 || s=1; echo "libcheck $$c: $$(tail -n 1 $(INDEP_DIR)/libcheck_$$c.log)"; \
 	done; exit $$s
 
 # writes the committed view, then checks it (numbers, Icarus compile and delays)
@@ -38,18 +36,21 @@ verilog: $(INDEP_LIB_TT) $(INDEP_FUNC) indep/mkverilog.tcl indep/liberty.tcl
 	@$(MAKE) --no-print-directory vcheck
 
 vcheck:
-	@tclsh indep/vcheck.tcl -lib $(INDEP_LIB_TT) -v $(INDEP_VIEW_V) -tb $(INDEP_TB) -rundir $(INDEP_DIR)/verilog \
-	  -report $(BUILD)/$(CELL)/verilog.rpt | tail -n 1
+	@mkdir -p $(INDEP_DIR); tclsh indep/vcheck.tcl -lib $(INDEP_LIB_TT) -v $(INDEP_VIEW_V) -tb $(INDEP_TB) -rundir $(INDEP_DIR)/verilog \
+	  -report $(BUILD)/$(CELL)/verilog.rpt > $(INDEP_DIR)/vcheck.log 2>&1; s=$$?; tail -n 1 $(INDEP_DIR)/vcheck.log; exit $$s
 
-# simulation: the extracted netlist when it exists, else the hand schematic (the report names it)
+# simulation of the extracted netlist (written by the layout step with the GDS); never the hand
+# schematic, which has no junction or wiring capacitance (its delays are 5-19 % short)
+$(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 indep-sim: $(INDEP_MEAS)
-$(INDEP_MEAS): $(INDEP_SRC) $(BUILD)/models/tt.spice $(INDEP_SCH) $(wildcard $(INDEP_PEX))
-	@n=$(INDEP_PEX); [ -f $$n ] || { n=$(INDEP_SCH); echo "indep: no $(INDEP_PEX), simulating $$n"; }; \
-	tclsh indep/sim.tcl -corner $(INDEP_TT) -netlist $$n -models $(BUILD)/models/tt.spice \
-	  -guard $(INDEP_COMBINED) -dir $(INDEP_DIR)/$(INDEP_TT) -out $@
+$(INDEP_MEAS): $(INDEP_SRC) $(BUILD)/models/tt.spice $(INDEP_PEX)
+	@mkdir -p $(INDEP_DIR); tclsh indep/sim.tcl -corner $(INDEP_TT) -netlist $(INDEP_PEX) -models $(BUILD)/models/tt.spice \
+	  -guard $(INDEP_COMBINED) -dir $(INDEP_DIR)/$(INDEP_TT) -out $@ > $(INDEP_DIR)/sim.log 2>&1 \
+	  || { tail -n 5 $(INDEP_DIR)/sim.log; exit 1; }; tail -n 1 $(INDEP_DIR)/sim.log
 
 indep: $(INDEP_MEAS)
-	@tclsh indep/compare.tcl -lib $(INDEP_LIB_TT) -meas $(INDEP_MEAS) -report $(BUILD)/$(CELL)/indep.rpt | tail -n 1
+	@mkdir -p $(INDEP_DIR); tclsh indep/compare.tcl -lib $(INDEP_LIB_TT) -meas $(INDEP_MEAS) -report $(BUILD)/$(CELL)/indep.rpt \
+	  > $(INDEP_DIR)/compare.log 2>&1; s=$$?; tail -n 1 $(INDEP_DIR)/compare.log; exit $$s
 
 peer: $(INDEP_LIB_TT)
 	tclsh indep/peer.tcl -lib $(INDEP_LIB_TT) -cell $(LIB)__$(CELL) -lef views/$(LIB)__$(CELL).lef \

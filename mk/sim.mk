@@ -18,7 +18,8 @@ writefight: $(SIM_NETLIST) $(SIM_MODELS)
 	tclsh sim/writefight.tcl -netlist $(SIM_NETLIST) -out $(BUILD)/$(CELL)/writefight.rpt -run $(BUILD)/wf \
 	  -cell $(CELL) -lib $(LIB) > $(BUILD)/wf.log 2>&1; s=$$?; grep -E '^(CHECK|GATE)' $(BUILD)/$(CELL)/writefight.rpt || tail -5 $(BUILD)/wf.log; exit $$s
 
-writefight-commit: writefight
+writefight-commit:
+	-@$(MAKE) --no-print-directory writefight
 	cp $(BUILD)/$(CELL)/writefight.rpt cells/$(CELL)/writefight.rpt
 
 vecsim: $(SIM_NETLIST) $(SIM_MODELS)

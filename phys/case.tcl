@@ -20,6 +20,7 @@ foreach {k v} $argv {
     set opt($k) $v
 }
 set here [file dirname [file normalize [info script]]]
+if {![info exists env(PDK)]} { set env(PDK) sky130A }
 set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set kit(hs) [file join $env(FLOW_HOME) platforms sky130hs gds sky130_fd_sc_hs.gds]
 set kit(hd) [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]

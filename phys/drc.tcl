@@ -19,6 +19,7 @@ foreach {k v} $argv {
 }
 foreach k [array names opt] { if {$opt($k) eq ""} usage }
 
+if {![info exists env(PDK)]} { set env(PDK) sky130A }
 set pdk [file join $env(PDK_ROOT) $env(PDK)]
 set gds [file normalize $opt(-gds)]
 set work [file normalize $opt(-work)]
@@ -67,7 +68,8 @@ switch -- $tool {
             lappend errs [list $why $box]
         }
         if {[llength $errs] != $n} { fail_run "result count mismatch in $res" }
-        set style "drc(full), flattened"
+        set style "drc(full), flattened; errors = error boxes of drc listall why (tiles: one fault may give several)"
+        set detail "log [file join $opt(-work) [file tail $log]]"
     }
     klayout {
         set db [file join $work $top.lyrdb]
@@ -100,7 +102,8 @@ switch -- $tool {
             regexp {<value>[^<]*?\(([-0-9.,; ]+)\)} $it -> box
             lappend errs [list $cat $box]
         }
-        set style "sky130A_mr.drc feol beol offgrid floating_met"
+        set style "sky130A_mr.drc feol beol offgrid floating_met; errors = <item> count of the lyrdb"
+        set detail "lyrdb [file join $opt(-work) [file tail $db]]"
     }
     default usage
 }
@@ -115,6 +118,7 @@ puts $f "drc $tool ($style)"
 puts $f "input [file tail $gds] top $top"
 puts $f "errors $n"
 puts $f "runtime_s $secs"
+puts $f "details $detail"
 foreach r [lsort [array names per]] { puts $f "rule $per($r)\t$r" }
 foreach e [lrange $errs 0 19] { puts $f "at [lindex $e 1]\t[lindex $e 0]" }
 puts $f [expr {$n == 0 ? "PASS" : "FAIL"}]

@@ -29,6 +29,11 @@ MAP = {
     "pwell": ([(64, 44)], [(64, 59), (122, 16), (64, 44)]),
 }
 
+# Body pins: the hs cells' LEF (and ours, so the cells abut and connect alike in OpenROAD) give VNB and
+# VPB as small met1 squares on the VGND and VPWR rails; the platform's tech LEF has no well layers.
+# Such a square passes when it lies wholly on one met1 shape labelled with its supply and nothing else.
+BODY_RAIL = {"VNB": "VGND", "VPB": "VPWR"}
+
 
 def tokens(path):
     out = []
@@ -222,6 +227,9 @@ def main(argv):
                         tag, where, layer, pin, out, " ".join(under) or "nothing"))
                     continue
                 p, nm = on[0]
+                if pin in BODY_RAIL and layer == "met1" and nm == {BODY_RAIL[pin]}:
+                    lines.append("ok %s: %s (body pin on its %s rail, hs convention)" % (tag, where, BODY_RAIL[pin]))
+                    continue
                 if pin not in nm:
                     errs.append("%s: pin %s lies on a %s shape labelled %s, not %s" % (
                         tag, where, layer, " ".join(sorted(nm)) or "nothing", pin))

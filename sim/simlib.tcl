@@ -317,6 +317,12 @@ proc simlib::level {v vdd} {
 # The netlist to simulate: the extracted one when it exists, else the hand schematic (returns {path kind}).
 proc simlib::default_netlist {cell lib} {
     set pex [file join build $cell ${lib}__$cell.pex.spice]
-    if {[file exists $pex]} { return [list $pex extracted] }
+    if {[file exists $pex]} { return [list $pex "extracted, with parasitic C"] }
     return [list [file join cells $cell ${lib}__$cell.spice] schematic]
+}
+
+proc simlib::netlist_kind {path} {
+    if {[string match *.pex.spice $path]} { return "extracted, with parasitic C" }
+    if {[string match *.lvs.spice $path]} { return "extracted, no parasitics" }
+    return "given"
 }

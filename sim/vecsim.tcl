@@ -9,7 +9,8 @@
 # Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X. Icarus: the model's Q and Q_N at the same times.
 # m (the vector file's time unit) = WL min_pulse_width of views/<lib>__<corner>.lib at the bench slew; 1 ns without it.
 # Gate: every sample at every corner is 0 or 1 in both benches and the two are equal. Exit 0 PASS, 1 FAIL, 2 error.
-# Also prints CROSS lines: the times Q and Q_N cross 0.2/0.5/0.8 VDD (for the tests' limit cases).
+# Aggressor (AG events of the vector file): -qinj fC injected into Q and into Q_N over one ramp per edge.
+# Also writes CROSS lines: the times Q and Q_N cross 0.2/0.5/0.8 VDD (for the tests' limit cases).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]
@@ -176,7 +177,7 @@ proc crossings {rows col lvl} {
 if {$netlist eq ""} {
     lassign [simlib::default_netlist $cell $lib] netlist nlkind
 } else {
-    set nlkind given
+    set nlkind [simlib::netlist_kind $netlist]
 }
 file mkdir $run [file dirname $out]
 set nl [simlib::read_netlist $netlist]
@@ -228,9 +229,11 @@ set L {}
 set fail 0
 set ramp [expr {$slew / 0.6}]
 lappend L "Vector simulation of [dict get $nl name] (sim/vecsim.tcl)"
-lappend L "netlist: $netlist ($nlkind); vectors: $vec; model: $model (Icarus [lindex [split [exec iverilog -V 2>@1] \n] 0])"
+lappend L "netlist: $netlist ($nlkind); vectors: $vec; model: $model ([lindex [split [exec iverilog -V 2>@1] \n] 0])"
 lappend L "bench: BL, WL ideal PWL sources, linear ramps $slew ns 20-80 % (full [format %.3f $ramp] ns) centred on each event;"
 lappend L "  $cload on Q and on Q_N; ngspice gear, gmin 1e-15, step <= 5 ps. Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X (fails)."
+lappend L [format "  aggressor (AG events): %s fC injected into Q and into Q_N over one ramp per edge (+ on rise, - on fall)," $qinj]
+lappend L "  ngspice only. A sample passes when ngspice and the Verilog model give the same 0/1 on both outputs."
 set nsamp 0
 set RES {}
 set CROSS {}

@@ -46,7 +46,9 @@ proc write_sim {nl c dir pw tag} {
     lappend d ".include [file tail $cn]"
     lappend d "VPWR vpwr 0 $vdd"
     lappend d "Xdut bl wl 0 0 vpwr vpwr q qn $cell"
-    lappend d "VBL bl 0 $bl"
+    # BL moves from the old to the new value (same ramp) 0.5 ns before WL starts to rise
+    set blold [expr {$vdd - $bl}]
+    lappend d [format "VBL bl 0 PWL(0 %s 0.4000n %s %.4fn %s)" $blold $blold [expr {0.4 + $ramp}] $bl]
     lappend d [format "VWL wl 0 PWL(0 0 %.4fn 0 %.4fn %s %.4fn %s %.4fn 0)" $t1 [expr {$t1 + $ramp}] $vdd $t2 $vdd [expr {$t2 + $ramp}]]
     lappend d "CQ q 0 $cload"
     lappend d "CQN qn 0 $cload"
@@ -216,6 +218,13 @@ proc do_corner {nl cname} {
                 dict set r $dir writer [list $lo $hi [linsert $tr 0 [list $wmaxw 1]]]
             }
         }
+        # the WL pulse a margin would need: shortest writing pulse with the holder(s) at (1 + margin) x drawn
+        if {$::pwscan} {
+            foreach mode {both one} {
+                set nlh [grow_holders $nl $dir $mode [snap [expr {$h0 * (1 + $::margin)}]]]
+                dict set r $dir pwreq_$mode [pw_bisect $nlh $c $dir ${tag}_pq$mode]
+            }
+        }
     }
     return $r
 }
@@ -232,7 +241,7 @@ if {$mode eq "corner"} {
 if {$netlist eq ""} {
     lassign [simlib::default_netlist $cell $lib] netlist nlkind
 } else {
-    set nlkind given
+    set nlkind [simlib::netlist_kind $netlist]
 }
 file mkdir $run [file dirname $out]
 set nl [simlib::read_netlist $netlist]
@@ -246,7 +255,7 @@ foreach cn $corners {
     file delete $part
     set cmd [list [info nameofexecutable] [info script] -mode corner -corner $cn -part $part -netlist $netlist \
         -run $run -steps $steps -slew $slew -cload $cload -settle $settle -grid $grid -hmaxf $hmaxf -wmaxw $wmaxw \
-        -lib $lib -pw $pw -pwscan $pwscan]
+        -lib $lib -pw $pw -pwscan $pwscan -margin $margin]
     lappend pipes $cn [open |[concat $cmd [list 2>@1]] r]
 }
 set res {}
@@ -265,6 +274,7 @@ proc chk {name ok text} {
     lappend checks [format "CHECK %-28s %s  %s" $name [expr {$ok ? "PASS" : "FAIL"}] $text]
     if {!$ok} { set fail 1 }
 }
+proc pwtext {p} { if {$p eq "none"} { return "> 4" }; return [format %.3f $p] }
 proc trace_text {tr} {
     set l {}
     foreach t $tr { lappend l [format "%.3f:%s" [lindex $t 0] [expr {[lindex $t 1] ? "w" : "f"}]] }
@@ -273,9 +283,10 @@ proc trace_text {tr} {
 set ramp [expr {$slew / 0.6}]
 lappend L "Write fight of [dict get $nl name] (sim/writefight.tcl)"
 lappend L "netlist: $netlist ($nlkind)"
-lappend L "bench: BL an ideal DC source at the new value; WL one pulse, linear ramps of $slew ns 20-80 % (full ramp"
-lappend L [format "  %.3f ns), width between the 50 %% points; %s on Q and on Q_N; start state by .ic; a write passes when Q" $ramp $cload]
-lappend L "  and Q_N sit at the new values (>0.8 VDD / <0.2 VDD) $settle ns after WL falls. ngspice gear, gmin 1e-15, step <= 5 ps."
+lappend L [format "bench: BL and WL ideal sources, linear ramps of %s ns 20-80 %% (full ramp %.3f ns): BL moves from the old" $slew $ramp]
+lappend L [format "  to the new value at 0.4 ns, then one WL pulse from 1.0 ns (width between the 50 %% points); %s on Q and on" $cload]
+lappend L "  Q_N; start state by .ic; a write passes when Q and Q_N sit at the new values (>0.8 VDD / <0.2 VDD) $settle ns"
+lappend L "  after WL falls. ngspice gear, gmin 1e-15, step <= 5 ps, one thread."
 lappend L "widths: 5 nm grid; <= 0.42 um special_* models, > 0.42 um plain nfet_01v8 / pfet_01v8_hvt (a model jump at 0.42);"
 lappend L "  ad/as scale with W, pd/ps grow by 2 dW, extracted wiring C unchanged."
 lappend L "holder growth, two ways: 'both' = XP1 and XP2 grown together (the damaged copy), 'one' = only the pull-up that"
@@ -327,7 +338,13 @@ foreach cn $corners {
         if {[dict exists $dd pwmin]} {
             lassign [dict get $dd pwmin] plo phi
             lappend L [format "    %s shortest writing WL pulse at these sizes: %s ns (fails at %.3f ns); WL pulse used / shortest = %s" \
-                $dir [expr {$phi eq "none" ? "> 4" : [format %.3f $phi]}] $plo [expr {$phi eq "none" ? "-" : [format %.2f [expr {[dict get $r pw] / $phi}]]}]]
+                $dir [pwtext $phi] $plo [expr {$phi eq "none" ? "-" : [format %.2f [expr {[dict get $r pw] / $phi}]]}]]
+        }
+        foreach mode {both one} {
+            if {![dict exists $dd pwreq_$mode]} continue
+            lassign [dict get $dd pwreq_$mode] plo phi
+            lappend L [format "    %s shortest writing WL pulse with holders %-4s at %.0f %% over drawn: %s ns (a WL pulse for a %.0f %% margin)" \
+                $dir $mode [expr {100 * $margin}] [pwtext $phi] [expr {100 * $margin}]]
         }
         foreach mode {both one} {
             if {![dict exists $dd hold_$mode]} continue
@@ -340,7 +357,7 @@ foreach cn $corners {
                     $dir $mode $lo $hi [expr {$hi/$h0}] $h0 [expr {100*$m}]]
             }
             lappend L "      steps: [trace_text $tr]"
-            dict lappend margins $cn $m
+            dict lappend margins $cn [list $m $dir $mode]
         }
         if {[dict exists $dd writer]} {
             lassign [dict get $dd writer] lo hi tr
@@ -356,11 +373,24 @@ foreach cn $corners {
 # margin gate at the gate corner: the smallest over both directions and both ways of growing
 if {[lsearch -exact $corners $gatecorner] >= 0} {
     if {[dict exists $margins $gatecorner] && [llength [dict get $margins $gatecorner]] == 4} {
-        set m [tcl::mathfunc::min {*}[dict get $margins $gatecorner]]
-        chk "margin_$gatecorner" [expr {$m >= $margin - 1e-9}] [format "%.1f %% (target >= %.0f %%)" [expr {100*$m}] [expr {100*$margin}]]
+        lassign [lindex [lsort -real -index 0 [dict get $margins $gatecorner]] 0] m mdir mmode
+        chk "margin_$gatecorner" [expr {$m >= $margin - 1e-9}] [format "%.1f %% (%s, holders %s; target >= %.0f %%)" [expr {100*$m}] $mdir $mmode [expr {100*$margin}]]
     } else {
         chk "margin_$gatecorner" 0 "no margin: a drawn-size write fails"
     }
+}
+lappend L ""
+lappend L "Summary"
+lappend L [format "  chosen widths: writer XNA %.2f um, XNB %.2f + XNC %.2f um in series (the drawn widths; the rule minimum is 0.36)," $wNA $wNB $wNC]
+lappend L [format "  holders XP1 %.2f um, XP2 %.2f um (drawn). Margins are holder growth to the first failing width, per corner:" $wP $wP2]
+foreach cn $corners {
+    if {![dict exists $margins $cn]} { lappend L "  $cn: no margin (a drawn-size write fails)"; continue }
+    set ms {}
+    foreach e [dict get $margins $cn] {
+        lassign $e m d md
+        lappend ms [format "%s/%s %.1f %%" $d $md [expr {100 * $m}]]
+    }
+    lappend L "  $cn: [join $ms {, }]"
 }
 lappend L ""
 foreach c $checks { lappend L $c }
@@ -370,7 +400,7 @@ foreach cn $corners {
         foreach mode {both one} {
             if {[dict exists $res $cn $dir hold_$mode]} {
                 lassign [dict get $res $cn $dir hold_$mode] lo hi
-                lappend L [format "LIMIT %s %s %s holder_writes %s holder_fails %.3f drawn %.4f" $cn $dir $mode [expr {$lo eq "none" ? "none" : [format %.3f $lo]}] $hi [dict get $res $cn $dir h0]]
+                lappend L [format "LIMIT %s %s %s holder_writes %s holder_fails %.3f drawn %.4f" $cn $dir $mode [if {$lo eq "none"} {string cat none} else {format %.3f $lo}] $hi [dict get $res $cn $dir h0]]
             }
         }
     }

@@ -19,7 +19,10 @@ TT=tt_025C_1v80
 mkdir -p $T
 : > $LOG
 fail() { echo "FAIL $name: $*"; exit 1; }
-[ -f "$NET" ] || fail "no extracted netlist $NET (make layout)"
+# the flat models (a no-op when up to date) and, in a fresh tree, the extracted netlist
+make --no-print-directory -s models >> $LOG 2>&1 || fail "make models failed (see $LOG)"
+[ -f "$NET" ] || make --no-print-directory -s layout >> $LOG 2>&1 || fail "make layout failed (see $LOG)"
+[ -f "$NET" ] || fail "no extracted netlist $NET after make layout"
 
 # vs <case> <netlist> <vec> [corners]: runs the gate, leaves $T/<case>.rpt, returns its exit code
 vs() {

@@ -4,10 +4,11 @@
 #   real     the extracted netlist: its LIMIT lines (holder widths where the write still passes / first fails at ss)
 #   damaged  both pull-ups at 1.2 x the first failing width (both grown)       -> gate FAIL, drawn write FAIL at ss
 #   inside   both pull-ups at the last writing width                           -> drawn write at ss PASS
-#   (the limit and margin copies run at ss only: their checks are at ss)
 #   past     both pull-ups at the first failing width                          -> drawn write at ss FAIL (gate FAIL)
 #   m19      the holder of the smallest ss margin pre-grown so that 19 % remain -> margin check FAIL (gate FAIL)
 #   m21      the same, 21 % remain                                             -> margin check PASS
+# The limit and margin copies run at ss only (their checks are at ss); -pwscan 0 skips the WL pulse scans, which
+# only inform the report.
 name=sim_writefight
 BUILD=${BUILD:-build}
 NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
@@ -17,7 +18,10 @@ SS=ss_100C_1v60
 mkdir -p $T
 : > $LOG
 fail() { echo "FAIL $name: $*"; exit 1; }
-[ -f "$NET" ] || fail "no extracted netlist $NET (make layout)"
+# the flat models (a no-op when up to date) and, in a fresh tree, the extracted netlist
+make --no-print-directory -s models >> $LOG 2>&1 || fail "make models failed (see $LOG)"
+[ -f "$NET" ] || make --no-print-directory -s layout >> $LOG 2>&1 || fail "make layout failed (see $LOG)"
+[ -f "$NET" ] || fail "no extracted netlist $NET after make layout"
 
 # gate <case> <netlist> [corners]: runs the gate, leaves $T/<case>.rpt, returns its exit code
 gate() {

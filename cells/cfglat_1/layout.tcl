@@ -85,9 +85,12 @@ proc cell_wiring {} {
     set blc [expr {$mz::row(rail_li1_hw) + $mz::rule(li.3) + $hc}]
     set bly [expr {$blc - $hc - 0.05}]
     mz::rect poly [expr {$g(4)-$hg}] $bly [expr {$g(4)+$hg}] $nbot
-    mz::rect poly [expr {$c(0)-$hc-0.08}] $bly [expr {$g(4)+$hg}] [expr {$bly + $mz::rule(poly.1a)}]
-    mz::poly_contact $c(0) $blc $horz
-    mz::rect locali [expr {$c(0)-$hc-$li5}] [expr {$blc-$hc}] [expr {$c(0)+$hc+$li5}] [expr {$blc+$hc}]
+    # The contact sits 0.02 right of c0 so its npc (0.1 round the licon) stays half of npc.2
+    # (0.27) inside the cell edge: a mirrored neighbour's npc is then 0.27 away.
+    set blx [expr {$c(0) + 0.02}]
+    mz::rect poly [expr {$blx-$hc-0.08}] $bly [expr {$g(4)+$hg}] [expr {$bly + $mz::rule(poly.1a)}]
+    mz::poly_contact $blx $blc $horz
+    mz::rect locali [expr {$blx-$hc-$li5}] [expr {$blc-$hc}] [expr {$blx+$hc+$li5}] [expr {$blc+$hc}]
     mz::rect locali [expr {$c(0)-$hc}] [expr {$blc-$hc}] [expr {$c(0)+$hc}] $nli_top
     # BL upper strap, stepped to the cell's left edge (half li1 spacing inside it).
     set blx1 [expr {$mz::rule(li.3) / 2.0}]

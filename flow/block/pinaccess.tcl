@@ -1,0 +1,65 @@
+# pinaccess.tcl (openroad -exit): access points of our cell's pins on the placed block.
+# Env: MZ_TECH_LEF MZ_SC_LEF MZ_CELL_LEF (LEFs), MZ_DEF (placed block), MZ_MASTER (our cell),
+#      MZ_MIN_AP (pin_access -min_access_points), MZ_KEEP (optional: one instance of MZ_MASTER to keep;
+#      the others of MZ_MASTER are removed before pin_access).
+# Pin access stores the points per unique instance (master, orientation, track offset) and per master
+# pin; walking odb::dbAccessPoint_getAccessPoint (ids from 1 while valid) and grouping by getMPin
+# gives the sum over all unique instances. So the full block is scanned once to list the unique
+# instances (getPinAccessIdx after pin_access), then once per unique instance with only its
+# representative kept: those counts are the points one instance of that kind has.
+# (In the block scan, pins left open in every instance of a kind get no points: see MZ_KEEP.)
+# Prints: "inst <name> <orient> <pai>" per instance of MZ_MASTER, and per pin of MZ_MASTER
+# "pin <name> aps <n> met1 <m>" (m: points with a via up to met1), then "bpin aps <n>".
+read_lef $env(MZ_TECH_LEF)
+read_lef $env(MZ_SC_LEF)
+read_lef $env(MZ_CELL_LEF)
+read_def $env(MZ_DEF)
+set block [ord::get_db_block]
+set master $env(MZ_MASTER)
+set keep [expr { [info exists env(MZ_KEEP)] ? $env(MZ_KEEP) : "" }]
+if { $keep ne "" } {
+  if { [$block findInst $keep] eq "NULL" } { error "pinaccess: no instance $keep" }
+  foreach inst [$block getInsts] {
+    if { [[$inst getMaster] getName] eq $master && [$inst getName] ne $keep } { odb::dbInst_destroy $inst }
+  }
+  # pin access skips unconnected pins (e.g. the Q_N left open in the block): give each open signal
+  # pin of the kept instance its own net, so every pin of the cell gets its points
+  foreach it [[$block findInst $keep] getITerms] {
+    if { [[$it getMTerm] getSigType] eq "SIGNAL" && [$it getNet] eq "NULL" } {
+      $it connect [odb::dbNet_create $block "mz_pa_open_[[$it getMTerm] getName]"]
+    }
+  }
+}
+set_thread_count 2
+set_routing_layers -signal met1-met5
+pin_access -min_access_points $env(MZ_MIN_AP)
+
+foreach inst [$block getInsts] {
+  if { [[$inst getMaster] getName] eq $master } {
+    puts "inst [$inst getName] [$inst getOrient] [$inst getPinAccessIdx]"
+  }
+}
+array set aps {}
+array set up {}
+set nb 0
+set id 1
+while { 1 } {
+  set ap [odb::dbAccessPoint_getAccessPoint $block $id]
+  if { $ap eq "NULL" || ![$ap isValid] } { break }
+  incr id
+  set mp [$ap getMPin]
+  if { $mp eq "NULL" } { incr nb; continue }
+  set mt [$mp getMTerm]
+  if { [[$mt getMaster] getName] ne $master } { continue }
+  set pin [$mt getName]
+  incr aps($pin)
+  if { ![info exists up($pin)] } { set up($pin) 0 }
+  if { [$ap hasAccess UP] } { incr up($pin) }
+}
+foreach mt [[[ord::get_db] findMaster $master] getMTerms] {
+  if { [$mt getSigType] ne "SIGNAL" } { continue }
+  set pin [$mt getName]
+  if { ![info exists aps($pin)] } { set aps($pin) 0; set up($pin) 0 }
+  puts "pin $pin aps $aps($pin) met1 $up($pin)"
+}
+puts "bpin aps $nb"

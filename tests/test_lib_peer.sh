@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Gate under test: `make peer` (indep/peer.tcl): the kit figures it reads from the hd and hs
+# Liberty files (same reader and bilinear interpolation as our views) must agree with the shared
+# peer table (delays and setup within 0.5 ps; area, leakage, pin counts). Limits on copies of the
+# peer table: the hd dlxtp_1 D->Q rise written as our value +-0.6 ps FAIL, +-0.4 ps PASS; a table
+# without the hd dlxtp_1 arc rows FAIL. Writes only under build/.
+set -u
+cd "$(dirname "$0")/.."
+name=test_lib_peer
+V=views/sky130_mz_ef__tt_025C_1v80.lib
+PT=../shared/peers/peer_table.md
+HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HS=$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+W=build/indep/cases/peer; rm -rf "$W"; mkdir -p "$W/peers"
+fail() { echo "FAIL $name: $1"; exit 1; }
+for f in "$V" "$PT" "$HD" "$HS"; do [ -f "$f" ] || fail "$f missing"; done
+cp ../shared/peers/constraints.csv "$W/peers/" 2>/dev/null
+run() { tclsh indep/peer.tcl -lib "$V" -cell sky130_mz_ef__cfglat_1 -lef views/sky130_mz_ef__cfglat_1.lef \
+          -hd "$HD" -hs "$HS" -peers "$1" -out "$W/peer.md" > "$2" 2>&1; }
+run "$PT" "$W/clean.log" || fail "clean: $(grep -m1 FAIL "$W/clean.log")"
+ours=$(awk '/hd D->Q rise/ {for (i=1;i<=NF;i++) if ($i=="ours") print $(i+1)}' "$W/clean.log")
+[ -n "$ours" ] || fail "no hd D->Q rise line"
+row=$(grep -E '^\| hd \| dlxtp_1 \| D->Q \|' "$PT") || fail "no hd dlxtp_1 D->Q row in $PT"
+old=$(echo "$row" | awk -F'|' '{print $5}' | awk -F/ '{gsub(/ /,"",$1); print $1}')
+for d in 0.0006 -0.0006 0.0004 -0.0004; do
+  x=$(awk -v a="$ours" -v b="$d" 'BEGIN {printf "%.5f", a + b}')
+  sed "/^| hd | dlxtp_1 | D->Q |/s/| $old \//| $x \//" "$PT" > "$W/peers/peer_table.md"
+  grep -q "| $x /" "$W/peers/peer_table.md" || fail "could not edit the peer table"
+  if run "$W/peers/peer_table.md" "$W/shift_$d.log"; then got=pass; else got=fail; fi
+  want=$([ "${d#-}" = 0.0006 ] && echo fail || echo pass)
+  [ $got = $want ] || fail "hd D->Q rise at ours $d ns: expected $want, got $got"
+done
+grep -v -E '^\| hd \| dlxtp_1 \| (D|GATE)->Q \|' "$PT" > "$W/peers/peer_table.md"
+run "$W/peers/peer_table.md" "$W/norows.log" && fail "a peer table without the hd arc rows passed"
+echo "PASS $name: kit figures agree with the peer table; 4 limit cases and a missing row as expected"

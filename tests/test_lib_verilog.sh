@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# Gate under test: the Verilog view (views/sky130_mz_ef.v, `make verilog`) against the committed tt
+# Liberty (indep/vcheck.tcl): every specify number equals the Liberty's bilinear value at 0.1 ns /
+# 5 fF (constraints 0.1 ns) within 0.0005 ns, every Liberty arc and check is in the specify block,
+# the view compiles with Icarus (-gspecify) and the testbench tests/cases/lib/tb_cfglat.v sees the
+# Liberty's delays. Limits on damaged copies: the BL => Q rise number moved to the Liberty value
+# +-0.6 ps FAIL, +-0.4 ps PASS; a dropped $width, a dropped polarity and a syntax error FAIL.
+set -u
+cd "$(dirname "$0")/.."
+name=test_lib_verilog
+V=views/sky130_mz_ef__tt_025C_1v80.lib
+VV=views/sky130_mz_ef.v
+TB=tests/cases/lib/tb_cfglat.v
+W=build/indep/cases/verilog; rm -rf "$W"; mkdir -p "$W"
+fail() { echo "FAIL $name: $1"; exit 1; }
+[ -f "$V" ] || fail "$V missing"
+[ -f "$VV" ] || fail "$VV missing (make verilog)"
+check() { tclsh indep/vcheck.tcl -lib "$V" -v "$1" -tb "$TB" -rundir "$W/run" > "$W/$(basename "$1").log" 2>&1; }
+check "$VV" || fail "committed view: $(grep -m1 -A1 '^FAIL' "$W/sky130_mz_ef.v.log" | tail -n 1)"
+# the Liberty value of the BL => Q rise entry, from the clean report
+lv=$(awk '/\(BL => Q\) rise/ && !/icarus/ {for (i=1;i<=NF;i++) if ($i=="liberty") print $(i+1)}' "$W/sky130_mz_ef.v.log" | head -n 1)
+[ -n "$lv" ] || fail "no BL => Q rise line in the report"
+n=0
+for d in 0.0006 -0.0006 0.0004 -0.0004; do
+  x=$(awk -v a="$lv" -v b="$d" 'BEGIN {printf "%.5f", a + b}')
+  f="$W/shift_$d.v"
+  sed -E "s/\(BL => Q\) = \([-0-9.]+,/(BL => Q) = ($x,/" "$VV" > "$f"
+  grep -q "(BL => Q) = ($x," "$f" || fail "could not edit the BL => Q rise delay"
+  if check "$f"; then got=pass; else got=fail; fi
+  want=$([ "${d#-}" = 0.0006 ] && echo fail || echo pass)
+  [ $got = $want ] || fail "BL => Q rise at Liberty $d ns ($x): expected $want, got $got"
+  n=$((n+1))
+done
+f="$W/no_width.v"; grep -v '\$width' "$VV" > "$f"
+check "$f" && fail "a view without \$width passed"
+f="$W/no_polarity.v"; sed 's/(BL -=> Q_N)/(BL => Q_N)/' "$VV" > "$f"
+grep -q '(BL => Q_N)' "$f" || fail "could not drop the polarity"
+check "$f" && fail "a view with the wrong polarity of BL -> Q_N passed"
+f="$W/syntax.v"; grep -v 'endspecify' "$VV" > "$f"
+check "$f" && fail "a view that does not compile passed"
+grep -q 'iverilog' "$W/syntax.v.log" || fail "syntax error not reported by iverilog"
+echo "PASS $name: clean view ok, $n limit cases and 3 damaged views as expected"

@@ -1,0 +1,10 @@
+#!/bin/bash
+# tests/test_sim_writefight_cell.sh: the write-fight gate on the cell itself (make writefight: extracted netlist,
+# both corners, WL pulse = the Liberty's min_pulse_width). PASS only if every drawn-size write passes and the
+# smallest ss margin is >= 20 %. Report: build/cfglat_1/writefight.rpt.
+name=sim_writefight_cell
+out=$(make --no-print-directory -s writefight 2>&1); rc=$?
+if [ $rc -eq 0 ]; then echo "PASS $name"; exit 0; fi
+why=$(echo "$out" | grep -E '^CHECK .* FAIL' | sed 's/  */ /g' | paste -sd ';' -)
+echo "FAIL $name: ${why:-$(echo "$out" | tail -n 1)}"
+exit 1

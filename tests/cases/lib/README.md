@@ -1,0 +1,35 @@
+# tests/cases/lib: cases of the Liberty-derived views and the independent checks
+
+Written by the project (helper A2). The perturbed files themselves are made at run time under
+`build/indep/cases/` from the committed `views/sky130_mz_ef__tt_025C_1v80.lib`
+(`indep/perturb.tcl` through `indep/runcases.tcl`); nothing generated is kept here.
+
+Case files: one case a line, `NAME EXPECT OP ARGS...` (a Tcl list). EXPECT is `pass`, `fail`, or
+`fail:REGEX` (the check must fail and one of its failing lines must match REGEX, so a case cannot
+pass by failing for another reason). OP is an `indep/perturb.tcl` operation on a selector that
+walks from the cell down, e.g. `{pin:Q timing@related_pin=BL cell_rise}`; `target` (arc cases
+only) scales a table so that its bilinear value at the simulation's point is a given multiple of
+the simulated figure.
+
+| file | gate under test | test |
+|---|---|---|
+| `libcheck.cases` | `make libcheck`: committed vs regenerated Liberty, 1 % or floor (time 0.5 ps, cap 0.01 fF, energy 0.01 fJ, leakage 0.05 pW), same structure | `tests/test_lib_libcheck.sh` |
+| `arc.cases` | one-arc check: BL->Q at 0.1 ns / 5 fF, rise and fall, within max(5 %, 2 ps) of the simulation | `tests/test_lib_indep_arc.sh` |
+| `damage.cases` | `make indep`: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_damage.sh` |
+| `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
+| `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
+
+Limit cases, each side of each limit:
+
+- libcheck: a delay table scaled by 1.011 and 0.989 FAIL, 1.009 and 0.991 PASS; the smallest
+  BL->Q cell_fall (about 22 ps, where the 0.5 ps floor decides) moved by +-0.6 ps FAIL, +-0.4 ps
+  PASS; a setup table +1.1 % FAIL, +0.9 % PASS; rise capacitance +-1.1 % FAIL, +0.9 % PASS; an
+  output energy table +-1.1 % FAIL, +0.9 % PASS; the smallest input energy (floor 0.01 fJ) +0.011 fJ
+  FAIL, +0.009 fJ PASS; leakage of a state (floor 0.05 pW) +-0.055 pW FAIL, +0.045 pW PASS, the cell
+  leakage the same; a missing arc, table or leakage state FAIL; a changed timing_sense FAIL.
+- arc: the Liberty at 1.055 and 0.945 x the simulated delay FAIL, 1.045 and 0.955 PASS (rise and
+  fall; both delays are above 40 ps so 5 % governs); a halved delay FAIL.
+- verilog (in the test script): the BL => Q rise number written as the Liberty value +-0.6 ps FAIL,
+  +-0.4 ps PASS; a dropped `$width`, a dropped `-=>` polarity and a view that does not compile FAIL.
+- peer (in `tests/test_lib_peer.sh`): the shared peer table's hd dlxtp_1 D->Q rise written as our
+  figure +-0.6 ps FAIL, +-0.4 ps PASS; a table without the arc rows FAIL.
