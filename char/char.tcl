@@ -168,7 +168,8 @@ set CMIN [lindex $LOADS 0]
 set CMAX [lindex $LOADS end]
 set CCON 0.005      ;# load on Q and Q_N for constraints and min pulse width (pF)
 set FAST 0.01       ;# table slew of edges that are not measured (ns)
-set MPW_MARGIN 1.10 ;# min pulse width reported = 1.10 x the shortest pulse that writes
+set MPW_MARGIN 1.25 ;# min pulse width reported = 1.25 x the shortest pulse that writes: the write-fight
+                    ;# study (sim/) then keeps >= 20 % holder growth at ss within the promised pulse
 set PUSHOUT 0.10    ;# setup criterion: BL->Q delay may grow by at most 10 %
 set GLITCH 0.10     ;# hold criterion: outputs move by less than 10 % of VDD
 set NBISECT 15      ;# bisection steps

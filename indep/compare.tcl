@@ -5,33 +5,21 @@
 #
 # Points: tables of delay, transition and internal power at input slew SLEW and load LOAD (the
 # simulation's, 0.1 ns and 5 fF), bilinear interpolation; constraint and pulse-width tables at
-# CSLEW (0.01 ns, an index point) on both pins; input power at SLEW.
-# Tolerance of each entry: |liberty - sim| <= max(rel * |sim|, abs), see tolerances below.
+# CSLEW (0.01 ns, an index point) on both pins; min pulse width at each simulated slew (0.01 and
+# 0.5 ns) as a band [W, max(s/0.6, 1.5 W)], W the shortest pulse that writes; input power at SLEW.
+# Tolerance of each entry: |liberty - sim| <= max(rel * |sim|, abs), from indep/tolerances.tcl.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
+source [file join $here tolerances.tcl]
 
 namespace eval cmp {
     variable rows {}
     variable nfail 0
-    # kind -> {rel abs(SI) unit-name unit-scale}
-    variable tols {
-        delay      {0.05 2e-12    ps 1e-12}
-        transition {0.05 2e-12    ps 1e-12}
-        constraint {0.02 3e-12    ps 1e-12}
-        mpw        {0.02 3e-12    ps 1e-12}
-        cap        {0.05 0.02e-15 fF 1e-15}
-        power      {0.05 0.3e-15  fJ 1e-15}
-        inpower    {0.10 0.1e-15  fJ 1e-15}
-        leak       {0.02 0.05e-12 pW 1e-12}
-    }
+    variable tols $::tol::table
 }
 
-proc cmp::tol {kind sim} {
-    variable tols
-    lassign [dict get $tols $kind] rel abs
-    return [expr {max($rel * abs($sim), $abs)}]
-}
+proc cmp::tol {kind sim} { tol::of $kind $sim }
 
 # one entry: lib and sim in SI; alts: list of {damage-name value} for the detection columns
 proc cmp::entry {name kind lib sim {alts {}}} {
@@ -48,6 +36,26 @@ proc cmp::entry {name kind lib sim {alts {}}} {
         lappend det "$dn [expr {abs($v - $sim) > $t ? "caught" : "NOT"}]"
     }
     lappend rows [list $name $kind $lib $sim $t $ok $det]
+}
+
+# an entry that must lie in [lo, hi] (widened by the kind's absolute tolerance)
+proc cmp::band {name kind lib lo hi {alts {}}} {
+    variable rows
+    variable nfail
+    variable tols
+    set tl [tol::of $kind $lo]
+    set th [tol::of $kind $hi]
+    set t [list $tl $th]
+    set in [list apply {{v lo hi t} { expr {$v >= $lo - [lindex $t 0] && $v <= $hi + [lindex $t 1]} }}]
+    set ok [{*}$in $lib $lo $hi $t]
+    if {!$ok} { incr nfail }
+    set det {}
+    foreach a $alts {
+        lassign $a dn v
+        if {$v eq ""} { lappend det "$dn -"; continue }
+        lappend det "$dn [expr {[{*}$in $v $lo $hi $t] ? "NOT" : "caught"}]"
+    }
+    lappend rows [list $name band $lib [list $lo $hi] $t $ok $det $kind]
 }
 
 proc cmp::text_entry {name want got} {
@@ -176,14 +184,20 @@ proc cmp::main {argv} {
                          [list min [expr {$key eq "setup" ? [lindex $ot 0] * $ut : ""}]]]
             }
         }
-        # --- min pulse width of WL (high pulse)
+        # --- min pulse width of WL (high pulse), at each simulated slew: a band from the shortest
+        # pulse that writes (W, not below the ramp time) to max(ramp time, 1.5 W): safe, and with a
+        # margin no larger than half of W (the Liberty states its own margin)
         set wl [lib::pin $cell WL]
         set tg [lib::timings $wl WL min_pulse_width]
         if {[llength $tg] == 0} { cmp::text_entry "WL min_pulse_width" present absent } else {
-            set v [cmp::tab $L [lindex $tg 0] rise_constraint $PC]
-            set lv [expr {[lindex $v 0] * $ut}]
-            cmp::entry "WL min_pulse_width rise_constraint" mpw $lv [dict get $M mpw/WL] \
-                [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min [expr {[lindex $v 1] * $ut}]]]
+            dict for {k w} $M {
+                if {![regexp {^wmin/WL/(.*)$} $k -> ms]} continue
+                set v [cmp::tab $L [lindex $tg 0] rise_constraint [lib::point [expr {$ms / $ut}] 0]]
+                set lv [expr {[lindex $v 0] * $ut}]
+                set hi [expr {max($ms / 0.6, 1.5 * $w)}]
+                cmp::band "WL min_pulse_width rise @[format %g [expr {$ms * 1e9}]]ns" mpw $lv $w $hi \
+                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min [expr {[lindex $v 1] * $ut}]]]
+            }
         }
         # --- input pins: capacitance (worst of the stored values) and internal power (mean)
         foreach pn {BL WL} {
@@ -251,6 +265,14 @@ proc cmp::main {argv} {
         lassign $r name kind lib sim t ok det
         if {$kind eq "text"} {
             lappend out [format "  %-38s %10s %10s %8s %7s  %-4s" $name $lib $sim "" "" [expr {$ok ? "ok" : "FAIL"}]]
+            continue
+        }
+        if {$kind eq "band"} {
+            lassign [dict get $tols [lindex $r 7]] rel abs un us
+            lassign $sim lo hi
+            lappend out [format "  %-38s %8.4f%-2s in \[%.4f - %.3f, %.4f + %.3f\]%s  %-4s %s" $name [expr {$lib / $us}] $un \
+                             [expr {$lo / $us}] [expr {[lindex $t 0] / $us}] [expr {$hi / $us}] [expr {[lindex $t 1] / $us}] $un \
+                             [expr {$ok ? "ok" : "FAIL"}] [join $det ", "]]
             continue
         }
         lassign [dict get $tols $kind] rel abs un us

@@ -11,6 +11,7 @@
 #   swap SEL1 SEL2       exchange the values of two tables
 #   copy SEL1 SEL2       values of table SEL1 written into table SEL2
 #   fillmin SEL          every value of table SEL set to the table's smallest value
+#   setfirst SEL V       the first value of table SEL set to V (the entry at the first indices)
 #   setattr SEL A V      set simple attribute A of group SEL to V
 #   swapattr SEL A B     exchange simple attributes A and B of group SEL
 #   none                 plain copy (through the reader and writer)
@@ -164,6 +165,19 @@ switch $op {
         set v2 [pt::values_attr $g2]
         lset L $p2 [pt::set_values $g2 $v1]
         if {$op eq "swap"} { lset L $p1 [pt::set_values $g1 $v2] }
+    }
+    setfirst {
+        lassign $rest sel v
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        set va [pt::values_attr $g]
+        set rows [lindex $va 2]
+        set r0 [lib::nums [lindex $rows 0]]
+        puts "perturb: [lindex $r0 0] -> $v"
+        lset r0 0 [format %.10g $v]
+        lset rows 0 [join $r0 ", "]
+        lset va 2 $rows
+        lset L $p [pt::set_values $g $va]
     }
     fillmin {
         lassign $rest sel

@@ -10,22 +10,23 @@
 #     F(C on the pin, C0 on the other) - F(C0, C0)/2;
 #   input capacitance: charge between 20 % and 80 % of an input ramp / (0.6 VDD), on edges that switch
 #     no output; input internal power: E(VPWR) on those edges;
-#   constraints and pulse widths with LOAD on Q and Q_N, at slew CSLEW on BL and WL:
+#   constraints and pulse widths with LOAD on Q and Q_N, at slew CSLEW on BL and WL (pulse widths
+#   also at the other slews of MPWSLEWS):
 #     setup_falling: smallest BL-to-WL-fall time for which Q crosses 50 % of the new value within
 #       1.1 d0 of BL's 50 % point (d0: the same BL edge with WL held high) and the new value stays;
 #     hold_falling: smallest WL-fall-to-BL time for which Q and Q_N stay within 10 % of VDD of the
 #       captured value;
-#     min_pulse_width: CSLEW/0.6 when a WL pulse that just reaches VDD writes both values, else
-#       max(CSLEW/0.6, 1.1 x the shortest WL high pulse that writes both values);
+#     min_pulse_width: the shortest WL high pulse (50 % to 50 %, not below the ramp time s/0.6)
+#       that writes both values; compare.tcl wants the Liberty between it and 1.5 x it;
 #   leakage: DC operating point (gmin 1e-15), power delivered by VPWR, VPB, BL and WL.
 # Keys: arc/<in>/<out>/<table>, sense/BL/<out>, pow/<in>/<out>/<rise_power|fall_power>,
 #   inpow/<pin>/<edge>/<stored>, cap/<pin>/<edge>/<stored>, setup/<edge>, hold/<edge>,
-#   pulse/<value>, mpw/WL, d0/<edge>, leak/<BL><WL><Q>/<source>.
+#   pulse/<value>/<slew ns>, wmin/WL/<slew s>, d0/<edge>, leak/<BL><WL><Q>/<source>.
 
 namespace eval sim {
     variable opt
     array set opt {corner tt_025C_1v80 netlist "" models "" dir build/indep out "" slew 0.1e-9 load 5e-15
-                   c0 0.5e-15 cslew 0.01e-9 capslews {0.01e-9 0.1e-9 1.5e-9} cell sky130_mz_ef__cfglat_1 tstep 1e-12
+                   c0 0.5e-15 cslew 0.01e-9 mpwslews {0.01e-9 0.5e-9} capslews {0.01e-9 0.1e-9 1.5e-9} cell sky130_mz_ef__cfglat_1 tstep 1e-12
                    only "arcs enable constraints inputs leak"}
     variable corners {tt_025C_1v80 {tt 25 1.8} ss_100C_1v60 {ss 100 1.6}}
     variable pins {}
@@ -265,7 +266,7 @@ proc sim::trials {kind offsets round} {
     set cs $opt(cslew)
     set full [expr {$cs / 0.6}]
     set tw 1.2e-9
-    set tend [expr {[string match pulse_* $kind] ? 4.0e-9 : 2.9e-9}]
+    set tend [expr {[string match pulse_* $kind] ? max(4.0e-9, 3.0e-9 + [tcl::mathfunc::max {*}$offsets] + $full) : 2.9e-9}]
     set d [sim::header "$kind trials"]
     set i 0
     set mt ""
@@ -283,7 +284,7 @@ proc sim::trials {kind offsets round} {
             pulse_* {
                 set val [string index $kind end]
                 # write the opposite value (long pulse), BL to val, then a WL pulse of width off
-                append d "VBL$i bl$i 0 [sim::pwl [expr {1 - $val}] {1.2e-9} $cs]\n"
+                append d "VBL$i bl$i 0 [sim::pwl [expr {1 - $val}] {1.2e-9} 0.01e-9]\n"
                 append d "VWL$i wl$i 0 [sim::pwl_pulse $off $cs]\n"
             }
         }
@@ -309,7 +310,7 @@ proc sim::trials {kind offsets round} {
     }
     append d ".control\ntran $opt(tstep) $tend 0 $opt(tstep)\n$mt"
     append d "quit\n.endc\n.end\n"
-    set r [sim::run ${kind}_$round $d]
+    set r [sim::run ${kind}_[format %g [expr {$cs * 1e9}]]_$round $d]
     set out {}
     foreach i $chk {
         set q [dict get $r q$i]
@@ -343,7 +344,8 @@ proc sim::trials {kind offsets round} {
 proc sim::pwl_pulse {w slew} {
     set vdd [sim::vdd]
     set full [expr {$slew / 0.6}]
-    set head [sim::pwl 0 {0.2e-9 1.0e-9} $slew]
+    # the first (state-setting) pulse has fast edges whatever the slew under test
+    set head [sim::pwl 0 {0.2e-9 1.0e-9} 0.01e-9]
     set pts [string range $head 4 end-1]
     set t0 [expr {1.5e-9 - $full / 2}]
     if {$w <= $full * (1 + 1e-9)} {
@@ -382,13 +384,20 @@ proc sim::bench_constraints {} {
         sim::put setup/$e [sim::search setup_$e -0.5e-9 0.7e-9]
         sim::put hold/$e [sim::search hold_$e -0.6e-9 0.6e-9]
     }
-    set full [expr {$opt(cslew) / 0.6}]
-    foreach v {1 0} {
-        sim::put pulse/$v [sim::search pulse_$v $full 0.8e-9 12 4 1]
+    # min pulse width at each slew of MPWSLEWS (the first is CSLEW)
+    set keep $opt(cslew)
+    foreach ms $opt(mpwslews) {
+        set opt(cslew) $ms
+        set full [expr {$ms / 0.6}]
+        set tag [format %g [expr {$ms * 1e9}]]
+        foreach v {1 0} {
+            sim::put pulse/$v/$tag [sim::search pulse_$v $full [expr {max(0.8e-9, 3 * $full)}] 12 4 1]
+        }
+        # the shortest WL high pulse (50 % to 50 %) that writes both values; a pulse of the ramp
+        # time s/0.6 is a triangle that just reaches VDD, the shortest tried
+        sim::put wmin/WL/$ms [expr {max([sim::get pulse/1/$tag], [sim::get pulse/0/$tag])}]
     }
-    set w [expr {max([sim::get pulse/1], [sim::get pulse/0])}]
-    # s/0.6 when the pulse that just reaches VDD writes both values, else max(s/0.6, 1.1 w)
-    sim::put mpw/WL [expr {$w <= $full ? $full : max($full, 1.1 * $w)}]
+    set opt(cslew) $keep
 }
 
 # ---- bench 4: input capacitance and input internal power ----------------------------------

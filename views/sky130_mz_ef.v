@@ -29,7 +29,7 @@ module sky130_mz_ef__cfglat_1 (BL, WL, Q, Q_N, VPWR, VGND, VPB, VNB);
     (posedge WL => (Q +: BL)) = (0.141, 0.089);
     (BL -=> Q_N) = (0.245, 0.110);
     (posedge WL => (Q_N -: BL)) = (0.235, 0.113);
-    $width(posedge WL, 0.269);
+    $width(posedge WL, 0.285);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,125 @@
+#!/usr/bin/env tclsh
+# spec_check.tcl SPEC NETLIST.v FINAL.sdc STA_RPT FLOORPLAN_LOG: do the values the flow and STA used
+# match spec/block.spec? One line "PASS spec: ..." or "FAIL spec: <mismatches>", exit 0/1.
+#   FINAL.sdc      6_final.sdc (the flow's SDC after routing): clock, IO delays, input transition,
+#                  load, derates, limits; every port the spec names must carry its value.
+#   STA_RPT        build/block/sta.rpt: clock period STA used, Liberty and OpenRCX rules per corner.
+#   FLOORPLAN_LOG  2_1_floorplan.log: "mz_rc"/"mz_wire_rc" lines (flow/block/post_floorplan.tcl), the
+#                  per-corner layer and wire RC the flow loaded for its estimates.
+# Tolerances: SDC values |d| <= 5e-5 (write_sdc prints 4 decimals); RC |d| <= 1e-5 relative (6 digits).
+source [file join [file dirname [info script]] spec.tcl]
+lassign $argv specf netf sdcf staf fplog
+set s [mz_read_spec $specf]
+proc v { k } { upvar 1 s s; return [mz_spec_get $s $k] }
+proc rd { p } { set f [open $p]; set t [read $f]; close $f; return $t }
+set bad {}
+proc bad { msg } { lappend ::bad $msg }
+proc near_sdc { a b } { expr { [string is double -strict $b] && abs($a - $b) <= 5e-5 + 1e-9 * abs($a) } }
+proc near_rc { a b } { expr { [string is double -strict $b] && abs($a - $b) <= 1e-5 * abs($a) } }
+proc glob_re { g } {  ;# a glob with only * special (port names hold [ ])
+  set re ""
+  foreach ch [split $g ""] { append re [expr { $ch eq "*" ? ".*" : [regexp {\w} $ch] ? $ch : "\\$ch" }] }
+  return "^$re\$"
+}
+
+# ports of the design: "input [3:0] BL;" or "input BL;"
+set ins {}; set outs {}
+foreach {- dir rng name} [regexp -all -inline {\n\s*(input|output)\s+(\[\d+:\d+\]\s+)?(\w+)\s*;} [rd $netf]] {
+  set ps {}
+  if { [regexp {\[(\d+):(\d+)\]} $rng -> hi lo] } {
+    for { set i [expr { min($lo,$hi) }] } { $i <= max($lo,$hi) } { incr i } { lappend ps "$name\[$i\]" }
+  } else { set ps [list $name] }
+  if { $dir eq "input" } { lappend ins {*}$ps } else { lappend outs {*}$ps }
+}
+if { ![llength $ins] || ![llength $outs] } { bad "no ports read from [file tail $netf]" }
+proc match { pat ports } { set re [glob_re $pat]; return [lmap p $ports { if { [regexp $re $p] } { set p } else continue }] }
+
+# port names of a write_sdc line: [get_ports {BL[0]}] or [get_ports A]
+proc ports_in { line } {
+  set out {}
+  foreach {- a b} [regexp -all -inline {get_ports (?:\{([^\}]*)\}|([^\s\]\{]+))\]} $line] { lappend out {*}$a {*}$b }
+  return $out
+}
+# SDC: join continuation lines, then one command per line
+set sdc [string map [list "\\\n" " "] [rd $sdcf]]
+set clk {}; set ind {}; set outd {}; set tran {}; set load {}; set der {}; set lim {}
+foreach line [split $sdc "\n"] {
+  set line [string trim $line]
+  if { [regexp {^create_clock -name (\S+) -period (\S+)(.*)$} $line -> n p rest] } {
+    set wf [list 0 [expr { $p / 2.0 }]]
+    regexp {\-waveform \{([^\}]*)\}} $rest -> wf
+    dict set clk $n [list $p $wf [ports_in $rest]]
+  } elseif { [regexp {^set_input_delay (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend ind $p $x }
+  } elseif { [regexp {^set_output_delay (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend outd $p $x }
+  } elseif { [regexp {^set_input_transition (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend tran $p $x }
+  } elseif { [regexp {^set_load -pin_load (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend load $p $x }
+  } elseif { [regexp {^set_timing_derate (-early|-late) (\S+)$} $line -> k x] } { dict set der $k $x
+  } elseif { [regexp {^set_max_(transition|capacitance|fanout) (\S+) \[current_design\]} $line -> k x] } { dict set lim $k $x }
+}
+# clock
+set cn [v clock_name]
+if { ![dict exists $clk $cn] } { bad "no clock $cn in [file tail $sdcf]" } else {
+  lassign [dict get $clk $cn] p wf srcs
+  foreach {k want got} [list period [v clock_period] $p] { if { ![near_sdc $want $got] } { bad "clock $k $got, spec $want" } }
+  foreach want [v clock_waveform] got $wf { if { ![near_sdc $want $got] } { bad "clock waveform {$wf}, spec {[v clock_waveform]}"; break } }
+  set want [lsort [match [v clock_ports] $ins]]
+  if { [lsort $srcs] ne $want } { bad "clock on ports {[lsort $srcs]}, spec {$want}" }
+}
+# per-port values: every port the spec names has exactly the spec value
+foreach {what d ports key} [list "input delay" $ind [match [v input_ports] $ins] input_delay \
+    "output delay" $outd $outs output_delay "input transition" $tran $ins input_transition "load" $load $outs output_load] {
+  set want [v $key]; set nbad 0
+  foreach p $ports {
+    if { ![dict exists $d $p] } { incr nbad; if { $nbad == 1 } { bad "$what missing on $p" }; continue }
+    foreach got [dict get $d $p] { if { ![near_sdc $want $got] } { incr nbad; if { $nbad == 1 } { bad "$what $got on $p, spec $want" } } }
+  }
+  if { $nbad > 1 } { bad "$what: $nbad ports differ from spec" }
+}
+foreach {k key} {-early derate_early -late derate_late} {
+  if { ![dict exists $der $k] || ![near_sdc [v $key] [dict get $der $k]] } { bad "timing derate $k [expr { [dict exists $der $k] ? [dict get $der $k] : {missing} }], spec [v $key]" }
+}
+foreach k {transition capacitance fanout} {
+  if { ![dict exists $lim $k] || ![near_sdc [v max_$k] [dict get $lim $k]] } { bad "max_$k [expr { [dict exists $lim $k] ? [dict get $lim $k] : {missing} }], spec [v max_$k]" }
+}
+
+# STA report
+set st [rd $staf]
+if { ![regexp -line {^used clock (\S+) period (\S+)$} $st -> n p] || $n ne $cn || ![near_sdc [v clock_period] $p] } {
+  bad "STA clock [expr { [info exists p] ? "$n $p" : {missing} }], spec $cn [v clock_period]"
+}
+set seen {}
+foreach {- c lib rcx} [regexp -all -inline -line {^corner (\S+) liberty (\S+) rcx (\S+)$} $st] {
+  lappend seen $c
+  if { ![dict exists [v corner_lib] $c] } { bad "STA corner $c not in spec"; continue }
+  if { ![string match "*__[dict get [v corner_lib] $c].lib" $lib] } { bad "STA corner $c liberty $lib, spec [dict get [v corner_lib] $c]" }
+  set r [file tail [lindex [dict get [v rcx] $c] 1]]
+  if { $rcx ne $r } { bad "STA corner $c rcx $rcx, spec $r" }
+}
+if { [lsort $seen] ne [lsort [v corners]] } { bad "STA corners {$seen}, spec {[v corners]}" }
+
+# RC the flow loaded
+set fl [rd $fplog]
+foreach c [v corners] {
+  set rc [v rc_$c]
+  dict for {layer want} $rc {
+    if { ![regexp -line "^mz_rc $c $layer (.*)\$" $fl -> got] } { bad "flow RC $c $layer missing"; continue }
+    foreach k {c r} {
+      if { ![dict exists $want $k] } { continue }
+      if { ![dict exists $got $k] || ![near_rc [dict get $want $k] [dict get $got $k]] } {
+        bad "flow RC $c $layer $k [expr { [dict exists $got $k] ? [dict get $got $k] : {missing} }], spec [dict get $want $k]"
+      }
+    }
+  }
+  dict for {kind layer} [v wire_rc_layers] {
+    set want [dict get $rc $layer]
+    if { ![regexp -line "^mz_wire_rc $c $kind (.*)\$" $fl -> got] } { bad "flow wire RC $c $kind missing"; continue }
+    foreach k {c r} {
+      if { ![near_rc [dict get $want $k] [dict get $got $k]] } { bad "flow wire RC $c $kind $k [dict get $got $k], spec $layer [dict get $want $k]" }
+    }
+  }
+}
+if { [llength $bad] } {
+  puts "FAIL spec: [llength $bad] mismatch(es): [join [lrange $bad 0 7] {; }]"
+  exit 1
+}
+puts "PASS spec: 6_final.sdc, sta.rpt and the flow's RC match [file tail $specf] ([llength $ins] inputs, [llength $outs] outputs, corners [v corners])"
