@@ -7,6 +7,9 @@ CELLS := cfglat_1
 BUILD ?= build
 PDK   ?= sky130A
 KNOWN_KITS := sky130A
+# One thread per ngspice run (ngspice's OpenMP ignores OMP_NUM_THREADS alone).
+export OMP_NUM_THREADS := 1
+export OMP_THREAD_LIMIT := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 REPO  := $(CURDIR)
 TOP    = $(LIB)__$(CELL)

@@ -255,7 +255,7 @@ proc cmp::main {argv} {
     # --- report
     set out {}
     lappend out "indep: $o(-lib) vs independent simulation ([dict get $M info/netlist], [dict get $M info/corner])"
-    lappend out [format "  point: slew %g ns, load %g fF (other output %g fF); constraints and pulse width at %g ns" \
+    lappend out [format "  point: slew %g ns, load %g fF (other output %g fF); setup/hold at %g ns on both pins; pulse width at the slews shown" \
                      [expr {$slew * 1e9}] [expr {$load * 1e15}] [expr {[dict get $M info/c0] * 1e15}] [expr {$cslew * 1e9}]]
     lappend out "  tolerance: |liberty - sim| <= max(rel x |sim|, abs); damage columns: would a Liberty value"
     lappend out "  doubled (x2), halved (/2), swapped with its rise/fall partner (swap), or the table minimum /"

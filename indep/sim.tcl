@@ -9,7 +9,10 @@
 #   energy F = E(VPWR) - sum over switching outputs of C V^2/2; a pin's internal power at load C is
 #     F(C on the pin, C0 on the other) - F(C0, C0)/2;
 #   input capacitance: charge between 20 % and 80 % of an input ramp / (0.6 VDD), on edges that switch
-#     no output; input internal power: E(VPWR) on those edges;
+#     no output, at each slew of CAPSLEWS (compare.tcl takes the worst of slews and stored values);
+#     input internal power: E(VPWR) on those edges at SLEW (compare.tcl takes the mean of the two
+#     stored values);
+#   the flattened model file is checked against the kit's combined .lib (-guard FILE);
 #   constraints and pulse widths with LOAD on Q and Q_N, at slew CSLEW on BL and WL (pulse widths
 #   also at the other slews of MPWSLEWS):
 #     setup_falling: smallest BL-to-WL-fall time for which Q crosses 50 % of the new value within

@@ -70,6 +70,7 @@ $(BLK_OUT)/block.ok: $(BLK_OUT)/orfs.ok flow/block/check.tcl flow/block/sta.tcl
 	$(BLK_CHECK) sta $(BLK_OUT)/sta.rpt >> $$r || s=1; \
 	grep -E '^(slack|limits|corner) ' $(BLK_OUT)/sta.rpt >> $$r; \
 	echo "runtime checks+sta $$(( $$(date +%s) - t0 )) s" >> $$r; \
+	if [ $$s = 0 ]; then echo "PASS block" >> $$r; else echo "FAIL block: $$(grep '^FAIL' $$r | sed 's/^FAIL //' | paste -sd';' -)" >> $$r; fi; \
 	cat $$r; [ $$s = 0 ] && touch $@
 
 $(BLK_OUT)/drc.ok: $(BLK_OUT)/orfs.ok flow/block/gds_prep.py flow/block/drc.sh flow/block/check.tcl phys/drc.tcl phys/magic_drc.tcl

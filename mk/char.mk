@@ -2,7 +2,7 @@
 #   make models      flat ngspice model includes build/models/{tt,ss}.spice
 #   make lib         build/lib/$(LIB)__tt_025C_1v80.lib and __ss_100C_1v60.lib (corners in parallel,
 #                    one ngspice thread each); reports build/char/<corner>.report
-#   make lib-check   regenerated Liberty = committed views/ within 1 % or 0.5 ps (char/libcmp.tcl)
+#   (regenerated Liberty = committed views/: `make libcheck`, indep/libcheck.tcl)
 #   make lib-commit  copy the regenerated Liberty into views/
 
 CHAR_MODELS   := $(BUILD)/models/tt.spice $(BUILD)/models/ss.spice
@@ -11,7 +11,7 @@ CHAR_LIBS     := $(foreach c,$(CHAR_CORNERS),$(BUILD)/lib/$(LIB)__$(c).lib)
 # char.tcl uses the extracted netlist (written by `make layout` with the GDS) and the LEF area
 CHAR_SRC      := char/char.tcl cells/$(CELL)/$(LIB)__$(CELL).spice $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 
-.PHONY: models lib lib-commit lib-check
+.PHONY: models lib lib-commit
 all: lib
 models: $(CHAR_MODELS)
 
@@ -28,10 +28,6 @@ $(CHAR_LIBS) &: $(CHAR_SRC) $(CHAR_MODELS)
 	 done; s=0; for p in $$pids; do wait $$p || s=1; done; \
 	 for c in $(CHAR_CORNERS); do tail -n 2 $(BUILD)/char/$$c.log; done; \
 	 if [ $$s -ne 0 ]; then for c in $(CHAR_CORNERS); do grep -h 'error' $(BUILD)/char/$$c.log; done; exit 1; fi
-
-lib-check: $(CHAR_LIBS)
-	@s=0; for c in $(CHAR_CORNERS); do \
-	   tclsh char/libcmp.tcl views/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib || s=1; done; exit $$s
 
 lib-commit: $(CHAR_LIBS)
 	cp $(CHAR_LIBS) views/

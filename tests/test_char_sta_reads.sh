@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Gate: OpenSTA reads each Liberty of the library without error or warning, finds the cell, and
-# every table has the shape of its indices (OpenSTA does not check that: char/libcmp.tcl -check).
+# every table has the shape of its indices (OpenSTA does not check that: char/tablecheck.tcl).
 # Libraries: views/*.lib (committed) and build/lib/*.lib (when built).
 # Cases that must FAIL: a truncated copy (syntax error), an unknown timing_type (STA warning),
 # a table with one value short (shape). The intact files must PASS.
@@ -19,7 +19,7 @@ readlib() {
   [ $rc -eq 0 ] || return 1
   echo "$out" | grep -qiE '^(error|warning)' && return 1
   echo "$out" | grep -q '^CELLS 1$' || return 1
-  tclsh char/libcmp.tcl -check "$f" >> "$W/last.log" 2>&1 || return 1
+  tclsh char/tablecheck.tcl "$f" >> "$W/last.log" 2>&1 || return 1
   return 0
 }
 libs=$(ls views/*.lib build/lib/*.lib 2>/dev/null)

@@ -78,7 +78,7 @@ switch -- $gate {
     set t [rd $outf]
     if { ![regexp {Final result:\s*([^\n]*)} $t -> fin] } { done 0 lvs "no final result in [file tail $outf]" }
     if { ![string match "Circuits match uniquely*" $fin] } { done 0 lvs "final result: $fin" }
-    if { [regexp {Cells have no pins in common|pin mismatch|Pin mismatch|Netlists do not match|do not match} $t m] } { done 0 lvs "match, but netgen says: $m" }
+    if { [regexp {Cells have no pins in common|pin mismatch|Pin mismatch|port errors|altered to match|Netlists do not match|do not match} $t m] } { done 0 lvs "match, but netgen says: $m" }
     done 1 lvs "circuits match uniquely"
   }
   default { puts "usage: check.tcl drt|cells|sta|pinaccess|drc|lvs ..."; exit 2 }

@@ -26,5 +26,7 @@ for tool in klayout magic; do
 done
 $check drc "$rpt" >> "$rpt" || s=1
 echo "runtime drc $(( $(date +%s) - t0 )) s" >> "$rpt"
+if [ $s = 0 ]; then echo "PASS block-drc" >> "$rpt"
+else echo "FAIL block-drc: $(grep '^FAIL' "$rpt" | sed 's/^FAIL //' | paste -sd';' -)" >> "$rpt"; fi
 cat "$rpt"
 exit $s

@@ -30,12 +30,17 @@ if [ -s "$work/$top.lay.spice" ] && [ -s "$work/$top.sch.v" ]; then
   ( cd "$work" && netgen -batch source "$work/lvs.tcl" > "$work/netgen.log" 2>&1 < /dev/null )
 fi
 { echo "# lvs.rpt: $top, $(basename "$gds") (Magic extraction) vs $(basename "$res")/6_final.odb write_verilog + $(basename "$spice") (flow/block/lvs.sh)"
-  echo "layout devices: $(grep -c '^X' "$work/$top.lay.spice" 2>/dev/null), schematic instances: $(grep -cE '^\s*sky130_mz_ef__' "$work/$top.sch.v" 2>/dev/null)"
+  lay=$work/$top.lay.spice
+  echo "layout: $(awk '/^\.subckt/{c=($2!="'$top'")} c&&/^X/{n++} END{print n+0}' "$lay" 2>/dev/null) transistors in cell subcircuits," \
+       "$(awk '/^\.subckt/{t=($2=="'$top'")} t&&/^X/{n++} END{print n+0}' "$lay" 2>/dev/null) instances in $top;" \
+       "schematic: $(grep -cE '^\s*sky130_' "$work/$top.sch.v" 2>/dev/null) instances"
   grep -E "^(Number of devices|Number of nets|Circuits match|Netlists do not match|Final result|Cell pin lists)" "$work/lvs.out" 2>/dev/null | tail -8
 } > "$rpt"
 s=0
 $check lvs "$work/lvs.out" >> "$rpt" 2>/dev/null || s=1
 [ -f "$work/lvs.out" ] || echo "FAIL lvs: netgen wrote no result (see $work)" >> "$rpt"
 echo "runtime lvs $(( $(date +%s) - t0 )) s" >> "$rpt"
+if [ $s = 0 ]; then echo "PASS block-lvs" >> "$rpt"
+else echo "FAIL block-lvs: $(grep '^FAIL' "$rpt" | sed 's/^FAIL //' | paste -sd';' -)" >> "$rpt"; fi
 cat "$rpt"
 exit $s

@@ -40,5 +40,7 @@ done
 s=0
 $check pinaccess "$rpt" "$gate" >> "$rpt" || s=1
 echo "runtime pinaccess $(( $(date +%s) - t0 )) s" >> "$rpt"
+if [ $s = 0 ]; then echo "PASS pinaccess" >> "$rpt"
+else echo "FAIL pinaccess: $(grep '^FAIL' "$rpt" | sed 's/^FAIL //' | paste -sd';' -)" >> "$rpt"; fi
 cat "$rpt"
 exit $s

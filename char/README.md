@@ -11,7 +11,7 @@
 `make lib` runs `char/char.tcl` for tt_025C_1v80 and ss_100C_1v60 as two parallel processes (one ngspice thread each,
 about 1.5 min together) and writes `build/lib/sky130_mz_ef__<corner>.lib`, a summary `build/char/<corner>.report`
 (key figures at 0.1 ns / 5 fF) and decks, outputs and `char.log` under `build/char/<corner>/`.
-`make lib-check` compares the regenerated files with `views/` (`char/libcmp.tcl`: every number within 1 % or 0.5 ps);
+`make libcheck` (indep/libcheck.tcl) compares the regenerated files with `views/`;
 `make lib-commit` copies them to `views/`.
 
 ```
@@ -41,4 +41,4 @@ Method (stated again in each Liberty's header comment):
   VPWR, VPB, BL and WL; cell_leakage_power = mean.
 
 Tests: `tests/test_char_models.sh`, `test_char_corner.sh`, `test_char_sta_reads.sh` (OpenSTA reads each Liberty cleanly
-and `libcmp.tcl -check` finds every table the shape of its indices), `test_char_lib_regen.sh` (regenerated = views/).
+and `tablecheck.tcl` finds every table the shape of its indices).

@@ -8,13 +8,15 @@ Case files: one case a line, `NAME EXPECT OP ARGS...` (a Tcl list). EXPECT is `p
 `fail:REGEX` (the check must fail and one of its failing lines must match REGEX, so a case cannot
 pass by failing for another reason). OP is an `indep/perturb.tcl` operation on a selector that
 walks from the cell down, e.g. `{pin:Q timing@related_pin=BL cell_rise}`; `target` (arc cases
-only) scales a table so that its bilinear value at the simulation's point is a given multiple of
-the simulated figure.
+and limit cases) scales a table so that its bilinear value at the simulation's point is a given
+multiple of the simulated figure; `near`, `nearattr` and `mpwedge` put a value at the simulated
+figure plus a multiple of its tolerance (`indep/runcases.tcl` explains them).
 
 | file | gate under test | test |
 |---|---|---|
 | `libcheck.cases` | `make libcheck`: committed vs regenerated Liberty, 1 % or floor (time 0.5 ps, cap 0.01 fF, energy 0.01 fJ, leakage 0.05 pW), same structure | `tests/test_lib_libcheck.sh` |
 | `arc.cases` | one-arc check: BL->Q at 0.1 ns / 5 fF, rise and fall, within max(5 %, 2 ps) of the simulation | `tests/test_lib_indep_arc.sh` |
+| `limits.cases` | `make indep`: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_limits.sh` |
 | `damage.cases` | `make indep`: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_damage.sh` |
 | `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
 | `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
@@ -29,6 +31,11 @@ Limit cases, each side of each limit:
   leakage the same; a missing arc, table or leakage state FAIL; a changed timing_sense FAIL.
 - arc: the Liberty at 1.055 and 0.945 x the simulated delay FAIL, 1.045 and 0.955 PASS (rise and
   fall; both delays are above 40 ps so 5 % governs); a halved delay FAIL.
+- limits: the Liberty value at the simulated figure +-1.1 x its tolerance FAIL, +-0.9 x PASS, for a
+  WL->Q_N delay, a transition, setup (rise), hold (fall), BL rise capacitance, an output energy where
+  the 0.3 fJ floor governs and one where 5 % governs, a WL input energy, a leakage state and the cell
+  leakage; the min pulse width at 0.01 ns moved below the band's low edge (W) or above its high edge
+  (1.5 W) by 1.1 x the tolerance FAIL, by 0.9 x PASS.
 - verilog (in the test script): the BL => Q rise number written as the Liberty value +-0.6 ps FAIL,
   +-0.4 ps PASS; a dropped `$width`, a dropped `-=>` polarity and a view that does not compile FAIL.
 - peer (in `tests/test_lib_peer.sh`): the shared peer table's hd dlxtp_1 D->Q rise written as our
