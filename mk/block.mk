@@ -28,17 +28,23 @@ BLK_KIT_CELLS := sky130_fd_sc_hs__tapvpwrvgnd_1 sky130_fd_sc_hs__fill_*
 PA_MIN_AP  ?= 16
 PA_GATE    ?= 2
 BLK_CHECK   = tclsh flow/block/check.tcl
-BLK_PY     ?= $(or $(PYTHON_EXE),python3)
 
 BLK_ORFS_IN := tests/cases/$(BLK_DESIGN).v spec/block.spec \
   $(addprefix flow/block/,config.mk post_synth.tcl pre_cts.tcl post_floorplan.tcl pdn.tcl \
     spec.tcl make_sdc.tcl make_rc.tcl fix_lyt.tcl)
 
-BLK_ORFS = $(MAKE) --no-print-directory -C $(BLK) -f $(FLOW_HOME)/Makefile \
+# The top Makefile exports OMP_THREAD_LIMIT=1 for ngspice; OpenROAD's detailed router then aborts
+# (DRT-0623 "OMP threading is not working": it checks for 2 OpenMP threads). The block's OpenROAD
+# runs get their 2 threads (NUM_CORES=2) back.
+BLK_ENV  = env -u OMP_THREAD_LIMIT -u OMP_NUM_THREADS
+BLK_ORFS = $(BLK_ENV) $(MAKE) --no-print-directory -C $(BLK) -f $(FLOW_HOME)/Makefile \
   DESIGN_CONFIG=$(REPO)/flow/block/config.mk WORK_HOME=. FLOW_VARIANT=$(FLOW_VARIANT) NUM_CORES=2 \
   MZ_ROOT=$(REPO) MZ_BLOCK=$(REPO)/$(BLK) MZ_CELL_LEF=$(abspath $(BLK_LEF)) MZ_CELL_GDS=$(abspath $(BLK_GDS)) \
   MZ_LIB_TT=$(abspath $(BLK_LIB_TT)) MZ_LIB_SS=$(abspath $(BLK_LIB_SS)) \
   KLAYOUT_TECH_FILE=$(REPO)/$(BLK)/sky130hs_fixed.lyt
+
+# the LEF comes with the GDS (make layout)
+$(BLK_LEF): $(BLK_GDS)
 
 .PHONY: block block-drc block-lvs pinaccess block-clean
 block: $(BLK_OUT)/block.ok
@@ -68,7 +74,8 @@ $(BLK_OUT)/block.ok: $(BLK_OUT)/orfs.ok flow/block/check.tcl flow/block/sta.tcl
 	MZ_ROOT=$(REPO) MZ_SPEC=spec/block.spec MZ_RESULTS=$(BLK_RES) MZ_OUT=$(BLK_OUT) \
 	  MZ_LIB_TT=$(BLK_LIB_TT) MZ_LIB_SS=$(BLK_LIB_SS) openroad -no_init -exit flow/block/sta.tcl > $(BLK_OUT)/sta.log 2>&1 || s=1; \
 	$(BLK_CHECK) sta $(BLK_OUT)/sta.rpt >> $$r || s=1; \
-	grep -E '^(slack|limits|corner) ' $(BLK_OUT)/sta.rpt >> $$r; \
+	grep -E '^(slack|limits|corner|info) ' $(BLK_OUT)/sta.rpt >> $$r; \
+	echo "info antenna (detailed route, last check): $$(grep -h 'ANT-0002' $(BLK_LOGS)/5_2_route.log | tail -n 1)" >> $$r; \
 	echo "runtime checks+sta $$(( $$(date +%s) - t0 )) s" >> $$r; \
 	if [ $$s = 0 ]; then echo "PASS block" >> $$r; else echo "FAIL block: $$(grep '^FAIL' $$r | sed 's/^FAIL //' | paste -sd';' -)" >> $$r; fi; \
 	cat $$r; [ $$s = 0 ] && touch $@
@@ -83,7 +90,7 @@ $(BLK_OUT)/lvs.ok: $(BLK_OUT)/orfs.ok $(BLK_SPICE) flow/block/lvs.sh flow/block/
 
 $(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl flow/block/pinaccess.sh flow/block/check.tcl
 	@rm -f $@; mkdir -p $(BLK_OUT)/pinaccess
-	@BLK_CHECK='$(BLK_CHECK)' flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
+	@BLK_CHECK='$(BLK_CHECK)' $(BLK_ENV) flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
 	  $(BLK_OUT)/pinaccess $(BLK_OUT)/pinaccess.rpt && touch $@
 
 block-clean:

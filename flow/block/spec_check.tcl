@@ -14,8 +14,8 @@ proc v { k } { upvar 1 s s; return [mz_spec_get $s $k] }
 proc rd { p } { set f [open $p]; set t [read $f]; close $f; return $t }
 set bad {}
 proc bad { msg } { lappend ::bad $msg }
-proc near_sdc { a b } { expr { [string is double -strict $b] && abs($a - $b) <= 5e-5 + 1e-9 * abs($a) } }
-proc near_rc { a b } { expr { [string is double -strict $b] && abs($a - $b) <= 1e-5 * abs($a) } }
+proc near_sdc { a b } { expr { [string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 5e-5 + 1e-9 * abs($a) } }
+proc near_rc { a b } { expr { [string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-5 * abs($a) } }
 proc glob_re { g } {  ;# a glob with only * special (port names hold [ ])
   set re ""
   foreach ch [split $g ""] { append re [expr { $ch eq "*" ? ".*" : [regexp {\w} $ch] ? $ch : "\\$ch" }] }

@@ -3,6 +3,7 @@
 # nested dicts), for the damaged-spec tests. Writes "key value" lines readable by spec.tcl.
 source [file join [file dirname [info script]] spec.tcl]
 lassign $argv in out path value
+set value [lindex $value 0]  ;# VALUE is one Tcl word: {a b} is the list "a b"
 set s [mz_read_spec $in]
 set keys [split $path .]
 if { ![dict exists $s {*}$keys] } { error "spec_edit: $path not in $in" }

@@ -47,6 +47,12 @@ foreach c $corners {
     say "slack $c $d $slack"
     lappend details "== $c $d\n$v"
   }
+  # not gated (the worst max path above is a latch borrowing at slack 0): the worst path to an output
+  sta::with_output_to_variable v [list report_checks -corner $c -path_delay max -to [all_outputs]]
+  set slack none
+  regexp {\n\s*(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)} $v -> slack
+  say "info $c max slack to outputs $slack"
+  lappend details "== $c max to outputs\n$v"
   sta::with_output_to_variable v [list report_check_types -corner $c -violators \
     -max_slew -max_capacitance -max_fanout -min_pulse_width]
   set nviol [regexp -all {VIOLATED} $v]
