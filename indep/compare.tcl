@@ -1,6 +1,9 @@
 # indep/compare.tcl: compare a Liberty with the independent simulation (indep/sim.tcl output).
 #   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only arc]
 # -only arc: just the BL->Q cell_rise / cell_fall entries (the one-arc check).
+# The corner is the simulation's (MEAS info/corner, tt_025C_1v80 or ss_100C_1v60): the full check
+# first wants the Liberty to declare it (default_operating_conditions, nom_voltage, nom_temperature,
+# its operating_conditions group, voltage_map VPWR), then compares every number at that corner.
 # Exit 0 when every entry is within its tolerance, 1 otherwise.
 #
 # Points: tables of delay, transition and internal power at input slew SLEW and load LOAD (the
@@ -66,6 +69,23 @@ proc cmp::text_entry {name want got} {
     lappend rows [list $name text $got $want 0 $ok {}]
 }
 
+# a number of the Liberty (in units of scale, SI) that must equal the simulation's setting: within
+# 1e-6 of it, relative (the Liberty prints 10 digits; 1.6 V and 1.8 V, 100 C and 25 C are far apart)
+proc cmp::num_entry {name want got scale} {
+    variable rows
+    variable nfail
+    if {[string is double -strict $got]} {
+        set g [expr {$got * $scale}]
+        set ok [expr {abs($g - $want) <= 1e-6 * abs($want)}]
+        set g [format %.10g $g]
+    } else {
+        set ok 0
+        set g absent
+    }
+    if {!$ok} { incr nfail }
+    lappend rows [list $name text $g [format %.10g $want] 0 $ok {}]
+}
+
 proc cmp::read_meas {file} {
     set m {}
     set f [open $file r]
@@ -114,6 +134,25 @@ proc cmp::main {argv} {
             set x [lib::attr $L $a]
             cmp::text_entry "library $a" $v [expr {$x eq "" ? "absent" : [format %g $x]}]
         }
+    }
+    # --- the corner: the Liberty must declare the one simulated (name, supply, temperature), so
+    # that a Liberty of the other corner, or a simulation of the other corner, fails by name too
+    if {$o(-only) eq "all"} {
+        set corner [dict get $M info/corner]
+        set uv [dict get $u volt]
+        set vdd [dict get $M info/vdd]
+        set temp [dict get $M info/temp]
+        cmp::text_entry "library default_operating_conditions" $corner [lib::attr $L default_operating_conditions absent]
+        cmp::num_entry "library nom_voltage" $vdd [lib::attr $L nom_voltage] $uv
+        cmp::num_entry "library nom_temperature" $temp [lib::attr $L nom_temperature] 1
+        set oc [lib::children $L operating_conditions $corner]
+        if {[llength $oc] == 0} { cmp::text_entry "operating_conditions $corner" present absent } else {
+            cmp::num_entry "operating_conditions voltage" $vdd [lib::attr [lindex $oc 0] voltage] $uv
+            cmp::num_entry "operating_conditions temperature" $temp [lib::attr [lindex $oc 0] temperature] 1
+        }
+        set vm ""
+        foreach a [lib::attrs $L] { if {[lindex $a 0] eq "voltage_map" && [lindex $a 2 0] eq "VPWR"} { set vm [lindex $a 2 1] } }
+        cmp::num_entry "library voltage_map VPWR" $vdd $vm $uv
     }
     # --- the flattened model file against the kit's combined .lib (BL -> Q delays, 0.1 %)
     dict for {k v} $M {

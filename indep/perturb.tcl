@@ -1,7 +1,8 @@
 # indep/perturb.tcl: write a damaged copy of a Liberty file (for the limit and damage tests).
 #   tclsh indep/perturb.tcl IN OUT OP ARGS...
 # A selector SEL is a list of steps from the (first) cell down: type, type:name, or
-# type@attr=value[@attr=value...]; e.g.  {pin:Q timing@related_pin=BL cell_rise}
+# type@attr=value[@attr=value...]; e.g.  {pin:Q timing@related_pin=BL cell_rise}; the selector
+# `library` names the library group itself (its header attributes: nom_voltage, ...).
 # OPs:
 #   scale SEL F          multiply every value of table SEL by F
 #   scaleattr SEL A F    multiply the number of simple attribute A of group SEL by F
@@ -15,6 +16,9 @@
 #   setattr SEL A V      set simple attribute A of group SEL to V
 #   swapattr SEL A B     exchange simple attributes A and B of group SEL
 #   none                 plain copy (through the reader and writer)
+#   cellfrom FILE        the cell group replaced by the first cell of Liberty FILE, the library
+#                        header kept (another corner's numbers under this corner's name)
+#   from FILE            the whole file replaced by Liberty FILE (another corner's file in its place)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
@@ -22,6 +26,7 @@ source [file join $here liberty.tcl]
 # index path (for lindex/lset) of the group a selector names, starting at the first cell
 namespace eval pt {}
 proc pt::find {lib sel} {
+    if {$sel eq "library"} { return {} }
     set path {}
     set g $lib
     set i 0
@@ -98,6 +103,19 @@ set rest [lrange $argv 3 end]
 set L [lib::read $in]
 switch $op {
     none {}
+    from {
+        lassign $rest other
+        set L [lib::read $other]
+    }
+    cellfrom {
+        lassign $rest other
+        set O [lib::read $other]
+        set oc [lindex [lib::children $O cell] 0]
+        if {$oc eq ""} { error "perturb: no cell in $other" }
+        set p [pt::find $L {}]
+        if {[lib::name $oc] ne [lib::name [lindex $L $p]]} { error "perturb: $other holds cell [lib::name $oc], not [lib::name [lindex $L $p]]" }
+        lset L $p $oc
+    }
     scale {
         lassign $rest sel f
         set p [pt::find $L $sel]

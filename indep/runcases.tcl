@@ -1,5 +1,7 @@
 # indep/runcases.tcl: run the limit/damage cases of a check on perturbed Liberty copies.
 #   tclsh indep/runcases.tcl -cases FILE -base LIB -dir OUTDIR -check "COMMAND ... %LIB% ..." [-meas MEAS]
+#                            [-other LIB2]
+# -other: the Liberty of the other corner; %OTHER% in a case's arguments is replaced by it.
 # Each case line:  NAME EXPECT OP ARGS...      (Tcl list; # starts a comment line)
 #   EXPECT: pass | fail | fail:REGEX (the check must fail and its output match REGEX)
 #   OP ARGS: an indep/perturb.tcl operation, or
@@ -66,7 +68,7 @@ proc rc::scale {u kind} {
     }
 }
 
-array set o {-meas ""}
+array set o {-meas "" -other ""}
 array set o $argv
 file mkdir $o(-dir)
 set f [open $o(-cases) r]; set lines [split [read $f] \n]; close $f
@@ -76,6 +78,10 @@ foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
     set args [lassign $line name expect op]
+    if {[string match *%OTHER%* $args]} {
+        if {$o(-other) eq ""} { puts "ERROR case $name: %OTHER% without -other"; incr bad; continue }
+        set args [string map [list %OTHER% $o(-other)] $args]
+    }
     set out [file join $o(-dir) $name.lib]
     if {$op in {target near nearattr mpwedge}} {
         set M [rc::meas $o(-meas)]

@@ -22,6 +22,8 @@
 #     min_pulse_width: the shortest WL high pulse (50 % to 50 %, not below the ramp time s/0.6)
 #       that writes both values; compare.tcl wants the Liberty between it and 1.5 x it;
 #   leakage: DC operating point (gmin 1e-15), power delivered by VPWR, VPB, BL and WL.
+# Corners (-corner): tt_025C_1v80 (models section tt, 25 C, 1.8 V), ss_100C_1v60 (ss, 100 C, 1.6 V);
+#   the corner, section, temperature and supply are written as info/* keys for compare.tcl.
 # Keys: arc/<in>/<out>/<table>, sense/BL/<out>, pow/<in>/<out>/<rise_power|fall_power>,
 #   inpow/<pin>/<edge>/<stored>, cap/<pin>/<edge>/<stored>, setup/<edge>, hold/<edge>,
 #   pulse/<value>/<slew ns>, wmin/WL/<slew s>, d0/<edge>, leak/<BL><WL><Q>/<source>.
@@ -552,6 +554,9 @@ proc sim::main {argv} {
     set t0 [clock milliseconds]
     foreach k {corner netlist models slew load c0 cslew} { sim::put info/$k $opt($k) }
     sim::put info/vdd [sim::vdd]
+    lassign [sim::cfg] sec temp
+    sim::put info/section $sec
+    sim::put info/temp $temp
     foreach b $opt(only) { sim::bench_$b }
     if {[info exists opt(guard)] && $opt(guard) ne ""} { sim::guard }
     set f [open $opt(out) w]

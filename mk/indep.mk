@@ -3,15 +3,23 @@
 #   make libcheck   views/*.lib (committed) vs build/lib/*.lib (regenerated)  -> build/$(CELL)/libcheck_<corner>.rpt
 #   make verilog    views/$(LIB).v = functional model + specify from the tt Liberty, checked -> build/$(CELL)/verilog.rpt
 #   make vcheck     check the committed views/$(LIB).v against the tt Liberty (no rewrite)
-#   make indep      independent simulation of the extracted cell vs the tt Liberty -> build/$(CELL)/indep.rpt
-#   make peer       cells/$(CELL)/peer.md: the cell beside hd/hs dlxtp_1               -> build/$(CELL)/peer.rpt
+#   make indep      independent simulation of the extracted cell at each corner (tt_025C_1v80, ss_100C_1v60)
+#                   vs that corner's Liberty                           -> build/$(CELL)/indep_<corner>.rpt
+#   make indep-sim  just the simulations, the corners in parallel (one ngspice thread each)
+#                                                                       -> build/indep/<corner>/meas.txt
+#   make peer       cells/$(CELL)/peer.md: the cell beside hd/hs dlxtp_1 (tt) -> build/$(CELL)/peer.rpt
 
 INDEP_TT      := tt_025C_1v80
-# the committed tt Liberty; before it exists, the regenerated one
-INDEP_LIB_TT  := $(firstword $(wildcard views/$(LIB)__$(INDEP_TT).lib) $(BUILD)/lib/$(LIB)__$(INDEP_TT).lib)
+INDEP_CORNERS := tt_025C_1v80 ss_100C_1v60
+# the committed Liberty of a corner; before it exists, the regenerated one
+indep_lib      = $(firstword $(wildcard views/$(LIB)__$(1).lib) $(BUILD)/lib/$(LIB)__$(1).lib)
+INDEP_LIB_TT  := $(call indep_lib,$(INDEP_TT))
+INDEP_LIBS    := $(foreach c,$(INDEP_CORNERS),$(call indep_lib,$(c)))
 INDEP_PEX     := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
 INDEP_DIR     := $(BUILD)/indep
-INDEP_MEAS    := $(INDEP_DIR)/$(INDEP_TT)/meas.txt
+INDEP_MEASES  := $(foreach c,$(INDEP_CORNERS),$(INDEP_DIR)/$(c)/meas.txt)
+# flattened models of each corner's section (the part of the corner name before the first _)
+INDEP_MODELS  := $(foreach c,$(INDEP_CORNERS),$(BUILD)/models/$(firstword $(subst _, ,$(c))).spice)
 INDEP_SRC     := indep/sim.tcl
 INDEP_COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 INDEP_FUNC    := cells/$(CELL)/$(LIB)__$(CELL).functional.v
@@ -42,15 +50,26 @@ vcheck:
 # simulation of the extracted netlist (written by the layout step with the GDS); never the hand
 # schematic, which has no junction or wiring capacitance (its delays are 5-19 % short)
 $(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
-indep-sim: $(INDEP_MEAS)
-$(INDEP_MEAS): $(INDEP_SRC) $(BUILD)/models/tt.spice $(INDEP_PEX)
-	@mkdir -p $(INDEP_DIR); tclsh indep/sim.tcl -corner $(INDEP_TT) -netlist $(INDEP_PEX) -models $(BUILD)/models/tt.spice \
-	  -guard $(INDEP_COMBINED) -dir $(INDEP_DIR)/$(INDEP_TT) -out $@ > $(INDEP_DIR)/sim.log 2>&1 \
-	  || { tail -n 5 $(INDEP_DIR)/sim.log; exit 1; }; tail -n 1 $(INDEP_DIR)/sim.log
+# Both corners in one recipe, as two background processes (one ngspice thread each: OMP_* are
+# exported by the Makefile and set again by sim.tcl); a failed corner leaves no meas.txt behind.
+indep-sim: $(INDEP_MEASES)
+$(INDEP_MEASES) &: $(INDEP_SRC) $(INDEP_MODELS) $(INDEP_PEX)
+	@mkdir -p $(INDEP_DIR); rm -f $(INDEP_MEASES)
+	@echo "indep-sim: $(INDEP_CORNERS) in parallel (logs $(INDEP_DIR)/sim_<corner>.log)"
+	@pids=""; for c in $(INDEP_CORNERS); do \
+	   tclsh indep/sim.tcl -corner $$c -netlist $(INDEP_PEX) -models $(BUILD)/models/$${c%%_*}.spice \
+	     -guard $(INDEP_COMBINED) -dir $(INDEP_DIR)/$$c -out $(INDEP_DIR)/$$c/meas.txt > $(INDEP_DIR)/sim_$$c.log 2>&1 & pids="$$pids $$!"; \
+	 done; s=0; for p in $$pids; do wait $$p || s=1; done; \
+	 for c in $(INDEP_CORNERS); do echo "$$c: $$(tail -n 1 $(INDEP_DIR)/sim_$$c.log)"; done; \
+	 if [ $$s -ne 0 ]; then for c in $(INDEP_CORNERS); do tail -n 5 $(INDEP_DIR)/sim_$$c.log; done; rm -f $(INDEP_MEASES); exit 1; fi
 
-indep: $(INDEP_MEAS)
-	@mkdir -p $(INDEP_DIR); tclsh indep/compare.tcl -lib $(INDEP_LIB_TT) -meas $(INDEP_MEAS) -report $(BUILD)/$(CELL)/indep.rpt \
-	  > $(INDEP_DIR)/compare.log 2>&1; s=$$?; tail -n 1 $(INDEP_DIR)/compare.log; exit $$s
+# each corner's Liberty against that corner's simulation; one report per corner
+indep: $(INDEP_MEASES) $(INDEP_LIBS)
+	@mkdir -p $(INDEP_DIR); rm -f $(BUILD)/$(CELL)/indep.rpt; s=0; \
+	for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \
+	  tclsh indep/compare.tcl -lib $$lib -meas $(INDEP_DIR)/$$c/meas.txt -report $(BUILD)/$(CELL)/indep_$$c.rpt \
+	    > $(INDEP_DIR)/compare_$$c.log 2>&1 || s=1; echo "indep $$c: $$(tail -n 1 $(INDEP_DIR)/compare_$$c.log)"; \
+	done; exit $$s
 
 peer: $(INDEP_LIB_TT)
 	tclsh indep/peer.tcl -lib $(INDEP_LIB_TT) -cell $(LIB)__$(CELL) -lef views/$(LIB)__$(CELL).lef \

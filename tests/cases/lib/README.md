@@ -1,7 +1,8 @@
 # tests/cases/lib: cases of the Liberty-derived views and the independent checks
 
-Written by the project (helper A2). The perturbed files themselves are made at run time under
-`build/indep/cases/` from the committed `views/sky130_mz_ef__tt_025C_1v80.lib`
+Written by the project (helper A2; corners added by helper A3). The perturbed files themselves are
+made at run time under `build/indep/cases/` from the committed `views/sky130_mz_ef__tt_025C_1v80.lib`
+and, for the cases run at both corners, `views/sky130_mz_ef__ss_100C_1v60.lib`
 (`indep/perturb.tcl` through `indep/runcases.tcl`); nothing generated is kept here.
 
 Case files: one case a line, `NAME EXPECT OP ARGS...` (a Tcl list). EXPECT is `pass`, `fail`, or
@@ -10,14 +11,22 @@ pass by failing for another reason). OP is an `indep/perturb.tcl` operation on a
 walks from the cell down, e.g. `{pin:Q timing@related_pin=BL cell_rise}`; `target` (arc cases
 and limit cases) scales a table so that its bilinear value at the simulation's point is a given
 multiple of the simulated figure; `near`, `nearattr` and `mpwedge` put a value at the simulated
-figure plus a multiple of its tolerance (`indep/runcases.tcl` explains them).
+figure plus a multiple of its tolerance (`indep/runcases.tcl` explains them). `%OTHER%` in a case's
+arguments is the other corner's committed Liberty (`runcases.tcl -other`); the selector `library`
+names the library group (its header).
+
+`make indep` simulates both corners (tt_025C_1v80: models section tt, 25 C, 1.8 V; ss_100C_1v60:
+ss, 100 C, 1.6 V) as two parallel single-thread processes and compares each corner's Liberty with
+its own simulation (`build/cfglat_1/indep_<corner>.rpt`). The limit, damage and corner cases run at
+both corners; the arc cases, the Verilog view and the peer report stay at tt.
 
 | file | gate under test | test |
 |---|---|---|
 | `libcheck.cases` | `make libcheck`: committed vs regenerated Liberty, 1 % or floor (time 0.5 ps, cap 0.01 fF, energy 0.01 fJ, leakage 0.05 pW), same structure | `tests/test_lib_libcheck.sh` |
 | `arc.cases` | one-arc check: BL->Q at 0.1 ns / 5 fF, rise and fall, within max(5 %, 2 ps) of the simulation | `tests/test_lib_indep_arc.sh` |
-| `limits.cases` | `make indep`: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_limits.sh` |
-| `damage.cases` | `make indep`: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_damage.sh` |
+| `limits.cases` | `make indep`, each corner: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_limits.sh` |
+| `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_damage.sh` |
+| `corner.cases` | `make indep`, each corner: halved delays, the other corner's numbers or file (corner swap), the declared corner (name, supply, temperature) | `tests/test_lib_indep_corner.sh` |
 | `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
 | `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
 
@@ -36,6 +45,14 @@ Limit cases, each side of each limit:
   the 0.3 fJ floor governs and one where 5 % governs, a WL input energy, a leakage state and the cell
   leakage; the min pulse width at 0.01 ns moved below the band's low edge (W) or above its high edge
   (1.5 W) by 1.1 x the tolerance FAIL, by 0.9 x PASS.
+- corner (each corner, the other as %OTHER%): BL->Q cell_rise at the simulated delay +-1.1 x its
+  tolerance FAIL, +-0.9 x PASS; BL->Q cell_rise or cell_fall, WL->Q_N cell_rise or the setup
+  (rise) halved FAIL; the other corner's cell under this corner's header FAIL on BL->Q cell_rise and
+  on the setup (its header lines pass: the numbers alone catch it); the other corner's
+  whole file FAIL on default_operating_conditions and on WL->Q_N cell_fall; nom_voltage scaled
+  by 1 + 1.1e-6 FAIL, 1 + 0.9e-6 PASS, nom_temperature by 1 +- 1.1e-6 FAIL, 1 - 0.9e-6 PASS (they
+  must equal the simulation's supply and temperature within 1e-6, relative); a different
+  default_operating_conditions FAIL. `make indep` itself must PASS and write both reports.
 - verilog (in the test script): the BL => Q rise number written as the Liberty value +-0.6 ps FAIL,
   +-0.4 ps PASS; a dropped `$width`, a dropped `-=>` polarity and a view that does not compile FAIL.
 - peer (in `tests/test_lib_peer.sh`): the shared peer table's hd dlxtp_1 D->Q rise written as our
