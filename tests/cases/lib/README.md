@@ -24,8 +24,8 @@ both corners; the arc cases, the Verilog view and the peer report stay at tt.
 |---|---|---|
 | `libcheck.cases` | `make libcheck`: committed vs regenerated Liberty, 1 % or floor (time 0.5 ps, cap 0.01 fF, energy 0.01 fJ, leakage 0.05 pW), same structure | `tests/test_lib_libcheck.sh` |
 | `arc.cases` | one-arc check: BL->Q at 0.1 ns / 5 fF, rise and fall, within max(5 %, 2 ps) of the simulation | `tests/test_lib_indep_arc.sh` |
-| `limits.cases` | `make indep`, each corner: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_limits.sh` |
-| `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_damage.sh` |
+| `limits.cases` | `make indep`, each corner: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_cases.sh` |
+| `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_cases.sh` |
 | `corner.cases` | `make indep`, each corner: halved delays, the other corner's numbers or file (corner swap), the declared corner (name, supply, temperature) | `tests/test_lib_indep_corner.sh` |
 | `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
 | `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
