@@ -326,3 +326,15 @@ proc simlib::netlist_kind {path} {
     if {[string match *.lvs.spice $path]} { return "extracted, no parasitics" }
     return "given"
 }
+
+# The netlist a bench simulates: the given one, else the default (extracted) one; returns
+# {path kind parsed}, and makes the run and report folders.
+proc simlib::open_netlist {netlist cell lib run out} {
+    if {$netlist eq ""} {
+        lassign [simlib::default_netlist $cell $lib] netlist kind
+    } else {
+        set kind [simlib::netlist_kind $netlist]
+    }
+    file mkdir $run [file dirname $out]
+    return [list $netlist $kind [simlib::read_netlist $netlist]]
+}

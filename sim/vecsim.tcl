@@ -174,13 +174,7 @@ proc crossings {rows col lvl} {
 }
 
 # ------------------------------------------------------------------ main
-if {$netlist eq ""} {
-    lassign [simlib::default_netlist $cell $lib] netlist nlkind
-} else {
-    set nlkind [simlib::netlist_kind $netlist]
-}
-file mkdir $run [file dirname $out]
-set nl [simlib::read_netlist $netlist]
+lassign [simlib::open_netlist $netlist $cell $lib $run $out] netlist nlkind nl
 if {[dict get $nl pins] ne $simlib::pins} {
     # not an error: the bench connects by position, as a user of the cell would; report the order seen
     puts "note: subckt pin order is '[dict get $nl pins]', the bench connects '$simlib::pins' by position"

@@ -238,13 +238,7 @@ if {$mode eq "corner"} {
 }
 
 # ------------------------------------------------------------------ main: corners in parallel (one process each)
-if {$netlist eq ""} {
-    lassign [simlib::default_netlist $cell $lib] netlist nlkind
-} else {
-    set nlkind [simlib::netlist_kind $netlist]
-}
-file mkdir $run [file dirname $out]
-set nl [simlib::read_netlist $netlist]
+lassign [simlib::open_netlist $netlist $cell $lib $run $out] netlist nlkind nl
 set ro [simlib::roles $nl]
 foreach role {NA NB NC N1 N2 P1 P2} {
     if {[llength [dict get $ro $role]] == 0} { simlib::die "$netlist: no device found for role $role" }

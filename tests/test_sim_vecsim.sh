@@ -16,13 +16,7 @@ VEC=tests/cases/sim/cfglat_1.vec
 T=$BUILD/vec/test
 LOG=$T/test.log
 TT=tt_025C_1v80
-mkdir -p $T
-: > $LOG
-fail() { echo "FAIL $name: $*"; exit 1; }
-# the flat models (a no-op when up to date) and, in a fresh tree, the extracted netlist
-make --no-print-directory -s models >> $LOG 2>&1 || fail "make models failed (see $LOG)"
-[ -f "$NET" ] || make --no-print-directory -s layout >> $LOG 2>&1 || fail "make layout failed (see $LOG)"
-[ -f "$NET" ] || fail "no extracted netlist $NET after make layout"
+. sim/testlib.sh
 
 # vs <case> <netlist> <vec> [corners]: runs the gate, leaves $T/<case>.rpt, returns its exit code
 vs() {

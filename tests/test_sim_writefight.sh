@@ -15,13 +15,7 @@ NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
 T=$BUILD/wf/test
 LOG=$T/test.log
 SS=ss_100C_1v60
-mkdir -p $T
-: > $LOG
-fail() { echo "FAIL $name: $*"; exit 1; }
-# the flat models (a no-op when up to date) and, in a fresh tree, the extracted netlist
-make --no-print-directory -s models >> $LOG 2>&1 || fail "make models failed (see $LOG)"
-[ -f "$NET" ] || make --no-print-directory -s layout >> $LOG 2>&1 || fail "make layout failed (see $LOG)"
-[ -f "$NET" ] || fail "no extracted netlist $NET after make layout"
+. sim/testlib.sh
 
 # gate <case> <netlist> [corners]: runs the gate, leaves $T/<case>.rpt, returns its exit code
 gate() {
