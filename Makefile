@@ -16,12 +16,14 @@ TOP    = $(LIB)__$(CELL)
 CB     = $(BUILD)/$(CELL)
 
 # Refuse before doing anything: an unknown kit (nokit), an unknown cell or drive.
-BASES := $(sort $(foreach c,$(CELLS),$(firstword $(subst _, ,$(c)))))
+# a cell name is <base>_<drive>: the base is all before the last '_' (cfglat_r_1 -> cfglat_r)
+base_of = $(patsubst %_$(lastword $(subst _, ,$(1))),%,$(1))
+BASES := $(sort $(foreach c,$(CELLS),$(call base_of,$(c))))
 REFUSE :=
 ifeq ($(filter $(PDK),$(KNOWN_KITS)),)
 REFUSE := nokit: PDK '$(PDK)' is not a kit Mazlat knows (known: $(KNOWN_KITS)); nothing was written
 else ifeq ($(filter $(CELL),$(CELLS)),)
-ifneq ($(filter $(firstword $(subst _, ,$(CELL))),$(BASES)),)
+ifneq ($(filter $(call base_of,$(CELL)),$(BASES)),)
 REFUSE := unsupported drive: '$(CELL)' (cells with drives: $(CELLS))
 else
 REFUSE := unknown cell: '$(CELL)' (cells: $(CELLS))

@@ -9,6 +9,8 @@
 #                                                                       -> build/indep/<corner>/meas.txt
 #   make peer       cells/$(CELL)/peer.md: the cell beside hd/hs dlxtp_1 (tt) -> build/$(CELL)/peer.rpt
 
+# the folder of the committed Liberty files that libcheck compares (a test points it at a damaged copy)
+LIB_VIEWS     ?= views
 INDEP_TT      := tt_025C_1v80
 INDEP_CORNERS := tt_025C_1v80 ss_100C_1v60
 # the committed Liberty of a corner; before it exists, the regenerated one
@@ -34,7 +36,7 @@ INDEP_HS_LIB   = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v
 libcheck: lib
 	@mkdir -p $(BUILD)/$(CELL) $(INDEP_DIR)
 	@s=0; for c in $(CHAR_CORNERS); do \
-	  tclsh indep/libcheck.tcl views/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib $(BUILD)/$(CELL)/libcheck_$$c.rpt \
+	  tclsh indep/libcheck.tcl $(LIB_VIEWS)/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib $(BUILD)/$(CELL)/libcheck_$$c.rpt \
 	    > $(INDEP_DIR)/libcheck_$$c.log 2>&1 || s=1; echo "libcheck $$c: $$(tail -n 1 $(INDEP_DIR)/libcheck_$$c.log)"; \
 	done; exit $$s
 
