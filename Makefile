@@ -55,5 +55,6 @@ release: unmet
 test:
 	tests/run.sh
 
-include $(wildcard mk/*.mk)
+include mk/corners.mk
+include $(filter-out mk/corners.mk,$(wildcard mk/*.mk))
 endif
