@@ -8,6 +8,8 @@
 #   make block-lvs  Magic extracts 6_final.gds; netgen compares it with write_verilog -include_pwr_gnd
 #                   (tap/fill removed) + the cell's hand schematic -> build/block/lvs.rpt
 #   make pinaccess  pin_access on the placed block: access points per pin of our cell -> build/block/pinaccess.rpt
+#   make block-anchor  the spec's corner RC against the platform's setRC.tcl (nom) and the PDK derivation
+#                   (max/min, flow/block/corner_rc.tcl), Liberty/interconnect pairing -> build/block/rc_anchor.rpt
 # Sweep (later): make block FLOW_VARIANT=u60 CORE_UTILIZATION=60 PLACE_DENSITY=0.7 (reports in build/block/u60/).
 
 BLK          := $(BUILD)/block
@@ -46,8 +48,9 @@ BLK_ORFS = $(BLK_ENV) $(MAKE) --no-print-directory -C $(BLK) -f $(FLOW_HOME)/Mak
 # the LEF comes with the GDS (make layout)
 $(BLK_LEF): $(BLK_GDS)
 
-.PHONY: block block-drc block-lvs pinaccess block-clean
+.PHONY: block block-drc block-lvs pinaccess block-anchor block-clean
 block: $(BLK_OUT)/block.ok
+block-anchor: $(BLK)/rc_anchor.ok
 block-drc: $(BLK_OUT)/drc.ok
 block-lvs: $(BLK_OUT)/lvs.ok
 pinaccess: $(BLK_OUT)/pinaccess.ok
@@ -92,6 +95,19 @@ $(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl 
 	@rm -f $@; mkdir -p $(BLK_OUT)/pinaccess
 	@BLK_CHECK='$(BLK_CHECK)' $(BLK_ENV) flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
 	  $(BLK_OUT)/pinaccess $(BLK_OUT)/pinaccess.rpt && touch $@
+
+# no ORFS: the spec, the platform's setRC.tcl, the PDK's OpenRCX decks and tech LEFs, our Liberty views
+BLK_RC_FILES := $(FLOW_HOME)/platforms/sky130hs/setRC.tcl \
+  $(foreach c,nom max min,$(PDK_ROOT)/$(PDK)/libs.tech/openlane/rules.openrcx.$(PDK).$(c).calibre \
+    $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__$(c).tlef)
+$(BLK)/rc_anchor.ok: spec/block.spec flow/block/rc_anchor.tcl flow/block/corner_rc.tcl flow/block/spec.tcl \
+    $(BLK_LIB_TT) $(BLK_LIB_SS) $(BLK_RC_FILES)
+	@mkdir -p $(BLK); rm -f $@
+	@t0=$$(date +%s); r=$(BLK)/rc_anchor.rpt; \
+	{ echo "# rc_anchor.rpt: spec/block.spec corner RC against platform and PDK (flow/block/rc_anchor.tcl)"; \
+	  PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/block/rc_anchor.tcl spec/block.spec $(dir $(BLK_LIB_TT)) 2>&1; echo "exit $$?"; \
+	  echo "runtime $$(( $$(date +%s) - t0 )) s"; } > $$r; \
+	cat $$r; grep -q '^exit 0$$' $$r && grep -q '^PASS rc_anchor' $$r && touch $@
 
 block-clean:
 	rm -rf $(BLK)

@@ -3,9 +3,11 @@
 # match spec/block.spec? One line "PASS spec: ..." or "FAIL spec: <mismatches>", exit 0/1.
 #   FINAL.sdc      6_final.sdc (the flow's SDC after routing): clock, IO delays, input transition,
 #                  load, derates, limits; every port the spec names must carry its value.
-#   STA_RPT        build/block/sta.rpt: clock period STA used, Liberty and OpenRCX rules per corner.
+#   STA_RPT        build/block/sta.rpt: clock period and waveform STA used, Liberty and OpenRCX rules per corner.
 #   FLOORPLAN_LOG  2_1_floorplan.log: "mz_rc"/"mz_wire_rc" lines (flow/block/post_floorplan.tcl), the
 #                  per-corner layer and wire RC the flow loaded for its estimates.
+# The clock: the period and both waveform edges (rise, fall) of create_clock in FINAL.sdc and of the
+# clock STA held are compared with clock_period and clock_waveform (the spec's edges, not period/2).
 # Tolerances: SDC values |d| <= 5e-5 (write_sdc prints 4 decimals); RC |d| <= 1e-5 relative (6 digits).
 source [file join [file dirname [info script]] spec.tcl]
 lassign $argv specf netf sdcf staf fplog
@@ -40,15 +42,32 @@ proc ports_in { line } {
   foreach {- a b} [regexp -all -inline {get_ports (?:\{([^\}]*)\}|([^\s\]\{]+))\]} $line] { lappend out {*}$a {*}$b }
   return $out
 }
+# create_clock LINE: {name period waveform}. Options in any order; the waveform is the one written
+# (-waveform {r f}); write_sdc omits it when it is the SDC default {0 period/2} (OpenSTA 3.1, measured),
+# then that default is the waveform. A missing name or period reads as "missing".
+proc parse_clock { line } {
+  set n missing; set p missing; set wf ""
+  regexp {\s-name\s+(\S+)} $line -> n
+  regexp {\s-period\s+(\S+)} $line -> p
+  if { [regexp {\s-waveform\s+\{([^\}]*)\}} $line -> wf] } {
+  } elseif { [regexp {\s-waveform\s+(\S+)} $line -> w] } { set wf [list "unparsed:$w"]
+  } elseif { [string is double -strict $p] } { set wf [list 0.0 [expr { $p / 2.0 }]] }
+  return [list $n $p $wf]
+}
+# want: the spec's edges; got: a waveform; both two numbers, each edge within the SDC tolerance
+proc wf_differs { want got } {
+  if { [llength $want] != [llength $got] } { return 1 }
+  foreach a $want b $got { if { ![near_sdc $a $b] } { return 1 } }
+  return 0
+}
 # SDC: join continuation lines, then one command per line
 set sdc [string map [list "\\\n" " "] [rd $sdcf]]
 set clk {}; set ind {}; set outd {}; set tran {}; set load {}; set der {}; set lim {}
 foreach line [split $sdc "\n"] {
   set line [string trim $line]
-  if { [regexp {^create_clock -name (\S+) -period (\S+)(.*)$} $line -> n p rest] } {
-    set wf [list 0 [expr { $p / 2.0 }]]
-    regexp {\-waveform \{([^\}]*)\}} $rest -> wf
-    dict set clk $n [list $p $wf [ports_in $rest]]
+  if { [regexp {^create_clock\s} $line] } {
+    lassign [parse_clock $line] n p wf
+    dict set clk $n [list $p $wf [ports_in $line]]
   } elseif { [regexp {^set_input_delay (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend ind $p $x }
   } elseif { [regexp {^set_output_delay (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend outd $p $x }
   } elseif { [regexp {^set_input_transition (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend tran $p $x }
@@ -56,12 +75,17 @@ foreach line [split $sdc "\n"] {
   } elseif { [regexp {^set_timing_derate (-early|-late) (\S+)$} $line -> k x] } { dict set der $k $x
   } elseif { [regexp {^set_max_(transition|capacitance|fanout) (\S+) \[current_design\]} $line -> k x] } { dict set lim $k $x }
 }
-# clock
+# clock: the spec's own waveform is two edges within one period (0 <= rise < fall < rise + period)
 set cn [v clock_name]
+lassign [v clock_waveform] r f
+if { [llength [v clock_waveform]] != 2 || ![string is double -strict $r] || ![string is double -strict $f] ||
+     ![string is double -strict [v clock_period]] || $r < 0 || $f <= $r || $f - $r >= [v clock_period] } {
+  bad "spec clock_waveform {[v clock_waveform]} is not two edges 0 <= rise < fall < rise + period [v clock_period]"
+}
 if { ![dict exists $clk $cn] } { bad "no clock $cn in [file tail $sdcf]" } else {
   lassign [dict get $clk $cn] p wf srcs
-  foreach {k want got} [list period [v clock_period] $p] { if { ![near_sdc $want $got] } { bad "clock $k $got, spec $want" } }
-  foreach want [v clock_waveform] got $wf { if { ![near_sdc $want $got] } { bad "clock waveform {$wf}, spec {[v clock_waveform]}"; break } }
+  if { ![near_sdc [v clock_period] $p] } { bad "clock period $p, spec [v clock_period]" }
+  if { [wf_differs [v clock_waveform] $wf] } { bad "clock waveform {$wf}, spec {[v clock_waveform]}" }
   set want [lsort [match [v clock_ports] $ins]]
   if { [lsort $srcs] ne $want } { bad "clock on ports {[lsort $srcs]}, spec {$want}" }
 }
@@ -84,8 +108,10 @@ foreach k {transition capacitance fanout} {
 
 # STA report
 set st [rd $staf]
-if { ![regexp -line {^used clock (\S+) period (\S+)$} $st -> n p] || $n ne $cn || ![near_sdc [v clock_period] $p] } {
-  bad "STA clock [expr { [info exists p] ? "$n $p" : {missing} }], spec $cn [v clock_period]"
+if { ![regexp -line {^used clock (\S+) period (\S+) waveform \{([^\}]*)\}$} $st -> n p wf] } {
+  bad "STA clock line missing in [file tail $staf]"
+} elseif { $n ne $cn || ![near_sdc [v clock_period] $p] || [wf_differs [v clock_waveform] $wf] } {
+  bad "STA clock $n period $p waveform {$wf}, spec $cn [v clock_period] {[v clock_waveform]}"
 }
 set seen {}
 foreach {- c lib rcx} [regexp -all -inline -line {^corner (\S+) liberty (\S+) rcx (\S+)$} $st] {

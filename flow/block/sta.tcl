@@ -35,7 +35,10 @@ foreach c $corners {
 }
 foreach c $corners { read_spef -corner $c $out/$c.spef }
 
-say "used clock [get_name [get_clocks *]] period [get_property [get_clocks *] period]"
+# the clock as STA holds it (waveform edges from the clock object, in the SDC's time unit)
+set clk [get_clocks [mz_spec_get $spec clock_name]]
+set wf [lmap e [$clk waveform] { format %.4f [sta::time_sta_ui $e] }]
+say "used clock [get_name $clk] period [get_property $clk period] waveform {$wf}"
 foreach c $corners {
   foreach d {max min} {
     # the body runs inside with_output_to_variable (no caller variables): pass it as a built list
