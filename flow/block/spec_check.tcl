@@ -51,8 +51,8 @@ proc parse_clock { line } {
   regexp {\s-period\s+(\S+)} $line -> p
   if { [regexp {\s-waveform\s+\{([^\}]*)\}} $line -> wf] } {
   } elseif { [regexp {\s-waveform\s+(\S+)} $line -> w] } { set wf [list "unparsed:$w"]
-  } elseif { [string is double -strict $p] } { set wf [list 0.0 [expr { $p / 2.0 }]] }
-  return [list $n $p $wf]
+  } elseif { [string is double -strict $p] } { set wf [list 0.0 [expr { $p / 2.0 }]]; set dflt 1 }
+  return [list $n $p $wf [info exists dflt]]
 }
 # want: the spec's edges; got: a waveform; both two numbers, each edge within the SDC tolerance
 proc wf_differs { want got } {
@@ -66,8 +66,8 @@ set clk {}; set ind {}; set outd {}; set tran {}; set load {}; set der {}; set l
 foreach line [split $sdc "\n"] {
   set line [string trim $line]
   if { [regexp {^create_clock\s} $line] } {
-    lassign [parse_clock $line] n p wf
-    dict set clk $n [list $p $wf [ports_in $line]]
+    lassign [parse_clock $line] n p wf dflt
+    dict set clk $n [list $p $wf [ports_in $line] $dflt]
   } elseif { [regexp {^set_input_delay (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend ind $p $x }
   } elseif { [regexp {^set_output_delay (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend outd $p $x }
   } elseif { [regexp {^set_input_transition (\S+) } $line -> x] } { foreach p [ports_in $line] { dict lappend tran $p $x }
@@ -83,9 +83,11 @@ if { [llength [v clock_waveform]] != 2 || ![string is double -strict $r] || ![st
   bad "spec clock_waveform {[v clock_waveform]} is not two edges 0 <= rise < fall < rise + period [v clock_period]"
 }
 if { ![dict exists $clk $cn] } { bad "no clock $cn in [file tail $sdcf]" } else {
-  lassign [dict get $clk $cn] p wf srcs
+  lassign [dict get $clk $cn] p wf srcs dflt
   if { ![near_sdc [v clock_period] $p] } { bad "clock period $p, spec [v clock_period]" }
-  if { [wf_differs [v clock_waveform] $wf] } { bad "clock waveform {$wf}, spec {[v clock_waveform]}" }
+  if { [wf_differs [v clock_waveform] $wf] } {
+    bad "clock waveform {$wf}[expr { $dflt ? { (no -waveform: the SDC default)} : {} }], spec {[v clock_waveform]}"
+  }
   set want [lsort [match [v clock_ports] $ins]]
   if { [lsort $srcs] ne $want } { bad "clock on ports {[lsort $srcs]}, spec {$want}" }
 }
