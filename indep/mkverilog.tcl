@@ -8,6 +8,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
+source [file join $here libexpr.tcl]
 
 set slew 0.1
 set load 0.005
@@ -15,7 +16,14 @@ array set o {-lib "" -out ""}
 set files {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {[string match -* $a]} { set o($a) [lindex $argv [incr i]] } else { lappend files $a }
+    if {[string match -* $a]} {
+        if {![info exists o($a)]} { puts stderr "ERROR: unknown option $a (known: -lib -out)"; exit 2 }
+        if {$i + 1 >= [llength $argv]} { puts stderr "ERROR: option $a needs a value"; exit 2 }
+        set o($a) [lindex $argv [incr i]]
+    } else { lappend files $a }
+}
+if {$o(-lib) eq "" || $o(-out) eq "" || [llength $files] == 0} {
+    puts stderr "usage: tclsh indep/mkverilog.tcl -lib TT.lib -out FILE.v FUNCTIONAL.v..."; exit 2
 }
 set L [lib::read $o(-lib)]
 set P [lib::point $slew $load]
@@ -30,6 +38,24 @@ proc tabval {g type} {
     return [lib::eval_table $L [lib::child $g $type] $P]
 }
 
+# +: when the function follows the stored bit, -: when it is its complement
+proc datapol {latch f pn} {
+    lassign [lib::args $latch] v1 v2
+    set t [lexpr::parse $f]
+    set env {}
+    foreach n [lexpr::vars $t] { dict set env $n x }
+    foreach b {1 0} {
+        dict set env $v1 $b
+        if {$v2 ne ""} { dict set env $v2 [expr {1 - $b}] }
+        lappend got [lexpr::eval $t $env]
+    }
+    switch -- $got {
+        "1 0" { return "+:" }
+        "0 1" { return "-:" }
+    }
+    error "mkverilog: function '$f' of $pn does not follow the stored bit"
+}
+
 # specify lines of one cell
 proc specify {cell} {
     set out {}
@@ -42,14 +68,18 @@ proc specify {cell} {
             set tt [lib::attr $t timing_type combinational]
             switch $tt {
                 combinational {
-                    set pol [expr {[lib::attr $t timing_sense] eq "negative_unate" ? "-=>" : "=>"}]
+                    # IEEE 1364 module path polarity: +=> positive, -=> negative, => unknown
+                    set sense [lib::attr $t timing_sense]
+                    set ops {positive_unate +=> negative_unate -=> non_unate =>}
+                    if {![dict exists $ops $sense]} { error "mkverilog: $rel -> $pn: timing_sense '$sense'" }
+                    set pol [dict get $ops $sense]
                     lappend out "($rel $pol $pn) = ([ns [tabval $t cell_rise]], [ns [tabval $t cell_fall]]);"
                 }
                 rising_edge - falling_edge {
                     set e [expr {$tt eq "rising_edge" ? "posedge" : "negedge"}]
-                    # polarity of the output against the latch data: function IQ (+) or IQN (-)
-                    set f [lib::attr $pin function]
-                    set pol [expr {[string match *N* $f] || [string match !* $f] ? "-:" : "+:"}]
+                    # polarity of the output against the latch data: its function with the
+                    # stored bit 1 and 0 (the latch's second variable the complement)
+                    set pol [datapol $latch [lib::attr $pin function] $pn]
                     lappend out "($e $rel => ($pn $pol $data)) = ([ns [tabval $t cell_rise]], [ns [tabval $t cell_fall]]);"
                 }
                 setup_falling - setup_rising {

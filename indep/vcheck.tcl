@@ -1,5 +1,6 @@
 # indep/vcheck.tcl: check the Verilog view against the Liberty.
 #   tclsh indep/vcheck.tcl -lib TT.lib -v VIEW.v [-report FILE] [-tb TB.v -rundir DIR]
+# Unknown options, and a missing -lib or -v, are refused (exit 2) before anything is read.
 # 1. Reparse every specify statement and compare its numbers with the Liberty tables evaluated at
 #    input slew 0.1 ns, load 0.005 pF (bilinear), constraints at 0.1 ns on both pins: equal within
 #    0.0005 ns (the view prints 3 decimals). Every timing group of the Liberty must be in the
@@ -10,9 +11,12 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
+source [file join $here opts.tcl]
 
-array set o {-lib "" -v "" -report "" -tb "" -rundir build/indep/verilog}
-array set o $argv
+set usage "tclsh indep/vcheck.tcl -lib TT.lib -v VIEW.v \[-report FILE\] \[-tb TB.v -rundir DIR\]"
+set od [opts::parse $argv {lib "" v "" report "" tb "" rundir build/indep/verilog} $usage]
+foreach k {lib v} { if {[dict get $od $k] eq ""} { opts::refuse "-$k is required" $usage } }
+dict for {k v} $od { set o(-$k) $v }
 set L [lib::read $o(-lib)]
 set P [lib::point 0.1 0.005]
 set fails {}
@@ -47,12 +51,18 @@ foreach {all mod body} [regexp -all -inline {module\s+(\w+)(.*?)endmodule} $src]
         set st [string trim [regsub -all {\s+} $st " "]]
         if {$st eq ""} continue
         set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-        if {[regexp "^\\((\\w+) (-?)=> (\\w+)\\) = \\(($num), ($num)\\)\$" $st -> in neg outp r fl]} {
+        if {[regexp "^\\((\\w+) (\[-+\]?)=> (\\w+)\\) = \\(($num), ($num)\\)\$" $st -> in pol outp r fl]} {
             set t [lib::timings [lib::pin $cell $outp] $in combinational]
             if {[llength $t] == 0} { lappend fails "$mod: ($in => $outp) has no Liberty arc"; continue }
             set t [lindex $t 0]
             set sense [lib::attr $t timing_sense]
-            if {($neg eq "-") != ($sense eq "negative_unate")} { lappend fails "$mod: ($in => $outp) polarity '$neg' vs $sense" }
+            # IEEE 1364 module path polarity: +=> positive, -=> negative, => unknown (non_unate)
+            set ops {positive_unate + negative_unate - non_unate ""}
+            if {![dict exists $ops $sense]} {
+                lappend fails "$mod: ($in => $outp): timing_sense '$sense' is not positive_unate, negative_unate or non_unate"
+            } elseif {$pol ne [dict get $ops $sense]} {
+                lappend fails "$mod: ($in ${pol}=> $outp) polarity '$pol' vs $sense"
+            }
             check "$mod ($in => $outp) rise" $r [val $t cell_rise]
             check "$mod ($in => $outp) fall" $fl [val $t cell_fall]
             lappend used "$outp/$in/combinational"

@@ -4,7 +4,9 @@
 # 5 fF (constraints 0.1 ns) within 0.0005 ns, every Liberty arc and check is in the specify block,
 # the view compiles with Icarus (-gspecify) and the testbench tests/cases/lib/tb_cfglat.v sees the
 # Liberty's delays. Limits on damaged copies: the BL => Q rise number moved to the Liberty value
-# +-0.6 ps FAIL, +-0.4 ps PASS; a dropped $width, a dropped polarity and a syntax error FAIL.
+# +-0.6 ps FAIL, +-0.4 ps PASS; a dropped $width, a dropped polarity (-=> and +=> written as =>,
+# IEEE 1364's unknown polarity, i.e. non_unate) and a syntax error FAIL. Options: an unknown
+# option, an option without its value and a missing -lib are refused (exit 2, nothing run).
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_verilog
@@ -24,8 +26,8 @@ n=0
 for d in 0.0006 -0.0006 0.0004 -0.0004; do
   x=$(awk -v a="$lv" -v b="$d" 'BEGIN {printf "%.5f", a + b}')
   f="$W/shift_$d.v"
-  sed -E "s/\(BL => Q\) = \([-0-9.]+,/(BL => Q) = ($x,/" "$VV" > "$f"
-  grep -q "(BL => Q) = ($x," "$f" || fail "could not edit the BL => Q rise delay"
+  sed -E "s/\(BL \+=> Q\) = \([-0-9.]+,/(BL +=> Q) = ($x,/" "$VV" > "$f"
+  grep -qF "(BL +=> Q) = ($x," "$f" || fail "could not edit the BL => Q rise delay"
   if check "$f"; then got=pass; else got=fail; fi
   want=$([ "${d#-}" = 0.0006 ] && echo fail || echo pass)
   [ $got = $want ] || fail "BL => Q rise at Liberty $d ns ($x): expected $want, got $got"
@@ -36,7 +38,23 @@ check "$f" && fail "a view without \$width passed"
 f="$W/no_polarity.v"; sed 's/(BL -=> Q_N)/(BL => Q_N)/' "$VV" > "$f"
 grep -q '(BL => Q_N)' "$f" || fail "could not drop the polarity"
 check "$f" && fail "a view with the wrong polarity of BL -> Q_N passed"
+f="$W/no_polarity_pos.v"; sed 's/(BL +=> Q)/(BL => Q)/' "$VV" > "$f"
+grep -q '(BL => Q)' "$f" || fail "could not drop the + polarity"
+check "$f" && fail "a view with (BL => Q) (unknown polarity) for a positive_unate arc passed"
 f="$W/syntax.v"; grep -v 'endspecify' "$VV" > "$f"
 check "$f" && fail "a view that does not compile passed"
 grep -q 'iverilog' "$W/syntax.v.log" || fail "syntax error not reported by iverilog"
-echo "PASS $name: clean view ok, $n limit cases and 3 damaged views as expected"
+# options vcheck does not know are refused before anything is read
+refused() { # expected message, then the arguments
+  local want=$1; shift
+  tclsh indep/vcheck.tcl "$@" > "$W/opts.log" 2>&1; local rc=$?
+  [ $rc -eq 2 ] || fail "vcheck $*: exit $rc, expected 2 (refused)"
+  grep -q "^ERROR: $want" "$W/opts.log" || fail "vcheck $*: no 'ERROR: $want' ($(head -n 1 "$W/opts.log"))"
+  echo "caught vcheck $*: $(head -n 1 "$W/opts.log")"
+}
+refused "unknown option -bogus" -lib "$V" -v "$VV" -bogus 1
+refused "unknown option -tbb" -lib "$V" -v "$VV" -tbb "$TB"
+refused "option -report needs a value" -lib "$V" -v "$VV" -report
+refused "'stray' is not an option" -lib "$V" -v "$VV" stray
+refused "-lib is required" -v "$VV"
+echo "PASS $name: clean view ok, $n limit cases, 4 damaged views and 5 refused option lists as expected"

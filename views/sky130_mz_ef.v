@@ -25,7 +25,7 @@ module sky130_mz_ef__cfglat_1 (BL, WL, Q, Q_N, VPWR, VGND, VPB, VNB);
   specify
     $setuphold(negedge WL, posedge BL, 0.227, 0.006);
     $setuphold(negedge WL, negedge BL, 0.227, -0.047);
-    (BL => Q) = (0.131, 0.095);
+    (BL +=> Q) = (0.131, 0.095);
     (posedge WL => (Q +: BL)) = (0.141, 0.089);
     (BL -=> Q_N) = (0.245, 0.110);
     (posedge WL => (Q_N -: BL)) = (0.235, 0.113);
