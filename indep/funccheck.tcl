@@ -368,8 +368,8 @@ proc fc::check_function {M steps sim} {
     return [list $lines [dict size $nodes] [dict values $bad]]
 }
 
-# input changes seen in the model: list of {pin dir out odir x_after st_before} for every output
-# that moved between two known values
+# input changes seen in the model: list of {pin dir out from to x_after st_before} for every
+# output that changed value (0 1 z) with the input
 proc fc::moves {M steps sim} {
     set ins [dict get $M inputs]
     set outs [dict get $M outputs]
@@ -379,22 +379,29 @@ proc fc::moves {M steps sim} {
         set stb [lindex $steps [expr {$k - 1}] 2]
         set dir [expr {[lindex $x $b] ? "rise" : "fall"}]
         foreach o $outs g0 [lindex $sim [expr {$k - 1}]] g1 [lindex $sim $k] {
-            if {$g0 ni {0 1} || $g1 ni {0 1} || $g0 eq $g1} continue
-            lappend mv [list [lindex $ins $b] $dir $o [expr {$g1 ? "rise" : "fall"}] $x $stb]
+            if {$g0 ni {0 1 z} || $g1 ni {0 1 z} || $g0 eq $g1} continue
+            lappend mv [list [lindex $ins $b] $dir $o $g0 $g1 $x $stb]
         }
     }
     return $mv
 }
 
 # the senses the model shows for related -> out: subset of {positive negative}; dirs: input edges
-# taken; when: parsed condition or {}
-proc fc::observed {M moves related out dirs when} {
+# taken; kind: level (output between 0 and 1, following or opposing the input), enable (output
+# from z to 0/1) or disable (0/1 to z), where the input's rise counts as positive; when: parsed
+# condition or {}
+proc fc::observed {M moves related out dirs kind when} {
     set s {}
     foreach m $moves {
-        lassign $m pin dir o odir x stb
+        lassign $m pin dir o g0 g1 x stb
         if {$pin ne $related || $o ne $out || $dir ni $dirs} continue
+        switch $kind {
+            level { if {$g0 eq "z" || $g1 eq "z"} continue; set pos [expr {($dir eq "rise") == ($g1 eq "1")}] }
+            enable { if {$g0 ne "z"} continue; set pos [expr {$dir eq "rise"}] }
+            disable { if {$g1 ne "z"} continue; set pos [expr {$dir eq "rise"}] }
+        }
         if {$when ne "" && [lexpr::eval $when [fc::env $M $stb $x]] ne "1"} continue
-        lappend s [expr {$dir eq $odir ? "positive" : "negative"}]
+        lappend s [expr {$pos ? "positive" : "negative"}]
     }
     return [lsort -unique $s]
 }
@@ -408,40 +415,60 @@ proc fc::sense_of {obs} {
     return ""
 }
 
+# one sense of several timing groups of the same arc (the kit splits a non-unate arc into a
+# positive_unate and a negative_unate group): "" when one of them has none
+proc fc::union {senses} {
+    set u [lsort -unique $senses]
+    if {"" in $u} { return "" }
+    if {[llength $u] == 1} { return $u }
+    foreach x $u { if {$x ni {positive_unate negative_unate non_unate}} { return $x } }
+    return non_unate
+}
+
 proc fc::check_sense {M cell moves} {
     variable edge_types
     variable level_types
     set lines {}
     set n 0
     foreach o [dict get $M outputs] {
+        # the timing groups of one arc: same related pin, timing_type and when
+        set arcs [dict create]
         foreach t [lib::children [lib::pin $cell $o] timing] {
-            set rel [lib::attr $t related_pin]
-            set tt [lib::attr $t timing_type combinational]
+            set key [list [lib::attr $t related_pin] [lib::attr $t timing_type combinational] [lib::attr $t when]]
             set sense [lib::attr $t timing_sense]
+            if {$sense eq "" && [dict exists $edge_types [lindex $key 1]]} { set sense non_unate }
+            dict lappend arcs $key $sense
+        }
+        dict for {key senses} $arcs {
+            lassign $key rel tt w
+            set kind level
             if {[dict exists $edge_types $tt]} {
                 set dirs [dict get $edge_types $tt]
-                if {$sense eq ""} { set sense non_unate }
             } elseif {$tt in $level_types} {
                 set dirs {rise fall}
+            } elseif {$tt in {three_state_enable three_state_disable}} {
+                set dirs {rise fall}
+                set kind [string range $tt 12 end]
             } else {
                 lappend lines [format "  %-6s -> %-6s %-14s not checked (timing_type %s)" $rel $o "" $tt]
                 continue
             }
-            set w [lib::attr $t when]
+            set sense [fc::union $senses]
             set when [expr {$w eq "" ? "" : [fc::parse "$rel -> $o when" $w]}]
-            set obs [fc::observed $M $moves $rel $o $dirs $when]
+            set obs [fc::observed $M $moves $rel $o $dirs $kind $when]
             set got [fc::sense_of $obs]
+            set what "$rel -> $o ($tt[expr {$w eq "" ? "" : " when $w"}])"
             incr n
             set ok [expr {$got ne "" && $got eq $sense}]
-            lappend lines [format "  %-6s -> %-6s %-14s liberty %-15s model %-15s %s" $rel $o $tt \
+            lappend lines [format "  %-6s -> %-6s %-14s liberty %-15s model %-15s %s%s" $rel $o $tt \
                                [expr {$sense eq "" ? "(none)" : $sense}] [expr {$got eq "" ? "(no change)" : $got}] \
-                               [expr {$ok ? "ok" : "DIFF"}]]
+                               [expr {$ok ? "ok" : "DIFF"}] [expr {$w eq "" ? "" : "  when $w"}]]
             if {$sense eq ""} {
-                fc::fail "sense $rel -> $o ($tt): no timing_sense in the Liberty"
+                fc::fail "sense $what: no timing_sense in the Liberty"
             } elseif {$got eq ""} {
-                fc::fail "sense $rel -> $o ($tt): the Verilog model never moves $o when $rel moves ([join $dirs /])"
+                fc::fail "sense $what: the Verilog model never moves $o when $rel moves ([join $dirs /])"
             } elseif {!$ok} {
-                fc::fail "sense $rel -> $o ($tt): Liberty timing_sense $sense, the Verilog model is $got"
+                fc::fail "sense $what: Liberty timing_sense [join [lsort -unique $senses] +], the Verilog model is $got"
             }
         }
     }
@@ -465,9 +492,45 @@ proc fc::arcs {cell out related types} {
     return $r
 }
 
-proc fc::check_polarity {M cell spec moves} {
+# "if (COND) PATH" -> {COND PATH}; a plain path -> {"" PATH}
+proc fc::split_if {st} {
+    if {![regexp {^if\s*\(} $st m]} { return [list "" $st] }
+    set depth 0
+    for {set i [expr {[string length $m] - 1}]} {$i < [string length $st]} {incr i} {
+        switch -- [string index $st $i] {
+            ( { incr depth }
+            ) { incr depth -1; if {$depth == 0} break }
+        }
+    }
+    return [list [string range $st [string length $m] [expr {$i - 1}]] [string trim [string range $st [expr {$i + 1}] end]]]
+}
+
+# the polarity operators a module path may carry for the senses of the Liberty's timing groups of
+# its arc: unconditional, the one of their union; under an if (COND), the one of any group (a
+# non_unate group allows all three), the kit's way of writing a non-unate arc as a +=> and a -=>
+# under complementary conditions
+proc fc::allowed {senses cond} {
+    set u [fc::union $senses]
+    if {$cond eq ""} { return [list [fc::op_of $u]] }
+    set ok {}
+    foreach x $senses {
+        switch $x {
+            positive_unate { lappend ok + }
+            negative_unate { lappend ok - }
+            non_unate { lappend ok + - "" }
+            default { return "?" }
+        }
+    }
+    if {$u eq "non_unate"} { lappend ok "" }
+    return [lsort -unique $ok]
+}
+
+proc fc::opname {ops} { join [lmap x $ops { expr {$x eq "" ? "none" : "'$x'"} }] " or " }
+
+proc fc::check_polarity {M cell spec steps sim} {
     variable edge_types
     variable level_types
+    set arc_types [concat $level_types three_state_enable three_state_disable]
     set lines {}
     set n 0
     regsub -all {//[^\n]*} $spec " " spec
@@ -476,51 +539,48 @@ proc fc::check_polarity {M cell spec moves} {
     foreach st [split $spec ";"] {
         set st [string trim [regsub -all {\s+} $st " "]]
         if {$st eq "" || [string match {$*} $st] || [string match specparam* $st]} continue
-        set cond ""
-        if {[regexp {^if\s*\((.*?)\)\s*(\(.*)$} $st -> cond rest]} { set st2 $rest } else { set st2 $st }
+        lassign [fc::split_if $st] cond st2
+        set ifc [expr {$cond eq "" ? "" : "if ($cond) "}]
         if {[regexp "^\\(\\s*($id)\\s*(\[-+\]?)\\s*(\[=*\])>\\s*($id)\\s*\\)\\s*=" $st2 -> in pol conn outp]} {
             incr n
-            set arcs [fc::arcs $cell $outp $in $level_types]
-            set what "($in ${pol}${conn}> $outp)"
+            set arcs [fc::arcs $cell $outp $in $arc_types]
+            set what "$ifc\($in ${pol}${conn}> $outp)"
             if {[llength $arcs] == 0} { fc::fail "polarity $what: no Liberty arc $in -> $outp"; continue }
-            foreach t $arcs {
-                set sense [lib::attr $t timing_sense]
-                set want [fc::op_of $sense]
-                set ok [expr {$pol eq $want}]
-                lappend lines [format "  %-34s liberty %-15s wants '%s'  %s" $what [expr {$sense eq "" ? "(none)" : $sense}] $want [expr {$ok ? "ok" : "DIFF"}]]
-                if {$want eq "?"} {
-                    fc::fail "polarity $what: Liberty arc $in -> $outp has timing_sense '$sense'"
-                } elseif {!$ok} {
-                    fc::fail "polarity $what: Liberty timing_sense $sense wants '${want}${conn}>'"
-                }
+            set senses [lmap t $arcs { lib::attr $t timing_sense }]
+            set want [fc::allowed $senses $cond]
+            set ok [expr {$pol in $want}]
+            set src "liberty $in -> $outp [join [lsort -unique $senses] +]"
+            lappend lines [format "  %-34s %-42s wants %-10s %s" $what $src [fc::opname $want] [expr {$ok ? "ok" : "DIFF"}]]
+            if {"?" in $want} {
+                fc::fail "polarity $what: Liberty arc $in -> $outp has timing_sense '[join $senses]'"
+            } elseif {!$ok} {
+                fc::fail "polarity $what: $src wants [fc::opname $want]"
             }
         } elseif {[regexp "^\\(\\s*(?:(posedge|negedge)\\s+)?($id)\\s*(\[=*\])>\\s*\\(\\s*($id)\\s*(\[-+\]?)\\s*:\\s*($id)\\s*\\)\\s*\\)\\s*=" $st2 -> edge in conn outp pol data]} {
             incr n
-            set what "([string trim "$edge $in"] $conn> ($outp $pol: $data))"
-            if {$edge eq ""} {
-                set types $level_types
-            } else {
-                set types [expr {$edge eq "posedge" ? "rising_edge" : "falling_edge"}]
-            }
+            set what "$ifc\([string trim "$edge $in"] $conn> ($outp $pol: $data))"
+            # an edge path is a rising_edge (posedge) or falling_edge (negedge) arc, or an
+            # asynchronous one (clear, preset, combinational) written with its active edge
+            set types $arc_types
+            if {$edge ne ""} { lappend types [expr {$edge eq "posedge" ? "rising_edge" : "falling_edge"}] }
             set arcs [fc::arcs $cell $outp $in $types]
             if {[llength $arcs] == 0} { fc::fail "polarity $what: no Liberty arc $in -> $outp of type [join $types /]"; continue }
             # the data polarity: the sense of the Liberty's data -> out arc, else the model's
-            set darcs [expr {$data eq $in ? $arcs : [fc::arcs $cell $outp $data $level_types]}]
+            set darcs [expr {$data eq $in ? $arcs : [fc::arcs $cell $outp $data $arc_types]}]
             if {[llength $darcs]} {
-                set senses [lsort -unique [lmap t $darcs { lib::attr $t timing_sense }]]
-                set want [fc::op_of [lindex $senses 0]]
-                if {[llength $senses] > 1} { set want "?" }
-                set src "liberty $data -> $outp [join $senses /]"
+                set senses [lmap t $darcs { lib::attr $t timing_sense }]
+                set want [fc::allowed $senses $cond]
+                set src "liberty $data -> $outp [join [lsort -unique $senses] +]"
             } else {
-                set want [fc::data_polarity $M $moves $in $outp $data [expr {$edge eq "negedge" ? "fall" : "rise"}]]
+                set want [list [fc::data_polarity $M $steps $sim $in $outp $data [expr {$edge eq "negedge" ? "fall" : "rise"}]]]
                 set src "model (no Liberty arc $data -> $outp)"
             }
-            set ok [expr {$pol eq $want}]
-            lappend lines [format "  %-34s %-40s wants '%s:'  %s" $what $src $want [expr {$ok ? "ok" : "DIFF"}]]
-            if {$want eq "?"} {
+            set ok [expr {$pol in $want}]
+            lappend lines [format "  %-34s %-42s wants %-10s %s" $what $src [fc::opname $want] [expr {$ok ? "ok" : "DIFF"}]]
+            if {"?" in $want} {
                 fc::fail "polarity $what: data polarity not determined ($src)"
             } elseif {!$ok} {
-                fc::fail "polarity $what: data polarity '${pol}:' but $src wants '${want}:'"
+                fc::fail "polarity $what: data polarity [fc::opname [list $pol]] but $src wants [fc::opname $want]"
             }
         } else {
             fc::fail "polarity: specify statement not understood: $st"
@@ -530,16 +590,27 @@ proc fc::check_polarity {M cell spec moves} {
     return [list $lines $n]
 }
 
-# polarity the model shows from data to out through edges of the related pin: + (out = data after
-# the edge), - (its complement), "" (both or none seen)
-proc fc::data_polarity {M moves related out data dir} {
-    set k [lsearch [dict get $M inputs] $data]
-    if {$k < 0} { return "?" }
+# polarity the model shows from data to out through edges (dir) of the related pin: pairs of
+# edges from the same state and inputs but data: + when out after the edge is 1 with data 1 and 0
+# with data 0, - when the opposite, "?" when both or no such pair is seen
+proc fc::data_polarity {M steps sim related out data dir} {
+    set ins [dict get $M inputs]
+    set kd [lsearch $ins $data]
+    set ko [lsearch [dict get $M outputs] $out]
+    if {$kd < 0 || $ko < 0} { return "?" }
+    set tab [dict create]
+    for {set k 1} {$k < [llength $steps]} {incr k} {
+        lassign [lindex $steps $k] x b
+        if {[lindex $ins $b] ne $related || ([lindex $x $b] eq "1") != ($dir eq "rise")} continue
+        set stb [lindex $steps [expr {$k - 1}] 2]
+        if {![fc::known $stb]} continue
+        dict set tab [list $stb [lreplace $x $kd $kd]] [lindex $x $kd] [lindex $sim $k $ko]
+    }
     set s {}
-    foreach m $moves {
-        lassign $m pin d o odir x
-        if {$pin ne $related || $o ne $out || $d ne $dir} continue
-        lappend s [expr {($odir eq "rise") == ([lindex $x $k] eq "1") ? "+" : "-"}]
+    dict for {key byd} $tab {
+        if {![dict exists $byd 0] || ![dict exists $byd 1]} continue
+        set g [list [dict get $byd 0] [dict get $byd 1]]
+        if {$g eq {0 1}} { lappend s + } elseif {$g eq {1 0}} { lappend s - }
     }
     set s [lsort -unique $s]
     return [expr {[llength $s] == 1 ? $s : "?"}]
@@ -617,7 +688,7 @@ proc fc::main {argv} {
                     if {!$has_spec} {
                         fc::fail "polarity: module $cname has no specify block"
                     } else {
-                        lassign [fc::check_polarity $M $cell $spec $moves] lines n
+                        lassign [fc::check_polarity $M $cell $spec $steps $sim] lines n
                         fc::note "polarity: $n module paths against the Liberty timing_sense"
                         foreach l $lines { fc::note $l }
                     }
