@@ -3,6 +3,10 @@
 #   make libcheck   views/*.lib (committed) vs build/lib/*.lib (regenerated)  -> build/$(CELL)/libcheck_<corner>.rpt
 #   make verilog    views/$(LIB).v = functional model + specify from the tt Liberty, checked -> build/$(CELL)/verilog.rpt
 #   make vcheck     check the committed views/$(LIB).v against the tt Liberty (no rewrite)
+#   make funccheck  each corner's Liberty function strings, latch group and timing_sense against the
+#                   Verilog model simulated by Icarus over every input and stored state, and the view's
+#                   specify polarity against timing_sense (indep/funccheck.tcl, under 2 s)
+#                                                   -> build/$(CELL)/funccheck_<corner>.rpt, funccheck_model.rpt
 #   make indep      independent simulation of the extracted cell at each corner (tt_025C_1v80, ss_100C_1v60)
 #                   vs that corner's Liberty                           -> build/$(CELL)/indep_<corner>.rpt
 #   make indep-sim  just the simulations, the corners in parallel (one ngspice thread each)
@@ -29,7 +33,7 @@ INDEP_PEERS   := ../shared/peers/peer_table.md
 INDEP_HD_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 INDEP_HS_LIB   = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
-.PHONY: libcheck verilog vcheck indep indep-sim peer
+.PHONY: libcheck verilog vcheck funccheck indep indep-sim peer
 
 libcheck: lib
 	@mkdir -p $(BUILD)/$(CELL) $(INDEP_DIR)
@@ -41,11 +45,22 @@ libcheck: lib
 # writes the committed view, then checks it (numbers, Icarus compile and delays)
 verilog: $(INDEP_LIB_TT) $(INDEP_FUNC) indep/mkverilog.tcl indep/liberty.tcl
 	tclsh indep/mkverilog.tcl -lib $(INDEP_LIB_TT) -out $(INDEP_VIEW_V) $(INDEP_FUNC)
-	@$(MAKE) --no-print-directory vcheck
+	@$(MAKE) --no-print-directory vcheck funccheck
 
 vcheck:
 	@mkdir -p $(INDEP_DIR); tclsh indep/vcheck.tcl -lib $(INDEP_LIB_TT) -v $(INDEP_VIEW_V) -tb $(INDEP_TB) -rundir $(INDEP_DIR)/verilog \
 	  -report $(BUILD)/$(CELL)/verilog.rpt > $(INDEP_DIR)/vcheck.log 2>&1; s=$$?; tail -n 1 $(INDEP_DIR)/vcheck.log; exit $$s
+
+# the view (model + specify) against each corner's Liberty, and the hand functional model against
+# the tt Liberty (function and timing_sense: it has no specify block)
+funccheck:
+	@mkdir -p $(INDEP_DIR) $(BUILD)/$(CELL); s=0; \
+	run() { n=$$1; shift; tclsh indep/funccheck.tcl -cell $(LIB)__$(CELL) -rundir $(INDEP_DIR)/funccheck_$$n \
+	    -report $(BUILD)/$(CELL)/funccheck_$$n.rpt "$$@" > $(INDEP_DIR)/funccheck_$$n.log 2>&1 || s=1; \
+	  echo "funccheck $$n: $$(sed -n '/^\(PASS\|FAIL\)/,$$p' $(INDEP_DIR)/funccheck_$$n.log | head -n 4)"; }; \
+	for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do \
+	  run $${cl%%:*} -lib $${cl#*:} -v $(INDEP_VIEW_V); done; \
+	run model -lib $(INDEP_LIB_TT) -v $(INDEP_FUNC) -checks "function sense"; exit $$s
 
 # simulation of the extracted netlist (written by the layout step with the GDS); never the hand
 # schematic, which has no junction or wiring capacitance (its delays are 5-19 % short)

@@ -1,0 +1,80 @@
+#!/usr/bin/env bash
+# Gate under test: `make funccheck` (indep/funccheck.tcl): each output's Liberty function string and
+# the latch group (enable, data_in) evaluated over every reachable stored state and input vector,
+# against the Verilog model simulated by Icarus over the same sequence; each arc's timing_sense
+# against the model's moves; each specify path's polarity (+=> -=> =>, edge paths' +: -:) against
+# the Liberty timing_sense read directly. The committed view must pass at both corners and the
+# functional model at tt. Cases (tests/cases/lib/function.cases, run by indep/funccases.tcl): Q and
+# Q_N functions swapped (timing untouched, and with the view regenerated), a function negated, the
+# latch enable and data_in swapped or inverted, a function wrong in one of six states (limit: FAIL)
+# next to the same term multiplied by 0 (PASS), every operator form of the same function (PASS), a
+# damaged model, timing_sense flipped with the specify block untouched and with it regenerated,
+# every specify polarity flipped. The expression reader is checked on tests/cases/lib/expr.cases;
+# funccheck refuses unknown options. Runtime about 5 s.
+set -u
+cd "$(dirname "$0")/.."
+name=test_lib_function
+LIB=sky130_mz_ef; CELL=cfglat_1; C=${LIB}__$CELL
+VV=views/$LIB.v
+MODEL=cells/$CELL/$C.functional.v
+W=build/indep/cases/function; rm -rf "$W"; mkdir -p "$W"
+fail() { echo "FAIL $name: $1"; exit 1; }
+[ -f "$VV" ] || fail "$VV missing (make verilog)"
+
+# the committed views pass: the view at each corner, the functional model at tt
+for c in tt_025C_1v80 ss_100C_1v60; do
+  L=views/${LIB}__$c.lib; [ -f "$L" ] || fail "$L missing"
+  tclsh indep/funccheck.tcl -lib "$L" -cell $C -v "$VV" -rundir "$W/clean_$c" > "$W/clean_$c.log" 2>&1 \
+    || fail "committed view at $c: $(sed -n '/^FAIL/,$p' "$W/clean_$c.log" | head -n 3 | tr '\n' ' ')"
+done
+TT=views/${LIB}__tt_025C_1v80.lib
+tclsh indep/funccheck.tcl -lib "$TT" -cell $C -v "$MODEL" -checks "function sense" -rundir "$W/clean_model" \
+  > "$W/clean_model.log" 2>&1 || fail "functional model: $(sed -n '/^FAIL/,$p' "$W/clean_model.log" | head -n 3 | tr '\n' ' ')"
+grep -q '6 known (state, inputs) pairs, 12 input changes' "$W/clean_tt_025C_1v80.log" \
+  || fail "the latch was not taken through its 6 reachable states and 12 input changes"
+
+# the expression reader
+# (tclsh reading a script from stdin goes on after an error: the count of cases run must match)
+out=$(tclsh <<'TCL' 2>&1
+source indep/libexpr.tcl
+if {[catch {
+    set f [open tests/cases/lib/expr.cases r]; set n 0; set bad 0
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        lassign $line e vals want
+        incr n
+        if {[catch {lexpr::value $e $vals} got]} { set got "error:$got" }
+        if {[string match error:* $want]} {
+            set ok [expr {[string match error:* $got] && [regexp -- [string range $want 6 end] $got]}]
+        } else { set ok [expr {$got eq $want}] }
+        if {!$ok} { incr bad; puts "WRONG '$e' with {$vals}: expected $want, got $got" }
+    }
+    puts "expr: $n cases, $bad wrong"
+} msg]} { puts "ERROR expr cases: $msg" }
+TCL
+)
+echo "$out"
+ne=$(grep -cvE '^\s*(#|$)' tests/cases/lib/expr.cases)
+echo "$out" | grep -q "^expr: $ne cases, 0 wrong\$" || fail "expression reader ($ne cases): $(echo "$out" | grep -m1 -E 'WRONG|ERROR|expr:')"
+
+# damaged and limit cases
+tclsh indep/funccases.tcl -cases tests/cases/lib/function.cases -lib "$TT" -model "$MODEL" -view "$VV" -cell $C \
+  -dir "$W/cases" > "$W/cases.log" 2>&1; rc=$?
+sed 's/^ok    /ok /' "$W/cases.log" | sed -E 's/^ok (\S+) +fail  caught: /caught \1: /'
+[ $rc -eq 0 ] || fail "cases: $(grep -m1 -E 'WRONG|ERROR|error' "$W/cases.log")"
+
+# options funccheck does not know are refused, before anything is read or run
+refused() { # expected message, then the arguments
+  local want=$1; shift
+  tclsh indep/funccheck.tcl "$@" > "$W/opts.log" 2>&1; local rc=$?
+  [ $rc -eq 2 ] || fail "funccheck $*: exit $rc, expected 2 (refused)"
+  grep -q "^ERROR: $want" "$W/opts.log" || fail "funccheck $*: no 'ERROR: $want' ($(head -n 1 "$W/opts.log"))"
+  echo "caught funccheck $*: $(head -n 1 "$W/opts.log")"
+}
+refused "unknown option -bogus" -lib "$TT" -cell $C -v "$VV" -bogus 1
+refused "unknown check 'timing'" -lib "$TT" -cell $C -v "$VV" -checks "function timing"
+refused "-cell is required" -lib "$TT" -v "$VV"
+refused "-period 'soon' is not a positive number" -lib "$TT" -cell $C -v "$VV" -period soon
+refused "option -v needs a value" -lib "$TT" -cell $C -v
+n=$(grep -c '^ok ' "$W/cases.log")
+echo "PASS $name: committed view (tt, ss) and model agree; $n cases and 5 refused option lists as expected"
