@@ -28,6 +28,8 @@ both corners; the arc cases, the Verilog view and the peer report stay at tt.
 | `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_cases.sh` |
 | `corner.cases` | `make indep`, each corner: halved delays, the other corner's numbers or file (corner swap), the declared corner (name, supply, temperature) | `tests/test_lib_indep_corner.sh` |
 | `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
+| `function.cases` | `make funccheck`: function strings and latch group vs the Verilog model (Icarus) over every reachable stored state and input vector; timing_sense vs the model; specify polarity vs timing_sense | `tests/test_lib_function.sh` |
+| `expr.cases` | the Liberty boolean expression reader (`indep/libexpr.tcl`): every operator, precedence, unknown values, malformed expressions refused | `tests/test_lib_function.sh` |
 | `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
 
 Limit cases, each side of each limit:
@@ -55,5 +57,20 @@ Limit cases, each side of each limit:
   default_operating_conditions FAIL. `make indep` itself must PASS and write both reports.
 - verilog (in the test script): the BL => Q rise number written as the Liberty value +-0.6 ps FAIL,
   +-0.4 ps PASS; a dropped `$width`, a dropped `-=>` polarity and a view that does not compile FAIL.
+- verilog options (in the test script): an unknown option, an option without its value, a word
+  that is not an option and a missing -lib are refused by vcheck (exit 2); a `(BL => Q)` (IEEE 1364
+  unknown polarity, i.e. non_unate) for the positive_unate arc FAIL.
+- function (`function.cases`, run by `indep/funccases.tcl` on copies of the tt Liberty, the
+  functional model and the view; `{regen}` rewrites the view from the damaged Liberty): Q and Q_N
+  function strings swapped FAIL (timing untouched; and with the view regenerated, where the polarity
+  check alone also catches the flipped `(Q -: BL)`); a function negated, the latch enable and
+  data_in swapped, either inverted FAIL; Q written as `BL` (wrong only while WL is low) FAIL; the
+  limit: Q wrong in one of the six reachable (state, inputs) pairs, `IQ ^ (!WL & BL & !IQ)`, FAIL and
+  the same term times 0 PASS; the same functions in every operator form (`!IQN`, `IQN'`, `IQ IQ`,
+  `IQ * 1 + 0`, `1 ^ IQ`, ...) PASS; a model with Q_N not inverted, enable active low or no hold
+  FAIL; timing_sense flipped or made non_unate with the specify block untouched FAIL (polarity and
+  sense each), flipped with the view regenerated FAIL (sense; the edge path's data polarity);
+  every specify polarity flipped, `=>` for `+=>`, `(Q : BL)`, `negedge WL` FAIL; no specify block
+  FAIL; funccheck's unknown options refused (in the test script).
 - peer (in `tests/test_lib_peer.sh`): the shared peer table's hd dlxtp_1 D->Q rise written as our
   figure +-0.6 ps FAIL, +-0.4 ps PASS; a table without the arc rows FAIL.
