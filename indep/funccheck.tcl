@@ -12,16 +12,23 @@
 #  sense     every arc's timing_sense (read directly, not through the function) against the
 #            model's own behaviour in that sequence: when the related pin moves (only its rising
 #            edge for rising_edge arcs, falling for falling_edge), the output follows it
-#            (positive_unate), opposes it (negative_unate) or both (non_unate). Every input
+#            (positive_unate), opposes it (negative_unate) or both (non_unate); three_state_enable
+#            (disable) arcs by the related pin's edge that takes the output out of (into) z. The
+#            timing groups of one arc (same pins, type and when) are taken together: the kit
+#            writes a non-unate arc as a positive_unate and a negative_unate group. Every input
 #            change from every reachable state is taken, so the model's unateness is complete.
 #  polarity  every module path of the specify block against the Liberty: (A +=> Y) positive_unate,
 #            (A -=> Y) negative_unate, (A => Y) non_unate (IEEE 1364 module path polarity: no
-#            operator means unknown polarity); an edge path (posedge A => (Y +: D)) needs a
-#            rising_edge arc (negedge: falling_edge) and its data polarity +: / -: equal to the
-#            timing_sense of the Liberty's D -> Y arc (the model's polarity through the edge when
-#            the Liberty has no D -> Y arc). A module without a specify block fails this check.
+#            operator means unknown polarity; the kit writes +=> for its positive_unate arcs); a
+#            path under if (COND) may carry the polarity of any of the arc's timing groups. An
+#            edge path (posedge A => (Y +: D)) needs a rising_edge arc (negedge: falling_edge) or
+#            an asynchronous one (clear, preset), and its data polarity +: / -: equal to the
+#            timing_sense of the Liberty's D -> Y arc (when the Liberty has none, the model's:
+#            Y after edges that differ only in D). A module without a specify block fails.
 # Sequential groups handled: one latch or one ff; a statetable, a bank or two groups are refused.
-# Runtime: one Icarus compile and run, under a second for a cell of a few inputs.
+# Runtime: one Icarus compile and run, 0.05 s for cfglat_1. Tried on the kit: 408 of the 428
+# sky130_fd_sc_hd cells pass all three against the kit's behavioural Verilog (the others have no
+# output, a clock-gate output without function, or no specify path).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
@@ -670,7 +677,6 @@ proc fc::main {argv} {
                 fc::fail "simulation: $msg"
             } else {
                 lassign [fc::check_function $M $steps $sim] lines nnodes bad
-                set nst [expr {[dict get $M kind] eq "none" ? 1 : [llength [lsort -unique [lmap s $steps { lindex $s 2 }]]]}]
                 fc::note "  sequence: [llength $steps] steps, $nnodes known (state, inputs) pairs, $nedges input changes from known states, period $period ns"
                 if {$nnodes == 0} { fc::fail "function: no known state reached" }
                 if {"function" in $checks} {
