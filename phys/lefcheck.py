@@ -57,12 +57,29 @@ def parse_macro(toks, name):
     if i >= n:
         return None
     i += 2
-    m = {"size": None, "origin": (0, 0), "pins": {}, "pin_order": []}
+    m = {"size": None, "origin": (0, 0), "pins": {}, "pin_order": [], "attrs": {}, "obs": [], "has_obs": False}
 
     def skip_stmt(i):
         while i < n and toks[i] != ";":
             i += 1
         return i + 1
+
+    def shape_stmt(i, layer, out):
+        """RECT/POLYGON statement at i: append (layer, polygon in dbu) to out; return next index."""
+        k = toks[i]
+        j = i + 1
+        if toks[j] == "MASK":
+            j += 2
+        vals = []
+        while toks[j] != ";":
+            vals.append(num(toks[j]))
+            j += 1
+        pts = [db.Point(vals[q], vals[q + 1]) for q in range(0, len(vals) - 1, 2)]
+        if k == "RECT":
+            out.append((layer, db.Polygon(db.Box(pts[0], pts[1]))))
+        else:
+            out.append((layer, db.Polygon(pts)))
+        return j + 1
 
     while i < n:
         t = toks[i]
@@ -79,6 +96,8 @@ def parse_macro(toks, name):
             if pin not in m["pins"]:
                 m["pin_order"].append(pin)
             shapes = m["pins"].setdefault(pin, [])
+            # attrs: DIRECTION / USE -> the statement's words; ANTENNA* -> list of values (um2)
+            at = m["attrs"].setdefault(pin, {})
             i += 2
             while i < n and not (toks[i] == "END" and toks[i + 1] == pin):
                 if toks[i] == "PORT":
@@ -90,28 +109,34 @@ def parse_macro(toks, name):
                             layer = toks[i + 1]
                             i = skip_stmt(i)
                         elif k in ("RECT", "POLYGON"):
-                            j = i + 1
-                            if toks[j] == "MASK":
-                                j += 2
-                            vals = []
-                            while toks[j] != ";":
-                                vals.append(num(toks[j]))
-                                j += 1
-                            pts = [db.Point(vals[q], vals[q + 1]) for q in range(0, len(vals) - 1, 2)]
-                            if k == "RECT":
-                                shapes.append((layer, db.Polygon(db.Box(pts[0], pts[1]))))
-                            else:
-                                shapes.append((layer, db.Polygon(pts)))
-                            i = j + 1
+                            i = shape_stmt(i, layer, shapes)
                         else:
                             i = skip_stmt(i)
                     i += 1  # END of PORT
+                elif toks[i] in ("DIRECTION", "USE"):
+                    j = skip_stmt(i)
+                    at.setdefault(toks[i], []).append(" ".join(toks[i + 1:j - 1]))
+                    i = j
+                elif toks[i] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+                    j = skip_stmt(i)
+                    at.setdefault(toks[i], []).append((float(toks[i + 1]), " ".join(toks[i + 2:j - 1])))
+                    i = j
                 else:
                     i = skip_stmt(i)
             i += 2
         elif t == "OBS":
+            m["has_obs"] = True
+            i += 1
+            layer = None
             while i < n and toks[i] != "END":
-                i += 1
+                k = toks[i]
+                if k == "LAYER":
+                    layer = toks[i + 1]
+                    i = skip_stmt(i)
+                elif k in ("RECT", "POLYGON"):
+                    i = shape_stmt(i, layer, m["obs"])
+                else:
+                    i = skip_stmt(i)
             i += 1
         else:
             i = skip_stmt(i)
@@ -155,6 +180,119 @@ def layout_nets(ly, cell, boundary):
     return nets
 
 
+# OBS coverage: every drawing shape of these layers that no pin port covers must lie under the
+# OBS of the same layer, or the router takes the place for free and shorts to it. No shape is
+# exempt: the li1 rails are not pins (the supply pins are the met1 rails) so they too need OBS.
+OBS_LAYERS = ["li1", "met1", "met2"]
+
+
+def obs_check(tag, m, ly, cell, errs, lines):
+    """Drawing shapes of OBS_LAYERS not under a pin port or the OBS of their layer -> errors."""
+    if not m["has_obs"]:
+        lines.append("info %s: no OBS block" % tag)
+    for layer in OBS_LAYERS:
+        draw = db.Region()
+        for ld in MAP[layer][0]:
+            li = ly.find_layer(*ld)
+            if li is not None:
+                draw += db.Region(cell.begin_shapes_rec(li))
+        draw.merge()
+        pins = db.Region([poly for pin in m["pins"] for lay, poly in m["pins"][pin] if lay == layer])
+        obs = db.Region([poly for lay, poly in m["obs"] if lay == layer])
+        left = (draw - pins - obs).merged()
+        if draw.is_empty():
+            continue
+        if left.is_empty():
+            lines.append("ok %s: OBS %s: every %s shape not under a pin is under OBS (%.4f um2 drawn, %.4f pins, %.4f OBS)" % (
+                tag, layer, layer, draw.area() * DBU * DBU, (draw & pins).area() * DBU * DBU,
+                (draw & obs).area() * DBU * DBU))
+            continue
+        for p in left.each():
+            errs.append("%s: OBS %s: %s shape %s (%.6f um2) is under neither a pin nor the %s OBS" % (
+                tag, layer, layer, p.bbox().to_dtype(DBU), p.area() * DBU * DBU, layer))
+
+
+# Antenna figures from the GDS geometry (klayout.db connectivity; not from Magic's extraction, which
+# is what wrote the LEF). Per LEF convention: ANTENNAGATEAREA = gate oxide area (poly 66/20 over
+# diff 65/20) of the gates the pin's net reaches; ANTENNADIFFAREA = source/drain diffusion
+# (diff 65/20 not under poly) on the pin's net. Nets are named by the pin labels. Connectivity:
+# poly/sd - licon 66/44 - li1 67/20 - mcon 67/44 - met1 68/20 - via 68/44 - met2 69/20.
+# Taps (65/44) are not counted: they belong to the supplies, which carry no antenna figures.
+ANT_TOL = 0.01       # relative: figures are exact areas on the 5 nm grid, 1 % is far below any router margin
+ANT_PRINT = 0.5e-6   # um2: LEF figures are printed to 6 decimals
+ANT_KINDS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
+
+
+def layout_antenna(ly, cell):
+    """{net label: {ANTENNAGATEAREA: um2, ANTENNADIFFAREA: um2}}, and the labels found on more than one net."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+
+    def lay(ld, name):
+        return l2n.make_layer(ly.layer(*ld), name)
+
+    diff = lay((65, 20), "diff")
+    poly = lay((66, 20), "poly")
+    sd = diff - poly
+    l2n.register(sd, "sd")
+    chain = [poly, lay((66, 44), "licon"), lay((67, 20), "li1"), lay((67, 44), "mcon"),
+             lay((68, 20), "met1"), lay((68, 44), "via"), lay((69, 20), "met2")]
+    for a in chain + [sd]:
+        l2n.connect(a)
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a, b)
+    l2n.connect(sd, chain[1])
+    for k, (name, cond) in enumerate([("li1", chain[2]), ("met1", chain[4]), ("met2", chain[6])]):
+        for q, ld in enumerate(MAP[name][1]):
+            l2n.connect(cond, l2n.make_text_layer(ly.layer(*ld), "lbl%d_%d" % (k, q)))
+    l2n.extract_netlist()
+    top = l2n.netlist().circuit_by_name(cell.name)
+    out, dup = {}, set()
+    for net in top.each_net():
+        if not net.name:
+            continue
+        gate = (l2n.shapes_of_net(net, poly, True) & diff).area() * DBU * DBU
+        sdn = l2n.shapes_of_net(net, sd, True).area() * DBU * DBU
+        for label in net.name.split(","):
+            if label in out:
+                dup.add(label)
+            out[label] = {"ANTENNAGATEAREA": gate, "ANTENNADIFFAREA": sdn}
+    return out, dup
+
+
+def antenna_check(tag, m, ant, dup, errs, lines):
+    for pin in m["pin_order"]:
+        at = m["attrs"].get(pin, {})
+        use = (at.get("USE") or ["SIGNAL"])[0]
+        if use in ("POWER", "GROUND"):
+            continue
+        if pin in dup:
+            errs.append("%s: antenna %s: label %s is on more than one net of the layout" % (tag, pin, pin))
+            continue
+        if pin not in ant:
+            errs.append("%s: antenna %s: no net of the layout is labelled %s" % (tag, pin, pin))
+            continue
+        for kind in ANT_KINDS:
+            got = at.get(kind, [])
+            want = ant[pin][kind]
+            if len(got) > 1 or (got and got[0][1]):
+                errs.append("%s: antenna %s %s: %d entries / a LAYER qualifier: not handled" % (tag, pin, kind, len(got)))
+                continue
+            lim = max(ANT_TOL * want, ANT_PRINT)
+            if not got:
+                if want > ANT_PRINT:
+                    errs.append("%s: antenna %s %s missing; layout %.6f um2" % (tag, pin, kind, want))
+                else:
+                    lines.append("ok %s: antenna %s %s none, layout 0" % (tag, pin, kind))
+                continue
+            v = got[0][0]
+            rel = "%+.2f%%" % (100.0 * (v - want) / want) if want > 0 else "layout 0"
+            if abs(v - want) > lim:
+                errs.append("%s: antenna %s %s %.6f, layout %.6f um2 (%s; tolerance %.0f%%)" % (
+                    tag, pin, kind, v, want, rel, 100 * ANT_TOL))
+            else:
+                lines.append("ok %s: antenna %s %s %.6f, layout %.6f um2 (%s)" % (tag, pin, kind, v, want, rel))
+
+
 def main(argv):
     if len(argv) < 5:
         sys.stderr.write("usage: lefcheck.py GDS CELL_NAME REPORT LEF...\n")
@@ -181,6 +319,7 @@ def main(argv):
             if bb.left != 0 or bb.bottom != 0:
                 errs.append("boundary does not start at 0,0: %s" % bb.to_dtype(DBU))
             nets = layout_nets(ly, cell, bb)
+        ant, dup = layout_antenna(ly, cell)
 
     for lef in lefs:
         tag = lef.split("/")[-1]
@@ -238,6 +377,9 @@ def main(argv):
                         tag, where, layer, " ".join(sorted(nm - {pin}))))
                 else:
                     lines.append("ok %s: %s" % (tag, where))
+        if nets:
+            obs_check(tag, m, ly, cell, errs, lines)
+            antenna_check(tag, m, ant, dup, errs, lines)
 
     with open(rpt, "w") as f:
         f.write("lefcheck %s: GDS %s, LEF %s\n" % (name, gds.split("/")[-1], " ".join(l.split("/")[-1] for l in lefs)))
