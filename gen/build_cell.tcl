@@ -34,6 +34,7 @@ save ${top}.mag
 gds write ${top}.gds
 lef write ${top}.lef -toplayer
 mz::body_pins_hs_style ${top}.lef $W
+mz::lef_drop_obsolete ${top}.lef
 extract all
 ext2spice lvs
 ext2spice -o ${top}.lvs.spice

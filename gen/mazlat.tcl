@@ -149,3 +149,14 @@ namespace eval mz {
         set f [open $lef w]; puts -nonewline $f $text; close $f
     }
 }
+
+namespace eval mz {
+    # Magic's `lef write` puts NOWIREEXTENSIONATPIN in the header, a statement obsolete since LEF 5.6
+    # (our LEF is VERSION 5.7; readers ignore or warn about it): remove that line.
+    proc lef_drop_obsolete {lef} {
+        set f [open $lef]; set text [read $f]; close $f
+        set n [regsub -all -line {^\s*NOWIREEXTENSIONATPIN\s+\S+\s*;[ \t]*\n} $text "" text]
+        if {$n > 1} { error "lef_drop_obsolete: $n NOWIREEXTENSIONATPIN lines in $lef" }
+        set f [open $lef w]; puts -nonewline $f $text; close $f
+    }
+}

@@ -4,23 +4,26 @@
 #   make abut      abutment array (itself, mirrored, rows sharing VPWR/VGND, hs tap, inv_1)
 #                  -> $(BUILD)/$(CELL)/abut_magic.rpt, abut_klayout.rpt
 #   make xor       diff/poly/li1/met1 XOR against every hd and hs kit cell -> xor.rpt
-#   make lefcheck  LEF pins on same-net layout shapes, SIZE = boundary box -> lefcheck.rpt
-#   make phys      all four;  make phys-test  the tests/test_phys_*.sh
+#   make lefcheck  LEF pins on same-net layout shapes, SIZE = boundary box, OBS over every li1/met1
+#                  shape that is not a pin, antenna areas = the GDS's gate/diffusion areas -> lefcheck.rpt
+#   make lefpins   LEF pins, DIRECTION and USE against the committed Liberty files -> lefpins.rpt
+#   make phys      all five;  make phys-test  the tests/test_phys_*.sh
 # Each gate writes its report, then fails when the report says FAIL.
-# Another cell or a stand-in: make drc PHYS_NAME=... PHYS_GDS=... PHYS_LEF=...
+# Another cell or a stand-in: make drc PHYS_NAME=... PHYS_GDS=... PHYS_LEF=... PHYS_LIBERTY=...
 
 PYTHON_EXE   ?= python3
 PDK          ?= sky130A
 PHYS_NAME    ?= $(LIB)__$(CELL)
 PHYS_GDS     ?= $(BUILD)/$(CELL)/$(PHYS_NAME).gds
 PHYS_LEF     ?= $(BUILD)/$(CELL)/$(PHYS_NAME).lef $(wildcard views/$(PHYS_NAME).lef)
+PHYS_LIBERTY ?= $(wildcard views/$(LIB)__*.lib)
 PHYS_RPT     ?= $(BUILD)/$(CELL)
 PHYS_WORK    ?= $(BUILD)/phys/$(CELL)
 PHYS_HS_GDS  := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 PHYS_HD_GDS  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 PHYS_DRC      = tclsh phys/drc.tcl
 
-.PHONY: drc abut xor lefcheck phys phys-test
+.PHONY: drc abut xor lefcheck lefpins phys phys-test
 
 # $(1) taps|abut, $(2) report prefix
 define phys_drc_recipe
@@ -46,9 +49,13 @@ lefcheck: $(PHYS_GDS) $(PHYS_LEF)
 	@mkdir -p $(PHYS_RPT)
 	$(PYTHON_EXE) phys/lefcheck.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_RPT)/lefcheck.rpt $(PHYS_LEF)
 
-# all four gates run; fails if any failed
+lefpins: $(PHYS_LEF) $(PHYS_LIBERTY)
+	@mkdir -p $(PHYS_RPT)
+	$(PYTHON_EXE) phys/lefpins.py $(PHYS_NAME) $(PHYS_RPT)/lefpins.rpt $(addprefix --lib ,$(PHYS_LIBERTY)) $(PHYS_LEF)
+
+# all five gates run; fails if any failed
 phys:
-	@s=0; for g in drc abut xor lefcheck; do $(MAKE) --no-print-directory $$g || s=1; done; exit $$s
+	@s=0; for g in drc abut xor lefcheck lefpins; do $(MAKE) --no-print-directory $$g || s=1; done; exit $$s
 
 phys-test:
 	@s=0; for t in tests/test_phys_*.sh; do bash $$t || s=1; done; exit $$s

@@ -1,20 +1,24 @@
 #!/usr/bin/env tclsh
 # Run one physical-gate test case (tests/cases/phys/*.case) on a cell.
 #
-#   tclsh phys/case.tcl -case FILE -name CELL -gds GDS -lef "LEF [LEF...]" -work DIR
+#   tclsh phys/case.tcl -case FILE -name CELL -gds GDS -lef "LEF [LEF...]" -lib "LIB [LIB...]" -work DIR
 #
 # Case file, one statement a line ('#' starts a comment):
-#   gate drc|abut|lefcheck|xor       the gate to run (drc/abut run Magic and KLayout)
-#   damage MODE ARGS...              optional damaged copy made by phys/damage.py:
+#   gate drc|abut|lefcheck|lefpins|xor   the gate to run (drc/abut run Magic and KLayout;
+#                                    lefpins compares the LEFs with the -lib Liberty files)
+#   damage MODE ARGS...              optional damaged copy made by phys/damage.py; several damage
+#                                    lines apply in order, each to the previous one's output:
 #       spacing LAYER DELTA | edgetab LAYER SIDE DIST      (on the cell's GDS)
 #       kitcopy hs|hd KITCELL ORIENT EDIT                  (a kit cell under our name)
-#       lefmove PIN DIR SHIFT | lefsize DW DH              (on the first LEF)
+#       lefmove PIN DIR SHIFT | lefsize DW DH              (on the first LEF; the LEF damages
+#       lefobs ... | lefant ... | lefattr ... | lefpindrop ... | lefline ...  leave that one damaged LEF only)
 #   expect pass|fail                 every tool of the gate must give this outcome
-#   expect_text TOOL TEXT            the report of TOOL (magic|klayout|lefcheck|xor) contains TEXT
+#   expect_text TOOL TEXT            the report of TOOL (magic|klayout|lefcheck|lefpins|xor) contains TEXT
+#   expect_no_text TOOL TEXT         the report of TOOL does not contain TEXT
 # Prints "ok NAME: ..." or "bad NAME: reason"; exit 0 when the case behaves as expected.
 # A tool run error (no result) never counts as the expected outcome.
 
-array set opt {-case {} -name {} -gds {} -lef {} -work {}}
+array set opt {-case {} -name {} -gds {} -lef {} -lib {} -work {}}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "case.tcl: unknown option $k"; exit 2 }
     set opt($k) $v
@@ -40,6 +44,7 @@ set gate ""
 set damage {}
 set expect ""
 set texts {}
+set notexts {}
 set f [open $opt(-case)]
 foreach line [split [read $f] \n] {
     set line [string trim [lindex [split $line #] 0]]
@@ -48,21 +53,27 @@ foreach line [split [read $f] \n] {
     set rest [lrange $line 1 end]
     switch -- $key {
         gate { set gate $rest }
-        damage { set damage $rest }
+        damage { lappend damage $rest }
         expect { set expect $rest }
         expect_text {
             if {![regexp {^expect_text\s+(\S+)\s+(.*)$} $line -> tool text]} { bad "expect_text TOOL TEXT" }
             lappend texts $tool $text
         }
+        expect_no_text {
+            if {![regexp {^expect_no_text\s+(\S+)\s+(.*)$} $line -> tool text]} { bad "expect_no_text TOOL TEXT" }
+            lappend notexts $tool $text
+        }
         default { bad "unknown statement '$key'" }
     }
 }
 close $f
-if {$gate ni {drc abut lefcheck xor} || $expect ni {pass fail}} { bad "case needs gate and expect" }
+if {$gate ni {drc abut lefcheck lefpins xor} || $expect ni {pass fail}} { bad "case needs gate and expect" }
 
 set gds [file normalize $opt(-gds)]
 set lefs {}
 foreach l $opt(-lef) { lappend lefs [file normalize $l] }
+set libs {}
+foreach l $opt(-lib) { lappend libs [file normalize $l] }
 set name $opt(-name)
 
 proc run {args} {
@@ -75,11 +86,13 @@ proc run {args} {
     return 2
 }
 
-# damaged copy
-if {[llength $damage]} {
-    set mode [lindex $damage 0]
-    set a [lrange $damage 1 end]
-    set dmg [file join $work damaged]
+# damaged copies, in order
+set k 0
+foreach dm $damage {
+    incr k
+    set mode [lindex $dm 0]
+    set a [lrange $dm 1 end]
+    set dmg [file join $work damaged$k]
     switch -- $mode {
         spacing - edgetab {
             set rc [run $py $here/damage.py $mode $gds $name $dmg.gds {*}$a]
@@ -93,13 +106,13 @@ if {[llength $damage]} {
             set rc [run $py $here/damage.py lefmove [lindex $lefs 0] $gds $name $dmg.lef {*}$a]
             set lefs [list $dmg.lef]
         }
-        lefsize {
-            set rc [run $py $here/damage.py lefsize [lindex $lefs 0] $name $dmg.lef {*}$a]
+        lefsize - lefobs - lefant - lefattr - lefpindrop - lefline {
+            set rc [run $py $here/damage.py $mode [lindex $lefs 0] $name $dmg.lef {*}$a]
             set lefs [list $dmg.lef]
         }
         default { bad "unknown damage $mode" }
     }
-    if {$rc != 0} { bad "damage '$damage' could not be made (see $work/case.log)" }
+    if {$rc != 0} { bad "damage '$dm' could not be made (see $work/case.log)" }
 }
 
 # the gate
@@ -120,6 +133,14 @@ switch -- $gate {
         set r $work/lefcheck.rpt
         lappend outcomes lefcheck [run $py $here/lefcheck.py $gds $name $r {*}$lefs]
         lappend reports lefcheck $r
+    }
+    lefpins {
+        if {![llength $libs]} { bad "gate lefpins needs -lib" }
+        set r $work/lefpins.rpt
+        set la {}
+        foreach l $libs { lappend la --lib $l }
+        lappend outcomes lefpins [run $py $here/lefpins.py $name $r {*}$la {*}$lefs]
+        lappend reports lefpins $r
     }
     xor {
         set r $work/xor.rpt
@@ -142,6 +163,13 @@ foreach {tool text} $texts {
     set x [read $fh]
     close $fh
     if {[string first $text $x] < 0} { bad "$tool report lacks '$text'" }
+}
+foreach {tool text} $notexts {
+    if {![dict exists $reports $tool]} { bad "expect_no_text: gate $gate has no $tool report" }
+    set fh [open [dict get $reports $tool]]
+    set x [read $fh]
+    close $fh
+    if {[string first $text $x] >= 0} { bad "$tool report has '$text'" }
 }
 puts "ok $cname: [join $summary {, }]"
 exit 0

@@ -18,6 +18,20 @@
 #       Move the first port rect of PIN in direction DIR (E|W|N|S) by SHIFT: a number (um),
 #       "edge" (as far as it stays on its labelled shape: its edge then lies on the shape
 #       edge) or "edge+K" (K grid steps of 0.005 further).
+#   damage.py lefobs IN_LEF CELL OUT_LEF drop | shrink LAYER SIDE K | layer FROM TO
+#       drop: remove the OBS block. shrink: move side SIDE (N|S|E|W) of the first OBS RECT on
+#       LAYER K grid steps (0.005) inward (K < 0: outward). layer: OBS shapes on FROM go to TO.
+#   damage.py lefant IN_LEF CELL OUT_LEF KIND FACTOR | KIND drop | KIND add VALUE
+#       KIND ANTENNAGATEAREA|ANTENNADIFFAREA. FACTOR/drop: the first pin that has KIND gets it
+#       multiplied by FACTOR (printed to 6 decimals) or removed. add: the first signal pin
+#       without KIND gets KIND VALUE.
+#   damage.py lefattr IN_LEF CELL OUT_LEF PIN KEY VALUE|drop
+#       KEY DIRECTION|USE of PIN set to VALUE (words joined by '_' become spaces) or removed.
+#       PIN is a name or @KEY=VALUE (the first pin whose KEY statement reads VALUE).
+#   damage.py lefpindrop IN_LEF CELL OUT_LEF PIN
+#       PIN (a name or @KEY=VALUE) removed from the macro.
+#   damage.py lefline IN_LEF CELL OUT_LEF STATEMENT
+#       The statement (words joined by '_' become spaces; ' ;' is added) inserted after VERSION.
 import sys
 import klayout.db as db
 import lefcheck
@@ -327,10 +341,205 @@ def lefmove(argv):
     return 0
 
 
+def macro_lines(src, name):
+    """(lines, first, last): the LEF's lines and the index range of MACRO name (END line included)."""
+    lines = open(src).read().split("\n")
+    first = last = None
+    for i, l in enumerate(lines):
+        w = l.split()
+        if w[:2] == ["MACRO", name] and first is None:
+            first = i
+        elif first is not None and w[:2] == ["END", name]:
+            last = i
+            break
+    if first is None or last is None:
+        die("no MACRO %s in %s" % (name, src))
+    return lines, first, last
+
+
+def pin_blocks(lines, first, last):
+    """[(pin, start, end)] of the PIN blocks in lines[first:last] (end = the END PIN line)."""
+    out, cur = [], None
+    for i in range(first, last):
+        w = lines[i].split()
+        if w[:1] == ["PIN"] and cur is None:
+            cur = (w[1], i)
+        elif cur is not None and w[:2] == ["END", cur[0]]:
+            out.append((cur[0], cur[1], i))
+            cur = None
+    return out
+
+
+def stmt(lines, a, b, key):
+    """Index of the first line in [a, b) whose statement starts with key, or None."""
+    for i in range(a, b):
+        if lines[i].split()[:1] == [key]:
+            return i
+    return None
+
+
+def pick_pin(lines, blocks, sel):
+    """The block of PIN sel: a name or @KEY=VALUE (first pin whose KEY statement reads VALUE)."""
+    for pin, a, b in blocks:
+        if not sel.startswith("@"):
+            if pin == sel:
+                return pin, a, b
+            continue
+        key, _, val = sel[1:].partition("=")
+        i = stmt(lines, a, b, key)
+        if i is not None and " ".join(lines[i].replace(";", " ").split()[1:]) == val.replace("_", " "):
+            return pin, a, b
+    die("no pin %s" % sel)
+
+
+def write_lines(out, lines):
+    open(out, "w").write("\n".join(lines))
+
+
+def lefobs(argv):
+    src, name, out, op = argv[:4]
+    rest = argv[4:]
+    lines, first, last = macro_lines(src, name)
+    a = stmt(lines, first, last, "OBS")
+    if a is None:
+        die("no OBS in MACRO %s" % name)
+    b = stmt(lines, a + 1, last, "END")
+    if op == "drop" and not rest:
+        del lines[a:b + 1]
+        print("damage lefobs: OBS block (%d lines) removed" % (b - a - 1))
+    elif op == "layer" and len(rest) == 2:
+        n = 0
+        for i in range(a, b):
+            w = lines[i].split()
+            if w[:2] == ["LAYER", rest[0]]:
+                lines[i] = lines[i].replace("LAYER %s" % rest[0], "LAYER %s" % rest[1])
+                n += 1
+        if not n:
+            die("no OBS LAYER %s" % rest[0])
+        print("damage lefobs: OBS on %s moved to %s" % (rest[0], rest[1]))
+    elif op == "shrink" and len(rest) == 3:
+        layer, side, k = rest[0], rest[1], int(rest[2])
+        if side not in ("N", "S", "E", "W"):
+            die("side %s" % side)
+        cur = None
+        for i in range(a, b):
+            w = lines[i].split()
+            if w[:1] == ["LAYER"]:
+                cur = w[1]
+            elif w[:1] == ["RECT"] and cur == layer:
+                if w[1] == "MASK":
+                    die("RECT MASK is not handled")
+                x1, y1, x2, y2 = (float(v) for v in w[1:5])
+                d = k * GRID * DBU
+                if side == "N":
+                    y2 -= d
+                elif side == "S":
+                    y1 += d
+                elif side == "E":
+                    x2 -= d
+                else:
+                    x1 += d
+                if x2 <= x1 or y2 <= y1:
+                    die("rect vanishes")
+                indent = lines[i][:len(lines[i]) - len(lines[i].lstrip())]
+                old = lines[i].strip()
+                lines[i] = indent + "RECT %.3f %.3f %.3f %.3f ;" % (x1, y1, x2, y2)
+                print("damage lefobs: %s -> %s (side %s %d grid steps in)" % (old, lines[i].strip(), side, k))
+                break
+        else:
+            die("no OBS RECT on %s" % layer)
+    else:
+        die("lefobs drop | shrink LAYER SIDE K | layer FROM TO")
+    write_lines(out, lines)
+    return 0
+
+
+def lefant(argv):
+    src, name, out, kind = argv[:4]
+    rest = argv[4:]
+    if kind not in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") or not rest:
+        die("lefant KIND FACTOR|drop|add VALUE")
+    lines, first, last = macro_lines(src, name)
+    for pin, a, b in pin_blocks(lines, first, last):
+        i = stmt(lines, a, b, kind)
+        if rest[0] == "add":
+            u = stmt(lines, a, b, "USE")
+            if i is not None or u is None or lines[u].split()[1] not in ("SIGNAL", "CLOCK"):
+                continue
+            v = float(rest[1])
+            indent = lines[u][:len(lines[u]) - len(lines[u].lstrip())]
+            lines.insert(u + 1, indent + "%s %.6f ;" % (kind, v))
+            print("damage lefant: pin %s gets %s %.6f" % (pin, kind, v))
+            break
+        if i is None:
+            continue
+        old = float(lines[i].split()[1])
+        if rest[0] == "drop":
+            del lines[i]
+            print("damage lefant: pin %s %s %.6f removed" % (pin, kind, old))
+        else:
+            new = round(old * float(rest[0]), 6)
+            indent = lines[i][:len(lines[i]) - len(lines[i].lstrip())]
+            lines[i] = indent + "%s %.6f ;" % (kind, new)
+            print("damage lefant: pin %s %s %.6f -> %.6f (x%s, %+.4f%%)" % (
+                pin, kind, old, new, rest[0], 100.0 * (new - old) / old))
+        break
+    else:
+        die("no pin for %s %s" % (kind, " ".join(rest)))
+    write_lines(out, lines)
+    return 0
+
+
+def lefattr(argv):
+    src, name, out, sel, key, val = argv
+    if key not in ("DIRECTION", "USE"):
+        die("lefattr KEY DIRECTION|USE")
+    lines, first, last = macro_lines(src, name)
+    pin, a, b = pick_pin(lines, pin_blocks(lines, first, last), sel)
+    i = stmt(lines, a, b, key)
+    if i is None:
+        die("pin %s has no %s" % (pin, key))
+    old = lines[i].strip()
+    if val == "drop":
+        del lines[i]
+        print("damage lefattr: pin %s: '%s' removed" % (pin, old))
+    else:
+        indent = lines[i][:len(lines[i]) - len(lines[i].lstrip())]
+        lines[i] = indent + "%s %s ;" % (key, val.replace("_", " "))
+        print("damage lefattr: pin %s: '%s' -> '%s'" % (pin, old, lines[i].strip()))
+    write_lines(out, lines)
+    return 0
+
+
+def lefpindrop(argv):
+    src, name, out, sel = argv
+    lines, first, last = macro_lines(src, name)
+    pin, a, b = pick_pin(lines, pin_blocks(lines, first, last), sel)
+    del lines[a:b + 1]
+    print("damage lefpindrop: pin %s removed" % pin)
+    write_lines(out, lines)
+    return 0
+
+
+def lefline(argv):
+    src, name, out, text = argv
+    macro_lines(src, name)
+    lines = open(src).read().split("\n")
+    for i, l in enumerate(lines):
+        if l.split()[:1] == ["VERSION"]:
+            lines.insert(i + 1, "  %s ;" % text.replace("_", " "))
+            print("damage lefline: '%s' inserted" % lines[i + 1].strip())
+            write_lines(out, lines)
+            return 0
+    die("no VERSION line in %s" % src)
+
+
 def main(argv):
-    modes = {"spacing": (spacing, 5), "edgetab": (edgetab, 6), "kitcopy": (kitcopy, 6),
-             "lefmove": (lefmove, 7), "lefsize": (lefsize, 5)}
-    if len(argv) < 2 or argv[1] not in modes or len(argv) - 2 != modes[argv[1]][1]:
+    # mode: (function, allowed argument counts)
+    modes = {"spacing": (spacing, (5,)), "edgetab": (edgetab, (6,)), "kitcopy": (kitcopy, (6,)),
+             "lefmove": (lefmove, (7,)), "lefsize": (lefsize, (5,)), "lefobs": (lefobs, (4, 6, 7)),
+             "lefant": (lefant, (5, 6)), "lefattr": (lefattr, (6,)), "lefpindrop": (lefpindrop, (4,)), "lefline": (lefline, (4,))}
+    if len(argv) < 2 or argv[1] not in modes or len(argv) - 2 not in modes[argv[1]][1]:
         die("usage: see the head of phys/damage.py")
     f, _ = modes[argv[1]]
     return f(argv[2:])

@@ -13,7 +13,15 @@
 #   li1 67/20; 67/5 67/16 67/20     met1 68/20; 68/5 68/16 68/20
 #   met2 69/20; 69/5 69/16 69/20    nwell 64/20; 64/5 64/16 64/20
 #   pwell: the p substrate, i.e. (boundary box - nwell 64/20) + pwell 64/44; 64/59 122/16 64/44
-# A pin on any other layer fails (it cannot be checked). OBS is not checked.
+# A pin on any other layer fails (it cannot be checked).
+#  - OBS: every li1, met1 and met2 drawing shape (67/20, 68/20, 69/20) not under a port shape of a
+#    pin lies under OBS rects of its own layer (see OBS_LAYERS; no shape is exempt);
+#  - antenna: for each signal pin (USE SIGNAL or CLOCK) ANTENNAGATEAREA and ANTENNADIFFAREA equal the
+#    gate and source/drain diffusion areas of its net, computed from the GDS geometry (see
+#    layout_antenna), within ANT_TOL (1 %); an entry the layout needs must be there, an entry the
+#    layout has no area for must not;
+#  - no obsolete statement (NOWIREEXTENSIONATPIN).
+# DIRECTION and USE are checked against the Liberty by phys/lefpins.py.
 # Exit 0 = pass, 1 = a check failed, 2 = run error.
 import sys
 import os
@@ -180,6 +188,10 @@ def layout_nets(ly, cell, boundary):
     return nets
 
 
+# Statements the LEF must not carry (the kit's LEF reader warns and ignores them).
+OBSOLETE = {"NOWIREEXTENSIONATPIN": "obsolete since LEF 5.6, ignored by readers"}
+
+
 # OBS coverage: every drawing shape of these layers that no pin port covers must lie under the
 # OBS of the same layer, or the router takes the place for free and shorts to it. No shape is
 # exempt: the li1 rails are not pins (the supply pins are the met1 rails) so they too need OBS.
@@ -326,7 +338,11 @@ def main(argv):
         if not os.path.isfile(lef):
             errs.append("%s: no such LEF file" % lef)
             continue
-        m = parse_macro(tokens(lef), name)
+        toks = tokens(lef)
+        for key in OBSOLETE:
+            if key in toks:
+                errs.append("%s: %s: %s" % (tag, key, OBSOLETE[key]))
+        m = parse_macro(toks, name)
         if m is None:
             errs.append("%s: no MACRO %s" % (tag, name))
             continue
@@ -391,7 +407,7 @@ def main(argv):
         for l in lines:
             f.write(l + "\n")
         f.write("PASS\n" if not errs else "FAIL\n")
-    print("lefcheck %s: %d errors, %d pin shapes ok" % (name, len(errs), len(lines)))
+    print("lefcheck %s: %d errors, %d checks ok" % (name, len(errs), len(lines)))
     for e in errs[:5]:
         print("  " + e)
     return 0 if not errs else 1

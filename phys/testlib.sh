@@ -1,12 +1,14 @@
 # Sourced by tests/test_phys_*.sh (run from the repo root). Runs case files through
 # phys/case.tcl on the built cell and prints one line: PASS name / FAIL name: reason.
-# Another cell or a stand-in: PHYS_NAME, PHYS_GDS, PHYS_LEF (space-separated) in the environment.
+# Another cell or a stand-in: PHYS_NAME, PHYS_GDS, PHYS_LEF, PHYS_LIB (space-separated) in the environment.
 PHYS_NAME=${PHYS_NAME:-sky130_mz_ef__cfglat_1}
 PHYS_GDS=${PHYS_GDS:-build/cfglat_1/$PHYS_NAME.gds}
 if [ -z "$PHYS_LEF" ]; then
     PHYS_LEF=build/cfglat_1/$PHYS_NAME.lef
     [ -f views/$PHYS_NAME.lef ] && PHYS_LEF="$PHYS_LEF views/$PHYS_NAME.lef"
 fi
+# the committed Liberty files (the lefpins gate compares the LEF's pins with them)
+PHYS_LIB=${PHYS_LIB:-$(ls views/*.lib 2>/dev/null | tr '\n' ' ')}
 PHYS_CASES=build/phys/cases
 mkdir -p $PHYS_CASES
 
@@ -32,7 +34,7 @@ phys_run() {
     done
     for c in "$@"; do
         n=$((n + 1))
-        out=$(tclsh phys/case.tcl -case $c -name $PHYS_NAME -gds $PHYS_GDS -lef "$PHYS_LEF" -work $PHYS_CASES 2>&1)
+        out=$(tclsh phys/case.tcl -case $c -name $PHYS_NAME -gds $PHYS_GDS -lef "$PHYS_LEF" -lib "$PHYS_LIB" -work $PHYS_CASES 2>&1)
         echo "$out" >> $log
         case "$out" in
             ok*) ;;
