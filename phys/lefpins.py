@@ -121,7 +121,8 @@ def liberty_pins(path, name):
             clk = attrs.get("clock", "false")
             if clk not in ("true", "false"):
                 raise LibError("pin %s: clock %r" % (args[0], clk))
-            want[args[0]] = (lef_dir, "CLOCK" if clk == "true" else "SIGNAL",
+            for pin in args:
+                want[pin] = (lef_dir, "CLOCK" if clk == "true" else "SIGNAL",
                              "direction : %s, clock : %s" % (d, clk))
         elif gtype == "pg_pin":
             t = attrs.get("pg_type", "")
@@ -130,8 +131,9 @@ def liberty_pins(path, name):
             d = attrs.get("direction", "inout")
             if d not in LEF_DIR:
                 raise LibError("pg_pin %s: direction %r" % (args[0], d))
-            want[args[0]] = (LEF_DIR[d], PG_USE[t], "pg_type : %s%s" % (
-                t, ", direction : %s" % d if "direction" in attrs else ""))
+            for pin in args:
+                want[pin] = (LEF_DIR[d], PG_USE[t], "pg_type : %s%s" % (
+                    t, ", direction : %s" % d if "direction" in attrs else ""))
     return want
 
 
