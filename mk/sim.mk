@@ -3,20 +3,23 @@
 #   make writefight-commit  copy that report to cells/$(CELL)/writefight.rpt (committed)
 #   make vecsim             vectors, ngspice vs Verilog   -> $(BUILD)/$(CELL)/vecsim.rpt   (run folder $(BUILD)/vec)
 #   make test-sim           the tests of both gates (tests/test_sim_*.sh)
-# Both gates take the WL min_pulse_width from views/$(LIB)__<corner>.lib (1 ns, stated, while it is missing).
+# writefight writes at the WL pulse the cell's description promises (cells/$(CELL)/cell.tcl, write_pulse) and checks
+# that views/$(LIB)__<corner>.lib's min_pulse_width does not exceed it; vecsim's time unit is the Liberty's
+# min_pulse_width (1 ns, stated, while it is missing).
 
 SIM_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
 SIM_MODELS  := $(BUILD)/models/tt.spice $(BUILD)/models/ss.spice
 SIM_VEC     := tests/cases/sim/$(CELL).vec
+SIM_DESC    := cells/$(CELL)/cell.tcl
 
 .PHONY: writefight writefight-commit vecsim test-sim
 
 # the extracted netlist is written by the layout step (with the GDS)
 $(SIM_NETLIST): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 
-writefight: $(SIM_NETLIST) $(SIM_MODELS)
+writefight: $(SIM_NETLIST) $(SIM_MODELS) $(SIM_DESC)
 	tclsh sim/writefight.tcl -netlist $(SIM_NETLIST) -out $(BUILD)/$(CELL)/writefight.rpt -run $(BUILD)/wf \
-	  -cell $(CELL) -lib $(LIB) > $(BUILD)/wf.log 2>&1; s=$$?; grep -E '^(CHECK|GATE)' $(BUILD)/$(CELL)/writefight.rpt || tail -5 $(BUILD)/wf.log; exit $$s
+	  -cell $(CELL) -lib $(LIB) -desc $(SIM_DESC) -views views > $(BUILD)/wf.log 2>&1; s=$$?; grep -E '^(CHECK|GATE)' $(BUILD)/$(CELL)/writefight.rpt || tail -5 $(BUILD)/wf.log; exit $$s
 
 writefight-commit:
 	-@$(MAKE) --no-print-directory writefight

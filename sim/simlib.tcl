@@ -1,6 +1,7 @@
 # sim/simlib.tcl: shared procedures of the write-fight study and the vector simulation.
 #   netlist reading/editing (extracted or hand netlist of one cell), device roles by connectivity,
-#   corner table, ngspice runner, Liberty min_pulse_width reader, digital level of a voltage.
+#   corner table, ngspice runner, Liberty min_pulse_width reader, cell description reader (cells/<cell>/cell.tcl),
+#   digital level of a voltage.
 # Sourced by sim/writefight.tcl, sim/vecsim.tcl and sim/damage.tcl. Paths are relative to the repo root.
 
 namespace eval simlib {
@@ -250,11 +251,10 @@ proc simlib::ngspice {deck} {
 }
 
 # ---------------------------------------------------------------- Liberty
-# WL high min_pulse_width in ns from a Liberty file at WL slew `slew` (ns), or "" when the file or the figure is
-# missing. Reads `min_pulse_width_high : v;` in pin(WL), or a timing group of pin(WL) with timing_type
-# min_pulse_width: its rise_constraint table, interpolated linearly over index_1 (the WL slew) at `slew`,
-# clamped to the table's ends (a scalar table is used as it is).
-proc simlib::liberty_mpw {path slew} {
+# WL high min_pulse_width of a Liberty file as a table {slews values} in ns ({{} v} for a scalar), or "" when the
+# file or the figure is missing. Reads `min_pulse_width_high : v;` in pin(WL), or a timing group of pin(WL) with
+# timing_type min_pulse_width: its rise_constraint table over index_1 (the WL slew).
+proc simlib::liberty_mpw_table {path} {
     if {![file exists $path]} { return "" }
     set f [open $path]; set t [read $f]; close $f
     set unit 1.0
@@ -264,7 +264,7 @@ proc simlib::liberty_mpw {path slew} {
     }
     set blk [group_body $t {pin\s*\(\s*"?WL"?\s*\)}]
     if {$blk eq ""} { return "" }
-    if {[regexp {min_pulse_width_high\s*:\s*"?([-0-9.eE+]+)} $blk -> v]} { return [expr {$v * $unit}] }
+    if {[regexp {min_pulse_width_high\s*:\s*"?([-0-9.eE+]+)} $blk -> v]} { return [list {} [expr {$v * $unit}]] }
     set start 0
     while {[regexp -start $start -indices {timing\s*\(\s*\)\s*\{} $blk m]} {
         set tb [group_body [string range $blk [lindex $m 0] end] {timing\s*\(\s*\)}]
@@ -272,26 +272,68 @@ proc simlib::liberty_mpw {path slew} {
         if {![regexp {timing_type\s*:\s*"?min_pulse_width"?} $tb]} { continue }
         set rc [group_body $tb {rise_constraint\s*\([^)]*\)}]
         if {![regexp {values\s*\(([^)]*)\)} $rc -> vals]} { continue }
-        set vs [regexp -all -inline {[-0-9.eE+]+} $vals]
+        set vs [lmap v [regexp -all -inline {[-0-9.eE+]+} $vals] { expr {$v * $unit} }]
         set xs {}
-        if {[regexp {index_1\s*\(([^)]*)\)} $rc -> idx]} { set xs [regexp -all -inline {[-0-9.eE+]+} $idx] }
-        if {[llength $vs] == 0} { continue }
-        if {[llength $vs] == 1 || [llength $xs] != [llength $vs]} {
-            if {[llength $vs] != 1} { continue }
-            return [expr {[lindex $vs 0] * $unit}]
+        if {[regexp {index_1\s*\(([^)]*)\)} $rc -> idx]} {
+            set xs [lmap x [regexp -all -inline {[-0-9.eE+]+} $idx] { expr {$x * $unit} }]
         }
-        set s [expr {$slew / $unit}]
-        if {$s <= [lindex $xs 0]} { return [expr {[lindex $vs 0] * $unit}] }
-        if {$s >= [lindex $xs end]} { return [expr {[lindex $vs end] * $unit}] }
-        for {set i 1} {$i < [llength $xs]} {incr i} {
-            set x0 [lindex $xs [expr {$i - 1}]]; set x1 [lindex $xs $i]
-            if {$s <= $x1} {
-                set v0 [lindex $vs [expr {$i - 1}]]; set v1 [lindex $vs $i]
-                return [expr {($v0 + ($v1 - $v0) * ($s - $x0) / ($x1 - $x0)) * $unit}]
-            }
-        }
+        if {[llength $vs] == 1} { return [list {} [lindex $vs 0]] }
+        if {[llength $vs] == 0 || [llength $xs] != [llength $vs]} { continue }
+        return [list $xs $vs]
     }
     return ""
+}
+
+# WL high min_pulse_width in ns from a Liberty file at WL slew `slew` (ns), or "" when the file or the figure is
+# missing; the table is read linearly over the slew, clamped to its ends (see interp).
+proc simlib::liberty_mpw {path slew} {
+    set tb [liberty_mpw_table $path]
+    if {$tb eq ""} { return "" }
+    return [interp {*}$tb $slew]
+}
+
+# Linear interpolation of values vs over increasing xs at x, clamped to the ends; a single value is a constant.
+proc simlib::interp {xs vs x} {
+    if {[llength $vs] == 1} { return [lindex $vs 0] }
+    if {$x <= [lindex $xs 0]} { return [lindex $vs 0] }
+    if {$x >= [lindex $xs end]} { return [lindex $vs end] }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]; set x1 [lindex $xs $i]
+        if {$x <= $x1} {
+            set v0 [lindex $vs [expr {$i - 1}]]; set v1 [lindex $vs $i]
+            return [expr {$v0 + ($v1 - $v0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- cell description (cells/<cell>/cell.tcl)
+# The description as a dict: lines whose first non-blank character is # are dropped, the rest is one Tcl dict.
+proc simlib::cell_desc {path} {
+    if {![file exists $path]} { die "cell description $path not found" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set text [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    if {[catch {dict size $text}]} { die "$path: not a Tcl dict (key value pairs)" }
+    return $text
+}
+
+# The promised WL pulse of a corner from a description: {slews values} in ns, checked (same length, numbers,
+# slews increasing, pulses > 0).
+proc simlib::promised_pulse {desc corner path} {
+    if {![dict exists $desc write_pulse slews]} { die "$path: no write_pulse slews" }
+    if {![dict exists $desc write_pulse $corner]} { die "$path: no write_pulse for corner $corner" }
+    set xs [dict get $desc write_pulse slews]
+    set vs [dict get $desc write_pulse $corner]
+    if {[llength $xs] == 0 || [llength $xs] != [llength $vs]} {
+        die "$path: write_pulse $corner has [llength $vs] values for [llength $xs] slews"
+    }
+    set last -1
+    foreach x $xs v $vs {
+        if {![string is double -strict $x] || ![string is double -strict $v] || $x <= $last || $v <= 0} {
+            die "$path: write_pulse $corner: slews must increase, pulses be numbers > 0 (slew '$x', pulse '$v')"
+        }
+        set last $x
+    }
+    return [list $xs $vs]
 }
 
 # Text inside the braces of the first group whose head matches re ("" if none).
