@@ -433,9 +433,9 @@ foreach cn $corners {
             } else {
                 set rt [expr {$pv / $phi}]
                 if {$rt < $pwmargin - 1e-9} { set ok 0 }
-                lappend L [format "    slew %s: promise %.4f, shortest writing pulse %.3f ns (%s%s), promise / shortest = %.3f" $s $pv $phi $wdir \
+                lappend L [format "    slew %s: promise %.4f, shortest writing pulse %.3f ns (%s%s), promise / shortest = %.4f" $s $pv $phi $wdir \
                     [expr {$plo eq "floor" ? ", the ramp itself writes" : [format ", fails at %.3f" $plo]}] $rt]
-                lappend why [format "promise/shortest %.3f" $rt]
+                lappend why [format "promise/shortest %.4f" $rt]
             }
             lappend PULSE [format "PULSE %s %s promise %.4f ramp %.4f dir %s shortest_fails %s shortest_writes %s" $cn $s $pv $sramp $wdir \
                 $plo [pwtext $phi]]

@@ -10,8 +10,9 @@
 #     tt_025C_1v80 shortest 0.1294 0.8334 2.5001 -> x 1.25 = 0.1618 1.0418 3.1251 -> 0.17 1.05 3.13
 #     ss_100C_1v60 shortest 0.2771 0.8334 2.5001 -> x 1.25 = 0.3464 1.0418 3.1251 -> 0.35 1.05 3.13
 #   (at 0.5 and 1.5 ns a pulse that just reaches VDD writes: the Liberty states the ramp s/0.6 there.)
-#   The write-fight gate (sim/writefight.tcl) writes and grows the holders at this pulse, checks that it is
-#   >= 1.2 x the shortest writing pulse it measures, and that the Liberty's min_pulse_width does not exceed it.
+#   The write-fight gate (sim/writefight.tcl) writes and grows the holders at this pulse (at the sharpest slew, where
+#   the fight decides the write), checks at every slew that it is >= 1.2 x the shortest writing pulse it measures
+#   on the netlist under test, and that the Liberty's min_pulse_width (views/) does not exceed it.
 #   A change of these figures is a change of the library's promise: it needs a reason in the commit.
 name sky130_mz_ef__cfglat_1
 write_pulse {

@@ -36,7 +36,9 @@ Method (stated again in each Liberty's header comment):
   Setup passes when Q crosses 50 % of the new value within d0 + 10 % |d0| of BL's 50 % point (d0: the same edge with
   WL held high) and the new state holds. Hold passes when Q and Q_N stay within 10 % of VDD of the captured state.
   Min pulse width: the shortest pulse that writes both values (outputs within 10 % of the rails after the settle window)
-  x 1.10, at least the WL ramp s/0.6; if a pulse that just reaches VDD already writes, the ramp time itself (kit style).
+  x 1.25 (`MPW_MARGIN` in char.tcl), at least the WL ramp s/0.6; if a pulse that just reaches VDD already writes, the
+  ramp time itself (kit style). It may not exceed the pulse the cell's description promises
+  (`write_pulse` in cells/<cell>/cell.tcl), which `make writefight` checks against the committed Liberty.
 - leakage: one operating point with one instance per steady state (6, `.nodeset` picks the stored bit), power from
   VPWR, VPB, BL and WL; cell_leakage_power = mean.
 

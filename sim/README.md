@@ -1,11 +1,16 @@
 # sim: write fight and vector simulation of the cell (ngspice, Icarus)
 
 - `make writefight` (sim/writefight.tcl): ngspice on the extracted netlist at tt_025C_1v80 and ss_100C_1v60, one
-  process per corner. One WL pulse of the Liberty's min_pulse_width (views/, interpolated at the 0.1 ns bench slew;
-  1 ns when missing, stated) writes 0 over 1 and 1 over 0; the holding hvt pull-ups are grown by bisection (5 nm grid,
-  fixed step count) until the write fails. Report build/cfglat_1/writefight.rpt (hand divider estimate, thresholds,
-  margins, CHECK lines); `make writefight-commit` copies it to cells/cfglat_1/writefight.rpt.
-  Gate: every drawn-size write passes; the smallest ss margin (either pull-up alone or both together) >= 20 %.
+  process per corner. The WL pulse is the one the cell's description promises (`write_pulse` in
+  cells/<cell>/cell.tcl, per corner at the WL slews 0.01/0.5/1.5 ns), never the Liberty's min_pulse_width nor a figure
+  derived from the netlist under test: a damaged copy is judged at the pulse the library promises. One WL pulse of the
+  promise at the sharpest slew writes 0 over 1 and 1 over 0; the holding hvt pull-ups are grown by bisection (5 nm
+  grid, fixed step count) until the write fails. Report build/cfglat_1/writefight.rpt (hand divider estimate,
+  thresholds, margins, CHECK, LIMIT and PULSE lines); `make writefight-commit` copies it to cells/cfglat_1/writefight.rpt.
+  Gate: every drawn-size write passes; the smallest ss holder margin (either pull-up alone or both together) >= 20 %;
+  at every corner and slew a pulse of promise / 1.2 writes and the shortest writing pulse (bisection, 1 ps) is
+  <= promise / 1.2; the committed Liberty's WL min_pulse_width (views/) does not exceed the promise at any slew.
+  About 40 s (2 processes). tests/test_sim_writefight.sh: the 0.6 um holder copy, the limits of each check.
 - `make vecsim` (sim/vecsim.tcl, sim/cfglat_vec_tb.v): tests/cases/sim/cfglat_1.vec drives ngspice (extracted
   netlist, both corners) and the functional model in Icarus Verilog (`iverilog`/`vvp`); every sample must be a
   clean 0/1 (>0.8 / <0.2 VDD) and equal in both. Report build/cfglat_1/vecsim.rpt.
