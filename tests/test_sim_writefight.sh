@@ -14,7 +14,8 @@
 #            writing pulse is above the WL ramp; k = floor: the ramp itself writes) set to 1.2 x the shortest writing
 #            pulse (in) and to 1.2 x the longest failing pulse, or 1 ps under 1.2 x the ramp (past)
 #                                                                                   -> pulse margin PASS / FAIL
-# Runs two gates at a time (one ngspice each). -holders 0 / -pwscan 0 skip what a case does not look at.
+# Runs two gates at a time (one ngspice each; about 110 s here). -holders 0 / -pwscan 0 skip what a case does not
+# look at.
 name=sim_writefight
 BUILD=${BUILD:-build}
 NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
