@@ -68,12 +68,23 @@ namespace eval mz {
         rect pwell 0 0 $w $row(nwell_y)
     }
 
-    # Implants edge to edge (nsdm below the nwell edge, psdm above) as the hs cells draw them.
+    # Implants edge to edge (nsdm below the nwell edge, psdm above) as the hs cells draw them;
+    # hvtp over the pfets, from the nwell edge to the boundary.
     proc implant_edges {w} {
         variable row
         property MASKHINTS_NSDM 0 [expr {round($row(nsdm_bot)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_y)*200)}]
         property MASKHINTS_PSDM 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_top)*200)}]
-        property MASKHINTS_HVTP 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_top)*200)}]
+        # hvtp stays inside the boundary: no hs cell draws hvtp past its edges (phys/rowcheck.py)
+        property MASKHINTS_HVTP 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(height)*200)}]
+    }
+
+    # Smallest x of a poly contact's centre so that the npc Magic grows round it stays a full
+    # npc.2 inside the cell's left edge (phys/edgerule.py: the hs cells carry npc up to their
+    # edges, so npc that does not reach the edge must stay npc.2 inside it).
+    proc npc_clear_x {} {
+        variable rule
+        variable gen
+        return [expr {$rule(npc.2) + $gen(npc_past_licon) + $rule(licon.1) / 2.0}]
     }
 
     # A labelled port on a shape that is already drawn. dir: input|output|inout; use: signal|power|ground.

@@ -19,13 +19,16 @@ namespace eval mz {
         nwell.5    0.18
         difftap.9  0.34
         mcon.1     0.17
+        npc.2      0.27
     }
     # What Magic's sky130 generator draws for an sc device of l = 0.15: gate-to-contact
-    # and the diffusion beyond the end contact.
+    # and the diffusion beyond the end contact; and the npc its GDS output grows round a
+    # poly contact.
     variable gen
     array set gen {
         gate_to_contact 0.06
         diff_past_contact 0.06
+        npc_past_licon  0.1
     }
     # Row template of sky130_fd_sc_hs (site "unit").
     variable row

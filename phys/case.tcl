@@ -4,13 +4,18 @@
 #   tclsh phys/case.tcl -case FILE -name CELL -gds GDS -lef "LEF [LEF...]" -work DIR
 #
 # Case file, one statement a line ('#' starts a comment):
-#   gate drc|abut|lefcheck|xor       the gate to run (drc/abut run Magic and KLayout)
+#   gate drc|abut|kitabut|lefcheck|xor|rowcheck|edgerule
+#                                    the gate to run (drc/abut/kitabut run Magic and KLayout)
+#   kitcells A,B,...                 kitabut only: these kit cells instead of all of them
 #   damage MODE ARGS...              optional damaged copy made by phys/damage.py:
 #       spacing LAYER DELTA | edgetab LAYER SIDE DIST      (on the cell's GDS)
+#       edgemove LAYER DIR AT DELTA | edgebox LAYER SIDE DIST LO HI   (on the cell's GDS)
 #       kitcopy hs|hd KITCELL ORIENT EDIT                  (a kit cell under our name)
 #       lefmove PIN DIR SHIFT | lefsize DW DH              (on the first LEF)
 #   expect pass|fail                 every tool of the gate must give this outcome
-#   expect_text TOOL TEXT            the report of TOOL (magic|klayout|lefcheck|xor) contains TEXT
+#   expect_tool TOOL pass|fail       ... except TOOL, which must give this one (say why in a comment)
+#   expect_text TOOL TEXT            the report of TOOL (magic|klayout|lefcheck|xor|rowcheck|edgerule)
+#                                    contains TEXT
 # Prints "ok NAME: ..." or "bad NAME: reason"; exit 0 when the case behaves as expected.
 # A tool run error (no result) never counts as the expected outcome.
 
@@ -40,6 +45,8 @@ set gate ""
 set damage {}
 set expect ""
 set texts {}
+set kitcells {}
+array set tool_expect {}
 set f [open $opt(-case)]
 foreach line [split [read $f] \n] {
     set line [string trim [lindex [split $line #] 0]]
@@ -50,6 +57,11 @@ foreach line [split [read $f] \n] {
         gate { set gate $rest }
         damage { set damage $rest }
         expect { set expect $rest }
+        kitcells { set kitcells $rest }
+        expect_tool {
+            if {[llength $rest] != 2 || [lindex $rest 1] ni {pass fail}} { bad "expect_tool TOOL pass|fail" }
+            set tool_expect([lindex $rest 0]) [lindex $rest 1]
+        }
         expect_text {
             if {![regexp {^expect_text\s+(\S+)\s+(.*)$} $line -> tool text]} { bad "expect_text TOOL TEXT" }
             lappend texts $tool $text
@@ -58,7 +70,8 @@ foreach line [split [read $f] \n] {
     }
 }
 close $f
-if {$gate ni {drc abut lefcheck xor} || $expect ni {pass fail}} { bad "case needs gate and expect" }
+if {$gate ni {drc abut kitabut lefcheck xor rowcheck edgerule} || $expect ni {pass fail}} { bad "case needs gate and expect" }
+if {[llength $kitcells] && $gate ne "kitabut"} { bad "kitcells is for gate kitabut" }
 
 set gds [file normalize $opt(-gds)]
 set lefs {}
@@ -81,7 +94,7 @@ if {[llength $damage]} {
     set a [lrange $damage 1 end]
     set dmg [file join $work damaged]
     switch -- $mode {
-        spacing - edgetab {
+        spacing - edgetab - edgemove - edgebox {
             set rc [run $py $here/damage.py $mode $gds $name $dmg.gds {*}$a]
             set gds $dmg.gds
         }
@@ -116,6 +129,21 @@ switch -- $gate {
             lappend reports $tool $r
         }
     }
+    kitabut {
+        set extra [expr {[llength $kitcells] ? [list -kitcells [lindex $kitcells 0]] : {}}]
+        if {[run $py $here/mkarray.py kitabut $gds $name $kit(hs) $work/array.gds {*}$extra]} { bad "array not built" }
+        foreach tool {magic klayout} {
+            set r $work/$tool.rpt
+            lappend outcomes $tool [run tclsh $here/drc.tcl -tool $tool -gds $work/array.gds \
+                -top phys_kitabut -rpt $r -work $work -own $work/array.gds.own]
+            lappend reports $tool $r
+        }
+    }
+    rowcheck - edgerule {
+        set r $work/$gate.rpt
+        lappend outcomes $gate [run $py $here/$gate.py $gds $name $kit(hs) $r]
+        lappend reports $gate $r
+    }
     lefcheck {
         set r $work/lefcheck.rpt
         lappend outcomes lefcheck [run $py $here/lefcheck.py $gds $name $r {*}$lefs]
@@ -128,12 +156,16 @@ switch -- $gate {
     }
 }
 
-set want [expr {$expect eq "pass" ? 0 : 1}]
+if {![llength $outcomes]} { bad "gate $gate ran no tool" }
 set summary {}
+foreach t [array names tool_expect] {
+    if {![dict exists $outcomes $t]} { bad "expect_tool: gate $gate has no tool $t" }
+}
 foreach {tool rc} $outcomes {
     if {$rc ni {0 1}} { bad "$tool run error (rc $rc, see $work)" }
     set got [dict get {0 pass 1 fail} $rc]
-    if {$rc != $want} { bad "$tool gave $got, expected $expect (see $work)" }
+    set w [expr {[info exists tool_expect($tool)] ? $tool_expect($tool) : $expect}]
+    if {$got ne $w} { bad "$tool gave $got, expected $w (see $work)" }
     lappend summary "$tool $got"
 }
 foreach {tool text} $texts {

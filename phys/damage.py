@@ -14,6 +14,17 @@
 #   damage.py kitcopy KIT_GDS KIT_CELL NEW_NAME OUT_GDS ORIENT EDIT
 #       The kit cell under our name (for the XOR gate), ORIENT N|FN|FS|S, EDIT none |
 #       L/D (add a 0.005 x 0.17 sliver to the leftmost shape of layer L/D).
+#   damage.py edgemove IN_GDS CELL OUT_GDS LAYER DIR AT DELTA
+#       Move the edges of LAYER (a name of physlib.LAYERS, e.g. met1, nwell, nsdm, prBoundary)
+#       that face DIR (N|S|E|W: the outside of the shape lies that way) and lie on the line
+#       x or y = AT (um from the boundary's lower left; "W+0.19", "H-0.245" count from the
+#       boundary's width W or height H) by DELTA um outward (DELTA < 0: inward), e.g.
+#       met1 N 0.245 -0.005 narrows the VGND rail by 5 nm on its inner side. Only those
+#       edge segments move (a strap joining a rail keeps its width). Fails if none lies there.
+#   damage.py edgebox IN_GDS CELL OUT_GDS LAYER SIDE DIST LO HI
+#       Add a LAYER box DIST um inside the cell edge SIDE (W|E|S|N; DIST 0: touching it),
+#       running along that edge from LO to HI um (y for W/E, x for S/N) and as deep as the
+#       layer's width rule (npc.1 0.27, else 0.38), e.g. npc W 0.135 0.2 0.5.
 #   damage.py lefmove IN_LEF GDS CELL OUT_LEF PIN DIR SHIFT
 #       Move the first port rect of PIN in direction DIR (E|W|N|S) by SHIFT: a number (um),
 #       "edge" (as far as it stays on its labelled shape: its edge then lies on the shape
@@ -213,6 +224,86 @@ def edgetab(argv):
     die("no place for a %s tab to %.3f um from the %s edge" % (layer, d * DBU, side))
 
 
+def coord(text, bb):
+    """um text, optionally "W+x" / "H-x" (from the boundary width / height), to dbu."""
+    base = 0
+    if text[:1] in ("W", "H"):
+        base = bb.width() if text[0] == "W" else bb.height()
+        text = text[1:] or "0"
+    try:
+        return base + int(round(float(text) / DBU))
+    except ValueError:
+        die("bad coordinate %s" % text)
+
+
+def write_cell(ly, cell, out):
+    opts = db.SaveLayoutOptions()
+    opts.select_cell(cell.cell_index())
+    ly.write(out, opts)
+
+
+def edgemove(argv):
+    src, name, out, layer, d, at, delta = argv
+    if layer not in physlib.LAYERS or d not in ("N", "S", "E", "W"):
+        die("edgemove LAYER (%s) DIR N|S|E|W AT DELTA" % " ".join(physlib.LAYERS))
+    ly, cell = read_cell(src, name)
+    cell.flatten(True)
+    bb = boundary(ly, cell)
+    li = ly.layer(*physlib.LAYERS[layer])
+    reg = db.Region(cell.shapes(li)).merged()
+    pos = coord(at, bb.moved(-bb.left, -bb.bottom)) + (bb.left if d in "EW" else bb.bottom)
+    dd = int(round(float(delta) / DBU))
+    if dd == 0 or dd % GRID:
+        die("DELTA %s: a non-zero multiple of 0.005" % delta)
+    # merged polygon edges run clockwise, the outside on their left
+    facing = {"N": (1, 0), "S": (-1, 0), "E": (0, -1), "W": (0, 1)}[d]
+    add, cut = db.Region(), db.Region()
+    n = 0
+    for e in reg.edges().each():
+        dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
+        if (dx > 0) - (dx < 0) != facing[0] or (dy > 0) - (dy < 0) != facing[1]:
+            continue
+        if d in "NS" and e.p1.y != pos or d in "EW" and e.p1.x != pos:
+            continue
+        n += 1
+        sign = 1 if d in "NE" else -1     # outward along the axis
+        if d in "NS":
+            b = db.Box(min(e.p1.x, e.p2.x), pos, max(e.p1.x, e.p2.x), pos + sign * dd)
+        else:
+            b = db.Box(pos, min(e.p1.y, e.p2.y), pos + sign * dd, max(e.p1.y, e.p2.y))
+        (add if dd > 0 else cut).insert(b)
+    if not n:
+        die("no %s edge facing %s at %s" % (layer, d, at))
+    new = ((reg + add) - cut).merged()
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(new)
+    write_cell(ly, cell, out)
+    print("damage edgemove %s: %d edge(s) facing %s at %s moved %s um %s" % (
+        layer, n, d, at, abs(float(delta)), "outward" if dd > 0 else "inward"))
+    return 0
+
+
+def edgebox(argv):
+    src, name, out, layer, side, dist, lo, hi = argv
+    if layer not in physlib.LAYERS or side not in ("N", "S", "E", "W"):
+        die("edgebox LAYER SIDE N|S|E|W DIST LO HI")
+    depth = 270 if layer == "npc" else 380
+    ly, cell = read_cell(src, name)
+    cell.flatten(True)
+    bb = boundary(ly, cell)
+    d, a, b = (int(round(float(v) / DBU)) for v in (dist, lo, hi))
+    if b <= a or d < 0:
+        die("edgebox: LO < HI and DIST >= 0")
+    box = {"W": db.Box(bb.left + d, bb.bottom + a, bb.left + d + depth, bb.bottom + b),
+           "E": db.Box(bb.right - d - depth, bb.bottom + a, bb.right - d, bb.bottom + b),
+           "S": db.Box(bb.left + a, bb.bottom + d, bb.left + b, bb.bottom + d + depth),
+           "N": db.Box(bb.left + a, bb.top - d - depth, bb.left + b, bb.top - d)}[side]
+    cell.shapes(ly.layer(*physlib.LAYERS[layer])).insert(box)
+    write_cell(ly, cell, out)
+    print("damage edgebox %s: box %s, %.3f um inside the %s edge" % (layer, box.to_dtype(DBU), d * DBU, side))
+    return 0
+
+
 def lefsize(argv):
     src, name, out, dw, dh = argv
     lines = open(src).read().split("\n")
@@ -329,7 +420,8 @@ def lefmove(argv):
 
 def main(argv):
     modes = {"spacing": (spacing, 5), "edgetab": (edgetab, 6), "kitcopy": (kitcopy, 6),
-             "lefmove": (lefmove, 7), "lefsize": (lefsize, 5)}
+             "lefmove": (lefmove, 7), "lefsize": (lefsize, 5),
+             "edgemove": (edgemove, 7), "edgebox": (edgebox, 8)}
     if len(argv) < 2 or argv[1] not in modes or len(argv) - 2 != modes[argv[1]][1]:
         die("usage: see the head of phys/damage.py")
     f, _ = modes[argv[1]]

@@ -1,23 +1,30 @@
 #!/usr/bin/env tclsh
 # DRC gate driver: one tool on one GDS top cell, short report, exit 0 only on zero errors.
 #
-#   tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR
+#   tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR [-own BOXES]
 #
 # magic  : drc(full) on the flattened top cell (phys/magic_drc.tcl)
 # klayout: the kit deck sky130A_mr.drc with feol, beol, offgrid and floating_met on,
 #          2 threads; errors = number of <item> in the lyrdb (the deck exits 0 with violations).
 # A tool that fails or leaves no result is a failed gate, never a pass.
+# -own BOXES (phys/mkarray.py kitabut writes it): one line "NAME x1 y1 x2 y2" (um) per instance
+#          of our cells, the box of all its shapes. An error counts against our cells when its
+#          box (Magic: the error tile; KLayout: the bounding box of every point of the marker,
+#          both edges of an edge pair) touches or overlaps one of these boxes, edges included.
+#          Errors touching none of them lie wholly inside kit cells and between kit cells: they
+#          are listed as kit errors and do not fail the gate. Without -own every error counts.
 
 proc usage {} {
-    puts stderr "usage: tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR"
+    puts stderr "usage: tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR \[-own BOXES\]"
     exit 2
 }
-array set opt {-tool {} -gds {} -top {} -rpt {} -work {}}
+array set opt {-tool {} -gds {} -top {} -rpt {} -work {} -own {}}
+if {[llength $argv] % 2} usage
 foreach {k v} $argv {
     if {![info exists opt($k)]} usage
     set opt($k) $v
 }
-foreach k [array names opt] { if {$opt($k) eq ""} usage }
+foreach k {-tool -gds -top -rpt -work} { if {$opt($k) eq ""} usage }
 
 if {![info exists env(PDK)]} { set env(PDK) sky130A }
 set pdk [file join $env(PDK_ROOT) $env(PDK)]
@@ -98,8 +105,18 @@ switch -- $tool {
             set pos [expr {[lindex $all 1] + 1}]
             set cat ?
             regexp {<category>'?([^<']*)'?</category>} $it -> cat
+            # every point of the marker (a polygon, an edge, or both edges of an edge pair)
             set box ""
-            regexp {<value>[^<]*?\(([-0-9.,; ]+)\)} $it -> box
+            if {[regexp {<values>(.*?)</values>} $it -> vals]} {
+                set xs {}; set ys {}
+                foreach {- x y} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} $vals] {
+                    lappend xs $x; lappend ys $y
+                }
+                if {[llength $xs]} {
+                    set box [format "%.3f %.3f %.3f %.3f" [tcl::mathfunc::min {*}$xs] \
+                        [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+                }
+            }
             lappend errs [list $cat $box]
         }
         set style "sky130A_mr.drc feol beol offgrid floating_met; errors = <item> count of the lyrdb"
@@ -109,19 +126,55 @@ switch -- $tool {
 }
 set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
 
+# errors against our cells (all of them without -own) and errors wholly among kit cells
+set own {}
+if {$opt(-own) ne ""} {
+    if {[catch {open $opt(-own)} f]} { fail_run "no box file $opt(-own)" }
+    foreach l [split [read $f] \n] {
+        if {[string trim $l] eq ""} continue
+        if {[llength $l] != 5 || ![string is double -strict [lindex $l 1]]} { fail_run "bad line in $opt(-own): $l" }
+        lappend own [lrange $l 1 4]
+    }
+    close $f
+    if {![llength $own]} { fail_run "no boxes in $opt(-own)" }
+}
+proc touches_own {box} {
+    global own
+    if {[llength $box] != 4} { return 1 }   ;# no location: cannot be excused
+    lassign $box x1 y1 x2 y2
+    foreach b $own {
+        lassign $b a1 b1 a2 b2
+        if {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2} { return 1 }
+    }
+    return 0
+}
+set ours {}
+set kits {}
+foreach e $errs {
+    if {![llength $own] || [touches_own [lindex $e 1]]} { lappend ours $e } else { lappend kits $e }
+}
+
 # short report: total, per-rule counts, the first 20 error locations
-set n [llength $errs]
+set n [llength $ours]
 array set per {}
-foreach e $errs { incr per([lindex $e 0]) }
+foreach e $ours { incr per([lindex $e 0]) }
+array set kper {}
+foreach e $kits { incr kper([lindex $e 0]) }
 set f [open $rpt w]
 puts $f "drc $tool ($style)"
 puts $f "input [file tail $gds] top $top"
+if {[llength $own]} {
+    puts $f "attribution: an error counts when its box touches one of [llength $own] boxes of our cells ([file tail $opt(-own)])"
+}
 puts $f "errors $n"
+if {[llength $own]} { puts $f "errors_kit_only [llength $kits]" }
 puts $f "runtime_s $secs"
 puts $f "details $detail"
 foreach r [lsort [array names per]] { puts $f "rule $per($r)\t$r" }
-foreach e [lrange $errs 0 19] { puts $f "at [lindex $e 1]\t[lindex $e 0]" }
+foreach r [lsort [array names kper]] { puts $f "kit_rule $kper($r)\t$r" }
+foreach e [lrange $ours 0 19] { puts $f "at [lindex $e 1]\t[lindex $e 0]" }
+foreach e [lrange $kits 0 19] { puts $f "kit_at [lindex $e 1]\t[lindex $e 0]" }
 puts $f [expr {$n == 0 ? "PASS" : "FAIL"}]
 close $f
-puts "drc $tool $top: $n errors ($secs s)"
+puts "drc $tool $top: $n errors[expr {[llength $own] ? " touching our cells, [llength $kits] among kit cells only" : ""}] ($secs s)"
 exit [expr {$n == 0 ? 0 : 1}]

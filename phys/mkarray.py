@@ -1,12 +1,24 @@
 # Build a DRC test array around one cell (klayout.db).
 #
-#   python3 phys/mkarray.py MODE CELL_GDS CELL_NAME KIT_GDS OUT_GDS
+#   python3 phys/mkarray.py MODE CELL_GDS CELL_NAME KIT_GDS OUT_GDS [CELL_GDS CELL_NAME ...] [-kitcells LIST]
 #
 # MODE taps : tapvpwrvgnd_1 | cell | tapvpwrvgnd_1              (top cell phys_taps)
 # MODE abut : three rows sharing rails (row 0 N, row 1 above it flipped in Y
 #             sharing VPWR, row -1 below it flipped in Y sharing VGND); the cell
 #             beside itself in every left/right edge pairing, mirrored in X, and
 #             beside the kit tap and inv_1                       (top cell phys_abut)
+# MODE kitabut : every cell of KIT_GDS beside every given cell (one or more CELL_GDS CELL_NAME
+#             pairs) in all four left/right edge pairings: per kit cell K and cell C the row
+#             holds  C K C KF C  (KF = K mirrored in X), i.e. C.E|K.W, K.E|C.W, C.E|K.E, K.W|C.W.
+#             Rows alternate N and flipped in Y (sharing VGND and VPWR), so each cell also
+#             faces kit cells across both rails; a flipped row is the mirror image of an N row,
+#             so its left/right pairings are the same checks. A kit tap (tapvpwrvgnd_1) is put
+#             in wherever the next cell would end more than TAP_RUN um past the last tap
+#             (LU.2/LU.3: 15 um to a tap). -kitcells a,b,c (short or full names) takes a subset.
+#             Also writes OUT_GDS.own: one line per instance of a given cell,
+#             "NAME x1 y1 x2 y2" (um), the box of all its shapes in the array (its footprint,
+#             boundary plus what reaches past it): phys/drc.tcl -own attributes errors by it.
+#                                                                (top cell phys_kitabut)
 #
 # The array is written flat (one cell).
 # Cells are placed by their boundary box (236/0 or Magic's 235/4), which must start at 0,0.
@@ -17,6 +29,8 @@ from physlib import boundary
 
 TAP = "sky130_fd_sc_hs__tapvpwrvgnd_1"
 INV = "sky130_fd_sc_hs__inv_1"
+TAP_RUN = 26.0      # um from one tap's right edge to the end of the last cell before the next tap
+ROW_LEN = 300.0     # um: a kitabut row is closed after the first group that ends past this
 
 
 def fail(msg):
@@ -25,19 +39,32 @@ def fail(msg):
 
 
 def main(argv):
-    if len(argv) != 6 or argv[1] not in ("taps", "abut"):
-        fail("usage: mkarray.py taps|abut CELL_GDS CELL_NAME KIT_GDS OUT_GDS")
-    mode, cell_gds, cell_name, kit_gds, out_gds = argv[1:]
+    args = argv[1:]
+    subset = None
+    if "-kitcells" in args:
+        i = args.index("-kitcells")
+        if i + 1 >= len(args):
+            fail("-kitcells needs a list")
+        subset = [s for s in args[i + 1].split(",") if s]
+        del args[i:i + 2]
+    for a in args:
+        if a.startswith("-"):
+            fail("unknown option %s" % a)
+    if len(args) < 5 or args[0] not in ("taps", "abut", "kitabut") or (len(args) - 5) % 2:
+        fail("usage: mkarray.py taps|abut|kitabut CELL_GDS CELL_NAME KIT_GDS OUT_GDS "
+             "[CELL_GDS CELL_NAME ...] [-kitcells LIST]")
+    mode, cell_gds, cell_name, kit_gds, out_gds = args[:5]
+    cells = [(cell_gds, cell_name)] + [tuple(args[i:i + 2]) for i in range(5, len(args), 2)]
+    if mode != "kitabut" and (len(cells) > 1 or subset is not None):
+        fail("more cells and -kitcells are for kitabut only")
 
     out = db.Layout()
     out.dbu = 0.001
     kinds = {}  # key -> (cell index in out, width, height) in dbu of out
 
-    def take(path, name, key):
-        src = db.Layout()
-        src.read(path)
+    def take(src, name, key):
         if not src.has_cell(name):
-            fail("no cell %s in %s" % (name, path))
+            fail("no cell %s in %s" % (name, src.filename if hasattr(src, "filename") else "input"))
         sc = src.cell(name)
         bb, _, err = boundary(src, sc)
         if bb is None:
@@ -50,10 +77,41 @@ def main(argv):
         h = int(round(bb.height() * src.dbu / out.dbu))
         kinds[key] = (tc.cell_index(), w, h)
 
-    take(cell_gds, cell_name, "C")
-    take(kit_gds, TAP, "T")
+    def read(path):
+        ly = db.Layout()
+        ly.read(path)
+        return ly
+
+    kit = read(kit_gds)
+    own = []
+    for i, (g, n) in enumerate(cells):
+        key = "C" if i == 0 else "C%d" % i
+        if n in [c[1] for c in cells[:i]]:
+            fail("cell %s given twice" % n)
+        take(read(g), n, key)
+        own.append(key)
+    take(kit, TAP, "T")
     if mode == "abut":
-        take(kit_gds, INV, "I")
+        take(kit, INV, "I")
+    kit_keys = []
+    if mode == "kitabut":
+        names = sorted(c.name for c in kit.each_cell()
+                       if c.is_top() and boundary(kit, c)[0] is not None)
+        if subset is not None:
+            pick = []
+            for s in subset:
+                full = [n for n in names if n == s or n.endswith("__" + s)]
+                if len(full) != 1:
+                    fail("-kitcells: %s is not one cell of %s" % (s, kit_gds))
+                pick.append(full[0])
+            names = pick
+        for k, n in enumerate(names):
+            key = "K%d" % k
+            if n == TAP:
+                kinds[key] = kinds["T"]
+            else:
+                take(kit, n, key)
+            kit_keys.append(key)
 
     top = out.create_cell("phys_" + mode)
     H = kinds["C"][2]
@@ -61,36 +119,88 @@ def main(argv):
         if h != H:
             fail("cell heights differ (%s: %d vs %d dbu)" % (k, h, H))
 
+    placed = []   # (key, Trans) of every instance
+
+    def place(key, x, y0, flipped, mx):
+        ci, w, h = kinds[key]
+        if not flipped and not mx:
+            t = db.Trans(0, False, x, y0)
+        elif not flipped and mx:      # FN: x mirrored
+            t = db.Trans(2, True, x + w, y0)  # M90
+        elif flipped and not mx:      # FS: y mirrored
+            t = db.Trans(0, True, x, y0 + h)  # M0
+        else:                         # S: rotated 180
+            t = db.Trans(2, False, x + w, y0 + h)  # R180
+        top.insert(db.CellInstArray(ci, t))
+        placed.append((key, t))
+        return w
+
     def row(y0, flipped, items):
         """items: string like 'T C CF I' ; suffix F = mirrored in X."""
         x = 0
         for it in items.split():
-            key, mx = it[0], it.endswith("F")
-            ci, w, h = kinds[key]
-            if not flipped and not mx:
-                t = db.Trans(0, False, x, y0)
-            elif not flipped and mx:      # FN: x mirrored
-                t = db.Trans(2, True, x + w, y0)  # M90
-            elif flipped and not mx:      # FS: y mirrored
-                t = db.Trans(0, True, x, y0 + h)  # M0
-            else:                         # S: rotated 180
-                t = db.Trans(2, False, x + w, y0 + h)  # R180
-            top.insert(db.CellInstArray(ci, t))
-            x += w
+            key, mx = it.rstrip("F"), it.endswith("F")
+            x += place(key, x, y0, flipped, mx)
 
     if mode == "taps":
         row(0, False, "T C T")
-    else:
+    elif mode == "abut":
         # Every left|right edge pairing of the cell (R|L, R|R, L|L, L|R) and the cell's
         # both edges against the tap and inv_1; taps at most two cells apart (LU.2/LU.3).
         row(0, False, "T C C CF C T CF I C I T")
         row(H, True, "T CF T I CF C T C CF T")
         row(-H, True, "T I C C T CF CF I T")
+    else:
+        # groups "C K C KF" per (cell, kit cell), each cell's run closed by one more C;
+        # rows of about ROW_LEN, alternately N and flipped, stacked sharing rails
+        groups = []
+        for c in own:
+            for k in kit_keys:
+                groups.append([c, k, c, k + "F"])
+            groups.append([c])
+        run = db.DBox(0, 0, TAP_RUN, 0).width() / out.dbu
+        rows, cur, length = [], [], 0
+        for g in groups:
+            cur.append(g)
+            length += sum(kinds[i.rstrip("F")][1] for i in g)
+            if length > ROW_LEN / out.dbu:
+                rows.append(cur)
+                cur, length = [], 0
+        if cur:
+            rows.append(cur)
+        for r, grs in enumerate(rows):
+            y0, flipped = r * H, bool(r % 2)
+            x = place("T", 0, y0, flipped, False)
+            last_tap = x
+            for g in grs:
+                for it in g:
+                    key, mx = it.rstrip("F"), it.endswith("F")
+                    if x + kinds[key][1] - last_tap > run:
+                        x += place("T", x, y0, flipped, False)
+                        last_tap = x
+                    x += place(key, x, y0, flipped, mx)
+            place("T", x, y0, flipped, False)
+        sys.stdout.write("mkarray kitabut: %d kit cells x %d cell(s), %d rows, %d instances\n"
+                         % (len(kit_keys), len(own), len(rows), len(placed)))
+
+    if mode == "kitabut":
+        # footprints of our instances (all shapes, not only the boundary)
+        lines = []
+        for key, t in placed:
+            if key in own:
+                c = out.cell(kinds[key][0])
+                fb = c.bbox().transformed(t).to_dtype(out.dbu)
+                lines.append("%s %.3f %.3f %.3f %.3f" % (c.name, fb.left, fb.bottom, fb.right, fb.top))
+        with open(out_gds + ".own.tmp", "w") as f:
+            f.write("\n".join(lines) + "\n")
 
     # flat: the kit deck in deep mode reports one fault once per cell context,
     # so a flat array makes its <item> count the number of faults
     top.flatten(-1, True)
     out.write(out_gds)
+    if mode == "kitabut":
+        import os
+        os.replace(out_gds + ".own.tmp", out_gds + ".own")
 
 
 if __name__ == "__main__":

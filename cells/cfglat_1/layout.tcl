@@ -85,9 +85,9 @@ proc cell_wiring {} {
     set blc [expr {$mz::row(rail_li1_hw) + $mz::rule(li.3) + $hc}]
     set bly [expr {$blc - $hc - 0.05}]
     mz::rect poly [expr {$g(4)-$hg}] $bly [expr {$g(4)+$hg}] $nbot
-    # The contact sits 0.02 right of c0 so its npc (0.1 round the licon) stays half of npc.2
-    # (0.27) inside the cell edge: a mirrored neighbour's npc is then 0.27 away.
-    set blx [expr {$c(0) + 0.02}]
+    # The contact sits right of c0 so that its npc stays a full npc.2 inside the cell edge:
+    # hs cells carry npc right up to their edges (a221o_1, nor2_2, ...).
+    set blx [expr {max($c(0), [mz::npc_clear_x])}]
     mz::rect poly [expr {$blx-$hc-0.08}] $bly [expr {$g(4)+$hg}] [expr {$bly + $mz::rule(poly.1a)}]
     mz::poly_contact $blx $blc $horz
     mz::rect locali [expr {$blx-$hc-$li5}] [expr {$blc-$hc}] [expr {$blx+$hc+$li5}] [expr {$blc+$hc}]
