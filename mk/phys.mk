@@ -3,9 +3,17 @@
 #                  -> $(BUILD)/$(CELL)/drc_magic.rpt, drc_klayout.rpt
 #   make abut      abutment array (itself, mirrored, rows sharing VPWR/VGND, hs tap, inv_1)
 #                  -> $(BUILD)/$(CELL)/abut_magic.rpt, abut_klayout.rpt
+#   make kitabut   every cell of KITABUT_CELLS beside every cell of the hs platform GDS, in all four
+#                  left/right edge pairings, rows sharing VPWR/VGND: one array, Magic drc(full) + kit
+#                  KLayout deck; only errors touching our cells count (kit faults listed apart)
+#                  -> $(BUILD)/lib/kitabut_magic.rpt, kitabut_klayout.rpt  (about 70 s for one cell)
 #   make xor       diff/poly/li1/met1 XOR against every hd and hs kit cell -> xor.rpt
 #   make lefcheck  LEF pins on same-net layout shapes, SIZE = boundary box -> lefcheck.rpt
-#   make phys      all four;  make phys-test  the tests/test_phys_*.sh
+#   make rowcheck  rails, nwell, implant edges, all past the boundary, boundary = hs row template
+#                  (read from the hs tap and inv_1) -> rowcheck.rpt
+#   make edgerule  npc nsdm psdm hvtp lvtn nwell at the cell edges keep the rule derived from what
+#                  the hs cells do there (the other KITABUT_CELLS are neighbours too) -> edgerule.rpt
+#   make phys      all seven;  make phys-test  the tests/test_phys_*.sh
 # Each gate writes its report, then fails when the report says FAIL.
 # Another cell or a stand-in: make drc PHYS_NAME=... PHYS_GDS=... PHYS_LEF=...
 
@@ -19,8 +27,13 @@ PHYS_WORK    ?= $(BUILD)/phys/$(CELL)
 PHYS_HS_GDS  := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 PHYS_HD_GDS  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 PHYS_DRC      = tclsh phys/drc.tcl
+# our cells in the kit abutment array (and each other's neighbours for the edge rule)
+KITABUT_CELLS ?= $(CELLS)
+KITABUT_WORK  := $(BUILD)/phys/kitabut
+KITABUT_RPT   := $(BUILD)/lib
+kitabut_gds    = $(foreach c,$(1),$(BUILD)/$(c)/$(LIB)__$(c).gds $(LIB)__$(c))
 
-.PHONY: drc abut xor lefcheck phys phys-test
+.PHONY: drc abut kitabut xor lefcheck rowcheck edgerule kitabut-layouts phys phys-test
 
 # $(1) taps|abut, $(2) report prefix
 define phys_drc_recipe
@@ -38,6 +51,27 @@ drc: $(PHYS_GDS)
 abut: $(PHYS_GDS)
 	$(call phys_drc_recipe,abut,abut)
 
+# every cell of the list built (each by its own make, as CELL selects the layout rule)
+kitabut-layouts:
+	@for c in $(KITABUT_CELLS); do $(MAKE) --no-print-directory layout CELL=$$c || exit 1; done
+
+kitabut: kitabut-layouts
+	@mkdir -p $(KITABUT_WORK) $(KITABUT_RPT)
+	$(PYTHON_EXE) phys/mkarray.py kitabut $(call kitabut_gds,$(firstword $(KITABUT_CELLS))) $(PHYS_HS_GDS) \
+	  $(KITABUT_WORK)/kitabut.gds $(call kitabut_gds,$(wordlist 2,$(words $(KITABUT_CELLS)),$(KITABUT_CELLS)))
+	@s=0; for t in magic klayout; do \
+	  $(PHYS_DRC) -tool $$t -gds $(KITABUT_WORK)/kitabut.gds -top phys_kitabut -rpt $(KITABUT_RPT)/kitabut_$$t.rpt \
+	    -work $(KITABUT_WORK) -own $(KITABUT_WORK)/kitabut.gds.own || s=1; done; exit $$s
+
+rowcheck: $(PHYS_GDS)
+	@mkdir -p $(PHYS_RPT)
+	$(PYTHON_EXE) phys/rowcheck.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_HS_GDS) $(PHYS_RPT)/rowcheck.rpt
+
+edgerule: $(PHYS_GDS) kitabut-layouts
+	@mkdir -p $(PHYS_RPT)
+	$(PYTHON_EXE) phys/edgerule.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_HS_GDS) $(PHYS_RPT)/edgerule.rpt \
+	  $(call kitabut_gds,$(filter-out $(CELL),$(KITABUT_CELLS)))
+
 xor: $(PHYS_GDS)
 	@mkdir -p $(PHYS_RPT)
 	$(PYTHON_EXE) phys/xor.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_RPT)/xor.rpt $(PHYS_HD_GDS) $(PHYS_HS_GDS)
@@ -46,9 +80,9 @@ lefcheck: $(PHYS_GDS) $(PHYS_LEF)
 	@mkdir -p $(PHYS_RPT)
 	$(PYTHON_EXE) phys/lefcheck.py $(PHYS_GDS) $(PHYS_NAME) $(PHYS_RPT)/lefcheck.rpt $(PHYS_LEF)
 
-# all four gates run; fails if any failed
+# all seven gates run; fails if any failed
 phys:
-	@s=0; for g in drc abut xor lefcheck; do $(MAKE) --no-print-directory $$g || s=1; done; exit $$s
+	@s=0; for g in drc abut kitabut xor lefcheck rowcheck edgerule; do $(MAKE) --no-print-directory $$g || s=1; done; exit $$s
 
 phys-test:
 	@s=0; for t in tests/test_phys_*.sh; do bash $$t || s=1; done; exit $$s

@@ -109,8 +109,8 @@ switch -- $tool {
             set box ""
             if {[regexp {<values>(.*?)</values>} $it -> vals]} {
                 set xs {}; set ys {}
-                foreach {- x y} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} $vals] {
-                    lappend xs $x; lappend ys $y
+                foreach {- px py} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} $vals] {
+                    lappend xs $px; lappend ys $py
                 }
                 if {[llength $xs]} {
                     set box [format "%.3f %.3f %.3f %.3f" [tcl::mathfunc::min {*}$xs] \
@@ -148,6 +148,24 @@ proc touches_own {box} {
     }
     return 0
 }
+# the kit cells an excused error lies in, when the array builder listed every instance
+set cells {}
+set cf [file rootname $opt(-own)].cells
+if {[llength $own] && [file exists $cf]} {
+    set f [open $cf]
+    foreach l [split [read $f] \n] { if {[llength $l] == 5} { lappend cells $l } }
+    close $f
+}
+proc in_cells {box} {
+    global cells
+    lassign $box x1 y1 x2 y2
+    set names {}
+    foreach c $cells {
+        lassign $c n a1 b1 a2 b2
+        if {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2 && $n ni $names} { lappend names $n }
+    }
+    return [join $names ,]
+}
 set ours {}
 set kits {}
 foreach e $errs {
@@ -173,7 +191,10 @@ puts $f "details $detail"
 foreach r [lsort [array names per]] { puts $f "rule $per($r)\t$r" }
 foreach r [lsort [array names kper]] { puts $f "kit_rule $kper($r)\t$r" }
 foreach e [lrange $ours 0 19] { puts $f "at [lindex $e 1]\t[lindex $e 0]" }
-foreach e [lrange $kits 0 19] { puts $f "kit_at [lindex $e 1]\t[lindex $e 0]" }
+foreach e [lrange $kits 0 19] {
+    set where [expr {[llength $cells] ? "\tin [in_cells [lindex $e 1]]" : ""}]
+    puts $f "kit_at [lindex $e 1]\t[lindex $e 0]$where"
+}
 puts $f [expr {$n == 0 ? "PASS" : "FAIL"}]
 close $f
 puts "drc $tool $top: $n errors[expr {[llength $own] ? " touching our cells, [llength $kits] among kit cells only" : ""}] ($secs s)"

@@ -6,7 +6,8 @@
 # MODE abut : three rows sharing rails (row 0 N, row 1 above it flipped in Y
 #             sharing VPWR, row -1 below it flipped in Y sharing VGND); the cell
 #             beside itself in every left/right edge pairing, mirrored in X, and
-#             beside the kit tap and inv_1                       (top cell phys_abut)
+#             beside the kit tap and inv_1; and rows 2..4 where the cell's corners meet its
+#             copies' corners across VPWR and VGND                 (top cell phys_abut)
 # MODE kitabut : every cell of KIT_GDS beside every given cell (one or more CELL_GDS CELL_NAME
 #             pairs) in all four left/right edge pairings: per kit cell K and cell C the row
 #             holds  C K C KF C  (KF = K mirrored in X), i.e. C.E|K.W, K.E|C.W, C.E|K.E, K.W|C.W.
@@ -17,7 +18,8 @@
 #             (LU.2/LU.3: 15 um to a tap). -kitcells a,b,c (short or full names) takes a subset.
 #             Also writes OUT_GDS.own: one line per instance of a given cell,
 #             "NAME x1 y1 x2 y2" (um), the box of all its shapes in the array (its footprint,
-#             boundary plus what reaches past it): phys/drc.tcl -own attributes errors by it.
+#             boundary plus what reaches past it): phys/drc.tcl -own attributes errors by it;
+#             and OUT_GDS.cells: the boundary box of every instance, kit cells included.
 #                                                                (top cell phys_kitabut)
 #
 # The array is written flat (one cell).
@@ -150,6 +152,15 @@ def main(argv):
         row(0, False, "T C C CF C T CF I C I T")
         row(H, True, "T CF T I CF C T C CF T")
         row(-H, True, "T I C C T CF CF I T")
+        # corners: rows 2..4 put the cell's corners on its neighbours' corners across VPWR
+        # (rows 2|3) and VGND (rows 3|4), padded with taps (the cell is whole sites wide)
+        n = kinds["C"][1] // kinds["T"][1]
+        if n * kinds["T"][1] != kinds["C"][1]:
+            fail("cell width is not a whole number of tap widths")
+        pad = " ".join(["T"] * n)
+        row(2 * H, False, "T %s C T %s" % (pad, pad))
+        row(3 * H, True, "T C %s C T" % pad)
+        row(4 * H, False, "T %s C T %s" % (pad, pad))
     else:
         # groups "C K C KF" per (cell, kit cell), each cell's run closed by one more C;
         # rows of about ROW_LEN, alternately N and flipped, stacked sharing rails
@@ -184,15 +195,20 @@ def main(argv):
                          % (len(kit_keys), len(own), len(rows), len(placed)))
 
     if mode == "kitabut":
-        # footprints of our instances (all shapes, not only the boundary)
-        lines = []
+        # footprints of our instances (all shapes, not only the boundary); and the boundary
+        # box of every instance, so that a report can name the kit cell an error lies in
+        lines, every = [], []
         for key, t in placed:
+            c = out.cell(kinds[key][0])
+            bb = db.Box(0, 0, kinds[key][1], kinds[key][2]).transformed(t).to_dtype(out.dbu)
+            every.append("%s %.3f %.3f %.3f %.3f" % (c.name, bb.left, bb.bottom, bb.right, bb.top))
             if key in own:
-                c = out.cell(kinds[key][0])
                 fb = c.bbox().transformed(t).to_dtype(out.dbu)
                 lines.append("%s %.3f %.3f %.3f %.3f" % (c.name, fb.left, fb.bottom, fb.right, fb.top))
         with open(out_gds + ".own.tmp", "w") as f:
             f.write("\n".join(lines) + "\n")
+        with open(out_gds + ".cells", "w") as f:
+            f.write("\n".join(every) + "\n")
 
     # flat: the kit deck in deep mode reports one fault once per cell context,
     # so a flat array makes its <item> count the number of faults

@@ -15,6 +15,10 @@
 #   outside      for every drawn layer, the part past the boundary on each side (S, N, W, E;
 #                corners belong to S and N) = the hs part: the tap's, its middle repeated per
 #                site (mcons on the rails), its W and E parts kept at the cell's edges
+#                hvtp, which no hs cell draws, is an implant over the pfets: where it reaches an
+#                edge it must go on past it exactly as psdm does (past the top edge by 0.19, not
+#                past the side edges), so that hvtp corners of cells in rows sharing VPWR overlap
+#                rather than touch at a point (hvtp.1).
 #   implants     nsdm and psdm where they meet the left and right edges (the 5 nm strip just
 #                inside): the y intervals of inv_1 (a logic cell: nsdm -0.19..1.66, psdm 1.66..3.52)
 # Report: one line per figure "ok|BAD NAME hs-value cell-value", then PASS or FAIL.
@@ -33,6 +37,8 @@ NOT_MASKS = {LAYERS["boundary"], LAYERS["prBoundary"], LAYERS["areaid.sc"]}
 NOT_DRAWN_PURPOSES = {5, 16}               # labels and pins: not mask shapes
 RAILS = [("met1", "VGND", False), ("met1", "VPWR", True), ("li1", "VGND", False), ("li1", "VPWR", True)]
 EDGE_IMPLANTS = ["nsdm", "psdm"]
+# a layer no hs cell draws, and the hs implant whose row template it takes where it reaches an edge
+IMPLANT_OF = {LAYERS["hvtp"]: LAYERS["psdm"]}
 NAMES = {v: k for k, v in LAYERS.items()}
 
 
@@ -113,6 +119,21 @@ def rail_span(r, w, yc, reach=1000):
     if lo == hi:
         return None
     return lo, hi
+
+
+def reaches(r, w, h):
+    """Per side, the band across the edge (and beyond) over the stretch where r reaches it
+    (r in the 5 nm strip just inside the edge)."""
+    strips = {"S": db.Box(0, 0, w, GRID), "N": db.Box(0, h - GRID, w, h),
+              "W": db.Box(0, 0, GRID, h), "E": db.Box(w - GRID, 0, w, h)}
+    out = {}
+    for s, b in strips.items():
+        band = db.Region()
+        for p in (r & db.Region(b)).merged().each():
+            pb = p.bbox()
+            band.insert(db.Box(pb.left, -BIG, pb.right, BIG) if s in "SN" else db.Box(-BIG, pb.bottom, BIG, pb.top))
+        out[s] = band
+    return out
 
 
 def edge_profile(r, w, side):
@@ -243,7 +264,11 @@ def check(cell_gds, name, kit):
         if w % site:
             fig(False, "outside.%s" % lname, "-", "cell width is not whole sites")
             continue
-        want_all = stretch(tpl["tap"]["outside"].get(k, outside(db.Region(), site, H)), site, w, H)
+        base = IMPLANT_OF.get(k, k) if k not in tpl["tap"]["outside"] else k
+        want_all = stretch(tpl["tap"]["outside"].get(base, outside(db.Region(), site, H)), site, w, H)
+        if base != k:
+            reach = reaches(cell["regs"].get(k, db.Region()), w, h)
+            want_all = {s: want_all[s] & reach[s] for s in want_all}
         got_all = cell["outside"].get(k, empty)
         for s in ("S", "N", "W", "E"):
             a, b = want_all[s], got_all[s]
@@ -256,7 +281,8 @@ def check(cell_gds, name, kit):
             ok = x.is_empty()
             note = "" if ok else " (differs over %s)" % box_text(x.bbox().moved(*shift))
             rel = {"E": " rel. W", "N": " rel. H"}.get(s, "")
-            fig(ok, "outside.%s.%s%s" % (s, lname, rel), box_text(ta), box_text(tb) + note)
+            how = "" if base == k else " (as %s)" % NAMES.get(base)
+            fig(ok, "outside.%s.%s%s%s" % (s, lname, how, rel), box_text(ta), box_text(tb) + note)
     # implant edges
     for layer in EDGE_IMPLANTS:
         for s in ("W", "E"):
