@@ -69,13 +69,14 @@ namespace eval mz {
     }
 
     # Implants edge to edge (nsdm below the nwell edge, psdm above) as the hs cells draw them;
-    # hvtp over the pfets, from the nwell edge to the boundary.
+    # hvtp over the pfets, where psdm is.
     proc implant_edges {w} {
         variable row
         property MASKHINTS_NSDM 0 [expr {round($row(nsdm_bot)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_y)*200)}]
         property MASKHINTS_PSDM 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_top)*200)}]
-        # hvtp stays inside the boundary: no hs cell draws hvtp past its edges (phys/rowcheck.py)
-        property MASKHINTS_HVTP 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(height)*200)}]
+        # hvtp goes past the top edge as psdm does: two cells in rows sharing VPWR whose hvtp
+        # corners meet on the site grid then overlap instead of touching at a point (hvtp.1)
+        property MASKHINTS_HVTP 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_top)*200)}]
     }
 
     # Smallest x of a poly contact's centre so that the npc Magic grows round it stays a full
