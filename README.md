@@ -28,7 +28,7 @@ the regenerated one.
 | `char/` | Liberty characterisation (Tcl driving ngspice) |
 | `indep/` | independent checks of the Liberty (benches that share no code with `char/`), Verilog specify from Liberty, peer report |
 | `sim/` | write-fight study, extracted-netlist vector simulation |
-| `phys/` | DRC (Magic full, kit KLayout deck) between taps and on abutment arrays, XOR against kit cells, LEF-against-layout |
+| `phys/` | DRC (Magic full, kit KLayout deck) between taps, on abutment arrays and beside every hs platform cell (`kitabut`), XOR against kit cells, LEF-against-layout, row template (`rowcheck`: rails, nwell, implants, boundary = hs tap/inv_1), implant edge rule derived from the hs cells (`edgerule`) |
 | `flow/`, `spec/` | OpenROAD-flow-scripts block on sky130hs using our cells; the spec of its SDC, derates, limits, corner-RC pairs |
 | `tests/` | `run.sh` (CI order) and one script per gate; `cases/` inputs we write; `fixtures/` files from elsewhere |
 | `unmet.tsv` | the one list of figures not yet met; `make release` refuses while it holds a row |
