@@ -68,12 +68,24 @@ namespace eval mz {
         rect pwell 0 0 $w $row(nwell_y)
     }
 
-    # Implants edge to edge (nsdm below the nwell edge, psdm above) as the hs cells draw them.
+    # Implants edge to edge (nsdm below the nwell edge, psdm above) as the hs cells draw them;
+    # hvtp over the pfets, where psdm is.
     proc implant_edges {w} {
         variable row
         property MASKHINTS_NSDM 0 [expr {round($row(nsdm_bot)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_y)*200)}]
         property MASKHINTS_PSDM 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_top)*200)}]
+        # hvtp goes past the top edge as psdm does: two cells in rows sharing VPWR whose hvtp
+        # corners meet on the site grid then overlap instead of touching at a point (hvtp.1)
         property MASKHINTS_HVTP 0 [expr {round($row(nwell_y)*200)}] [expr {round($w*200)}] [expr {round($row(nwell_top)*200)}]
+    }
+
+    # Smallest x of a poly contact's centre so that the npc Magic grows round it stays a full
+    # npc.2 inside the cell's left edge (phys/edgerule.py: the hs cells carry npc up to their
+    # edges, so npc that does not reach the edge must stay npc.2 inside it).
+    proc npc_clear_x {} {
+        variable rule
+        variable gen
+        return [expr {$rule(npc.2) + $gen(npc_past_licon) + $rule(licon.1) / 2.0}]
     }
 
     # A labelled port on a shape that is already drawn. dir: input|output|inout; use: signal|power|ground.

@@ -18,7 +18,7 @@ MACRO sky130_mz_ef__cfglat_1
         RECT 0.085 1.195 0.255 2.860 ;
         RECT 0.085 0.995 0.385 1.195 ;
         RECT 0.215 0.425 0.385 0.995 ;
-        RECT 0.155 0.255 0.485 0.425 ;
+        RECT 0.215 0.255 0.620 0.425 ;
     END
   END BL
   PIN WL
