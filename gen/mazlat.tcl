@@ -97,10 +97,11 @@ namespace eval mz {
         port use $use
     }
 
-    # An li1 pin: draws the li1 shape and makes it a port.
-    proc li1_pin {name x1 y1 x2 y2 index dir} {
+    # An li1 pin: draws the li1 shape and makes it a port; use signal, or clock for a latch enable
+    # (LEF USE CLOCK, as the Liberty's clock : true and the kit latches' GATE).
+    proc li1_pin {name x1 y1 x2 y2 index dir {use signal}} {
         rect locali $x1 $y1 $x2 $y2
-        pin $name locali $x1 $y1 $x2 $y2 $index $dir signal
+        pin $name locali $x1 $y1 $x2 $y2 $index $dir $use
     }
 
     # Poly contact (licon on poly) with its poly pad; enclosures given per side (l b r t).

@@ -1,6 +1,6 @@
 #!/bin/bash
-# LEF pins against the Liberty (phys/lefpins.py): the committed LEFs disagree with the Liberty on
-# WL's USE only (pins_cell.case, held in unmet.tsv); with WL as USE CLOCK the LEF passes; each wrong
+# LEF pins against the Liberty (phys/lefpins.py): the built and committed LEFs agree with the Liberty
+# on every pin (pins_cell.case; WL, the latch enable, is USE CLOCK as clock : true); each wrong
 # DIRECTION or USE (output as INPUT, input as OUTPUT/INOUT, SIGNAL/CLOCK swapped, POWER/GROUND
 # swapped, a supply as SIGNAL or INPUT, a missing statement, a missing pin) fails with its own line.
 # Cases: tests/cases/phys/pins_*.case; details: build/phys/cases/test_phys_lefpins.log

@@ -23,7 +23,7 @@ MACRO sky130_mz_ef__cfglat_1
   END BL
   PIN WL
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.108000 ;
     PORT
       LAYER li1 ;

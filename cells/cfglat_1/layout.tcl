@@ -113,7 +113,7 @@ proc cell_wiring {} {
 
     # Pins: li1 straps over several met1 tracks, each touching an li1 track.
     mz::pin BL  locali $blx1 [expr {$nli_top - 0.2}] $blx2 $pin_top 1 input signal
-    mz::li1_pin WL [expr {$g(5)-$hc-$li5}] [expr {$ya-$hc}] [expr {$g(5)+$hc-$li5}] $pin_top 2 input
+    mz::li1_pin WL [expr {$g(5)-$hc-$li5}] [expr {$ya-$hc}] [expr {$g(5)+$hc-$li5}] $pin_top 2 input clock
     mz::pin Q   locali $qx1 [expr {$ya-$hc}] $qx2 $pli_top 7 output signal
     mz::pin Q_N locali $nx1 $nli_bot $nx2 $pli_top 8 output signal
     mz::power_pins $W {VGND 3 VNB 4 VPB 5 VPWR 6}

@@ -25,7 +25,7 @@ if { $keep ne "" } {
   # pin access skips unconnected pins (e.g. the Q_N left open in the block): give each open signal
   # pin of the kept instance its own net, so every pin of the cell gets its points
   foreach it [[$block findInst $keep] getITerms] {
-    if { [[$it getMTerm] getSigType] eq "SIGNAL" && [$it getNet] eq "NULL" } {
+    if { [[$it getMTerm] getSigType] in {SIGNAL CLOCK} && [$it getNet] eq "NULL" } {
       $it connect [odb::dbNet_create $block "mz_pa_open_[[$it getMTerm] getName]"]
     }
   }
@@ -57,7 +57,7 @@ while { 1 } {
   if { [$ap hasAccess UP] } { incr up($pin) }
 }
 foreach mt [[[ord::get_db] findMaster $master] getMTerms] {
-  if { [$mt getSigType] ne "SIGNAL" } { continue }
+  if { [$mt getSigType] ni {SIGNAL CLOCK} } { continue }  ;# every signal pin, the latch enable (USE CLOCK) too
   set pin [$mt getName]
   if { ![info exists aps($pin)] } { set aps($pin) 0; set up($pin) 0 }
   puts "pin $pin aps $aps($pin) met1 $up($pin)"

@@ -2,7 +2,8 @@
 
 Pins: BL (data in), WL (write enable, active high), Q, Q_N; VPWR, VGND, VPB, VNB.
 While WL = 1 the stored bit follows BL (Q = BL, Q_N = !BL); while WL = 0 it holds, whatever BL does.
-No clock pin. 6 sites of sky130_fd_sc_hs's `unit` site: 2.88 x 3.33 um = 9.59 um^2.
+WL is the latch enable: `clock : true` in the Liberty and `USE CLOCK` in the LEF, as the kit latch's GATE (the block times it
+as the write-strobe clock). 6 sites of sky130_fd_sc_hs's `unit` site: 2.88 x 3.33 um = 9.59 um^2.
 
 ## Topology (7 devices)
 
