@@ -1,20 +1,30 @@
 # indep/compare.tcl: compare a Liberty with the independent simulation (indep/sim.tcl output).
-#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only arc]
-# -only arc: just the BL->Q cell_rise / cell_fall entries (the one-arc check).
+#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only all|arc]
+# -only arc: just the BL->Q cell_rise / cell_fall entries at the reference point (the one-arc check).
+# Unknown options, a missing -lib/-meas or a file that does not exist are refused (exit 2).
 # The corner is the simulation's (MEAS info/corner, tt_025C_1v80 or ss_100C_1v60): the full check
 # first wants the Liberty to declare it (default_operating_conditions, nom_voltage, nom_temperature,
 # its operating_conditions group, voltage_map VPWR), then compares every number at that corner.
 # Exit 0 when every entry is within its tolerance, 1 otherwise.
 #
-# Points: tables of delay, transition and internal power at input slew SLEW and load LOAD (the
-# simulation's, 0.1 ns and 5 fF), bilinear interpolation; constraint and pulse-width tables at
-# CSLEW (0.01 ns, an index point) on both pins; min pulse width at each simulated slew (0.01 and
-# 0.5 ns) as a band [W, max(s/0.6, 1.5 W)], W the shortest pulse that writes; input power at SLEW.
-# Tolerance of each entry: |liberty - sim| <= max(rel * |sim|, abs), from indep/tolerances.tcl.
+# Points:
+#  - reference point: tables of delay, transition and internal power at input slew SLEW and load
+#    LOAD (the simulation's, 0.1 ns and 5 fF), bilinear interpolation (an interpolated point);
+#    constraint tables at CSLEW (0.01 ns) on both pins; input power at SLEW;
+#  - sampled points: every delay, transition, output and input power and setup/hold table at its
+#    four corners and its middle (indep/points.tcl), the Liberty's entry at its own indices against
+#    the figure simulated at those indices; a point of the Liberty the simulation did not sample (a
+#    table re-indexed) fails as "not simulated";
+#  - min pulse width at each sampled slew of its table (first, middle, last) as a band
+#    [W, max(s/0.6, 1.5 W)], W the shortest pulse that writes.
+# Tolerance of each entry: |liberty - sim| <= max(rel * |sim|, abs), from indep/tolerances.tcl, the
+# same kinds at the reference and the sampled points.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
 source [file join $here tolerances.tcl]
+source [file join $here points.tcl]
+source [file join $here opts.tcl]
 
 namespace eval cmp {
     variable rows {}
@@ -110,12 +120,59 @@ proc cmp::swapname {t} {
     return [string map {rise fall fall rise} $t]
 }
 
+# "i1/i2" of entry i j of table dict t, in the Liberty's units
+proc cmp::at {t i j} {
+    set x [format %g [lindex [dict get $t idx1] $i]]
+    if {$j ne ""} { append x /[format %g [lindex [dict get $t idx2] $j]] }
+    return $x
+}
+
+# the sampled points of every table but the pulse width, each against the simulation; damage
+# columns: the entry x2, /2, the rise/fall partner table's entry (swap), and the table's smallest
+# value (min; for a setup entry the hold entry at the same point)
+proc cmp::sampled {L M u} {
+    set recs [pts::tables $L]
+    set bysel {}
+    foreach rec $recs { dict set bysel [dict get $rec sel] $rec }
+    foreach rec $recs {
+        set kind [dict get $rec kind]
+        if {$kind eq "mpw"} continue
+        set sc [dict get $u [expr {$kind in {power inpower} ? "energy" : "time"}]]
+        set t [lib::table $L [dict get $rec group]]
+        set all [concat {*}[dict get $t rows]]
+        set sel [dict get $rec sel]
+        set partner [lreplace $sel end end [cmp::swapname [lindex $sel end]]]
+        set pt [expr {[dict exists $bysel $partner] ? [lib::table $L [dict get $bysel $partner group]] : ""}]
+        set other ""
+        if {$kind eq "constraint" && [string match *setup_falling* $sel]} {
+            set osel [string map {setup_falling hold_falling} $sel]
+            if {[dict exists $bysel $osel]} { set other [lib::table $L [dict get $bysel $osel group]] }
+        }
+        foreach p [pts::points $L $rec] {
+            lassign $p i j c
+            set name "[dict get $rec name] @[cmp::at $t $i $j]"
+            set sv [pts::simval $M $kind [dict get $rec base] $c]
+            if {$sv eq ""} { cmp::text_entry $name simulated "not simulated"; continue }
+            set lv [expr {[pts::value $t $i $j] * $sc}]
+            set sw [expr {$pt eq "" ? "" : [pts::value $pt $i $j] * $sc}]
+            if {$kind eq "constraint"} {
+                set mn [expr {$other eq "" ? "" : [pts::value $other $i $j] * $sc}]
+            } else {
+                set mn [expr {[tcl::mathfunc::min {*}$all] * $sc}]
+            }
+            cmp::entry $name $kind $lv $sv [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap $sw] [list min $mn]]
+        }
+    }
+}
+
 proc cmp::main {argv} {
     variable rows
     variable nfail
     variable tols
-    array set o {-only all -report ""}
-    array set o $argv
+    set od [iopt::parse compare $argv {lib "" meas "" report "" only all} {lib meas}]
+    dict for {k v} $od { set o(-$k) $v }
+    if {$o(-only) ni {all arc}} { iopt::refuse compare "-only $o(-only): want all or arc" [dict keys $od] }
+    foreach k {lib meas} { if {![file exists $o(-$k)]} { puts stderr "compare: -$k $o(-$k): no such file"; exit 2 } }
     set L [lib::read $o(-lib)]
     set M [cmp::read_meas $o(-meas)]
     set u [lib::units $L]
@@ -223,19 +280,31 @@ proc cmp::main {argv} {
                          [list min [expr {$key eq "setup" ? [lindex $ot 0] * $ut : ""}]]]
             }
         }
-        # --- min pulse width of WL (high pulse), at each simulated slew: a band from the shortest
-        # pulse that writes (W, not below the ramp time) to max(ramp time, 1.5 W): safe, and with a
-        # margin no larger than half of W (the Liberty states its own margin)
+        # --- every sampled point (four corners and middle) of every delay, transition, power and
+        # constraint table, at the Liberty's own indices (indep/points.tcl); a point the simulation
+        # did not sample (a table re-indexed) fails as "not simulated"
+        cmp::sampled $L $M $u
+        # --- min pulse width of WL (high pulse), at each sampled slew of its table (first, middle,
+        # last index): a band from the shortest pulse that writes (W, not below the ramp time) to
+        # max(ramp time, 1.5 W): safe, and with a margin no larger than half of W (the Liberty states
+        # its own margin)
         set wl [lib::pin $cell WL]
         set tg [lib::timings $wl WL min_pulse_width]
-        if {[llength $tg] == 0} { cmp::text_entry "WL min_pulse_width" present absent } else {
-            dict for {k w} $M {
-                if {![regexp {^wmin/WL/(.*)$} $k -> ms]} continue
-                set v [cmp::tab $L [lindex $tg 0] rise_constraint [lib::point [expr {$ms / $ut}] 0]]
-                set lv [expr {[lindex $v 0] * $ut}]
+        if {[llength $tg] == 0} { cmp::text_entry "WL min_pulse_width" present absent }
+        foreach rec [pts::tables $L] {
+            if {[dict get $rec kind] ne "mpw"} continue
+            set t [lib::table $L [dict get $rec group]]
+            set all [concat {*}[dict get $t rows]]
+            foreach p [pts::points $L $rec] {
+                lassign $p i j c
+                set ms [dict get $c related]
+                set name "[dict get $rec name] @[cmp::at $t $i $j]"
+                set w [pts::simval $M mpw wmin/WL $c]
+                if {$w eq ""} { cmp::text_entry $name simulated "not simulated"; continue }
+                set lv [expr {[pts::value $t $i $j] * $ut}]
                 set hi [expr {max($ms / 0.6, 1.5 * $w)}]
-                cmp::band "WL min_pulse_width rise @[format %g [expr {$ms * 1e9}]]ns" mpw $lv $w $hi \
-                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min [expr {[lindex $v 1] * $ut}]]]
+                cmp::band $name mpw $lv $w $hi \
+                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min [expr {[tcl::mathfunc::min {*}$all] * $ut}]]]
             }
         }
         # --- input pins: capacitance (worst of the stored values) and internal power (mean)
@@ -294,29 +363,31 @@ proc cmp::main {argv} {
     # --- report
     set out {}
     lappend out "indep: $o(-lib) vs independent simulation ([dict get $M info/netlist], [dict get $M info/corner])"
-    lappend out [format "  point: slew %g ns, load %g fF (other output %g fF); setup/hold at %g ns on both pins; pulse width at the slews shown" \
+    lappend out [format "  reference point: slew %g ns, load %g fF (other output %g fF); setup/hold at %g ns on both pins" \
                      [expr {$slew * 1e9}] [expr {$load * 1e15}] [expr {[dict get $M info/c0] * 1e15}] [expr {$cslew * 1e9}]]
+    lappend out "  sampled points (@index_1/index_2 in the Liberty's units): four corners and middle of every table;"
+    lappend out "  pulse width at first, middle and last slew"
     lappend out "  tolerance: |liberty - sim| <= max(rel x |sim|, abs); damage columns: would a Liberty value"
     lappend out "  doubled (x2), halved (/2), swapped with its rise/fall partner (swap), or the table minimum /"
     lappend out "  the hold value in a setup entry (min) be caught by that tolerance?"
-    lappend out [format "  %-38s %10s %10s %8s %7s  %-4s %s" entry liberty sim diff tol result damages]
+    lappend out [format "  %-46s %10s %10s %8s %7s  %-4s %s" entry liberty sim diff tol result damages]
     foreach r $rows {
         lassign $r name kind lib sim t ok det
         if {$kind eq "text"} {
-            lappend out [format "  %-38s %10s %10s %8s %7s  %-4s" $name $lib $sim "" "" [expr {$ok ? "ok" : "FAIL"}]]
+            lappend out [format "  %-46s %10s %10s %8s %7s  %-4s" $name $lib $sim "" "" [expr {$ok ? "ok" : "FAIL"}]]
             continue
         }
         if {$kind eq "band"} {
             lassign [dict get $tols [lindex $r 7]] rel abs un us
             lassign $sim lo hi
-            lappend out [format "  %-38s %8.4f%-2s in \[%.4f - %.3f, %.4f + %.3f\]%s  %-4s %s" $name [expr {$lib / $us}] $un \
+            lappend out [format "  %-46s %8.4f%-2s in \[%.4f - %.3f, %.4f + %.3f\]%s  %-4s %s" $name [expr {$lib / $us}] $un \
                              [expr {$lo / $us}] [expr {[lindex $t 0] / $us}] [expr {$hi / $us}] [expr {[lindex $t 1] / $us}] $un \
                              [expr {$ok ? "ok" : "FAIL"}] [join $det ", "]]
             continue
         }
         lassign [dict get $tols $kind] rel abs un us
         set d [expr {$sim != 0 ? 100.0 * ($lib - $sim) / abs($sim) : 0}]
-        lappend out [format "  %-38s %8.4f%-2s %8.4f%-2s %7.2f%% %7.3f  %-4s %s" $name [expr {$lib / $us}] $un \
+        lappend out [format "  %-46s %8.4f%-2s %8.4f%-2s %7.2f%% %7.3f  %-4s %s" $name [expr {$lib / $us}] $un \
                          [expr {$sim / $us}] $un $d [expr {$t / $us}] [expr {$ok ? "ok" : "FAIL"}] [join $det ", "]]
     }
     lappend out "  tolerances: [join [lmap {k v} $tols {format "%s %g%%/%g%s" $k [expr {100 * [lindex $v 0]}] [expr {[lindex $v 1] / [lindex $v 3]}] [lindex $v 2]}] {; }]"

@@ -15,6 +15,14 @@
 #   setfirst SEL V       the first value of table SEL set to V (the entry at the first indices)
 #   setattr SEL A V      set simple attribute A of group SEL to V
 #   swapattr SEL A B     exchange simple attributes A and B of group SEL
+#   scalepart GSEL PART F  multiply part of every table matching GSEL by F; GSEL is a selector whose
+#                        steps may hold glob patterns (type, name and attribute values), e.g.
+#                        {pin timing cell_*} (every delay table); PART: all | cols:K (the K columns of
+#                        the largest index_2 values: largest loads) | rows:K (the K rows of the largest
+#                        index_1 values: largest slews) | at:I,J (one entry; I, J an index or end)
+#   setentries SEL LIST  entries of table SEL set: LIST = {I J V ...}, I the row and J the position
+#                        in it, or for a one-axis table J empty {} and I its index_1 position
+#   scaleindex SEL N F   multiply index_N (1 or 2) of table SEL by F, values kept (a table re-indexed)
 #   none                 plain copy (through the reader and writer)
 #   cellfrom FILE        the cell group replaced by the first cell of Liberty FILE, the library
 #                        header kept (another corner's numbers under this corner's name)
@@ -22,6 +30,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
+source [file join $here points.tcl]
 
 # index path (for lindex/lset) of the group a selector names, starting at the first cell
 namespace eval pt {}
@@ -53,6 +62,67 @@ proc pt::find {lib sel} {
         set g [lindex $g 3 $hit]
     }
     return $path
+}
+
+# index paths of every group a glob selector names (each step: type[:name][@attr=value...], globs)
+proc pt::find_all {lib sel} {
+    set i 0
+    foreach c [lib::groups $lib] { if {[lib::type $c] eq "cell"} break; incr i }
+    set paths [list [list 3 $i]]
+    foreach step $sel {
+        set parts [split $step @]
+        lassign [split [lindex $parts 0] :] type name
+        if {$name eq ""} { set name * }
+        set next {}
+        foreach path $paths {
+            set g [lindex $lib $path]
+            set k 0
+            foreach c [lib::groups $g] {
+                set ok [expr {[string match $type [lib::type $c]] && [string match $name [lib::name $c]]}]
+                foreach cond [lrange $parts 1 end] {
+                    lassign [split $cond =] a v
+                    if {![string match $v [lib::attr $c $a]]} { set ok 0 }
+                }
+                if {$ok} { lappend next [concat $path 3 $k] }
+                incr k
+            }
+        }
+        set paths $next
+    }
+    if {![llength $paths]} { error "perturb: no group matches $sel" }
+    return $paths
+}
+
+# "pin:Q timing(BL) cell_rise" for an index path from the cell down
+proc pt::describe {lib path} {
+    set out {}
+    set g $lib
+    foreach {a k} $path {
+        set g [lindex $g $a $k]
+        set t [lib::type $g]
+        if {[lib::name $g] ne "" && $t in {cell pin}} { append t :[lib::name $g] }
+        foreach x {related_pin timing_type} { if {[lib::attr $g $x] ne ""} { append t "($x=[lib::attr $g $x])" } }
+        if {[lib::type $g] ne "cell"} { lappend out $t }
+    }
+    return [join $out " "]
+}
+
+# the {i j} entries of a table group that PART names (see scalepart; indep/points.tcl)
+proc pt::part {lib g part} { pts::part [lib::table $lib $g] $part }
+
+# a table group with entries {i j} of its values changed by cmd (i: row, j: position in the row)
+proc pt::map_entries {g entries cmd} {
+    set va [pt::values_attr $g]
+    set rows [lindex $va 2]
+    foreach e $entries {
+        lassign $e i j
+        set r [lib::nums [lindex $rows $i]]
+        if {$j >= [llength $r]} { error "perturb: no entry $i,$j" }
+        lset r $j [format %.10g [{*}$cmd [lindex $r $j]]]
+        lset rows $i [join $r ", "]
+    }
+    lset va 2 $rows
+    return [pt::set_values $g $va]
 }
 
 # apply a command to every number of the values of a table group; returns the new group
@@ -183,6 +253,44 @@ switch $op {
         set v2 [pt::values_attr $g2]
         lset L $p2 [pt::set_values $g2 $v1]
         if {$op eq "swap"} { lset L $p1 [pt::set_values $g1 $v2] }
+    }
+    scalepart {
+        lassign $rest sel part f
+        foreach p [pt::find_all $L $sel] {
+            set g [lindex $L $p]
+            set e [pt::part $L $g $part]
+            lset L $p [pt::map_entries $g $e [list pt::mul $f]]
+            puts "perturb: [pt::describe $L $p]: [llength $e] entries x $f"
+        }
+    }
+    setentries {
+        lassign $rest sel list
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        foreach {i j v} $list {
+            # a one-axis table's entry i (j empty): its place in the values' rows
+            lassign [pts::rowpos [lib::table $L $g] $i $j] i j
+            set g [pt::map_entries $g [list [list $i $j]] [list pt::const $v]]
+        }
+        lset L $p $g
+    }
+    scaleindex {
+        lassign $rest sel n f
+        set p [pt::find $L $sel]
+        set g [lindex $L $p]
+        set attrs {}
+        set hit 0
+        foreach a [lib::attrs $g] {
+            if {[lindex $a 0] eq "index_$n"} {
+                set v [lmap x [lib::nums [join [lindex $a 2] " "]] { format %.10g [expr {$x * $f}] }]
+                lset a 2 [list [join $v ", "]]
+                set hit 1
+            }
+            lappend attrs $a
+        }
+        if {!$hit} { error "perturb: table $sel has no index_$n of its own" }
+        lset g 2 $attrs
+        lset L $p $g
     }
     setfirst {
         lassign $rest sel v

@@ -7,17 +7,27 @@
 #   OP ARGS: an indep/perturb.tcl operation, or
 #            target SEL KEY FACTOR: scale table SEL so that its value at the simulation's point
 #            (MEAS info/slew, info/load) equals FACTOR x the simulated figure KEY of MEAS;
-#            near SEL SIM KIND MULT [constraint]: scale table SEL so that its value at the point
-#            (constraint: MEAS info/cslew on both pins) is sim + MULT x the tolerance of KIND
-#            (indep/tolerances.tcl) at sim; SIM is a MEAS key, max:K1,K2 or mean:K1,K2;
+#            near SEL SIM KIND MULT [constraint]: move table SEL so that its value at the reference
+#            point (constraint: MEAS info/cslew on both pins) is sim + MULT x the tolerance of KIND
+#            (indep/tolerances.tcl) at sim; SIM is a MEAS key, max:K1,K2 or mean:K1,K2. Only the
+#            entries the point interpolates move (by one factor), and of those not the sampled
+#            points (indep/points.tcl), which are compared on their own, unless the reference point
+#            is a sampled point itself;
 #            nearattr SEL ATTR SIM KIND MULT: the same for a simple attribute (capacitance, leakage);
 #            mpwedge lo|hi MULT SLEW: the WL min_pulse_width entry at SLEW (the table's first index)
-#            set to the band edge (lo = W, hi = max(SLEW/0.6, 1.5 W)) + MULT x the mpw tolerance.
+#            set to the band edge (lo = W, hi = max(SLEW/0.6, 1.5 W)) + MULT x the mpw tolerance;
+#            nearpts PATTERN MULT PART: every sampled point (indep/points.tcl) inside PART (all,
+#            cols:K, rows:K, at:I,J as indep/perturb.tcl scalepart) of every table whose report
+#            name (compare.tcl, e.g. "BL->Q cell_rise") matches the glob PATTERN set to the simulated
+#            figure at that point + MULT x its tolerance.
+# Unknown options are refused (exit 2).
 # Prints one line per case; exit 0 when every case behaved as expected.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
 source [file join $here tolerances.tcl]
+source [file join $here points.tcl]
+source [file join $here opts.tcl]
 namespace eval rc {}
 
 # a group from the first cell down a selector (as perturb.tcl reads it)
@@ -37,6 +47,35 @@ proc rc::find {L sel} {
         set g $hit
     }
     return $g
+}
+
+# new values {row pos value ...} of the entries of table dict t that put its value at point P at
+# target (library units): the entries with a weight at P, less the sampled ones (unless no other is
+# left), scaled by one factor (the value is linear in that factor)
+proc rc::near_entries {t P target} {
+    set rows [dict get $t rows]
+    set zero [lmap r $rows { lmap x $r { expr {0.0} } }]
+    set sampled [lmap e [pts::entries $t] { pts::rowpos $t {*}$e }]
+    set w {}
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        for {set j 0} {$j < [llength [lindex $rows $i]]} {incr j} {
+            set one $zero
+            lset one $i $j 1.0
+            set x [lib::eval_tdict [dict replace $t rows $one] $P]
+            if {abs($x) > 1e-12} { lappend w [list $i $j] }
+        }
+    }
+    set move [lmap e $w { if {$e in $sampled} continue; set e }]
+    if {![llength $move]} { set move $w }
+    set kept $rows
+    foreach e $move { lset kept {*}$e 0.0 }
+    set a [lib::eval_tdict [dict replace $t rows $kept] $P]
+    set b [expr {[lib::eval_tdict $t $P] - $a}]
+    if {$b == 0} { error "runcases: the entries around the point are zero" }
+    set f [expr {($target - $a) / $b}]
+    set out {}
+    foreach e $move { lappend out {*}$e [format %.10g [expr {[lindex $rows {*}$e] * $f}]] }
+    return $out
 }
 
 proc rc::meas {file} {
@@ -68,8 +107,7 @@ proc rc::scale {u kind} {
     }
 }
 
-array set o {-meas "" -other ""}
-array set o $argv
+foreach {k v} [iopt::parse runcases $argv {cases "" base "" dir "" check "" meas "" other ""} {cases base dir check}] { set o(-$k) $v }
 file mkdir $o(-dir)
 set f [open $o(-cases) r]; set lines [split [read $f] \n]; close $f
 set bad 0
@@ -83,7 +121,7 @@ foreach line $lines {
         set args [string map [list %OTHER% $o(-other)] $args]
     }
     set out [file join $o(-dir) $name.lib]
-    if {$op in {target near nearattr mpwedge}} {
+    if {$op in {target near nearattr mpwedge nearpts}} {
         set M [rc::meas $o(-meas)]
         set L [lib::read $o(-base)]
         set u [lib::units $L]
@@ -102,8 +140,9 @@ foreach line $lines {
                 set sv [rc::simval $M $spec]
                 set target [expr {$sv + $mult * [tol::of $kind $sv]}]
                 set P [expr {$pt eq "constraint" ? [lib::point $cs 0] : [lib::point $slew $load]}]
-                set lv [expr {[lib::eval_table $L [rc::find $L $sel] $P] * [rc::scale $u $kind]}]
-                set cmd [concat $pert [list scale $sel [expr {$target / $lv}]]]
+                set t [lib::table $L [rc::find $L $sel]]
+                set ents [rc::near_entries $t $P [expr {$target / [rc::scale $u $kind]}]]
+                set cmd [concat $pert [list setentries $sel $ents]]
             }
             nearattr {
                 lassign $args sel attr spec kind mult
@@ -111,9 +150,33 @@ foreach line $lines {
                 set target [expr {($sv + $mult * [tol::of $kind $sv]) / [rc::scale $u $kind]}]
                 set cmd [concat $pert [list setattr $sel $attr [format %.10g $target]]]
             }
+            nearpts {
+                lassign $args pattern mult part
+                # one perturb call per table, each on the previous one's output
+                set cmd {}
+                set src $o(-base)
+                foreach rec [pts::tables $L] {
+                    set kind [dict get $rec kind]
+                    if {$kind eq "mpw" || ![string match $pattern [dict get $rec name]]} continue
+                    set t [lib::table $L [dict get $rec group]]
+                    set sc [rc::scale $u $kind]
+                    set ents {}
+                    foreach e [pts::sampled_in $t $part] {
+                        lassign $e i j
+                        set c [pts::coords $t $i $j $u]
+                        set sv [pts::simval $M $kind [dict get $rec base] $c]
+                        if {$sv eq ""} { error "runcases: $name: [dict get $rec name] not simulated at $c" }
+                        lappend ents $i $j [format %.10g [expr {($sv + $mult * [tol::of $kind $sv]) / $sc}]]
+                    }
+                    if {![llength $ents]} continue
+                    lappend cmd [list tclsh [file join $here perturb.tcl] $src $out setentries [dict get $rec sel] $ents]
+                    set src $out
+                }
+                if {![llength $cmd]} { puts "ERROR case $name: nearpts: no table matches $pattern"; incr bad; continue }
+            }
             mpwedge {
                 lassign $args edge mult ms
-                set w [dict get $M wmin/WL/$ms]
+                set w [dict get $M [pts::key mpw wmin/WL [dict create related $ms]]]
                 set e [expr {$edge eq "lo" ? $w : max($ms / 0.6, 1.5 * $w)}]
                 set target [expr {$e + $mult * [tol::of mpw $e]}]
                 # the table's first entry, which must be the one at SLEW
@@ -126,7 +189,10 @@ foreach line $lines {
     } else {
         set cmd [list tclsh [file join $here perturb.tcl] $o(-base) $out $op {*}$args]
     }
-    if {[catch {exec {*}$cmd 2>@1} msg]} { puts "ERROR case $name: perturb: $msg"; incr bad; continue }
+    if {$op ne "nearpts"} { set cmd [list $cmd] }
+    set perr ""
+    foreach c $cmd { if {[catch {exec {*}$c 2>@1} msg]} { set perr $msg; break } }
+    if {$perr ne ""} { puts "ERROR case $name: perturb: $perr"; incr bad; continue }
     set check [string map [list %LIB% $out] $o(-check)]
     set rc [catch {exec {*}$check 2>@1} res]
     set got [expr {$rc ? "fail" : "pass"}]

@@ -4,7 +4,8 @@
 #   make verilog    views/$(LIB).v = functional model + specify from the tt Liberty, checked -> build/$(CELL)/verilog.rpt
 #   make vcheck     check the committed views/$(LIB).v against the tt Liberty (no rewrite)
 #   make indep      independent simulation of the extracted cell at each corner (tt_025C_1v80, ss_100C_1v60)
-#                   vs that corner's Liberty                           -> build/$(CELL)/indep_<corner>.rpt
+#                   vs that corner's Liberty: the reference point and the four corners and middle of
+#                   every delay, transition, power and constraint table -> build/$(CELL)/indep_<corner>.rpt
 #   make indep-sim  just the simulations, the corners in parallel (one ngspice thread each)
 #                                                                       -> build/indep/<corner>/meas.txt
 #   make peer       cells/$(CELL)/peer.md: the cell beside hd/hs dlxtp_1 (tt) -> build/$(CELL)/peer.rpt
@@ -20,7 +21,7 @@ INDEP_DIR     := $(BUILD)/indep
 INDEP_MEASES  := $(foreach c,$(INDEP_CORNERS),$(INDEP_DIR)/$(c)/meas.txt)
 # flattened models of each corner's section (the part of the corner name before the first _)
 INDEP_MODELS  := $(foreach c,$(INDEP_CORNERS),$(BUILD)/models/$(firstword $(subst _, ,$(c))).spice)
-INDEP_SRC     := indep/sim.tcl
+INDEP_SRC     := indep/sim.tcl indep/points.tcl indep/liberty.tcl indep/opts.tcl
 INDEP_COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 INDEP_FUNC    := cells/$(CELL)/$(LIB)__$(CELL).functional.v
 INDEP_VIEW_V  := views/$(LIB).v
@@ -52,19 +53,20 @@ vcheck:
 $(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 # Both corners in one recipe, as two background processes (one ngspice thread each: OMP_* are
 # exported by the Makefile and set again by sim.tcl); a failed corner leaves no meas.txt behind.
+# Each corner samples its own Liberty's tables at their corners and middle (-lib: the indices).
 indep-sim: $(INDEP_MEASES)
-$(INDEP_MEASES) &: $(INDEP_SRC) $(INDEP_MODELS) $(INDEP_PEX)
+$(INDEP_MEASES) &: $(INDEP_SRC) $(INDEP_MODELS) $(INDEP_PEX) $(INDEP_LIBS)
 	@mkdir -p $(INDEP_DIR); rm -f $(INDEP_MEASES)
 	@echo "indep-sim: $(INDEP_CORNERS) in parallel (logs $(INDEP_DIR)/sim_<corner>.log)"
-	@pids=""; for c in $(INDEP_CORNERS); do \
-	   tclsh indep/sim.tcl -corner $$c -netlist $(INDEP_PEX) -models $(BUILD)/models/$${c%%_*}.spice \
+	@pids=""; for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \
+	   tclsh indep/sim.tcl -corner $$c -netlist $(INDEP_PEX) -models $(BUILD)/models/$${c%%_*}.spice -lib $$lib \
 	     -guard $(INDEP_COMBINED) -dir $(INDEP_DIR)/$$c -out $(INDEP_DIR)/$$c/meas.txt > $(INDEP_DIR)/sim_$$c.log 2>&1 & pids="$$pids $$!"; \
 	 done; s=0; for p in $$pids; do wait $$p || s=1; done; \
 	 for c in $(INDEP_CORNERS); do echo "$$c: $$(tail -n 1 $(INDEP_DIR)/sim_$$c.log)"; done; \
 	 if [ $$s -ne 0 ]; then for c in $(INDEP_CORNERS); do tail -n 5 $(INDEP_DIR)/sim_$$c.log; done; rm -f $(INDEP_MEASES); exit 1; fi
 
 # each corner's Liberty against that corner's simulation; one report per corner
-indep: $(INDEP_MEASES) $(INDEP_LIBS)
+indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/tolerances.tcl
 	@mkdir -p $(INDEP_DIR); rm -f $(BUILD)/$(CELL)/indep.rpt; s=0; \
 	for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \
 	  tclsh indep/compare.tcl -lib $$lib -meas $(INDEP_DIR)/$$c/meas.txt -report $(BUILD)/$(CELL)/indep_$$c.rpt \

@@ -3,12 +3,22 @@
 # timing senses, setup/hold, min pulse width, pin capacitances, internal power of outputs and
 # inputs, leakage per state and of the cell) against the independent simulation (indep/sim.tcl),
 # at both corners (tt_025C_1v80, ss_100C_1v60), each corner's committed Liberty against that
-# corner's simulation (build/indep/<corner>/meas.txt, `make indep-sim`). Two case files:
+# corner's simulation (build/indep/<corner>/meas.txt, `make indep-sim`): at the reference point
+# (0.1 ns, 5 fF; setup/hold at 0.01 ns) and at the four corners and middle of every delay,
+# transition, power and constraint table (indep/points.tcl). Three case files:
 #  - tests/cases/lib/damage.cases: the four damage kinds (factor of 2, rise/fall swapped, unateness
 #    swapped, min for max); each damaged copy must FAIL on the damaged entry, the clean one PASS.
 #  - tests/cases/lib/limits.cases: the tolerance of each kind of entry (indep/tolerances.tcl), each on
 #    the branch that governs it, and both edges of the min-pulse-width band: the Liberty value at the
 #    simulated figure +-1.1 x the tolerance must FAIL on that entry, +-0.9 x must PASS.
+#  - tests/cases/lib/points.cases: damage the reference point cannot see (the two largest-load
+#    columns of every delay table halved, the largest-slew row of every transition table halved, one
+#    corner of a setup and of a hold table halved, a power table's largest-load column x2, an input
+#    power's largest slew halved, a table re-indexed) must FAIL at a sampled point; the sampled
+#    entries at the simulated figure +-1.1 x the tolerance FAIL, +-0.9 x PASS.
+# And the command lines: compare.tcl, sim.tcl and runcases.tcl refuse an unknown option, a missing
+# value or required option, and a bad -only / -corner, with exit 2 and a message (sim.tcl before it
+# simulates anything or writes its output).
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_cases
@@ -17,7 +27,38 @@ for C in $CORNERS; do [ -f views/sky130_mz_ef__$C.lib ] || { echo "FAIL $name: v
 mkdir -p build/indep
 make --no-print-directory indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
 rc=0; why=""
-for K in damage limits; do
+
+# --- options: each bad command line must exit 2 with a message matching the pattern
+V=views/sky130_mz_ef__tt_025C_1v80.lib
+M=build/indep/tt_025C_1v80/meas.txt
+O=build/indep/cases/opts; rm -rf "$O"; mkdir -p "$O"
+SIM="tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist build/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice -models build/models/tt.spice -lib $V -dir $O -out $O/meas.txt"
+refused() {  # case pattern command...
+  local c=$1 pat=$2; shift 2
+  local out r; out=$("$@" 2>&1); r=$?
+  if [ $r -eq 2 ] && echo "$out" | grep -qE -- "$pat" && [ ! -e "$O/meas.txt" ]; then
+    echo "caught $c: exit 2, $(echo "$out" | head -n 1)"
+  else
+    rc=1; why="option case $c: exit $r, '$(echo "$out" | head -n 1)'"; echo "WRONG option case $c: exit $r: $(echo "$out" | head -n 2)"
+  fi
+}
+refused compare_unknown   'unknown option -meass'        tclsh indep/compare.tcl -lib $V -meass $M
+refused compare_unknown2  'unknown option -bogus'        tclsh indep/compare.tcl -lib $V -meas $M -bogus 1
+refused compare_no_value  'has no value'                 tclsh indep/compare.tcl -lib $V -meas
+refused compare_required  '-meas is required'            tclsh indep/compare.tcl -lib $V
+refused compare_only      '-only arcs: want all or arc'  tclsh indep/compare.tcl -lib $V -meas $M -only arcs
+refused compare_no_file   'no such file'                 tclsh indep/compare.tcl -lib $O/none.lib -meas $M
+refused sim_unknown       'unknown option -slews'        $SIM -slews 0.2e-9
+refused sim_not_option    "'tt' is not an option"        $SIM tt 1
+refused sim_corner        'unknown corner nokit'         $SIM -corner nokit
+refused sim_only          "unknown bench 'arc'"          $SIM -only arc
+refused sim_required      '-lib is required'             tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist x -models y -dir $O -out $O/meas.txt
+refused runcases_unknown  'unknown option -case'         tclsh indep/runcases.tcl -case tests/cases/lib/points.cases -base $V -dir $O -check true
+# the same commands without the fault are accepted (the clean case of each case file runs compare.tcl)
+out=$(tclsh indep/compare.tcl -lib $V -meas $M -only arc 2>&1) || { rc=1; why="compare -only arc refused a good command line"; }
+echo "accepted: compare.tcl -only arc: $(echo "$out" | tail -n 1)"
+
+for K in damage limits points; do
   for C in $CORNERS; do
     V=views/sky130_mz_ef__$C.lib
     M=build/indep/$C/meas.txt
@@ -27,5 +68,5 @@ for K in damage limits; do
     echo "== $K $C"; echo "$out"
   done
 done
-if [ $rc -eq 0 ]; then echo "PASS $name: damage and limit cases at both corners"; else echo "FAIL $name: $why"; fi
+if [ $rc -eq 0 ]; then echo "PASS $name: damage, limit and sampled-point cases at both corners; bad options refused"; else echo "FAIL $name: $why"; fi
 exit $rc
