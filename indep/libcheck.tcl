@@ -185,6 +185,7 @@ proc chk::count_group {g} {
 proc chk::main {argv} {
     variable fails
     variable stats
+    if {[llength $argv] ni {2 3}} { puts stderr "libcheck: want COMMITTED.lib REGENERATED.lib \[REPORT\], got: $argv"; exit 2 }
     lassign $argv fa fb rpt
     set out {}
     foreach f [list $fa $fb] {

@@ -1,6 +1,6 @@
 # indep/peer.tcl: the cell beside the kit's transparent latches (hd and hs dlxtp_1), tt corner.
 #   tclsh indep/peer.tcl -lib OURS.lib -cell NAME -lef OURS.lef -hd HD.lib -hs HS.lib
-#                        -peers peer_table.md -out peer.md [-report FILE]
+#                        -peers peer_table.md -out peer.md [-report FILE]   (unknown options: exit 2)
 # Figures at input slew 0.1 ns and load 0.005 pF (bilinear, as the other views); setup at 0.1 ns on
 # both pins. Kit figures are read from the kit Liberty files with the same reader and interpolation
 # and cross-checked against the shared peer table (delays and setup within 0.5 ps, area 0.005 um^2,
@@ -9,9 +9,10 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
+source [file join $here opts.tcl]
 
-array set o {-report "" -lef ""}
-array set o $argv
+# unknown options and missing required ones are refused (exit 2)
+foreach {k v} [iopt::parse peer $argv {lib "" cell "" lef "" hd "" hs "" peers "" out "" report ""} {lib cell hd hs peers out}] { set o(-$k) $v }
 set slew 0.1
 set load 0.005
 set P [lib::point $slew $load]

@@ -16,9 +16,9 @@
 #    corner of a setup and of a hold table halved, a power table's largest-load column x2, an input
 #    power's largest slew halved, a table re-indexed) must FAIL at a sampled point; the sampled
 #    entries at the simulated figure +-1.1 x the tolerance FAIL, +-0.9 x PASS.
-# And the command lines: compare.tcl, sim.tcl and runcases.tcl refuse an unknown option, a missing
-# value or required option, and a bad -only / -corner, with exit 2 and a message (sim.tcl before it
-# simulates anything or writes its output).
+# And the command lines: compare.tcl, sim.tcl, runcases.tcl and peer.tcl refuse an unknown option, a
+# missing value or required option, and a bad -only / -corner, libcheck.tcl a wrong argument count,
+# with exit 2 and a message (sim.tcl before it simulates anything or writes its output).
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_cases
@@ -54,6 +54,8 @@ refused sim_corner        'unknown corner nokit'         $SIM -corner nokit
 refused sim_only          "unknown bench 'arc'"          $SIM -only arc
 refused sim_required      '-lib is required'             tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist x -models y -dir $O -out $O/meas.txt
 refused runcases_unknown  'unknown option -case'         tclsh indep/runcases.tcl -case tests/cases/lib/points.cases -base $V -dir $O -check true
+refused peer_unknown      'unknown option -cel'          tclsh indep/peer.tcl -lib $V -cel x -hd x -hs x -peers x -out $O/peer.md
+refused libcheck_args     'want COMMITTED.lib'           tclsh indep/libcheck.tcl $V
 # the same commands without the fault are accepted (the clean case of each case file runs compare.tcl)
 out=$(tclsh indep/compare.tcl -lib $V -meas $M -only arc 2>&1) || { rc=1; why="compare -only arc refused a good command line"; }
 echo "accepted: compare.tcl -only arc: $(echo "$out" | tail -n 1)"
