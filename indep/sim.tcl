@@ -37,8 +37,14 @@
 #     min_pulse_width at each sampled WL slew: the shortest WL high pulse (50 % to 50 %, not below the
 #       ramp time s/0.6) that writes both values; compare.tcl wants the Liberty between it and 1.5 x it;
 #   leakage: DC operating point (gmin 1e-15), power delivered by VPWR, VPB, BL and WL.
-# Time step: TSTEP (1 ps) as the largest step while a point has a fast ramp; TSTEPMAX for a run
-#   whose fastest ramp is slow (step = ramp time / 20, within [TSTEP, TSTEPMAX]).
+# Time step: the largest step of a run is its fastest ramp time / 20 within [TSTEP, TSTEPMAX]
+#   (1 ps, 5 ps): against 1 ps everywhere the arcs moved by at most 0.4 % (0.3 ps), the constraints
+#   by at most 0.6 ps (the search bracket); 5 ps everywhere moved constraints by up to 1.4 ps. A tran
+#   that stops early (ngspice "timestep too small", seen once at a PWL corner) is repeated at half
+#   the step; its partial figures are never used.
+# Runtime (one ngspice thread, this machine): about 84 s per corner (arcs 6 s, WL arcs 10 s,
+#   setup/hold/pulse searches 57 s, inputs 6 s, guard 5 s), both corners in parallel in `make
+#   indep-sim`; the one-point benches it replaced took 87-89 s.
 # Corners (-corner): tt_025C_1v80 (models section tt, 25 C, 1.8 V), ss_100C_1v60 (ss, 100 C, 1.6 V);
 #   the corner, section, temperature and supply are written as info/* keys for compare.tcl.
 # Keys (reference point): arc/<in>/<out>/<table>, sense/BL/<out>, pow/<in>/<out>/<rise_power|fall_power>,

@@ -8,16 +8,24 @@ and, for the cases run at both corners, `views/sky130_mz_ef__ss_100C_1v60.lib`
 Case files: one case a line, `NAME EXPECT OP ARGS...` (a Tcl list). EXPECT is `pass`, `fail`, or
 `fail:REGEX` (the check must fail and one of its failing lines must match REGEX, so a case cannot
 pass by failing for another reason). OP is an `indep/perturb.tcl` operation on a selector that
-walks from the cell down, e.g. `{pin:Q timing@related_pin=BL cell_rise}`; `target` (arc cases
-and limit cases) scales a table so that its bilinear value at the simulation's point is a given
-multiple of the simulated figure; `near`, `nearattr` and `mpwedge` put a value at the simulated
-figure plus a multiple of its tolerance (`indep/runcases.tcl` explains them). `%OTHER%` in a case's
+walks from the cell down, e.g. `{pin:Q timing@related_pin=BL cell_rise}` (`scalepart` takes glob
+patterns in the steps, e.g. `{pin timing cell_*}` for every delay table, and a part: `cols:K` the K
+largest-load columns, `rows:K` the K largest-slew rows, `at:I,J` one entry); `target` (arc cases)
+scales a table so that its bilinear value at the simulation's point is a given multiple of the
+simulated figure; `near`, `nearattr`, `nearpts` and `mpwedge` put a value at the simulated figure
+plus a multiple of its tolerance (`indep/runcases.tcl` explains them). `near` moves only the entries
+the reference point interpolates, not the sampled points among them, so that the other compared
+entries keep their values. `%OTHER%` in a case's
 arguments is the other corner's committed Liberty (`runcases.tcl -other`); the selector `library`
 names the library group (its header).
 
 `make indep` simulates both corners (tt_025C_1v80: models section tt, 25 C, 1.8 V; ss_100C_1v60:
 ss, 100 C, 1.6 V) as two parallel single-thread processes and compares each corner's Liberty with
-its own simulation (`build/cfglat_1/indep_<corner>.rpt`). The limit, damage and corner cases run at
+its own simulation (`build/cfglat_1/indep_<corner>.rpt`): at the reference point (0.1 ns, 5 fF;
+setup/hold at 0.01 ns on both pins) and at the four corners and middle of every delay, transition,
+output and input power and setup/hold table, and the first, middle and last slew of the pulse width
+(`indep/points.tcl`; the points are the Liberty's own indices, so a re-indexed table fails as
+"not simulated"). The limit, damage and corner cases run at
 both corners; the arc cases, the Verilog view and the peer report stay at tt.
 
 | file | gate under test | test |
@@ -26,6 +34,7 @@ both corners; the arc cases, the Verilog view and the peer report stay at tt.
 | `arc.cases` | one-arc check: BL->Q at 0.1 ns / 5 fF, rise and fall, within max(5 %, 2 ps) of the simulation | `tests/test_lib_indep_arc.sh` |
 | `limits.cases` | `make indep`, each corner: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_cases.sh` |
 | `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_cases.sh` |
+| `points.cases` | `make indep`, each corner: the sampled points (corners and middle of every table): damage the reference point cannot see, a re-indexed table, +-1.1 (FAIL) and +-0.9 (PASS) of the tolerance at the sampled points | `tests/test_lib_indep_cases.sh` |
 | `corner.cases` | `make indep`, each corner: halved delays, the other corner's numbers or file (corner swap), the declared corner (name, supply, temperature) | `tests/test_lib_indep_corner.sh` |
 | `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
 | `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
@@ -45,6 +54,19 @@ Limit cases, each side of each limit:
   the 0.3 fJ floor governs and one where 5 % governs, a WL input energy, a leakage state and the cell
   leakage; the min pulse width at 0.01 ns moved below the band's low edge (W) or above its high edge
   (1.5 W) by 1.1 x the tolerance FAIL, by 0.9 x PASS.
+- points (each corner): the two largest-load columns of every delay table halved, the largest-slew
+  row of every transition table halved, the setup rise_constraint at (1.5, 1.5) ns halved, the hold
+  fall_constraint at (0.01, 1.5) ns halved, BL->Q rise_power's largest-load column x2, WL's input
+  rise_power at 1.5 ns halved: each FAIL at a sampled point (`@...` entries; the reference point
+  still passes); a delay table's load index or a setup table's WL-slew index x1.1 (values kept) FAIL
+  as "not simulated"; the sampled entries of every delay table's largest-load column, every
+  transition table's largest-slew row, every setup/hold table (all five points), every output power
+  table's largest-load column and every input power table's largest slew at the simulated figure
+  +-1.1 x the tolerance FAIL, +-0.9 x PASS. The clean copy PASS.
+- options (in `tests/test_lib_indep_cases.sh`): compare.tcl, sim.tcl, runcases.tcl and peer.tcl given
+  an unknown option (e.g. `-meass`, `-slews`), an option without a value, a required option missing,
+  `-only arcs` or `-corner nokit` exit 2 with a message, sim.tcl before writing anything; libcheck.tcl
+  with one file exits 2.
 - corner (each corner, the other as %OTHER%): BL->Q cell_rise at the simulated delay +-1.1 x its
   tolerance FAIL, +-0.9 x PASS; BL->Q cell_rise or cell_fall, WL->Q_N cell_rise or the setup
   (rise) halved FAIL; the other corner's cell under this corner's header FAIL on BL->Q cell_rise and
