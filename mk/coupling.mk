@@ -1,0 +1,29 @@
+# mk/coupling.mk: coupling flip threshold of the storage nodes Q, Q_N (sim/coupling.tcl; the block's gate on it
+# is `make block-coupling` in mk/block.mk).
+#   make coupling         every corner of spec/corners.tcl, both stored values, aggressor on Q and on Q_N, both
+#                         edges, two slews, other output loaded or open -> $(BUILD)/$(CELL)/coupling.rpt
+#                         (BOUND line: half the smallest flipping Cc), every case in coupling.cases; run folder
+#                         $(BUILD)/cpl; 2 ngspice processes at once (one thread each), about 70 s.
+#   make coupling-commit  copy the report to cells/$(CELL)/coupling.rpt (committed; the block gate reads its BOUND)
+
+CPL_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
+CPL_MODELS  := $(foreach s,$(MODEL_SECTIONS),$(BUILD)/models/$(s).spice)
+CPL_RPT     := $(BUILD)/$(CELL)/coupling.rpt
+CPL_JOBS    ?= 2
+
+.PHONY: coupling coupling-commit
+coupling: $(CPL_RPT)
+
+# flat model sections the corner table needs beyond char.mk's tt and ss (explicit rules win over this one)
+$(BUILD)/models/%.spice: char/flatten_models.tcl
+	tclsh char/flatten_models.tcl $(BUILD)/models $*
+
+$(CPL_RPT): $(CPL_NETLIST) $(CPL_MODELS) sim/coupling.tcl sim/simlib.tcl $(CORNER_TABLE)
+	@mkdir -p $(BUILD)/cpl
+	@echo "coupling: $(words $(ALL_CORNERS)) corners, $(CPL_JOBS) ngspice at once (log $(BUILD)/cpl.log)"
+	@tclsh sim/coupling.tcl -netlist $(CPL_NETLIST) -out $@ -run $(BUILD)/cpl -cell $(CELL) -lib $(LIB) \
+	  -jobs $(CPL_JOBS) > $(BUILD)/cpl.log 2>&1 || { tail -5 $(BUILD)/cpl.log; rm -f $@; exit 1; }
+	@grep -E '^(BOUND|runtime)' $@
+
+coupling-commit: $(CPL_RPT)
+	cp $(CPL_RPT) cells/$(CELL)/coupling.rpt
