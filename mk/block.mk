@@ -8,6 +8,9 @@
 #   make block-lvs  Magic extracts 6_final.gds; netgen compares it with write_verilog -include_pwr_gnd
 #                   (tap/fill removed) + the cell's hand schematic -> build/block/lvs.rpt
 #   make pinaccess  pin_access on the placed block: access points per pin of our cell -> build/block/pinaccess.rpt
+#   make block-coupling  OpenRCX on 6_final.odb with coupling kept (threshold 0 fF), one SPEF per spec corner in
+#                   build/block/coupling/; no storage net (Q, Q_N of a config latch) couples to any one other net
+#                   more than the BOUND of cells/$(CELL)/coupling.rpt -> build/block/coupling.rpt
 # Sweep (later): make block FLOW_VARIANT=u60 CORE_UTILIZATION=60 PLACE_DENSITY=0.7 (reports in build/block/u60/).
 
 BLK          := $(BUILD)/block
@@ -46,8 +49,9 @@ BLK_ORFS = $(BLK_ENV) $(MAKE) --no-print-directory -C $(BLK) -f $(FLOW_HOME)/Mak
 # the LEF comes with the GDS (make layout)
 $(BLK_LEF): $(BLK_GDS)
 
-.PHONY: block block-drc block-lvs pinaccess block-clean
+.PHONY: block block-drc block-lvs pinaccess block-coupling block-clean
 block: $(BLK_OUT)/block.ok
+block-coupling: $(BLK_OUT)/coupling.ok
 block-drc: $(BLK_OUT)/drc.ok
 block-lvs: $(BLK_OUT)/lvs.ok
 pinaccess: $(BLK_OUT)/pinaccess.ok
@@ -92,6 +96,25 @@ $(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl 
 	@rm -f $@; mkdir -p $(BLK_OUT)/pinaccess
 	@BLK_CHECK='$(BLK_CHECK)' $(BLK_ENV) flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
 	  $(BLK_OUT)/pinaccess $(BLK_OUT)/pinaccess.rpt && touch $@
+
+# storage pins: Q and Q_N of every config latch (masters <lib>__<base>_*); the bound: the cell's committed report
+CPL_STORAGE      ?= $(LIB)__$(call base_of,$(CELL))_*:Q,Q_N
+CPL_BOUND_RPT    ?= cells/$(CELL)/coupling.rpt
+CPL_CC_THRESHOLD ?= 0
+CPL_CC_MODEL     ?= 10
+$(BLK_OUT)/coupling.ok: $(BLK_OUT)/orfs.ok $(CPL_BOUND_RPT) spec/block.spec flow/block/coupling_extract.tcl flow/block/coupling.tcl
+	@rm -f $@; rm -rf $(BLK_OUT)/coupling; mkdir -p $(BLK_OUT)/coupling
+	@t0=$$(date +%s); r=$(BLK_OUT)/coupling.rpt; \
+	MZ_ROOT=$(REPO) MZ_SPEC=spec/block.spec MZ_RESULTS=$(BLK_RES) MZ_OUT=$(BLK_OUT)/coupling \
+	  MZ_CC_THRESHOLD=$(CPL_CC_THRESHOLD) MZ_CC_MODEL=$(CPL_CC_MODEL) \
+	  openroad -no_init -exit flow/block/coupling_extract.tcl > $(BLK_OUT)/coupling/extract.log 2>&1 \
+	  || { tail -5 $(BLK_OUT)/coupling/extract.log; echo "FAIL coupling: extraction failed" | tee $$r; exit 1; }; \
+	{ echo "# coupling.rpt: storage nets ($(CPL_STORAGE)) of $(BLK_DESIGN), OpenRCX coupling threshold $(CPL_CC_THRESHOLD) fF, cc_model $(CPL_CC_MODEL)"; \
+	  grep 'coupling_extract:' $(BLK_OUT)/coupling/extract.log; } > $$r; \
+	tclsh flow/block/coupling.tcl check -storage '$(CPL_STORAGE)' -bound_rpt $(CPL_BOUND_RPT) \
+	  $(BLK_OUT)/coupling/*.spef >> $$r; s=$$?; \
+	echo "runtime extraction+check $$(( $$(date +%s) - t0 )) s" >> $$r; \
+	grep -E '^(PASS|FAIL|runtime)' $$r; [ $$s = 0 ] && touch $@
 
 block-clean:
 	rm -rf $(BLK)

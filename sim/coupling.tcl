@@ -310,7 +310,8 @@ foreach cn $corners {
     lappend L [format "  %-13s %s" $cn [expr {$e eq "" ? "no flip" : [casetext $e]}]]
 }
 if {$worst eq ""} { simlib::die "no case flips up to $cmax fF: raise -cmax" }
-set bound [expr {[lindex $worst 0] * 1e15 / 2}]
+# rounded down to the 0.01 fF the report prints (the block gate reads the printed figure)
+set bound [expr {floor([lindex $worst 0] * 1e15 / 2 * 100) / 100.0}]
 lappend L ""
 lappend L [format "BOUND %.2f fF  = half the smallest flipping Cc: %s %s" $bound [lindex $worst 1] [casetext $worst]]
 lappend L "  routed block: no storage net may have more coupling than this to any one other net (flow/block/coupling.tcl)"

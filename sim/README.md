@@ -13,3 +13,14 @@
   for tests/test_sim_writefight.sh and tests/test_sim_vecsim.sh (`make test-sim`).
 - Models: build/models/{tt,ss}.spice from `make models` (else the combined library, slower). ngspice runs with one
   thread, gear, gmin 1e-15, step <= 5 ps. Run folders: build/wf, build/vec.
+- `make coupling` (sim/coupling.tcl): the coupling capacitance from one aggressor that flips a stored bit, at every
+  corner of spec/corners.tcl: both stored values, an aggressor on Q and on Q_N, rising (after being low) and falling
+  (after being high), ideal ramps of 0.01 ns (the tables' smallest slew) and 0.05 ns 20-80 %, through Cc; 5 fF on the
+  node under attack, the other output at 5 fF or open (an unused output). Held = Q - Q_N keeps its sign and
+  >= 0.6 VDD 3 ns after the edge. One ngspice deck per corner and stored value bisects Cc in a `.control` loop
+  (Cc 0 holds, 64 fF flips, then 10 steps: 0.0625 fF). Report build/cfglat_1/coupling.rpt (per-case table, per
+  corner worst, `BOUND` = half the smallest flipping Cc), every case in coupling.cases; `make coupling-commit`
+  copies it to cells/cfglat_1/coupling.rpt, whose BOUND the routed block's gate reads (`make block-coupling`,
+  flow/block/coupling.tcl). About 70 s with 2 ngspice at once. tests/test_sim_coupling.sh: committed = regenerated
+  (a BOUND 2 % high and one figure one step high are caught), the smallest threshold's case alone holds at its last
+  holding Cc and flips at its first flipping Cc.

@@ -47,3 +47,11 @@ One nfet diffusion `[BL] XNA(WL) [Q] XN1(Q_N) [VGND] XN2(Q) [Q_N] XNB(BL) [x] XN
 `[Q] XP1(Q_N) [VPWR] XP2(Q) [Q_N]`. BL reaches XNB's gate in poly under the nfet strip, WL reaches XNC's gate in poly over
 the pfet strip; no met1 inside the cell but the rails, so the router has every met1 track over the cell. Pins are li1
 straps over 4-7 met1 tracks, each touching an li1 track (x = 0.24 + 0.48k).
+
+## Coupling (coupling.rpt)
+
+Q and Q_N are the storage nodes and the outputs: routing coupled to them can flip the bit. `make coupling` measures,
+at every corner, the smallest aggressor coupling that flips it (5 fF on the attacked output, the other loaded or open):
+13.56 fF at worst (sf, a rising aggressor on the low Q_N with Q open); 17-25 fF with the other output open at the
+other corners, 20-39 fF with both loaded. The routed block's gate (`make block-coupling`) holds every storage net's
+coupling to any one other net to half of that, 6.78 fF (the 4x4 block: 0.64 fF at worst).
