@@ -173,26 +173,42 @@ proc parse_out {deck out} {
 }
 
 # Run decks, at most $jobs ngspice processes at once (one thread each); returns dict deck -> output text.
+# Every running process's output is read as it comes (event loop): a pipe nobody reads would stall it.
 proc run_decks {decks} {
-    global jobs
+    global jobs RUN
     set ::env(OMP_NUM_THREADS) 1
-    set todo $decks
-    set running {}
-    set outs {}
-    while {[llength $todo] || [llength $running]} {
-        while {[llength $todo] && [llength $running] < $jobs} {
-            set deck [lindex $todo 0]; set todo [lrange $todo 1 end]
-            puts "coupling: running [file tail $deck]"
-            lappend running $deck [open |[list ngspice -n -D num_threads=1 -b $deck 2>@1] r]
-        }
-        set running [lassign $running deck p]
-        set txt [read $p]
-        # ngspice may exit non-zero after warnings: the result lines decide
-        catch {close $p}
-        set f [open [file rootname $deck].out w]; puts $f $txt; close $f
-        dict set outs $deck $txt
+    set RUN [dict create todo $decks running 0 outs {}]
+    start_decks
+    while {[dict get $RUN running] > 0} { vwait RUN }
+    return [dict get $RUN outs]
+}
+# an error inside an event handler stops the run (instead of leaving run_decks waiting)
+proc bgerror {msg} { simlib::die "ngspice runner: $msg" }
+proc start_decks {} {
+    global jobs RUN
+    while {[llength [dict get $RUN todo]] && [dict get $RUN running] < $jobs} {
+        set todo [lassign [dict get $RUN todo] deck]
+        dict set RUN todo $todo
+        puts "coupling: running [file tail $deck]"
+        set p [open |[list ngspice -n -D num_threads=1 -b $deck 2>@1] r]
+        fconfigure $p -blocking 0
+        set ::RUNBUF($deck) ""
+        dict incr RUN running
+        fileevent $p readable [list read_deck $p $deck]
     }
-    return $outs
+}
+proc read_deck {p deck} {
+    global RUN
+    append ::RUNBUF($deck) [read $p]
+    if {![eof $p]} return
+    fconfigure $p -blocking 1
+    # ngspice may exit non-zero after warnings: the result lines decide
+    catch {close $p}
+    set txt $::RUNBUF($deck)
+    set f [open [file rootname $deck].out w]; puts $f $txt; close $f
+    dict set RUN outs $deck $txt
+    dict incr RUN running -1
+    start_decks
 }
 
 # ------------------------------------------------------------------ one case at one Cc (the tests' limit cases)
