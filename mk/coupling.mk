@@ -3,7 +3,7 @@
 #   make coupling         every corner of spec/corners.tcl, both stored values, aggressor on Q and on Q_N, both
 #                         edges, two slews, other output loaded or open -> $(BUILD)/$(CELL)/coupling.rpt
 #                         (BOUND line: half the smallest flipping Cc), every case in coupling.cases; run folder
-#                         $(BUILD)/cpl; 2 ngspice processes at once (one thread each), about 70 s.
+#                         $(BUILD)/cpl; 2 ngspice processes at once (one thread each): about 35 s (70 s of one core).
 #   make coupling-commit  copy the report to cells/$(CELL)/coupling.rpt (committed; the block gate reads its BOUND)
 
 CPL_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice

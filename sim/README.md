@@ -21,6 +21,6 @@
   (Cc 0 holds, 64 fF flips, then 10 steps: 0.0625 fF). Report build/cfglat_1/coupling.rpt (per-case table, per
   corner worst, `BOUND` = half the smallest flipping Cc), every case in coupling.cases; `make coupling-commit`
   copies it to cells/cfglat_1/coupling.rpt, whose BOUND the routed block's gate reads (`make block-coupling`,
-  flow/block/coupling.tcl). About 70 s with 2 ngspice at once. tests/test_sim_coupling.sh: committed = regenerated
+  flow/block/coupling.tcl). About 35 s with 2 ngspice at once (70 s of one core). tests/test_sim_coupling.sh: committed = regenerated
   (a BOUND 2 % high and one figure one step high are caught), the smallest threshold's case alone holds at its last
   holding Cc and flips at its first flipping Cc.
