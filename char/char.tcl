@@ -1,30 +1,39 @@
 #!/usr/bin/env tclsh
-# char.tcl: Liberty characterisation of sky130_mz_ef__cfglat_1 with ngspice (batch).
+# char.tcl: Liberty characterisation of one Mazlat configuration latch with ngspice (batch).
 #
 # usage (from the repo root, or anywhere: paths are resolved from this file):
-#   tclsh char/char.tcl -corner tt_025C_1v80|ss_100C_1v60 [-netlist FILE] [-lef FILE]
-#                       [-out FILE] [-work DIR] [-check]
-#   -netlist  default build/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice when present,
-#             else the hand schematic cells/cfglat_1/sky130_mz_ef__cfglat_1.spice
-#   -lef      area from its SIZE (default build/cfglat_1/sky130_mz_ef__cfglat_1.lef when present)
-#   -out      default build/lib/sky130_mz_ef__<corner>.lib
-#   -work     scratch folder for decks and logs (default build/char/<corner>)
+#   tclsh char/char.tcl -corner NAME -cell CELL [-lib LIB] [-corners FILE] [-models DIR]
+#                       [-netlist FILE] [-lef FILE] [-out FILE] [-work DIR] [-check]
+#   -corner   a Liberty corner of the corner table (a row whose liberty is its own name)
+#   -cell     the cell (the Makefile's CELL, e.g. <base>_<drive>); the subckt is LIB__CELL
+#   -lib      library name (default sky130_mz_ef)
+#   -corners  the project's corner table (default spec/corners.tcl)
+#   -models   folder of flat model includes <section>.spice (default build/models; missing
+#             sections are flattened there by char/flatten_models.tcl)
+#   -netlist  default build/CELL/LIB__CELL.pex.spice when present, else cells/CELL/LIB__CELL.spice
+#   -lef      area from its SIZE (default build/CELL/LIB__CELL.lef when present)
+#   -out      default build/lib/LIB__<corner>.lib
+#   -work     scratch folder for decks and logs (default build/char/<corner>); the summary
+#             goes to <work>/../<corner>.report
 #   -check    validate the arguments and exit (no simulation)
 #
+# The cell is a latch with data BL, enable WL (active high) and complementary storage outputs Q, Q_N.
 # Method (all ngspice runs single-threaded, gear integration, gmin 1e-15, time step
 # min(tend/1000, 5 ps)); every deck is one ngspice process whose .control block alters
 # the sources/loads, runs tran, measures and echoes "RES <id> name value ..." lines.
-#   probe    : the write arcs at the smallest and largest load with a long window; the
-#              slowest 20-80% output transition T(C) sets every later window
-#              (input ramp + 0.2 ns + 7 T(C)); every window is checked to end settled.
+# Q and Q_N always carry the same load (the arcs' index_2 is the load on each of them).
+#   probe    : write and BL arcs at the smallest and largest load with a long window, at the
+#              Liberty corner and every corner it covers: the slowest 20-80 % output transition
+#              T(C) sets every later window (input ramp + 0.2 ns + 7 T(C)); windows end settled.
 #   comb     : WL=1, BL rises then falls          -> BL->Q, BL->Q_N (7x7 tables)
 #   write    : WL=0, BL set, WL rises (writes)    -> WL->Q, WL->Q_N (rising_edge)
+#   drive    : max_capacitance = largest load whose slowest output transition (tables) <= 1.5 ns
 #   inputs   : edges of BL and WL that do not switch the outputs -> input
 #              capacitance (charge 20-80% / 0.6 VDD) and input internal energy
 #   leakage  : DC operating points of the six steady states (.nodeset for the stored bit)
-#   search   : bisection (one ngspice process per bisection step, all searches in it)
-#              for setup_falling, hold_falling and the WL high min pulse width
-# Unmeasured output of an arc carries the smallest table load.
+#   search   : bisection (one ngspice process per step and corner, all searches in it) for
+#              setup_falling, hold_falling and the WL high min pulse width at every covered
+#              corner; worst taken. Then every constraint is checked at the other load end.
 
 set t_start [clock milliseconds]
 set ROOT [file dirname [file dirname [file normalize [info script]]]]
@@ -32,50 +41,85 @@ set ROOT [file dirname [file dirname [file normalize [info script]]]]
 proc die {msg {code 1}} { puts stderr "char.tcl: error: $msg"; exit $code }
 proc say {msg} { puts $msg; flush stdout }
 
-# ---------------------------------------------------------------- corners
-# name -> model section, temperature (C), supply (V)
-set CORNERS {
-    tt_025C_1v80 {section tt temp 25  vdd 1.80}
-    ss_100C_1v60 {section ss temp 100 vdd 1.60}
-}
-set LIBNAME sky130_mz_ef
-set CELL    sky130_mz_ef__cfglat_1
-
 # ---------------------------------------------------------------- arguments
-set opt(corner) ""
-set opt(netlist) ""
-set opt(lef) ""
-set opt(out) ""
-set opt(work) ""
+set USAGE "usage: char.tcl -corner NAME -cell CELL \[-lib LIB\] \[-corners F\] \[-models D\] \[-netlist F\] \[-lef F\] \[-out F\] \[-work D\] \[-check\]"
+foreach k {corner cell netlist lef out work models} { set opt($k) "" }
+set opt(lib) sky130_mz_ef
+set opt(corners) [file join $ROOT spec corners.tcl]
 set opt(check) 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
-        -corner - -netlist - -lef - -out - -work {
+        -corner - -cell - -lib - -corners - -models - -netlist - -lef - -out - -work {
             incr i
             if {$i >= [llength $argv]} { die "$a needs a value" 2 }
             set opt([string range $a 1 end]) [lindex $argv $i]
         }
         -check { set opt(check) 1 }
-        default { die "unknown argument '$a' (usage: char.tcl -corner NAME \[-netlist F\] \[-lef F\] \[-out F\] \[-work D\] \[-check\])" 2 }
+        default { die "unknown argument '$a' ($USAGE)" 2 }
     }
 }
-if {$opt(corner) eq ""} { die "-corner is required; known corners: [dict keys $CORNERS]" 2 }
-if {![dict exists $CORNERS $opt(corner)]} {
-    die "unknown corner '$opt(corner)'; known corners: [join [dict keys $CORNERS] {, }]" 2
-}
-set corner $opt(corner)
-set SECTION [dict get $CORNERS $corner section]
-set TEMP    [dict get $CORNERS $corner temp]
-set VDD     [dict get $CORNERS $corner vdd]
-
 proc rel {p} {
-    global ROOT
     if {$p eq ""} { return "" }
     return [file normalize [expr {[file pathtype $p] eq "relative" ? [file join [pwd] $p] : $p}]]
 }
-set pex  [file join $ROOT build cfglat_1 $CELL.pex.spice]
-set hand [file join $ROOT cells cfglat_1 $CELL.spice]
+
+# ---------------------------------------------------------------- corner table
+# spec/corners.tcl sets MZ_CORNERS: name {section S temp T vdd V liberty L}; read in a safe interpreter.
+proc read_corner_table {file} {
+    if {![file readable $file]} { die "corner table $file not readable" 2 }
+    set f [open $file r]; set src [read $f]; close $f
+    set si [interp create -safe]
+    if {[catch {$si eval $src} err]} { die "corner table $file: $err" 2 }
+    if {[catch {$si eval {set MZ_CORNERS}} tab]} { die "corner table $file sets no MZ_CORNERS" 2 }
+    interp delete $si
+    if {[catch {dict size $tab}]} { die "corner table $file: MZ_CORNERS is not a dict" 2 }
+    dict for {name row} $tab {
+        foreach k {section temp vdd liberty} {
+            if {[catch {dict exists $row $k} ok] || !$ok} { die "corner table $file: row $name has no $k" 2 }
+        }
+        foreach k {temp vdd} {
+            if {![string is double -strict [dict get $row $k]]} { die "corner table $file: row $name: $k is not a number" 2 }
+        }
+        set l [dict get $row liberty]
+        if {![dict exists $tab $l] || [dict get $tab $l liberty] ne $l} {
+            die "corner table $file: row $name is covered by '$l', which is not a Liberty corner" 2
+        }
+    }
+    return $tab
+}
+set CTAB [read_corner_table [rel $opt(corners)]]
+set LIBCORNERS {}
+dict for {name row} $CTAB { if {[dict get $row liberty] eq $name} { lappend LIBCORNERS $name } }
+if {$opt(corner) eq ""} { die "-corner is required; known corners: [join $LIBCORNERS {, }]" 2 }
+set corner $opt(corner)
+if {![dict exists $CTAB $corner]} {
+    die "unknown corner '$corner'; known corners: [join $LIBCORNERS {, }]" 2
+}
+if {[dict get $CTAB $corner liberty] ne $corner} {
+    die "corner '$corner' is simulation-only: the [dict get $CTAB $corner liberty] Liberty covers it; known corners: [join $LIBCORNERS {, }]" 2
+}
+# the Liberty corner first, then the corners it covers, in table order
+set COVERED [list $corner]
+dict for {name row} $CTAB {
+    if {$name ne $corner && [dict get $row liberty] eq $corner} { lappend COVERED $name }
+}
+if {$opt(cell) eq ""} { die "-cell is required (the Makefile's CELL)" 2 }
+if {![regexp {^[A-Za-z][A-Za-z0-9]*(_[A-Za-z0-9]+)*_[0-9]+$} $opt(cell)]} {
+    die "cell name '$opt(cell)' is not <base>_<drive>" 2
+}
+set CELLNAME $opt(cell)
+set LIBNAME $opt(lib)
+set CELL ${LIBNAME}__$CELLNAME
+# footprint: the cell name without its drive (a base of its own, so no flow swaps it for another)
+regsub {_[0-9]+$} $CELLNAME {} CELLBASE
+
+set SECTION [dict get $CTAB $corner section]
+set TEMP    [dict get $CTAB $corner temp]
+set VDD     [dict get $CTAB $corner vdd]
+
+set pex  [file join $ROOT build $CELLNAME $CELL.pex.spice]
+set hand [file join $ROOT cells $CELLNAME $CELL.spice]
 if {$opt(netlist) ne ""} {
     set NETLIST [rel $opt(netlist)]
 } elseif {[file exists $pex]} {
@@ -84,12 +128,12 @@ if {$opt(netlist) ne ""} {
     set NETLIST $hand
 }
 if {![file readable $NETLIST]} { die "netlist $NETLIST not readable" }
-set deflef [file join $ROOT build cfglat_1 $CELL.lef]
+set deflef [file join $ROOT build $CELLNAME $CELL.lef]
 set LEF [expr {$opt(lef) ne "" ? [rel $opt(lef)] : ([file exists $deflef] ? $deflef : "")}]
 if {$opt(lef) ne "" && ![file readable $LEF]} { die "LEF $LEF not readable" }
 set OUT  [expr {$opt(out) ne "" ? [rel $opt(out)] : [file join $ROOT build lib ${LIBNAME}__$corner.lib]}]
 set WORK [expr {$opt(work) ne "" ? [rel $opt(work)] : [file join $ROOT build char $corner]}]
-set MODELS [file join $ROOT build models $SECTION.spice]
+set MODELDIR [expr {$opt(models) ne "" ? [rel $opt(models)] : [file join $ROOT build models]}]
 
 # ---------------------------------------------------------------- netlist ports
 proc subckt_ports {file cell} {
@@ -128,8 +172,6 @@ foreach k {BL WL VGND VNB VPB VPWR Q Q_N} {
 }
 
 # ---------------------------------------------------------------- area
-set AREA 9.5904
-set AREA_SRC "default 2.88 x 3.33"
 if {$LEF ne ""} {
     set f [open $LEF r]; set t [read $f]; close $f
     if {[regexp -nocase "MACRO\\s+$CELL\\M.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $t -> w h]} {
@@ -138,17 +180,26 @@ if {$LEF ne ""} {
     } else {
         die "no SIZE for MACRO $CELL in $LEF"
     }
+} elseif {$opt(check)} {
+    set AREA "?"
+    set AREA_SRC "no LEF yet: make layout"
+} else {
+    die "no LEF for the area: build/$CELLNAME/$CELL.lef is missing (make layout) and -lef is not given"
 }
 
 if {$opt(check)} {
-    say "char.tcl: corner $corner (section $SECTION, $TEMP C, $VDD V); netlist $NETLIST; area $AREA ($AREA_SRC); out $OUT"
+    say "char.tcl: $CELL corner $corner (section $SECTION, $TEMP C, $VDD V), covers [join $COVERED {, }]; netlist $NETLIST; area $AREA ($AREA_SRC); out $OUT"
     exit 0
 }
 
 # ---------------------------------------------------------------- setup
 file mkdir $WORK [file dirname $OUT]
-if {![file exists $MODELS]} {
-    exec tclsh [file join $ROOT char flatten_models.tcl] [file dirname $MODELS] $SECTION >@ stdout 2>@ stderr
+set sections {}
+foreach cn $COVERED { lappend sections [dict get $CTAB $cn section] }
+foreach sec [lsort -unique $sections] {
+    if {![file exists [file join $MODELDIR $sec.spice]]} {
+        exec tclsh [file join $ROOT char flatten_models.tcl] $MODELDIR $sec >@ stdout 2>@ stderr
+    }
 }
 set f [open [file join $WORK .spiceinit] w]
 puts $f "* written by char.tcl: no ngbehavior=hsa (it breaks special_pfet_01v8_hvt in ngspice 45)"
@@ -156,8 +207,19 @@ puts $f "set ng_nomodcheck"
 puts $f "set num_threads=1"
 close $f
 set env(OMP_NUM_THREADS) 1
+set env(OMP_THREAD_LIMIT) 1
 set LOG [open [file join $WORK char.log] w]
 proc log {msg} { global LOG; puts $LOG $msg; flush $LOG }
+
+# The corner every deck, trial and judgement below uses (VDD, TEMP, MODELS), switched by use_corner.
+proc use_corner {cn} {
+    global CTAB CUR VDD TEMP MODELS MODELDIR
+    set CUR $cn
+    set VDD  [dict get $CTAB $cn vdd]
+    set TEMP [dict get $CTAB $cn temp]
+    set MODELS [file join $MODELDIR [dict get $CTAB $cn section].spice]
+}
+use_corner $corner
 
 # ---------------------------------------------------------------- indices (ns, pF)
 set SLEWS {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
@@ -166,26 +228,32 @@ for {set k 0} {$k < 7} {incr k} { lappend LOADS [format %.5g [expr {0.0005 * pow
 set CSLEWS {0.01 0.5 1.5}
 set CMIN [lindex $LOADS 0]
 set CMAX [lindex $LOADS end]
-set CCON 0.005      ;# load on Q and Q_N for constraints and min pulse width (pF)
 set FAST 0.01       ;# table slew of edges that are not measured (ns)
-set MPW_MARGIN 1.25 ;# min pulse width reported = 1.25 x the shortest pulse that writes: the write-fight
-                    ;# study (sim/) then keeps >= 20 % holder growth at ss within the promised pulse
-set PUSHOUT 0.10    ;# setup criterion: BL->Q delay may grow by at most 10 %
-set GLITCH 0.10     ;# hold criterion: outputs move by less than 10 % of VDD
-set NBISECT 15      ;# bisection steps
+set MAXTRAN 1.5     ;# ns: max_capacitance is the load where the slowest output transition reaches the
+                    ;# largest slew of the tables (= max_transition of the inputs, as the kit's hd cells)
+set MPW_MARGIN 1.25 ;# min pulse width = 1.25 x the shortest writing pulse (worst covered corner, direction,
+                    ;# load): the target is >= 1.20 x; 5 % is left for a bench's own settle criterion
+set PUSHOUT 0.10    ;# setup: the write completes (both outputs within SETTLE of their rails) at most
+                    ;# 10 % later than the same BL edge with WL held high
+set SETTLE 0.10     ;# an output is at its rail when within 10 % of VDD of it
+set GLITCH 0.10     ;# hold: outputs move by less than 10 % of VDD
+set NBISECT 12      ;# bisection steps (final brackets <= 2 ps)
 
 proc ramp {s} { return [expr {$s / 0.6}] }
 proc sec {t} { return [format %.9e [expr {$t * 1e-9}]] }
 
-# PWL in seconds from an initial value and events {start duration value} (ns)
+# PWL in seconds from an initial value and events {start duration value} (ns); an event may start
+# where the last one ended (a triangle).
 proc pwl {v0 events} {
     set pts [list 0 $v0]
     set tlast 0.0
     set vlast $v0
     foreach e $events {
         lassign $e t d v
-        if {$t <= $tlast} { error "pwl events not increasing ($t <= $tlast)" }
-        lappend pts [sec $t] $vlast [sec [expr {$t + $d}]] $v
+        if {$t < $tlast} { error "pwl events not increasing ($t < $tlast)" }
+        # an event starting where the last ended continues from its point
+        if {$t > $tlast} { lappend pts [sec $t] $vlast }
+        lappend pts [sec [expr {$t + $d}]] $v
         set tlast [expr {$t + $d}]
         set vlast $v
     }
@@ -213,19 +281,18 @@ proc deck_header {title} {
         "set noaskquit"] "\n"]
 }
 
-# One trial: sources, loads, tran, measurements (list of {name spec}), echo.
-# Every measurement named in rel is echoed minus that reference time (ns-exact).
-proc trial {id blp wlp cq cqn tend meas} {
+# One trial: sources, the load C on Q and on Q_N, tran, measurements (list of {name spec ref}), echo.
+# A measurement with a reference time ref (ns) is echoed as (value - ref) in ps.
+proc trial {id blp wlp C tend meas} {
     set step [expr {min($tend / 1000.0, 0.005)}]
-    set s "alter @vbl\[pwl\] = $blp\nalter @vwl\[pwl\] = $wlp\n"
-    append s "alter cq = [format %.6e [expr {$cq * 1e-12}]]\nalter cqn = [format %.6e [expr {$cqn * 1e-12}]]\n"
+    set c [format %.6e [expr {$C * 1e-12}]]
+    set s "alter @vbl\[pwl\] = $blp\nalter @vwl\[pwl\] = $wlp\nalter cq = $c\nalter cqn = $c\n"
     append s "tran [sec $step] [sec $tend] 0 [sec $step]\n"
     set echo "echo RES $id"
     foreach m $meas {
-        lassign $m name spec ref scale
+        lassign $m name spec ref
         append s "let $name = -999\nmeas tran $name $spec\n"
         if {$ref ne ""} {
-            # relative time in ps keeps 6 significant digits where they matter
             append s "let ${name}_r = ($name - [sec $ref]) * 1e12\n"
             append echo " $name \$&${name}_r"
         } else {
@@ -237,10 +304,11 @@ proc trial {id blp wlp cq cqn tend meas} {
 }
 
 set NDECK 0
-# Run a deck of trials; returns dict id -> dict name -> value (ns for relative times).
+# Run a deck of trials at the current corner; returns dict id -> dict name -> value.
 proc run_deck {name trials} {
-    global WORK NDECK
+    global WORK NDECK CUR
     incr NDECK
+    set name ${CUR}_$name
     set deck [file join $WORK $name.sp]
     set f [open $deck w]
     puts $f [deck_header $name]
@@ -290,61 +358,66 @@ proc m_cross {name node frac dir td} {
     set val [format %.6g [expr {$frac * $VDD}]]
     return [list $name "when v($node)=$val $dir=1 td=[sec $td]" $td]
 }
+# the last crossing of frac x VDD in direction dir, echoed relative to ref
+proc m_last {name node frac dir ref} {
+    global VDD
+    set val [format %.6g [expr {$frac * $VDD}]]
+    return [list $name "when v($node)=$val $dir=LAST" $ref]
+}
 proc m_at {name node t} { return [list $name "find v($node) at=[sec $t]" ""] }
 proc m_integ {name src from to} { return [list $name "integ i($src) from=[sec $from] to=[sec $to]" ""] }
 proc m_max {name node from to} { return [list $name "max v($node) from=[sec $from] to=[sec $to]" ""] }
 proc m_min {name node from to} { return [list $name "min v($node) from=[sec $from] to=[sec $to]" ""] }
 
-# An output event: crossings at 20/50/80 % of the pin that moves, settle values at the end.
-proc m_event {tag node dir tev tend} {
-    return [list \
-        [m_cross ${tag}20 $node 0.2 $dir $tev] \
-        [m_cross ${tag}50 $node 0.5 $dir $tev] \
-        [m_cross ${tag}80 $node 0.8 $dir $tev] \
-        [m_at ${tag}q q [expr {$tend - 0.001}]] \
-        [m_at ${tag}n qn [expr {$tend - 0.001}]] \
-        [m_integ ${tag}e vpwr $tev $tend]]
-}
-# Evaluate an event: returns {delay transition energy_pJ}; checks the settle values.
-proc ev_event {what d tag tev rampin dir qend qnend} {
-    global VDD
+# An output event starting at tev: Q and Q_N crossings at 20/50/80 % (Q moving in direction dq),
+# settle values just before tend, VPWR charge over the event.
+proc m_event {tag dq tev tend} {
+    set dn [expr {$dq eq "rise" ? "fall" : "rise"}]
+    set m {}
     foreach k {20 50 80} {
-        set t($k) [rv $d $tag$k]
-        if {$t($k) eq ""} { die "$what: output never crossed [expr {$k}]%" }
+        lappend m [m_cross ${tag}q$k q [expr {$k / 100.0}] $dq $tev] [m_cross ${tag}n$k qn [expr {$k / 100.0}] $dn $tev]
     }
-    set dq [expr {abs([av $d ${tag}q] - $qend)}]
-    set dn [expr {abs([av $d ${tag}n] - $qnend)}]
+    lappend m [m_at ${tag}qe q [expr {$tend - 0.001}]] [m_at ${tag}ne qn [expr {$tend - 0.001}]] [m_integ ${tag}e vpwr $tev $tend]
+    return $m
+}
+# Evaluate an event: returns {Q delay, Q transition, Q_N delay, Q_N transition, energy pJ};
+# Q must end at qend and Q_N at the other rail, within 2 % of VDD.
+proc ev_event {what d tag tev rampin qend} {
+    global VDD
+    set r {}
+    foreach o {q n} {
+        foreach k {20 50 80} {
+            set t($k) [rv $d $tag$o$k]
+            if {$t($k) eq ""} { die "$what: [expr {$o eq {q} ? {Q} : {Q_N}}] never crossed $k %" }
+        }
+        lappend r [expr {$t(50) - $rampin / 2.0}] [expr {abs($t(80) - $t(20))}]
+    }
+    set dq [expr {abs([av $d ${tag}qe] - $qend)}]
+    set dn [expr {abs([av $d ${tag}ne] - ($VDD - $qend))}]
     if {$dq > 0.02 * $VDD || $dn > 0.02 * $VDD} {
         die "$what: outputs not settled at window end (Q off by $dq V, Q_N off by $dn V)"
     }
-    set delay [expr {$t(50) - $rampin / 2.0}]
-    set tran [expr {abs($t(80) - $t(20))}]
-    set e [expr {-$VDD * [av $d ${tag}e] * 1e12}]
-    return [list $delay $tran $e]
+    lappend r [expr {-$VDD * [av $d ${tag}e] * 1e12}]
+    return $r
 }
 
 # ---------------------------------------------------------------- families
-# comb: WL=1; BL rises at t1 (ramp r), falls at t2; loads: pin P gets C, the other CMIN
-proc comb_trial {id pin C s W} {
-    global VDD CMIN
+# comb: WL=1; BL rises at t1 (ramp of slew s), falls at t2; load C on Q and on Q_N.
+proc comb_trial {id C s W} {
+    global VDD
     set r [ramp $s]
     set t1 0.05
     set t2 [expr {$t1 + $r + $W}]
     set tend [expr {$t2 + $r + $W}]
     set blp [pwl 0 [list [list $t1 $r $VDD] [list $t2 $r 0]]]
     set wlp [pwl $VDD {}]
-    if {$pin eq "Q"} {
-        set node q; set dr rise; set df fall; set cq $C; set cqn $CMIN
-    } else {
-        set node qn; set dr fall; set df rise; set cq $CMIN; set cqn $C
-    }
-    set m [concat [m_event a $node $dr $t1 $t2] [m_event b $node $df $t2 $tend]]
-    return [list [trial $id $blp $wlp $cq $cqn $tend $m] $t1 $t2 $tend $r]
+    set m [concat [m_event a rise $t1 $t2] [m_event b fall $t2 $tend]]
+    return [list [trial $id $blp $wlp $C $tend $m] $t1 $t2 $tend $r]
 }
 # write: WL=1,BL=0 at 0 (Q=0); WL falls; BL rises; WL rises at t3 (writes 1); WL falls;
-# BL falls; WL rises at t6 (writes 0).
-proc write_trial {id pin C s W} {
-    global VDD CMIN FAST
+# BL falls; WL rises at t6 (writes 0). Load C on Q and on Q_N.
+proc write_trial {id C s W} {
+    global VDD FAST
     set r [ramp $s]
     set rf [ramp $FAST]
     set ta 0.05
@@ -356,112 +429,102 @@ proc write_trial {id pin C s W} {
     set tend [expr {$t6 + $r + $W}]
     set wlp [pwl $VDD [list [list $ta $rf 0] [list $t3 $r $VDD] [list $t4 $rf 0] [list $t6 $r $VDD]]]
     set blp [pwl 0 [list [list $tb $rf $VDD] [list $t5 $rf 0]]]
-    if {$pin eq "Q"} {
-        set node q; set dr rise; set df fall; set cq $C; set cqn $CMIN
-    } else {
-        set node qn; set dr fall; set df rise; set cq $CMIN; set cqn $C
-    }
-    set m [concat [m_event a $node $dr $t3 $t4] [m_event b $node $df $t6 $tend]]
-    return [list [trial $id $blp $wlp $cq $cqn $tend $m] $t3 $t6 $tend $r]
+    set m [concat [m_event a rise $t3 $t4] [m_event b fall $t6 $tend]]
+    return [list [trial $id $blp $wlp $C $tend $m] $t3 $t6 $tend $r]
 }
 
-# window (ns) after an input ramp of slew s for load C
+# slowest 20-80 % output transition at load C (ns) at corner cn, linear between the probes
+proc tslow {cn C} {
+    global TPROBE CMIN CMAX
+    lassign [dict get $TPROBE $cn] tmin tmax
+    return [expr {$tmin + ($tmax - $tmin) * ($C - $CMIN) / ($CMAX - $CMIN)}]
+}
+# window (ns) after an input ramp of slew s for load C at the current corner
 proc window {C s} {
-    global TMIN TMAX CMIN CMAX
-    set T [expr {$TMIN + ($TMAX - $TMIN) * ($C - $CMIN) / ($CMAX - $CMIN)}]
-    return [expr {0.2 + [ramp $s] + 7.0 * $T}]
+    global CUR
+    return [expr {0.2 + [ramp $s] + 7.0 * [tslow $CUR $C]}]
+}
+# settle window (ns) after the last input edge of a constraint trial: at least 2 ns, and 4 x the
+# slowest transition at that load (two nodes within 10 % of their rails with WL closed are a stored bit)
+proc settle_window {C} {
+    global CUR
+    return [expr {max(2.0, 0.3 + 4.0 * [tslow $CUR $C])}]
 }
 
-say "char.tcl: $corner ($SECTION, $TEMP C, $VDD V) netlist [file tail $NETLIST], area $AREA"
-log "netlist $NETLIST\nmodels $MODELS\nports $PORTS -> $INST_NODES"
+say "char.tcl: $CELL $corner ($SECTION, $TEMP C, $VDD V; covers [join $COVERED {, }]) netlist [file tail $NETLIST], area $AREA"
+log "netlist $NETLIST\nmodels $MODELDIR\nports $PORTS -> $INST_NODES\ncovered corners $COVERED"
 
-# ---- probe: slowest output transitions at CMIN and CMAX
-set trials {}
-set pinfo {}
-foreach fam {comb write} {
-    foreach pin {Q Q_N} {
+# ---- probe: slowest output transitions at CMIN and CMAX, at every covered corner
+set TPROBE {}
+foreach cn $COVERED {
+    use_corner $cn
+    set trials {}
+    set pinfo {}
+    foreach fam {comb write} {
         foreach C [list $CMIN $CMAX] {
-            set id "$fam.$pin.$C"
-            lassign [${fam}_trial $id $pin $C $FAST 60.0] txt t1 t2 tend r
+            set id "$fam.$C"
+            lassign [${fam}_trial $id $C $FAST 60.0] txt t1 t2 tend r
             lappend trials $txt
-            dict set pinfo $id [list $t1 $t2 $tend $r $pin $C]
+            dict set pinfo $id [list $t1 $t2 $r $C]
         }
     }
+    set res [run_deck probe $trials]
+    set tmin 0.0; set tmax 0.0
+    dict for {id d} $res {
+        lassign [dict get $pinfo $id] t1 t2 r C
+        lassign [ev_event "probe $cn $id a" $d a $t1 $r $VDD] - ta1 - ta2
+        lassign [ev_event "probe $cn $id b" $d b $t2 $r 0] - tb1 - tb2
+        set T [expr {max($ta1, $ta2, $tb1, $tb2)}]
+        if {$C == $CMIN} { set tmin [expr {max($tmin, $T)}] } else { set tmax [expr {max($tmax, $T)}] }
+    }
+    dict set TPROBE $cn [list $tmin $tmax]
+    log "probe $cn: slowest 20-80 transition [format %.4f $tmin] ns at $CMIN pF, [format %.4f $tmax] ns at $CMAX pF (both outputs loaded)"
+    say "  probe $cn: T20-80 max [format %.3f $tmin] ns @ $CMIN pF, [format %.3f $tmax] ns @ $CMAX pF"
 }
-set res [run_deck probe $trials]
-set TMIN 0.0; set TMAX 0.0
-dict for {id d} $res {
-    lassign [dict get $pinfo $id] t1 t2 tend r pin C
-    lassign [ev_event "probe $id a" $d a $t1 $r x $VDD 0] - ta -
-    lassign [ev_event "probe $id b" $d b $t2 $r x 0 $VDD] - tb -
-    set T [expr {max($ta, $tb)}]
-    if {$C == $CMIN} { set TMIN [expr {max($TMIN, $T)}] } else { set TMAX [expr {max($TMAX, $T)}] }
-}
-log "probe: slowest 20-80 transition [format %.4f $TMIN] ns at $CMIN pF, [format %.4f $TMAX] ns at $CMAX pF"
-say "  probe: T20-80 max [format %.3f $TMIN] ns @ $CMIN pF, [format %.3f $TMAX] ns @ $CMAX pF"
+use_corner $corner
 
-# ---- arc tables
+# ---- arc tables (one simulation gives the Q and the Q_N arc of an event: both carry the load)
 # TAB(fam,pin,quantity) = list of rows (one per slew) of values per load
-# quantities: rise/fall delay, rise/fall transition, E (event energy, kit convention F)
 proc arc_family {fam} {
-    global SLEWS LOADS TAB VDD CMIN
-    foreach pin {Q Q_N} {
-        set trials {}
-        set info {}
-        set i 0
-        foreach s $SLEWS {
-            set j 0
-            foreach C $LOADS {
-                set id "$pin.$i.$j"
-                lassign [${fam}_trial $id $pin $C $s [window $C $s]] txt t1 t2 tend r
-                lappend trials $txt
-                dict set info $id [list $t1 $t2 $tend $r $C]
-                incr j
-            }
-            incr i
+    global SLEWS LOADS TAB VDD
+    set trials {}
+    set info {}
+    set i 0
+    foreach s $SLEWS {
+        set j 0
+        foreach C $LOADS {
+            set id "$i.$j"
+            lassign [${fam}_trial $id $C $s [window $C $s]] txt t1 t2 tend r
+            lappend trials $txt
+            dict set info $id [list $t1 $t2 $r $C]
+            incr j
         }
-        set res [run_deck ${fam}_[string map {_ {}} $pin] $trials]
-        for {set i 0} {$i < [llength $SLEWS]} {incr i} {
-            foreach q {cell_rise cell_fall rise_transition fall_transition E_rise E_fall} { set row($q) {} }
-            for {set j 0} {$j < [llength $LOADS]} {incr j} {
-                set id "$pin.$i.$j"
-                lassign [dict get $info $id] t1 t2 tend r C
-                set d [dict get $res $id]
-                # event a: BL or WL rises, Q rises / Q_N falls; event b: the opposite
-                lassign [ev_event "$fam $id a" $d a $t1 $r x $VDD 0] da ta ea
-                lassign [ev_event "$fam $id b" $d b $t2 $r x 0 $VDD] db tb eb
-                # kit convention: internal energy = E(VPWR) - sum C V^2/2 over the switching outputs
-                set fa [expr {$ea - 0.5 * $VDD * $VDD * ($C + $CMIN)}]
-                set fb [expr {$eb - 0.5 * $VDD * $VDD * ($C + $CMIN)}]
-                if {$pin eq "Q"} {
-                    lappend row(cell_rise) $da; lappend row(rise_transition) $ta; lappend row(E_rise) $fa
-                    lappend row(cell_fall) $db; lappend row(fall_transition) $tb; lappend row(E_fall) $fb
-                } else {
-                    lappend row(cell_fall) $da; lappend row(fall_transition) $ta; lappend row(E_fall) $fa
-                    lappend row(cell_rise) $db; lappend row(rise_transition) $tb; lappend row(E_rise) $fb
-                }
-            }
-            foreach q [array names row] { lappend TAB($fam,$pin,$q) $row($q) }
-        }
+        incr i
     }
-    # Split the event energy between the two outputs (superposition): each pin's table
-    # = F(its load, other at CMIN) - F(both at CMIN)/2, so that for any pair of loads the
-    # two arcs of one event add up to the event's internal energy.
-    foreach pin {Q Q_N} {
-        foreach e {rise fall} {
-            set o [expr {$pin eq "Q" ? "Q_N" : "Q"}]
-            set oe [expr {$e eq "rise" ? "fall" : "rise"}]
-            set rows {}
-            for {set i 0} {$i < [llength $SLEWS]} {incr i} {
-                set r {}
-                set half [expr {0.5 * [lindex $TAB($fam,$o,E_$oe) $i 0]}]
-                foreach v [lindex $TAB($fam,$pin,E_$e) $i] { lappend r [expr {$v - $half}] }
-                lappend rows $r
+    set res [run_deck $fam $trials]
+    foreach pin {Q Q_N} { foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { set TAB($fam,$pin,$q) {} } }
+    for {set i 0} {$i < [llength $SLEWS]} {incr i} {
+        foreach pin {Q Q_N} { foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { set row($pin,$q) {} } }
+        for {set j 0} {$j < [llength $LOADS]} {incr j} {
+            set id "$i.$j"
+            lassign [dict get $info $id] t1 t2 r C
+            set d [dict get $res $id]
+            # event a: BL or WL rises, Q rises / Q_N falls; event b: the opposite
+            lassign [ev_event "$fam $id a" $d a $t1 $r $VDD] qda qta nda nta ea
+            lassign [ev_event "$fam $id b" $d b $t2 $r 0] qdb qtb ndb ntb eb
+            # kit convention: internal energy = E(VPWR) - C V^2/2 per switching output (both switch,
+            # each with C); each output's arc carries half of the event's internal energy
+            set fa [expr {0.5 * ($ea - $C * $VDD * $VDD)}]
+            set fb [expr {0.5 * ($eb - $C * $VDD * $VDD)}]
+            foreach {pin q v} [list Q cell_rise $qda Q rise_transition $qta Q rise_power $fa \
+                                    Q cell_fall $qdb Q fall_transition $qtb Q fall_power $fb \
+                                    Q_N cell_fall $nda Q_N fall_transition $nta Q_N fall_power $fa \
+                                    Q_N cell_rise $ndb Q_N rise_transition $ntb Q_N rise_power $fb] {
+                lappend row($pin,$q) $v
             }
-            set P($pin,$e) $rows
         }
+        foreach pin {Q Q_N} { foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { lappend TAB($fam,$pin,$q) $row($pin,$q) } }
     }
-    foreach pin {Q Q_N} { foreach e {rise fall} { set TAB($fam,$pin,${e}_power) $P($pin,$e) } }
 }
 foreach fam {comb write} {
     set t0 [clock milliseconds]
@@ -469,16 +532,49 @@ foreach fam {comb write} {
     say "  $fam arcs: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 }
 
+# ---- output drive: the load (on Q and Q_N) where the slowest output transition of the tables, as STA
+# interpolates them at any input slew, reaches MAXTRAN; the table's largest load when it never does.
+proc row_interp {idx row x} {
+    set n [llength $idx]
+    for {set i 0} {$i < $n - 2} {incr i} { if {$x <= [lindex $idx [expr {$i + 1}]]} break }
+    set a [lindex $idx $i]; set b [lindex $idx [expr {$i + 1}]]
+    set u [expr {($x - $a) / double($b - $a)}]
+    return [expr {(1 - $u) * [lindex $row $i] + $u * [lindex $row [expr {$i + 1}]]}]
+}
+proc worst_transition {C} {
+    global TAB LOADS
+    set w 0.0
+    foreach fam {comb write} { foreach pin {Q Q_N} { foreach q {rise_transition fall_transition} {
+        foreach row $TAB($fam,$pin,$q) { set w [expr {max($w, [row_interp $LOADS $row $C])}] }
+    } } }
+    return $w
+}
+if {[worst_transition $CMIN] > $MAXTRAN} { die "drive: the slowest transition at $CMIN pF already exceeds $MAXTRAN ns" }
+if {[worst_transition $CMAX] <= $MAXTRAN} {
+    set CDRIVE $CMAX
+} else {
+    set lo $CMIN; set hi $CMAX
+    for {set k 0} {$k < 40} {incr k} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        if {[worst_transition $mid] <= $MAXTRAN} { set lo $mid } else { set hi $mid }
+    }
+    # 0.1 fF below the crossing, so the Liberty's own tables stay within MAXTRAN at max_capacitance
+    set CDRIVE [expr {floor($lo * 1e4) / 1e4}]
+}
+set TDRIVE [worst_transition $CDRIVE]
+say "  drive: max_capacitance [format %.4f $CDRIVE] pF on each output (slowest transition there [format %.4f $TDRIVE] ns, limit $MAXTRAN ns)"
+log "drive: max_capacitance $CDRIVE pF, max_transition $TDRIVE ns"
+
 # ---- inputs: capacitance and input internal energy (edges that switch no output)
 set trials {}
 set iinfo {}
 set i 0
+set TMIN [tslow $corner $CMIN]
 foreach s $SLEWS {
     set r [ramp $s]
     set rf [ramp $FAST]
     set Wq [expr {$r + 0.3 + 2.0 * $TMIN}]
     set t 0.05
-    # {label source from to} events
     set ev {}
     set wl {}; set bl {}
     foreach {lab src to ramp} [list WLf_a vwl 0 $r  BLr_0 vbl $VDD $r  BLf_0 vbl 0 $r  WLr_a vwl $VDD $r \
@@ -497,7 +593,7 @@ foreach s $SLEWS {
         lappend m [m_integ ${lab}_e vpwr $t0 $t1]
         lappend m [m_at ${lab}_q q [expr {$t1 - 0.001}]]
     }
-    lappend trials [trial in.$i [pwl 0 $bl] [pwl $VDD $wl] $CMIN $CMIN $tend $m]
+    lappend trials [trial in.$i [pwl 0 $bl] [pwl $VDD $wl] $CMIN $tend $m]
     dict set iinfo in.$i $ev
     incr i
 }
@@ -575,195 +671,288 @@ foreach l $LEAK { set s [expr {$s + [lindex $l 1]}] }
 set LEAKMEAN [expr {$s / [llength $LEAK]}]
 say "  leakage: mean [format %.5f $LEAKMEAN] nW"
 
-# ---------------------------------------------------------------- searches
-# All times ns. Each search: kind, dir, related slew sw (WL), constrained slew sb (BL),
-# a bracket lo (fails) .. hi (passes). The result is the final hi (smallest passing value).
-set TC [expr {$TMIN + ($TMAX - $TMIN) * ($CCON - $CMIN) / ($CMAX - $CMIN)}]
-set WS [expr {0.3 + 8.0 * $TC}]
-log "search: load $CCON pF, T20-80 estimate $TC ns, settle window $WS ns"
+# ---------------------------------------------------------------- constraints and pulse width
+# All times ns. A search: kind, dir (rise: BL rises / a 1 is written), related slew sw (WL),
+# constrained slew sb (BL), load C on Q and Q_N, corner cn, a bracket lo (fails) .. hi (passes).
+# The result is the final hi (smallest passing value).
+#
+# Criteria ("at the rails": within SETTLE x VDD of them):
+#   setup_falling  BL's 50 % point x before WL's falling 50 % point. Passes when the intended value
+#                  is stored: Q and Q_N reach their new rails (the last entry of each into its rail
+#                  band) no later than (1 + PUSHOUT) x ts0 after BL's 50 % point, ts0 being the same
+#                  BL edge with WL held high, and are still there at the end of the settle window.
+#   hold_falling   BL's 50 % point x after WL's falling 50 % point (BL moving away from the captured
+#                  value). Passes when Q and Q_N never leave their rail band and end in it.
+#   mpw            a WL pulse of 50 %-50 % width x (ramps of slew sw; below the ramp time a triangle
+#                  that peaks under VDD) with BL already at the new value. Passes when Q and Q_N are at
+#                  their new rails at the end of the settle window after the pulse.
 
-# setup_falling: WL=1 with BL=old (Q=old); BL changes to new with its 50% point x before
-# WL's falling 50% point. Pass: Q crosses 50% toward the new value no later than
-# d0 + 10%|d0| after BL's 50% point (d0: same BL edge with WL held high) and both outputs
-# end within 10% of VDD of the new state.
-proc setup_trial {id dir sw sb x tw50} {
-    global VDD CCON WS
+# setup: x = "inf" holds WL high (the reference ts0)
+proc setup_trial {id s x} {
+    global VDD
+    dict with s {}
     set rw [ramp $sw]; set rb [ramp $sb]
     set new [expr {$dir eq "rise" ? $VDD : 0}]; set old [expr {$VDD - $new}]
+    set dn [expr {$dir eq "rise" ? "fall" : "rise"}]
     if {$x eq "inf"} {
         set tb0 0.05
         set wlp [pwl $VDD {}]
+        set tend [expr {$tb0 + $rb + [settle_window $C]}]
     } else {
         set tb0 [expr {$tw50 - $x - $rb / 2.0}]
         set wlp [pwl $VDD [list [list [expr {$tw50 - $rw / 2.0}] $rw 0]]]
+        set tend [expr {max($tw50 + $rw / 2.0, $tb0 + $rb / 2.0 + (1.0 + $::PUSHOUT) * $ts0) + [settle_window $C]}]
     }
     set blp [pwl $old [list [list $tb0 $rb $new]]]
-    set tend [expr {max($tw50 + $rw / 2.0, $tb0 + $rb) + $WS}]
-    set m [list [m_cross q50 q 0.5 $dir $tb0] [m_at qe q [expr {$tend - 0.001}]] [m_at ne qn [expr {$tend - 0.001}]]]
-    # q50 is echoed relative to tb0; add back to get it relative to BL's 50 % point later
-    return [list [trial $id $blp $wlp $CCON $CCON $tend $m] $tb0 $rb]
+    set t50 [expr {$tb0 + $rb / 2.0}]
+    set lq [expr {$dir eq "rise" ? 1.0 - $::SETTLE : $::SETTLE}]
+    set m [list [m_last tq q $lq $dir $t50] [m_last tn qn [expr {1.0 - $lq}] $dn $t50] \
+               [m_at qe q [expr {$tend - 0.001}]] [m_at ne qn [expr {$tend - 0.001}]]]
+    return [trial $id $blp $wlp $C $tend $m]
 }
-# hold_falling: WL=1 with BL=cap (Q=cap, cap = 0 for rise_constraint); BL changes away
-# with its 50% point x after WL's falling 50% point. Pass: Q and Q_N never move by 10% of
-# VDD or more from the captured state, and end in it.
-proc hold_trial {id dir sw sb x tw50} {
-    global VDD CCON WS
+proc hold_trial {id s x} {
+    global VDD
+    dict with s {}
     set rw [ramp $sw]; set rb [ramp $sb]
     set cap [expr {$dir eq "rise" ? 0 : $VDD}]; set oth [expr {$VDD - $cap}]
     set tb0 [expr {$tw50 + $x - $rb / 2.0}]
     set wlp [pwl $VDD [list [list [expr {$tw50 - $rw / 2.0}] $rw 0]]]
     set blp [pwl $cap [list [list $tb0 $rb $oth]]]
-    set tend [expr {max($tw50 + $rw / 2.0, $tb0 + $rb) + $WS}]
+    set tend [expr {max($tw50 + $rw / 2.0, $tb0 + $rb) + [settle_window $C]}]
     set m [list [m_max qmax q 0 $tend] [m_min qmin q 0 $tend] [m_max nmax qn 0 $tend] [m_min nmin qn 0 $tend] \
                [m_at qe q [expr {$tend - 0.001}]] [m_at ne qn [expr {$tend - 0.001}]]]
-    return [list [trial $id $blp $wlp $CCON $CCON $tend $m] $tb0 $rb]
+    return [trial $id $blp $wlp $C $tend $m]
 }
-# min pulse width (WL high): WL=1, BL=old (Q=old); WL falls; BL goes to new; a WL pulse
-# of width x (50%-50%, ramps of slew sw). Pass: both outputs end within 10% of VDD of
-# the new state, a settle window after the pulse.
-proc mpw_trial {id dir sw sb x tw50} {
-    global VDD CCON WS FAST
+proc mpw_trial {id s x} {
+    global VDD FAST
+    dict with s {}
     set rw [ramp $sw]; set rf [ramp $FAST]
     set new [expr {$dir eq "rise" ? $VDD : 0}]; set old [expr {$VDD - $new}]
     set ta 0.05
     set tb [expr {$ta + $rf + 0.05}]
     set tp [expr {$tb + $rf + 0.15}]
-    set wlp [pwl $VDD [list [list $ta $rf 0] [list $tp $rw $VDD] [list [expr {$tp + $x}] $rw 0]]]
+    if {$x >= $rw} {
+        set ev [list [list $ta $rf 0] [list $tp $rw $VDD] [list [expr {$tp + $x}] $rw 0]]
+    } else {
+        set h [expr {$VDD * (0.5 + 0.5 * $x / $rw)}]
+        set up [expr {0.5 * ($rw + $x)}]
+        set ev [list [list $ta $rf 0] [list $tp $up $h] [list [expr {$tp + $up}] $up 0]]
+    }
+    set wlp [pwl $VDD $ev]
     set blp [pwl $old [list [list $tb $rf $new]]]
-    set tend [expr {$tp + $x + $rw + $WS}]
+    set tend [expr {$tp + $x + $rw + [settle_window $C]}]
     set m [list [m_at qe q [expr {$tend - 0.001}]] [m_at ne qn [expr {$tend - 0.001}]]]
-    return [list [trial $id $blp $wlp $CCON $CCON $tend $m] 0 0]
+    return [trial $id $blp $wlp $C $tend $m]
 }
 proc ends_ok {d dir} {
-    global VDD
-    set qn [expr {$dir eq "rise" ? $VDD : 0}]
-    return [expr {abs([av $d qe] - $qn) < 0.1 * $VDD && abs([av $d ne] - ($VDD - $qn)) < 0.1 * $VDD}]
+    global VDD SETTLE
+    set q [expr {$dir eq "rise" ? $VDD : 0}]
+    set qe [av $d qe]; set ne [av $d ne]
+    if {$qe eq "" || $ne eq ""} { return 0 }
+    return [expr {abs($qe - $q) < $SETTLE * $VDD && abs($ne - ($VDD - $q)) < $SETTLE * $VDD}]
 }
-proc judge {kind d dir extra} {
+# time (ns after BL's 50 % point) at which both outputs are at their new rails for good; "" if never
+proc store_time {d} {
+    set tq [rv $d tq]; set tn [rv $d tn]
+    if {$tq eq "" || $tn eq ""} { return "" }
+    return [expr {max($tq, $tn)}]
+}
+proc judge {s d} {
     global VDD PUSHOUT GLITCH
+    dict with s {}
     switch $kind {
         setup {
-            lassign $extra rb d0
-            set t [rv $d q50]
-            if {$t eq ""} { return 0 }
-            set dq [expr {$t - $rb / 2.0}]
-            return [expr {[ends_ok $d $dir] && $dq <= $d0 + $PUSHOUT * abs($d0)}]
+            if {![ends_ok $d $dir]} { return 0 }
+            set t [store_time $d]
+            return [expr {$t ne "" && $t <= (1.0 + $PUSHOUT) * $ts0}]
         }
         hold {
             set cap [expr {$dir eq "rise" ? 0 : $VDD}]
             set dev [expr {max(abs([av $d qmax] - $cap), abs([av $d qmin] - $cap), \
                                abs([av $d nmax] - ($VDD - $cap)), abs([av $d nmin] - ($VDD - $cap)))}]
-            return [expr {$dev < $GLITCH * $VDD}]
+            return [expr {$dev < $GLITCH * $VDD && [ends_ok $d [expr {$dir eq "rise" ? "fall" : "rise"}]]}]
         }
         mpw {
-            return [ends_ok $d [expr {$dir eq "rise" ? "rise" : "fall"}]]
+            return [ends_ok $d $dir]
         }
     }
+}
+
+# setup references ts0 for (corner, dir, BL slew, load); stored in TS0
+proc setup_refs {loads} {
+    global COVERED CSLEWS TS0
+    foreach cn $COVERED {
+        use_corner $cn
+        set trials {}
+        foreach C $loads { foreach dir {rise fall} { foreach sb $CSLEWS {
+            lappend trials [setup_trial ref.$dir.$sb.$C [dict create kind setup dir $dir sw 0.01 sb $sb C $C tw50 0 ts0 0] inf]
+        } } }
+        set res [run_deck setup_ref $trials]
+        foreach C $loads { foreach dir {rise fall} { foreach sb $CSLEWS {
+            set d [dict get $res ref.$dir.$sb.$C]
+            set t [store_time $d]
+            if {$t eq "" || ![ends_ok $d $dir]} { die "setup reference $cn $dir slew $sb load $C: BL edge with WL high did not write" }
+            set TS0($cn,$dir,$sb,$C) $t
+        } } }
+    }
+}
+# a search of kind at corner cn, load C: its dict with the bracket and placement
+proc new_search {kind cn dir sw sb C} {
+    global TS0 CSLEWS FAST
+    use_corner $cn
+    set rw [ramp $sw]; set rb [ramp $sb]
+    switch $kind {
+        setup {
+            set ts0 $TS0($cn,$dir,$sb,$C)
+            set lo [expr {-($rw + $rb) / 2.0 - 0.05}]
+            set hi [expr {(1.0 + $::PUSHOUT) * $ts0 + ($rw + $rb) / 2.0 + 0.1}]
+            set tw50 [expr {max($hi + $rb / 2.0, $rw / 2.0) + 0.05}]
+        }
+        hold {
+            set ts0 [expr {max($TS0($cn,rise,$sb,$C), $TS0($cn,fall,$sb,$C))}]
+            set lo [expr {-(($rw + $rb) / 2.0 + 1.5 * $ts0 + 0.3)}]
+            set hi [expr {($rw + $rb) / 2.0 + 0.05}]
+            set tw50 [expr {max($rw / 2.0, $rb / 2.0 - $lo) + 0.05}]
+        }
+        mpw {
+            # a pulse that stays open for the whole write (BL edge to both rails, WL held high) writes
+            set ts0 [expr {max($TS0($cn,rise,$FAST,$C), $TS0($cn,fall,$FAST,$C))}]
+            set lo 0.002
+            set hi [expr {$rw + 1.2 * $ts0 + 0.1}]
+            set tw50 0
+        }
+    }
+    return [dict create kind $kind cn $cn dir $dir sw $sw sb $sb C $C lo $lo hi $hi tw50 $tw50 ts0 $ts0]
+}
+# Bisection of a dict id -> search; returns it with hi = the result of each.
+proc run_searches {label searches} {
+    global COVERED NBISECT
+    # step 0: the brackets (lo must fail, hi must pass)
+    foreach cn $COVERED {
+        use_corner $cn
+        set trials {}
+        dict for {id s} $searches {
+            if {[dict get $s cn] ne $cn} continue
+            foreach end {lo hi} { lappend trials [[dict get $s kind]_trial $id.$end $s [dict get $s $end]] }
+        }
+        if {$trials eq ""} continue
+        set res [run_deck ${label}_0 $trials]
+        dict for {id s} $searches {
+            if {[dict get $s cn] ne $cn} continue
+            if {![judge $s [dict get $res $id.hi]]} { die "search $cn $id: upper end [dict get $s hi] ns does not pass" }
+            if {[judge $s [dict get $res $id.lo]]} { die "search $cn $id: lower end [dict get $s lo] ns passes" }
+        }
+    }
+    for {set n 1} {$n <= $NBISECT} {incr n} {
+        foreach cn $COVERED {
+            use_corner $cn
+            set trials {}
+            dict for {id s} $searches {
+                if {[dict get $s cn] ne $cn} continue
+                set mid [expr {0.5 * ([dict get $s lo] + [dict get $s hi])}]
+                dict set searches $id mid $mid
+                lappend trials [[dict get $s kind]_trial $id [dict get $searches $id] $mid]
+            }
+            if {$trials eq ""} continue
+            set res [run_deck ${label}_$n $trials]
+            dict for {id s} $searches {
+                if {[dict get $s cn] ne $cn} continue
+                set end [expr {[judge $s [dict get $res $id]] ? "hi" : "lo"}]
+                dict set searches $id $end [dict get $s mid]
+            }
+        }
+    }
+    set worst 0
+    dict for {id s} $searches { set worst [expr {max($worst, [dict get $s hi] - [dict get $s lo])}] }
+    log "$label: [dict size $searches] searches, widest final bracket [format %.3g [expr {$worst * 1000}]] ps"
+    return $searches
 }
 
 set t0 [clock milliseconds]
-# references d0 for setup (BL edge with WL held high)
-set trials {}
-foreach dir {rise fall} {
-    foreach sb $CSLEWS {
-        lassign [setup_trial ref.$dir.$sb $dir 0.01 $sb inf 0] txt tb0 rb
-        lappend trials $txt
-    }
-}
-set res [run_deck search_ref $trials]
-foreach dir {rise fall} {
-    foreach sb $CSLEWS {
-        set d [dict get $res ref.$dir.$sb]
-        set t [rv $d q50]
-        if {$t eq "" || ![ends_ok $d $dir]} { die "setup reference $dir slew $sb: BL edge with WL high did not write" }
-        set D0($dir,$sb) [expr {$t - [ramp $sb] / 2.0}]
-    }
-}
-# the searches
-set SEARCH {}
-foreach dir {rise fall} {
-    foreach sw $CSLEWS {
-        foreach sb $CSLEWS {
-            set rw [ramp $sw]; set rb [ramp $sb]
-            set d0 $D0($dir,$sb)
-            set lo [expr {-($rw + $rb) / 2.0 - 0.05}]
-            set hi [expr {max($d0, 0) + ($rw + $rb) / 2.0 + 4.0 * $TC + 0.1}]
-            set tw50 [expr {max($hi + $rb / 2.0, $rw / 2.0) + 0.05}]
-            dict set SEARCH setup.$dir.$sw.$sb [dict create kind setup dir $dir sw $sw sb $sb lo $lo hi $hi tw50 $tw50 extra [list $rb $d0]]
-            set lo [expr {-(($rw + $rb) / 2.0 + 6.0 * $TC + 0.3)}]
-            set hi [expr {($rw + $rb) / 2.0 + 0.05}]
-            set tw50 [expr {max($rw / 2.0, $rb / 2.0 - $lo) + 0.05}]
-            dict set SEARCH hold.$dir.$sw.$sb [dict create kind hold dir $dir sw $sw sb $sb lo $lo hi $hi tw50 $tw50 extra {}]
-        }
-    }
-    foreach sw $CSLEWS {
-        set rw [ramp $sw]
-        dict set SEARCH mpw.$dir.$sw [dict create kind mpw dir $dir sw $sw sb $FAST lo [expr {$rw + 0.0001}] hi [expr {$rw + 1.0 + 10.0 * $TC}] tw50 0 extra {}]
-    }
-}
-# step 0: check the brackets (lo must fail, hi must pass; a min pulse that passes at the
-# ramp floor is the floor itself)
-set trials {}
-dict for {id s} $SEARCH {
-    foreach end {lo hi} {
-        lassign [[dict get $s kind]_trial $id.$end [dict get $s dir] [dict get $s sw] [dict get $s sb] [dict get $s $end] [dict get $s tw50]] txt
-        lappend trials $txt
-    }
-}
-set res [run_deck search_0 $trials]
-set OPEN {}
-dict for {id s} $SEARCH {
-    set plo [judge [dict get $s kind] [dict get $res $id.lo] [dict get $s dir] [dict get $s extra]]
-    set phi [judge [dict get $s kind] [dict get $res $id.hi] [dict get $s dir] [dict get $s extra]]
-    if {!$phi} { die "search $id: upper end [dict get $s hi] ns does not pass" }
-    if {$plo} {
-        if {[dict get $s kind] eq "mpw"} {
-            # a pulse that only just reaches VDD writes: the ramp floor is the answer
-            dict set SEARCH $id hi [dict get $s lo]
-            dict set SEARCH $id floor 1
-            continue
-        }
-        die "search $id: lower end [dict get $s lo] ns passes"
-    }
-    lappend OPEN $id
-}
-for {set n 1} {$n <= $NBISECT} {incr n} {
-    set trials {}
-    foreach id $OPEN {
-        set s [dict get $SEARCH $id]
-        set mid [expr {0.5 * ([dict get $s lo] + [dict get $s hi])}]
-        dict set SEARCH $id mid $mid
-        lassign [[dict get $s kind]_trial $id [dict get $s dir] [dict get $s sw] [dict get $s sb] $mid [dict get $s tw50]] txt
-        lappend trials $txt
-    }
-    set res [run_deck search_$n $trials]
-    foreach id $OPEN {
-        set s [dict get $SEARCH $id]
-        if {[judge [dict get $s kind] [dict get $res $id] [dict get $s dir] [dict get $s extra]]} {
-            dict set SEARCH $id hi [dict get $s mid]
-        } else {
-            dict set SEARCH $id lo [dict get $s mid]
+# Phase 1: setup and pulse width at the largest load (a loaded output finishes a write last),
+# hold at the smallest (a light output glitches most), at every covered corner.
+setup_refs [list $CMIN $CDRIVE]
+set S1 {}
+foreach cn $COVERED {
+    foreach dir {rise fall} {
+        foreach sw $CSLEWS {
+            foreach sb $CSLEWS {
+                dict set S1 $cn.setup.$dir.$sw.$sb [new_search setup $cn $dir $sw $sb $CDRIVE]
+                dict set S1 $cn.hold.$dir.$sw.$sb  [new_search hold  $cn $dir $sw $sb $CMIN]
+            }
+            dict set S1 $cn.mpw.$dir.$sw [new_search mpw $cn $dir $sw $FAST $CDRIVE]
         }
     }
 }
-set worst 0
-dict for {id s} $SEARCH { set worst [expr {max($worst, [dict get $s hi] - [dict get $s lo])}] }
-log "search: widest final bracket [format %.3g [expr {$worst * 1000}]] ps"
-say "  searches: [expr {([clock milliseconds] - $t0) / 1000.0}] s (final bracket <= [format %.2g [expr {$worst * 1000}]] ps)"
+set S1 [run_searches search $S1]
+say "  searches: [dict size $S1] at [join $COVERED {, }], [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 
-proc sres {kind dir sw sb} {
-    global SEARCH
-    if {$kind eq "mpw"} { return [dict get $SEARCH mpw.$dir.$sw hi] }
-    return [dict get $SEARCH $kind.$dir.$sw.$sb hi]
+# worst over the covered corners
+proc worst_of {searches pattern} {
+    set w -1e30
+    dict for {id s} $searches { if {[string match $pattern $id]} { set w [expr {max($w, [dict get $s hi])}] } }
+    return $w
 }
-foreach sw $CSLEWS {
-    set w [expr {max([sres mpw rise $sw x], [sres mpw fall $sw x])}]
-    if {[dict exists $SEARCH mpw.rise.$sw floor] && [dict exists $SEARCH mpw.fall.$sw floor]} {
-        set MPW($sw) [ramp $sw]
-    } else {
-        set MPW($sw) [expr {max([ramp $sw], $MPW_MARGIN * $w)}]
+proc tables_from {searches} {
+    global CSLEWS CON SHORT COVERED
+    foreach kind {setup hold} { foreach dir {rise fall} { foreach sw $CSLEWS { foreach sb $CSLEWS {
+        set CON($kind,$dir,$sw,$sb) [worst_of $searches *.$kind.$dir.$sw.$sb]
+    } } } }
+    foreach cn $COVERED { foreach sw $CSLEWS { foreach dir {rise fall} {
+        set SHORT($cn,$dir,$sw) [worst_of $searches $cn.mpw.$dir.$sw]
+    } } }
+}
+tables_from $S1
+
+# Phase 2: every constraint value checked at the other end of the load range (setup and pulse at the
+# smallest load, hold at the largest) at every covered corner; a point that fails there is searched
+# at that load too and the worst kept.
+set t0 [clock milliseconds]
+set S2 {}
+foreach cn $COVERED {
+    use_corner $cn
+    set trials {}
+    set chk {}
+    foreach dir {rise fall} {
+        foreach sw $CSLEWS {
+            foreach sb $CSLEWS {
+                foreach {kind C} [list setup $CMIN hold $CDRIVE] {
+                    set s [new_search $kind $cn $dir $sw $sb $C]
+                    set x $CON($kind,$dir,$sw,$sb)
+                    if {$kind eq "setup"} {
+                        dict set s tw50 [expr {max(max($x, [dict get $s hi]) + [ramp $sb], [ramp $sw] / 2.0) + 0.05}]
+                    }
+                    lappend trials [${kind}_trial $cn.$kind.$dir.$sw.$sb $s $x]
+                    dict set chk $cn.$kind.$dir.$sw.$sb $s
+                }
+            }
+            set s [new_search mpw $cn $dir $sw $FAST $CMIN]
+            lappend trials [mpw_trial $cn.mpw.$dir.$sw $s $SHORT($cn,$dir,$sw)]
+            dict set chk $cn.mpw.$dir.$sw $s
+        }
     }
-    set MPWRAW($sw) $w
+    set res [run_deck check_other_load $trials]
+    set nf 0
+    dict for {id s} $chk {
+        if {![judge $s [dict get $res $id]]} {
+            dict set S2 $id $s
+            incr nf
+            log "other load: $id fails at [dict get $s C] pF: searched there too"
+        }
+    }
+    log "other load $cn: [dict size $chk] points checked, $nf searched again"
+}
+if {[dict size $S2] > 0} {
+    set S2 [run_searches search_other $S2]
+    tables_from [dict merge $S1 $S2]
+}
+say "  other load end: [dict size $S2] of the points needed their own search, [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+
+# min pulse width per WL slew: MPW_MARGIN x the shortest writing pulse of the worst covered corner
+foreach sw $CSLEWS {
+    set w 0
+    foreach cn $COVERED { foreach dir {rise fall} { set w [expr {max($w, $SHORT($cn,$dir,$sw))}] } }
+    set MPW($sw) [expr {$MPW_MARGIN * $w}]
 }
 
 # ---------------------------------------------------------------- Liberty
@@ -779,33 +968,37 @@ proc table {ind name tmpl idx1 idx2 rows} {
     append s "$ind\}\n"
     return $s
 }
-proc transpose {m} {
-    set o {}
-    for {set j 0} {$j < [llength [lindex $m 0]]} {incr j} {
-        set r {}
-        foreach row $m { lappend r [lindex $row $j] }
-        lappend o $r
-    }
-    return $o
-}
-proc lmax {m} { set x -1e30; foreach r $m { foreach v $r { set x [expr {max($x, $v)}] } }; return $x }
 
+set cov [join [lrange $COVERED 1 end] {, }]
+set covtxt [expr {$cov eq "" ? "this corner only" : "this corner and $cov"}]
 set I "        "
 set lib ""
 append lib "/* $LIBNAME Liberty, corner $corner (models section $SECTION, $TEMP C, $VDD V).\n"
 append lib "   Generated by char/char.tcl with ngspice from [file tail $NETLIST]; do not edit.\n"
 append lib "   Conventions of sky130_fd_sc_hd: delay 50 %, slew 20-80 % (derate 1.0: a table slew s is a\n"
-append lib "   ramp of full swing s/0.6); arcs with the other output loaded by $CMIN pF.\n"
-append lib "   internal_power: E(VPWR) - sum C V^2/2 over the switching outputs per event, split between\n"
-append lib "   Q and Q_N by superposition (each pin: F(its load) - F(both at $CMIN pF)/2).\n"
+append lib "   ramp of full swing s/0.6).\n"
+append lib "   Output load: Q and Q_N carry the same load in every arc (index_2 = the load on each output):\n"
+append lib "   the outputs are the two storage nodes, so one output's load slows the other's edges; a design\n"
+append lib "   that loads one output only is faster than these tables, never slower.\n"
+append lib "   max_capacitance ([f10 $CDRIVE] pF on each output): the load at which the slowest output\n"
+append lib "   transition of these tables reaches $MAXTRAN ns (max_transition). At that load on both outputs the\n"
+append lib "   write works within min_pulse_width and setup and hold hold (below).\n"
+append lib "   internal_power: each output's arc carries half of E(VPWR) - 2 x C V^2/2 of its event.\n"
 append lib "   Input capacitance: charge between 20 % and 80 % of an input ramp / (0.6 VDD), edges that\n"
 append lib "   switch no output, worst of the stored states and slews; input internal_power: E(VPWR) on those edges,\n"
-append lib "   the mean over the two stored states (a BL rise costs more with Q = 0 than with Q = 1).\n"
-append lib "   Constraints and min pulse width with $CCON pF on Q and Q_N, found by bisection ($NBISECT steps):\n"
-append lib "   setup_falling passes when Q reaches 50 % of the new value within d0 + [expr {int($PUSHOUT*100)}] % |d0| of BL's 50 % point\n"
-append lib "   (d0: same BL edge with WL held high) and the new state holds; hold_falling passes when\n"
-append lib "   Q and Q_N stay within [expr {int($GLITCH*100)}] % of VDD of the captured state; min_pulse_width = s/0.6 (WL ramp time) when a\n"
-append lib "   pulse that just reaches VDD writes both values, else max(s/0.6, [format %.2f $MPW_MARGIN] x the shortest that does).\n"
+append lib "   the mean over the two stored states.\n"
+append lib "   Constraints and min_pulse_width: the worst over $covtxt (the corners this\n"
+append lib "   Liberty covers, spec/corners.tcl) and over the loads [f10 $CMIN] and [f10 $CDRIVE] pF on both outputs; bisection.\n"
+append lib "   'At its rail': within [expr {int($SETTLE*100)}] % of VDD of it.\n"
+append lib "   setup_falling: BL changes x before WL falls (50 % points); passes when the new value is stored: Q and\n"
+append lib "   Q_N reach their new rails no later than [expr {int($PUSHOUT*100)}] % after they do for the same BL edge with WL held high\n"
+append lib "   (times from BL's 50 % point) and are still there after WL has closed and the nodes settled.\n"
+append lib "   hold_falling: BL moves away from the captured value x after WL falls; passes when Q and Q_N never\n"
+append lib "   leave their rails (glitch < [expr {int($GLITCH*100)}] % of VDD) and end there.\n"
+append lib "   min_pulse_width (WL high, 50 %-50 % width): [format %.2f $MPW_MARGIN] x the shortest WL pulse that writes either value (outputs\n"
+append lib "   at their new rails after the settle window), a pulse shorter than its ramps being a triangle.\n"
+append lib "   dont_use: a configuration latch written by a frame controller, not a general-purpose latch: synthesis\n"
+append lib "   must not map latches onto it; designs instantiate it structurally.\n"
 append lib "   Leakage: DC with gmin 1e-15, power from VPWR, VPB, BL and WL. */\n"
 append lib "library (\"${LIBNAME}__$corner\") \{\n"
 foreach l [list \
@@ -823,7 +1016,7 @@ foreach l [list \
     {default_fanout_load : 1.0000000000;} \
     {default_inout_pin_cap : 0.0000000000;} \
     {default_input_pin_cap : 0.0000000000;} \
-    {default_max_transition : 1.5000000000;} \
+    "default_max_transition : [f10 $MAXTRAN];" \
     {default_output_pin_cap : 0.0000000000;} \
     {default_leakage_power_density : 0.0000000000;} \
     "default_operating_conditions : \"$corner\";" \
@@ -887,8 +1080,9 @@ foreach l $LEAK {
     append lib "${I2}leakage_power () \{\n${I2}    value : [f10 $p];\n${I2}    when : \"[join $w &]\";\n${I2}\}\n"
 }
 append lib "${I2}area : [f10 $AREA];\n"
-append lib "${I2}cell_footprint : \"${LIBNAME}__cfglat\";\n"
+append lib "${I2}cell_footprint : \"${LIBNAME}__$CELLBASE\";\n"
 append lib "${I2}cell_leakage_power : [f10 $LEAKMEAN];\n"
+append lib "${I2}dont_use : true;\n"
 append lib "${I2}latch (\"IQ\",\"IQN\") \{\n${I2}    data_in : \"BL\";\n${I2}    enable : \"WL\";\n${I2}\}\n"
 foreach {pg type extra} {VGND primary_ground {related_bias_pin : "VNB";} VNB pwell {physical_connection : "device_layer";} \
                          VPB nwell {physical_connection : "device_layer";} VPWR primary_power {related_bias_pin : "VPB";}} {
@@ -897,7 +1091,7 @@ foreach {pg type extra} {VGND primary_ground {related_bias_pin : "VNB";} VNB pwe
 set I3 "            "
 set I4 "                "
 proc input_pin {pin} {
-    global CAP IPWR SLEWS I2 I3 I4 CSLEWS SEARCH MPW
+    global CAP IPWR SLEWS I2 I3 I4 CSLEWS CON MPW MAXTRAN
     set cr $CAP(${pin}_rise); set cf $CAP(${pin}_fall)
     set s "${I2}pin (\"$pin\") \{\n"
     append s "${I3}capacitance : [f10 [expr {0.5 * ($cr + $cf)}]];\n"
@@ -908,7 +1102,7 @@ proc input_pin {pin} {
     append s [table $I4 fall_power power_inputs_1 $SLEWS "" [list $IPWR(${pin}_fall)]]
     append s [table $I4 rise_power power_inputs_1 $SLEWS "" [list $IPWR(${pin}_rise)]]
     append s "${I3}\}\n"
-    append s "${I3}max_transition : 1.5000000000;\n"
+    append s "${I3}max_transition : [f10 $MAXTRAN];\n"
     append s "${I3}related_ground_pin : \"VGND\";\n"
     append s "${I3}related_power_pin : \"VPWR\";\n"
     append s "${I3}rise_capacitance : [f10 $cr];\n"
@@ -919,7 +1113,7 @@ proc input_pin {pin} {
                 set rows {}
                 foreach sw $CSLEWS {
                     set r {}
-                    foreach sb $CSLEWS { lappend r [sres $kind $dir $sw $sb] }
+                    foreach sb $CSLEWS { lappend r $CON($kind,$dir,$sw,$sb) }
                     lappend rows $r
                 }
                 append s [table $I4 ${dir}_constraint vio_3_3_1 $CSLEWS $CSLEWS $rows]
@@ -939,7 +1133,7 @@ proc input_pin {pin} {
     return $s
 }
 proc output_pin {pin} {
-    global TAB SLEWS LOADS CMAX I2 I3 I4
+    global TAB SLEWS LOADS CDRIVE TDRIVE I2 I3 I4
     set s "${I2}pin (\"$pin\") \{\n"
     append s "${I3}direction : \"output\";\n"
     append s "${I3}function : \"[expr {$pin eq {Q} ? {IQ} : {IQN}}]\";\n"
@@ -950,10 +1144,8 @@ proc output_pin {pin} {
         append s [table $I4 rise_power power_outputs_1 $SLEWS $LOADS $TAB($fam,$pin,rise_power)]
         append s "${I3}\}\n"
     }
-    set mt 0
-    foreach fam {comb write} { foreach q {rise_transition fall_transition} { set mt [expr {max($mt, [lmax $TAB($fam,$pin,$q)])}] } }
-    append s "${I3}max_capacitance : [f10 $CMAX];\n"
-    append s "${I3}max_transition : [f10 $mt];\n"
+    append s "${I3}max_capacitance : [f10 $CDRIVE];\n"
+    append s "${I3}max_transition : [f10 $TDRIVE];\n"
     append s "${I3}power_down_function : \"(!VPWR + VGND)\";\n"
     append s "${I3}related_ground_pin : \"VGND\";\n"
     append s "${I3}related_power_pin : \"VPWR\";\n"
@@ -1003,8 +1195,9 @@ proc interp {idx1 idx2 rows x y} {
                   $u*(1-$v)*[lindex $rows $i1 $j] + $u*$v*[lindex $rows $i1 $j1]}]
 }
 set sum {}
-lappend sum "corner $corner ($SECTION, $TEMP C, $VDD V) netlist [file tail $NETLIST] area $AREA ($AREA_SRC)"
-lappend sum "figures at input slew 0.1 ns, load 0.005 pF (bilinear in the tables), ns / pF / pJ / nW"
+lappend sum "corner $corner ($SECTION, $TEMP C, $VDD V) cell $CELL netlist [file tail $NETLIST] area $AREA ($AREA_SRC)"
+lappend sum "covers: [join $COVERED {, }] (spec/corners.tcl)"
+lappend sum "figures at input slew 0.1 ns, load 0.005 pF on Q and on Q_N (bilinear in the tables), ns / pF / pJ / nW"
 foreach fam {comb write} rp {BL WL} {
     foreach pin {Q Q_N} {
         set v {}
@@ -1014,16 +1207,34 @@ foreach fam {comb write} rp {BL WL} {
         lappend sum "$rp->$pin: [join $v {, }]"
     }
 }
+lappend sum "drive: max_capacitance [format %.4f $CDRIVE] pF on each output, max_transition [format %.4f $TDRIVE] ns (slowest table transition <= $MAXTRAN ns)"
 foreach kind {setup hold} {
     foreach dir {rise fall} {
         set rows {}
-        foreach sw $CSLEWS { set r {}; foreach sb $CSLEWS { lappend r [sres $kind $dir $sw $sb] }; lappend rows $r }
-        lappend sum "${kind}_falling ${dir}_constraint at 0.1/0.1: [format %.4f [interp $CSLEWS $CSLEWS $rows 0.1 0.1]] (at 0.01/0.01: [format %.4f [lindex $rows 0 0]])"
+        foreach sw $CSLEWS { set r {}; foreach sb $CSLEWS { lappend r $CON($kind,$dir,$sw,$sb) }; lappend rows $r }
+        set per {}
+        foreach cn $COVERED { lappend per "$cn [format %.4f [worst_of [dict merge $S1 $S2] $cn.$kind.$dir.0.01.0.01]]" }
+        lappend sum "${kind}_falling ${dir}_constraint at 0.1/0.1: [format %.4f [interp $CSLEWS $CSLEWS $rows 0.1 0.1]]; at 0.01/0.01: [format %.4f [lindex $rows 0 0]] (per corner: [join $per {, }])"
     }
 }
-set r {}; foreach sw $CSLEWS { lappend r $MPW($sw) }
-set rr {}; foreach sw $CSLEWS { lappend rr [format %.4f $MPWRAW($sw)] }
-lappend sum "min_pulse_width WL high at 0.1: [format %.4f [interp $CSLEWS {} [list $r] 0.1 {}]] (table [join [lmap x $r {format %.4f $x}] {, }]; shortest writing pulse [join $rr {, }])"
+lappend sum "setup references (both outputs at their rails after BL's 50 %, WL held high), slew 0.01, loads $CMIN / $CDRIVE pF:"
+foreach cn $COVERED {
+    set v {}
+    foreach dir {rise fall} { lappend v "$dir [format %.4f $TS0($cn,$dir,0.01,$CMIN)] / [format %.4f $TS0($cn,$dir,0.01,$CDRIVE)]" }
+    lappend sum "  $cn: [join $v {, }] ns"
+}
+lappend sum "min_pulse_width WL high (table [join [lmap sw $CSLEWS {format %.4f $MPW($sw)}] {, }] at slews [join $CSLEWS {, }]) = $MPW_MARGIN x the shortest writing pulse:"
+lappend sum "  corner        slew   shortest (write 1 / write 0, load $CDRIVE pF)   margin of min_pulse_width"
+set worstm 1e9
+foreach cn $COVERED {
+    foreach sw $CSLEWS {
+        set w [expr {max($SHORT($cn,rise,$sw), $SHORT($cn,fall,$sw))}]
+        set m [expr {$MPW($sw) / $w - 1.0}]
+        set worstm [expr {min($worstm, $m)}]
+        lappend sum [format "  %-13s %-6s %.4f (%.4f / %.4f)                         %+.1f %%" $cn $sw $w $SHORT($cn,rise,$sw) $SHORT($cn,fall,$sw) [expr {100 * $m}]]
+    }
+}
+lappend sum "  smallest margin [format %+.1f [expr {100 * $worstm}]] % (target >= +20 %)"
 lappend sum "capacitance BL [format %.5f [expr {0.5*($CAP(BL_rise)+$CAP(BL_fall))}]] WL [format %.5f [expr {0.5*($CAP(WL_rise)+$CAP(WL_fall))}]] pF"
 set lv {}
 foreach l $LEAK { lassign $l st p; lappend lv "[join [dict values $st] {}]:[format %.5f $p]" }

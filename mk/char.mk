@@ -1,33 +1,38 @@
 # mk/char.mk: Liberty characterisation of the cell (ngspice driven by Tcl), see char/README.md.
-#   make models      flat ngspice model includes build/models/{tt,ss}.spice
-#   make lib         build/lib/$(LIB)__tt_025C_1v80.lib and __ss_100C_1v60.lib (corners in parallel,
-#                    one ngspice thread each); reports build/char/<corner>.report
+# Corners come from the project's corner table (spec/corners.tcl, read by mk/corners.mk).
+#   make models      flat ngspice model includes build/models/<section>.spice, one per MODEL_SECTIONS
+#   make lib         build/lib/$(LIB)__<corner>.lib for every LIB_CORNERS; one target per corner, so
+#                    `make -j3 lib` characterises the corners in parallel (one ngspice thread each);
+#                    reports build/char/<corner>.report, logs build/char/<corner>.log
 #   (regenerated Liberty = committed views/: `make libcheck`, indep/libcheck.tcl)
 #   make lib-commit  copy the regenerated Liberty into views/
 
-CHAR_MODELS   := $(BUILD)/models/tt.spice $(BUILD)/models/ss.spice
-CHAR_CORNERS  := tt_025C_1v80 ss_100C_1v60
+CHAR_MODELS   := $(foreach s,$(MODEL_SECTIONS),$(BUILD)/models/$(s).spice)
+# the Liberty corners (mk/indep.mk's libcheck loops over CHAR_CORNERS)
+CHAR_CORNERS  := $(LIB_CORNERS)
 CHAR_LIBS     := $(foreach c,$(CHAR_CORNERS),$(BUILD)/lib/$(LIB)__$(c).lib)
-# char.tcl uses the extracted netlist (written by `make layout` with the GDS) and the LEF area
-CHAR_SRC      := char/char.tcl cells/$(CELL)/$(LIB)__$(CELL).spice $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
+CHAR_PEX      := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
+CHAR_LEF      := $(BUILD)/$(CELL)/$(LIB)__$(CELL).lef
+# char.tcl uses the extracted netlist and the LEF (both written by `make layout` with the GDS)
+CHAR_SRC      := char/char.tcl $(CORNER_TABLE) cells/$(CELL)/$(LIB)__$(CELL).spice $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 
 .PHONY: models lib lib-commit
 all: lib
 models: $(CHAR_MODELS)
 
-$(CHAR_MODELS) &: char/flatten_models.tcl
-	tclsh char/flatten_models.tcl $(BUILD)/models tt ss
+$(BUILD)/models/%.spice: char/flatten_models.tcl
+	tclsh char/flatten_models.tcl $(BUILD)/models $*
 
 lib: $(CHAR_LIBS)
 
-$(CHAR_LIBS) &: $(CHAR_SRC) $(CHAR_MODELS)
+# one corner: the Liberty corner's tables plus the constraints of every corner it covers
+$(BUILD)/lib/$(LIB)__%.lib: $(CHAR_SRC) $(CHAR_MODELS)
 	@mkdir -p $(BUILD)/lib $(BUILD)/char
-	@echo "char: $(CHAR_CORNERS) in parallel (logs build/char/<corner>.log)"
-	@for c in $(CHAR_CORNERS); do \
-	   tclsh char/char.tcl -corner $$c -out $(BUILD)/lib/$(LIB)__$$c.lib > $(BUILD)/char/$$c.log 2>&1 & pids="$$pids $$!"; \
-	 done; s=0; for p in $$pids; do wait $$p || s=1; done; \
-	 for c in $(CHAR_CORNERS); do tail -n 2 $(BUILD)/char/$$c.log; done; \
-	 if [ $$s -ne 0 ]; then for c in $(CHAR_CORNERS); do grep -h 'error' $(BUILD)/char/$$c.log; done; exit 1; fi
+	@echo "char $*: running (log $(BUILD)/char/$*.log)"
+	@tclsh char/char.tcl -corner $* -cell $(CELL) -lib $(LIB) -corners $(CORNER_TABLE) -models $(BUILD)/models \
+	   -netlist $(CHAR_PEX) -lef $(CHAR_LEF) -out $@ -work $(BUILD)/char/$* > $(BUILD)/char/$*.log 2>&1 \
+	   || { tail -n 5 $(BUILD)/char/$*.log; exit 1; }
+	@grep -E '^(drive:|  smallest margin|runtime)' $(BUILD)/char/$*.report | sed 's/^/char $*: /'
 
 lib-commit: $(CHAR_LIBS)
 	cp $(CHAR_LIBS) views/
