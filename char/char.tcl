@@ -946,7 +946,8 @@ if {[dict size $S2] > 0} {
     set S2 [run_searches search_other $S2]
     tables_from [dict merge $S1 $S2]
 }
-say "  other load end: [dict size $S2] of the points needed their own search, [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+set NCHECK [expr {[llength $COVERED] * 2 * [llength $CSLEWS] * ([llength $CSLEWS] * 2 + 1)}]
+say "  other load end: $NCHECK points checked, [dict size $S2] needed their own search, [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 
 # min pulse width per WL slew: MPW_MARGIN x the shortest writing pulse of the worst covered corner
 foreach sw $CSLEWS {
@@ -956,6 +957,8 @@ foreach sw $CSLEWS {
 }
 
 # ---------------------------------------------------------------- Liberty
+# the Liberty describes its own corner (the searches left the last covered corner current)
+use_corner $corner
 proc f10 {v} { return [format %.10f $v] }
 proc qlist {l} { set o {}; foreach v $l { lappend o [f10 $v] }; return "\"[join $o {, }]\"" }
 proc table {ind name tmpl idx1 idx2 rows} {
@@ -1217,6 +1220,7 @@ foreach kind {setup hold} {
         lappend sum "${kind}_falling ${dir}_constraint at 0.1/0.1: [format %.4f [interp $CSLEWS $CSLEWS $rows 0.1 0.1]]; at 0.01/0.01: [format %.4f [lindex $rows 0 0]] (per corner: [join $per {, }])"
     }
 }
+lappend sum "constraints found at the load where each is worst (setup and pulse at [format %.4f $CDRIVE], hold at $CMIN pF); checked at the other end: $NCHECK points, [dict size $S2] failed there and were searched there too"
 lappend sum "setup references (both outputs at their rails after BL's 50 %, WL held high), slew 0.01, loads $CMIN / $CDRIVE pF:"
 foreach cn $COVERED {
     set v {}

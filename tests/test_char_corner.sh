@@ -1,19 +1,40 @@
 #!/usr/bin/env bash
-# Gate: char/char.tcl refuses a corner it does not know, with a clear error, before simulating.
-# Cases: the two signed-off corners must be accepted (-check); near misses (tt_025C_1v8,
-# TT_025C_1V80, ss_100C_1v6), another kit corner (ff_n40C_1v95) and none at all must be refused.
+# Gate: char/char.tcl takes its corners from the project's corner table (spec/corners.tcl) and the cell
+# from -cell, and refuses bad input with a clear error (exit 2) before simulating.
+# Cases that must be accepted (-check): the three Liberty corners of the table.
+# Cases that must be refused: near misses (tt_025C_1v8, TT_025C_1V80, ss_100C_1v6, ff_n40C_1v9), a
+# simulation-only corner (sf_025C_1v80: the tt Liberty covers it), no corner, no cell, a cell name without
+# a drive, an unknown option, and a corner table whose row is covered by a corner that has no Liberty
+# (tests/cases/char/corners_bad.tcl).
 set -u
 cd "$(dirname "$0")/.."
 name=test_char_corner
 fail() { echo "FAIL $name: $1"; exit 1; }
-for c in tt_025C_1v80 ss_100C_1v60; do
-  out=$(tclsh char/char.tcl -corner $c -check 2>&1) || fail "known corner $c refused: $out"
+known="tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"
+ch() { tclsh char/char.tcl "$@" -check 2>&1; }
+for c in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
+  out=$(ch -corner $c -cell cfglat_1) || fail "known corner $c refused: $out"
 done
-for c in tt_025C_1v8 TT_025C_1V80 ss_100C_1v6 ff_n40C_1v95; do
-  out=$(tclsh char/char.tcl -corner $c -check 2>&1); rc=$?
-  [ $rc -eq 2 ] || fail "corner $c: exit $rc, want 2"
-  echo "$out" | grep -q "unknown corner '$c'; known corners: tt_025C_1v80, ss_100C_1v60" || fail "corner $c: unclear error: $out"
+out=$(ch -corner tt_025C_1v80 -cell cfglat_1)
+echo "$out" | grep -q "covers tt_025C_1v80, sf_025C_1v80, fs_025C_1v80;" || fail "tt does not cover sf and fs: $out"
+out=$(ch -corner ss_100C_1v60 -cell cfglat_1)
+echo "$out" | grep -q "covers ss_100C_1v60, ss_n40C_1v60;" || fail "ss 100 C does not cover ss -40 C: $out"
+# refuse <grep pattern> <args...>
+refuse() {
+  local want=$1; shift
+  out=$(ch "$@"); rc=$?
+  [ $rc -eq 2 ] || fail "'$*': exit $rc, want 2 ($out)"
+  echo "$out" | grep -qF -- "$want" || fail "'$*': unclear error: $out"
+  echo "caught '$*': $(echo "$out" | head -1)"
+}
+for c in tt_025C_1v8 TT_025C_1V80 ss_100C_1v6 ff_n40C_1v9; do
+  refuse "unknown corner '$c'; known corners: $known" -corner $c -cell cfglat_1
 done
-out=$(tclsh char/char.tcl 2>&1); rc=$?
-[ $rc -eq 2 ] && echo "$out" | grep -q 'corner is required' || fail "no corner: exit $rc: $out"
+refuse "corner 'sf_025C_1v80' is simulation-only: the tt_025C_1v80 Liberty covers it" -corner sf_025C_1v80 -cell cfglat_1
+refuse "corner is required; known corners: $known" -cell cfglat_1
+refuse "-cell is required" -corner tt_025C_1v80
+refuse "cell name 'cfglat' is not <base>_<drive>" -corner tt_025C_1v80 -cell cfglat
+refuse "unknown argument '-temp'" -corner tt_025C_1v80 -cell cfglat_1 -temp 25
+refuse "row ss_n40C_1v60 is covered by 'ss_n40C_1v60x', which is not a Liberty corner" \
+  -corner tt_025C_1v80 -cell cfglat_1 -corners tests/cases/char/corners_bad.tcl
 echo "PASS $name"

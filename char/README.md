@@ -1,44 +1,96 @@
 # char: ngspice models and Liberty characterisation
 
-- Models: `make models` writes `build/models/tt.spice` and `build/models/ss.spice` (the `tt`/`ss` sections of
-  `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, every include inlined); in a deck use
-  `.include build/models/tt.spice` (loads in ~0.2 s instead of ~4 s for `.lib ... tt`) and set the temperature yourself.
-  Do NOT `set ngbehavior=hsa` (.spiceinit): with it ngspice 45 fails on special_pfet_01v8_hvt ("could not find a valid
-  modelname"); `set ng_nomodcheck` is fine.
+- Models: `make models` writes `build/models/<section>.spice` for every model section of the corner table
+  (`MODEL_SECTIONS` of `mk/corners.mk`: tt ss ff sf fs), each the section of
+  `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` with every include inlined (`flatten_models.tcl`); in a deck
+  use `.include build/models/tt.spice` (loads in ~0.2 s instead of ~4 s for `.lib ... tt`) and set the temperature
+  yourself. Do NOT `set ngbehavior=hsa` (.spiceinit): with it ngspice 45 fails on special_pfet_01v8_hvt ("could not
+  find a valid modelname"); `set ng_nomodcheck` is fine.
 
 ## Liberty
 
-`make lib` runs `char/char.tcl` for tt_025C_1v80 and ss_100C_1v60 as two parallel processes (one ngspice thread each,
-about 1.5 min together) and writes `build/lib/sky130_mz_ef__<corner>.lib`, a summary `build/char/<corner>.report`
-(key figures at 0.1 ns / 5 fF) and decks, outputs and `char.log` under `build/char/<corner>/`.
-`make libcheck` (indep/libcheck.tcl) compares the regenerated files with `views/`;
+Corners come from the project's one corner table, `spec/corners.tcl`: a row whose `liberty` is its own name is a
+Liberty corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); the other rows are corners that Liberty *covers*
+(tt covers sf_025C_1v80 and fs_025C_1v80, ss 100 C covers ss_n40C_1v60). `make lib` builds one target per Liberty
+corner (`build/lib/sky130_mz_ef__<corner>.lib`), so `make -j2 lib` runs corners in parallel, one ngspice thread
+each. Each writes a summary `build/char/<corner>.report`, a log `build/char/<corner>.log`, and decks and outputs
+under `build/char/<corner>/`. `make libcheck` (indep/libcheck.tcl) compares the regenerated files with `views/`;
 `make lib-commit` copies them to `views/`.
 
+Runtime on one core (this machine, 2 corners at a time): tt 224 s (3 covered corners), ss 159 s (2), ff 82 s (1);
+`make -j2 lib` 4 min wall.
+
 ```
-tclsh char/char.tcl -corner tt_025C_1v80 [-netlist F] [-lef F] [-out F] [-work D] [-check]
+tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-corners spec/corners.tcl]
+                    [-models build/models] [-netlist F] [-lef F] [-out F] [-work D] [-check]
 ```
 
-Netlist: `build/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice` when present (written by `make layout`), else the hand
-schematic; ports are connected by name. Area from the LEF SIZE when present (else 2.88 x 3.33). An unknown corner exits 2
-with the list of known ones. The run is deterministic (fixed windows from a probe simulation, fixed bisection count).
+The cell comes from `-cell` (the Makefile's `CELL`); the subckt is `<lib>__<cell>`. Netlist: the extracted
+`build/<cell>/<lib>__<cell>.pex.spice` (the Makefile passes it), ports connected by name; area from the LEF SIZE.
+Refused with exit 2 and the list of Liberty corners: an unknown corner, a simulation-only corner, no `-cell`, a cell
+name without a drive, an unknown option, a corner table whose rows name a covering corner that has no Liberty
+(`tests/test_char_corner.sh`). The run is deterministic (fixed windows from probe simulations, fixed bisection count).
 
-Method (stated again in each Liberty's header comment):
-- kit conventions (hd): delay 50 %, slew 20-80 %, derate 1.0 (table slew s = ramp of s/0.6), units ns/pF/V/mA/kohm/nW;
-  tables 7x7, slews 0.01..1.5 ns, loads 0.0005..0.1 pF (geometric); the unmeasured output carries 0.0005 pF.
-- one deck per arc family, a `.control` loop of `alter` + `tran` + `meas` + `echo`; gear, gmin 1e-15, step
-  min(tend/1000, 5 ps). Windows: input ramp + 0.2 ns + 7 x the slowest 20-80 % transition (probe at 0.5 fF and 0.1 pF);
-  every window must end with both outputs within 2 % of the rails, else the run stops.
+## Method (stated again in each Liberty's header comment)
+
+- Kit conventions (hd): delay 50 %, slew 20-80 %, derate 1.0 (table slew s = ramp of s/0.6), units
+  ns/pF/V/mA/kohm/nW; tables 7x7, slews 0.01..1.5 ns, loads 0.0005..0.1 pF (geometric).
+- **Both outputs loaded**: every arc is simulated with the index_2 load on Q *and* on Q_N (the outputs are the two
+  storage nodes: one output's load slows the other's edges). A design loading one output only is faster than the
+  tables. One simulation gives both outputs' arcs of an event.
+- One deck per family and corner, a `.control` loop of `alter` + `tran` + `meas` + `echo`; gear, gmin 1e-15, step
+  min(tend/1000, 5 ps). Windows: input ramp + 0.2 ns + 7 x the slowest 20-80 % transition T(C) (linear between
+  probes at 0.5 fF and 0.1 pF, at each corner); every arc window must end with both outputs within 2 % of the rails.
 - BL->Q/Q_N combinational (WL = 1); WL->Q/Q_N rising_edge (a rising WL writing the opposite value).
-- internal power: E(VPWR) - sum C V^2/2 of the switching outputs per event, split between Q and Q_N by superposition.
+- internal power: each output's arc carries half of E(VPWR) - 2 C V^2/2 of its event.
 - input capacitance: charge in 20-80 % of the ramp / (0.6 VDD) on edges that switch no output (WL = 0 for BL; WL edges
   with BL equal to the stored bit); worst over states and slews. Input internal power: E(VPWR) on those edges.
-- setup_falling / hold_falling / min_pulse_width (WL high): bisection, 15 steps (brackets <= 0.4 ps), loads 5 fF.
-  Setup passes when Q crosses 50 % of the new value within d0 + 10 % |d0| of BL's 50 % point (d0: the same edge with
-  WL held high) and the new state holds. Hold passes when Q and Q_N stay within 10 % of VDD of the captured state.
-  Min pulse width: the shortest pulse that writes both values (outputs within 10 % of the rails after the settle window)
-  x 1.10, at least the WL ramp s/0.6; if a pulse that just reaches VDD already writes, the ramp time itself (kit style).
+- **Output drive**: `max_capacitance` (on each output) = the largest load at which the slowest output transition of
+  the Liberty's own tables (comb and write arcs, both outputs, both edges, any input slew, linear in load as STA
+  interpolates) stays <= 1.5 ns (the largest table slew and the inputs' max_transition, as the kit's hd cells do),
+  rounded down to 0.1 fF; `max_transition` = that slowest transition. Then setup, hold and min_pulse_width below are
+  found with that load on both outputs (and with 0.5 fF), at every corner the Liberty covers.
 - leakage: one operating point with one instance per steady state (6, `.nodeset` picks the stored bit), power from
   VPWR, VPB, BL and WL; cell_leakage_power = mean.
 
+### Constraint and pulse-width criteria (for an independent bench to implement its own)
+
+All at the smallest and the largest allowed load (0.5 fF and max_capacitance, the *same* load on Q and Q_N), at the
+Liberty corner and every corner it covers, for both directions ("rise" = BL rises / a 1 is written), WL slews and BL
+slews of 0.01, 0.5, 1.5 ns (ramps s/0.6, times between 50 % points); the Liberty takes the worst. An output is *at its
+rail* when within 10 % of VDD of it. Bisection, 12 steps (final brackets <= 2 ps); the reported value is the
+smallest passing one.
+
+- **setup_falling** (BL against WL falling), x = BL's 50 % point before WL's falling 50 % point, BL going from the old
+  to the new value with WL high and the old value stored. Reference ts0: the same BL edge with WL held high; ts0 =
+  time from BL's 50 % point until both Q and Q_N are at their new rails for good (the later of the two outputs'
+  last entries into their rail bands). Passes when (a) with WL falling, both outputs are at their new rails no later
+  than 1.10 x ts0 after BL's 50 % point (a 10 % push-out of the completed write, not of Q's 50 % crossing), and
+  (b) they are still there at the end of a settle window after WL has closed: max(2 ns, 0.3 ns + 4 T(C)) after the
+  later of WL's fall and BL's 50 % point + 1.1 ts0. Why not the old criterion (Q crosses 50 % within 1.1 d0): with
+  the pass device open, Q follows BL and crosses 50 % in time, then the loop snaps back when WL closes; the old tt and
+  ss setup of BL falling (0.1285 / 0.2796 ns at 0.01/0.01, 5 fF) lose the 0 (`tests/test_char_setup.sh`).
+- **hold_falling**, x = BL's 50 % point after WL's falling 50 % point, BL moving away from the captured value. Passes
+  when Q and Q_N never leave their rail bands (glitch < 10 % of VDD) and are at their rails at the end of the settle
+  window after the later of the two edges.
+- **min_pulse_width** (WL high): BL already at the new value, a WL pulse of 50 %-50 % width x with ramps of the table
+  slew; a pulse shorter than its ramp time is a triangle peaking below VDD (no floor at the ramp time). Writes when
+  both outputs are at their new rails at the end of the settle window after the pulse. min_pulse_width =
+  1.25 x the shortest writing pulse, worst of both directions, both loads and every covered corner, per WL slew
+  (target >= 1.20 x at every slew point of every covered corner; 5 % is left for a bench's own settle criterion).
+  The report lists the shortest writing pulse and the margin per corner and slew.
+- Loads: setup and pulse width are searched at max_capacitance, hold at 0.5 fF (where each is worst); every value is
+  then simulated at the other load end, and a point that fails there is searched there too (none did).
+
 Tests: `tests/test_char_models.sh`, `test_char_corner.sh`, `test_char_sta_reads.sh` (OpenSTA reads each Liberty cleanly
-and `tablecheck.tcl` finds every table the shape of its indices).
+and `tablecheck.tcl` finds every table the shape of its indices), `test_char_setup.sh` (own bench: the Liberty's
+setup stores, the old proxy point does not), `test_char_dontuse.sh` (Yosys maps no latch onto the cell; OpenROAD keeps
+the dont_use instance and buffers a bit past max_capacitance).
+
+## dont_use
+
+Each Liberty marks the cell `dont_use : true`: it is a configuration latch written by a frame controller, not a
+general-purpose latch. Yosys' `dfflibmap` honours it (with only our Liberty a behavioural latch is left unmapped, "D
+latches are not supported"; without `dont_use` it maps onto our cell). The block flow instantiates the cell in a
+structural netlist (`SYNTH_NETLIST_FILES`, no Yosys): OpenROAD links it, reports it dont_use, and `repair_design`
+neither removes nor swaps it; it buffers a net past the cell's `max_capacitance`. No flow setting is needed.
