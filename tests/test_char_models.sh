@@ -1,13 +1,16 @@
 #!/usr/bin/env bash
 # Gate: the flattened model include (char/flatten_models.tcl) loads in ngspice and defines the four
-# devices the cell and its extraction use. Cases: the intact tt/ss includes must PASS; a section
+# devices the cell and its extraction use. Cases: the intact include of every model section of the corner
+# table (spec/corners.tcl: tt ss ff sf fs) must PASS; a section
 # that does not exist must be refused; a flattened include with special_pfet_01v8_hvt cut out must FAIL.
 set -u
 cd "$(dirname "$0")/.."
 name=test_char_models
 W=build/char/tests/models; rm -rf "$W"; mkdir -p "$W"
 fail() { echo "FAIL $name: $1"; exit 1; }
-tclsh char/flatten_models.tcl "$W" tt ss > "$W/flatten.log" 2>&1 || fail "flatten failed: $(tail -1 $W/flatten.log)"
+secs=$(awk '/^ *[a-z]+_[n0-9]+C_[0-9]v[0-9]+ *\{/ { for (i=2;i<NF;i++) if ($i ~ /^\{?section$/) print $(i+1) }' spec/corners.tcl | sort -u | tr '\n' ' ')
+[ -n "$secs" ] || fail "no model sections in spec/corners.tcl"
+tclsh char/flatten_models.tcl "$W" $secs > "$W/flatten.log" 2>&1 || fail "flatten failed: $(tail -1 $W/flatten.log)"
 printf 'set ng_nomodcheck\nset num_threads=1\n' > "$W/.spiceinit"
 
 # check MODELFILE: 0 when an operating point with the four devices runs and every device conducts
@@ -39,10 +42,10 @@ DECK
   # every device must carry more than 1 uA
   echo "$res" | awk '{for(i=2;i<=5;i++){v=$i<0?-$i:$i; if(v<1e-6) exit 1}}'
 }
-for c in tt ss; do check "$W/$c.spice" || fail "$c include: a device did not load or conduct"; done
+for c in $secs; do check "$W/$c.spice" || fail "$c include: a device did not load or conduct"; done
 if tclsh char/flatten_models.tcl "$W" xx > "$W/xx.log" 2>&1; then fail "section xx was accepted"; fi
 grep -q 'section xx not found' "$W/xx.log" || fail "section xx: no clear error ($(tail -1 $W/xx.log))"
 # damaged: drop the special_pfet_01v8_hvt subckt from a copy
 awk '/^\.subckt +sky130_fd_pr__special_pfet_01v8_hvt /{skip=1} !skip{print} skip&&/^\.ends/{skip=0}' "$W/tt.spice" > "$W/cut.spice"
 if check "$W/cut.spice"; then fail "include without special_pfet_01v8_hvt passed"; fi
-echo "PASS $name"
+echo "PASS $name (sections $secs)"
