@@ -23,13 +23,13 @@ module sky130_mz_ef__cfglat_1 (BL, WL, Q, Q_N, VPWR, VGND, VPB, VNB);
   assign Q   = bit_q;
   assign Q_N = ~bit_q;
   specify
-    $setuphold(negedge WL, posedge BL, 0.227, 0.006);
-    $setuphold(negedge WL, negedge BL, 0.227, -0.047);
-    (BL => Q) = (0.131, 0.095);
-    (posedge WL => (Q +: BL)) = (0.141, 0.089);
-    (BL -=> Q_N) = (0.245, 0.110);
-    (posedge WL => (Q_N -: BL)) = (0.235, 0.113);
-    $width(posedge WL, 0.285);
+    $setuphold(negedge WL, posedge BL, 1.604, 0.049);
+    $setuphold(negedge WL, negedge BL, 1.525, 0.012);
+    (BL => Q) = (0.183, 0.095);
+    (posedge WL => (Q +: BL)) = (0.189, 0.089);
+    (BL -=> Q_N) = (0.291, 0.111);
+    (posedge WL => (Q_N -: BL)) = (0.284, 0.115);
+    $width(posedge WL, 1.647);
   endspecify
 endmodule
 `endcelldefine
