@@ -38,7 +38,8 @@ No clock pin. 6 sites of sky130_fd_sc_hs's `unit` site: 2.88 x 3.33 um = 9.59 um
   ratio: an nfet pulling down against an hvt pfet (several times weaker per um, KIT-NOTES) in both directions.
   The write-fight study (writefight.rpt) proves it at tt and ss on the extracted netlist.
 * Outputs are the storage nodes, unbuffered: a configuration bit drives static loads (mux selects), and buffers would
-  cost 4 devices. The hvt pull-up makes Q's rise slow under load; the Liberty gives the real figures and the limits.
+  cost 4 devices. The hvt pull-up makes Q's rise slow under load; the Liberty gives the real figures and the limits
+  (below).
 * Leakage: no lvt devices (the hs cells' nfets are lvt), hvt pull-ups: a small fraction of hs dlxtp_1's.
 
 ## Layout (layout.tcl)
@@ -47,3 +48,40 @@ One nfet diffusion `[BL] XNA(WL) [Q] XN1(Q_N) [VGND] XN2(Q) [Q_N] XNB(BL) [x] XN
 `[Q] XP1(Q_N) [VPWR] XP2(Q) [Q_N]`. BL reaches XNB's gate in poly under the nfet strip, WL reaches XNC's gate in poly over
 the pfet strip; no met1 inside the cell but the rails, so the router has every met1 track over the cell. Pins are li1
 straps over 4-7 met1 tracks, each touching an li1 track (x = 0.24 + 0.48k).
+
+## Liberty: loads, drive, constraints (char/README.md has the method)
+
+Liberty corners tt_025C_1v80 (covers sf and fs at 25 C 1.8 V), ss_100C_1v60 (covers ss -40 C), ff_n40C_1v95.
+
+* **Both outputs loaded.** Q and Q_N are the two storage nodes: a load on one slows the other's edges. Every arc is
+  characterised with the index_2 load on Q *and* on Q_N (the same load on both, as when the bit drives a
+  transmission-gate select pair); a design that loads one output only is faster than the tables, never slower.
+  At 0.1 ns input slew, old (other output 0.5 fF) -> new (both loaded):
+
+  | arc | tt 5 fF | tt 20 fF | ss 5 fF | ss 20 fF |
+  |---|---|---|---|---|
+  | BL->Q rise | 0.131 -> 0.183 (x1.41) | 0.235 -> 0.452 (x1.92) | 0.275 -> 0.419 (x1.52) | 0.516 -> 1.119 (x2.17) |
+  | BL->Q fall | 0.095 -> 0.095 | 0.187 -> 0.187 | 0.153 -> 0.152 | 0.348 -> 0.347 |
+  | WL->Q rise | 0.141 -> 0.189 (x1.33) | 0.258 -> 0.457 (x1.77) | 0.290 -> 0.429 (x1.48) | 0.547 -> 1.128 (x2.06) |
+  | WL->Q fall | 0.089 -> 0.089 | 0.180 -> 0.180 | 0.150 -> 0.149 | 0.344 -> 0.343 |
+
+  (ns; falls do not change: the falling node is pulled down by an nfet, the slow part is the other node's hvt rise.)
+* **Drive.** max_capacitance (on each output, both loaded) is the load where the slowest output transition reaches
+  1.5 ns (kit convention; max_transition states the value): tt 0.0454 pF, ss 0.0215 pF, ff 0.0750 pF. In hs mux
+  select pins (mux2_1 S = 5.14 fF, mux4_1 S0 = 8.11 fF, S1 = 5.14 fF in the hs tt Liberty; wire not counted) one bit
+  drives 8 mux2 S pins at tt, 4 at ss, 14 at ff. The kit's dlxtp_1: hs 0.150 pF (29 mux2 S pins, tt; the platform
+  has no ss hs Liberty), hd 0.160 / 0.101 / 0.213 pF at tt / ss / ff (31 / 19 / 41 pins). A bit with more load is
+  buffered by the flow (repair_design honours max_capacitance: tests/test_char_dontuse.sh); in a tile where 78 of 616
+  bits drive 4-5 mux select pins (~41 fF), those bits are past the ss limit.
+* **Write and hold at that load.** min_pulse_width (WL high) is 1.25 x the shortest writing pulse of the worst covered
+  corner at max_capacitance on both outputs (tt table 1.543 / 2.109 / 3.466 ns at WL slews 0.01 / 0.5 / 1.5 ns,
+  decided by fs; ss 1.001 / 1.582 / 2.919 ns; ff 0.902 / 1.278 / 2.015 ns): >= 25 % over the shortest writing pulse at
+  every slew of every covered corner (build/char/<corner>.report lists them). setup_falling is the time BL must lead
+  WL's fall for the write to complete within 10 % of its WL-open time (tt 1.44 / 1.53 ns writing 0 / 1 at the
+  smallest slews, decided by fs at 45 fF; ss 1.02 / 1.00 ns); hold_falling at the smallest slews <= 4 ps (up to
+  0.69 ns with a 1.5 ns BL slew, whose 50 % point comes late). Setup and pulse width grow
+  with the allowed load (about 30 ps per fF at fs); a tighter max_capacitance would shrink both.
+  Before (5 fF only, 50 %-crossing setup): tt setup 0.129 / 0.136 ns (the 0 was not stored there), min_pulse_width
+  0.162 ns at 0.01 ns slew; ss 0.280 / 0.298 ns, 0.346 ns.
+* **dont_use.** The Liberty marks the cell `dont_use : true`: synthesis never maps a general-purpose latch onto it;
+  designs instantiate it structurally (the block's SYNTH_NETLIST_FILES), which OpenROAD accepts.
