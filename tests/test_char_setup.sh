@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Gate: the Liberty's setup_falling stores the intended value (issue 6: the 50 %-crossing proxy put the
 # setup of BL falling on the failure point). Its own bench (tests/cases/char/setup_tb.sp, no code of
-# char/ or indep/) simulates the extracted cell at tt and ss, smallest slews (0.01 ns), BL changing
-# x before WL falls; stored = Q and Q_N within 10 % of VDD of their rails 10 ns and 20 ns after WL's fall.
-#   inside (must store):  x = the Liberty's setup (fall and rise constraint), with 5 fF and with the
-#                         Liberty's max_capacitance on Q and on Q_N
-#   past (must NOT store): x = the old proxy's fall setup (tests/cases/char/setup.cases), 5 fF
-# Runtime: 10 ngspice runs, about 15 s.
+# char/ or indep/) simulates the extracted cell at the corners of tests/cases/char/setup.cases (tt, ss and
+# the corners their Liberty covers, from spec/corners.tcl), smallest slews (0.01 ns), BL changing x before
+# WL falls; stored = Q and Q_N within 10 % of VDD of their rails 10 ns and 20 ns after WL's fall.
+#   inside (must store):  x = the covering Liberty's setup (fall and rise constraint), with its
+#                         max_capacitance on Q and on Q_N, and (Liberty corners) with 5 fF
+#   past (must NOT store): x = the old proxy's fall setup at tt and ss, 5 fF
+# Runtime: 16 ngspice runs, about 20 s.
 set -u
 cd "$(dirname "$0")/.."
 name=test_char_setup
@@ -47,20 +48,25 @@ run() {
 }
 
 n=0
-while read -r corner sec temp vdd old; do
+while read -r corner old; do
   case "$corner" in ''|\#*) continue;; esac
-  lib=views/${LIB}__$corner.lib
+  read -r sec temp vdd cover < <(awk -v c="$corner" '$1 == c { for (i = 2; i < NF; i++) { k = $i; v = $(i+1); gsub(/[{}]/, "", k);
+    gsub(/[{}]/, "", v); r[k] = v } print r["section"], r["temp"], r["vdd"], r["liberty"]; exit }' spec/corners.tcl)
+  [ -n "${cover:-}" ] || fail "corner $corner is not in spec/corners.tcl"
+  lib=views/${LIB}__$cover.lib
   [ -f "$lib" ] || fail "$lib missing"
   sf=$(libval "$lib" setup_falling fall_constraint); sr=$(libval "$lib" setup_falling rise_constraint); cm=$(maxcap "$lib")
   [ -n "$sf" ] && [ -n "$sr" ] && [ -n "$cm" ] || fail "$lib: no setup_falling tables or max_capacitance of Q"
-  for c in 0.005 $cm; do
+  loads=$cm; [ "$old" = - ] || loads="0.005 $cm"
+  for c in $loads; do
     for dr in "fall $sf" "rise $sr"; do
       set -- $dr
       r=$(run "$corner.lib.$1.$c" $sec $temp $vdd $2 $1 $c)
-      [ "$r" = stored ] || fail "$corner: writing $([ $1 = fall ] && echo 0 || echo 1) with BL $2 ns before WL falls (Liberty setup), $c pF: $r"
-      echo "ok $corner: Liberty setup $2 ns (BL $1), $c pF on Q and Q_N: stored"; n=$((n+1))
+      [ "$r" = stored ] || fail "$corner: writing $([ $1 = fall ] && echo 0 || echo 1) with BL $2 ns before WL falls ($cover setup), $c pF: $r"
+      echo "ok $corner: $cover setup $2 ns (BL $1), $c pF on Q and Q_N: stored"; n=$((n+1))
     done
   done
+  [ "$old" = - ] && continue
   r=$(run "$corner.old" $sec $temp $vdd $old fall 0.005)
   case "$r" in lost*) echo "caught $corner old proxy point $old ns (BL fall), 0.005 pF: $r";;
                *) fail "$corner: the old proxy's setup $old ns stored ($r): the bench cannot tell a failing setup";; esac
