@@ -17,8 +17,8 @@ each. Each writes a summary `build/char/<corner>.report`, a log `build/char/<cor
 under `build/char/<corner>/`. `make libcheck` (indep/libcheck.tcl) compares the regenerated files with `views/`;
 `make lib-commit` copies them to `views/`.
 
-Runtime on one core (this machine, 2 corners at a time): tt 224 s (3 covered corners), ss 159 s (2), ff 82 s (1);
-`make -j2 lib` 4 min wall.
+Runtime on one core (this machine, 2 corners at a time): tt 186 s (3 covered corners), ss 130 s (2), ff 66 s (1);
+`make -j2 lib` 3 min 17 s wall (sequential `make all`: about 6.5 min).
 
 ```
 tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-corners spec/corners.tcl]
