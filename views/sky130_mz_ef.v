@@ -24,8 +24,8 @@ module sky130_mz_ef__cfglat_1 (BL, WL, Q, Q_N, VPWR, VGND, VPB, VNB);
   assign Q_N = ~bit_q;
   specify
     $setuphold(negedge WL, posedge BL, 1.604, 0.049);
-    $setuphold(negedge WL, negedge BL, 1.525, 0.012);
-    (BL => Q) = (0.183, 0.095);
+    $setuphold(negedge WL, negedge BL, 1.524, 0.013);
+    (BL +=> Q) = (0.183, 0.095);
     (posedge WL => (Q +: BL)) = (0.189, 0.089);
     (BL -=> Q_N) = (0.291, 0.111);
     (posedge WL => (Q_N -: BL)) = (0.284, 0.115);

@@ -10,7 +10,7 @@ Kit figures cross-checked against shared/peers/peer_table.md and constraints.csv
 | area um^2 (sites of 0.48 x 3.33) | 9.5904 (6) | 15.0144 | 25.5744 |
 | BL/D -> Q rise / fall ps | 183.4 / 94.6 | 352.1 / 257.1 | 249.4 / 211.0 |
 | WL/GATE -> Q rise / fall ps | 188.8 / 88.5 | 337.0 / 295.3 | 210.9 / 221.3 |
-| setup (data vs enable falling) rise / fall ps | 1604.3 / 1524.9 | 194.2 / 34.7 | 177.4 / 80.1 |
+| setup (data vs enable falling) rise / fall ps | 1604.3 / 1524.4 | 194.2 / 34.7 | 177.4 / 80.1 |
 | pins signal / total | 4 / 8 | 3 / 7 | 3 / 7 |
 | leakage nW (cell_leakage_power) | 0.0042 | 0.0079 | 0.5354 |
 
