@@ -1,15 +1,18 @@
 # mk/block.mk: the routed test block mz_cfg4x4 (tests/cases/mz_cfg4x4.v, 16 x our cell) through
 # OpenROAD-flow-scripts on sky130hs, and its sign-off steps. Scripts in flow/block/, values in spec/block.spec.
 #   make block      ORFS flow in build/block/ (2 cores, fixed seed), then gates: last DRT-0199 count = 0,
-#                   only our cells + hs tap/fill in the block, STA at tt (nominal RC) and ss (max RC)
-#                   -> build/block/block.rpt, sta.rpt
+#                   only our cells + hs tap/fill in the block, STA (setup and hold) at every corner of
+#                   spec/block.spec (tt nominal RC, ss max RC, ff min RC) -> build/block/block.rpt, sta.rpt
 #   make block-drc  merged 6_final.gds: routing on the kit layers, pins x/16 copied to x/20, kit KLayout deck
 #                   (feol beol offgrid floating_met) and Magic drc(full) -> build/block/drc.rpt
 #   make block-lvs  Magic extracts 6_final.gds; netgen compares it with write_verilog -include_pwr_gnd
 #                   (tap/fill removed) + the cell's hand schematic -> build/block/lvs.rpt
 #   make pinaccess  pin_access on the placed block: access points per pin of our cell -> build/block/pinaccess.rpt
-#   make block-anchor  the spec's corner RC against the platform's setRC.tcl (nom) and the PDK derivation
-#                   (max/min, flow/block/corner_rc.tcl), Liberty/interconnect pairing -> build/block/rc_anchor.rpt
+#   make block-anchor  the spec's corners = the Liberty corners of spec/corners.tcl; its corner RC against the
+#                   platform's setRC.tcl (nom) and the PDK derivation (max/min, flow/block/corner_rc.tcl),
+#                   Liberty/interconnect pairing -> build/block/rc_anchor.rpt (run before every ORFS run)
+# Corners: each corner of spec/block.spec uses its committed Liberty views/$(LIB)__<corner_lib>.lib, no fallback
+# (a missing one stops with what to do); for a trial name another: make block BLK_LIB_ff=PATH.
 # Sweep (later): make block FLOW_VARIANT=u60 CORE_UTILIZATION=60 PLACE_DENSITY=0.7 (reports in build/block/u60/).
 
 BLK          := $(BUILD)/block
@@ -22,8 +25,11 @@ BLK_LOGS      = $(BLK)/logs/sky130hs/$(BLK_DESIGN)/$(FLOW_VARIANT)
 # views of our cell: layout outputs of `make layout`, Liberty as committed (else the regenerated copy)
 BLK_GDS    ?= $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 BLK_LEF    ?= $(BUILD)/$(CELL)/$(LIB)__$(CELL).lef
-BLK_LIB_TT ?= $(firstword $(wildcard views/$(LIB)__tt_025C_1v80.lib) $(BUILD)/lib/$(LIB)__tt_025C_1v80.lib)
-BLK_LIB_SS ?= $(firstword $(wildcard views/$(LIB)__ss_100C_1v60.lib) $(BUILD)/lib/$(LIB)__ss_100C_1v60.lib)
+# corners of the block: "<corner>=<Liberty corner>" per corner of spec/block.spec; BLK_LIB_<corner> its Liberty
+BLK_CORNER_LIBS := $(shell tclsh flow/block/spec_corners.tcl spec/block.spec)
+BLK_CORNERS     := $(foreach p,$(BLK_CORNER_LIBS),$(firstword $(subst =, ,$(p))))
+$(foreach p,$(BLK_CORNER_LIBS),$(eval BLK_LIB_$(firstword $(subst =, ,$(p))) ?= views/$(LIB)__$(lastword $(subst =, ,$(p))).lib))
+BLK_LIBS        := $(foreach c,$(BLK_CORNERS),$(BLK_LIB_$(c)))
 BLK_SPICE  ?= cells/$(CELL)/$(LIB)__$(CELL).spice
 # kit cells allowed in the block: physical only (no timing arcs), see flow/block/config.mk
 BLK_KIT_CELLS := sky130_fd_sc_hs__tapvpwrvgnd_1 sky130_fd_sc_hs__fill_*
@@ -42,7 +48,7 @@ BLK_ENV  = env -u OMP_THREAD_LIMIT -u OMP_NUM_THREADS
 BLK_ORFS = $(BLK_ENV) $(MAKE) --no-print-directory -C $(BLK) -f $(FLOW_HOME)/Makefile \
   DESIGN_CONFIG=$(REPO)/flow/block/config.mk WORK_HOME=. FLOW_VARIANT=$(FLOW_VARIANT) NUM_CORES=2 \
   MZ_ROOT=$(REPO) MZ_BLOCK=$(REPO)/$(BLK) MZ_CELL_LEF=$(abspath $(BLK_LEF)) MZ_CELL_GDS=$(abspath $(BLK_GDS)) \
-  MZ_LIB_TT=$(abspath $(BLK_LIB_TT)) MZ_LIB_SS=$(abspath $(BLK_LIB_SS)) \
+  MZ_CORNERS='$(BLK_CORNERS)' $(foreach c,$(BLK_CORNERS),MZ_LIB_$(c)=$(abspath $(BLK_LIB_$(c)))) \
   KLAYOUT_TECH_FILE=$(REPO)/$(BLK)/sky130hs_fixed.lyt
 
 # the LEF comes with the GDS (make layout)
@@ -55,8 +61,13 @@ block-drc: $(BLK_OUT)/drc.ok
 block-lvs: $(BLK_OUT)/lvs.ok
 pinaccess: $(BLK_OUT)/pinaccess.ok
 
-# ORFS from scratch whenever an input changed (its own make does not see our views change)
-$(BLK_OUT)/orfs.ok: $(BLK_GDS) $(BLK_LIB_TT) $(BLK_LIB_SS) $(BLK_ORFS_IN)
+# a corner's Liberty that is not there (e.g. a view not yet characterised and committed): stop, say what to do
+$(filter-out $(BUILD)/lib/%,$(BLK_LIBS)):
+	@echo "FAIL block: no Liberty $@ for corner $(strip $(foreach c,$(BLK_CORNERS),$(if $(filter $@,$(BLK_LIB_$(c))),$(c)))) of spec/block.spec: characterise and commit it (make lib lib-commit), or name one for a trial: make <target> BLK_LIB_<corner>=PATH" >&2; exit 1
+
+# ORFS from scratch whenever an input changed (its own make does not see our views change);
+# never on a spec whose corners or RC fail the anchor
+$(BLK_OUT)/orfs.ok: $(BLK_GDS) $(BLK_LIBS) $(BLK_ORFS_IN) | $(BLK)/rc_anchor.ok
 	@mkdir -p $(BLK_OUT)
 	@rm -f $@
 	tclsh flow/block/fix_lyt.tcl $(FLOW_HOME)/platforms/sky130hs/sky130hs.lyt $(BLK)/sky130hs_fixed.lyt
@@ -70,13 +81,13 @@ $(BLK_OUT)/orfs.ok: $(BLK_GDS) $(BLK_LIB_TT) $(BLK_LIB_SS) $(BLK_ORFS_IN)
 $(BLK_OUT)/block.ok: $(BLK_OUT)/orfs.ok flow/block/check.tcl flow/block/sta.tcl
 	@rm -f $@
 	@t0=$$(date +%s); r=$(BLK_OUT)/block.rpt; s=0; \
-	{ echo "# block.rpt: $(BLK_DESIGN) variant $(FLOW_VARIANT), cell views $(BLK_GDS) $(BLK_LEF) $(BLK_LIB_TT) $(BLK_LIB_SS)"; \
+	{ echo "# block.rpt: $(BLK_DESIGN) variant $(FLOW_VARIANT), cell views $(BLK_GDS) $(BLK_LEF) $(BLK_LIBS)"; \
 	  cat $(BLK_OUT)/orfs.ok; } > $$r; \
 	$(BLK_CHECK) drt $(BLK_LOGS)/5_2_route.log >> $$r || s=1; \
 	$(BLK_CHECK) cells $(BLK_RES)/6_final.def '$(LIB)__*' $(BLK_KIT_CELLS) >> $$r || s=1; \
 	MZ_ROOT=$(REPO) MZ_SPEC=spec/block.spec MZ_RESULTS=$(BLK_RES) MZ_OUT=$(BLK_OUT) \
-	  MZ_LIB_TT=$(BLK_LIB_TT) MZ_LIB_SS=$(BLK_LIB_SS) openroad -no_init -exit flow/block/sta.tcl > $(BLK_OUT)/sta.log 2>&1 || s=1; \
-	$(BLK_CHECK) sta $(BLK_OUT)/sta.rpt >> $$r || s=1; \
+	  $(foreach c,$(BLK_CORNERS),MZ_LIB_$(c)=$(BLK_LIB_$(c))) openroad -no_init -exit flow/block/sta.tcl > $(BLK_OUT)/sta.log 2>&1 || s=1; \
+	$(BLK_CHECK) sta $(BLK_OUT)/sta.rpt $(BLK_CORNERS) >> $$r || s=1; \
 	grep -E '^(slack|limits|corner|info) ' $(BLK_OUT)/sta.rpt >> $$r; \
 	echo "info antenna (detailed route, last check): $$(grep -h 'ANT-0002' $(BLK_LOGS)/5_2_route.log | tail -n 1)" >> $$r; \
 	echo "runtime checks+sta $$(( $$(date +%s) - t0 )) s" >> $$r; \
@@ -96,16 +107,20 @@ $(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl 
 	@BLK_CHECK='$(BLK_CHECK)' $(BLK_ENV) flow/block/pinaccess.sh $(BLK_RES) $(BLK_LEF) $(LIB)__$(CELL) $(PA_MIN_AP) $(PA_GATE) \
 	  $(BLK_OUT)/pinaccess $(BLK_OUT)/pinaccess.rpt && touch $@
 
-# no ORFS: the spec, the platform's setRC.tcl, the PDK's OpenRCX decks and tech LEFs, our Liberty views
+# no ORFS: the spec, the corner table, the platform's setRC.tcl, the PDK's OpenRCX decks, tech LEFs and resistor
+# corners, our Liberty views
 BLK_RC_FILES := $(FLOW_HOME)/platforms/sky130hs/setRC.tcl \
   $(foreach c,nom max min,$(PDK_ROOT)/$(PDK)/libs.tech/openlane/rules.openrcx.$(PDK).$(c).calibre \
-    $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__$(c).tlef)
-$(BLK)/rc_anchor.ok: spec/block.spec flow/block/rc_anchor.tcl flow/block/corner_rc.tcl flow/block/spec.tcl \
-    $(BLK_LIB_TT) $(BLK_LIB_SS) $(BLK_RC_FILES)
+    $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__$(c).tlef) \
+  $(foreach c,low nom,$(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/parameters_res_$(c).spice) \
+  $(foreach c,low__cap_low typical__cap_typical,$(PDK_ROOT)/$(PDK)/libs.tech/ngspice/r+c/res_$(c).spice)
+$(BLK)/rc_anchor.ok: spec/block.spec $(CORNER_TABLE) flow/block/rc_anchor.tcl flow/block/corner_rc.tcl flow/block/spec.tcl \
+    $(BLK_LIBS) $(BLK_RC_FILES)
 	@mkdir -p $(BLK); rm -f $@
 	@t0=$$(date +%s); r=$(BLK)/rc_anchor.rpt; \
 	{ echo "# rc_anchor.rpt: spec/block.spec corner RC against platform and PDK (flow/block/rc_anchor.tcl)"; \
-	  PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/block/rc_anchor.tcl spec/block.spec $(dir $(BLK_LIB_TT)) 2>&1; echo "exit $$?"; \
+	  echo "# libs $(BLK_LIBS)"; \
+	  PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/block/rc_anchor.tcl -table $(CORNER_TABLE) spec/block.spec $(BLK_LIBS) 2>&1; echo "exit $$?"; \
 	  echo "runtime $$(( $$(date +%s) - t0 )) s"; } > $$r; \
 	cat $$r; grep -q '^exit 0$$' $$r && grep -q '^PASS rc_anchor' $$r && touch $@
 

@@ -3,7 +3,9 @@
 # exit 0 on PASS, 1 on FAIL, 2 on bad use.
 #   drt LOG                 the last "DRT-0199 Number of violations = N" of the detailed-route log: N == 0
 #   cells DEF PATTERN...    every placed component's master matches one of the glob PATTERNs
-#   sta STA_RPT             every "slack <corner> <max|min> S" has S >= 0, every "limits <corner> violators N" has N == 0
+#   sta STA_RPT CORNER...   each CORNER (spec/block.spec's corners) has exactly one "slack <corner> max S" (setup),
+#                           one "slack <corner> min S" (hold), one "limits <corner> violators N"; every S >= 0, N == 0;
+#                           no lines of a corner not named
 #   pinaccess RPT MIN       every "pin <name> aps N ..." line has N >= MIN (and there is at least one)
 #   drc RPT                 every "<tool> errors N" line has N == 0 (at least one such line)
 #   lvs NETGEN_OUT          netgen's final result is a unique match, no pin mismatch
@@ -37,19 +39,28 @@ switch -- $gate {
     done 1 cells "$n components: $summary"
   }
   sta {
-    lassign $argv rptf
-    set t [rd $rptf]; set bad {}; set seen 0
+    set corners [lassign $argv rptf]
+    if { ![llength $corners] } { puts "usage: check.tcl sta STA_RPT CORNER..."; exit 2 }
+    set t [rd $rptf]; set bad {}; set seen {}
     foreach {- c d s} [regexp -all -inline -line {^slack (\S+) (max|min) (\S+)$} $t] {
-      incr seen
-      if { ![string is double -strict $s] || $s < 0 } { lappend bad "$c $d slack $s" }
+      dict lappend seen "$c $d" $s
+      if { ![string is double -strict $s] || $s < 0 } { lappend bad "$c [dict get {max setup min hold} $d] slack $s" }
     }
     foreach {- c n} [regexp -all -inline -line {^limits (\S+) violators (\d+)$} $t] {
-      incr seen
+      dict lappend seen "$c limits" $n
       if { $n != 0 } { lappend bad "$c $n limit violator(s)" }
     }
-    if { !$seen } { done 0 sta "no slack lines in [file tail $rptf]" }
-    if { [llength $bad] } { done 0 sta [join $bad "; "] }
-    done 1 sta "setup and hold slack >= 0 and no limit violators at every corner"
+    foreach c $corners {
+      foreach k {max min limits} {
+        set n [expr { [dict exists $seen "$c $k"] ? [llength [dict get $seen "$c $k"]] : 0 }]
+        if { $n != 1 } { lappend bad "corner $c: $n '[expr { $k eq {limits} ? {limits} : {slack} }] $c[expr { $k eq {limits} ? {} : " $k" }]' line(s), want 1" }
+      }
+    }
+    foreach k [dict keys $seen] {
+      if { [lindex $k 0] ni $corners } { lappend bad "corner [lindex $k 0] reported but not among {$corners}" }
+    }
+    if { [llength $bad] } { done 0 sta [join [lsort -unique $bad] "; "] }
+    done 1 sta "setup and hold slack >= 0 and no limit violators at every corner ($corners): [join [lmap {k v} $seen { expr { [lindex $k 1] eq {limits} ? [continue] : "$k $v" } }] {, }]"
   }
   pinaccess {
     lassign $argv rptf min

@@ -1,6 +1,7 @@
 # flow/block/config.mk: ORFS design config of the test block mz_cfg4x4 (a 4x4 array of our config latch).
-# Run by mk/block.mk in build/block/ with MZ_ROOT (repo), MZ_BLOCK (run folder) and the cell views
-# (MZ_CELL_LEF, MZ_CELL_GDS, MZ_LIB_TT, MZ_LIB_SS) on the make command line.
+# Run by mk/block.mk in build/block/ with MZ_ROOT (repo), MZ_BLOCK (run folder), the cell views
+# (MZ_CELL_LEF, MZ_CELL_GDS) and the corners on the make command line: MZ_CORNERS (spec/block.spec's
+# corners, e.g. "tt ss ff") and MZ_LIB_<corner> (our Liberty of each).
 export DESIGN_NAME      = mz_cfg4x4
 export DESIGN_NICKNAME  = mz_cfg4x4
 export PLATFORM         = sky130hs
@@ -12,16 +13,20 @@ export SDC_FILE              = $(MZ_BLOCK)/mz_cfg4x4.sdc
 export LAYER_PARASITICS_FILE = $(MZ_BLOCK)/layer_rc.tcl
 
 export ADDITIONAL_LEFS = $(MZ_CELL_LEF)
-export ADDITIONAL_LIBS = $(MZ_LIB_TT)
+# the flow's single-corner steps use the first corner's Liberty (spec/block.spec lists tt first)
+export ADDITIONAL_LIBS = $(MZ_LIB_$(firstword $(MZ_CORNERS)))
 export ADDITIONAL_GDS  = $(MZ_CELL_GDS)
 
-# Corners: tt = our tt Liberty, ss = our ss Liberty (RC per corner: LAYER_PARASITICS_FILE).
+# Corners: every corner of spec/block.spec with our Liberty of that corner (RC per corner: LAYER_PARASITICS_FILE).
 # The block holds no hs cell with timing arcs (only tap and fill, gated in build/block/block.rpt).
-# OpenSTA wants every cell of the tt libraries in every corner (STA-1112) and the platform has no
-# ss hs Liberty: the hs tt Liberty is read into ss only to link; it times nothing here.
-export CORNERS      = tt ss
-export TT_LIB_FILES = $(PLATFORM_DIR)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(MZ_LIB_TT)
-export SS_LIB_FILES = $(PLATFORM_DIR)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(MZ_LIB_SS)
+# OpenSTA wants every cell of the tt libraries in every corner (STA-1112) and the platform has only
+# a tt hs Liberty: it is read into every other corner (ss, ff) only to link; it times nothing here.
+ifeq ($(strip $(MZ_CORNERS)),)
+$(error flow/block/config.mk: MZ_CORNERS not given (run by mk/block.mk))
+endif
+export CORNERS = $(MZ_CORNERS)
+$(foreach c,$(MZ_CORNERS),$(eval export $(shell echo $(c) | tr a-z A-Z)_LIB_FILES = \
+  $$(PLATFORM_DIR)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(MZ_LIB_$(c))))
 
 # Keep the block to our cells: supplies connected, then dont_touch on our instances and the signal
 # nets (post_synth.tcl); no port buffers, no tie cells; no clock tree on the WL ports (pre_cts.tcl).

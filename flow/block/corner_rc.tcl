@@ -11,7 +11,16 @@
 #     wire R  RESOVER 0 resistance (first row) of rules.openrcx.<PDK>.{X,nom}.calibre
 #             (OpenRCX "Metal n" = the n-th of li1 met1 ... met5);
 #     wire C  sum of coupling + ground C over every OVER/UNDER/DIAGUNDER context row of the same two decks;
-#     via R   RESISTANCE per cut of libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{X,nom}.tlef.
+#     via R   max: RESISTANCE per cut of libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{max,nom}.tlef;
+#             min: the PDK's low-resistance model corner, libs.tech/combined/continuous/parameters_res_{low,nom}.spice
+#             (sw_rcl1 = mcon, sw_rcvia, sw_rcvia2..4; value = nominal + corner_factor x shift, corner_factor 1 as
+#             every section of combined/sky130.lib.spice sets it; these files serve its ll and lh sections).
+#             Why not the min tech LEF: its cut R are those of the legacy r+c file res_low__cap_high.spice, and
+#             for via2, via3, via4 (0.5, 0.5, 0.012 ohm: x0.147, x0.147, x0.032 of nom) the PDK's own models
+#             disagree: the continuous low corner has 1.373 ohm for via2..4 (x0.403), the legacy both-low file
+#             res_low__cap_low.spice 1.373, 1.373, 0.1224 (x0.403, x0.403, x0.322). A via cut 30x below nominal
+#             is no process spread. For mcon and via the min tech LEF and the model corner agree (1.6, 2.0 ohm).
+#             mz_rc_via_check prints all three sources side by side.
 #   Printed with 4 significant digits (%.4g): a spec value matches when it is within half a unit of
 #   the 4th significant digit of the exact derived value (mz_rc_tol); nom values must be equal.
 
@@ -64,6 +73,25 @@ proc mz_rc_rcx_sums { path } {
   return [list $res $csum]
 }
 
+# via R per cut of the spice low-R corner: tech LEF via name -> model parameter
+set mz_rc_spice_via {mcon sw_rcl1 via sw_rcvia via2 sw_rcvia2 via3 sw_rcvia3 via4 sw_rcvia4}
+# corner_factor of the model sections (combined/sky130.lib.spice: ".param corner_factor=1" in each)
+set mz_rc_corner_factor 1.0
+
+# mz_rc_spice_via_res PATH: {mcon R via R ...} (ohm) from ".param sw_rcvia = {NOM+corner_factor*SHIFT} + ..."
+proc mz_rc_spice_via_res { path } {
+  set out {}
+  set t [mz_rc_read $path]
+  foreach {via par} $::mz_rc_spice_via {
+    set num {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if { ![regexp -line "^\\.param\\s+$par\\s*=\\s*\\{($num)\\+corner_factor\\*($num)\\}" $t -> a b] } {
+      error "corner_rc: no '.param $par = {NOM+corner_factor*SHIFT}' in $path"
+    }
+    dict set out $via [expr { $a + $::mz_rc_corner_factor * $b }]
+  }
+  return $out
+}
+
 proc mz_rc_tlef_via_res { path } {
   set out {}; set layer ""
   foreach l [split [mz_rc_read $path] "\n"] {
@@ -81,7 +109,53 @@ proc mz_rc_files { rc } {
     rcx $pdk/libs.tech/openlane/rules.openrcx.$::env(PDK).$rc.calibre \
     rcx_nom $pdk/libs.tech/openlane/rules.openrcx.$::env(PDK).nom.calibre \
     tlef $pdk/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__$rc.tlef \
-    tlef_nom $pdk/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
+    tlef_nom $pdk/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+    res_low $pdk/libs.tech/combined/continuous/parameters_res_low.spice \
+    res_nom $pdk/libs.tech/combined/continuous/parameters_res_nom.spice \
+    legacy_ll $pdk/libs.tech/ngspice/r+c/res_low__cap_low.spice \
+    legacy_tt $pdk/libs.tech/ngspice/r+c/res_typical__cap_typical.spice]
+}
+
+# mz_rc_via_ratios RC_CORNER: {via ratio ...} X/nom of the via R source of that corner (see the header)
+proc mz_rc_via_ratios { rc } {
+  set fs [mz_rc_files $rc]
+  if { $rc eq "min" } {
+    set lo [mz_rc_spice_via_res [dict get $fs res_low]]; set no [mz_rc_spice_via_res [dict get $fs res_nom]]
+  } else {
+    set lo [mz_rc_tlef_via_res [dict get $fs tlef]]; set no [mz_rc_tlef_via_res [dict get $fs tlef_nom]]
+  }
+  set out {}
+  dict for {n r} $no { if { [dict exists $lo $n] } { dict set out $n [expr { [dict get $lo $n] / $r }] } }
+  return $out
+}
+
+# mz_rc_via_check: lines comparing the min via R sources of the PDK (low of nominal ohm per cut, x nom):
+# the min tech LEF, the continuous low-R model corner (used), the legacy both-low r+c file. The model's
+# nominal via4 (3.41 ohm) repeats via3's, not the tech LEF's 0.38: only its ratio is used.
+proc mz_rc_via_check { } {
+  set fs [mz_rc_files min]
+  set tl [mz_rc_tlef_via_res [dict get $fs tlef]]; set tn [mz_rc_tlef_via_res [dict get $fs tlef_nom]]
+  set sl [mz_rc_spice_via_res [dict get $fs res_low]]; set sn [mz_rc_spice_via_res [dict get $fs res_nom]]
+  set ll [mz_rc_legacy_via_res [dict get $fs legacy_ll]]; set lt [mz_rc_legacy_via_res [dict get $fs legacy_tt]]
+  set out {}
+  foreach {n -} $::mz_rc_spice_via {
+    lappend out [format "via R min %-5s tech LEF min %.4g of %.4g ohm (x%.3f), model low %.4g of %.4g ohm (x%.3f, used), legacy ll %.4g of %.4g ohm (x%.3f)" $n \
+      [dict get $tl $n] [dict get $tn $n] [expr { [dict get $tl $n] / [dict get $tn $n] }] \
+      [dict get $sl $n] [dict get $sn $n] [expr { [dict get $sl $n] / [dict get $sn $n] }] \
+      [dict get $ll $n] [dict get $lt $n] [expr { [dict get $ll $n] / [dict get $lt $n] }]]
+  }
+  return $out
+}
+
+# mz_rc_legacy_via_res PATH: {mcon R via R ...} of a legacy ngspice r+c file ("+ rcvia2=1.373")
+proc mz_rc_legacy_via_res { path } {
+  set t [mz_rc_read $path]; set out {}
+  foreach {via par} $::mz_rc_spice_via {
+    set p [string range $par 3 end]
+    if { ![regexp -line "^\\+\\s*$p\\s*=\\s*(\\S+)" $t -> r] } { error "corner_rc: no $p in $path" }
+    dict set out $via $r
+  }
+  return $out
 }
 
 # mz_rc_derive RC_CORNER: {values {layer {c C r R} ...} ratios {layer {c k r k} ...}} (exact doubles;
@@ -97,8 +171,7 @@ proc mz_rc_derive { rc } {
   }
   lassign [mz_rc_rcx_sums [dict get $fs rcx_nom]] rnom cnom
   lassign [mz_rc_rcx_sums [dict get $fs rcx]] rx cx
-  set vnom [mz_rc_tlef_via_res [dict get $fs tlef_nom]]
-  set vx [mz_rc_tlef_via_res [dict get $fs tlef]]
+  set vk [mz_rc_via_ratios $rc]
   set values {}; set ratios {}
   dict for {n v} $nom {
     if { [dict exists $v c] } {
@@ -108,8 +181,8 @@ proc mz_rc_derive { rc } {
       }
       set k [dict create r [expr { [dict get $rx $m] / [dict get $rnom $m] }] c [expr { [dict get $cx $m] / [dict get $cnom $m] }]]
     } else {
-      if { ![dict exists $vnom $n] || ![dict exists $vx $n] } { error "corner_rc: no tech LEF RESISTANCE for via $n" }
-      set k [dict create r [expr { [dict get $vx $n] / [dict get $vnom $n] }]]
+      if { ![dict exists $vk $n] } { error "corner_rc: no $rc via resistance for via $n" }
+      set k [dict create r [dict get $vk $n]]
     }
     dict for {q x} $v {
       dict set values $n $q [expr { $x * [dict get $k $q] }]

@@ -1,14 +1,19 @@
 #!/usr/bin/env tclsh
-# rc_anchor.tcl SPEC LIBDIR: are the spec's corner RC values the platform's and the PDK's own?
+# rc_anchor.tcl [-table CORNERS.tcl] SPEC LIB...: are the spec's corners the project's Liberty corners, and its
+# corner RC values the platform's and the PDK's own?
 # Prints info lines, then one line "PASS rc_anchor: ..." or "FAIL rc_anchor: <mismatches>"; exit 0/1 (2: bad input).
+#   LIB...   the Liberty of each corner: the one file whose name ends in __<corner_lib(c)>.lib
+#   -table   the project's corner table (default spec/corners.tcl beside this repo's flow/)
 # For every corner c of the spec's `corners` (data-driven: a new corner is a spec change):
+#   table    the spec's corners are the Liberty corners of the corner table (rows whose liberty is their own
+#            name), each once: {corner_lib(c)} = those rows; c is the model section of its row (tt, ss, ff).
 #   values   rc_c equals the derivation of its interconnect corner corner_rc(c) computed anew from the
 #            platform/PDK files (flow/block/corner_rc.tcl): nom = setRC.tcl exactly (numeric equality);
 #            max/min within half a unit of the 4th significant digit (the %.4g the spec was printed with).
 #            Same layers and vias as setRC.tcl, c and r on each wire layer, r on each via.
 #   pairing  the spec's rule "slow interconnect with the slow Liberty": ranking the corners by the mean
-#            of every cell_rise/cell_fall entry of their Liberty (LIBDIR/*__<corner_lib(c)>.lib) and by
-#            interconnect corner (min < nom < max) gives the same strict order; the derived values of
+#            of every cell_rise/cell_fall entry of their Liberty and by interconnect corner
+#            (min < nom < max) gives the same strict order; the derived values of
 #            min <= nom <= max on every layer (the order of the interconnect corners is the PDK's).
 #   rcx      the sign-off extraction rules of c are the same interconnect corner: the PDK deck
 #            libs.tech/openlane/rules.openrcx.<PDK>.<corner_rc(c)>.calibre, or for nom the platform's
@@ -17,9 +22,14 @@
 # corner not in `corners`.
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] corner_rc.tcl]
-if { [llength $argv] != 2 || [string match -* [lindex $argv 0]] } { puts stderr "usage: rc_anchor.tcl SPEC LIBDIR"; exit 2 }
-lassign $argv specf libdir
+set tablef [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] spec corners.tcl]
+if { [lindex $argv 0] eq "-table" } { set tablef [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if { [llength $argv] < 2 || [llength [lsearch -all -glob $argv -*]] } {
+  puts stderr "usage: rc_anchor.tcl \[-table CORNERS.tcl\] SPEC LIB..."; exit 2
+}
+set libs [lassign $argv specf]
 if { [catch { mz_read_spec $specf } s] } { puts stderr $s; exit 2 }
+if { [catch { source $tablef } e] || ![info exists MZ_CORNERS] } { puts stderr "rc_anchor: corner table $tablef: $e"; exit 2 }
 set bad {}
 proc bad { msg } { lappend ::bad $msg }
 proc v { k } { upvar 1 s s; if { [catch { mz_spec_get $s $k } x] } { bad $x; return {} }; return $x }
@@ -62,6 +72,23 @@ foreach k [dict keys $s rc_*] {
 }
 foreach {key d} [list corner_rc $crc corner_lib $clib rcx $rcx] {
   foreach c [dict keys $d] { if { $c ni $corners } { bad "$key names $c, not in corners {$corners}" } }
+}
+
+# the corner table: the spec's corners are its Liberty corners, each once, named by their model section
+set table_libs {}
+dict for {n row} $MZ_CORNERS { if { [dict get $row liberty] eq $n } { lappend table_libs $n } }
+set spec_libs {}
+foreach c $corners {
+  if { ![dict exists $clib $c] } { continue }
+  set l [dict get $clib $c]
+  if { $l in $spec_libs } { bad "corner_lib: $l given to more than one corner" }
+  lappend spec_libs $l
+  if { $l ni $table_libs } { bad "corner $c: Liberty corner $l is not a Liberty corner of [file tail $tablef] ({$table_libs})"; continue }
+  set sec [dict get $MZ_CORNERS $l section]
+  if { $sec ne $c } { bad "corner $c: its Liberty corner $l is of model section $sec (name the corner $sec)" }
+}
+foreach l $table_libs {
+  if { $l ni $spec_libs } { bad "Liberty corner $l of [file tail $tablef] is not among the spec's corners {$corners}" }
 }
 
 # wire layers of estimate_parasitics: the platform's
@@ -124,6 +151,11 @@ foreach c $corners {
     [tcl::mathfunc::min {*}$vr] [tcl::mathfunc::max {*}$vr] [expr { $nb ? "$nb value(s) differ" : "spec matches" }]]
 }
 
+# the min corner's via R: its source beside the PDK's other two (flow/block/corner_rc.tcl, header)
+if { "min" in [lmap c $corners { expr { [dict exists $crc $c] ? [dict get $crc $c] : "" } }] } {
+  foreach l [mz_rc_via_check] { puts "info $l" }
+}
+
 # rcx per corner: the same interconnect corner (nom may use the platform's own nominal rules, its RCX_RULES)
 set platform_rcx rcx_patterns.rules
 foreach c $corners {
@@ -142,9 +174,10 @@ foreach c $corners {
 set speed {}
 foreach c $corners {
   if { ![dict exists $clib $c] } { bad "corner_lib: no Liberty corner for $c"; continue }
-  set libs [glob -nocomplain -directory $libdir "*__[dict get $clib $c].lib"]
-  if { [llength $libs] != 1 } { bad "corner $c: want one Liberty $libdir/*__[dict get $clib $c].lib, found [llength $libs]"; continue }
-  if { [catch { mz_lib_mean_delay [lindex $libs 0] } md] } { puts stderr $md; exit 2 }
+  set lf [lsearch -all -inline -glob $libs "*__[dict get $clib $c].lib"]
+  if { [llength $lf] != 1 } { bad "corner $c: want one Liberty *__[dict get $clib $c].lib among the [llength $libs] given, found [llength $lf]"; continue }
+  if { ![file readable [lindex $lf 0]] } { bad "corner $c: no Liberty [lindex $lf 0]"; continue }
+  if { [catch { mz_lib_mean_delay [lindex $lf 0] } md] } { puts stderr $md; exit 2 }
   dict set speed $c $md
   puts [format "info corner %s: Liberty %s mean delay %.4f ns over %d entries, interconnect %s" $c [dict get $clib $c] \
     {*}$md [expr { [dict exists $crc $c] ? [dict get $crc $c] : "?" }]]
@@ -170,4 +203,4 @@ if { [llength $bad] } {
   puts "FAIL rc_anchor: [llength $bad] mismatch(es): [join [lrange $bad 0 7] {; }]"
   exit 1
 }
-puts "PASS rc_anchor: [file tail $specf] corners {$corners}: $nchk RC values equal the platform's setRC.tcl (nom) or the PDK derivation (max/min) to their printed digits; Liberty speed order = interconnect order"
+puts "PASS rc_anchor: [file tail $specf] corners {$corners} = the Liberty corners of [file tail $tablef]; $nchk RC values equal the platform's setRC.tcl (nom) or the PDK derivation (max/min) to their printed digits; Liberty speed order = interconnect order"

@@ -1,8 +1,11 @@
-# sta.tcl: sign-off STA of the routed block at both corners of spec/block.spec (openroad -exit).
-# Each corner: its Liberty (MZ_LIB_<CORNER> + the hs tt Liberty, which only links: the block holds
-# no hs cell with timing arcs) and its own extraction of 6_final.odb with the corner's OpenRCX rules.
+# sta.tcl: sign-off STA of the routed block at every corner of spec/block.spec (openroad -exit).
+# Each corner: its Liberty (MZ_LIB_<corner> + the hs tt Liberty, which only links: the platform has no
+# other hs Liberty, and the block holds no hs cell with timing arcs, only tap and fill, gated by
+# `check.tcl cells`) and its own extraction of 6_final.odb with the corner's OpenRCX rules.
+# Reports per corner setup (max) and hold (min) slack and the limit violators ("slack <c> max|min S",
+# "limits <c> violators N"; gated by `check.tcl sta RPT <corners>`): hold matters most at ff with min RC.
 # Env: MZ_ROOT, MZ_SPEC, MZ_RESULTS (ORFS results dir), MZ_OUT (dir for spef and sta.rpt),
-#      MZ_LIB_TT, MZ_LIB_SS, FLOW_HOME, PDK_ROOT, PDK.
+#      MZ_LIB_<corner> for each corner (e.g. MZ_LIB_ff), FLOW_HOME, PDK_ROOT, PDK.
 source $::env(MZ_ROOT)/flow/block/spec.tcl
 set spec [mz_read_spec $::env(MZ_SPEC)]
 set corners [mz_spec_get $spec corners]
@@ -11,10 +14,15 @@ set out $::env(MZ_OUT)
 set rpt [open $out/sta.rpt w]
 proc say { line } { global rpt; puts $rpt $line; puts $line }
 
+foreach c $corners {
+  if { ![info exists ::env(MZ_LIB_$c)] || ![file readable $::env(MZ_LIB_$c)] } {
+    error "sta.tcl: no Liberty for corner $c (MZ_LIB_$c)"
+  }
+}
 define_corners {*}$corners
 foreach c $corners {
   read_liberty -corner $c $platform/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
-  read_liberty -corner $c $::env(MZ_LIB_[string toupper $c])
+  read_liberty -corner $c $::env(MZ_LIB_$c)
 }
 read_db $::env(MZ_RESULTS)/6_final.odb
 read_sdc $::env(MZ_RESULTS)/6_final.sdc
@@ -30,7 +38,7 @@ foreach c $corners {
   define_process_corner -ext_model_index 0 X
   extract_parasitics -ext_model_file $rules
   write_spef $out/$c.spef
-  set lib [file tail $::env(MZ_LIB_[string toupper $c])]
+  set lib [file tail $::env(MZ_LIB_$c)]
   say "corner $c liberty $lib rcx [file tail $rules]"
 }
 foreach c $corners { read_spef -corner $c $out/$c.spef }
