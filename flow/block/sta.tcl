@@ -58,6 +58,13 @@ foreach c $corners {
     say "slack $c $d $slack"
     lappend details "== $c $d\n$v"
   }
+  # not gated apart (both are among the paths above): hold at the latches' data pins (BL against WL
+  # closing), the cell's own hold check
+  sta::with_output_to_variable v [list report_checks -corner $c -path_delay min -to [all_registers -level_sensitive -data_pins]]
+  set slack none
+  regexp {\n\s*(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)} $v -> slack
+  say "info $c min slack to latch data pins $slack"
+  lappend details "== $c min to latch data pins\n$v"
   # not gated (the worst max path above is a latch borrowing at slack 0): the worst path to an output
   sta::with_output_to_variable v [list report_checks -corner $c -path_delay max -to [all_outputs]]
   set slack none
