@@ -22,7 +22,7 @@ BLK_OUT      := $(if $(filter base,$(FLOW_VARIANT)),$(BLK),$(BLK)/$(FLOW_VARIANT
 BLK_RES       = $(BLK)/results/sky130hs/$(BLK_DESIGN)/$(FLOW_VARIANT)
 BLK_LOGS      = $(BLK)/logs/sky130hs/$(BLK_DESIGN)/$(FLOW_VARIANT)
 
-# views of our cell: layout outputs of `make layout`, Liberty as committed (else the regenerated copy)
+# views of our cell: layout outputs of `make layout`; the Liberty of each corner (committed views) below
 BLK_GDS    ?= $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 BLK_LEF    ?= $(BUILD)/$(CELL)/$(LIB)__$(CELL).lef
 # corners of the block: "<corner>=<Liberty corner>" per corner of spec/block.spec; BLK_LIB_<corner> its Liberty

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # lib_scale.tcl IN OUT FACTOR: copy a Liberty with every cell_rise / cell_fall table entry times FACTOR.
-# Test input only: a stand-in Liberty of another speed for the corner-pairing cases of rc_anchor.tcl
-# (e.g. an ff corner before its Liberty is characterised). Not a characterised view.
+# Test input only: a stand-in Liberty of another speed for the corner-pairing cases of rc_anchor.tcl or a
+# trial block run before a corner's Liberty is characterised (build/ only, named by make:
+# make block BLK_LIB_ff=build/standin/sky130_mz_ef__ff_n40C_1v95.lib). Not a characterised view.
 if { [llength $argv] != 3 || ![string is double -strict [lindex $argv 2]] } { puts stderr "usage: lib_scale.tcl IN OUT FACTOR"; exit 2 }
 lassign $argv in out k
 set f [open $in]; set lines [split [read $f] "\n"]; close $f
