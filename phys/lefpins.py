@@ -157,6 +157,7 @@ def main(argv):
         return 2
     name, rpt, lefs = pos[0], pos[1], pos[2:]
     errs, lines = [], []
+    wrong = set()
     wants = []
     for lib in libs:
         try:
@@ -176,8 +177,10 @@ def main(argv):
         for ltag, want in wants:
             for pin in sorted(set(m["pins"]) - set(want)):
                 errs.append("%s: pin %s is not in %s" % (tag, pin, ltag))
+                wrong.add((tag, pin))
             for pin in sorted(set(want) - set(m["pins"])):
                 errs.append("%s: %s pin %s is not in the LEF" % (tag, ltag, pin))
+                wrong.add((tag, pin))
             for pin in m["pin_order"]:
                 if pin not in want:
                     continue
@@ -192,6 +195,7 @@ def main(argv):
                         bad.append("%s %s, want %s %s" % (key, got[0], key, w))
                 if bad:
                     errs.append("%s: pin %s: %s (%s: %s)" % (tag, pin, "; ".join(bad), ltag, why))
+                    wrong.add((tag, pin))
                 else:
                     lines.append("ok %s: pin %s DIRECTION %s USE %s (%s: %s)" % (tag, pin, wdir, wuse, ltag, why))
     tmp = rpt + ".tmp"
@@ -199,6 +203,8 @@ def main(argv):
         f.write("lefpins %s: LEF %s, Liberty %s\n" % (name, " ".join(os.path.basename(l) for l in lefs),
                                                       " ".join(t for t, _ in wants)))
         f.write("errors %d\n" % len(errs))
+        # pins found wrong (LEF, pin), however many Liberty files say so
+        f.write("wrong pins %d\n" % len(wrong))
         for e in errs:
             f.write("error " + e + "\n")
         for l in lines:
