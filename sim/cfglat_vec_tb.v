@@ -2,7 +2,7 @@
 // tests/cases/sim/cfglat_1.vec). Inputs change at the event times (the 50 % points of the ngspice ramps);
 // each sample prints "SAMPLE <label> <time_ns> <Q> <Q_N>".
 //   iverilog -o tb sim/cfglat_vec_tb.v cells/cfglat_1/sky130_mz_ef__cfglat_1.functional.v
-//   vvp -n tb +vec=FILE +mpw=NS
+//   vvp -n tb +vec=FILE +mpw=NS [+tscale=K]   (K: factor on the fixed part A of every time A+Bm, default 1)
 `timescale 1ns / 1ps
 module cfglat_vec_tb;
   reg BL, WL;
@@ -16,7 +16,7 @@ module cfglat_vec_tb;
   reg [8*256-1:0]  line;
   reg [8*64-1:0]   ttok, kind, arg;
   integer fd, n, lineno;
-  real mpw, a, b, t, last;
+  real mpw, tscale, a, b, t, last;
 
   // first character of a right-aligned string held in a vector (0 if empty)
   function [7:0] first_char(input [8*64-1:0] s);
@@ -33,6 +33,8 @@ module cfglat_vec_tb;
     WL = 1'bx;
     if (!$value$plusargs("vec=%s", fname)) begin $display("ERROR no +vec="); $finish; end
     if (!$value$plusargs("mpw=%f", mpw)) begin $display("ERROR no +mpw="); $finish; end
+    if (!$value$plusargs("tscale=%f", tscale)) tscale = 1.0;
+    if (tscale <= 0.0) begin $display("ERROR +tscale must be > 0"); $finish; end
     fd = $fopen(fname, "r");
     if (fd == 0) begin $display("ERROR cannot open vector file"); $finish; end
     last = 0.0;
@@ -48,7 +50,7 @@ module cfglat_vec_tb;
         b = 0.0;
         n = $sscanf(ttok, "%f+%fm", a, b);
         if (n < 1) begin $display("ERROR line %0d: bad time", lineno); $finish; end
-        t = a + b * mpw;
+        t = a * tscale + b * mpw;
         if (t < last) begin $display("ERROR line %0d: time goes back", lineno); $finish; end
         #(t - $realtime);
         last = t;

@@ -41,18 +41,10 @@ set tedge 0.5
 set storage {Q Q_N}
 set pinnode {BL bl WL wl VGND 0 VNB 0 VPB vpwr VPWR vpwr Q q Q_N qn}
 
-# ------------------------------------------------------------------ corner table
-if {![file exists $table]} { simlib::die "corner table $table not found" }
-source $table
-if {![info exists MZ_CORNERS]} { simlib::die "$table does not set MZ_CORNERS" }
-if {$corners eq ""} { set corners [dict keys $MZ_CORNERS] }
-proc corner {name} {
-    global MZ_CORNERS
-    if {![dict exists $MZ_CORNERS $name]} { simlib::die "unknown corner $name (table: [dict keys $MZ_CORNERS])" }
-    set r [dict get $MZ_CORNERS $name]
-    foreach k {section temp vdd} { if {![dict exists $r $k]} { simlib::die "corner $name: no $k" } }
-    return [dict create name $name section [dict get $r section] temp [dict get $r temp] vdd [dict get $r vdd]]
-}
+# ------------------------------------------------------------------ corner table (read by simlib)
+simlib::use_table $table
+if {$corners eq ""} { set corners [simlib::corners] }
+proc corner {name} { return [simlib::corner $name] }
 foreach c $corners { corner $c }
 
 # ------------------------------------------------------------------ decks

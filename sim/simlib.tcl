@@ -1,16 +1,14 @@
 # sim/simlib.tcl: shared procedures of the write-fight study and the vector simulation.
 #   netlist reading/editing (extracted or hand netlist of one cell), device roles by connectivity,
-#   corner table, ngspice runner, Liberty min_pulse_width reader, cell description reader (cells/<cell>/cell.tcl),
-#   digital level of a voltage.
+#   the project's corner table (spec/corners.tcl, read here; no corners of its own), ngspice runner, Liberty readers
+#   (WL min_pulse_width, max_capacitance), cell description reader (cells/<cell>/cell.tcl), digital level of a voltage.
 # Sourced by sim/writefight.tcl, sim/vecsim.tcl and sim/damage.tcl. Paths are relative to the repo root.
 
 namespace eval simlib {
     variable pins {BL WL VGND VNB VPB VPWR Q Q_N}
-    # corner -> {models-section temperature vdd}
-    variable corners {
-        tt_025C_1v80 {tt 25 1.80}
-        ss_100C_1v60 {ss 100 1.60}
-    }
+    # the corner table (spec/corners.tcl unless simlib::use_table names another): name -> row dict
+    variable table_path spec/corners.tcl
+    variable table ""
     # special_* models cover W 0.36..0.42 (L 0.15..0.18); wider devices use the plain model
     variable wsplit 0.42
     variable wmin   0.36
@@ -32,11 +30,59 @@ proc simlib::opts {argv defaults} {
     return $o
 }
 
+# ---------------------------------------------------------------- corner table (spec/corners.tcl)
+# The table sets MZ_CORNERS: name {section S temp T vdd V liberty L}; read in a safe interpreter and checked: every
+# row has the four keys, numbers where numbers belong, and names a covering Liberty corner (a row whose liberty is its
+# own name). Read once, on first use; simlib::use_table chooses another file (a tool's -table option).
+proc simlib::use_table {path} {
+    variable table_path; variable table
+    set table_path $path
+    set table ""
+}
+
+proc simlib::table {} {
+    variable table_path; variable table
+    if {$table ne ""} { return $table }
+    set file $table_path
+    if {![file readable $file]} { die "corner table $file not readable" }
+    set f [open $file]; set src [read $f]; close $f
+    set si [::interp create -safe]
+    if {[catch {$si eval $src} err]} { ::interp delete $si; die "corner table $file: $err" }
+    if {[catch {$si eval {set MZ_CORNERS}} tab]} { ::interp delete $si; die "corner table $file sets no MZ_CORNERS" }
+    ::interp delete $si
+    if {[catch {dict size $tab}] || [dict size $tab] == 0} { die "corner table $file: MZ_CORNERS is not a dict of rows" }
+    dict for {name row} $tab {
+        if {[catch {dict size $row}]} { die "corner table $file: row $name is not a dict" }
+        foreach k {section temp vdd liberty} {
+            if {![dict exists $row $k]} { die "corner table $file: row $name has no $k" }
+        }
+        foreach k {temp vdd} {
+            if {![string is double -strict [dict get $row $k]]} { die "corner table $file: row $name: $k is not a number" }
+        }
+        set l [dict get $row liberty]
+        if {![dict exists $tab $l] || [dict get $tab $l liberty] ne $l} {
+            die "corner table $file: row $name is covered by '$l', which is not a Liberty corner"
+        }
+    }
+    set table $tab
+    return $tab
+}
+
+# every corner of the table, in table order
+proc simlib::corners {} { return [dict keys [table]] }
+
+# one corner: dict name section temp vdd liberty (the Liberty corner that covers it; its own name for a Liberty corner)
 proc simlib::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} { die "unknown corner $name" }
-    lassign [dict get $corners $name] sec temp vdd
-    return [dict create name $name section $sec temp $temp vdd $vdd]
+    set tab [table]
+    if {![dict exists $tab $name]} { die "unknown corner $name (corner table: [join [dict keys $tab] {, }])" }
+    set r [dict get $tab $name]
+    return [dict create name $name section [dict get $r section] temp [dict get $r temp] vdd [dict get $r vdd] \
+        liberty [dict get $r liberty]]
+}
+
+# the Liberty file that covers a corner: <views>/<lib>__<covering corner>.lib
+proc simlib::covering_lib {views lib name} {
+    return [file join $views ${lib}__[dict get [corner $name] liberty].lib]
 }
 
 # The model include line of a corner: the flat include from `make models` when it exists,
@@ -292,6 +338,23 @@ proc simlib::liberty_mpw {path slew} {
     return [interp {*}$tb $slew]
 }
 
+# max_capacitance of an output pin of a Liberty file, in pF (capacitive_load_unit honoured), or "" when the file,
+# the pin or the attribute is missing.
+proc simlib::liberty_max_cap {path pin} {
+    if {![file exists $path]} { return "" }
+    set f [open $path]; set t [read $f]; close $f
+    set unit 1.0
+    if {[regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?\s*([a-zA-Z]+)"?\s*\)} $t -> um us]} {
+        set us [string tolower $us]
+        if {![dict exists {ff 1e-3 pf 1.0 nf 1e3} $us]} { return "" }
+        set unit [expr {$um * [dict get {ff 1e-3 pf 1.0 nf 1e3} $us]}]
+    }
+    set blk [group_body $t "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)"]
+    if {$blk eq ""} { return "" }
+    if {![regexp {(?:^|[;\s])max_capacitance\s*:\s*"?([-0-9.eE+]+)} $blk -> v]} { return "" }
+    return [expr {$v * $unit}]
+}
+
 # Linear interpolation of values vs over increasing xs at x, clamped to the ends; a single value is a constant.
 proc simlib::interp {xs vs x} {
     if {[llength $vs] == 1} { return [lindex $vs 0] }
@@ -334,6 +397,19 @@ proc simlib::promised_pulse {desc corner path} {
         set last $x
     }
     return [list $xs $vs]
+}
+
+# The loads a corner's promise holds for: {min max} in pF, the same load on Q and on Q_N (write_load of the
+# description; checked: two numbers, 0 < min < max).
+proc simlib::promised_load {desc corner path} {
+    if {![dict exists $desc write_load $corner]} { die "$path: no write_load for corner $corner" }
+    set v [dict get $desc write_load $corner]
+    if {[llength $v] != 2} { die "$path: write_load $corner must be {min max} in pF, got '$v'" }
+    lassign $v lo hi
+    if {![string is double -strict $lo] || ![string is double -strict $hi] || $lo <= 0 || $hi <= $lo} {
+        die "$path: write_load $corner: need 0 < min < max (pF), got '$v'"
+    }
+    return [list $lo $hi]
 }
 
 # Text inside the braces of the first group whose head matches re ("" if none).

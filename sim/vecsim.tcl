@@ -1,14 +1,21 @@
 # sim/vecsim.tcl: vector simulation gate of the cfglat cell: the extracted netlist in ngspice against the functional
-# Verilog model in Icarus, the same vector file driving both.
+# Verilog model in Icarus, the same vector file driving both, at every corner of the project's corner table.
 #
 #   tclsh sim/vecsim.tcl [-netlist F] [-vec tests/cases/sim/cfglat_1.vec] [-out build/cfglat_1/vecsim.rpt]
-#                        [-run build/vec] [-corners "tt_025C_1v80 ss_100C_1v60"] [-mpw NS]
+#                        [-run build/vec] [-corners "all of spec/corners.tcl"] [-table spec/corners.tcl] [-mpw NS]
+#                        [-cload 5f] [-maxcap 1] [-tscale 3] [-jobs 2] [-views views]
 #
 # ngspice: BL and WL ideal PWL sources, linear ramps of -slew ns 20-80 % (full ramp slew/0.6) centred on each event
-# time; -cload on Q and on Q_N; gear, gmin 1e-15, step <= 5 ps; Q and Q_N read at each sample time.
+# time; gear, gmin 1e-15, step <= 5 ps; Q and Q_N read at each sample time. Loads, the same on Q and on Q_N (the cell
+# driving a transmission-gate select pair): -cload (the stated load in use) and, with -maxcap 1, the max_capacitance
+# of the Liberty covering the corner. At max_capacitance the fixed part A of every vector time A+Bm is stretched by
+# -tscale (an output there takes up to 1.5 ns 20-80 %: the samples 0.9 ns after an edge would judge a moving node);
+# the m part is not (the bursts stay at the Liberty's pulse width).
 # Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X. Icarus: the model's Q and Q_N at the same times.
-# m (the vector file's time unit) = WL min_pulse_width of views/<lib>__<corner>.lib at the bench slew; 1 ns without it.
-# Gate: every sample at every corner is 0 or 1 in both benches and the two are equal. Exit 0 PASS, 1 FAIL, 2 error.
+# m (the vector file's time unit) = WL min_pulse_width at the bench slew of the Liberty covering the corner
+# (-views/<lib>__<liberty>.lib, spec/corners.tcl); 1 ns without it, or -mpw if given.
+# Gate: every sample at every corner and load is 0 or 1 in both benches and the two are equal. Exit 0 PASS, 1 FAIL,
+# 2 error. One ngspice process per corner and load, -jobs at once (one thread each).
 # Aggressor (AG events of the vector file): -qinj fC injected into Q and into Q_N over one ramp per edge.
 # Also writes CROSS lines: the times Q and Q_N cross 0.2/0.5/0.8 VDD (for the tests' limit cases).
 
@@ -16,14 +23,22 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]
 
 set o [simlib::opts $argv [dict create netlist "" vec tests/cases/sim/cfglat_1.vec out build/cfglat_1/vecsim.rpt \
-    run build/vec corners "tt_025C_1v80 ss_100C_1v60" cell cfglat_1 lib sky130_mz_ef slew 0.1 cload 5f qinj 6 mpw "" \
-    model ""]]
+    run build/vec corners "" table spec/corners.tcl cell cfglat_1 lib sky130_mz_ef slew 0.1 cload 5f qinj 6 mpw "" \
+    model "" maxcap 1 tscale 3 jobs 2 views views]]
 dict with o {}
+simlib::use_table $table
+if {$corners eq ""} { set corners [simlib::corners] }
+foreach cn $corners { simlib::corner $cn }
+if {$maxcap ni {0 1}} { simlib::die "-maxcap must be 0 or 1" }
+if {![string is double -strict $tscale] || $tscale < 1} { simlib::die "-tscale must be a number >= 1" }
+if {![string is integer -strict $jobs] || $jobs < 1} { simlib::die "-jobs must be a count >= 1" }
+set cloadf [simlib::num $cload]
+if {$cloadf <= 0} { simlib::die "-cload $cload is not a capacitance > 0" }
 if {$model eq ""} { set model [file join cells $cell ${lib}__$cell.functional.v] }
 
 # ------------------------------------------------------------------ vector file
 # Returns a list of events {t kind arg line} with times evaluated for unit m (ns).
-proc read_vec {path m} {
+proc read_vec {path m {ts 1.0}} {
     if {![file exists $path]} { simlib::die "vector file $path not found" }
     set f [open $path]; set lines [split [read $f] \n]; close $f
     set ev {}
@@ -38,7 +53,7 @@ proc read_vec {path m} {
         lassign $tok tt kind arg
         if {[regexp {^([-+]?[0-9.]+)(?:\+([0-9.]+)m)?$} $tt -> a b]} {
             if {$b eq ""} { set b 0 }
-            set t [expr {$a + $b * $m}]
+            set t [expr {$a * $ts + $b * $m}]
         } else {
             simlib::die "$path:$n: bad time '$tt'"
         }
@@ -113,12 +128,12 @@ proc inj_pwl {ev r} {
 }
 
 # ------------------------------------------------------------------ ngspice deck of one corner
-proc spice_deck {nl cn ev} {
-    global run slew cload qinj
+proc spice_deck {nl cn tag cl ev} {
+    global run slew qinj
     set c [simlib::corner $cn]
     set vdd [dict get $c vdd]
     set r [expr {$slew / 0.6}]
-    set cellf [file join $run cell_$cn.spice]
+    set cellf [file join $run cell.spice]
     simlib::write_netlist $nl $cellf
     set tend [lindex $ev end 0]
     set d {}
@@ -128,8 +143,8 @@ proc spice_deck {nl cn ev} {
     lappend d "Xdut bl wl 0 0 vpwr vpwr q qn [dict get $nl name]"
     lappend d "VBL bl 0 [pwl $ev BL $vdd $r]"
     lappend d "VWL wl 0 [pwl $ev WL $vdd $r]"
-    lappend d "CQ q 0 $cload"
-    lappend d "CQN qn 0 $cload"
+    lappend d [format "CQ q 0 %.6e" $cl]
+    lappend d [format "CQN qn 0 %.6e" $cl]
     set hasag 0
     foreach e $ev { if {[lindex $e 1] eq "AG"} { set hasag 1 } }
     if {$hasag} {
@@ -150,10 +165,10 @@ proc spice_deck {nl cn ev} {
         incr i
     }
     lappend d "set wr_singlescale"
-    lappend d "wrdata wave_$cn.txt v(q) v(qn)"
+    lappend d "wrdata wave_${cn}_$tag.txt v(q) v(qn)"
     lappend d ".endc"
     lappend d ".end"
-    set deck [file join $run vec_$cn.sp]
+    set deck [file join $run vec_${cn}_$tag.sp]
     set f [open $deck w]; puts $f [join $d \n]; close $f
     return $deck
 }
@@ -186,36 +201,67 @@ if {[catch {exec iverilog -g2005 -o $tbexe [file join $here cfglat_vec_tb.v] $mo
     simlib::die "iverilog failed: $err"
 }
 
-# unit m per corner, events, decks; ngspice runs in parallel (one process a corner, in the run folder)
-set M {}; set EV {}; set decks {}
+# runs: every corner at the stated load (tag "use") and, with -maxcap 1, at the covering Liberty's max_capacitance
+# (tag "max"); per run the unit m, the time stretch, events and deck
+set RUNS {}
 foreach cn $corners {
+    set libf [simlib::covering_lib $views $lib $cn]
     set m $mpw
     set msrc "given on the command line"
     if {$m eq ""} {
-        set libf [file join views ${lib}__$cn.lib]
         set m [simlib::liberty_mpw $libf $slew]
         set msrc "WL min_pulse_width of $libf at slew $slew ns"
         if {$m eq ""} { set m 1.0; set msrc "no min_pulse_width in $libf: 1 ns used" }
     }
-    dict set M $cn [list $m $msrc]
-    set ev [read_vec $vec $m]
-    dict set EV $cn $ev
-    lappend decks $cn [spice_deck $nl $cn $ev]
+    lappend RUNS [dict create cn $cn tag use cl $cloadf clsrc "$cload, stated" ts 1.0 m $m msrc $msrc]
+    if {$maxcap} {
+        set mq [simlib::liberty_max_cap $libf Q]
+        set mn [simlib::liberty_max_cap $libf Q_N]
+        if {$mq eq "" || $mn eq ""} { simlib::die "$libf: no max_capacitance on Q or Q_N (give -maxcap 0 to skip that load)" }
+        set cm [expr {max($mq, $mn) * 1e-12}]
+        lappend RUNS [dict create cn $cn tag max cl $cm clsrc "max_capacitance of $libf" ts $tscale m $m msrc $msrc]
+    }
 }
+set decks {}
+foreach rn $RUNS {
+    dict with rn {
+        set ev [read_vec $vec $m $ts]
+        lappend decks [spice_deck $nl $cn $tag $cl $ev]
+    }
+}
+# ngspice, -jobs at once, each output read as it comes
 set ::env(OMP_NUM_THREADS) 1
 set home [pwd]
 cd $run
-set pipes {}
-foreach {cn deck} $decks {
-    lappend pipes $cn [open "|ngspice -n -D num_threads=1 -b [file tail $deck] 2>@1" r]
-}
+set queue $decks
+set running 0
 set spout {}
-foreach {cn p} $pipes {
-    set txt [read $p]
-    catch {close $p}
-    dict set spout $cn $txt
-    set f [open vec_$cn.out w]; puts $f $txt; close $f
+proc start_next {} {
+    global queue running
+    if {[llength $queue] == 0} return
+    set deck [file tail [lindex $queue 0]]
+    set queue [lrange $queue 1 end]
+    set p [open "|ngspice -n -D num_threads=1 -b $deck 2>@1" r]
+    fconfigure $p -blocking 0
+    fileevent $p readable [list deck_read [file rootname $deck] $p]
+    incr running
 }
+proc deck_read {name p} {
+    global running spout wake
+    append ::deckout($name) [read $p]
+    if {![eof $p]} return
+    fconfigure $p -blocking 1
+    catch {close $p}
+    dict set spout $name $::deckout($name)
+    set f [open $name.out w]; puts $f $::deckout($name); close $f
+    incr running -1
+    start_next
+    set wake 1
+}
+set t0 [clock milliseconds]
+for {set i 0} {$i < $jobs} {incr i} { start_next }
+while {$running > 0} { vwait wake }
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 cd $home
 
 # ------------------------------------------------------------------ compare
@@ -225,33 +271,37 @@ set ramp [expr {$slew / 0.6}]
 lappend L "Vector simulation of [dict get $nl name] (sim/vecsim.tcl)"
 lappend L "netlist: $netlist ($nlkind); vectors: $vec; model: $model ([lindex [split [exec iverilog -V 2>@1] \n] 0])"
 lappend L "bench: BL, WL ideal PWL sources, linear ramps $slew ns 20-80 % (full [format %.3f $ramp] ns) centred on each event;"
-lappend L "  $cload on Q and on Q_N; ngspice gear, gmin 1e-15, step <= 5 ps. Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X (fails)."
+lappend L "  loads, the same on Q and on Q_N: $cload (stated)[expr {$maxcap ? " and the covering Liberty's max_capacitance (fixed times x $tscale)" : ""}];"
+lappend L "  corners: $corners (table $table), m from the Liberty covering each corner."
+lappend L "  ngspice gear, gmin 1e-15, step <= 5 ps. Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X (fails)."
 lappend L [format "  aggressor (AG events): %s fC injected into Q and into Q_N over one ramp per edge (+ on rise, - on fall)," $qinj]
 lappend L "  ngspice only. A sample passes when ngspice and the Verilog model give the same 0/1 on both outputs."
 set nsamp 0
 set RES {}
 set CROSS {}
-foreach cn $corners {
+foreach rn $RUNS {
+    dict with rn {}
     set vdd [dict get [simlib::corner $cn] vdd]
-    lassign [dict get $M $cn] m msrc
+    set ev [read_vec $vec $m $ts]
     lappend L ""
-    lappend L [format "%s: m = %.4f ns (%s)" $cn $m $msrc]
-    set txt [dict get $spout $cn]
+    lappend L [format "%s, %s on Q and on Q_N (%s): m = %.4f ns (%s); fixed times x %s" $cn \
+        [format "%.1f fF" [expr {$cl * 1e15}]] $clsrc $m $msrc $ts]
+    set txt [dict get $spout vec_${cn}_$tag]
     set sp {}
     foreach {- lab vq vqn} [regexp -all -inline -line {^VSAMPLE\s+(\S+)\s+(\S+)\s+(\S+)} $txt] {
-        if {![string is double $vq] || ![string is double $vqn]} { simlib::die "$cn: bad sample $lab ($vq $vqn), see $run/vec_$cn.out" }
+        if {![string is double $vq] || ![string is double $vqn]} { simlib::die "$cn $tag: bad sample $lab ($vq $vqn), see $run/vec_${cn}_$tag.out" }
         dict set sp $lab [list $vq $vqn]
     }
     # Verilog
-    if {[catch {exec vvp -n $tbexe +vec=$vec +mpw=$m 2>@1} vout]} { simlib::die "vvp failed: $vout" }
-    set f [open [file join $run tb_$cn.out] w]; puts $f $vout; close $f
+    if {[catch {exec vvp -n $tbexe +vec=$vec +mpw=$m +tscale=$ts 2>@1} vout]} { simlib::die "vvp failed: $vout" }
+    set f [open [file join $run tb_${cn}_$tag.out] w]; puts $f $vout; close $f
     if {[regexp -line {^ERROR.*$} $vout e]} { simlib::die "Verilog bench: $e" }
     set vs {}
     foreach {- lab tv q qn} [regexp -all -inline -line {^SAMPLE\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $vout] {
         dict set vs $lab [list $tv $q $qn]
     }
     lappend L [format "  %-10s %9s  %8s %8s  %-7s  %-7s  %s" sample t_ns "Q V" "Q_N V" spice verilog result]
-    foreach e [dict get $EV $cn] {
+    foreach e $ev {
         lassign $e t kind lab
         if {$kind ne "S"} continue
         incr nsamp
@@ -275,10 +325,10 @@ foreach cn $corners {
         }
         if {$res ne "OK"} { set fail 1 }
         lappend L [format "  %-10s %9.4f  %8.4f %8.4f  Q=%s QN=%s  Q=%s QN=%s  %s" $lab $t $vq $vqn $dq $dqn $q $qn $res]
-        lappend RES [list $cn $lab $res]
+        lappend RES [list $cn $tag $lab $res]
     }
     # crossings of Q and Q_N (from the waveform)
-    set wf [file join $run wave_$cn.txt]
+    set wf [file join $run wave_${cn}_$tag.txt]
     if {[file exists $wf]} {
         set f [open $wf]; set rows {}
         foreach l [split [read $f] \n] {
@@ -289,14 +339,14 @@ foreach cn $corners {
         foreach {col name} {1 Q 2 Q_N} {
             foreach frac {0.2 0.5 0.8} {
                 foreach c [crossings $rows $col [expr {$frac * $vdd}]] {
-                    lappend CROSS [format "CROSS %s %s %s %.1f %.5f" $cn $name [lindex $c 1] $frac [lindex $c 0]]
+                    lappend CROSS [format "CROSS %s %s %s %.1f %.5f %s" $cn $name [lindex $c 1] $frac [lindex $c 0] $tag]
                 }
             }
         }
     }
 }
 lappend L ""
-lappend L "checked $nsamp samples over [llength $corners] corners"
+lappend L [format "checked %d samples over %d corners, %d runs (%d ngspice at once, %.0f s)" $nsamp [llength $corners] [llength $RUNS] $jobs $wall]
 lappend L "GATE [expr {$fail ? "FAIL" : "PASS"}]"
 set f [open $out w]; puts $f [join $L \n]; close $f
 set f [open [file join $run crossings.txt] w]; puts $f [join $CROSS \n]; close $f
