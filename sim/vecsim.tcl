@@ -3,14 +3,14 @@
 #
 #   tclsh sim/vecsim.tcl [-netlist F] [-vec tests/cases/sim/cfglat_1.vec] [-out build/cfglat_1/vecsim.rpt]
 #                        [-run build/vec] [-corners "all of spec/corners.tcl"] [-table spec/corners.tcl] [-mpw NS]
-#                        [-cload 5f] [-maxcap 1] [-tscale 3] [-jobs 2] [-views views]
+#                        [-cload 5f] [-maxcap 1] [-tscale 1] [-jobs 2] [-views views]
 #
 # ngspice: BL and WL ideal PWL sources, linear ramps of -slew ns 20-80 % (full ramp slew/0.6) centred on each event
 # time; gear, gmin 1e-15, step <= 5 ps; Q and Q_N read at each sample time. Loads, the same on Q and on Q_N (the cell
 # driving a transmission-gate select pair): -cload (the stated load in use) and, with -maxcap 1, the max_capacitance
-# of the Liberty covering the corner. At max_capacitance the fixed part A of every vector time A+Bm is stretched by
-# -tscale (an output there takes up to 1.5 ns 20-80 %: the samples 0.9 ns after an edge would judge a moving node);
-# the m part is not (the bursts stay at the Liberty's pulse width).
+# of the Liberty covering the corner. At max_capacitance the fixed part A of every vector time A+Bm may be stretched
+# by -tscale (default 1: not stretched; the outputs settle within the vector file's times at every corner, measured
+# 2026-12-18); the m part never is (the bursts stay at the Liberty's pulse width).
 # Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X. Icarus: the model's Q and Q_N at the same times.
 # m (the vector file's time unit) = WL min_pulse_width at the bench slew of the Liberty covering the corner
 # (-views/<lib>__<liberty>.lib, spec/corners.tcl); 1 ns without it, or -mpw if given.
@@ -24,7 +24,7 @@ source [file join $here simlib.tcl]
 
 set o [simlib::opts $argv [dict create netlist "" vec tests/cases/sim/cfglat_1.vec out build/cfglat_1/vecsim.rpt \
     run build/vec corners "" table spec/corners.tcl cell cfglat_1 lib sky130_mz_ef slew 0.1 cload 5f qinj 6 mpw "" \
-    model "" maxcap 1 tscale 3 jobs 2 views views]]
+    model "" maxcap 1 tscale 1 jobs 2 views views]]
 dict with o {}
 simlib::use_table $table
 if {$corners eq ""} { set corners [simlib::corners] }
@@ -271,7 +271,7 @@ set ramp [expr {$slew / 0.6}]
 lappend L "Vector simulation of [dict get $nl name] (sim/vecsim.tcl)"
 lappend L "netlist: $netlist ($nlkind); vectors: $vec; model: $model ([lindex [split [exec iverilog -V 2>@1] \n] 0])"
 lappend L "bench: BL, WL ideal PWL sources, linear ramps $slew ns 20-80 % (full [format %.3f $ramp] ns) centred on each event;"
-lappend L "  loads, the same on Q and on Q_N: $cload (stated)[expr {$maxcap ? " and the covering Liberty's max_capacitance (fixed times x $tscale)" : ""}];"
+lappend L "  loads, the same on Q and on Q_N: $cload (stated)[expr {$maxcap ? " and the covering Liberty's max_capacitance (fixed times there x $tscale)" : ""}];"
 lappend L "  corners: $corners (table $table), m from the Liberty covering each corner."
 lappend L "  ngspice gear, gmin 1e-15, step <= 5 ps. Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X (fails)."
 lappend L [format "  aggressor (AG events): %s fC injected into Q and into Q_N over one ramp per edge (+ on rise, - on fall)," $qinj]

@@ -1,14 +1,18 @@
 #!/bin/bash
 # tests/test_sim_vecsim.sh: the vector-simulation gate (sim/vecsim.tcl) on the extracted netlist, damaged copies
 # of it and samples placed on Q's edge. Run from the repo root. Cases:
-#   real      the extracted netlist                                   -> PASS
-#   swap      BL and WL swapped in the subckt pin list                -> FAIL
+#   real      the extracted netlist, every corner of spec/corners.tcl, 5 fF and the covering Liberty's
+#             max_capacitance on Q and Q_N, m = the covering Liberty's min_pulse_width   -> PASS
+#   swap      BL and WL swapped in the subckt pin list                -> FAIL   (tt, ss, fs at 5 fF)
 #   noN2      Q_N's storage pull-down (nfet Q_N-VGND, gate Q) removed -> FAIL (X at hold1_agr: the aggressor
 #             lifts Q_N, which nothing pulls back down)
 #   noNBNC    Q_N's write pull-down (stack XNB+XNC) removed           -> FAIL
-#   mid       extra sample where Q crosses 0.5 VDD while writing 1 (tt)   -> FAIL, that sample X
-#   before    extra sample 10 ps before Q crosses 0.8 VDD                 -> FAIL, that sample X
-#   after     extra sample 10 ps after Q crosses 0.8 VDD                  -> PASS
+#   mid       extra sample where Q crosses 0.5 VDD while writing 1 (tt, 5 fF)   -> FAIL, that sample X
+#   before    extra sample 10 ps before Q crosses 0.8 VDD                       -> FAIL, that sample X
+#   after     extra sample 10 ps after Q crosses 0.8 VDD                        -> PASS
+#   short     fs, m = 0.75 x the covering Liberty's min_pulse_width: 5 fF passes, 45.4 fF (max_capacitance) fails
+#             (the back-to-back writes of width m are lost there: the load run is live and the unit m matters)
+# Two ngspice at once; about 40 s here.
 name=sim_vecsim
 BUILD=${BUILD:-build}
 NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
@@ -18,14 +22,24 @@ LOG=$T/test.log
 TT=tt_025C_1v80
 . sim/testlib.sh
 
-# vs <case> <netlist> <vec> [corners]: runs the gate, leaves $T/<case>.rpt, returns its exit code
+# vs <case> <netlist> <vec> [corners]: runs the gate (5 fF only unless the corners are "all"), leaves $T/<case>.rpt,
+# returns its exit code
 vs() {
-    tclsh sim/vecsim.tcl -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -corners "${4:-$TT ss_100C_1v60}" >> $LOG 2>&1
+    if [ "${4:-}" = all ]; then
+        tclsh sim/vecsim.tcl -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -jobs 2 >> $LOG 2>&1
+    else
+        tclsh sim/vecsim.tcl -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -jobs 2 -maxcap 0 \
+            -corners "${4:-$TT ss_100C_1v60 fs_025C_1v80}" >> $LOG 2>&1
+    fi
 }
 sample() { awk -v s=$1 '$1==s {print $NF}' $T/$2.rpt | head -1; }
 
-vs real "$NET" $VEC; rc=$?
+t_start=$(date +%s)
+vs real "$NET" $VEC all; rc=$?
 [ $rc -eq 0 ] || fail "real: exit $rc, want 0 (see $T/real.rpt)"
+n=$(grep -c "^[a-z].* m = " $T/real.rpt)
+[ "$n" -ge 12 ] || fail "real: $n corner/load runs in the report, want 6 corners x 2 loads"
+grep -E '^checked' $T/real.rpt
 
 tclsh sim/damage.tcl -in "$NET" -out $T/swap.spice -swap BL,WL >> $LOG || fail "damage.tcl"
 vs swap $T/swap.spice $VEC; rc=$?
@@ -41,8 +55,8 @@ vs noNBNC $T/noNBNC.spice $VEC; rc=$?
 [ $rc -eq 1 ] || fail "noNBNC: exit $rc, want 1"
 
 # samples on Q's rising edge of the first write of 1 (WL rises at 3.0 ns, falls at 5.0 ns)
-t50=$(awk -v c=$TT '$1=="CROSS" && $2==c && $3=="Q" && $4=="rise" && $5=="0.5" && $6>3 && $6<5 {print $6; exit}' $T/run_real/crossings.txt)
-t80=$(awk -v c=$TT '$1=="CROSS" && $2==c && $3=="Q" && $4=="rise" && $5=="0.8" && $6>3 && $6<5 {print $6; exit}' $T/run_real/crossings.txt)
+t50=$(awk -v c=$TT '$1=="CROSS" && $2==c && $3=="Q" && $4=="rise" && $5=="0.5" && $6>3 && $6<5 && $7=="use" {print $6; exit}' $T/run_real/crossings.txt)
+t80=$(awk -v c=$TT '$1=="CROSS" && $2==c && $3=="Q" && $4=="rise" && $5=="0.8" && $6>3 && $6<5 && $7=="use" {print $6; exit}' $T/run_real/crossings.txt)
 [ -n "$t50" ] && [ -n "$t80" ] || fail "real: no Q rise crossings between 3 and 5 ns at $TT"
 for c in mid before after; do
     case $c in
@@ -60,4 +74,16 @@ for c in mid before after; do
         [ $rc -eq 1 ] && [ "$got" = "FAIL X" ] || fail "$c (t $t): exit $rc, probe '$got'; want FAIL X"
     fi
 done
+# the unit m at fs and max_capacitance: 0.75 x the Liberty's
+FS=fs_025C_1v80
+m=$(awk -v c=$FS '$1==c"," && / m = / {for (i=1;i<=NF;i++) if ($i=="m") {print $(i+2); exit}}' $T/real.rpt)
+[ -n "$m" ] || fail "real: no m at $FS"
+ms=$(awk -v m=$m 'BEGIN{printf "%.4f", 0.75*m}')
+tclsh sim/vecsim.tcl -netlist "$NET" -vec $VEC -out $T/short.rpt -run $T/run_short -jobs 2 -corners $FS -mpw $ms >> $LOG 2>&1; rc=$?
+# failing samples per run (a run starts at its "<corner>, <load> ..." line)
+read fuse fmax < <(awk '/ m = / {r = ($0 ~ /max_capacitance/) ? "max" : "use"} /^  [a-z0-9_]+ .* FAIL/ {n[r]++} END {print n["use"]+0, n["max"]+0}' $T/short.rpt)
+[ $rc -eq 1 ] && [ "$fuse" = 0 ] && [ "$fmax" -gt 0 ] \
+    || fail "short (m $ms ns at $FS): exit $rc, failing samples 5 fF $fuse, max_capacitance $fmax; want 1, 0, > 0"
+echo "caught short: m = $ms ns (0.75 x $m) at $FS: 5 fF passes, $fmax samples fail at max_capacitance: $(grep -E '^  [a-z0-9_]+ .* FAIL' $T/short.rpt | awk '{print $1, $NF}' | paste -sd ' ' -)"
+echo "runtime $(( $(date +%s) - t_start )) s"
 echo "PASS $name"

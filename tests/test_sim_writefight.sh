@@ -9,7 +9,9 @@
 #              whose 'both' limit is the smallest                                           -> drawn write PASS
 #   past_C     both pull-ups at the first width that fails there                             -> drawn write FAIL, gate FAIL
 #   m19_C      the holder of the smallest margin (any load) pre-grown so that 19 % remain     -> margin FAIL, gate FAIL
-#   m21_C      the same, 21 % remain                                                         -> gate PASS
+#   m21_C      the same, 21 % remain                                                         -> margin PASS (the gate
+#              passes at ss; at fs the pre-grown holder also needs a pulse longer than promise / 1.2, which the pulse
+#              margin check reports: fs has 1.25 x at max_capacitance, and a 13 % stronger holder costs more than 4 %)
 #   pm_in_C / pm_past_C  the description's promise at the (load, slew) of the smallest promise / shortest ratio set
 #              to 1.2 x the shortest writing pulse (in) and 1.2 x the longest failing pulse (past) -> pulse margin PASS / FAIL
 # At ss only (the covering Liberty's checks; a copy of views/ with one figure changed):
@@ -86,8 +88,8 @@ for C in $SS $FS; do
     gate m19_$C $C $T/m19_$C.spice -pwscan 0 & gate m21_$C $C $T/m21_$C.spice -pwscan 0 & wait
     [ "$(check margin_$C m19_$C)" = FAIL ] && [ "$(rc m19_$C)" = 1 ] || fail "m19_$C: margin $(check margin_$C m19_$C), exit $(rc m19_$C); want FAIL, 1"
     caught m19_$C; grep -E "^CHECK margin_$C " $T/m19_$C.rpt
-    [ "$(rc m21_$C)" = 0 ] || fail "m21_$C: gate exit $(rc m21_$C), want 0 (failing: $(failing m21_$C))"
-    echo "inside: m21_$C ($roles at $(num "$mhi/1.21") um; load $mld $mdir/$mmode first fails at $mhi um) passes the gate: $(grep -E "^CHECK margin_$C " $T/m21_$C.rpt | sed 's/  */ /g')"
+    [ "$(check margin_$C m21_$C)" = PASS ] || fail "m21_$C: margin $(check margin_$C m21_$C), want PASS (gate exit $(rc m21_$C), failing: $(failing m21_$C))"
+    echo "inside: m21_$C ($roles at $(num "$mhi/1.21") um; load $mld $mdir/$mmode first fails at $mhi um): $(grep -E "^CHECK margin_$C " $T/m21_$C.rpt | sed 's/  */ /g'); gate exit $(rc m21_$C) $(failing m21_$C)"
 done
 
 # ---- the covering Liberty against the promise: copies of views/ with one figure of the ss Liberty changed
@@ -114,8 +116,14 @@ if {$what eq "mpw"} {
     set cmax [lindex [simlib::promised_load $d $corner $desc] 1]
     foreach pin {Q Q_N} {
         set v [expr {$pin eq $arg ? $cmax + 0.0001 : $cmax}]
-        set re "(pin \\(\"$pin\"\\) \\{\[^\}\]*?max_capacitance : )\[0-9.\]+"
-        if {[regsub $re $t "\\1[format %.10f $v]" t] != 1} { puts stderr "no max_capacitance in pin $pin of $in"; exit 1 }
+        # the first max_capacitance after the pin's head, before the next pin
+        set i [string first "pin (\"$pin\")" $t]
+        set e [string first "pin (" $t [expr {$i + 1}]]
+        if {$e < 0} { set e [string length $t] }
+        if {$i < 0 || ![regexp -indices -start $i {max_capacitance : ([0-9.]+)} $t - m] || [lindex $m 0] > $e} {
+            puts stderr "no max_capacitance in pin $pin of $in"; exit 1
+        }
+        set t [string replace $t [lindex $m 0] [lindex $m 1] [format %.10f $v]]
     }
 }
 set f [open $out w]; puts -nonewline $f $t; close $f
