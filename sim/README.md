@@ -1,23 +1,52 @@
 # sim: write fight and vector simulation of the cell (ngspice, Icarus)
 
-- `make writefight` (sim/writefight.tcl): ngspice on the extracted netlist at tt_025C_1v80 and ss_100C_1v60, one
-  process per corner. The WL pulse is the one the cell's description promises (`write_pulse` in
-  cells/<cell>/cell.tcl, per corner at the WL slews 0.01/0.5/1.5 ns), never the Liberty's min_pulse_width nor a figure
-  derived from the netlist under test: a damaged copy is judged at the pulse the library promises. One WL pulse of the
-  promise at the sharpest slew writes 0 over 1 and 1 over 0; the holding hvt pull-ups are grown by bisection (5 nm
-  grid, fixed step count) until the write fails. Report build/cfglat_1/writefight.rpt (hand divider estimate,
-  thresholds, margins, CHECK, LIMIT and PULSE lines); `make writefight-commit` copies it to cells/cfglat_1/writefight.rpt.
-  Gate: every drawn-size write passes; the smallest ss holder margin (either pull-up alone or both together) >= 20 %;
-  at every corner and slew a pulse of promise / 1.2 writes and the shortest writing pulse (bisection, 1 ps) is
-  <= promise / 1.2; the committed Liberty's WL min_pulse_width (views/) does not exceed the promise at any slew.
-  About 40 s (2 processes). tests/test_sim_writefight.sh: the 0.6 um holder copy, the limits of each check.
+Every gate here takes its corners from the project's one corner table, `spec/corners.tcl` (read by
+`simlib::table`; `-table` chooses another file): tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (Liberty corners) and
+ss_n40C_1v60, sf_025C_1v80, fs_025C_1v80 (covered by the ss and tt Liberty). A corner's Liberty figures come from the
+Liberty that covers it (`views/<lib>__<liberty>.lib`).
+
+- `make writefight` (sim/writefight.tcl): ngspice on the extracted netlist at every corner of the table, one process
+  per corner, 2 at once (`SIM_JOBS`). The WL pulse is the one the cell's description promises (`write_pulse` in
+  cells/<cell>/cell.tcl, per corner at the WL slews 0.01/0.5/1.5 ns), at both ends of the load range it promises
+  (`write_load`: 0.5 fF and the covering Liberty's max_capacitance, the same load on Q and Q_N); never the Liberty's
+  min_pulse_width nor a figure derived from the netlist under test: a damaged copy is judged at the pulse the library
+  promises. One WL pulse (a triangle of the same slopes when shorter than its ramp) writes 0 over 1 and 1 over 0; a
+  write passes when Q and Q_N are past 0.8/0.2 VDD 3 ns + 100 ns/pF x load after WL falls (3.05 ns at 0.5 fF,
+  7.54 ns at 45.4 fF: a loaded output rises slowly through its hvt pull-up). At the sharpest slew the holding hvt
+  pull-ups are grown by bisection (5 nm grid, fixed step count), both together and the opposing one alone, at each
+  load. Report build/cfglat_1/writefight.rpt (hand divider estimate, Liberty against promise, pulse margins per
+  corner, load and slew, holder margins, CHECK, LIMIT and PULSE lines); `make writefight-commit` copies it to
+  cells/cfglat_1/writefight.rpt.
+  Gate: every drawn-size write passes at every corner and load; the smallest holder margin (both loads, both
+  directions, both ways) at the corners of model section ss and fs (ss 100 C, ss -40 C, fs) >= 20 %; at every corner,
+  load and slew a pulse of promise / 1.2 writes and the shortest writing pulse (bisection, 1 ps) is <= promise / 1.2;
+  the covering Liberty's WL min_pulse_width does not exceed the corner's promise at any slew and its max_capacitance
+  (Q and Q_N) does not exceed the promise's largest load.
+  Measured (2026-12-18): promise / shortest >= 1.25 everywhere (fs and ss 100 C at max_capacitance decide: 1.251,
+  1.250); holder margins ss 100 C 23.8 %, ss -40 C 97.6 %, fs 34.5 % (all: the opposing pull-up alone against a write
+  of 0 at max_capacitance); at 0.5 fF the smallest is 127 % (fs). The sharpest WL slew decides the holder margin: at
+  max_capacitance ss 100 C / fs give 38.1 / 40.5 % at 0.5 ns and 58.3 / 54.8 % at 1.5 ns.
+  Runtime: 130 s wall with 2 corner processes (245 s of one core; each netlist and direction runs its pulse trials in
+  one ngspice deck, each holder width its own deck, searches in lockstep). `-corners`, `-loads min|max`,
+  `-holders 0`, `-pwscan 0` give the tests' cheap runs; the report says what was skipped.
+  tests/test_sim_writefight.sh (about 170 s, two gates at once), at ss and fs: the 0.6 um holder copy (margin 8.3 %
+  at ss, 3.3 % at fs: caught), the holders at the first failing / last writing width at the promised pulse, 19 / 21 %
+  left of the smallest margin, the promise at 1.2 x the longest failing / shortest writing pulse; at ss the covering
+  Liberty's min_pulse_width 1 ps over the promise at each slew and its max_capacitance 0.1 fF over the promised load
+  on Q and on Q_N.
 - `make vecsim` (sim/vecsim.tcl, sim/cfglat_vec_tb.v): tests/cases/sim/cfglat_1.vec drives ngspice (extracted
-  netlist, both corners) and the functional model in Icarus Verilog (`iverilog`/`vvp`); every sample must be a
-  clean 0/1 (>0.8 / <0.2 VDD) and equal in both. Report build/cfglat_1/vecsim.rpt.
+  netlist) and the functional model in Icarus Verilog (`iverilog`/`vvp`) at every corner of the table, with 5 fF (the
+  stated load in use) and with the covering Liberty's max_capacitance on Q and on Q_N; the vector file's unit m is the
+  covering Liberty's WL min_pulse_width at the bench slew (0.1 ns). Every sample must be a clean 0/1 (>0.8 / <0.2 VDD)
+  and equal in both. 12 ngspice runs, 2 at once, about 7 s. Report build/cfglat_1/vecsim.rpt. The vector times are
+  not stretched at max_capacitance (`-tscale`, default 1: every output settles within them). The margin on m at fs,
+  45.4 fF: 1.45 ns passes, 1.29 ns loses the back-to-back writes (Liberty: 1.6466 ns).
+  tests/test_sim_vecsim.sh (about 17 s): pins swapped, a storage pull-down or the write stack removed (tt, ss, fs),
+  samples on Q's edge, and m = 0.75 x the Liberty's at fs (passes at 5 fF, fails at max_capacitance).
 - sim/damage.tcl writes damaged copies (pins swapped, devices removed or resized; devices found by connectivity)
   for tests/test_sim_writefight.sh and tests/test_sim_vecsim.sh (`make test-sim`).
-- Models: build/models/{tt,ss}.spice from `make models` (else the combined library, slower). ngspice runs with one
-  thread, gear, gmin 1e-15, step <= 5 ps. Run folders: build/wf, build/vec.
+- Models: build/models/<section>.spice for every section of the table from `make models` (else the combined
+  library, slower). ngspice runs with one thread, gear, gmin 1e-15, step <= 5 ps. Run folders: build/wf, build/vec.
 - `make coupling` (sim/coupling.tcl): the coupling capacitance from one aggressor that flips a stored bit, at every
   corner of spec/corners.tcl: both stored values, an aggressor on Q and on Q_N, rising (after being low) and falling
   (after being high), ideal ramps of 0.01 ns (the tables' smallest slew) and 0.05 ns 20-80 %, through Cc; 5 fF on the

@@ -37,7 +37,8 @@ as the write-strobe clock). 6 sites of sky130_fd_sc_hs's `unit` site: 2.88 x 3.3
 * Gated feedback (the "standard-cell" cure) needs WL's complement (an inverter, or a second wordline) and two more
   devices: more area and a second input per cell in a frame of thousands. Here the fight is ratioed, but a strong
   ratio: an nfet pulling down against an hvt pfet (several times weaker per um, KIT-NOTES) in both directions.
-  The write-fight study (writefight.rpt) proves it at tt and ss on the extracted netlist.
+  The write-fight study (writefight.rpt) proves it on the extracted netlist at every corner of spec/corners.tcl
+  (tt, ss 100 C, ss -40 C, ff -40 C, sf, fs), at 0.5 fF and at max_capacitance on both outputs.
 * Outputs are the storage nodes, unbuffered: a configuration bit drives static loads (mux selects), and buffers would
   cost 4 devices. The hvt pull-up makes Q's rise slow under load; the Liberty gives the real figures and the limits
   (below).
@@ -92,5 +93,14 @@ Liberty corners tt_025C_1v80 (covers sf and fs at 25 C 1.8 V), ss_100C_1v60 (cov
   with the allowed load (about 30 ps per fF at fs); a tighter max_capacitance would shrink both.
   Before (5 fF only, 50 %-crossing setup): tt setup 0.129 / 0.136 ns (the 0 was not stored there), min_pulse_width
   0.162 ns at 0.01 ns slew; ss 0.280 / 0.298 ns, 0.346 ns.
+* **Promised write pulse (cell.tcl).** The description promises, per corner, the WL pulse that writes with any load
+  from 0.5 fF to the covering Liberty's max_capacitance on both outputs: the covering Liberty's min_pulse_width rounded
+  up to 10 ps (tt, sf, fs 1.55 / 2.11 / 3.47 ns; ss 100 C and -40 C 1.01 / 1.59 / 2.92; ff 0.91 / 1.28 / 2.02 at WL
+  slews 0.01 / 0.5 / 1.5 ns; was tt 0.17, ss 0.35 ns at 0.01 ns for 5 fF). The write-fight gate (`make writefight`,
+  writefight.rpt) measures on the extracted netlist: promise / shortest writing pulse >= 1.25 at every corner, load
+  and slew (fs and ss 100 C at max_capacitance decide); holder margin at the promised pulse 23.8 % at ss 100 C,
+  97.6 % at ss -40 C, 34.5 % at fs (target 20 %; the opposing pull-up alone, writing 0 at max_capacitance; at 0.5 fF
+  every corner has > 125 %). The vector simulation (`make vecsim`) writes and holds at every corner with the
+  Liberty's min_pulse_width at 5 fF and at max_capacitance.
 * **dont_use.** The Liberty marks the cell `dont_use : true`: synthesis never maps a general-purpose latch onto it;
   designs instantiate it structurally (the block's SYNTH_NETLIST_FILES), which OpenROAD accepts.
