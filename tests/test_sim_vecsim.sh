@@ -10,6 +10,10 @@
 #   mid       extra sample where Q crosses 0.5 VDD while writing 1 (tt, 5 fF)   -> FAIL, that sample X
 #   before    extra sample 10 ps before Q crosses 0.8 VDD                       -> FAIL, that sample X
 #   after     extra sample 10 ps after Q crosses 0.8 VDD                        -> PASS
+#   hot       the corner table tests/cases/sim/corners_hot.tcl (one more row, tt at 100 C covered by the tt Liberty),
+#             that corner only                                        -> PASS, the report names it and the tt Liberty's m
+#   badtable  tests/cases/char/corners_bad.tcl (a row covered by a corner with no Liberty) -> refused (exit 2),
+#             by vecsim and by writefight
 #   short     fs, m = 0.75 x the covering Liberty's min_pulse_width: 5 fF passes, 45.4 fF (max_capacitance) fails
 #             (the back-to-back writes of width m are lost there: the load run is live and the unit m matters)
 # Two ngspice at once; about 40 s here.
@@ -74,6 +78,17 @@ for c in mid before after; do
         [ $rc -eq 1 ] && [ "$got" = "FAIL X" ] || fail "$c (t $t): exit $rc, probe '$got'; want FAIL X"
     fi
 done
+# the corner table is the one given: an extra row is simulated, a bad table refused by both gates
+tclsh sim/vecsim.tcl -netlist "$NET" -vec $VEC -out $T/hot.rpt -run $T/run_hot -table tests/cases/sim/corners_hot.tcl \
+    -corners tt_100C_1v80 -jobs 2 >> $LOG 2>&1; rc=$?
+[ $rc -eq 0 ] && grep -q "^tt_100C_1v80, .* m = .*tt_025C_1v80.lib" $T/hot.rpt \
+    || fail "hot (table with tt_100C_1v80): exit $rc, want 0 and the corner at the tt Liberty's m in $T/hot.rpt"
+echo "inside: hot: $(grep -c '^tt_100C_1v80, ' $T/hot.rpt) runs of tt_100C_1v80 from tests/cases/sim/corners_hot.tcl pass"
+tclsh sim/vecsim.tcl -netlist "$NET" -vec $VEC -out $T/bad.rpt -run $T/run_bad -table tests/cases/char/corners_bad.tcl > $T/bad_vec.log 2>&1; rv=$?
+tclsh sim/writefight.tcl -netlist "$NET" -out $T/bad_wf.rpt -run $T/run_badwf -table tests/cases/char/corners_bad.tcl > $T/bad_wf.log 2>&1; rw=$?
+[ $rv -eq 2 ] && [ $rw -eq 2 ] || fail "badtable: vecsim exit $rv, writefight exit $rw; want 2, 2"
+echo "caught badtable: $(head -1 $T/bad_vec.log)"
+
 # the unit m at fs and max_capacitance: 0.75 x the Liberty's
 FS=fs_025C_1v80
 m=$(awk -v c=$FS '$1==c"," && / m = / {for (i=1;i<=NF;i++) if ($i=="m") {print $(i+2); exit}}' $T/real.rpt)

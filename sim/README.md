@@ -41,8 +41,9 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   and equal in both. 12 ngspice runs, 2 at once, about 7 s. Report build/cfglat_1/vecsim.rpt. The vector times are
   not stretched at max_capacitance (`-tscale`, default 1: every output settles within them). The margin on m at fs,
   45.4 fF: 1.45 ns passes, 1.29 ns loses the back-to-back writes (Liberty: 1.6466 ns).
-  tests/test_sim_vecsim.sh (about 17 s): pins swapped, a storage pull-down or the write stack removed (tt, ss, fs),
-  samples on Q's edge, and m = 0.75 x the Liberty's at fs (passes at 5 fF, fails at max_capacitance).
+  tests/test_sim_vecsim.sh (about 15 s): pins swapped, a storage pull-down or the write stack removed (tt, ss, fs),
+  samples on Q's edge, m = 0.75 x the Liberty's at fs (passes at 5 fF, fails at max_capacitance), a corner table with
+  one more row (tests/cases/sim/corners_hot.tcl: simulated) and a bad one (refused by vecsim and writefight).
 - sim/damage.tcl writes damaged copies (pins swapped, devices removed or resized; devices found by connectivity)
   for tests/test_sim_writefight.sh and tests/test_sim_vecsim.sh (`make test-sim`).
 - Models: build/models/<section>.spice for every section of the table from `make models` (else the combined
