@@ -6,7 +6,7 @@
 #   make test-sim           the tests of both gates (tests/test_sim_*.sh)
 # writefight writes at the WL pulse the cell's description promises (cells/$(CELL)/cell.tcl, write_pulse) at both ends
 # of its load range (write_load), and checks that the covering views/$(LIB)__<liberty>.lib's min_pulse_width and
-# max_capacitance do not exceed the promise; about 2.5 min with 2 corner processes at once (SIM_JOBS).
+# max_capacitance do not exceed the promise; 1.5-2.5 min with 2 corner processes at once (SIM_JOBS).
 # vecsim's time unit is the covering Liberty's min_pulse_width; 5 fF and max_capacitance on Q and Q_N; about 20 s.
 
 SIM_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice

@@ -19,7 +19,7 @@
 #   lib_<s>    the same, 1 ps over the promise at WL slew s (each slew)                       -> Liberty check FAIL, gate FAIL
 #   cap_at     Liberty max_capacitance = the promise's largest load (Q and Q_N)              -> load check PASS
 #   cap_Q / cap_Q_N  0.1 fF over it on that output                                           -> load check FAIL, gate FAIL
-# Two gates at a time, one corner process each (about 3 min here). -holders 0 / -pwscan 0 / -loads skip what a case
+# Two gates at a time, one corner process each (2-3 min here). -holders 0 / -pwscan 0 / -loads skip what a case
 # does not look at.
 name=sim_writefight
 BUILD=${BUILD:-build}

@@ -26,10 +26,10 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   1.250); holder margins ss 100 C 23.8 %, ss -40 C 97.6 %, fs 34.5 % (all: the opposing pull-up alone against a write
   of 0 at max_capacitance); at 0.5 fF the smallest is 127 % (fs). The sharpest WL slew decides the holder margin: at
   max_capacitance ss 100 C / fs give 38.1 / 40.5 % at 0.5 ns and 58.3 / 54.8 % at 1.5 ns.
-  Runtime: 130 s wall with 2 corner processes (245 s of one core; each netlist and direction runs its pulse trials in
+  Runtime: 85-130 s wall with 2 corner processes (160-245 s of one core, this shared machine; each netlist and direction runs its pulse trials in
   one ngspice deck, each holder width its own deck, searches in lockstep). `-corners`, `-loads min|max`,
   `-holders 0`, `-pwscan 0` give the tests' cheap runs; the report says what was skipped.
-  tests/test_sim_writefight.sh (about 170 s, two gates at once), at ss and fs: the 0.6 um holder copy (margin 8.3 %
+  tests/test_sim_writefight.sh (110-170 s, two gates at once), at ss and fs: the 0.6 um holder copy (margin 8.3 %
   at ss, 3.3 % at fs: caught), the holders at the first failing / last writing width at the promised pulse, 19 / 21 %
   left of the smallest margin, the promise at 1.2 x the longest failing / shortest writing pulse; at ss the covering
   Liberty's min_pulse_width 1 ps over the promise at each slew and its max_capacitance 0.1 fF over the promised load
