@@ -14,10 +14,7 @@ CPL_JOBS    ?= 2
 .PHONY: coupling coupling-commit
 coupling: $(CPL_RPT)
 
-# flat model sections the corner table needs beyond char.mk's tt and ss (explicit rules win over this one)
-$(BUILD)/models/%.spice: char/flatten_models.tcl
-	tclsh char/flatten_models.tcl $(BUILD)/models $*
-
+# (the flat model sections are built by mk/char.mk's rule)
 $(CPL_RPT): $(CPL_NETLIST) $(CPL_MODELS) sim/coupling.tcl sim/simlib.tcl $(CORNER_TABLE)
 	@mkdir -p $(BUILD)/cpl
 	@echo "coupling: $(words $(ALL_CORNERS)) corners, $(CPL_JOBS) ngspice at once (log $(BUILD)/cpl.log)"
