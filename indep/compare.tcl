@@ -1,30 +1,43 @@
 # indep/compare.tcl: compare a Liberty with the independent simulation (indep/sim.tcl output).
-#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only all|arc]
+#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only all|arc] [-corners TABLE]
 # -only arc: just the BL->Q cell_rise / cell_fall entries at the reference point (the one-arc check).
 # Unknown options, a missing -lib/-meas or a file that does not exist are refused (exit 2).
-# The corner is the simulation's (MEAS info/corner, tt_025C_1v80 or ss_100C_1v60): the full check
-# first wants the Liberty to declare it (default_operating_conditions, nom_voltage, nom_temperature,
-# its operating_conditions group, voltage_map VPWR), then compares every number at that corner.
-# Exit 0 when every entry is within its tolerance, 1 otherwise.
+# MEAS holds the parts of one Liberty corner (make merges them): that corner's full simulation and
+# the function figures of every corner the corner table (-corners, spec/corners.tcl) says it covers;
+# a covered corner whose part is missing fails. The corner is the simulation's (MEAS info/corner):
+# the full check first wants the Liberty to declare it (default_operating_conditions, nom_voltage,
+# nom_temperature, its operating_conditions group, voltage_map VPWR), then compares every number.
+# Exit 0 when every entry is within its tolerance or bound, 1 otherwise.
 #
-# Points:
+# Points (every arc point carries its load on Q AND on Q_N, the condition the Liberty states):
 #  - reference point: tables of delay, transition and internal power at input slew SLEW and load
-#    LOAD (the simulation's, 0.1 ns and 5 fF), bilinear interpolation (an interpolated point);
-#    constraint tables at CSLEW (0.01 ns) on both pins; input power at SLEW;
-#  - sampled points: every delay, transition, output and input power and setup/hold table at its
-#    four corners and its middle (indep/points.tcl), the Liberty's entry at its own indices against
-#    the figure simulated at those indices; a point of the Liberty the simulation did not sample (a
-#    table re-indexed) fails as "not simulated";
-#  - min pulse width at each sampled slew of its table (first, middle, last) as a band
-#    [W, max(s/0.6, 1.5 W)], W the shortest pulse that writes.
-# Tolerance of each entry: |liberty - sim| <= max(rel * |sim|, abs), from indep/tolerances.tcl, the
-# same kinds at the reference and the sampled points.
+#    LOAD (the simulation's, 0.1 ns and 5 fF), bilinear interpolation; input power at SLEW;
+#  - sampled points: every delay, transition, output and input power table at its four corners and
+#    its middle (indep/points.tcl), the Liberty's entry at its own indices against the figure
+#    simulated at those indices; a point the simulation did not sample (a table re-indexed) fails as
+#    "not simulated". Within 5 % both ways: the Liberty is never more than 5 % faster than the bench
+#    with both outputs loaded, which is the main comparison itself (no separate check is needed);
+#  - both-loaded points of the issue: every delay and transition table at SLEW with BOTH (20 fF) and
+#    with max_capacitance on both outputs (bilinear in the Liberty), same tolerance;
+#  - function figures (setup_falling, hold_falling, min_pulse_width) at every sampled point of their
+#    tables, against the bench's own functional criterion: the worst over the covered corners and
+#    both loads (0.5 fF and max_capacitance), one-sided with a pessimism bound (indep/tolerances.tcl
+#    bounds, indep/figures.tcl): setup/hold never on the failing side, at most 1.5 x + 50 ps;
+#    min_pulse_width in [1.2 W, 1.5 W];
+#  - drive: max_capacitance of each output against the load at which the bench's slowest transition
+#    reaches the largest table slew; max_transition against the Liberty's own transition tables at
+#    max_capacitance; and, at every covered corner with max_capacitance on both outputs, the write
+#    with a WL pulse of the Liberty's min_pulse_width and the setup and hold at the Liberty's values
+#    (one trial each) must store the intended value.
+# Tolerance of each two-sided entry: |liberty - sim| <= max(rel * |sim|, abs), from indep/tolerances.tcl.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
 source [file join $here tolerances.tcl]
 source [file join $here points.tcl]
 source [file join $here opts.tcl]
+source [file join $here cornertab.tcl]
+source [file join $here figures.tcl]
 
 namespace eval cmp {
     variable rows {}
@@ -51,24 +64,20 @@ proc cmp::entry {name kind lib sim {alts {}}} {
     lappend rows [list $name $kind $lib $sim $t $ok $det]
 }
 
-# an entry that must lie in [lo, hi] (widened by the kind's absolute tolerance)
-proc cmp::band {name kind lib lo hi {alts {}}} {
+# a function figure that must lie in [lo, hi] exactly (no tolerance: the bounds are the tolerance);
+# where: the corner and load of the bench's worst figure
+proc cmp::fn_entry {name kind lib lo hi where {alts {}}} {
     variable rows
     variable nfail
-    variable tols
-    set tl [tol::of $kind $lo]
-    set th [tol::of $kind $hi]
-    set t [list $tl $th]
-    set in [list apply {{v lo hi t} { expr {$v >= $lo - [lindex $t 0] && $v <= $hi + [lindex $t 1]} }}]
-    set ok [{*}$in $lib $lo $hi $t]
+    set ok [expr {$lib >= $lo && $lib <= $hi}]
     if {!$ok} { incr nfail }
     set det {}
     foreach a $alts {
         lassign $a dn v
         if {$v eq ""} { lappend det "$dn -"; continue }
-        lappend det "$dn [expr {[{*}$in $v $lo $hi $t] ? "NOT" : "caught"}]"
+        lappend det "$dn [expr {$v >= $lo && $v <= $hi ? "NOT" : "caught"}]"
     }
-    lappend rows [list $name band $lib [list $lo $hi] $t $ok $det $kind]
+    lappend rows [list $name fn $lib [list $lo $hi] 0 $ok $det $kind $where]
 }
 
 proc cmp::text_entry {name want got} {
@@ -136,7 +145,7 @@ proc cmp::sampled {L M u} {
     foreach rec $recs { dict set bysel [dict get $rec sel] $rec }
     foreach rec $recs {
         set kind [dict get $rec kind]
-        if {$kind eq "mpw"} continue
+        if {$kind in {mpw constraint}} continue
         set sc [dict get $u [expr {$kind in {power inpower} ? "energy" : "time"}]]
         set t [lib::table $L [dict get $rec group]]
         set all [concat {*}[dict get $t rows]]
@@ -165,11 +174,144 @@ proc cmp::sampled {L M u} {
     }
 }
 
+# "slew/load" of a point in the Liberty's units
+proc cmp::pt_name {c u} {
+    set x [format %g [expr {[dict get $c slew] / [dict get $u time]}]]
+    return $x/[format %g [expr {[dict get $c load] / [dict get $u cap]}]]
+}
+
+# the both-loaded points: SLEW with BOTH and with the simulated max_capacitance, every delay and
+# transition table, the Liberty bilinear at the point
+proc cmp::both_loaded {L M u} {
+    set c0 [lindex [dict get $M info/corner] 0]
+    set pts [list [dict create slew [pts::fmt [dict get $M info/slew]] load [pts::fmt [dict get $M info/both]]] \
+                 [dict create slew [pts::fmt [dict get $M info/slew]] load [pts::fmt [dict get $M info/part/$c0/maxcap]]]]
+    set recs [pts::tables $L]
+    set bysel {}
+    foreach rec $recs { dict set bysel [dict get $rec sel] $rec }
+    set ut [dict get $u time]
+    foreach rec $recs {
+        set kind [dict get $rec kind]
+        if {$kind ni {delay transition}} continue
+        set t [lib::table $L [dict get $rec group]]
+        set sel [dict get $rec sel]
+        set partner [lreplace $sel end end [cmp::swapname [lindex $sel end]]]
+        set pt [expr {[dict exists $bysel $partner] ? [lib::table $L [dict get $bysel $partner group]] : ""}]
+        set mn [expr {[tcl::mathfunc::min {*}[concat {*}[dict get $t rows]]] * $ut}]
+        foreach c $pts {
+            set name "[dict get $rec name] (both loaded) @[cmp::pt_name $c $u]"
+            set sv [pts::simval $M $kind [dict get $rec base] $c]
+            if {$sv eq ""} { cmp::text_entry $name simulated "not simulated"; continue }
+            set P [lib::point [expr {[dict get $c slew] / $ut}] [expr {[dict get $c load] / [dict get $u cap]}]]
+            set lv [expr {[lib::eval_tdict $t $P] * $ut}]
+            set sw [expr {$pt eq "" ? "" : [lib::eval_tdict $pt $P] * $ut}]
+            cmp::entry $name $kind $lv $sv [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap $sw] [list min $mn]]
+        }
+    }
+}
+
+# setup_falling, hold_falling and min_pulse_width at every sampled point of their tables against
+# the bench's worst functional figure over the covered corners and both loads (indep/figures.tcl);
+# damage columns: x2, /2, the rise/fall partner's entry (swap), and for a setup entry the hold entry
+# at the same point, for the pulse width the table's smallest value (min)
+proc cmp::function {L M u T} {
+    set ut [dict get $u time]
+    set uc [dict get $u cap]
+    set recs [pts::tables $L]
+    set bysel {}
+    foreach rec $recs { dict set bysel [dict get $rec sel] $rec }
+    foreach rec $recs {
+        set kind [dict get $rec kind]
+        if {$kind ni {constraint mpw}} continue
+        set t [lib::table $L [dict get $rec group]]
+        set sel [dict get $rec sel]
+        set base [dict get $rec base]
+        set partner [lreplace $sel end end [cmp::swapname [lindex $sel end]]]
+        set pt [expr {$kind ne "mpw" && [dict exists $bysel $partner] ? [lib::table $L [dict get $bysel $partner group]] : ""}]
+        set other ""
+        if {[string match *setup_falling* $sel]} {
+            set osel [string map {setup_falling hold_falling} $sel]
+            if {[dict exists $bysel $osel]} { set other [lib::table $L [dict get $bysel $osel group]] }
+        }
+        set all [concat {*}[dict get $t rows]]
+        foreach p [pts::points $L $rec] {
+            lassign $p i j c
+            set name "[dict get $rec name] @[cmp::at $t $i $j]"
+            set w [fig::worst $M $T $kind $base $c]
+            if {$w eq ""} { cmp::text_entry $name simulated "not simulated"; continue }
+            lassign $w b S C
+            lassign [fig::band $kind $base $c $b] lo hi
+            set lv [expr {[pts::value $t $i $j] * $ut}]
+            set sw [expr {$pt eq "" ? "" : [pts::value $pt $i $j] * $ut}]
+            if {$kind eq "mpw"} {
+                set mn [expr {[tcl::mathfunc::min {*}$all] * $ut}]
+            } else {
+                set mn [expr {$other eq "" ? "" : [pts::value $other $i $j] * $ut}]
+            }
+            cmp::fn_entry $name $kind $lv $lo $hi [format "%s %s, %g fF" [expr {$kind eq "mpw" ? "W" : "b"}] $S [expr {$C / 1e-15}]] \
+                [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap $sw] [list min $mn]]
+        }
+    }
+}
+
+# drive: max_capacitance and max_transition of each output; the Liberty's own values tried at
+# max_capacitance at every covered corner (indep/sim.tcl bench_drive)
+proc cmp::drive {L M u T cell} {
+    set ut [dict get $u time]
+    set uc [dict get $u cap]
+    set bm [fig::bench_maxcap $M $L]
+    foreach O {Q Q_N} {
+        set pin [lib::pin $cell $O]
+        set mc [lib::attr $pin max_capacitance]
+        if {$mc eq ""} { cmp::text_entry "$O max_capacitance" present absent } elseif {$bm eq ""} {
+            cmp::text_entry "$O max_capacitance" simulated "not simulated"
+        } else {
+            set lv [expr {$mc * $uc}]
+            cmp::entry "$O max_capacitance (bench: [lindex $bm 2])" maxcap $lv [lindex $bm 0] [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min ""]]
+        }
+        set mt [lib::attr $pin max_transition]
+        if {$mt eq ""} { cmp::text_entry "$O max_transition" present absent; continue }
+        if {$mc eq ""} continue
+        set lv [expr {$mt * $ut}]
+        cmp::entry "$O max_transition (tables at max_capacitance)" maxtran $lv [fig::lib_tmax $L [expr {$mc * $uc}]] \
+            [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min ""]]
+    }
+    # one trial each at every covered corner: the write with a WL pulse of min_pulse_width, setup
+    # and hold at the Liberty's values, max_capacitance on both outputs
+    foreach S [fig::covered $M $T] {
+        set C [fig::m $M info/part/$S/drive_load]
+        foreach rec [pts::tables $L] {
+            set kind [dict get $rec kind]
+            if {$kind ni {constraint mpw}} continue
+            set t [lib::table $L [dict get $rec group]]
+            foreach p [pts::points $L $rec] {
+                lassign $p i j c
+                if {$kind eq "mpw"} {
+                    set ks [lmap v {1 0} { list "write $v at min_pulse_width" drive/write/$v/$S }]
+                } else {
+                    lassign [split [dict get $rec base] /] k e
+                    set ks [list [list "$k $e at the Liberty's value" drive/$k/$e/$S]]
+                }
+                foreach kk $ks {
+                    lassign $kk what b
+                    set key [pts::key $kind $b $c]
+                    set name "drive $S: $what @[cmp::at $t $i $j]"
+                    set r [fig::m $M $key]
+                    if {$r eq "" || $C eq ""} { cmp::text_entry $name stored "not simulated"; continue }
+                    regexp {^([^@]*)(@.*)$} $key -> kb at
+                    set x [fig::m $M $kb/at$at]
+                    cmp::text_entry [format "%s (%.4g ns, %g fF)" $name [expr {$x / 1e-9}] [expr {$C / 1e-15}]] stored [expr {$r ? "stored" : "not stored"}]
+                }
+            }
+        }
+    }
+}
+
 proc cmp::main {argv} {
     variable rows
     variable nfail
     variable tols
-    set cdef {lib "" meas "" report "" only all}
+    set cdef [list lib "" meas "" report "" only all corners [file join [file dirname $::here] spec corners.tcl]]
     set od [opts::parse $argv $cdef [opts::usage compare.tcl $cdef] {lib meas}]
     dict for {k v} $od { set o(-$k) $v }
     if {$o(-only) ni {all arc}} { opts::refuse "-only $o(-only): want all or arc" [opts::usage compare.tcl $cdef] }
@@ -180,7 +322,6 @@ proc cmp::main {argv} {
     set ut [dict get $u time]; set uc [dict get $u cap]; set ue [dict get $u energy]; set ul [dict get $u leak]
     set slew [dict get $M info/slew]; set load [dict get $M info/load]; set cslew [dict get $M info/cslew]
     set P [lib::point [expr {$slew / $ut}] [expr {$load / $uc}]]
-    set PC [lib::point [expr {$cslew / $ut}] 0]
     set cell [lindex [lib::children $L cell] 0]
     set missing {}
     # --- conventions the benches assume
@@ -263,51 +404,23 @@ proc cmp::main {argv} {
         }
     }
     if {$o(-only) eq "all"} {
-        # --- constraints of BL against WL falling, at CSLEW
-        set bl [lib::pin $cell BL]
-        foreach {tt key} {setup_falling setup hold_falling hold} {
-            set tg [lib::timings $bl WL $tt]
-            if {[llength $tg] == 0} { cmp::text_entry "BL $tt" present absent; continue }
-            set tg [lindex $tg 0]
-            set other [lindex [lib::timings $bl WL [expr {$key eq "setup" ? "hold_falling" : "setup_falling"}]] 0]
-            foreach t {rise_constraint fall_constraint} e {rise fall} {
-                set v [cmp::tab $L $tg $t $PC]
-                set sw [cmp::tab $L $tg [cmp::swapname $t] $PC]
-                set ot [cmp::tab $L $other $t $PC]
-                set lv [expr {[lindex $v 0] * $ut}]
-                cmp::entry "BL $tt $t" constraint $lv [dict get $M $key/$e] \
-                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] \
-                         [list swap [expr {[lindex $sw 0] * $ut}]] \
-                         [list min [expr {$key eq "setup" ? [lindex $ot 0] * $ut : ""}]]]
-            }
-        }
-        # --- every sampled point (four corners and middle) of every delay, transition, power and
-        # constraint table, at the Liberty's own indices (indep/points.tcl); a point the simulation
-        # did not sample (a table re-indexed) fails as "not simulated"
+        # --- every sampled point (four corners and middle) of every delay, transition and power
+        # table, at the Liberty's own indices (indep/points.tcl); a point the simulation did not
+        # sample (a table re-indexed) fails as "not simulated"
         cmp::sampled $L $M $u
-        # --- min pulse width of WL (high pulse), at each sampled slew of its table (first, middle,
-        # last index): a band from the shortest pulse that writes (W, not below the ramp time) to
-        # max(ramp time, 1.5 W): safe, and with a margin no larger than half of W (the Liberty states
-        # its own margin)
-        set wl [lib::pin $cell WL]
-        set tg [lib::timings $wl WL min_pulse_width]
-        if {[llength $tg] == 0} { cmp::text_entry "WL min_pulse_width" present absent }
-        foreach rec [pts::tables $L] {
-            if {[dict get $rec kind] ne "mpw"} continue
-            set t [lib::table $L [dict get $rec group]]
-            set all [concat {*}[dict get $t rows]]
-            foreach p [pts::points $L $rec] {
-                lassign $p i j c
-                set ms [dict get $c related]
-                set name "[dict get $rec name] @[cmp::at $t $i $j]"
-                set w [pts::simval $M mpw wmin/WL $c]
-                if {$w eq ""} { cmp::text_entry $name simulated "not simulated"; continue }
-                set lv [expr {[pts::value $t $i $j] * $ut}]
-                set hi [expr {max($ms / 0.6, 1.5 * $w)}]
-                cmp::band $name mpw $lv $w $hi \
-                    [list [list x2 [expr {2 * $lv}]] [list /2 [expr {$lv / 2}]] [list swap ""] [list min [expr {[tcl::mathfunc::min {*}$all] * $ut}]]]
-            }
+        # --- the both-loaded points of the issue (SLEW with BOTH and with max_capacitance on Q and
+        # Q_N): every delay and transition table, bilinear in the Liberty
+        cmp::both_loaded $L $M $u
+        # --- the corners this Liberty covers: each one's part of the simulation must be there
+        set T [ct::read $o(-corners)]
+        set cov [fig::covered $M $T]
+        foreach S $cov {
+            cmp::text_entry "corner $S simulated (covered by [lindex $cov 0])" present [expr {[dict exists $M part/$S] ? "present" : "absent"}]
         }
+        # --- setup, hold and min pulse width by function, at every sampled point of their tables
+        cmp::function $L $M $u $T
+        # --- drive: max_capacitance, max_transition, and the Liberty's own values at max_capacitance
+        cmp::drive $L $M $u $T $cell
         # --- input pins: capacitance (worst of the stored values) and internal power (mean)
         foreach pn {BL WL} {
             set pin [lib::pin $cell $pn]
@@ -363,14 +476,29 @@ proc cmp::main {argv} {
     }
     # --- report
     set out {}
+    set c0 [lindex [dict get $M info/corner] 0]
     lappend out "indep: $o(-lib) vs independent simulation ([dict get $M info/netlist], [dict get $M info/corner])"
-    lappend out [format "  reference point: slew %g ns, load %g fF (other output %g fF); setup/hold at %g ns on both pins" \
-                     [expr {$slew * 1e9}] [expr {$load * 1e15}] [expr {[dict get $M info/c0] * 1e15}] [expr {$cslew * 1e9}]]
+    lappend out [format "  reference point: slew %g ns, load %g fF on Q and on Q_N (every arc point loads both outputs alike)" \
+                     [expr {$slew * 1e9}] [expr {$load * 1e15}]]
     lappend out "  sampled points (@index_1/index_2 in the Liberty's units): four corners and middle of every table;"
-    lappend out "  pulse width at first, middle and last slew"
+    lappend out "  both-loaded points at [format %g [expr {$slew * 1e9}]] ns with [format %g [expr {[dict get $M info/both] * 1e15}]] fF and max_capacitance: the -5 % side of the delay"
+    lappend out "  tolerance is the check that the Liberty is never more than 5 % optimistic with both outputs loaded"
     lappend out "  tolerance: |liberty - sim| <= max(rel x |sim|, abs); damage columns: would a Liberty value"
     lappend out "  doubled (x2), halved (/2), swapped with its rise/fall partner (swap), or the table minimum /"
-    lappend out "  the hold value in a setup entry (min) be caught by that tolerance?"
+    lappend out "  the hold value in a setup entry (min) be caught?"
+    if {$o(-only) eq "all"} {
+        set B $::tol::bounds
+        lappend out "  function figures (bench's own criterion: the value stored after WL closed and the nodes settled), b ="
+        lappend out "  worst over corners [join [fig::covered $M [ct::read $o(-corners)]] {, }] at 0.5 fF and max_capacitance:"
+        lappend out [format "  setup/hold in \[b, b + %g |b| + %g ps\] (hold: or ramps/2 + %g ps); min_pulse_width in \[%g W, %g W\]" \
+                         [dict get $B constraint rel] [expr {[dict get $B constraint abs] / 1e-12}] [expr {[dict get $B constraint abs] / 1e-12}] \
+                         [dict get $B mpw low] [dict get $B mpw high]]
+        set pk {}
+        dict for {k v} $M { if {[regexp {^proxy/setup/(rise|fall)/([^@]+)@} $k -> e C]} { lappend pk "$e at [format %g [expr {$C / 1e-15}]] fF [format %.4f [expr {$v / 1e-9}]]" } }
+        if {[llength $pk]} {
+            lappend out "  old 50 %-crossing setup (proxy, $c0, [format %g [expr {$cslew * 1e9}]] ns slews; on the failing side of the functional criterion): [join $pk {, }] ns"
+        }
+    }
     lappend out [format "  %-46s %10s %10s %8s %7s  %-4s %s" entry liberty sim diff tol result damages]
     foreach r $rows {
         lassign $r name kind lib sim t ok det
@@ -378,12 +506,10 @@ proc cmp::main {argv} {
             lappend out [format "  %-46s %10s %10s %8s %7s  %-4s" $name $lib $sim "" "" [expr {$ok ? "ok" : "FAIL"}]]
             continue
         }
-        if {$kind eq "band"} {
-            lassign [dict get $tols [lindex $r 7]] rel abs un us
+        if {$kind eq "fn"} {
             lassign $sim lo hi
-            lappend out [format "  %-46s %8.4f%-2s in \[%.4f - %.3f, %.4f + %.3f\]%s  %-4s %s" $name [expr {$lib / $us}] $un \
-                             [expr {$lo / $us}] [expr {[lindex $t 0] / $us}] [expr {$hi / $us}] [expr {[lindex $t 1] / $us}] $un \
-                             [expr {$ok ? "ok" : "FAIL"}] [join $det ", "]]
+            lappend out [format "  %-46s %8.4fns in \[%.4f, %.4f\]ns (%s)  %-4s %s" $name [expr {$lib / 1e-9}] \
+                             [expr {$lo / 1e-9}] [expr {$hi / 1e-9}] [lindex $r 8] [expr {$ok ? "ok" : "FAIL"}] [join $det ", "]]
             continue
         }
         lassign [dict get $tols $kind] rel abs un us

@@ -1,25 +1,35 @@
 # indep/runcases.tcl: run the limit/damage cases of a check on perturbed Liberty copies.
 #   tclsh indep/runcases.tcl -cases FILE -base LIB -dir OUTDIR -check "COMMAND ... %LIB% ..." [-meas MEAS]
-#                            [-other LIB2]
-# -other: the Liberty of the other corner; %OTHER% in a case's arguments is replaced by it.
+#                            [-other LIB2] [-corners TABLE]
+# -other: another corner's Liberty; %OTHER% in a case's arguments is replaced by it.
 # Each case line:  NAME EXPECT OP ARGS...      (Tcl list; # starts a comment line)
 #   EXPECT: pass | fail | fail:REGEX (the check must fail and its output match REGEX)
 #   OP ARGS: an indep/perturb.tcl operation, or
 #            target SEL KEY FACTOR: scale table SEL so that its value at the simulation's point
 #            (MEAS info/slew, info/load) equals FACTOR x the simulated figure KEY of MEAS;
-#            near SEL SIM KIND MULT [constraint]: move table SEL so that its value at the reference
-#            point (constraint: MEAS info/cslew on both pins) is sim + MULT x the tolerance of KIND
-#            (indep/tolerances.tcl) at sim; SIM is a MEAS key, max:K1,K2 or mean:K1,K2. Only the
-#            entries the point interpolates move (by one factor), and of those not the sampled
-#            points (indep/points.tcl), which are compared on their own, unless the reference point
-#            is a sampled point itself;
+#            near SEL SIM KIND MULT [at:SLEW:LOAD]: move table SEL so that its value at the reference
+#            point (or at SLEW, LOAD in SI; LOAD may be `both` (MEAS info/both) or `maxcap` (the
+#            simulated max_capacitance)) is sim + MULT x the tolerance of KIND (indep/tolerances.tcl)
+#            at sim; SIM is a MEAS key (%MAXCAP% in it: the simulated max_capacitance), max:K1,K2 or
+#            mean:K1,K2. Only the entries the point
+#            interpolates move (by one factor), and of those not the sampled points
+#            (indep/points.tcl), which are compared on their own, unless no other is left;
 #            nearattr SEL ATTR SIM KIND MULT: the same for a simple attribute (capacitance, leakage);
-#            mpwedge lo|hi MULT SLEW: the WL min_pulse_width entry at SLEW (the table's first index)
-#            set to the band edge (lo = W, hi = max(SLEW/0.6, 1.5 W)) + MULT x the mpw tolerance;
+#            SIM may also be `libtmax` (the Liberty's own slowest transition at its max_capacitance);
 #            nearpts PATTERN MULT PART: every sampled point (indep/points.tcl) inside PART (all,
-#            cols:K, rows:K, at:I,J as indep/perturb.tcl scalepart) of every table whose report
+#            cols:K, rows:K, at:I,J as indep/perturb.tcl scalepart) of every table (not the
+#            setup, hold and pulse-width tables: they have bounds, see fnset) whose report
 #            name (compare.tcl, e.g. "BL->Q cell_rise") matches the glob PATTERN set to the simulated
-#            figure at that point + MULT x its tolerance.
+#            figure at that point + MULT x its tolerance;
+#            fnset PATTERN EXPR PART: every sampled point inside PART of every setup, hold or
+#            min_pulse_width table whose report name matches PATTERN set to the Tcl expression EXPR
+#            (SI seconds) of b (the bench's worst figure there, indep/figures.tcl), lo and hi (the
+#            edges of compare's band), e.g. {$lo - 0.2e-12} or {1.19 * $b};
+#            setkey SEL I J KEY: entry I,J of table SEL set to the simulated figure KEY (SI; in KEY,
+#            %MAXCAP% is the simulated max_capacitance);
+#            setmaxcap MULT: max_capacitance of Q and Q_N set to the bench's load C_b (where its
+#            slowest transition reaches the limit, indep/figures.tcl) + MULT x the maxcap tolerance,
+#            and their max_transition to the Liberty's own slowest transition at that load.
 # Unknown options are refused (exit 2).
 # Prints one line per case; exit 0 when every case behaved as expected.
 
@@ -28,6 +38,8 @@ source [file join $here liberty.tcl]
 source [file join $here tolerances.tcl]
 source [file join $here points.tcl]
 source [file join $here opts.tcl]
+source [file join $here cornertab.tcl]
+source [file join $here figures.tcl]
 namespace eval rc {}
 
 # a group from the first cell down a selector (as perturb.tcl reads it)
@@ -100,14 +112,14 @@ proc rc::simval {M spec} {
 # SI value of one library unit of the numbers of a kind
 proc rc::scale {u kind} {
     switch $kind {
-        cap { dict get $u cap }
+        cap - maxcap { dict get $u cap }
         power - inpower { dict get $u energy }
         leak { dict get $u leak }
         default { dict get $u time }
     }
 }
 
-foreach {k v} [opts::parse $argv [set rdef {cases "" base "" dir "" check "" meas "" other ""}] [opts::usage runcases.tcl $rdef] {cases base dir check}] { set o(-$k) $v }
+foreach {k v} [opts::parse $argv [set rdef [list cases "" base "" dir "" check "" meas "" other "" corners [file join [file dirname $here] spec corners.tcl]]] [opts::usage runcases.tcl $rdef] {cases base dir check}] { set o(-$k) $v }
 file mkdir $o(-dir)
 set f [open $o(-cases) r]; set lines [split [read $f] \n]; close $f
 set bad 0
@@ -121,13 +133,13 @@ foreach line $lines {
         set args [string map [list %OTHER% $o(-other)] $args]
     }
     set out [file join $o(-dir) $name.lib]
-    if {$op in {target near nearattr mpwedge nearpts}} {
+    if {$op in {target near nearattr nearpts fnset setkey setmaxcap}} {
         set M [rc::meas $o(-meas)]
         set L [lib::read $o(-base)]
         set u [lib::units $L]
         set slew [expr {[dict get $M info/slew] / [dict get $u time]}]
         set load [expr {[dict get $M info/load] / [dict get $u cap]}]
-        set cs [expr {[dict get $M info/cslew] / [dict get $u time]}]
+        set mc [dict get $M info/part/[dict get $M info/corner]/maxcap]
         set pert [list tclsh [file join $here perturb.tcl] $o(-base) $out]
         switch $op {
             target {
@@ -137,16 +149,25 @@ foreach line $lines {
             }
             near {
                 lassign $args sel spec kind mult pt
-                set sv [rc::simval $M $spec]
+                set sv [rc::simval $M [string map [list %MAXCAP% $mc] $spec]]
                 set target [expr {$sv + $mult * [tol::of $kind $sv]}]
-                set P [expr {$pt eq "constraint" ? [lib::point $cs 0] : [lib::point $slew $load]}]
+                set P [lib::point $slew $load]
+                if {[regexp {^at:([^:]+):(.+)$} $pt -> ps pl]} {
+                    set pl [string map [list both [dict get $M info/both] maxcap $mc] $pl]
+                    set P [lib::point [expr {$ps / [dict get $u time]}] [expr {$pl / [dict get $u cap]}]]
+                }
                 set t [lib::table $L [rc::find $L $sel]]
                 set ents [rc::near_entries $t $P [expr {$target / [rc::scale $u $kind]}]]
                 set cmd [concat $pert [list setentries $sel $ents]]
             }
             nearattr {
                 lassign $args sel attr spec kind mult
-                set sv [rc::simval $M $spec]
+                if {$spec eq "libtmax"} {
+                    set cell [lindex [lib::children $L cell] 0]
+                    set sv [fig::lib_tmax $L [expr {[lib::attr [lib::pin $cell Q] max_capacitance] * [dict get $u cap]}]]
+                } else {
+                    set sv [rc::simval $M $spec]
+                }
                 set target [expr {($sv + $mult * [tol::of $kind $sv]) / [rc::scale $u $kind]}]
                 set cmd [concat $pert [list setattr $sel $attr [format %.10g $target]]]
             }
@@ -157,7 +178,7 @@ foreach line $lines {
                 set src $o(-base)
                 foreach rec [pts::tables $L] {
                     set kind [dict get $rec kind]
-                    if {$kind eq "mpw" || ![string match $pattern [dict get $rec name]]} continue
+                    if {$kind in {mpw constraint} || ![string match $pattern [dict get $rec name]]} continue
                     set t [lib::table $L [dict get $rec group]]
                     set sc [rc::scale $u $kind]
                     set ents {}
@@ -174,22 +195,56 @@ foreach line $lines {
                 }
                 if {![llength $cmd]} { puts "ERROR case $name: nearpts: no table matches $pattern"; incr bad; continue }
             }
-            mpwedge {
-                lassign $args edge mult ms
-                set w [dict get $M [pts::key mpw wmin/WL [dict create related $ms]]]
-                set e [expr {$edge eq "lo" ? $w : max($ms / 0.6, 1.5 * $w)}]
-                set target [expr {$e + $mult * [tol::of mpw $e]}]
-                # the table's first entry, which must be the one at SLEW
-                set sel {pin:WL timing@timing_type=min_pulse_width rise_constraint}
-                set t [lib::table $L [rc::find $L $sel]]
-                if {abs([lindex [dict get $t idx1] 0] * [dict get $u time] - $ms) > 1e-15} { error "runcases: $name: first index is not $ms" }
-                set cmd [concat $pert [list setfirst $sel [expr {$target / [dict get $u time]}]]]
+            fnset {
+                lassign $args pattern ex part
+                set T [ct::read $o(-corners)]
+                set ents {}
+                set cmd {}
+                set src $o(-base)
+                foreach rec [pts::tables $L] {
+                    set kind [dict get $rec kind]
+                    if {$kind ni {constraint mpw} || ![string match $pattern [dict get $rec name]]} continue
+                    set t [lib::table $L [dict get $rec group]]
+                    set ents {}
+                    foreach e [pts::sampled_in $t $part] {
+                        lassign $e i j
+                        set c [pts::coords $t $i $j $u]
+                        set w [fig::worst $M $T $kind [dict get $rec base] $c]
+                        if {$w eq ""} { error "runcases: $name: [dict get $rec name] not simulated at $c" }
+                        set b [lindex $w 0]
+                        lassign [fig::band $kind [dict get $rec base] $c $b] lo hi
+                        lappend ents $i $j [format %.10g [expr {[expr $ex] / [dict get $u time]}]]
+                    }
+                    if {![llength $ents]} continue
+                    lappend cmd [list tclsh [file join $here perturb.tcl] $src $out setentries [dict get $rec sel] $ents]
+                    set src $out
+                }
+                if {![llength $cmd]} { puts "ERROR case $name: fnset: no table matches $pattern"; incr bad; continue }
+            }
+            setkey {
+                lassign $args sel i j key
+                set key [string map [list %MAXCAP% $mc] $key]
+                set cmd [concat $pert [list setentries $sel [list $i $j [format %.10g [expr {[dict get $M $key] / [dict get $u time]}]]]]]
+            }
+            setmaxcap {
+                lassign $args mult
+                set bm [fig::bench_maxcap $M $L]
+                if {$bm eq ""} { error "runcases: $name: the drive points were not simulated" }
+                set C [expr {[lindex $bm 0] + $mult * [tol::of maxcap [lindex $bm 0]]}]
+                set tm [fig::lib_tmax $L $C]
+                set cmd {}
+                set src $o(-base)
+                foreach O {Q Q_N} {
+                    lappend cmd [list tclsh [file join $here perturb.tcl] $src $out setattr pin:$O max_capacitance [format %.10g [expr {$C / [dict get $u cap]}]]]
+                    set src $out
+                    lappend cmd [list tclsh [file join $here perturb.tcl] $src $out setattr pin:$O max_transition [format %.10g [expr {$tm / [dict get $u time]}]]]
+                }
             }
         }
     } else {
         set cmd [list tclsh [file join $here perturb.tcl] $o(-base) $out $op {*}$args]
     }
-    if {$op ne "nearpts"} { set cmd [list $cmd] }
+    if {$op ni {nearpts fnset setmaxcap}} { set cmd [list $cmd] }
     set perr ""
     foreach c $cmd { if {[catch {exec {*}$c 2>@1} msg]} { set perr $msg; break } }
     if {$perr ne ""} { puts "ERROR case $name: perturb: $perr"; incr bad; continue }

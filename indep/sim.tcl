@@ -1,86 +1,123 @@
 # indep/sim.tcl: independent re-simulation of the cell (own benches: plain SPICE decks with .meas,
 # run by ngspice in batch). Shares no code with char/.
 #   tclsh indep/sim.tcl -corner C -netlist FILE -models FILE -lib LIBERTY -dir RUNDIR [-out MEAS]
-#                       [-guard COMBINED_LIB] [-only "arcs enable constraints inputs leak"] ...
+#                       [-corners TABLE] [-guard COMBINED_LIB] [-only "arcs enable constraints drive inputs leak"] ...
 # Unknown options are refused (exit 2). MEAS gets one "key value" line per figure, SI units (s, F, J, W).
 #
-# Where: every table of the Liberty LIBERTY (that corner's) is sampled at its four corners and its
-# middle, at the Liberty's own index values (indep/points.tcl says which tables and how the keys
-# read); and at the reference point: input slew SLEW (0.1 ns) and load LOAD (5 fF) for arcs and
-# power, CSLEW (0.01 ns) on both pins for setup/hold, which keep the keys without a point.
+# Corners: every corner, its model section, temperature and supply come from the project's corner
+# table (-corners, spec/corners.tcl); none is named here. A corner is either a Liberty corner (its
+# liberty column is its own name) or a corner that a Liberty covers. -lib is the Liberty of the
+# corner that covers C (for a Liberty corner, its own): its indices, max_capacitance, setup, hold and
+# min_pulse_width are where the benches sample. At a Liberty corner every bench runs (-only auto);
+# at a covered corner only the benches its Liberty's constraint and pulse-width figures need
+# (constraints, drive), its keys carrying the corner's name, so that `make` can merge the parts of
+# one Liberty corner into one meas.txt (indep/compare.tcl checks that every covered corner is there).
+#
+# Where: every table of the Liberty is sampled at its four corners and its middle, at the Liberty's
+# own index values (indep/points.tcl says which tables and how the keys read); the reference point
+# is input slew SLEW (0.1 ns) and load LOAD (5 fF).
 # One ngspice process per bench: its .control block loops over the points (`alter` of the loads
 # and of the PWL sources, then tran, meas and echo), so a point costs a tran, not a process.
 #
 # Measurement conditions: the conventions the Liberty header declares, implemented here anew:
 #   delays 50 %-50 %, transitions 20-80 %, a table slew s driven as a linear full-swing ramp of s/0.6;
-#   arcs: measured output loaded by the point's load, the other output by C0 (0.5 fF); BL arcs with
-#     WL held high (BL rises, then falls), WL arcs from a rising WL writing the opposite value (the
-#     edges that only set the state up are fast, FAST = 0.01 ns, and outside the event windows);
+#   BOTH OUTPUTS LOADED: every arc point puts its load on Q and on Q_N (the Liberty's index_2 is the
+#     load on each output); one event gives both outputs' arcs. BL arcs with WL held high (BL rises,
+#     then falls), WL arcs from a rising WL writing the opposite value (the edges that only set the
+#     state up are fast, FAST = 0.01 ns, and outside the event windows);
+#   extra both-loaded arc points: SLEW with BOTH (20 fF) and with the Liberty's max_capacitance (the
+#     loads at which the issue found one-side-loaded tables 1.5-2x optimistic), and every table slew
+#     at the two load indices around max_capacitance (the drive check of compare.tcl);
 #   event windows: from 0.3 ns before the input ramp to SETTLE = s0 + k x load after it (1 ns +
 #     150 ns/pF), and every window must end (and start) with both outputs within SETTLETOL (0.5 %)
 #     of VDD of a rail, else the run stops;
-#   energy F = E(VPWR) - sum over switching outputs of C V^2/2; a pin's internal power at load C is
-#     F(C on the pin, C0 on the other) - F(C0, C0)/2;
+#   energy F = E(VPWR) - sum over switching outputs of C V^2/2; each switching output's internal
+#     power is F/2 (the Liberty's split: half of the event's energy on each output's arc);
 #   input capacitance: charge between 20 % and 80 % of an input ramp / (0.6 VDD), on edges that switch
 #     no output, at each slew of CAPSLEWS (compare.tcl takes the worst of slews and stored values);
 #     input internal power: E(VPWR) on those edges at each sampled slew (compare.tcl takes the mean of
 #     the two stored values);
 #   the flattened model file is checked against the kit's combined .lib (-guard FILE);
-#   constraints and pulse widths with LOAD on Q and Q_N; setup/hold at each sampled (WL slew, BL slew):
-#     setup_falling: smallest BL-to-WL-fall time for which Q crosses 50 % of the new value within
-#       1.1 d0 of BL's 50 % point (d0: the same BL edge, same slew, with WL held high) and the new
-#       value stays;
-#     hold_falling: smallest WL-fall-to-BL time for which Q and Q_N stay within 10 % of VDD of the
-#       captured value;
-#     found by rounds of parallel trials (12 copies a round, 4 rounds, the range scaled with the
-#       slews), all points of a kind in one deck a round;
-#     min_pulse_width at each sampled WL slew: the shortest WL high pulse (50 % to 50 %, not below the
-#       ramp time s/0.6) that writes both values; compare.tcl wants the Liberty between it and 1.5 x it;
+#   constraints and pulse widths BY FUNCTION (this bench's own criterion): a trial passes when the
+#     intended value is stored: Q and Q_N both within 10 % of VDD of their rails over the whole judge
+#     window [te + J, te + J + JW], te the end of the last input ramp, J = j0 + jk x load (3 ns +
+#     80 ns/pF: 6.6 ns at 45 fF), JW = 1 ns (still stored: WL closed, the nodes settled and quiet);
+#     at the smallest load C0 (0.5 fF) and at the Liberty's max_capacitance, on both outputs; every
+#     trial starts from a DC state (WL high with BL at the old value holds the old value);
+#     setup_falling (x = BL's 50 % point before WL's falling 50 % point, BL going old -> new): the new
+#       value stored; hold_falling (x = BL's 50 % point after WL's fall, BL leaving the captured
+#       value): the captured value still stored; at each sampled (WL slew, BL slew) of the tables;
+#     min_pulse_width at each sampled WL slew: the shortest WL high pulse (50 % to 50 %; shorter than
+#       its ramp time s/0.6 it is a triangle peaking below VDD) after which the new value is stored,
+#       each value written (0 when a triangle just reaching 50 % writes: slow ramps at a strong
+#       corner);
+#     found by rounds of trials, all jobs of a round in one deck (round 0: SEARCHN offsets over a range
+#       that scales with the ramps and the load; then bisection to max(SEARCHRES, SEARCHREL x value):
+#       1 ps or 0.3 %); the reported figure is the smallest offset seen to pass (an upper bound of
+#       the true boundary by at most the bracket);
+#   the old 50 %-crossing proxy (Liberty corner, 0.01 ns slews, LOAD and max_capacitance): the
+#     smallest setup for which Q crosses 50 % toward the new value within 1.1 d0 of BL's 50 % point,
+#     d0 the BL -> Q delay with WL held high (same load); kept only so that a case can show that it
+#     is on the failing side of the functional criterion (tests/cases/lib/constraint.cases);
+#   drive (every corner): at max_capacitance on both outputs, one trial each of the write with a WL
+#     pulse of the Liberty's min_pulse_width (each table slew, both values) and of the setup and hold
+#     at the Liberty's values (each sampled point, both edges): all must store;
 #   leakage: DC operating point (gmin 1e-15), power delivered by VPWR, VPB, BL and WL.
-# Time step: the largest step of a run is its fastest ramp time / 20 within [TSTEP, TSTEPMAX]
-#   (1 ps, 5 ps): against 1 ps everywhere the arcs moved by at most 0.4 % (0.3 ps), the constraints
-#   by at most 0.6 ps (the search bracket); 5 ps everywhere moved constraints by up to 1.4 ps. A tran
-#   that stops early (ngspice "timestep too small", seen once at a PWL corner) is repeated at half
-#   the step; its partial figures are never used.
-# Runtime (one ngspice thread, this machine): about 84 s per corner (arcs 6 s, WL arcs 10 s,
-#   setup/hold/pulse searches 57 s, inputs 6 s, guard 5 s), both corners in parallel in `make
-#   indep-sim`; the one-point benches it replaced took 87-89 s.
-# Corners (-corner): tt_025C_1v80 (models section tt, 25 C, 1.8 V), ss_100C_1v60 (ss, 100 C, 1.6 V);
-#   the corner, section, temperature and supply are written as info/* keys for compare.tcl.
+# Time step: the largest step of an arc run is its fastest ramp time / 20 within [TSTEP, TSTEPMAX]
+#   (1 ps, 5 ps); function trials use TSTEPMAX (5 ps; ngspice takes small steps at every PWL corner):
+#   against 1 ps their boundaries moved by less than the search bracket. A tran that stops early
+#   (ngspice "timestep too small") is repeated at half the step; its partial figures are never used.
+# Runtime (one ngspice thread, this machine): see mk/indep.mk.
 # Keys (reference point): arc/<in>/<out>/<table>, sense/BL/<out>, pow/<in>/<out>/<rise_power|fall_power>,
-#   inpow/<pin>/<edge>/<stored>, cap/<pin>/<edge>/<stored>[/<slew>], setup/<edge>, hold/<edge>, d0/<edge>;
-#   (sampled points) the same with @<slew>@<load>, @<WL slew>@<BL slew> or @<slew> (indep/points.tcl),
-#   wmin/WL@<slew>, pulse/<value>@<slew>; leak/<BL><WL><Q>/<source>.
+#   inpow/<pin>/<edge>/<stored>, cap/<pin>/<edge>/<stored>[/<slew>];
+#   (sampled points) the same with @<slew>@<load> or @<slew> (indep/points.tcl);
+#   function figures, corner S, load C (SI, %.6g): setup/<edge>/S/C@<WL slew>@<BL slew>,
+#   hold/<edge>/S/C@..@.., pulse/<value>/S/C@<WL slew>; proxy/setup/<edge>/C@<slew>@<slew>,
+#   d0/<edge>/C@<slew>; drive/<write|setup|hold>/<value|edge>/S@<point> (1 stored, 0 not) and
+#   drive/.../S/at@<point> (the value tried); part/S (the corner's part is complete),
+#   info/part/S/<section|temp|vdd|maxcap|c0>; leak/<BL><WL><Q>/<source>.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
 source [file join $here points.tcl]
 source [file join $here opts.tcl]
+source [file join $here cornertab.tcl]
 
 namespace eval sim {
     variable opt
-    variable defaults {corner tt_025C_1v80 netlist "" models "" lib "" dir build/indep out "" guard ""
-        slew 0.1e-9 load 5e-15 c0 0.5e-15 cslew 0.01e-9 fast 0.01e-9 capslews {0.01e-9 0.1e-9 1.5e-9}
-        cell "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005
-        searchn 5 searchk 1 searchres 0.5e-12 searchrel 0.002 searchrounds 20
-        only "arcs enable constraints inputs leak"}
-    variable corners {tt_025C_1v80 {tt 25 1.8} ss_100C_1v60 {ss 100 1.6}}
+    variable defaults [list corner tt_025C_1v80 corners [file join [file dirname $::here] spec corners.tcl] \
+        netlist "" models "" lib "" dir build/indep out "" guard "" \
+        slew 0.1e-9 load 5e-15 both 20e-15 c0 0.5e-15 cslew 0.01e-9 fast 0.01e-9 capslews {0.01e-9 0.1e-9 1.5e-9} \
+        cell "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
+        judge {3e-9 8e4 1e-9} reach 6e4 searchn 5 searchres 1e-12 searchrel 0.003 searchrounds 20 \
+        only auto]
+    variable benches {arcs enable constraints drive inputs leak}
+    variable table {}
     variable pins {}
     variable results {}
     variable L {}
 }
 
+# {section temp vdd} of the corner simulated
 proc sim::cfg {} {
     variable opt
-    variable corners
-    return [dict get $corners $opt(corner)]
+    variable table
+    set r [dict get $table $opt(corner)]
+    return [list [dict get $r section] [dict get $r temp] [dict get $r vdd]]
 }
+
+# the Liberty corner that covers the corner simulated, and whether it is that corner itself
+proc sim::libcorner {} {
+    variable opt
+    variable table
+    return [ct::liberty $table $opt(corner)]
+}
+proc sim::own {} { expr {[sim::libcorner] eq $sim::opt(corner)} }
 
 proc sim::vdd {} { lindex [sim::cfg] 2 }
 
 proc sim::progress {msg} { puts "sim: $msg"; flush stdout }
 
-# pin order of the subcircuit in the netlist file
 proc sim::read_pins {} {
     variable opt
     variable pins
@@ -276,38 +313,77 @@ proc sim::energy {r p tag cq cqn} {
     return $e
 }
 
-# the reference point of the arcs, then the Liberty's sampled points of input in's arcs and power
+# the Liberty's max_capacitance (SI): the larger of the output pins' (Q, Q_N) values
+proc sim::maxcap {} {
+    variable L
+    set cell [lindex [lib::children $L cell] 0]
+    set u [lib::units $L]
+    set m {}
+    foreach O {Q Q_N} {
+        set v [lib::attr [lib::pin $cell $O] max_capacitance]
+        if {![string is double -strict $v]} { error "sim: the Liberty gives $O no max_capacitance" }
+        lappend m [expr {$v * [dict get $u cap]}]
+    }
+    return [pts::fmt [tcl::mathfunc::max {*}$m]]
+}
+
+# the drive points of input in's arcs: every index_1 slew of its transition tables at the two load
+# indices around max_capacitance (compare.tcl finds the load at which one of the bench's transitions,
+# linear in load between those indices as STA interpolates, reaches the largest table slew), and the
+# both-loaded points SLEW x {BOTH, max_capacitance}
+proc sim::drive_points {in} {
+    variable opt
+    variable L
+    set u [lib::units $L]
+    set mc [sim::maxcap]
+    set out [list [dict create slew [pts::fmt $opt(slew)] load [pts::fmt $opt(both)]] \
+                 [dict create slew [pts::fmt $opt(slew)] load $mc]]
+    foreach rec [pts::tables $L] {
+        if {[dict get $rec kind] ne "transition" || ![string match arc/$in/* [dict get $rec base]]} continue
+        set t [lib::table $L [dict get $rec group]]
+        set j [lindex [lib::seg [dict get $t idx2] [expr {$mc / [dict get $u cap]}]] 0]
+        foreach s [dict get $t idx1] {
+            foreach c [lrange [dict get $t idx2] $j [expr {$j + 1}]] {
+                lappend out [dict create slew [pts::fmt [expr {$s * [dict get $u time]}]] load [pts::fmt [expr {$c * [dict get $u cap]}]]]
+            }
+        }
+    }
+    return $out
+}
+
+# the reference point of the arcs, the Liberty's sampled points of input in's arcs and power, and
+# the drive points; each point once
 proc sim::arc_points {in} {
     variable opt
     variable L
     set ref [dict create slew [pts::fmt $opt(slew)] load [pts::fmt $opt(load)]]
     set out [list $ref]
-    foreach c [pts::union $L {delay transition power} [list arc/$in/* pow/$in/*]] {
-        if {[pts::key delay "" $c] ne [pts::key delay "" $ref]} { lappend out $c }
+    set seen [list [pts::key delay "" $ref]]
+    foreach c [concat [pts::union $L {delay transition power} [list arc/$in/* pow/$in/*]] [sim::drive_points $in]] {
+        set k [pts::key delay "" $c]
+        if {$k in $seen} continue
+        lappend seen $k
+        lappend out $c
     }
     return $out
 }
 
-# Three copies: a (C on Q, C0 on Q_N), b (C0 on Q, C on Q_N), c (C0, C0), one run per point.
+# One cell copy with the point's load on Q and on Q_N, one run per point.
 # wave: proc giving {WL-pwl BL-pwl events tend} for a point (events: list of {tag input tin tb ta}).
-proc sim::three_copies {name title wave points} {
+proc sim::one_copy {name title wave points} {
     variable opt
-    set net ""
     lassign [{*}$wave [lindex $points 0]] wl bl
-    foreach s {a b c} {
-        append net "VWL$s wl$s 0 [sim::pwl $wl]\nVBL$s bl$s 0 [sim::pwl $bl]\n" [sim::copy $s $opt(c0) $opt(c0)]
-    }
+    set net "VWLa wla 0 [sim::pwl $wl]\nVBLa bla 0 [sim::pwl $bl]\n[sim::copy a $opt(c0) $opt(c0)]"
     set runs {}
     set k 0
     foreach pt $points {
         lassign [{*}$wave $pt] wl bl events tend
         set C [dict get $pt load]
-        set alters "alter CQa = $C\nalter CQNb = $C\n"
-        foreach s {a b c} { append alters [sim::alter_pwl VWL$s $wl] [sim::alter_pwl VBL$s $bl] }
+        set alters "alter CQa = $C\nalter CQNa = $C\n[sim::alter_pwl VWLa $wl][sim::alter_pwl VBLa $bl]"
         set meas ""
         foreach ev $events {
             lassign $ev tag in tin tb ta
-            foreach s {a b c} { append meas [sim::event_meas p$k $tag$s $in $s $tb $ta] }
+            append meas [sim::event_meas p$k $tag $in a $tb $ta]
         }
         lappend runs [list p$k $alters [sim::tstep [dict get $pt slew]] $tend $meas]
         incr k
@@ -315,27 +391,24 @@ proc sim::three_copies {name title wave points} {
     return [sim::sweep $name $title $net $runs]
 }
 
-# arc entries and internal power of output pins from event tag of point k (input in)
+# arc entries and internal power of both outputs from event tag of point k (input in): each output
+# must switch; each carries half of the event's energy F
 proc sim::collect {r k pt tag in ref} {
-    variable opt
     set p p$k
     set C [dict get $pt load]
-    foreach O {Q Q_N} s {a b} {
-        set sw [sim::swing $r $p $tag$s $O]
+    set f [sim::energy $r $p $tag $C $C]
+    foreach O {Q Q_N} {
+        set sw [sim::swing $r $p $tag $O]
         if {$sw == 0} { error "sim: point $pt event $tag ($in) did not switch $O" }
         set oe [expr {$sw > 0 ? "rise" : "fall"}]
-        set n "$tag${s}_${O}_$oe"
-        set cq [expr {$s eq "a" ? $C : $opt(c0)}]
-        set cqn [expr {$s eq "a" ? $opt(c0) : $C}]
-        set f [sim::energy $r $p $tag$s $cq $cqn]
-        set f0 [sim::energy $r $p ${tag}c $opt(c0) $opt(c0)]
+        set n "${tag}_${O}_$oe"
         set fig [dict create cell_$oe [dict get $r $p/d/$n] ${oe}_transition [dict get $r $p/s/$n]]
         dict for {t v} $fig {
             sim::put [pts::key delay arc/$in/$O/$t $pt] $v
             if {$ref} { sim::put arc/$in/$O/$t $v }
         }
-        sim::put [pts::key power pow/$in/$O/${oe}_power $pt] [expr {$f - $f0 / 2}]
-        if {$ref} { sim::put pow/$in/$O/${oe}_power [expr {$f - $f0 / 2}] }
+        sim::put [pts::key power pow/$in/$O/${oe}_power $pt] [expr {$f / 2}]
+        if {$ref} { sim::put pow/$in/$O/${oe}_power [expr {$f / 2}] }
     }
 }
 
@@ -357,14 +430,14 @@ proc sim::wave_bl {pt} {
 proc sim::bench_arcs {{refonly 0}} {
     set points [sim::arc_points BL]
     if {$refonly} { set points [lrange $points 0 0] }
-    set r [sim::three_copies arcs "BL arcs, WL=1" sim::wave_bl $points]
+    set r [sim::one_copy arcs "BL arcs, WL=1, both outputs loaded" sim::wave_bl $points]
     set k 0
     foreach pt $points {
         foreach tag {blr blf} e {rise fall} {
             sim::collect $r $k $pt $tag BL [expr {$k == 0}]
             if {$k == 0} {
                 foreach O {Q Q_N} {
-                    set sw [sim::swing $r p0 ${tag}a $O]
+                    set sw [sim::swing $r p0 $tag $O]
                     set same [expr {($e eq "rise") == ($sw > 0)}]
                     sim::put sense/BL/$O [expr {$same ? "positive_unate" : "negative_unate"}]
                 }
@@ -401,7 +474,7 @@ proc sim::wave_wl {pt} {
 
 proc sim::bench_enable {} {
     set points [sim::arc_points WL]
-    set r [sim::three_copies enable "WL arcs" sim::wave_wl $points]
+    set r [sim::one_copy enable "WL arcs, both outputs loaded" sim::wave_wl $points]
     set k 0
     foreach pt $points {
         sim::collect $r $k $pt wl1 WL [expr {$k == 0}]
@@ -410,183 +483,150 @@ proc sim::bench_enable {} {
     }
 }
 
-# ---- bench 3: constraints by parallel copies (one copy per trial offset) ----------------
-# points: the reference (CSLEW on both pins), then the Liberty's setup/hold points
-proc sim::constraint_points {} {
+# ---- bench 3: setup, hold and pulse width by function ------------------------------------
+
+# the loads of the function figures: C0 and the Liberty's max_capacitance, on both outputs
+proc sim::fn_loads {} {
     variable opt
-    variable L
-    set ref [dict create related [pts::fmt $opt(cslew)] constrained [pts::fmt $opt(cslew)]]
-    set out [list $ref]
-    foreach c [pts::union $L constraint] {
-        if {[pts::key constraint "" $c] ne [pts::key constraint "" $ref]} { lappend out $c }
-    }
-    return $out
+    return [lsort -unique -real [list [pts::fmt $opt(c0)] [sim::maxcap]]]
 }
 
-# d0: BL -> Q delay with WL held high, LOAD on both outputs, at each BL slew
-proc sim::bench_d0 {slews} {
+# start of the judge window after the last input ramp ends, at load C
+proc sim::judge {C} {
+    variable opt
+    lassign $opt(judge) j0 jk
+    return [expr {$j0 + $jk * $C}]
+}
+
+# key of a function figure: kind (setup hold pulse), what (edge or value), load C, point pt
+proc sim::fkey {kind what C pt} {
+    variable opt
+    set k [expr {$kind eq "pulse" ? "mpw" : "constraint"}]
+    return [pts::key $k $kind/$what/$opt(corner)/[pts::fmt $C] $pt]
+}
+
+# the waves of one trial: kind (setup_E hold_E pulse_V proxy_E), point pt, offset off; returns
+# {WL-pwl BL-pwl tend tj tb}: the judge window starts at tj; tb is BL's 50 % time (setup, hold)
+#   setup_E / hold_E / proxy_E, pt {related WL-slew constrained BL-slew}: WL high from t = 0 with BL
+#     at the old value (the DC state holds it), WL falls at tw (50 %) with the WL slew; BL moves to
+#     the new value with the BL slew at tw - off (setup, proxy) or tw + off (hold); both ramps start
+#     at T0 = 0.3 ns or later;
+#   pulse_V, pt {related WL-slew}: WL high from t = 0 with BL = 1-V, WL falls (fast) at 0.2 ns, BL -> V
+#     (fast) at 0.4 ns, a WL pulse of width off (50 % to 50 %) whose rising ramp starts at 0.6 ns;
+#     narrower than its ramp time s/0.6 the pulse is a triangle peaking below VDD
+proc sim::trial_geometry {kind pt C off} {
     variable opt
     set vdd [sim::vdd]
-    set net "VWLa wla 0 $vdd\nVBLa bla 0 [sim::pwl {0 0 1 0}]\n[sim::copy a $opt(load) $opt(load)]"
-    set runs {}
-    set k 0
-    set S [sim::settle $opt(load)]
-    foreach sb $slews {
-        set f [expr {$sb / 0.6}]
-        set t1 [expr {0.5e-9 + $f / 2}]
-        set t2 [expr {$t1 + $f + $S + 0.3e-9}]
-        set tend [expr {$t2 + $f / 2 + $S}]
-        set meas [sim::event_meas p$k r BL a [expr {$t1 - $f / 2 - 0.3e-9}] [expr {$t1 + $f / 2 + $S}]]
-        append meas [sim::event_meas p$k f BL a [expr {$t2 - $f / 2 - 0.3e-9}] $tend]
-        lappend runs [list p$k [sim::alter_pwl VBLa [sim::pwl_pts 0 [list [list $t1 $sb] [list $t2 $sb]]]] [sim::tstep $sb] $tend $meas]
-        incr k
-    }
-    set r [sim::sweep d0 "d0" $net $runs]
-    set k 0
-    foreach sb $slews {
-        sim::put d0/rise@[pts::fmt $sb] [dict get $r p$k/d/r_Q_rise]
-        sim::put d0/fall@[pts::fmt $sb] [dict get $r p$k/d/f_Q_fall]
-        incr k
-    }
-}
-
-# the waves of one trial and the end of its run, for kind at point pt and offset off
-#   setup_*/hold_*: pt {related WL-slew constrained BL-slew}: WL rises fast at 0.2 ns (the old value
-#     is written) and falls at tw with the WL slew; BL toggles at tw - off (setup) or tw + off (hold)
-#     with the BL slew; BL's ramp starts at 1.0 ns or later; the run ends 1.5 ns after the last ramp;
-#   pulse_V: pt {related WL-slew}: a fast WL pulse 0.2-1.0 ns writes the opposite value, BL -> V at
-#     1.2 ns, then a WL pulse of width off (50 % to 50 %) whose ramp starts at 1.5 ns
-# returns {WL-pwl BL-pwl tend tb}: tb is BL's 50 % time (setup/hold)
-proc sim::trial_geometry {kind pt off} {
-    variable opt
     set ff $opt(fast)
     set sw [dict get $pt related]
     set fw [expr {$sw / 0.6}]
     if {[string match pulse_* $kind]} {
-        set val [string index $kind end]
-        set t0 1.5e-9
-        set tend [expr {max(4.0e-9, $t0 + $off + $fw + 1.5e-9)}]
-        set bl [sim::pwl_pts [expr {1 - $val}] [list [list 1.2e-9 $ff]]]
-        return [list [sim::pwl_pulse $off $sw $t0] $bl $tend ""]
+        set v [string index $kind end]
+        set t0 0.6e-9
+        set wl [sim::pwl_pts 1 [list [list 0.2e-9 $ff]]]
+        if {$off >= $fw} {
+            lappend wl [format %.7e $t0] 0 [format %.7e [expr {$t0 + $fw}]] $vdd \
+                [format %.7e [expr {$t0 + $off}]] $vdd [format %.7e [expr {$t0 + $off + $fw}]] 0
+        } else {
+            # rising at VDD/fw from t0, falling at the same rate: 50 % points off apart
+            set tp [expr {$t0 + $fw / 2 + $off / 2}]
+            lappend wl [format %.7e $t0] 0 [format %.7e $tp] [format %.6g [expr {$vdd * ($tp - $t0) / $fw}]] \
+                [format %.7e [expr {2 * $tp - $t0}]] 0
+        }
+        set bl [sim::pwl_pts [expr {1 - $v}] [list [list 0.4e-9 $ff]]]
+        set te [expr {$t0 + $off + $fw}]
+        set tj [expr {$te + [sim::judge $C]}]
+        return [list $wl $bl [expr {$tj + [lindex $opt(judge) 2] + 1e-12}] $tj ""]
     }
     set sb [dict get $pt constrained]
     set fb [expr {$sb / 0.6}]
     set old [expr {[string match *_rise $kind] ? 0 : 1}]
-    # BL's 50 % time relative to tw
-    set x [expr {[string match setup_* $kind] ? -$off : $off}]
-    set tw [expr {max(1.0e-9 - $x + $fb / 2, 1.0e-9 + $fw / 2)}]
-    set tend [expr {max($tw + $x + $fb / 2, $tw + $fw / 2) + 1.5e-9}]
-    set wl [sim::pwl_pts 0 [list [list 0.2e-9 $ff] [list $tw $sw]]]
-    set bl [sim::pwl_pts $old [list [list [expr {$tw + $x}] $sb]]]
-    return [list $wl $bl $tend [expr {$tw + $x}]]
+    set d [expr {[string match hold_* $kind] ? $off : -$off}]
+    set T0 0.3e-9
+    set tw [expr {max($T0 + $fw / 2, $T0 + $fb / 2 - $d)}]
+    set tb [expr {$tw + $d}]
+    set te [expr {max($tw + $fw / 2, $tb + $fb / 2)}]
+    set tj [expr {$te + [sim::judge $C]}]
+    set wl [sim::pwl_pts 1 [list [list $tw $sw]]]
+    set bl [sim::pwl_pts $old [list [list $tb $sb]]]
+    return [list $wl $bl [expr {$tj + [lindex $opt(judge) 2] + 1e-12}] $tj $tb]
 }
 
-# one deck for the trials of a round (one cell copy, LOAD on both outputs, one run per trial):
-# jobs is a list of {kind pt offsets}, kind one of setup_rise setup_fall hold_rise hold_fall
-# pulse_1 pulse_0; returns per job the pass (1/0) of each offset
+# one deck for the trials of a round (one cell copy, the job's load on both outputs, one run per
+# trial): jobs is a list of dicts {kind pt C offs [d0]}; returns per job, per offset, {pass other}:
+# pass the kind's criterion, other whether the other value is stored (setup: the old one, so that the
+# same trial judges the hold; pulse: the old one; proxy: 0)
 proc sim::trials {name jobs} {
     variable opt
     set vdd [sim::vdd]
-    lassign [lindex $jobs 0] kind pt offsets
-    lassign [sim::trial_geometry $kind $pt [lindex $offsets 0]] wl bl
-    set net "VWL0 wl0 0 [sim::pwl $wl]\nVBL0 bl0 0 [sim::pwl $bl]\n[sim::copy 0 $opt(load) $opt(load)]"
+    set j0 [lindex $jobs 0]
+    lassign [sim::trial_geometry [dict get $j0 kind] [dict get $j0 pt] [dict get $j0 C] [lindex [dict get $j0 offs] 0]] wl bl
+    set net "VWL0 wl0 0 [sim::pwl $wl]\nVBL0 bl0 0 [sim::pwl $bl]\n[sim::copy 0 $opt(c0) $opt(c0)]"
     set runs {}
+    set jw [lindex $opt(judge) 2]
     set k 0
-    set mid [expr {0.5 * $vdd}]
     foreach job $jobs {
-        lassign $job kind pt offsets
-        set fast [expr {min([dict get $pt related], [dict exists $pt constrained] ? [dict get $pt constrained] : 1)}]
+        set kind [dict get $job kind]
+        set C [dict get $job C]
         set i 0
-        foreach off $offsets {
-            lassign [sim::trial_geometry $kind $pt $off] wl bl tend tb
+        foreach off [dict get $job offs] {
+            lassign [sim::trial_geometry $kind [dict get $job pt] $C $off] wl bl tend tj tb
             set p p$k/$i
-            set alters [sim::alter_pwl VWL0 $wl][sim::alter_pwl VBL0 $bl]
-            set mt "meas tran f find v(q0) at=[expr {$tend - 1e-12}]\necho RES $p/q \$&f\n"
-            if {![string match pulse_* $kind]} {
-                # from the start of BL's ramp
-                set t0 [expr {$tb - [dict get $pt constrained] / 0.6 / 2 - 1e-12}]
-                if {[string match setup_* $kind]} {
-                    set dir [expr {[string match *_rise $kind] ? "rise" : "fall"}]
-                    append mt "meas tran d trig v(bl0) val=$mid cross=1 td=$t0 targ v(q0) val=$mid $dir=1 td=$t0\n"
-                    append mt "echo RES $p/d \$&d\n"
-                } else {
-                    foreach nd {q0 qn0} { foreach m {max min} {
-                        append mt "meas tran ${m}_$nd $m v($nd) from=$t0 to=$tend\necho RES $p/${m}_$nd \$&${m}_$nd\n"
-                    } }
-                }
+            set alters "alter CQ0 = $C\nalter CQN0 = $C\n[sim::alter_pwl VWL0 $wl][sim::alter_pwl VBL0 $bl]"
+            set mt ""
+            if {[string match proxy_* $kind]} {
+                # the old proxy: Q's extreme toward the new value within 1.1 d0 of BL's 50 % point
+                set m [expr {[string match *_rise $kind] ? "max" : "min"}]
+                append mt "meas tran x $m v(q0) from=[format %.7e $tb] to=[format %.7e [expr {$tb + 1.1 * [dict get $job d0]}]]\necho RES $p/x \$&x\n"
+            } else {
+                foreach nd {q0 qn0} { foreach m {max min} {
+                    append mt "meas tran ${m}_$nd $m v($nd) from=[format %.7e $tj] to=[format %.7e [expr {$tj + $jw}]]\necho RES $p/${m}_$nd \$&${m}_$nd\n"
+                } }
             }
-            lappend runs [list $p $alters [sim::tstep $fast] $tend $mt]
+            lappend runs [list $p $alters $opt(tstepmax) $tend $mt]
             incr i
         }
         incr k
     }
-    set r [sim::sweep $name "setup, hold and pulse trials" $net $runs]
+    set r [sim::sweep $name "function trials (setup, hold, pulse width)" $net $runs]
     set out {}
     set k 0
     foreach job $jobs {
-        lassign $job kind pt offsets
-        set old [expr {[string match *_rise $kind] ? 0 : 1}]
-        set pass {}
-        for {set i 0} {$i < [llength $offsets]} {incr i} {
+        set kind [dict get $job kind]
+        set res {}
+        for {set i 0} {$i < [llength [dict get $job offs]]} {incr i} {
             set p p$k/$i
-            set q [dict get $r $p/q]
-            set got [expr {$q > 0.8 * $vdd ? 1 : ($q < 0.2 * $vdd ? 0 : "x")}]
-            switch -glob $kind {
-                setup_* {
-                    set ok [expr {$got eq (1 - $old)}]
-                    if {$ok} {
-                        if {![dict exists $r $p/d]} { set ok 0 } else {
-                            set e [expr {[string match *_rise $kind] ? "rise" : "fall"}]
-                            set ok [expr {[dict get $r $p/d] <= 1.1 * [sim::get d0/$e@[pts::fmt [dict get $pt constrained]]]}]
-                        }
-                    }
-                }
-                hold_* {
-                    # captured value old: Q within 10 % of its rail, Q_N within 10 % of the other
-                    if {$old} {
-                        set ok [expr {[dict get $r $p/min_q0] >= 0.9 * $vdd && [dict get $r $p/max_qn0] <= 0.1 * $vdd}]
-                    } else {
-                        set ok [expr {[dict get $r $p/max_q0] <= 0.1 * $vdd && [dict get $r $p/min_qn0] >= 0.9 * $vdd}]
-                    }
-                }
-                pulse_* { set ok [expr {$got eq [string index $kind end]}] }
+            if {[string match proxy_* $kind]} {
+                set x [dict get $r $p/x]
+                lappend res [list [expr {[string match *_rise $kind] ? $x >= 0.5 * $vdd : $x <= 0.5 * $vdd}] 0]
+                continue
             }
-            lappend pass $ok
+            # the value the kind wants stored (setup: the new one; hold: the old one; pulse_V: V)
+            switch -glob $kind {
+                setup_rise - hold_fall - pulse_1 { set v 1 }
+                default { set v 0 }
+            }
+            set s1 [expr {[dict get $r $p/min_q0] >= 0.9 * $vdd && [dict get $r $p/max_qn0] <= 0.1 * $vdd}]
+            set s0 [expr {[dict get $r $p/max_q0] <= 0.1 * $vdd && [dict get $r $p/min_qn0] >= 0.9 * $vdd}]
+            lappend res [expr {$v ? [list $s1 $s0] : [list $s0 $s1]}]
         }
-        lappend out $pass
+        lappend out $res
         incr k
     }
     return $out
 }
 
-# WL: a fast pulse 0.2-1.0 ns, then a pulse of width w (50 % to 50 %) whose ramp starts at t0; a
-# width of slew/0.6 or less is a triangle that just reaches VDD
-proc sim::pwl_pulse {w slew t0} {
-    variable opt
-    set vdd [sim::vdd]
-    set full [expr {$slew / 0.6}]
-    set pts [sim::pwl_pts 0 [list [list 0.2e-9 $opt(fast)] [list 1.0e-9 $opt(fast)]]]
-    if {$w <= $full * (1 + 1e-9)} {
-        lappend pts [format %.7e $t0] 0 [format %.7e [expr {$t0 + $full}]] $vdd [format %.7e [expr {$t0 + 2 * $full}]] 0
-    } else {
-        lappend pts [format %.7e $t0] 0 [format %.7e [expr {$t0 + $full}]] $vdd \
-            [format %.7e [expr {$t0 + $w}]] $vdd [format %.7e [expr {$t0 + $w + $full}]] 0
-    }
-    return $pts
-}
-
-# smallest passing offset of each job {kind pt lo hi lowok}, by rounds of trials, all jobs of a
-# round in one deck: round 0 tries SEARCHN (5) offsets from lo to hi (the pass set must be
-# contiguous and reach hi; lo must fail unless lowok, then lo is the answer); each later round tries
-# SEARCHK (1: bisection) offsets inside the bracket [last fail, first pass], until the bracket is at
-# most max(SEARCHRES, SEARCHREL x |first pass|) wide (0.5 ps or 0.2 %: a sixth and a tenth of the
-# constraint tolerance); SEARCHROUNDS (20) is a count limit, the run stops if it is reached.
-# Returns the first pass.
+# smallest passing offset of each job {kind pt C lo hi lowok [d0]}, by rounds of trials, all jobs of
+# a round in one deck: round 0 tries SEARCHN (5) offsets from lo to hi (lo must fail unless lowok,
+# then lo is the figure; hi must pass; the pass set contiguous); each later round bisects the bracket [last fail, first pass] until it is at
+# most max(SEARCHRES, SEARCHREL x |first pass|) wide; SEARCHROUNDS (20) is a count limit, the run
+# stops if it is reached. Returns per job {first-pass last-fail other}: other tells whether the
+# last failing trial stored the other value (sim::trials).
 proc sim::search {name jobs} {
     variable opt
     set nj [llength $jobs]
     set done [lrepeat $nj ""]
-    set br [lmap j $jobs { list [dict get $j lo] [dict get $j hi] }]
+    set br [lmap j $jobs { list [dict get $j lo] [dict get $j hi] 0 }]
     for {set r 0} {$r < $opt(searchrounds)} {incr r} {
         set act {}
         set tj {}
@@ -595,37 +635,40 @@ proc sim::search {name jobs} {
             lassign [lindex $br $i] lo hi
             if {$r == 0} {
                 set n $opt(searchn)
-                set offs [lmap k [lsearch -all [lrepeat $n x] x] { expr {$lo + ($hi - $lo) * $k / ($n - 1.0)} }]
+                set offs {}
+                for {set k 0} {$k < $n} {incr k} { lappend offs [expr {$lo + ($hi - $lo) * $k / ($n - 1.0)}] }
             } else {
-                set n $opt(searchk)
-                set offs [lmap k [lsearch -all [lrepeat $n x] x] { expr {$lo + ($hi - $lo) * ($k + 1) / ($n + 1.0)} }]
+                set offs [list [expr {($lo + $hi) / 2}]]
             }
             lappend act $i
-            lappend tj [list [dict get [lindex $jobs $i] kind] [dict get [lindex $jobs $i] pt] $offs]
+            lappend tj [dict replace [lindex $jobs $i] offs $offs]
         }
         if {![llength $act]} break
         set res [sim::trials ${name}_$r $tj]
-        foreach i $act pass $res t $tj {
+        foreach i $act rs $res t $tj {
             set job [lindex $jobs $i]
-            set offs [lindex $t 2]
-            set what "[dict get $job kind] at [dict get $job pt]"
-            lassign [lindex $br $i] lo hi
+            set offs [dict get $t offs]
+            set pass [lmap x $rs { lindex $x 0 }]
+            set other [lmap x $rs { lindex $x 1 }]
+            set what "[dict get $job kind] at [dict get $job pt], [dict get $job C] F ($opt(corner))"
+            lassign [lindex $br $i] lo hi lother
             if {$r > 0} {
-                # the bracket's ends are known: lo fails, hi passes
                 set offs [concat $lo $offs $hi]
                 set pass [concat 0 $pass 1]
+                set other [concat $lother $other 0]
             }
             set first [lsearch $pass 1]
             if {$first < 0} { error "sim: $what: no pass in \[$lo, $hi\]: $pass" }
             if {$first == 0} {
-                if {[dict get $job lowok]} { lset done $i $lo; continue }
+                # a pulse: a width of 0 (a triangle just reaching 50 %) writes; the figure is 0
+                if {[dict exists $job lowok] && [dict get $job lowok]} { lset done $i [list $lo $lo 0]; continue }
                 error "sim: $what: passes at the low end $lo"
             }
             if {[lsearch [lrange $pass $first end] 0] >= 0} { error "sim: $what: pass/fail not monotonic: $pass at $offs" }
             set lo [lindex $offs [expr {$first - 1}]]
             set hi [lindex $offs $first]
-            lset br $i [list $lo $hi]
-            if {$hi - $lo <= max($opt(searchres), $opt(searchrel) * abs($hi))} { lset done $i $hi }
+            lset br $i [list $lo $hi [lindex $other [expr {$first - 1}]]]
+            if {$hi - $lo <= max($opt(searchres), $opt(searchrel) * abs($hi))} { lset done $i [lindex $br $i] }
         }
     }
     for {set i 0} {$i < $nj} {incr i} {
@@ -633,50 +676,148 @@ proc sim::search {name jobs} {
             error "sim: [dict get [lindex $jobs $i] kind] at [dict get [lindex $jobs $i] pt]: bracket [lindex $br $i] after $opt(searchrounds) rounds"
         }
     }
-    return $done
+    return [lmap d $done { lassign $d lo hi o; list $hi $lo $o }]
+}
+
+# search range of a job: lo fails, hi passes; widened with the ramps and with the load (REACH,
+# 60 ns/pF: the time a write may take at that load)
+proc sim::range {kind pt C} {
+    variable opt
+    set fw [expr {[dict get $pt related] / 0.6}]
+    set reach [expr {$opt(reach) * $C}]
+    if {[string match pulse_* $kind]} { return [list 0.0 [expr {$fw + 0.5e-9 + 1.5 * $reach}]] }
+    set f [expr {($fw + [dict get $pt constrained] / 0.6) / 2}]
+    if {[string match hold_* $kind]} { return [list [expr {-($f + 0.5e-9 + $reach)}] [expr {$f + 0.1e-9}]] }
+    return [list [expr {-($f + 0.1e-9)}] [expr {$f + 0.5e-9 + $reach}]]
+}
+
+proc sim::job {kind pt C args} {
+    lassign [sim::range $kind $pt $C] lo hi
+    return [dict merge [dict create kind $kind pt $pt C $C lo $lo hi $hi lowok [string match pulse_* $kind]] [dict create {*}$args]]
+}
+
+# d0: BL -> Q delay with WL held high, load C on both outputs, at BL slew sb: {rise fall}
+proc sim::bench_d0 {loads sb} {
+    variable opt
+    set vdd [sim::vdd]
+    set net "VWLa wla 0 $vdd\nVBLa bla 0 [sim::pwl {0 0 1 0}]\n[sim::copy a $opt(c0) $opt(c0)]"
+    set runs {}
+    set k 0
+    set f [expr {$sb / 0.6}]
+    foreach C $loads {
+        set S [sim::settle $C]
+        set t1 [expr {0.5e-9 + $f / 2}]
+        set t2 [expr {$t1 + $f + $S + 0.3e-9}]
+        set tend [expr {$t2 + $f / 2 + $S}]
+        set meas [sim::event_meas p$k r BL a [expr {$t1 - $f / 2 - 0.3e-9}] [expr {$t1 + $f / 2 + $S}]]
+        append meas [sim::event_meas p$k f BL a [expr {$t2 - $f / 2 - 0.3e-9}] $tend]
+        set alters "alter CQa = $C\nalter CQNa = $C\n[sim::alter_pwl VBLa [sim::pwl_pts 0 [list [list $t1 $sb] [list $t2 $sb]]]]"
+        lappend runs [list p$k $alters [sim::tstep $sb] $tend $meas]
+        incr k
+    }
+    set r [sim::sweep d0 "d0: BL -> Q, WL high" $net $runs]
+    set k 0
+    foreach C $loads {
+        sim::put d0/rise/[pts::fmt $C]@[pts::fmt $sb] [dict get $r p$k/d/r_Q_rise]
+        sim::put d0/fall/[pts::fmt $C]@[pts::fmt $sb] [dict get $r p$k/d/f_Q_fall]
+        incr k
+    }
 }
 
 proc sim::bench_constraints {} {
     variable opt
     variable L
-    set pts [sim::constraint_points]
-    sim::bench_d0 [lsort -unique -real [lmap p $pts { dict get $p constrained }]]
-    set k d0/rise@[pts::fmt $opt(cslew)]; sim::put d0/rise [sim::get $k]
-    set k d0/fall@[pts::fmt $opt(cslew)]; sim::put d0/fall [sim::get $k]
-    # search ranges widen with the ramps: setup fails when BL moves after WL has closed, passes when
-    # it settled well before WL starts to fall; hold the other way round
-    set jobs {}
-    foreach e {rise fall} {
-        foreach p $pts {
-            set f [expr {([dict get $p related] + [dict get $p constrained]) / 0.6}]
-            lappend jobs [dict create kind setup_$e pt $p lo [expr {-0.5e-9 - $f / 2}] hi [expr {0.7e-9 + $f}] lowok 0]
-            lappend jobs [dict create kind hold_$e pt $p lo [expr {-0.6e-9 - $f}] hi [expr {0.6e-9 + $f}] lowok 0]
-        }
-    }
-    # min pulse width at each sampled WL slew: the shortest WL high pulse (50 % to 50 %) that writes
-    # both values; a pulse of the ramp time s/0.6 is a triangle that just reaches VDD, the shortest tried
+    set pts [pts::union $L constraint]
     set mp [pts::union $L mpw]
-    if {![llength $mp]} { set mp [list [dict create related [pts::fmt $opt(cslew)]]] }
-    foreach v {1 0} {
-        foreach p $mp {
-            set f [expr {[dict get $p related] / 0.6}]
-            lappend jobs [dict create kind pulse_$v pt $p lo $f hi [expr {max(0.8e-9, 3 * $f)}] lowok 1]
+    if {![llength $pts]} { error "sim: the Liberty has no setup_falling / hold_falling tables" }
+    if {![llength $mp]} { error "sim: the Liberty has no min_pulse_width table" }
+    set jobs {}
+    foreach C [sim::fn_loads] {
+        foreach e {rise fall} {
+            foreach p $pts {
+                lappend jobs [sim::job setup_$e $p $C]
+            }
+        }
+        foreach v {1 0} {
+            foreach p $mp { lappend jobs [sim::job pulse_$v $p $C] }
         }
     }
-    set val [sim::search constraints $jobs]
-    foreach j $jobs x $val {
+    # the old 50 %-crossing proxy at the Liberty corner, smallest slews, LOAD and max_capacitance
+    if {[sim::own]} {
+        set cs [pts::fmt $opt(cslew)]
+        set pc [dict create related $cs constrained $cs]
+        set pl [lsort -unique -real [list [pts::fmt $opt(load)] [sim::maxcap]]]
+        sim::bench_d0 $pl $cs
+        foreach C $pl {
+            foreach e {rise fall} {
+                lappend jobs [sim::job proxy_$e $pc $C d0 [sim::get d0/$e/[pts::fmt $C]@$cs]]
+            }
+        }
+    }
+    set val [sim::search function $jobs]
+    # setup and hold of one edge at one point are one experiment (BL moving old -> new at an offset
+    # from WL's fall) judged by which value is stored: the setup is the boundary's passing end, the
+    # hold minus its failing end when that trial kept the old value; when it stored neither within
+    # the judge window (the pair was still deciding near the boundary), the hold is searched itself
+    set again {}
+    foreach j $jobs v $val {
+        lassign $v x lo other
         lassign [split [dict get $j kind] _] kind e
+        set C [dict get $j C]
         set p [dict get $j pt]
-        if {$kind eq "pulse"} {
-            sim::put [pts::key mpw pulse/$e $p] $x
-        } else {
-            sim::put [pts::key constraint $kind/$e $p] $x
-            if {$p eq [lindex $pts 0]} { sim::put $kind/$e $x }
+        switch $kind {
+            proxy { sim::put [pts::key constraint proxy/setup/$e/[pts::fmt $C] $p] $x }
+            pulse { sim::put [sim::fkey pulse $e $C $p] $x }
+            setup {
+                sim::put [sim::fkey setup $e $C $p] $x
+                if {$other} { sim::put [sim::fkey hold $e $C $p] [expr {-$lo}] } else { lappend again [sim::job hold_$e $p $C] }
+            }
         }
     }
-    foreach p $mp {
-        sim::put [pts::key mpw wmin/WL $p] [expr {max([sim::get [pts::key mpw pulse/1 $p]], [sim::get [pts::key mpw pulse/0 $p]])}]
+    if {[llength $again]} {
+        sim::progress "[llength $again] hold(s) searched on their own (the setup's failing end stored neither value)"
+        foreach j $again v [sim::search hold $again] {
+            lassign [split [dict get $j kind] _] kind e
+            sim::put [sim::fkey hold $e [dict get $j C] [dict get $j pt]] [lindex $v 0]
+        }
     }
+    sim::put info/part/$opt(corner)/c0 [pts::fmt $opt(c0)]
+}
+
+# ---- bench 6: drive: the Liberty's own values at max_capacitance, one trial each ----------
+proc sim::bench_drive {} {
+    variable opt
+    variable L
+    set C [sim::maxcap]
+    set u [lib::units $L]
+    set jobs {}
+    set keys {}
+    foreach rec [pts::tables $L] {
+        set kind [dict get $rec kind]
+        if {$kind ni {constraint mpw}} continue
+        set t [lib::table $L [dict get $rec group]]
+        foreach p [pts::points $L $rec] {
+            lassign $p i j c
+            set x [expr {[pts::value $t $i $j] * [dict get $u time]}]
+            if {$kind eq "mpw"} {
+                foreach v {1 0} {
+                    lappend jobs [dict create kind pulse_$v pt $c C $C offs [list $x]]
+                    lappend keys [pts::key mpw drive/write/$v/$opt(corner) $c] $x
+                }
+            } else {
+                lassign [split [dict get $rec base] /] k e
+                lappend jobs [dict create kind ${k}_$e pt $c C $C offs [list $x]]
+                lappend keys [pts::key constraint drive/$k/$e/$opt(corner) $c] $x
+            }
+        }
+    }
+    set res [sim::trials drive $jobs]
+    foreach {k x} $keys rs $res {
+        sim::put $k [lindex $rs 0 0]
+        regexp {^([^@]*)(@.*)$} $k -> b at
+        sim::put $b/at$at [format %.10g $x]
+    }
+    sim::put info/part/$opt(corner)/drive_load $C
 }
 
 # ---- bench 4: input capacitance and input internal power ----------------------------------
@@ -846,38 +987,63 @@ proc sim::guard {} {
 proc sim::main {argv} {
     variable opt
     variable defaults
-    variable corners
+    variable benches
+    variable table
     variable results
     variable L
-    array set opt [opts::parse $argv $defaults [opts::usage sim.tcl $defaults] {netlist models lib}]
-    if {![dict exists $corners $opt(corner)]} {
-        opts::refuse "unknown corner $opt(corner) (known: [dict keys $corners])" [opts::usage sim.tcl $defaults]
+    set usage [opts::usage sim.tcl $defaults]
+    array set opt [opts::parse $argv $defaults $usage {netlist models lib}]
+    if {[catch {ct::read $opt(corners)} table]} { opts::refuse "-corners: $table" $usage }
+    if {![dict exists $table $opt(corner)]} {
+        opts::refuse "unknown corner $opt(corner) (corners of $opt(corners): [dict keys $table])" $usage
+    }
+    if {$opt(only) eq "auto"} {
+        set opt(only) [expr {[sim::own] ? $benches : {constraints drive}}]
     }
     foreach b $opt(only) {
-        if {$b ni {arcs enable constraints inputs leak}} { opts::refuse "unknown bench '$b' in -only" [opts::usage sim.tcl $defaults] }
+        if {$b ni $benches} { opts::refuse "unknown bench '$b' in -only (known: auto $benches)" $usage }
+        if {![sim::own] && $b ni {constraints drive}} {
+            opts::refuse "bench '$b' at $opt(corner): a covered corner (Liberty [sim::libcorner]) runs only constraints and drive" $usage
+        }
     }
     foreach k {netlist models lib} {
         if {![file exists $opt($k)]} { puts stderr "sim: -$k $opt($k): no such file"; exit 2 }
     }
     if {$opt(out) eq ""} { set opt(out) [file join $opt(dir) meas.txt] }
     set L [lib::read $opt(lib)]
+    # the Liberty must be the one that covers this corner: its figures are sampled at its indices
+    set dc [lib::attr $L default_operating_conditions]
+    if {$dc ne [sim::libcorner]} {
+        puts stderr "sim: -lib $opt(lib) declares corner '$dc'; $opt(corner) is covered by the Liberty of [sim::libcorner]"
+        exit 2
+    }
     if {$opt(cell) eq ""} { set opt(cell) [lib::name [lindex [lib::children $L cell] 0]] }
     sim::read_pins
     set t0 [clock milliseconds]
-    foreach k {corner netlist models lib slew load c0 cslew} { sim::put info/$k $opt($k) }
-    sim::put info/vdd [sim::vdd]
-    lassign [sim::cfg] sec temp
-    sim::put info/section $sec
-    sim::put info/temp $temp
-    foreach b $opt(only) { sim::bench_$b }
-    if {$opt(guard) ne ""} { sim::guard }
+    lassign [sim::cfg] sec temp vdd
+    if {[sim::own]} {
+        foreach k {corner netlist models lib slew load both c0 cslew} { sim::put info/$k $opt($k) }
+        sim::put info/vdd $vdd
+        sim::put info/section $sec
+        sim::put info/temp $temp
+    }
+    foreach {k v} [list section $sec temp $temp vdd $vdd maxcap [sim::maxcap] liberty [sim::libcorner]] {
+        sim::put info/part/$opt(corner)/$k $v
+    }
+    foreach b $opt(only) {
+        set tb [clock milliseconds]
+        sim::bench_$b
+        sim::progress [format "bench %-12s %6.1f s" $b [expr {([clock milliseconds] - $tb) / 1000.0}]]
+    }
+    if {$opt(guard) ne "" && [sim::own]} { sim::guard }
+    sim::put part/$opt(corner) 1
     # all or nothing: the figures go to a temporary file renamed into place
     file mkdir [file dirname $opt(out)]
     set f [open $opt(out).tmp w]
     dict for {k v} $results { puts $f "$k $v" }
     close $f
     file rename -force $opt(out).tmp $opt(out)
-    puts "sim: [dict size $results] figures in [expr {([clock milliseconds] - $t0) / 1000.0}] s -> $opt(out)"
+    puts "sim: $opt(corner): [dict size $results] figures in [expr {([clock milliseconds] - $t0) / 1000.0}] s -> $opt(out)"
 }
 
 if {[info script] eq $::argv0} { sim::main $argv }

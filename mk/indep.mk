@@ -7,17 +7,24 @@
 #                   Verilog model simulated by Icarus over every input and stored state, and the view's
 #                   specify polarity against timing_sense (indep/funccheck.tcl, under 2 s)
 #                                                   -> build/$(CELL)/funccheck_<corner>.rpt, funccheck_model.rpt
-#   make indep      independent simulation of the extracted cell at each corner (tt_025C_1v80, ss_100C_1v60)
-#                   vs that corner's Liberty: the reference point and the four corners and middle of
-#                   every delay, transition, power and constraint table -> build/$(CELL)/indep_<corner>.rpt
-#   make indep-sim  just the simulations, the corners in parallel (one ngspice thread each)
-#                                                                       -> build/indep/<corner>/meas.txt
+#   make indep      independent simulation of the extracted cell vs each Liberty corner's Liberty (the
+#                   Liberty corners of spec/corners.tcl: tt, ss, ff): the reference point, the four
+#                   corners and middle of every table, both outputs loaded; setup, hold and
+#                   min_pulse_width by the bench's own functional criterion at the Liberty corner and
+#                   every corner it covers; drive (max_capacitance, max_transition) -> build/$(CELL)/indep_<corner>.rpt
+#   make indep-sim  just the simulations: one make job per (Liberty corner, simulated corner) part,
+#                   one ngspice thread each, so `make -j2 indep-sim` runs two at a time
+#                   -> build/indep/<Liberty corner>/part_<corner>.txt, merged into meas.txt
 #   make peer       cells/$(CELL)/peer.md: the cell beside hd/hs dlxtp_1 (tt) -> build/$(CELL)/peer.rpt
 
 # the folder of the committed Liberty files that libcheck compares (a test points it at a damaged copy)
 LIB_VIEWS     ?= views
 INDEP_TT      := tt_025C_1v80
-INDEP_CORNERS := tt_025C_1v80 ss_100C_1v60
+# every Liberty corner of the corner table, and the corners each covers (<corner>:<Liberty corner>)
+INDEP_CORNERS := $(LIB_CORNERS)
+INDEP_PAIRS   := $(shell awk '/^ *[a-z]+_[n0-9]+C_[0-9]v[0-9]+ *\{/ { for (i=2;i<NF;i++) if ($$i=="liberty") l=$$(i+1); sub(/\}/,"",l); print $$1 ":" l }' $(CORNER_TABLE))
+# the simulated corners of Liberty corner $(1): the corner itself and those it covers
+indep_parts    = $(foreach p,$(INDEP_PAIRS),$(if $(filter %:$(1),$(p)),$(firstword $(subst :, ,$(p)))))
 # the committed Liberty of a corner; before it exists, the regenerated one
 indep_lib      = $(firstword $(wildcard views/$(LIB)__$(1).lib) $(BUILD)/lib/$(LIB)__$(1).lib)
 INDEP_LIB_TT  := $(call indep_lib,$(INDEP_TT))
@@ -25,9 +32,10 @@ INDEP_LIBS    := $(foreach c,$(INDEP_CORNERS),$(call indep_lib,$(c)))
 INDEP_PEX     := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
 INDEP_DIR     := $(BUILD)/indep
 INDEP_MEASES  := $(foreach c,$(INDEP_CORNERS),$(INDEP_DIR)/$(c)/meas.txt)
-# flattened models of each corner's section (the part of the corner name before the first _)
-INDEP_MODELS  := $(foreach c,$(INDEP_CORNERS),$(BUILD)/models/$(firstword $(subst _, ,$(c))).spice)
-INDEP_SRC     := indep/sim.tcl indep/points.tcl indep/liberty.tcl indep/opts.tcl
+# flattened models of a corner's section (the part of the corner name before the first _, as the
+# table's section column)
+indep_models   = $(BUILD)/models/$(firstword $(subst _, ,$(1))).spice
+INDEP_SRC     := indep/sim.tcl indep/points.tcl indep/liberty.tcl indep/opts.tcl indep/cornertab.tcl $(CORNER_TABLE)
 INDEP_COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 INDEP_FUNC    := cells/$(CELL)/$(LIB)__$(CELL).functional.v
 INDEP_VIEW_V  := views/$(LIB).v
@@ -68,22 +76,31 @@ funccheck:
 # simulation of the extracted netlist (written by the layout step with the GDS); never the hand
 # schematic, which has no junction or wiring capacitance (its delays are 5-19 % short)
 $(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
-# Both corners in one recipe, as two background processes (one ngspice thread each: OMP_* are
-# exported by the Makefile and set again by sim.tcl); a failed corner leaves no meas.txt behind.
-# Each corner samples its own Liberty's tables at their corners and middle (-lib: the indices).
+# One make job per part (Liberty corner L, simulated corner S): at L every bench, at a covered S
+# only the function and drive benches (indep/sim.tcl -only auto); each writes part_<S>.txt or
+# nothing. meas.txt of L is its parts merged (keys are distinct: a covered corner's carry its name).
+# Runtime (one ngspice thread each, this machine): a Liberty corner's own part about 60-80 s
+# (arcs, WL arcs, function searches, drive, inputs, leakage, guard), a covered corner's about 55 s;
+# 6 parts, `make -j2 indep-sim` about 3 min wall (before the covered corners: 2 x 84 s in parallel).
+define indep_part_rule
+$(INDEP_DIR)/$(2)/part_$(1).txt: $(INDEP_SRC) $(call indep_models,$(1)) $(INDEP_PEX) $(call indep_lib,$(2))
+	@mkdir -p $(INDEP_DIR)/$(2); rm -f $$@
+	@echo "indep-sim $(2): part $(1) (log $(INDEP_DIR)/$(2)/sim_$(1).log)"
+	@tclsh indep/sim.tcl -corner $(1) -corners $(CORNER_TABLE) -netlist $(INDEP_PEX) -models $(call indep_models,$(1)) \
+	   -lib $(call indep_lib,$(2)) $(if $(filter $(1),$(2)),-guard $(INDEP_COMBINED)) -dir $(INDEP_DIR)/$(2)/$(1) -out $$@ \
+	   > $(INDEP_DIR)/$(2)/sim_$(1).log 2>&1 || { tail -n 5 $(INDEP_DIR)/$(2)/sim_$(1).log; rm -f $$@; exit 1; }
+	@echo "indep-sim $(2): $$$$(tail -n 1 $(INDEP_DIR)/$(2)/sim_$(1).log)"
+endef
+define indep_meas_rule
+$(INDEP_DIR)/$(1)/meas.txt: $(foreach S,$(call indep_parts,$(1)),$(INDEP_DIR)/$(1)/part_$(S).txt)
+	@cat $$^ > $$@.tmp && mv $$@.tmp $$@
+endef
+$(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(eval $(call indep_part_rule,$(S),$(L)))))
+$(foreach L,$(INDEP_CORNERS),$(eval $(call indep_meas_rule,$(L))))
 indep-sim: $(INDEP_MEASES)
-$(INDEP_MEASES) &: $(INDEP_SRC) $(INDEP_MODELS) $(INDEP_PEX) $(INDEP_LIBS)
-	@mkdir -p $(INDEP_DIR); rm -f $(INDEP_MEASES)
-	@echo "indep-sim: $(INDEP_CORNERS) in parallel (logs $(INDEP_DIR)/sim_<corner>.log)"
-	@pids=""; for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \
-	   tclsh indep/sim.tcl -corner $$c -netlist $(INDEP_PEX) -models $(BUILD)/models/$${c%%_*}.spice -lib $$lib \
-	     -guard $(INDEP_COMBINED) -dir $(INDEP_DIR)/$$c -out $(INDEP_DIR)/$$c/meas.txt > $(INDEP_DIR)/sim_$$c.log 2>&1 & pids="$$pids $$!"; \
-	 done; s=0; for p in $$pids; do wait $$p || s=1; done; \
-	 for c in $(INDEP_CORNERS); do echo "$$c: $$(tail -n 1 $(INDEP_DIR)/sim_$$c.log)"; done; \
-	 if [ $$s -ne 0 ]; then for c in $(INDEP_CORNERS); do tail -n 5 $(INDEP_DIR)/sim_$$c.log; done; rm -f $(INDEP_MEASES); exit 1; fi
 
 # each corner's Liberty against that corner's simulation; one report per corner
-indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/tolerances.tcl
+indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/tolerances.tcl indep/figures.tcl indep/cornertab.tcl
 	@mkdir -p $(INDEP_DIR); rm -f $(BUILD)/$(CELL)/indep.rpt; s=0; \
 	for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \
 	  tclsh indep/compare.tcl -lib $$lib -meas $(INDEP_DIR)/$$c/meas.txt -report $(BUILD)/$(CELL)/indep_$$c.rpt \

@@ -11,7 +11,7 @@ V=views/sky130_mz_ef__tt_025C_1v80.lib
 M=build/indep/tt_025C_1v80/meas.txt
 [ -f "$V" ] || { echo "FAIL $name: $V missing"; exit 1; }
 mkdir -p build/indep
-make --no-print-directory indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
+make --no-print-directory -j2 indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
 W=build/indep/cases/arc; rm -rf "$W"
 out=$(tclsh indep/runcases.tcl -cases tests/cases/lib/arc.cases -base "$V" -dir "$W" -meas "$M" \
       -check "tclsh indep/compare.tcl -lib %LIB% -meas $M -only arc" 2>&1); rc=$?

@@ -1,31 +1,41 @@
 #!/usr/bin/env bash
 # Gate under test: `make indep` (indep/compare.tcl): every Liberty entry type (delays, transitions,
-# timing senses, setup/hold, min pulse width, pin capacitances, internal power of outputs and
-# inputs, leakage per state and of the cell) against the independent simulation (indep/sim.tcl),
-# at both corners (tt_025C_1v80, ss_100C_1v60), each corner's committed Liberty against that
-# corner's simulation (build/indep/<corner>/meas.txt, `make indep-sim`): at the reference point
-# (0.1 ns, 5 fF; setup/hold at 0.01 ns) and at the four corners and middle of every delay,
-# transition, power and constraint table (indep/points.tcl). Three case files:
-#  - tests/cases/lib/damage.cases: the four damage kinds (factor of 2, rise/fall swapped, unateness
-#    swapped, min for max); each damaged copy must FAIL on the damaged entry, the clean one PASS.
-#  - tests/cases/lib/limits.cases: the tolerance of each kind of entry (indep/tolerances.tcl), each on
-#    the branch that governs it, and both edges of the min-pulse-width band: the Liberty value at the
-#    simulated figure +-1.1 x the tolerance must FAIL on that entry, +-0.9 x must PASS.
-#  - tests/cases/lib/points.cases: damage the reference point cannot see (the two largest-load
-#    columns of every delay table halved, the largest-slew row of every transition table halved, one
-#    corner of a setup and of a hold table halved, a power table's largest-load column x2, an input
-#    power's largest slew halved, a table re-indexed) must FAIL at a sampled point; the sampled
-#    entries at the simulated figure +-1.1 x the tolerance FAIL, +-0.9 x PASS.
+# timing senses, setup/hold, min pulse width, max_capacitance, max_transition, pin capacitances,
+# internal power of outputs and inputs, leakage per state and of the cell) against the independent
+# simulation (indep/sim.tcl), at every Liberty corner of spec/corners.tcl (tt, ss, ff), each corner's
+# committed Liberty against that corner's simulation merged with the corners it covers
+# (build/indep/<corner>/meas.txt, `make -j2 indep-sim`): both outputs loaded at every arc point, at
+# the reference point (0.1 ns, 5 fF), the four corners and middle of every table and the both-loaded
+# points (20 fF, max_capacitance); setup, hold and min pulse width by the bench's functional criterion
+# at every covered corner. Five case files, each at every Liberty corner:
+#  - damage.cases: factor of 2, rise/fall swapped (setup with hold for the constraints), unateness
+#    swapped, min for max; each damaged copy must FAIL on the damaged entry, the clean one PASS.
+#  - limits.cases: the tolerance of each kind of two-sided entry (indep/tolerances.tcl), each on the
+#    branch that governs it, and the both-loaded point at max_capacitance (5.5 % optimistic FAILS,
+#    4.5 % PASSES): the Liberty at the simulated figure +-1.1 x the tolerance FAIL, +-0.9 x PASS.
+#  - points.cases: damage the reference point cannot see (halved columns and rows, a setup corner
+#    halved, a hold corner 20 ps past the functional boundary, re-indexed tables) FAIL at a sampled
+#    point; the sampled entries at the simulated figure +-1.1 x the tolerance FAIL, +-0.9 x PASS.
+#  - constraint.cases: setup/hold 0.2 ps on the failing side of the functional boundary FAIL, 0.2 ps
+#    inside PASS, 1 ps past the pessimism bound FAIL, 1 ps inside PASS; the old 50 %-crossing setup
+#    (5 fF and max_capacitance) FAIL; min_pulse_width at 1.19 x the shortest writing pulse FAIL,
+#    1.21 x PASS, 1.51 x FAIL, 1.49 x PASS.
+#  - drive.cases: max_capacitance x2 / x0.5 and max_transition x2 FAIL; max_capacitance at the
+#    bench's load +-1.1 x its tolerance FAIL, +-0.9 x PASS; max_transition at the tables' value at
+#    max_capacitance +-1.1 x its tolerance FAIL, +-0.9 x PASS.
 # And the command lines: compare.tcl, sim.tcl, runcases.tcl and peer.tcl refuse an unknown option, a
 # missing value or required option, and a bad -only / -corner, libcheck.tcl a wrong argument count,
 # with exit 2 and a message (sim.tcl before it simulates anything or writes its output).
+# Runtime: the simulations are shared with the other indep tests (make -j2 indep-sim, about 4 min
+# when nothing is built); the cases about 2 min.
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_cases
-CORNERS="tt_025C_1v80 ss_100C_1v60"
+CORNERS=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(LIB_CORNERS)') p)
 for C in $CORNERS; do [ -f views/sky130_mz_ef__$C.lib ] || { echo "FAIL $name: views/sky130_mz_ef__$C.lib missing"; exit 1; }; done
 mkdir -p build/indep
-make --no-print-directory indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
+[ -n "$CORNERS" ] || { echo "FAIL $name: no Liberty corner in spec/corners.tcl"; exit 1; }
+make --no-print-directory -j2 indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
 rc=0; why=""
 
 # --- options: each bad command line must exit 2 with a message matching the pattern
@@ -51,6 +61,9 @@ refused compare_no_file   'no such file'                 tclsh indep/compare.tcl
 refused sim_unknown       'unknown option -slews'        $SIM -slews 0.2e-9
 refused sim_not_option    "'tt' is not an option"        $SIM tt 1
 refused sim_corner        'unknown corner nokit'         $SIM -corner nokit
+refused sim_covered_only  "runs only constraints and drive" $SIM -corner fs_025C_1v80 -models build/models/fs.spice -only arcs
+refused sim_wrong_lib     "is covered by the Liberty of ss_100C_1v60" $SIM -corner ss_n40C_1v60 -models build/models/ss.spice
+refused sim_bad_table     'corner table .*no such file'  $SIM -corners $O/none.tcl
 refused sim_only          "unknown bench 'arc'"          $SIM -only arc
 refused sim_required      '-lib is required'             tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist x -models y -dir $O -out $O/meas.txt
 refused runcases_unknown  'unknown option -case'         tclsh indep/runcases.tcl -case tests/cases/lib/points.cases -base $V -dir $O -check true
@@ -60,7 +73,7 @@ refused libcheck_args     'want COMMITTED.lib'           tclsh indep/libcheck.tc
 out=$(tclsh indep/compare.tcl -lib $V -meas $M -only arc 2>&1) || { rc=1; why="compare -only arc refused a good command line"; }
 echo "accepted: compare.tcl -only arc: $(echo "$out" | tail -n 1)"
 
-for K in damage limits points; do
+for K in damage limits points constraint drive; do
   for C in $CORNERS; do
     V=views/sky130_mz_ef__$C.lib
     M=build/indep/$C/meas.txt
@@ -70,5 +83,5 @@ for K in damage limits points; do
     echo "== $K $C"; echo "$out"
   done
 done
-if [ $rc -eq 0 ]; then echo "PASS $name: damage, limit and sampled-point cases at both corners; bad options refused"; else echo "FAIL $name: $why"; fi
+if [ $rc -eq 0 ]; then echo "PASS $name: damage, limit, sampled-point, function and drive cases at $(echo $CORNERS | wc -w) Liberty corners; bad options refused"; else echo "FAIL $name: $why"; fi
 exit $rc

@@ -1,28 +1,36 @@
 #!/usr/bin/env bash
-# Gate under test: `make indep` at both corners (indep/compare.tcl; simulations by indep/sim.tcl,
-# tt_025C_1v80 and ss_100C_1v60 in parallel): each corner's committed Liberty against that corner's
-# re-simulation of the extracted cell. First `make indep` itself must PASS and write
-# build/cfglat_1/indep_<corner>.rpt for both corners. Then tests/cases/lib/corner.cases at each
-# corner (the other corner's Liberty as %OTHER%): the clean copy PASS; a delay or setup halved
-# FAIL; BL->Q cell_rise at the simulation +-1.1 x its tolerance FAIL, +-0.9 x PASS; the other
-# corner's numbers under this corner's header FAIL on the numbers, the other corner's whole file FAIL
-# on the declared corner too; nom_voltage / nom_temperature off by 1.1e-6 (relative) FAIL, 0.9e-6 PASS.
+# Gate under test: `make indep` at every Liberty corner of spec/corners.tcl (tt_025C_1v80,
+# ss_100C_1v60, ff_n40C_1v95; indep/compare.tcl; simulations by indep/sim.tcl, one make job per
+# Liberty corner and covered corner, `make -j2`): each corner's committed Liberty against that
+# corner's re-simulation of the extracted cell, with the function figures of the corners it covers.
+# First `make indep` itself must PASS and write build/cfglat_1/indep_<corner>.rpt for every corner,
+# each naming every covered corner as simulated. Then tests/cases/lib/corner.cases at each corner (the
+# next Liberty corner's Liberty as %OTHER%: tt -> ss -> ff -> tt): the clean copy PASS; a delay or
+# setup halved FAIL; BL->Q cell_rise at the simulation +-1.1 x its tolerance FAIL, +-0.9 x PASS; the
+# other corner's numbers under this corner's header FAIL on the numbers, the other corner's whole
+# file FAIL on the declared corner too; nom_voltage / nom_temperature off by 1.1e-6 (relative) FAIL,
+# 0.9e-6 PASS.
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_corner
-CORNERS="tt_025C_1v80 ss_100C_1v60"
+CORNERS=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(LIB_CORNERS)') p)
+[ $(echo $CORNERS | wc -w) -ge 3 ] || { echo "FAIL $name: Liberty corners '$CORNERS' (want tt, ss, ff)"; exit 1; }
 for C in $CORNERS; do [ -f views/sky130_mz_ef__$C.lib ] || { echo "FAIL $name: views/sky130_mz_ef__$C.lib missing"; exit 1; }; done
 mkdir -p build/indep
-make --no-print-directory indep > build/indep/make-indep.log 2>&1 || { tail -n 5 build/indep/make-indep.log; echo "FAIL $name: make indep failed"; exit 1; }
+make --no-print-directory -j2 indep > build/indep/make-indep.log 2>&1 || { tail -n 5 build/indep/make-indep.log; echo "FAIL $name: make indep failed"; exit 1; }
 for C in $CORNERS; do
   R=build/cfglat_1/indep_$C.rpt
   [ -f "$R" ] || { echo "FAIL $name: $R not written"; exit 1; }
   head -n 1 "$R" | grep -q "sky130_mz_ef__$C.lib vs .*, $C)" || { echo "FAIL $name: $R is not the $C comparison"; exit 1; }
   tail -n 1 "$R" | grep -q '^PASS' || { echo "FAIL $name: $R: $(tail -n 1 "$R")"; exit 1; }
+  # every corner the table says this Liberty covers was simulated (compare.tcl reads the table too)
+  for S in $(awk -v l=$C '/^ *[a-z]+_[n0-9]+C_[0-9]v[0-9]+ *\{/ && $0 ~ "liberty "l"}" {print $1}' spec/corners.tcl); do
+    grep -qE "^  corner $S simulated .* ok" "$R" || { echo "FAIL $name: $R: covered corner $S not reported simulated"; exit 1; }
+  done
 done
 rc=0; why=""
 for C in $CORNERS; do
-  O=$(for x in $CORNERS; do [ $x = $C ] || echo $x; done)
+  O=$(echo $CORNERS $CORNERS | tr ' ' '\n' | awk -v c=$C 'f { print; exit } $0 == c { f = 1 }')
   V=views/sky130_mz_ef__$C.lib
   M=build/indep/$C/meas.txt
   W=build/indep/cases/corner_$C; rm -rf "$W"
@@ -31,5 +39,5 @@ for C in $CORNERS; do
     || { rc=1; why="$C: $(echo "$out" | grep -m1 -E 'WRONG|ERROR|error')"; }
   echo "== $C (other: $O)"; echo "$out"
 done
-if [ $rc -eq 0 ]; then echo "PASS $name: make indep passes at both corners; halved delays, corner swaps and limits as expected"; else echo "FAIL $name: $why"; fi
+if [ $rc -eq 0 ]; then echo "PASS $name: make indep passes at $CORNERS (covered corners simulated); halved delays, corner swaps and limits as expected"; else echo "FAIL $name: $why"; fi
 exit $rc
