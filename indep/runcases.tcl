@@ -20,7 +20,8 @@
 #            cols:K, rows:K, at:I,J as indep/perturb.tcl scalepart) of every table (not the
 #            setup, hold and pulse-width tables: they have bounds, see fnset) whose report
 #            name (compare.tcl, e.g. "BL->Q cell_rise") matches the glob PATTERN set to the simulated
-#            figure at that point + MULT x its tolerance;
+#            figure at that point + MULT x its tolerance (when transition tables move, max_transition
+#            of Q and Q_N is re-derived from them at max_capacitance, as the Liberty states it);
 #            fnset PATTERN EXPR PART: every sampled point inside PART of every setup, hold or
 #            min_pulse_width table whose report name matches PATTERN set to the Tcl expression EXPR
 #            (SI seconds) of b (the bench's worst figure there, indep/figures.tcl), lo and hi (the
@@ -194,6 +195,21 @@ foreach line $lines {
                     set src $out
                 }
                 if {![llength $cmd]} { puts "ERROR case $name: nearpts: no table matches $pattern"; incr bad; continue }
+                # moved transition tables: max_transition re-derived as the Liberty states it (the
+                # tables' slowest transition at max_capacitance), so that only the moved entries are
+                # at their limit
+                if {[string match *transition* $pattern]} {
+                    set perr ""
+                    foreach c $cmd { if {[catch {exec {*}$c 2>@1} msg]} { set perr $msg; break } }
+                    if {$perr ne ""} { puts "ERROR case $name: perturb: $perr"; incr bad; continue }
+                    set N [lib::read $out]
+                    set nc [lindex [lib::children $N cell] 0]
+                    set cmd {}
+                    foreach O {Q Q_N} {
+                        set tm [fig::lib_tmax $N [expr {[lib::attr [lib::pin $nc $O] max_capacitance] * [dict get $u cap]}]]
+                        lappend cmd [list tclsh [file join $here perturb.tcl] $out $out setattr pin:$O max_transition [format %.10g [expr {$tm / [dict get $u time]}]]]
+                    }
+                }
             }
             fnset {
                 lassign $args pattern ex part
