@@ -9,11 +9,13 @@
 #
 # The benches know a point by its physical axes, whatever the template's order of variables:
 #   slew        input_net_transition, input_transition_time (the input pin's ramp)
-#   load        total_output_net_capacitance (on the pin of the table; the other output carries C0)
+#   load        total_output_net_capacitance (on Q and on Q_N alike, as the Liberty states)
 #   related     related_pin_transition (WL: the falling edge of setup/hold, the pulse of min_pulse_width)
 #   constrained constrained_pin_transition (BL)
 # Key of a sampled figure: BASE@v1[@v2], values in SI (%.6g) in the kind's axis order (`order`),
-#   e.g. arc/BL/Q/cell_rise@1e-11@5e-16, setup/rise@1.5e-09@1e-11 (WL slew, then BL slew).
+#   e.g. arc/BL/Q/cell_rise@1e-11@5e-16 (the load on Q and on Q_N); the function figures carry the
+#   corner and the load in their base: setup/rise/fs_025C_1v80/4.54e-14@1.5e-09@1e-11 (WL slew,
+#   then BL slew), pulse/1/fs_025C_1v80/4.54e-14@1e-11 (indep/sim.tcl, indep/figures.tcl).
 # A base "mean:K1,K2" is the mean of the two keys at the point (input power over the stored states).
 #
 # Tables sampled (pts::tables): every timing table of an output pin (cell_rise, cell_fall,

@@ -65,9 +65,12 @@
 #   leakage: DC operating point (gmin 1e-15), power delivered by VPWR, VPB, BL and WL.
 # Time step: the largest step of an arc run is its fastest ramp time / 20 within [TSTEP, TSTEPMAX]
 #   (1 ps, 5 ps); function trials use TSTEPMAX (5 ps; ngspice takes small steps at every PWL corner):
-#   against 1 ps their boundaries moved by less than the search bracket. A tran that stops early
+#   against 1 ps everywhere (fs, all 52 searches, 3x the runtime) the figures moved by at most 3.3 ps
+#   or 2 %: 1.6-2.2 ps (1.6-1.9 %) smaller at 0.01 ns slews and 0.5 fF, at most 0.3 % at
+#   max_capacitance, where the worst figures (those compared) come from. A tran that stops early
 #   (ngspice "timestep too small") is repeated at half the step; its partial figures are never used.
-# Runtime (one ngspice thread, this machine): see mk/indep.mk.
+# Runtime (one ngspice thread, this machine): a Liberty corner 78-86 s (function searches 57 s), a
+#   covered corner 52-59 s; mk/indep.mk.
 # Keys (reference point): arc/<in>/<out>/<table>, sense/BL/<out>, pow/<in>/<out>/<rise_power|fall_power>,
 #   inpow/<pin>/<edge>/<stored>, cap/<pin>/<edge>/<stored>[/<slew>];
 #   (sampled points) the same with @<slew>@<load> or @<slew> (indep/points.tcl);

@@ -79,9 +79,11 @@ $(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 # One make job per part (Liberty corner L, simulated corner S): at L every bench, at a covered S
 # only the function and drive benches (indep/sim.tcl -only auto); each writes part_<S>.txt or
 # nothing. meas.txt of L is its parts merged (keys are distinct: a covered corner's carry its name).
-# Runtime (one ngspice thread each, this machine): a Liberty corner's own part about 60-80 s
-# (arcs, WL arcs, function searches, drive, inputs, leakage, guard), a covered corner's about 55 s;
-# 6 parts, `make -j2 indep-sim` about 3 min wall (before the covered corners: 2 x 84 s in parallel).
+# Runtime (one ngspice thread each, this machine, two jobs at a time): a Liberty corner's own part
+# 78-86 s (arcs 4 s, WL arcs 6 s, function searches at 0.5 fF and max_capacitance 57 s, drive trials
+# 3 s, inputs 6 s, guard), a covered corner's 52-59 s (function searches and drive trials only, no
+# arcs); 6 parts, 406 s of CPU, `make -j2 indep-sim` about 3.5-4 min wall from nothing (before the
+# covered corners and ff: 2 corners x 84 s in parallel). The own parts are started first.
 define indep_part_rule
 $(INDEP_DIR)/$(2)/part_$(1).txt: $(INDEP_SRC) $(call indep_models,$(1)) $(INDEP_PEX) $(call indep_lib,$(2))
 	@mkdir -p $(INDEP_DIR)/$(2); rm -f $$@
@@ -97,7 +99,9 @@ $(INDEP_DIR)/$(1)/meas.txt: $(foreach S,$(call indep_parts,$(1)),$(INDEP_DIR)/$(
 endef
 $(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(eval $(call indep_part_rule,$(S),$(L)))))
 $(foreach L,$(INDEP_CORNERS),$(eval $(call indep_meas_rule,$(L))))
-indep-sim: $(INDEP_MEASES)
+# the own parts (the longest) first, so that two jobs stay busy
+indep-sim: $(foreach L,$(INDEP_CORNERS),$(INDEP_DIR)/$(L)/part_$(L).txt) \
+           $(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(INDEP_DIR)/$(L)/part_$(S).txt)) $(INDEP_MEASES)
 
 # each corner's Liberty against that corner's simulation; one report per corner
 indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/tolerances.tcl indep/figures.tcl indep/cornertab.tcl

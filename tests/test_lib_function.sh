@@ -3,8 +3,8 @@
 # the latch group (enable, data_in) evaluated over every reachable stored state and input vector,
 # against the Verilog model simulated by Icarus over the same sequence; each arc's timing_sense
 # against the model's moves; each specify path's polarity (+=> -=> =>, edge paths' +: -:) against
-# the Liberty timing_sense read directly. The committed view must pass at both corners and the
-# functional model at tt. Cases (tests/cases/lib/function.cases, run by indep/funccases.tcl): Q and
+# the Liberty timing_sense read directly. The committed view must pass at every Liberty corner of
+# spec/corners.tcl (tt, ss, ff) and the functional model at tt. Cases (tests/cases/lib/function.cases, run by indep/funccases.tcl): Q and
 # Q_N functions swapped (timing untouched, and with the view regenerated), a function negated, the
 # latch enable and data_in swapped or inverted, a function wrong in one of six states (limit: FAIL)
 # next to the same term multiplied by 0 (PASS), every operator form of the same function (PASS), a
@@ -22,7 +22,9 @@ fail() { echo "FAIL $name: $1"; exit 1; }
 [ -f "$VV" ] || fail "$VV missing (make verilog)"
 
 # the committed views pass: the view at each corner, the functional model at tt
-for c in tt_025C_1v80 ss_100C_1v60; do
+CORNERS=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(LIB_CORNERS)') p)
+[ $(echo $CORNERS | wc -w) -ge 3 ] || fail "Liberty corners '$CORNERS' (want tt, ss, ff)"
+for c in $CORNERS; do
   L=views/${LIB}__$c.lib; [ -f "$L" ] || fail "$L missing"
   tclsh indep/funccheck.tcl -lib "$L" -cell $C -v "$VV" -rundir "$W/clean_$c" > "$W/clean_$c.log" 2>&1 \
     || fail "committed view at $c: $(sed -n '/^FAIL/,$p' "$W/clean_$c.log" | head -n 3 | tr '\n' ' ')"
@@ -77,4 +79,4 @@ refused "-cell is required" -lib "$TT" -v "$VV"
 refused "-period 'soon' is not a positive number" -lib "$TT" -cell $C -v "$VV" -period soon
 refused "option -v needs a value" -lib "$TT" -cell $C -v
 n=$(grep -c '^ok ' "$W/cases.log")
-echo "PASS $name: committed view (tt, ss) and model agree; $n cases and 5 refused option lists as expected"
+echo "PASS $name: committed view ($(echo $CORNERS | tr " " ",")) and model agree; $n cases and 5 refused option lists as expected"

@@ -1,8 +1,9 @@
 # tests/cases/lib: cases of the Liberty-derived views and the independent checks
 
-Written by the project (helper A2; corners added by helper A3). The perturbed files themselves are
-made at run time under `build/indep/cases/` from the committed `views/sky130_mz_ef__tt_025C_1v80.lib`
-and, for the cases run at both corners, `views/sky130_mz_ef__ss_100C_1v60.lib`
+Written by the project (helper A2; corners added by helper A3; the three Liberty corners, both
+outputs loaded, function figures and drive by helper indep2). The perturbed files themselves are
+made at run time under `build/indep/cases/` from the committed `views/sky130_mz_ef__<corner>.lib`
+of each Liberty corner of `spec/corners.tcl` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
 (`indep/perturb.tcl` through `indep/runcases.tcl`); nothing generated is kept here.
 
 Case files: one case a line, `NAME EXPECT OP ARGS...` (a Tcl list). EXPECT is `pass`, `fail`, or
@@ -13,27 +14,40 @@ patterns in the steps, e.g. `{pin timing cell_*}` for every delay table, and a p
 largest-load columns, `rows:K` the K largest-slew rows, `at:I,J` one entry); `target` (arc cases)
 scales a table so that its bilinear value at the simulation's point is a given multiple of the
 simulated figure; `near`, `nearattr`, `nearpts` and `mpwedge` put a value at the simulated figure
-plus a multiple of its tolerance (`indep/runcases.tcl` explains them). `near` moves only the entries
+plus a multiple of its tolerance; `fnset` puts the setup, hold and pulse-width entries at an
+expression of the bench's worst figure `b` and the band edges `lo`, `hi`; `setkey` writes a
+simulated figure into one entry (the old proxy setup); `setmaxcap` moves max_capacitance with
+max_transition kept on the tables (`indep/runcases.tcl` explains them). `near` moves only the entries
 the reference point interpolates, not the sampled points among them, so that the other compared
 entries keep their values. `%OTHER%` in a case's
 arguments is the other corner's committed Liberty (`runcases.tcl -other`); the selector `library`
 names the library group (its header).
 
-`make indep` simulates both corners (tt_025C_1v80: models section tt, 25 C, 1.8 V; ss_100C_1v60:
-ss, 100 C, 1.6 V) as two parallel single-thread processes and compares each corner's Liberty with
-its own simulation (`build/cfglat_1/indep_<corner>.rpt`): at the reference point (0.1 ns, 5 fF;
-setup/hold at 0.01 ns on both pins) and at the four corners and middle of every delay, transition,
-output and input power and setup/hold table, and the first, middle and last slew of the pulse width
-(`indep/points.tcl`; the points are the Liberty's own indices, so a re-indexed table fails as
-"not simulated"). The limit, damage and corner cases run at
-both corners; the arc cases, the Verilog view and the peer report stay at tt.
+`make -j2 indep-sim` simulates, one make job per part, each Liberty corner (all benches) and every
+corner it covers (tt covers sf_025C_1v80 and fs_025C_1v80, ss_100C_1v60 covers ss_n40C_1v60: the
+function and drive benches only), one ngspice thread each; `make indep` compares each corner's
+Liberty with its merged simulation (`build/cfglat_1/indep_<corner>.rpt`). Every arc point puts the
+same load on Q and on Q_N (the Liberty's stated condition), so the 5 % delay tolerance is also the
+check that the Liberty is never more than 5 % optimistic with both outputs loaded; extra both-loaded
+points at 0.1 ns with 20 fF and with max_capacitance. Points: the reference point (0.1 ns, 5 fF),
+the four corners and middle of every delay, transition, output and input power table and of the
+setup/hold tables, the three slews of the pulse width (`indep/points.tcl`; the points are the
+Liberty's own indices, so a re-indexed table fails as "not simulated"). Setup, hold and
+min_pulse_width are judged by the bench's own functional criterion (the intended value stored, Q and
+Q_N within 10 % of their rails over a window 3 ns + 80 ns/pF x load after the last ramp, 1 ns
+long), at 0.5 fF and at max_capacitance on both outputs, at every covered corner; the Liberty must
+lie in [b, b + 0.5|b| + 50 ps] (hold: or ramps/2 + 50 ps), the pulse width in [1.2 W, 1.5 W]. Every
+case file runs at all three Liberty corners except the arc cases, the Verilog view and the peer
+report (tt).
 
 | file | gate under test | test |
 |---|---|---|
 | `libcheck.cases` | `make libcheck`: committed vs regenerated Liberty, 1 % or floor (time 0.5 ps, cap 0.01 fF, energy 0.01 fJ, leakage 0.05 pW), same structure | `tests/test_lib_libcheck.sh` |
 | `arc.cases` | one-arc check: BL->Q at 0.1 ns / 5 fF, rise and fall, within max(5 %, 2 ps) of the simulation | `tests/test_lib_indep_arc.sh` |
-| `limits.cases` | `make indep`, each corner: each tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance, both edges of the pulse-width band | `tests/test_lib_indep_cases.sh` |
-| `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap, unateness swap, min for max | `tests/test_lib_indep_cases.sh` |
+| `limits.cases` | `make indep`, each corner: each two-sided tolerance kind at +-1.1 (FAIL) and +-0.9 (PASS) of its tolerance; the both-loaded point at max_capacitance | `tests/test_lib_indep_cases.sh` |
+| `damage.cases` | `make indep`, each corner: every entry type vs the simulation; factor 2, rise/fall swap (setup with hold), unateness swap, min for max | `tests/test_lib_indep_cases.sh` |
+| `constraint.cases` | `make indep`, each corner: setup/hold against the functional boundary and the pessimism bound, the old 50 %-crossing setup, min_pulse_width at 1.19/1.21/1.49/1.51 x the shortest writing pulse | `tests/test_lib_indep_cases.sh` |
+| `drive.cases` | `make indep`, each corner: max_capacitance against the bench's load at the drive limit, max_transition against the tables at max_capacitance | `tests/test_lib_indep_cases.sh` |
 | `points.cases` | `make indep`, each corner: the sampled points (corners and middle of every table): damage the reference point cannot see, a re-indexed table, +-1.1 (FAIL) and +-0.9 (PASS) of the tolerance at the sampled points | `tests/test_lib_indep_cases.sh` |
 | `corner.cases` | `make indep`, each corner: halved delays, the other corner's numbers or file (corner swap), the declared corner (name, supply, temperature) | `tests/test_lib_indep_corner.sh` |
 | `tb_cfglat.v` | `make verilog` / `make vcheck`: Icarus testbench printing each output delay of the view | `tests/test_lib_verilog.sh` |
@@ -51,32 +65,53 @@ Limit cases, each side of each limit:
   leakage the same; a missing arc, table or leakage state FAIL; a changed timing_sense FAIL.
 - arc: the Liberty at 1.055 and 0.945 x the simulated delay FAIL, 1.045 and 0.955 PASS (rise and
   fall; both delays are above 40 ps so 5 % governs); a halved delay FAIL.
-- limits: the Liberty value at the simulated figure +-1.1 x its tolerance FAIL, +-0.9 x PASS, for a
-  WL->Q_N delay, a transition, setup (rise), hold (fall), BL rise capacitance, an output energy where
-  the 0.3 fJ floor governs and one where 5 % governs, a WL input energy, a leakage state and the cell
-  leakage; the min pulse width at 0.01 ns moved below the band's low edge (W) or above its high edge
-  (1.5 W) by 1.1 x the tolerance FAIL, by 0.9 x PASS.
+- damage (each corner): a factor of 2 on a delay, transition, setup (x2 caught by the pessimism
+  bound, x0.5 on the failing side), hold (x2, caught where the hold is negative, @1.5/1.5 and
+  @0.5/0.5), min_pulse_width (x2, x0.5), capacitance, power, leakage and max_capacitance; rise/fall
+  swapped on delays, transitions and powers, and setup swapped with hold; unateness swapped; min for
+  max (hold as setup, a table's smallest value throughout, also of min_pulse_width): each FAIL on
+  the damaged entry. Not caught, by design: a setup rise/fall swap (both stay between the functional
+  boundary and the bound) and a hold halved (the Liberty's glitch-free holds lie inside the functional
+  boundary: tt @0.01/0.01 0.0045 ns against -0.0505 ns).
+- limits (each corner): the Liberty value at the simulated figure +-1.1 x its tolerance FAIL, +-0.9 x
+  PASS, for a WL->Q_N delay, a transition, BL rise capacitance, an output energy where the 0.3 fJ
+  floor governs and one where 5 % governs, a WL input energy, a leakage state and the cell leakage;
+  BL->Q cell_rise at (0.1 ns, max_capacitance on both outputs) +-1.1 / +-0.9 x, and WL->Q_N
+  cell_rise there -1.1 x (5.5 % optimistic: FAIL) / -0.9 x (PASS).
+- constraint (each corner): every sampled setup and hold entry at b - 0.2 ps FAIL, b + 0.2 ps PASS
+  (no tolerance on the failing side), one entry at b - 0.2 ps (setup fall, hold rise @0.01/0.01)
+  FAIL; at the pessimism bound + 1 ps FAIL, - 1 ps PASS, one setup corner + 1 ps FAIL; the old
+  50 %-crossing setup (proxy, Liberty corner, 0.01 ns slews) at 5 fF for BL rising and falling and
+  at max_capacitance for BL falling written into @0.01/0.01 FAIL (tt: 0.143 / 0.054 / 0.308 ns
+  against a functional 1.234 / 1.218 ns at fs, 45.4 fF); min_pulse_width at 1.19 x W FAIL, 1.21 x
+  PASS, 1.19 x at the slowest slew alone FAIL, 1.51 x FAIL, 1.49 x PASS.
+- drive (each corner): max_capacitance x2 (Q or Q_N) or x0.5 FAIL, x2 also on max_transition (the
+  tables at twice the load); max_transition x2 FAIL; max_capacitance at the bench's load (tt
+  45.40 fF, ss 21.55 fF, ff 75.06 fF) +-1.1 x the 5 % tolerance FAIL, +-0.9 x PASS; max_transition at
+  the tables' value at max_capacitance +-1.1 x 0.1 % FAIL, +-0.9 x PASS.
 - points (each corner): the two largest-load columns of every delay table halved, the largest-slew
   row of every transition table halved, the setup rise_constraint at (1.5, 1.5) ns halved, the hold
-  fall_constraint at (0.01, 1.5) ns halved, BL->Q rise_power's largest-load column x2, WL's input
+  fall_constraint at (0.01, 1.5) ns 20 ps past the functional boundary, BL->Q rise_power's largest-load column x2, WL's input
   rise_power at 1.5 ns halved: each FAIL at a sampled point (`@...` entries; the reference point
   still passes); a delay table's load index or a setup table's WL-slew index x1.1 (values kept) FAIL
   as "not simulated"; the sampled entries of every delay table's largest-load column, every
-  transition table's largest-slew row, every setup/hold table (all five points), every output power
-  table's largest-load column and every input power table's largest slew at the simulated figure
+  transition table's largest-slew row (max_transition re-derived from the moved tables), every
+  output power table's largest-load column and every input power table's largest slew at the simulated figure
   +-1.1 x the tolerance FAIL, +-0.9 x PASS. The clean copy PASS.
 - options (in `tests/test_lib_indep_cases.sh`): compare.tcl, sim.tcl, runcases.tcl and peer.tcl given
   an unknown option (e.g. `-meass`, `-slews`), an option without a value, a required option missing,
-  `-only arcs` or `-corner nokit` exit 2 with a message, sim.tcl before writing anything; libcheck.tcl
-  with one file exits 2.
-- corner (each corner, the other as %OTHER%): BL->Q cell_rise at the simulated delay +-1.1 x its
+  `-only arcs` or `-corner nokit` exit 2 with a message, sim.tcl before writing anything, also for
+  a missing corner table, `-only arcs` at a covered corner and a Liberty that is not the covering
+  one (the tt Liberty for ss_n40C_1v60); libcheck.tcl with one file exits 2.
+- corner (each corner, the next Liberty corner as %OTHER%: tt -> ss -> ff -> tt): BL->Q cell_rise at the simulated delay +-1.1 x its
   tolerance FAIL, +-0.9 x PASS; BL->Q cell_rise or cell_fall, WL->Q_N cell_rise or the setup
   (rise) halved FAIL; the other corner's cell under this corner's header FAIL on BL->Q cell_rise and
   on the setup (its header lines pass: the numbers alone catch it); the other corner's
   whole file FAIL on default_operating_conditions and on WL->Q_N cell_fall; nom_voltage scaled
   by 1 + 1.1e-6 FAIL, 1 + 0.9e-6 PASS, nom_temperature by 1 +- 1.1e-6 FAIL, 1 - 0.9e-6 PASS (they
   must equal the simulation's supply and temperature within 1e-6, relative); a different
-  default_operating_conditions FAIL. `make indep` itself must PASS and write both reports.
+  default_operating_conditions FAIL. `make indep` itself must PASS and write all three reports, each
+  naming every covered corner as simulated.
 - verilog (in the test script): the BL => Q rise number written as the Liberty value +-0.6 ps FAIL,
   +-0.4 ps PASS; a dropped `$width`, a dropped `-=>` polarity and a view that does not compile FAIL.
 - verilog options (in the test script): an unknown option, an option without its value, a word
