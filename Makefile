@@ -2,8 +2,10 @@
 # `make` builds the library views from source; `make test` runs every sign-off gate.
 SHELL := /bin/bash
 LIB   ?= sky130_mz_ef
-CELL  ?= cfglat_1
-CELLS := cfglat_1
+# the cells: every folder of cells/ with a description cells/<cell>/cell.tcl (cells/README.md)
+CELLS := $(sort $(patsubst cells/%/cell.tcl,%,$(wildcard cells/*/cell.tcl)))
+# the cell of the per-cell targets (lvs, drc, indep, writefight, ...): make <target> CELL=<cell>
+CELL  ?= $(firstword $(CELLS))
 BUILD ?= build
 PDK   ?= sky130A
 KNOWN_KITS := sky130A
@@ -28,6 +30,12 @@ REFUSE := unsupported drive: '$(CELL)' (cells with drives: $(CELLS))
 else
 REFUSE := unknown cell: '$(CELL)' (cells: $(CELLS))
 endif
+else
+# every description read once (checked by cells/desc.tcl): <cell>:<class> per cell
+CELL_CLASSES := $(shell tclsh cells/desc.tcl -classes $(CELLS) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+REFUSE := cell description: $(CELL_CLASSES)
+endif
 endif
 
 ifneq ($(REFUSE),)
@@ -36,14 +44,30 @@ refuse: ; @echo "$(REFUSE)" >&2; exit 2
 %:: ; @echo "$(REFUSE)" >&2; exit 2
 else
 
-.PHONY: all layout test release unmet
-all: layout
+# the class of a cell; the cells of a list of classes; the cells of the other classes
+class_of       = $(patsubst $(1):%,%,$(filter $(1):%,$(CELL_CLASSES)))
+cells_of       = $(foreach p,$(CELL_CLASSES),$(if $(filter $(addprefix %:,$(1)),$(p)),$(firstword $(subst :, ,$(p)))))
+cells_not_of   = $(filter-out $(call cells_of,$(1)),$(CELLS))
+# the GDS of a cell (the LEF and extracted netlists are written with it)
+cell_gds       = $(BUILD)/$(1)/$(LIB)__$(1).gds
 
-layout: $(CB)/$(TOP).gds
-$(CB)/$(TOP).gds: gen/build_cell.tcl gen/mazlat.tcl gen/rules.tcl cells/$(CELL)/layout.tcl
-	@mkdir -p $(CB)
-	cd $(CB) && MZ_REPO=$(REPO) MZ_CELL=$(CELL) MZ_LIB=$(LIB) $(MAGIC) $(REPO)/gen/build_cell.tcl > layout.log 2>&1 || { tail -20 layout.log; exit 1; }
-	@test -s $@ || { echo "layout: $@ not written"; tail -20 $(CB)/layout.log; exit 1; }
+.PHONY: all layout layouts test release unmet cells
+all: layouts
+
+# make cells: the cells and their classes
+cells:
+	@echo $(CELL_CLASSES)
+
+# every cell's layout, one make job per cell (build/<cell>/); `make layout` builds the CELL's
+layouts: $(foreach c,$(CELLS),$(call cell_gds,$(c)))
+layout: $(call cell_gds,$(CELL))
+define cell_layout_rule
+$(call cell_gds,$(1)): gen/build_cell.tcl gen/mazlat.tcl gen/rules.tcl cells/$(1)/layout.tcl
+	@mkdir -p $(BUILD)/$(1)
+	cd $(BUILD)/$(1) && MZ_REPO=$(REPO) MZ_CELL=$(1) MZ_LIB=$(LIB) $(MAGIC) $(REPO)/gen/build_cell.tcl > layout.log 2>&1 || { tail -20 layout.log; exit 1; }
+	@test -s $$@ || { echo "layout: $$@ not written"; tail -20 $(BUILD)/$(1)/layout.log; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_layout_rule,$(c))))
 
 # The one list of figures not yet met; a release is refused while it holds a row.
 unmet:

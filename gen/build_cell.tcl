@@ -1,7 +1,7 @@
 # Build one cell from its layout source: GDS, Magic layout, LEF, extracted netlists.
 # Run in Magic from the output folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         <repo>/gen/build_cell.tcl   with env MZ_REPO, MZ_CELL (e.g. cfglat_1), MZ_LIB (sky130_mz_ef)
+#         <repo>/gen/build_cell.tcl   with env MZ_REPO, MZ_CELL (<base>_<drive>, a folder of cells/), MZ_LIB (sky130_mz_ef)
 set repo $env(MZ_REPO)
 set short $env(MZ_CELL)
 set lib $env(MZ_LIB)

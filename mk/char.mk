@@ -1,22 +1,25 @@
-# mk/char.mk: Liberty characterisation of the cell (ngspice driven by Tcl), see char/README.md.
+# mk/char.mk: Liberty characterisation of the cells (ngspice driven by Tcl), see char/README.md.
 # Corners come from the project's corner table (spec/corners.tcl, read by mk/corners.mk).
 #   make models      flat ngspice model includes build/models/<section>.spice, one per MODEL_SECTIONS
-#   make lib         build/lib/$(LIB)__<corner>.lib for every LIB_CORNERS; one target per corner, so
-#                    `make -j3 lib` characterises the corners in parallel (one ngspice thread each);
-#                    reports build/char/<corner>.report, logs build/char/<corner>.log
+#   make lib         build/lib/$(LIB)__<corner>.lib for every LIB_CORNERS, each holding every cell of CHAR_CELLS:
+#                    one make job per (cell, corner) writes the fragment build/char/<cell>/<corner>.lib
+#                    (report build/char/<cell>/<corner>.report, log .log, decks under build/char/<cell>/<corner>/),
+#                    so `make -j$(nproc) lib` fills the machine (one ngspice thread each); then one merge per corner
+#                    (char/mergelib.tcl: one library header, every cell's group)
+#   make char        just the CELL's fragments (make char CELL=<cell>)
 #   (regenerated Liberty = committed views/: `make libcheck`, indep/libcheck.tcl)
 #   make lib-commit  copy the regenerated Liberty into views/
+# char/char.tcl dispatches on the cell's class (cells/<cell>/cell.tcl) and refuses a class it does not handle yet.
 
 CHAR_MODELS   := $(foreach s,$(MODEL_SECTIONS),$(BUILD)/models/$(s).spice)
 # the Liberty corners (mk/indep.mk's libcheck loops over CHAR_CORNERS)
 CHAR_CORNERS  := $(LIB_CORNERS)
 CHAR_LIBS     := $(foreach c,$(CHAR_CORNERS),$(BUILD)/lib/$(LIB)__$(c).lib)
-CHAR_PEX      := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
-CHAR_LEF      := $(BUILD)/$(CELL)/$(LIB)__$(CELL).lef
-# char.tcl uses the extracted netlist and the LEF (both written by `make layout` with the GDS)
-CHAR_SRC      := char/char.tcl $(CORNER_TABLE) cells/$(CELL)/$(LIB)__$(CELL).spice $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
+# every cell with a Liberty (physical cells have none)
+CHAR_CELLS    := $(call cells_not_of,physical)
+char_frag      = $(BUILD)/char/$(1)/$(2).lib
 
-.PHONY: models lib lib-commit
+.PHONY: models lib char lib-commit
 all: lib
 models: $(CHAR_MODELS)
 
@@ -24,15 +27,26 @@ $(BUILD)/models/%.spice: char/flatten_models.tcl
 	tclsh char/flatten_models.tcl $(BUILD)/models $*
 
 lib: $(CHAR_LIBS)
+char: $(foreach c,$(CHAR_CORNERS),$(call char_frag,$(CELL),$(c)))
 
-# one corner: the Liberty corner's tables plus the constraints of every corner it covers
-$(BUILD)/lib/$(LIB)__%.lib: $(CHAR_SRC) $(CHAR_MODELS)
-	@mkdir -p $(BUILD)/lib $(BUILD)/char
-	@echo "char $*: running (log $(BUILD)/char/$*.log)"
-	@tclsh char/char.tcl -corner $* -cell $(CELL) -lib $(LIB) -corners $(CORNER_TABLE) -models $(BUILD)/models \
-	   -netlist $(CHAR_PEX) -lef $(CHAR_LEF) -out $@ -work $(BUILD)/char/$* > $(BUILD)/char/$*.log 2>&1 \
-	   || { tail -n 5 $(BUILD)/char/$*.log; exit 1; }
-	@grep -E '^(drive:|  smallest margin|runtime)' $(BUILD)/char/$*.report | sed 's/^/char $*: /'
+# one (cell, corner): the Liberty corner's tables plus the constraints of every corner it covers; char.tcl uses the
+# extracted netlist and the LEF (both written by the layout step with the GDS)
+define char_rule
+$(call char_frag,$(1),$(2)): char/char.tcl $(wildcard char/$(call class_of,$(1)).tcl) cells/desc.tcl cells/$(1)/cell.tcl \
+    $(CORNER_TABLE) cells/$(1)/$(LIB)__$(1).spice $(call cell_gds,$(1)) $(CHAR_MODELS)
+	@mkdir -p $(BUILD)/char/$(1)
+	@echo "char $(1) $(2): running (log $(BUILD)/char/$(1)/$(2).log)"
+	@tclsh char/char.tcl -corner $(2) -cell $(1) -lib $(LIB) -corners $(CORNER_TABLE) -models $(BUILD)/models \
+	   -netlist $(BUILD)/$(1)/$(LIB)__$(1).pex.spice -lef $(BUILD)/$(1)/$(LIB)__$(1).lef -out $$@ \
+	   -work $(BUILD)/char/$(1)/$(2) > $(BUILD)/char/$(1)/$(2).log 2>&1 || { tail -n 5 $(BUILD)/char/$(1)/$(2).log; exit 1; }
+	@grep -E '^(drive:|  smallest margin|runtime)' $(BUILD)/char/$(1)/$(2).report | sed 's/^/char $(1) $(2): /'
+endef
+$(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call char_rule,$(c),$(k)))))
+
+# one Liberty per corner: every cell's fragment of that corner
+$(BUILD)/lib/$(LIB)__%.lib: $(foreach c,$(CHAR_CELLS),$(call char_frag,$(c),%)) char/mergelib.tcl
+	@mkdir -p $(BUILD)/lib
+	tclsh char/mergelib.tcl -lib $(LIB)__$* -out $@ $(foreach c,$(CHAR_CELLS),$(call char_frag,$(c),$*))
 
 lib-commit: $(CHAR_LIBS)
 	cp $(CHAR_LIBS) views/

@@ -1,7 +1,53 @@
-# cells/cfglat_1/cell.tcl: the description of the cell, what the library promises for it. Gates read it with
-# simlib::cell_desc (sim/simlib.tcl): lines whose first non-blank character is # are dropped, the rest is one Tcl dict.
-# Keys so far: name, write_pulse, write_load (more keys, pins, function, class, come with the description of every cell).
+# cells/cfglat_1/cell.tcl: the description of the cell, what the library promises for it (format: cells/README.md).
+# Read with desc::read (cells/desc.tcl; sim/simlib.tcl's cell_desc calls it; indep/ has its own reader): lines whose
+# first non-blank character is # are dropped, the rest is one Tcl dict. The pipeline (Makefile, char/, indep/, sim/,
+# phys/, flow/) takes the cell's name, class, pins, functions, arcs, peers and vectors from here.
 #
+# class latch: char/char.tcl characterises it with its latch method (char/latch.tcl), indep/sim.tcl runs its latch
+# benches, sim/writefight.tcl and sim/coupling.tcl study its storage nodes. The arcs are those of a transparent-high
+# latch whose outputs are its two storage nodes (not derivable from a function): data -> outputs while WL is high,
+# WL rising -> outputs (the write), setup/hold of BL against WL falling, WL's high min_pulse_width.
+name  sky130_mz_ef__cfglat_1
+base  cfglat
+drive 1
+class latch
+pins {
+    BL   {direction input  use signal}
+    WL   {direction input  use clock}
+    Q    {direction output use signal function IQ}
+    Q_N  {direction output use signal function IQN}
+    VPWR {direction inout  use power  pg_type primary_power}
+    VGND {direction inout  use ground pg_type primary_ground}
+    VPB  {direction inout  use power  pg_type nwell}
+    VNB  {direction inout  use ground pg_type pwell}
+}
+# Liberty latch ("IQ","IQN") { enable : "WL"; data_in : "BL"; }
+latch {enable WL data_in BL state {IQ IQN}}
+# from = the related pin, to = the pin whose timing group holds the arc
+arcs {
+    {from BL to Q   type combinational sense positive_unate}
+    {from BL to Q_N type combinational sense negative_unate}
+    {from WL to Q   type rising_edge}
+    {from WL to Q_N type rising_edge}
+    {from WL to BL  type setup_falling}
+    {from WL to BL  type hold_falling}
+    {from WL to WL  type min_pulse_width}
+}
+# the kit's transparent latches, tt; arcs {ours-from ours-to peer-from peer-to}; setup {data enable peer-data
+# peer-enable}; targets: sites (and stretch), leakage as a fraction of the hs peer's
+peers {
+    hd sky130_fd_sc_hd__dlxtp_1
+    hs sky130_fd_sc_hs__dlxtp_1
+    arcs {{BL Q D Q} {WL Q GATE Q}}
+    setup {BL WL D GATE}
+    sites 6
+    sites_stretch 5
+    leakage 0.3
+    note {cfglat_1 has Q and Q_N (4 signal pins); dlxtp_1 has Q only. Every arc of cfglat_1 is with the same load on Q and on Q_N
+(the Liberty's convention): a design that loads one output only is faster than these figures.}
+}
+# the vector file of the simulation check (sim/vecsim.tcl against the functional model)
+vectors tests/cases/sim/cfglat_1.vec
 # write_pulse: the WL pulse (ns, between the 50 % points of WL) that the library promises writes the cell, at every
 # corner of spec/corners.tcl, at the WL slews of `slews` (ns, 20-80 %, the slews of the Liberty's min_pulse_width
 # table), with any load from the corner's write_load min to its max on Q and on Q_N (the same load on both: the
@@ -28,7 +74,6 @@
 #   measures on the netlist under test, that the covering Liberty's min_pulse_width (views/) does not exceed it and
 #   that the covering Liberty's max_capacitance does not exceed write_load's max.
 #   A change of these figures is a change of the library's promise: it needs a reason here and in the commit.
-name sky130_mz_ef__cfglat_1
 write_pulse {
     slews        {0.01 0.5 1.5}
     tt_025C_1v80 {1.55 2.11 3.47}

@@ -1,0 +1,130 @@
+# cells/desc.tcl: reader of the cell descriptions cells/<cell>/cell.tcl (the format: cells/README.md).
+#   source cells/desc.tcl; set d [desc::read cells/<cell>/cell.tcl]     checked; errors name the file and the key
+#   tclsh cells/desc.tcl -classes CELL...     prints "CELL:CLASS" per cell (the Makefile reads it once)
+#   tclsh cells/desc.tcl CELL KEY [KEY...]    prints that value of cells/CELL/cell.tcl (dict get), for make and tests
+#   tclsh cells/desc.tcl CELL -pins DIR       prints the signal pins of direction DIR (input|output), in order
+# Sourced by char/, sim/ and mk/ (through the command line). indep/ keeps its own reader (indep/desc.tcl): the
+# independent benches share no code with the characteriser.
+
+namespace eval desc {
+    # the repo root (the parent of this file's folder): vector paths are relative to it
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable classes {combinational latch three_state physical}
+    variable keys {name base drive class pins latch arcs peers vectors write_pulse write_load}
+    variable directions {input output inout}
+    variable uses {signal clock power ground}
+    variable pg_types {primary_power primary_ground nwell pwell}
+    variable arc_types {combinational rising_edge falling_edge setup_rising setup_falling hold_rising hold_falling
+        min_pulse_width three_state_enable three_state_disable}
+}
+
+# The description as a dict: lines whose first non-blank character is # are dropped, the rest is one Tcl dict.
+proc desc::read {path} {
+    if {![file readable $path]} { error "cell description $path not found" }
+    set f [open $path]; set lines [split [::read $f] \n]; close $f
+    set d [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    if {[catch {dict size $d}]} { error "$path: not a Tcl dict (key value pairs)" }
+    check $d $path
+    return $d
+}
+
+proc desc::fail {path msg} { error "$path: $msg" }
+
+proc desc::check {d path} {
+    variable classes; variable keys; variable directions; variable uses; variable pg_types; variable arc_types
+    foreach k [dict keys $d] { if {$k ni $keys} { fail $path "unknown key '$k' (known: $keys)" } }
+    foreach k {name base drive class pins} { if {![dict exists $d $k]} { fail $path "no $k" } }
+    set cell [file tail [file dirname [file normalize $path]]]
+    set base [dict get $d base]; set drive [dict get $d drive]
+    if {![string is integer -strict $drive] || $drive < 1} { fail $path "drive '$drive' is not a count >= 1" }
+    if {"${base}_$drive" ne $cell} { fail $path "base '$base' and drive '$drive' do not make the folder's name '$cell'" }
+    if {![string match *__$cell [dict get $d name]]} { fail $path "name '[dict get $d name]' is not <lib>__$cell" }
+    set class [dict get $d class]
+    if {$class ni $classes} { fail $path "class '$class' is not one of: $classes" }
+    set pins [dict get $d pins]
+    if {[catch {dict size $pins}] || [dict size $pins] == 0} { fail $path "pins is not a dict of pins" }
+    dict for {p a} $pins {
+        if {[catch {dict size $a}]} { fail $path "pin $p: not a dict" }
+        foreach k {direction use} { if {![dict exists $a $k]} { fail $path "pin $p has no $k" } }
+        if {[dict get $a direction] ni $directions} { fail $path "pin $p: direction '[dict get $a direction]' (known: $directions)" }
+        if {[dict get $a use] ni $uses} { fail $path "pin $p: use '[dict get $a use]' (known: $uses)" }
+        foreach k [dict keys $a] {
+            if {$k ni {direction use function pg_type}} { fail $path "pin $p: unknown key '$k' (known: direction use function pg_type)" }
+        }
+        if {[dict get $a use] in {power ground}} {
+            if {![dict exists $a pg_type] || [dict get $a pg_type] ni $pg_types} {
+                fail $path "supply pin $p needs pg_type (one of: $pg_types)"
+            }
+        } elseif {[dict get $a direction] eq "output" && $class ne "physical" && ![dict exists $a function]} {
+            fail $path "output $p has no function"
+        }
+    }
+    if {$class eq "latch"} {
+        if {![dict exists $d latch]} { fail $path "a latch needs 'latch {enable PIN data_in PIN state {IQ IQN}}'" }
+        foreach k {enable data_in state} {
+            if {![dict exists $d latch $k]} { fail $path "latch has no $k" }
+        }
+        foreach k {enable data_in} {
+            set p [dict get $d latch $k]
+            if {![dict exists $pins $p] || [dict get $pins $p direction] ne "input"} { fail $path "latch $k '$p' is not an input pin" }
+        }
+        if {[llength [dict get $d latch state]] != 2} { fail $path "latch state must name the stored bit and its complement" }
+    } elseif {[dict exists $d latch]} {
+        fail $path "'latch' belongs to class latch, not $class"
+    }
+    if {[dict exists $d arcs]} {
+        foreach a [dict get $d arcs] {
+            if {[catch {dict size $a}]} { fail $path "arc '$a' is not a dict" }
+            foreach k {from to type} { if {![dict exists $a $k]} { fail $path "arc '$a' has no $k" } }
+            foreach k {from to} { if {![dict exists $pins [dict get $a $k]]} { fail $path "arc '$a': $k is not a pin" } }
+            if {[dict get $a type] ni $arc_types} { fail $path "arc '$a': type '[dict get $a type]' (known: $arc_types)" }
+            foreach k [dict keys $a] {
+                if {$k ni {from to type sense when}} { fail $path "arc '$a': unknown key '$k' (known: from to type sense when)" }
+            }
+        }
+    }
+    if {$class ne "physical"} {
+        if {![dict exists $d vectors]} { fail $path "no vectors (the vector file of the simulation check)" }
+        variable root
+        if {![file readable [file join $root [dict get $d vectors]]]} { fail $path "vectors [dict get $d vectors] not found" }
+    }
+    if {[dict exists $d peers]} {
+        foreach k [dict keys [dict get $d peers]] {
+            if {$k ni {hd hs arcs setup sites sites_stretch leakage note}} {
+                fail $path "peers: unknown key '$k' (known: hd hs arcs setup sites sites_stretch leakage note)"
+            }
+        }
+    }
+}
+
+# signal pins of a direction (input | output | *), in the description's order
+proc desc::signals {d {dir *}} {
+    set out {}
+    dict for {p a} [dict get $d pins] {
+        if {[dict get $a use] in {power ground}} continue
+        if {[string match $dir [dict get $a direction]]} { lappend out $p }
+    }
+    return $out
+}
+
+# command line
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {[llength $argv] == 0} { puts stderr "usage: tclsh cells/desc.tcl -classes CELL... | CELL KEY... | CELL -pins DIR"; exit 2 }
+    if {[catch {
+        if {[lindex $argv 0] eq "-classes"} {
+            set out {}
+            foreach c [lrange $argv 1 end] {
+                lappend out $c:[dict get [desc::read [file join $root cells $c cell.tcl]] class]
+            }
+            puts [join $out " "]
+        } elseif {[lindex $argv 1] eq "-pins"} {
+            puts [desc::signals [desc::read [file join $root cells [lindex $argv 0] cell.tcl]] [lindex $argv 2]]
+        } else {
+            set d [desc::read [file join $root cells [lindex $argv 0] cell.tcl]]
+            set keys [lrange $argv 1 end]
+            if {![dict exists $d {*}$keys]} { error "cells/[lindex $argv 0]/cell.tcl: no '$keys'" }
+            puts [dict get $d {*}$keys]
+        }
+    } msg]} { puts stderr "desc: $msg"; exit 2 }
+}

@@ -1,0 +1,17 @@
+# A combinational cell's description (the example of cells/README.md): char/char.tcl must refuse its class until
+# a combinational characteriser exists (tests/test_char_corner.sh); the folder is named for the cell, as cells/ is.
+name  sky130_mz_ef__tgmux2_1
+base  tgmux2
+drive 1
+class combinational
+pins {
+    A0   {direction input  use signal}
+    A1   {direction input  use signal}
+    S    {direction input  use signal}
+    X    {direction output use signal function "(A0&!S) | (A1&S)"}
+    VPWR {direction inout  use power  pg_type primary_power}
+    VGND {direction inout  use ground pg_type primary_ground}
+    VPB  {direction inout  use power  pg_type nwell}
+    VNB  {direction inout  use ground pg_type pwell}
+}
+vectors tests/cases/char/tgmux2_1/tgmux2_1.vec

@@ -1,0 +1,59 @@
+# cells/: one folder per cell, one description per cell
+
+A cell is the folder `cells/<base>_<drive>/` holding `cell.tcl` (its description), `layout.tcl` (layout source),
+`<lib>__<cell>.spice` (hand schematic), `<lib>__<cell>.functional.v` (functional Verilog model), its README and
+short committed reports. The Makefile finds the cells as `cells/*/cell.tcl` (`CELLS`); a folder without
+`cell.tcl` is not a cell. No script in char/ indep/ sim/ phys/ flow/ mk/ gen/ names a cell: they read the
+description (or take `CELL` from make).
+
+## cell.tcl
+
+Data only, in the spirit of the kit's per-cell definition files: lines whose first non-blank character is `#` are
+comments, the rest is one Tcl dict. Read by `desc::read` (`cells/desc.tcl`, checked: unknown keys and bad values are
+refused with the file and key); indep/ has its own reader (`indep/desc.tcl`: no code shared with char/).
+From the shell: `tclsh cells/desc.tcl CELL class`, `tclsh cells/desc.tcl CELL -pins input`.
+
+| key | value |
+|---|---|
+| `name` | `<lib>__<base>_<drive>` (the subckt, module, LEF macro and Liberty cell name) |
+| `base`, `drive` | the folder's name is `<base>_<drive>`; the Liberty footprint is `<lib>__<base>` |
+| `class` | `combinational`, `latch`, `three_state` or `physical`: the scripts dispatch on it and refuse a class they do not handle yet |
+| `pins` | `NAME {direction input\|output\|inout use signal\|clock\|power\|ground [function F] [pg_type T]}` in port order; every signal output has a Liberty `function` (not for `physical`); supplies have `pg_type` (primary_power, primary_ground, nwell, pwell) |
+| `latch` | class latch only: `{enable PIN data_in PIN state {IQ IQN}}`, the Liberty latch group |
+| `arcs` | optional; list of `{from PIN to PIN type T [sense S] [when EXPR]}` (from = related pin, type = Liberty timing_type). Needed where the arcs cannot be derived from the functions: a latch's, or a when-condition the function does not give. A combinational cell's arcs default to every input of each output's function, sense and when-states derived from the function. |
+| `peers` | optional; `{hd KITCELL hs KITCELL arcs {{ours-from ours-to peer-from peer-to} ...} [setup {data enable peer-data peer-enable}] [sites N] [sites_stretch N] [leakage F] [note TEXT]}`: the peer report (`make peer`, indep/peer.tcl), targets in sites and leakage as a fraction of the hs peer's |
+| `vectors` | the vector file of the simulation check (sim/vecsim.tcl: extracted netlist in ngspice against the functional model in Icarus); not for `physical` |
+| `write_pulse`, `write_load` | latch: the promised enable pulse and its load range per corner (sim/writefight.tcl; see cfglat_1) |
+
+Which gates apply to which class: `tests/cells.sh` (`gate_cells`) and each test's header. Today char/, indep/sim.tcl,
+sim/writefight.tcl and sim/coupling.tcl handle class `latch`; combinational characterisation and benches are still
+to come (issue 7 item 3): those scripts refuse a `combinational` cell with an error saying so.
+
+## Example: a combinational cell (tgmux2_1, X = S ? A1 : A0)
+
+```
+name  sky130_mz_ef__tgmux2_1
+base  tgmux2
+drive 1
+class combinational
+pins {
+    A0   {direction input  use signal}
+    A1   {direction input  use signal}
+    S    {direction input  use signal}
+    X    {direction output use signal function "(A0&!S) | (A1&S)"}
+    VPWR {direction inout  use power  pg_type primary_power}
+    VGND {direction inout  use ground pg_type primary_ground}
+    VPB  {direction inout  use power  pg_type nwell}
+    VNB  {direction inout  use ground pg_type pwell}
+}
+# no arcs: A0->X, A1->X (positive_unate) and S->X (non_unate, when A0&!A1 / !A0&A1) follow from the function
+peers {
+    hd sky130_fd_sc_hd__mux2_1
+    hs sky130_fd_sc_hs__mux2_1
+    arcs {{A0 X A0 X} {S X S X}}
+    sites 7
+    sites_stretch 6
+    leakage 0.5
+}
+vectors tests/cases/sim/tgmux2_1.vec
+```
