@@ -34,11 +34,9 @@ proc desc::check {d path} {
     variable classes; variable keys; variable directions; variable uses; variable pg_types; variable arc_types
     foreach k [dict keys $d] { if {$k ni $keys} { fail $path "unknown key '$k' (known: $keys)" } }
     foreach k {name base drive class pins} { if {![dict exists $d $k]} { fail $path "no $k" } }
-    set cell [file tail [file dirname [file normalize $path]]]
     set base [dict get $d base]; set drive [dict get $d drive]
     if {![string is integer -strict $drive] || $drive < 1} { fail $path "drive '$drive' is not a count >= 1" }
-    if {"${base}_$drive" ne $cell} { fail $path "base '$base' and drive '$drive' do not make the folder's name '$cell'" }
-    if {![string match *__$cell [dict get $d name]]} { fail $path "name '[dict get $d name]' is not <lib>__$cell" }
+    if {![string match *__${base}_$drive [dict get $d name]]} { fail $path "name '[dict get $d name]' is not <lib>__${base}_$drive" }
     set class [dict get $d class]
     if {$class ni $classes} { fail $path "class '$class' is not one of: $classes" }
     set pins [dict get $d pins]
@@ -115,7 +113,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {[lindex $argv 0] eq "-classes"} {
             set out {}
             foreach c [lrange $argv 1 end] {
-                lappend out $c:[dict get [desc::read [file join $root cells $c cell.tcl]] class]
+                set d [desc::read [file join $root cells $c cell.tcl]]
+                # a cell's folder is named <base>_<drive>
+                if {"[dict get $d base]_[dict get $d drive]" ne $c} {
+                    error "cells/$c/cell.tcl: base '[dict get $d base]' and drive '[dict get $d drive]' do not make the folder's name '$c'"
+                }
+                lappend out $c:[dict get $d class]
             }
             puts [join $out " "]
         } elseif {[lindex $argv 1] eq "-pins"} {

@@ -1,5 +1,6 @@
 # indep/compare.tcl: compare a Liberty with the independent simulation (indep/sim.tcl output).
-#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-report FILE] [-only all|arc] [-corners TABLE]
+#   tclsh indep/compare.tcl -lib LIB -meas MEAS [-cell NAME] [-report FILE] [-only all|arc] [-corners TABLE]
+#   (NAME: the Liberty cell simulated, of a library of many cells; default the meas file's info/cell, else the first)
 # -only arc: just the BL->Q cell_rise / cell_fall entries at the reference point (the one-arc check).
 # Unknown options, a missing -lib/-meas or a file that does not exist are refused (exit 2).
 # MEAS holds the parts of one Liberty corner (make merges them): that corner's full simulation and
@@ -311,13 +312,15 @@ proc cmp::main {argv} {
     variable rows
     variable nfail
     variable tols
-    set cdef [list lib "" meas "" report "" only all corners [file join [file dirname $::here] spec corners.tcl]]
+    set cdef [list lib "" cell "" meas "" report "" only all corners [file join [file dirname $::here] spec corners.tcl]]
     set od [opts::parse $argv $cdef [opts::usage compare.tcl $cdef] {lib meas}]
     dict for {k v} $od { set o(-$k) $v }
     if {$o(-only) ni {all arc}} { opts::refuse "-only $o(-only): want all or arc" [opts::usage compare.tcl $cdef] }
     foreach k {lib meas} { if {![file exists $o(-$k)]} { puts stderr "compare: -$k $o(-$k): no such file"; exit 2 } }
-    set L [lib::read $o(-lib)]
     set M [cmp::read_meas $o(-meas)]
+    # one cell of the Liberty: -cell, else the one the simulation names (info/cell), else the first
+    if {$o(-cell) eq "" && [dict exists $M info/cell]} { set o(-cell) [dict get $M info/cell] }
+    set L [expr {$o(-cell) eq "" ? [lib::read $o(-lib)] : [lib::read $o(-lib) [list $o(-cell)]]}]
     set u [lib::units $L]
     set ut [dict get $u time]; set uc [dict get $u cap]; set ue [dict get $u energy]; set ul [dict get $u leak]
     set slew [dict get $M info/slew]; set load [dict get $M info/load]; set cslew [dict get $M info/cslew]

@@ -26,7 +26,7 @@
 #            timing_sense of the Liberty's D -> Y arc (when the Liberty has none, the model's:
 #            Y after edges that differ only in D). A module without a specify block fails.
 # Sequential groups handled: one latch or one ff; a statetable, a bank or two groups are refused.
-# Runtime: one Icarus compile and run, 0.05 s for cfglat_1. Tried on the kit: 408 of the 428
+# Runtime: one Icarus compile and run, 0.05 s for a latch. Tried on the kit: 408 of the 428
 # sky130_fd_sc_hd cells pass all three against the kit's behavioural Verilog (the others have no
 # output, a clock-gate output without function, or no specify path).
 

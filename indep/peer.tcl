@@ -1,6 +1,8 @@
-# indep/peer.tcl: the cell beside the kit's transparent latches (hd and hs dlxtp_1), tt corner.
-#   tclsh indep/peer.tcl -lib OURS.lib -cell NAME -lef OURS.lef -hd HD.lib -hs HS.lib
+# indep/peer.tcl: the cell beside its hd and hs peers (the peers of its description), tt corner.
+#   tclsh indep/peer.tcl -lib OURS.lib -cell NAME -desc cells/<cell>/cell.tcl -lef OURS.lef -hd HD.lib -hs HS.lib
 #                        -peers peer_table.md -out peer.md [-report FILE]   (unknown options: exit 2)
+# The description's peers: the hd and hs cells, the arcs set side by side, optionally a setup pair, the targets
+# (sites, stretch sites, leakage as a fraction of the hs peer's) and a note (cells/README.md).
 # Figures at input slew 0.1 ns and load 0.005 pF (bilinear, as the other views); setup at 0.1 ns on
 # both pins. Kit figures are read from the kit Liberty files with the same reader and interpolation
 # and cross-checked against the shared peer table (delays and setup within 0.5 ps, area 0.005 um^2,
@@ -10,42 +12,65 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
 source [file join $here opts.tcl]
+source [file join $here desc.tcl]
 
 # unknown options and missing required ones are refused (exit 2)
-foreach {k v} [opts::parse $argv [set pdef {lib "" cell "" lef "" hd "" hs "" peers "" out "" report ""}] [opts::usage peer.tcl $pdef] {lib cell hd hs peers out}] { set o(-$k) $v }
+foreach {k v} [opts::parse $argv [set pdef {lib "" cell "" desc "" lef "" hd "" hs "" peers "" out "" report ""}] [opts::usage peer.tcl $pdef] {lib cell desc hd hs peers out}] { set o(-$k) $v }
 set slew 0.1
 set load 0.005
 set P [lib::point $slew $load]
 set site_w 0.48
 set site_h 3.33
 
-# figures of one latch cell: data pin, enable pin
-proc figures {L cellname data en} {
-    global P
+# the peers of the description (cells/<cell>/cell.tcl, read by indep/desc.tcl): the hd and hs cells, the arcs to set
+# side by side {ours-from ours-to peer-from peer-to}, optionally the setup pair {data enable peer-data peer-enable},
+# the targets (sites, sites_stretch, leakage as a fraction of the hs peer's) and a note
+if {[catch {desc::read $o(-desc)} D]} { opts::refuse "-desc: $D" [opts::usage peer.tcl $pdef] }
+if {[dict get $D name] ne $o(-cell)} { opts::refuse "-desc $o(-desc) describes [dict get $D name], not $o(-cell)" [opts::usage peer.tcl $pdef] }
+if {![dict exists $D peers]} { puts "FAIL peer: $o(-desc) names no peers"; exit 1 }
+set PEERS [dict get $D peers]
+foreach k {hd hs arcs} { if {![dict exists $PEERS $k]} { puts "FAIL peer: $o(-desc): peers has no $k"; exit 1 } }
+set ARCS [dict get $PEERS arcs]
+set SETUP [expr {[dict exists $PEERS setup] ? [dict get $PEERS setup] : ""}]
+
+# figures of one cell: each arc {from to} (the max over its timing groups), the setup of data against the enable
+# falling (when a pair is given), area, leakage, pin counts. side: 0 ours, 2 the peer's (index into the arc lists)
+proc figures {L cellname side} {
+    global P ARCS SETUP
     set c [lib::cell $L $cellname]
-    set q [lib::pin $c Q]
     set f [dict create area [lib::attr $c area] leak [lib::attr $c cell_leakage_power]]
-    foreach {key rel tt} [list d $data combinational e $en rising_edge] {
+    set k 0
+    foreach a $ARCS {
+        lassign [lrange $a $side [expr {$side + 1}]] from to
         foreach t {cell_rise cell_fall} {
             set m -1e9
-            foreach g [lib::timings $q $rel $tt] { set m [expr {max($m, [lib::eval_table $L [lib::child $g $t] $P])}] }
-            dict set f $key/$t $m
+            foreach g [lib::timings [lib::pin $c $to] $from] {
+                if {[llength [lib::children $g $t]]} { set m [expr {max($m, [lib::eval_table $L [lib::child $g $t] $P])}] }
+            }
+            if {$m == -1e9} { error "peer: $cellname has no $from -> $to $t" }
+            dict set f arc$k/$t $m
         }
+        incr k
     }
-    set dp [lib::pin $c $data]
-    foreach t {rise_constraint fall_constraint} {
-        set m -1e9
-        foreach g [lib::timings $dp $en setup_falling] { set m [expr {max($m, [lib::eval_table $L [lib::child $g $t] $P])}] }
-        dict set f setup/$t $m
+    if {$SETUP ne ""} {
+        lassign [lrange $SETUP $side [expr {$side + 1}]] data en
+        foreach t {rise_constraint fall_constraint} {
+            set m -1e9
+            foreach g [lib::timings [lib::pin $c $data] $en setup_falling] { set m [expr {max($m, [lib::eval_table $L [lib::child $g $t] $P])}] }
+            dict set f setup/$t $m
+        }
     }
     dict set f sig [llength [lib::children $c pin]]
     dict set f tot [expr {[llength [lib::children $c pin]] + [llength [lib::children $c pg_pin]]}]
     return $f
 }
 
-set ours [figures [lib::read $o(-lib)] $o(-cell) BL WL]
-set hd [figures [lib::read $o(-hd) sky130_fd_sc_hd__dlxtp_1] sky130_fd_sc_hd__dlxtp_1 D GATE]
-set hs [figures [lib::read $o(-hs) sky130_fd_sc_hs__dlxtp_1] sky130_fd_sc_hs__dlxtp_1 D GATE]
+set HD [dict get $PEERS hd]; set HS [dict get $PEERS hs]
+set ours [figures [lib::read $o(-lib) [list $o(-cell)]] $o(-cell) 0]
+set hd [figures [lib::read $o(-hd) $HD] $HD 2]
+set hs [figures [lib::read $o(-hs) $HS] $HS 2]
+# the peer's short name, as the peer table writes it (dlxtp_1)
+regsub {^.*__} $HD {} HDS; regsub {^.*__} $HS {} HSS
 
 # LEF size of our cell
 set lefw ""; set lefh ""
@@ -66,11 +91,11 @@ proc xcheck {what mine table tol} {
 set pt $o(-peers)
 if {![file exists $pt]} { puts "FAIL peer: no peer table $pt"; exit 1 }
 set f [open $pt r]; set md [read $f]; close $f
-foreach {lib fig} [list hd $hd hs $hs] {
+foreach {lib fig short} [list hd $hd $HDS hs $hs $HSS] {
     set found 0
     foreach line [split $md \n] {
         set cols [lmap x [split [string trim $line |] |] {string trim $x}]
-        if {[lindex $cols 0] ne $lib || [lindex $cols 1] ne "dlxtp_1"} continue
+        if {[lindex $cols 0] ne $lib || [lindex $cols 1] ne $short} continue
         set c2 [lindex $cols 2]
         if {[regexp {^([0-9.]+)=?$} $c2 -> area]} {
             xcheck "$lib area" [dict get $fig area] $area 0.005
@@ -78,25 +103,33 @@ foreach {lib fig} [list hd $hd hs $hs] {
             if {$s != [dict get $fig sig] || $t != [dict get $fig tot]} { lappend fails "$lib pins $s/$t vs [dict get $fig sig]/[dict get $fig tot]" }
             lappend checks "  $lib pins signal/total ours [dict get $fig sig]/[dict get $fig tot] table $s/$t"
             incr found
-        } elseif {$c2 in {D->Q GATE->Q}} {
-            set k [expr {$c2 eq "D->Q" ? "d" : "e"}]
-            lassign [split [lindex $cols 3] /] r fl
-            xcheck "$lib $c2 rise" [dict get $fig $k/cell_rise] [string trim $r] 0.0005
-            xcheck "$lib $c2 fall" [dict get $fig $k/cell_fall] [string trim $fl] 0.0005
-            incr found
         } elseif {[regexp {^([0-9.]+) / } $c2 -> lk]} {
             xcheck "$lib leakage (cell)" [dict get $fig leak] $lk 0.00005
             incr found
+        } else {
+            # an arc row: "<from>-><to>", perhaps followed by a remark
+            set k 0
+            foreach a $ARCS {
+                set label "[lindex $a 2]->[lindex $a 3]"
+                if {$c2 eq $label || [string match "$label *" $c2]} {
+                    lassign [split [lindex $cols 3] /] r fl
+                    xcheck "$lib $label rise" [dict get $fig arc$k/cell_rise] [string trim $r] 0.0005
+                    xcheck "$lib $label fall" [dict get $fig arc$k/cell_fall] [string trim $fl] 0.0005
+                    incr found
+                }
+                incr k
+            }
         }
     }
-    if {$found < 4} { lappend fails "$lib dlxtp_1: only $found of 4 rows found in $pt" }
+    set want [expr {2 + [llength $ARCS]}]
+    if {$found < $want} { lappend fails "$lib $short: only $found of $want rows found in $pt" }
     # setup: constraints.csv beside the table (bilinear column)
     set csv [file join [file dirname $pt] constraints.csv]
     if {[file exists $csv]} {
         set f [open $csv r]; set rows [split [read $f] \n]; close $f
         foreach line $rows {
             set c [split $line ,]
-            if {[lindex $c 0] ne $lib || [lindex $c 1] ne "sky130_fd_sc_${lib}__dlxtp_1" || [lindex $c 3] ne "setup_falling"} continue
+            if {$SETUP eq "" || [lindex $c 0] ne $lib || [lindex $c 1] ne [expr {$lib eq "hd" ? $HD : $HS}] || [lindex $c 3] ne "setup_falling"} continue
             xcheck "$lib setup [lindex $c 4]" [dict get $fig setup/[lindex $c 4]] [lindex $c 7] 0.0005
         }
     }
@@ -107,36 +140,51 @@ set site_area [expr {$site_w * $site_h}]
 set area [dict get $ours area]
 set sites [expr {$lefw ne "" ? round($lefw / $site_w) : round($area / $site_area)}]
 set hs_leak [dict get $hs leak]
-set leak_target [expr {0.3 * $hs_leak}]
 set targets {}
-# 9.59 um^2 is 6 sites (9.5904) written with 2 decimals: compared in sites
-lappend targets [list "area <= 9.59 um^2 (6 sites)" [format "%.4f um^2, %d sites" $area $sites] [expr {$sites <= 6}]]
-lappend targets [list "area stretch <= 7.99 um^2 (5 sites)" [format "%.4f um^2, %d sites" $area $sites] [expr {$sites <= 5}]]
-lappend targets [list [format "leakage <= 0.3 x hs dlxtp_1 (%.4f nW)" $leak_target] [format "%.4f nW" [dict get $ours leak]] [expr {[dict get $ours leak] <= $leak_target}]]
+if {[dict exists $PEERS sites]} {
+    set n [dict get $PEERS sites]
+    lappend targets [list [format "area <= %.2f um^2 (%d sites)" [expr {$n * $site_area}] $n] [format "%.4f um^2, %d sites" $area $sites] [expr {$sites <= $n}]]
+}
+if {[dict exists $PEERS sites_stretch]} {
+    set n [dict get $PEERS sites_stretch]
+    lappend targets [list [format "area stretch <= %.2f um^2 (%d sites)" [expr {$n * $site_area}] $n] [format "%.4f um^2, %d sites" $area $sites] [expr {$sites <= $n}]]
+}
+if {[dict exists $PEERS leakage]} {
+    set x [dict get $PEERS leakage]
+    set leak_target [expr {$x * $hs_leak}]
+    lappend targets [list [format "leakage <= %s x hs %s (%.4f nW)" $x $HSS $leak_target] [format "%.4f nW" [dict get $ours leak]] [expr {[dict get $ours leak] <= $leak_target}]]
+}
 
 # --- markdown
 proc ps {x} { format %.1f [expr {$x * 1000}] }
 set L {}
-lappend L "# $o(-cell) beside the kit's transparent latches (tt_025C_1v80)"
+regsub {^.*__} $o(-cell) {} OURS
+lappend L "# $o(-cell) beside the kit's $HDS (hd) and $HSS (hs) (tt_025C_1v80)"
 lappend L ""
-lappend L "Generated by \`make peer\` (indep/peer.tcl) from the Liberty files; do not edit."
+lappend L "Generated by \`make peer\` (indep/peer.tcl) from the Liberty files and the peers of the cell's description; do not edit."
 lappend L "Delays at input slew $slew ns and load [expr {$load * 1000}] fF, bilinear interpolation in each"
-lappend L "Liberty's tables (max over arcs when there are several); setup at $slew ns on both pins."
-lappend L "Kit figures cross-checked against shared/peers/peer_table.md and constraints.csv: [expr {[llength $fails] ? "MISMATCH" : "agree"}]."
+lappend L "Liberty's tables (max over arcs when there are several)[expr {$SETUP ne "" ? "; setup at $slew ns on both pins" : ""}]."
+lappend L "Kit figures cross-checked against shared/peers/peer_table.md[expr {$SETUP ne "" ? " and constraints.csv" : ""}]: [expr {[llength $fails] ? "MISMATCH" : "agree"}]."
 lappend L ""
-lappend L "| figure | cfglat_1 | hd dlxtp_1 | hs dlxtp_1 |"
+lappend L "| figure | $OURS | hd $HDS | hs $HSS |"
 lappend L "|---|---|---|---|"
 lappend L [format "| area um^2 (sites of 0.48 x 3.33) | %.4f (%d) | %.4f | %.4f |" $area $sites [dict get $hd area] [dict get $hs area]]
-lappend L [format "| BL/D -> Q rise / fall ps | %s / %s | %s / %s | %s / %s |" \
-    [ps [dict get $ours d/cell_rise]] [ps [dict get $ours d/cell_fall]] [ps [dict get $hd d/cell_rise]] [ps [dict get $hd d/cell_fall]] \
-    [ps [dict get $hs d/cell_rise]] [ps [dict get $hs d/cell_fall]]]
-lappend L [format "| WL/GATE -> Q rise / fall ps | %s / %s | %s / %s | %s / %s |" \
-    [ps [dict get $ours e/cell_rise]] [ps [dict get $ours e/cell_fall]] [ps [dict get $hd e/cell_rise]] [ps [dict get $hd e/cell_fall]] \
-    [ps [dict get $hs e/cell_rise]] [ps [dict get $hs e/cell_fall]]]
-lappend L [format "| setup (data vs enable falling) rise / fall ps | %s / %s | %s / %s | %s / %s |" \
-    [ps [dict get $ours setup/rise_constraint]] [ps [dict get $ours setup/fall_constraint]] \
-    [ps [dict get $hd setup/rise_constraint]] [ps [dict get $hd setup/fall_constraint]] \
-    [ps [dict get $hs setup/rise_constraint]] [ps [dict get $hs setup/fall_constraint]]]
+set k 0
+foreach a $ARCS {
+    lassign $a f t pf pt
+    set lab [expr {$f eq $pf ? "$f" : "$f/$pf"}]
+    append lab " -> [expr {$t eq $pt ? $t : "$t/$pt"}]"
+    lappend L [format "| %s rise / fall ps | %s / %s | %s / %s | %s / %s |" $lab \
+        [ps [dict get $ours arc$k/cell_rise]] [ps [dict get $ours arc$k/cell_fall]] [ps [dict get $hd arc$k/cell_rise]] [ps [dict get $hd arc$k/cell_fall]] \
+        [ps [dict get $hs arc$k/cell_rise]] [ps [dict get $hs arc$k/cell_fall]]]
+    incr k
+}
+if {$SETUP ne ""} {
+    lappend L [format "| setup (data vs enable falling) rise / fall ps | %s / %s | %s / %s | %s / %s |" \
+        [ps [dict get $ours setup/rise_constraint]] [ps [dict get $ours setup/fall_constraint]] \
+        [ps [dict get $hd setup/rise_constraint]] [ps [dict get $hd setup/fall_constraint]] \
+        [ps [dict get $hs setup/rise_constraint]] [ps [dict get $hs setup/fall_constraint]]]
+}
 lappend L [format "| pins signal / total | %d / %d | %d / %d | %d / %d |" [dict get $ours sig] [dict get $ours tot] \
     [dict get $hd sig] [dict get $hd tot] [dict get $hs sig] [dict get $hs tot]]
 lappend L [format "| leakage nW (cell_leakage_power) | %.4f | %.4f | %.4f |" [dict get $ours leak] [dict get $hd leak] [dict get $hs leak]]
@@ -147,9 +195,10 @@ foreach t $targets {
     lassign $t what got ok
     lappend L "| $what | $got | [expr {$ok ? "met" : "UNMET"}] |"
 }
-lappend L ""
-lappend L "cfglat_1 has Q and Q_N (4 signal pins); dlxtp_1 has Q only. cfglat_1's BL -> Q rise is with 0.5 fF on Q_N"
-lappend L "(the Liberty's convention); a loaded Q_N slows it (the Liberty cannot express that)."
+if {[dict exists $PEERS note]} {
+    lappend L ""
+    foreach l [split [dict get $PEERS note] \n] { lappend L [string trim $l] }
+}
 set text [join $L \n]
 file mkdir [file dirname $o(-out)]
 set f [open $o(-out) w]; puts $f $text; close $f

@@ -1,7 +1,10 @@
 # indep/sim.tcl: independent re-simulation of the cell (own benches: plain SPICE decks with .meas,
 # run by ngspice in batch). Shares no code with char/.
-#   tclsh indep/sim.tcl -corner C -netlist FILE -models FILE -lib LIBERTY -dir RUNDIR [-out MEAS]
-#                       [-corners TABLE] [-guard COMBINED_LIB] [-only "arcs enable constraints drive inputs leak"] ...
+#   tclsh indep/sim.tcl -corner C -cell NAME -netlist FILE -models FILE -lib LIBERTY -dir RUNDIR [-out MEAS]
+#                       [-desc cells/<cell>/cell.tcl] [-corners TABLE] [-guard COMBINED_LIB]
+#                       [-only "arcs enable constraints drive inputs leak"] ...
+# NAME is the Liberty cell (<lib>__<cell>); its description (default cells/<cell>/cell.tcl, read by indep/desc.tcl)
+# gives the class: the benches here are a latch's (data_in BL, enable WL, outputs Q and Q_N); any other is refused.
 # Unknown options are refused (exit 2). MEAS gets one "key value" line per figure, SI units (s, F, J, W).
 #
 # Corners: every corner, its model section, temperature and supply come from the project's corner
@@ -85,13 +88,14 @@ source [file join $here liberty.tcl]
 source [file join $here points.tcl]
 source [file join $here opts.tcl]
 source [file join $here cornertab.tcl]
+source [file join $here desc.tcl]
 
 namespace eval sim {
     variable opt
     variable defaults [list corner tt_025C_1v80 corners [file join [file dirname $::here] spec corners.tcl] \
         netlist "" models "" lib "" dir build/indep out "" guard "" \
         slew 0.1e-9 load 5e-15 both 20e-15 c0 0.5e-15 cslew 0.01e-9 fast 0.01e-9 capslews {0.01e-9 0.1e-9 1.5e-9} \
-        cell "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
+        cell "" desc "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
         judge {3e-9 8e4 1e-9} reach 6e4 searchn 5 searchres 1e-12 searchrel 0.003 searchrounds 20 \
         only auto]
     variable benches {arcs enable constraints drive inputs leak}
@@ -987,6 +991,21 @@ proc sim::guard {} {
     sim::put info/guard $opt(guard)
 }
 
+# The benches of this file are those of a latch whose outputs are its storage nodes, with data_in BL, enable WL and
+# outputs Q (the stored bit) and Q_N; a description of another class, or a latch with other pins, is refused here
+# (the combinational benches are still to come: issue 7 item 3).
+proc sim::benches_for {d usage} {
+    set class [dict get $d class]
+    if {$class ne "latch"} {
+        opts::refuse "[dict get $d name] is class $class: indep/sim.tcl has benches for class latch only so far" $usage
+    }
+    set want {BL WL Q Q_N}
+    set have [concat [desc::pins $d input] [desc::pins $d output]]
+    if {[lsort $have] ne [lsort $want] || [dict get $d latch enable] ne "WL" || [dict get $d latch data_in] ne "BL"} {
+        opts::refuse "[dict get $d name]: the latch benches drive data_in BL, enable WL and read Q, Q_N; its pins are $have" $usage
+    }
+}
+
 proc sim::main {argv} {
     variable opt
     variable defaults
@@ -995,7 +1014,7 @@ proc sim::main {argv} {
     variable results
     variable L
     set usage [opts::usage sim.tcl $defaults]
-    array set opt [opts::parse $argv $defaults $usage {netlist models lib}]
+    array set opt [opts::parse $argv $defaults $usage {netlist models lib cell}]
     if {[catch {ct::read $opt(corners)} table]} { opts::refuse "-corners: $table" $usage }
     if {![dict exists $table $opt(corner)]} {
         opts::refuse "unknown corner $opt(corner) (corners of $opt(corners): [dict keys $table])" $usage
@@ -1013,19 +1032,24 @@ proc sim::main {argv} {
         if {![file exists $opt($k)]} { puts stderr "sim: -$k $opt($k): no such file"; exit 2 }
     }
     if {$opt(out) eq ""} { set opt(out) [file join $opt(dir) meas.txt] }
-    set L [lib::read $opt(lib)]
+    # the class of the cell (its description): the benches below are a latch's; other classes are refused
+    if {$opt(desc) eq ""} { set opt(desc) [file join [file dirname $::here] cells [regsub {^.*?__} $opt(cell) {}] cell.tcl] }
+    if {[catch {desc::read $opt(desc)} D]} { opts::refuse "-desc: $D" $usage }
+    if {[dict get $D name] ne $opt(cell)} { opts::refuse "-desc $opt(desc) describes [dict get $D name], not $opt(cell)" $usage }
+    sim::benches_for $D $usage
+    # only this cell of the Liberty (a library of many cells)
+    set L [lib::read $opt(lib) [list $opt(cell)]]
     # the Liberty must be the one that covers this corner: its figures are sampled at its indices
     set dc [lib::attr $L default_operating_conditions]
     if {$dc ne [sim::libcorner]} {
         puts stderr "sim: -lib $opt(lib) declares corner '$dc'; $opt(corner) is covered by the Liberty of [sim::libcorner]"
         exit 2
     }
-    if {$opt(cell) eq ""} { set opt(cell) [lib::name [lindex [lib::children $L cell] 0]] }
     sim::read_pins
     set t0 [clock milliseconds]
     lassign [sim::cfg] sec temp vdd
     if {[sim::own]} {
-        foreach k {corner netlist models lib slew load both c0 cslew} { sim::put info/$k $opt($k) }
+        foreach k {corner cell netlist models lib slew load both c0 cslew} { sim::put info/$k $opt($k) }
         sim::put info/vdd $vdd
         sim::put info/section $sec
         sim::put info/temp $temp

@@ -5,8 +5,8 @@
 #    input slew 0.1 ns, load 0.005 pF (bilinear), constraints at 0.1 ns on both pins: equal within
 #    0.0005 ns (the view prints 3 decimals). Every timing group of the Liberty must be in the
 #    specify block and every specify statement must name a Liberty entry.
-# 2. With -tb: compile the view with Icarus (-gspecify), run the testbench, and compare the
-#    output delays it prints ("EDGE <in> <in-edge> <out> <out-edge> <delay ns>") with the Liberty
+# 2. With -tb: compile the view with Icarus (-gspecify), run the testbench (its cell: the module of its instance
+#    dut), and compare the output delays it prints ("EDGE <in> <in-edge> <out> <out-edge> <delay ns>") with the Liberty
 #    (within 0.0015 ns: 1 ps time precision on both ends plus the 3-decimal rounding).
 
 set here [file dirname [file normalize [info script]]]
@@ -123,13 +123,18 @@ if {$o(-tb) ne ""} {
     } else {
         lappend out "  iverilog -gspecify: compiled"
         if {[catch {exec vvp -n $exe} sim]} { lappend fails "vvp: $sim" } else {
-            set cell [lindex [lib::children $L cell] 0]
+            # the cell the testbench instantiates (its instance dut); a latch's enable arcs are rising_edge
+            set ft [open $o(-tb) r]; set tbsrc [read $ft]; close $ft
+            if {![regexp {(\w+)\s+dut\s*\(} $tbsrc -> tbmod]} { lappend fails "testbench: no instance dut"; set tbmod "" }
+            set cell [lib::cell $L $tbmod]
+            set lt [lindex [lib::children $cell latch] 0]
+            set en [expr {$lt eq "" ? "" : [lib::attr $lt enable]}]
             set nev 0
             foreach line [split $sim \n] {
                 if {![regexp {^EDGE (\w+) (rise|fall) (\w+) (rise|fall) ([-0-9.eE+]+)} $line -> in ie outp oe d]} continue
                 incr nev
                 set pin [lib::pin $cell $outp]
-                set t [expr {$in eq "WL" ? [lib::timings $pin $in rising_edge] : [lib::timings $pin $in combinational]}]
+                set t [expr {$in eq $en ? [lib::timings $pin $in rising_edge] : [lib::timings $pin $in combinational]}]
                 check "icarus $in $ie -> $outp $oe" $d [val [lindex $t 0] cell_$oe] 0.0015
             }
             if {$nev == 0} { lappend fails "testbench printed no EDGE lines: $sim" }

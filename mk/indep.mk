@@ -1,8 +1,12 @@
 # mk/indep.mk: views derived from the Liberty, the Liberty regeneration check, the independent
 # re-simulation checks and the peer report (indep/, no code shared with char/).
-#   make libcheck   views/*.lib (committed) vs build/lib/*.lib (regenerated)  -> build/$(CELL)/libcheck_<corner>.rpt
-#   make verilog    views/$(LIB).v = functional model + specify from the tt Liberty, checked -> build/$(CELL)/verilog.rpt
-#   make vcheck     check the committed views/$(LIB).v against the tt Liberty (no rewrite)
+# The library-level targets (libcheck, verilog, vcheck) cover every cell; the others are per cell: CELL (make indep
+# CELL=<cell>; reports in build/<cell>/, runs in build/indep/<cell>/).
+#   make libcheck   views/*.lib (committed) vs build/lib/*.lib (regenerated)  -> build/lib/libcheck_<corner>.rpt
+#   make verilog    views/$(LIB).v = every cell's functional model + specify from the tt Liberty, checked
+#                   -> build/lib/verilog.rpt
+#   make vcheck     check the committed views/$(LIB).v against the tt Liberty (no rewrite), with every view
+#                   testbench tests/cases/lib/tb_<base>.v
 #   make funccheck  each corner's Liberty function strings, latch group and timing_sense against the
 #                   Verilog model simulated by Icarus over every input and stored state, and the view's
 #                   specify polarity against timing_sense (indep/funccheck.tcl, under 2 s)
@@ -12,10 +16,12 @@
 #                   corners and middle of every table, both outputs loaded; setup, hold and
 #                   min_pulse_width by the bench's own functional criterion at the Liberty corner and
 #                   every corner it covers; drive (max_capacitance, max_transition) -> build/$(CELL)/indep_<corner>.rpt
+#                   (indep/sim.tcl dispatches on the description's class: latch benches; others refused)
 #   make indep-sim  just the simulations: one make job per (Liberty corner, simulated corner) part,
 #                   one ngspice thread each, so `make -j2 indep-sim` runs two at a time
-#                   -> build/indep/<Liberty corner>/part_<corner>.txt, merged into meas.txt
-#   make peer       cells/$(CELL)/peer.md: the cell beside hd/hs dlxtp_1 (tt) -> build/$(CELL)/peer.rpt
+#                   -> build/indep/$(CELL)/<Liberty corner>/part_<corner>.txt, merged into meas.txt
+#   make peer       cells/$(CELL)/peer.md: the cell beside its hd/hs peers of the description (tt)
+#                   -> build/$(CELL)/peer.rpt
 
 # the folder of the committed Liberty files that libcheck compares (a test points it at a damaged copy)
 LIB_VIEWS     ?= views
@@ -30,16 +36,21 @@ indep_lib      = $(firstword $(wildcard views/$(LIB)__$(1).lib) $(BUILD)/lib/$(L
 INDEP_LIB_TT  := $(call indep_lib,$(INDEP_TT))
 INDEP_LIBS    := $(foreach c,$(INDEP_CORNERS),$(call indep_lib,$(c)))
 INDEP_PEX     := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
-INDEP_DIR     := $(BUILD)/indep
+INDEP_DIR     := $(BUILD)/indep/$(CELL)
+INDEP_DESC    := cells/$(CELL)/cell.tcl
 INDEP_MEASES  := $(foreach c,$(INDEP_CORNERS),$(INDEP_DIR)/$(c)/meas.txt)
 # flattened models of a corner's section (the part of the corner name before the first _, as the
 # table's section column)
 indep_models   = $(BUILD)/models/$(firstword $(subst _, ,$(1))).spice
-INDEP_SRC     := indep/sim.tcl indep/points.tcl indep/liberty.tcl indep/opts.tcl indep/cornertab.tcl $(CORNER_TABLE)
+INDEP_SRC     := indep/sim.tcl indep/points.tcl indep/liberty.tcl indep/opts.tcl indep/cornertab.tcl indep/desc.tcl \
+                 $(INDEP_DESC) $(CORNER_TABLE)
 INDEP_COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 INDEP_FUNC    := cells/$(CELL)/$(LIB)__$(CELL).functional.v
+# every cell with a Liberty has a functional model; the view holds them all
+INDEP_FUNCS   := $(foreach c,$(CHAR_CELLS),cells/$(c)/$(LIB)__$(c).functional.v)
 INDEP_VIEW_V  := views/$(LIB).v
-INDEP_TB      := tests/cases/lib/tb_cfglat.v
+# the testbenches of the view, one per cell base that has one (they print each output delay)
+INDEP_TBS     := $(foreach b,$(sort $(foreach c,$(CHAR_CELLS),$(call base_of,$(c)))),$(wildcard tests/cases/lib/tb_$(b).v))
 INDEP_PEERS   := ../shared/peers/peer_table.md
 INDEP_HD_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 INDEP_HS_LIB   = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
@@ -47,20 +58,25 @@ INDEP_HS_LIB   = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v
 .PHONY: libcheck verilog vcheck funccheck indep indep-sim peer
 
 libcheck: lib
-	@mkdir -p $(BUILD)/$(CELL) $(INDEP_DIR)
+	@mkdir -p $(BUILD)/lib
 	@s=0; for c in $(CHAR_CORNERS); do \
-	  tclsh indep/libcheck.tcl $(LIB_VIEWS)/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib $(BUILD)/$(CELL)/libcheck_$$c.rpt \
-	    > $(INDEP_DIR)/libcheck_$$c.log 2>&1 || s=1; echo "libcheck $$c: $$(tail -n 1 $(INDEP_DIR)/libcheck_$$c.log)"; \
+	  tclsh indep/libcheck.tcl $(LIB_VIEWS)/$(LIB)__$$c.lib $(BUILD)/lib/$(LIB)__$$c.lib $(BUILD)/lib/libcheck_$$c.rpt \
+	    > $(BUILD)/lib/libcheck_$$c.log 2>&1 || s=1; echo "libcheck $$c: $$(tail -n 1 $(BUILD)/lib/libcheck_$$c.log)"; \
 	done; exit $$s
 
 # writes the committed view, then checks it (numbers, Icarus compile and delays)
-verilog: $(INDEP_LIB_TT) $(INDEP_FUNC) indep/mkverilog.tcl indep/liberty.tcl
-	tclsh indep/mkverilog.tcl -lib $(INDEP_LIB_TT) -out $(INDEP_VIEW_V) $(INDEP_FUNC)
-	@$(MAKE) --no-print-directory vcheck funccheck
+verilog: $(INDEP_LIB_TT) $(INDEP_FUNCS) indep/mkverilog.tcl indep/liberty.tcl
+	tclsh indep/mkverilog.tcl -lib $(INDEP_LIB_TT) -out $(INDEP_VIEW_V) $(INDEP_FUNCS)
+	@$(MAKE) --no-print-directory vcheck
+	@s=0; for c in $(CHAR_CELLS); do $(MAKE) --no-print-directory funccheck CELL=$$c || s=1; done; exit $$s
 
+# the numbers of every cell's specify block; then each testbench compiled with the view and run
 vcheck:
-	@mkdir -p $(INDEP_DIR); tclsh indep/vcheck.tcl -lib $(INDEP_LIB_TT) -v $(INDEP_VIEW_V) -tb $(INDEP_TB) -rundir $(INDEP_DIR)/verilog \
-	  -report $(BUILD)/$(CELL)/verilog.rpt > $(INDEP_DIR)/vcheck.log 2>&1; s=$$?; tail -n 1 $(INDEP_DIR)/vcheck.log; exit $$s
+	@mkdir -p $(BUILD)/lib; s=0; \
+	for tb in $(or $(INDEP_TBS),-); do n=$$(basename $$tb .v); \
+	  tclsh indep/vcheck.tcl -lib $(INDEP_LIB_TT) -v $(INDEP_VIEW_V) $$([ $$tb = - ] || echo "-tb $$tb") -rundir $(BUILD)/lib/verilog_$$n \
+	    -report $(BUILD)/lib/verilog_$$n.rpt > $(BUILD)/lib/vcheck_$$n.log 2>&1 || s=1; echo "vcheck $$n: $$(tail -n 1 $(BUILD)/lib/vcheck_$$n.log)"; \
+	done; exit $$s
 
 # the view (model + specify) against each corner's Liberty, and the hand functional model against
 # the tt Liberty (function and timing_sense: it has no specify block)
@@ -87,11 +103,11 @@ $(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 define indep_part_rule
 $(INDEP_DIR)/$(2)/part_$(1).txt: $(INDEP_SRC) $(call indep_models,$(1)) $(INDEP_PEX) $(call indep_lib,$(2))
 	@mkdir -p $(INDEP_DIR)/$(2); rm -f $$@
-	@echo "indep-sim $(2): part $(1) (log $(INDEP_DIR)/$(2)/sim_$(1).log)"
-	@tclsh indep/sim.tcl -corner $(1) -corners $(CORNER_TABLE) -netlist $(INDEP_PEX) -models $(call indep_models,$(1)) \
+	@echo "indep-sim $(CELL) $(2): part $(1) (log $(INDEP_DIR)/$(2)/sim_$(1).log)"
+	@tclsh indep/sim.tcl -corner $(1) -cell $(LIB)__$(CELL) -desc $(INDEP_DESC) -corners $(CORNER_TABLE) -netlist $(INDEP_PEX) -models $(call indep_models,$(1)) \
 	   -lib $(call indep_lib,$(2)) $(if $(filter $(1),$(2)),-guard $(INDEP_COMBINED)) -dir $(INDEP_DIR)/$(2)/$(1) -out $$@ \
 	   > $(INDEP_DIR)/$(2)/sim_$(1).log 2>&1 || { tail -n 5 $(INDEP_DIR)/$(2)/sim_$(1).log; rm -f $$@; exit 1; }
-	@echo "indep-sim $(2): $$$$(tail -n 1 $(INDEP_DIR)/$(2)/sim_$(1).log)"
+	@echo "indep-sim $(CELL) $(2): $$$$(tail -n 1 $(INDEP_DIR)/$(2)/sim_$(1).log)"
 endef
 define indep_meas_rule
 $(INDEP_DIR)/$(1)/meas.txt: $(foreach S,$(call indep_parts,$(1)),$(INDEP_DIR)/$(1)/part_$(S).txt)
@@ -107,11 +123,11 @@ indep-sim: $(foreach L,$(INDEP_CORNERS),$(INDEP_DIR)/$(L)/part_$(L).txt) \
 indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/tolerances.tcl indep/figures.tcl indep/cornertab.tcl
 	@mkdir -p $(INDEP_DIR); rm -f $(BUILD)/$(CELL)/indep.rpt; s=0; \
 	for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \
-	  tclsh indep/compare.tcl -lib $$lib -meas $(INDEP_DIR)/$$c/meas.txt -report $(BUILD)/$(CELL)/indep_$$c.rpt \
-	    > $(INDEP_DIR)/compare_$$c.log 2>&1 || s=1; echo "indep $$c: $$(tail -n 1 $(INDEP_DIR)/compare_$$c.log)"; \
+	  tclsh indep/compare.tcl -lib $$lib -cell $(LIB)__$(CELL) -meas $(INDEP_DIR)/$$c/meas.txt -report $(BUILD)/$(CELL)/indep_$$c.rpt \
+	    > $(INDEP_DIR)/compare_$$c.log 2>&1 || s=1; echo "indep $(CELL) $$c: $$(tail -n 1 $(INDEP_DIR)/compare_$$c.log)"; \
 	done; exit $$s
 
 peer: $(INDEP_LIB_TT)
-	tclsh indep/peer.tcl -lib $(INDEP_LIB_TT) -cell $(LIB)__$(CELL) -lef views/$(LIB)__$(CELL).lef \
+	tclsh indep/peer.tcl -lib $(INDEP_LIB_TT) -cell $(LIB)__$(CELL) -desc $(INDEP_DESC) -lef views/$(LIB)__$(CELL).lef \
 	  -hd $(INDEP_HD_LIB) -hs $(INDEP_HS_LIB) -peers $(INDEP_PEERS) \
 	  -out cells/$(CELL)/peer.md -report $(BUILD)/$(CELL)/peer.rpt

@@ -1,4 +1,4 @@
-# mk/phys.mk: physical sign-off gates of one cell (scripts in phys/).
+# mk/phys.mk: physical sign-off gates of one cell, CELL (scripts in phys/); kitabut puts every cell in one array.
 #   make drc       cell between two hs tap cells: Magic drc(full) + kit KLayout deck
 #                  -> $(BUILD)/$(CELL)/drc_magic.rpt, drc_klayout.rpt
 #   make abut      abutment array (itself, mirrored, rows sharing VPWR/VGND, hs tap, inv_1)
@@ -54,9 +54,8 @@ drc: $(PHYS_GDS)
 abut: $(PHYS_GDS)
 	$(call phys_drc_recipe,abut,abut)
 
-# every cell of the list built (each by its own make, as CELL selects the layout rule)
-kitabut-layouts:
-	@for c in $(KITABUT_CELLS); do $(MAKE) --no-print-directory layout CELL=$$c || exit 1; done
+# every cell of the list built
+kitabut-layouts: $(foreach c,$(KITABUT_CELLS),$(call cell_gds,$(c)))
 
 kitabut: kitabut-layouts
 	@mkdir -p $(KITABUT_WORK) $(KITABUT_RPT)

@@ -1,7 +1,7 @@
 # sim/coupling.tcl: coupling flip threshold of the storage nodes (ngspice on the extracted netlist, every corner
 # of spec/corners.tcl).
 #
-#   tclsh sim/coupling.tcl [-netlist F] [-out build/<cell>/coupling.rpt] [-run build/cpl] [-corners "..."]
+#   tclsh sim/coupling.tcl -cell CELL [-netlist F] [-out build/CELL/coupling.rpt] [-run build/CELL/cpl] [-corners "..."]
 #                          [-jobs 2] [-slews "0.01 0.05"] [-cload 5f] [-cmax 64] [-steps 10]
 #   tclsh sim/coupling.tcl -check "CORNER STORED NODE EDGE SLEW OTHER" -cc FF [-netlist F] [-run DIR]
 #       one simulation of one case at one Cc; prints "CHECK held|flipped dd=V" (the tests' limit cases)
@@ -23,11 +23,15 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]
 
-set o [simlib::opts $argv [dict create netlist "" out "" run build/cpl corners "" cell cfglat_1 lib sky130_mz_ef \
+set o [simlib::opts $argv [dict create netlist "" out "" run "" corners "" cell "" lib sky130_mz_ef \
     slews "0.01 0.05" cload 5f cmax 64 steps 10 settle 3.0 hold 0.6 jobs 2 table spec/corners.tcl \
     check "" cc "" cases ""]]
 dict with o {}
+if {$cell eq ""} { simlib::die "-cell is required (the Makefile's CELL)" }
+# a latch's storage nodes, with the pins of the latch benches (others are refused)
+simlib::latch_bench [simlib::cell_desc [file join cells $cell cell.tcl]] [file join cells $cell cell.tcl] coupling
 if {$out eq ""} { set out [file join build $cell coupling.rpt] }
+if {$run eq ""} { set run [file join build $cell cpl] }
 if {$cases eq ""} { set cases [file rootname $out].cases }
 foreach {k v} [list cmax $cmax steps $steps settle $settle hold $hold jobs $jobs] {
     if {![string is double -strict $v] || $v <= 0} { simlib::die "-$k must be a positive number, got '$v'" }

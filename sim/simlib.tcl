@@ -1,11 +1,16 @@
 # sim/simlib.tcl: shared procedures of the write-fight study and the vector simulation.
 #   netlist reading/editing (extracted or hand netlist of one cell), device roles by connectivity,
 #   the project's corner table (spec/corners.tcl, read here; no corners of its own), ngspice runner, Liberty readers
-#   (WL min_pulse_width, max_capacitance), cell description reader (cells/<cell>/cell.tcl), digital level of a voltage.
-# Sourced by sim/writefight.tcl, sim/vecsim.tcl and sim/damage.tcl. Paths are relative to the repo root.
+#   (min_pulse_width, max_capacitance of a cell's pin), the cell description (cells/<cell>/cell.tcl, read by
+#   cells/desc.tcl), the published port order (the hand schematic's), digital level of a voltage.
+# Sourced by sim/writefight.tcl, sim/vecsim.tcl, sim/coupling.tcl and sim/damage.tcl. Paths are relative to the repo root.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] cells desc.tcl]
 
 namespace eval simlib {
-    variable pins {BL WL VGND VNB VPB VPWR Q Q_N}
+    # the pins of the latch benches (writefight, coupling, damage roles): the roles of a latch whose outputs are its
+    # storage nodes, by the names of the cells written so far (simlib::latch_bench checks a description has them)
+    variable latch_pins {data_in BL enable WL state Q state_n Q_N}
     # the corner table (spec/corners.tcl unless simlib::use_table names another): name -> row dict
     variable table_path spec/corners.tcl
     variable table ""
@@ -297,10 +302,11 @@ proc simlib::ngspice {deck} {
 }
 
 # ---------------------------------------------------------------- Liberty
-# WL high min_pulse_width of a Liberty file as a table {slews values} in ns ({{} v} for a scalar), or "" when the
-# file or the figure is missing. Reads `min_pulse_width_high : v;` in pin(WL), or a timing group of pin(WL) with
-# timing_type min_pulse_width: its rise_constraint table over index_1 (the WL slew).
-proc simlib::liberty_mpw_table {path} {
+# The high min_pulse_width of pin `pin` of cell `cell` (the full name) in a Liberty file as a table {slews values} in
+# ns ({{} v} for a scalar), or "" when the file, the cell or the figure is missing. Reads `min_pulse_width_high : v;`
+# in the pin group, or a timing group of the pin with timing_type min_pulse_width: its rise_constraint table over
+# index_1 (the pin's slew).
+proc simlib::liberty_mpw_table {path cell pin} {
     if {![file exists $path]} { return "" }
     set f [open $path]; set t [read $f]; close $f
     set unit 1.0
@@ -308,7 +314,7 @@ proc simlib::liberty_mpw_table {path} {
         if {$um eq ""} { set um 1 }
         set unit [expr {$um * [dict get {ps 1e-3 ns 1.0 us 1e3 ms 1e6 s 1e9} $us]}]
     }
-    set blk [group_body $t {pin\s*\(\s*"?WL"?\s*\)}]
+    set blk [group_body [group_body $t "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)"] "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)"]
     if {$blk eq ""} { return "" }
     if {[regexp {min_pulse_width_high\s*:\s*"?([-0-9.eE+]+)} $blk -> v]} { return [list {} [expr {$v * $unit}]] }
     set start 0
@@ -330,17 +336,17 @@ proc simlib::liberty_mpw_table {path} {
     return ""
 }
 
-# WL high min_pulse_width in ns from a Liberty file at WL slew `slew` (ns), or "" when the file or the figure is
-# missing; the table is read linearly over the slew, clamped to its ends (see interp).
-proc simlib::liberty_mpw {path slew} {
-    set tb [liberty_mpw_table $path]
+# The high min_pulse_width of a cell's pin in ns from a Liberty file at the pin's slew `slew` (ns), or "" when the
+# file or the figure is missing; the table is read linearly over the slew, clamped to its ends (see interp).
+proc simlib::liberty_mpw {path cell pin slew} {
+    set tb [liberty_mpw_table $path $cell $pin]
     if {$tb eq ""} { return "" }
     return [interp {*}$tb $slew]
 }
 
-# max_capacitance of an output pin of a Liberty file, in pF (capacitive_load_unit honoured), or "" when the file,
-# the pin or the attribute is missing.
-proc simlib::liberty_max_cap {path pin} {
+# max_capacitance of an output pin of a cell (the full name) in a Liberty file, in pF (capacitive_load_unit
+# honoured), or "" when the file, the cell, the pin or the attribute is missing.
+proc simlib::liberty_max_cap {path cell pin} {
     if {![file exists $path]} { return "" }
     set f [open $path]; set t [read $f]; close $f
     set unit 1.0
@@ -349,7 +355,7 @@ proc simlib::liberty_max_cap {path pin} {
         if {![dict exists {ff 1e-3 pf 1.0 nf 1e3} $us]} { return "" }
         set unit [expr {$um * [dict get {ff 1e-3 pf 1.0 nf 1e3} $us]}]
     }
-    set blk [group_body $t "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)"]
+    set blk [group_body [group_body $t "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)"] "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)"]
     if {$blk eq ""} { return "" }
     if {![regexp {(?:^|[;\s])max_capacitance\s*:\s*"?([-0-9.eE+]+)} $blk -> v]} { return "" }
     return [expr {$v * $unit}]
@@ -370,13 +376,36 @@ proc simlib::interp {xs vs x} {
 }
 
 # ---------------------------------------------------------------- cell description (cells/<cell>/cell.tcl)
-# The description as a dict: lines whose first non-blank character is # are dropped, the rest is one Tcl dict.
+# The description as a dict (cells/desc.tcl: lines whose first non-blank character is # are dropped, the rest is one
+# Tcl dict, checked).
 proc simlib::cell_desc {path} {
-    if {![file exists $path]} { die "cell description $path not found" }
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set text [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
-    if {[catch {dict size $text}]} { die "$path: not a Tcl dict (key value pairs)" }
-    return $text
+    if {[catch {desc::read $path} d]} { die $d }
+    return $d
+}
+
+# The latch benches (writefight, coupling) are written for a latch whose outputs are its storage nodes, with the
+# pins of simlib::latch_pins; any other description is refused with what it is.
+proc simlib::latch_bench {d path tool} {
+    variable latch_pins
+    set class [dict get $d class]
+    if {$class ne "latch"} { die "$tool: $path is class $class: this study is for latches (their storage nodes) only" }
+    set have [dict create data_in [dict get $d latch data_in] enable [dict get $d latch enable]]
+    foreach p [desc::signals $d output] {
+        set fn [dict get $d pins $p function]
+        if {$fn eq [lindex [dict get $d latch state] 0]} { dict set have state $p }
+        if {$fn eq [lindex [dict get $d latch state] 1]} { dict set have state_n $p }
+    }
+    dict for {role pin} $latch_pins {
+        if {![dict exists $have $role] || [dict get $have $role] ne $pin} {
+            die "$tool: $path: the latch benches drive $role $pin; this latch has [expr {[dict exists $have $role] ? [dict get $have $role] : "none"}]"
+        }
+    }
+}
+
+# The published port order of a cell: the .subckt line of its hand schematic cells/<cell>/<lib>__<cell>.spice (the
+# order a user connects by position).
+proc simlib::ports {cell lib} {
+    return [dict get [read_netlist [file join cells $cell ${lib}__$cell.spice]] pins]
 }
 
 # The promised WL pulse of a corner from a description: {slews values} in ns, checked (same length, numbers,

@@ -1,31 +1,57 @@
-# sim/vecsim.tcl: vector simulation gate of the cfglat cell: the extracted netlist in ngspice against the functional
-# Verilog model in Icarus, the same vector file driving both, at every corner of the project's corner table.
+# sim/vecsim.tcl: vector simulation gate of a cell: the extracted netlist in ngspice against the functional Verilog
+# model in Icarus, the same vector file driving both, at every corner of the project's corner table. The pins, the
+# vector file and the latch enable (the time unit m) come from the cell's description (cells/<cell>/cell.tcl).
 #
-#   tclsh sim/vecsim.tcl [-netlist F] [-vec tests/cases/sim/cfglat_1.vec] [-out build/cfglat_1/vecsim.rpt]
-#                        [-run build/vec] [-corners "all of spec/corners.tcl"] [-table spec/corners.tcl] [-mpw NS]
-#                        [-cload 5f] [-maxcap 1] [-tscale 1] [-jobs 2] [-views views]
+#   tclsh sim/vecsim.tcl -cell CELL [-netlist F] [-vec "the description's vectors"] [-out build/CELL/vecsim.rpt]
+#                        [-run build/CELL/vec] [-desc cells/CELL/cell.tcl] [-corners "all of spec/corners.tcl"]
+#                        [-table spec/corners.tcl] [-mpw NS] [-cload 5f] [-maxcap 1] [-tscale 1] [-jobs 2] [-views views]
 #
-# ngspice: BL and WL ideal PWL sources, linear ramps of -slew ns 20-80 % (full ramp slew/0.6) centred on each event
-# time; gear, gmin 1e-15, step <= 5 ps; Q and Q_N read at each sample time. Loads, the same on Q and on Q_N (the cell
-# driving a transmission-gate select pair): -cload (the stated load in use) and, with -maxcap 1, the max_capacitance
-# of the Liberty covering the corner. At max_capacitance the fixed part A of every vector time A+Bm may be stretched
-# by -tscale (default 1: not stretched; the outputs settle within the vector file's times at every corner, measured
-# 2026-12-18); the m part never is (the bursts stay at the Liberty's pulse width).
-# Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X. Icarus: the model's Q and Q_N at the same times.
-# m (the vector file's time unit) = WL min_pulse_width at the bench slew of the Liberty covering the corner
-# (-views/<lib>__<liberty>.lib, spec/corners.tcl); 1 ns without it, or -mpw if given.
-# Gate: every sample at every corner and load is 0 or 1 in both benches and the two are equal. Exit 0 PASS, 1 FAIL,
-# 2 error. One ngspice process per corner and load, -jobs at once (one thread each).
-# Aggressor (AG events of the vector file): -qinj fC injected into Q and into Q_N over one ramp per edge.
-# Also writes CROSS lines: the times Q and Q_N cross 0.2/0.5/0.8 VDD (for the tests' limit cases).
+# Classes: combinational and latch (a function on every output); three_state and physical are refused.
+# ngspice: every input an ideal PWL source, linear ramps of -slew ns 20-80 % (full ramp slew/0.6) centred on each
+# event time; gear, gmin 1e-15, step <= 5 ps; every output read at each sample time. The cell is connected by
+# position in its published port order (the hand schematic's .subckt line), as a user of the cell would: a netlist
+# whose pin list differs is noted, not corrected. Loads, the same on every output (for a latch: the cell driving a
+# transmission-gate select pair): -cload (the stated load in use) and, with -maxcap 1, the largest max_capacitance of
+# the outputs in the Liberty covering the corner. At max_capacitance the fixed part A of every vector time A+Bm may
+# be stretched by -tscale (default 1: not stretched; the outputs settle within the vector file's times at every
+# corner, measured 2026-12-18); the m part never is (the bursts stay at the Liberty's pulse width).
+# Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X. Icarus: the model's outputs at the same times (a bench generated
+# from the description, in the run folder).
+# m (the vector file's time unit) = for a latch, its enable's min_pulse_width at the bench slew in the Liberty
+# covering the corner (-views/<lib>__<liberty>.lib, spec/corners.tcl); 1 ns without it (or for a combinational
+# cell), or -mpw if given.
+# Gate: every sample at every corner and load is 0 or 1 on every output in both benches and the two are equal.
+# Exit 0 PASS, 1 FAIL, 2 error. One ngspice process per corner and load, -jobs at once (one thread each).
+# Aggressor (AG events of the vector file): -qinj fC injected into every output over one ramp per edge.
+# Also writes CROSS lines: the times each output crosses 0.2/0.5/0.8 VDD (for the tests' limit cases).
+#
+# Vector file: one event a line, <time> <what> <arg> ('#' starts a comment line); <time> is A or A+Bm (A ns plus B
+# times m), never decreasing; <what> is an input pin (arg 0|1: it crosses 50 % at <time>), AG (0|1, ngspice only),
+# SAMPLE (arg a label: every output sampled at <time>) or END (arg -). Each input used needs its level at time 0.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]
 
-set o [simlib::opts $argv [dict create netlist "" vec tests/cases/sim/cfglat_1.vec out build/cfglat_1/vecsim.rpt \
-    run build/vec corners "" table spec/corners.tcl cell cfglat_1 lib sky130_mz_ef slew 0.1 cload 5f qinj 6 mpw "" \
-    model "" maxcap 1 tscale 1 jobs 2 views views]]
+set o [simlib::opts $argv [dict create netlist "" vec "" out "" run "" desc "" corners "" table spec/corners.tcl \
+    cell "" lib sky130_mz_ef slew 0.1 cload 5f qinj 6 mpw "" model "" maxcap 1 tscale 1 jobs 2 views views]]
 dict with o {}
+if {$cell eq ""} { simlib::die "-cell is required (the Makefile's CELL)" }
+if {$desc eq ""} { set desc [file join cells $cell cell.tcl] }
+set D [simlib::cell_desc $desc]
+if {[dict get $D name] ne "${lib}__$cell"} { simlib::die "$desc describes [dict get $D name], not ${lib}__$cell" }
+set CLASS [dict get $D class]
+if {$CLASS ni {combinational latch}} {
+    simlib::die "$desc: class $CLASS: the vector bench handles combinational and latch cells (outputs with a function) only"
+}
+set INPUTS [desc::signals $D input]
+set OUTPUTS [desc::signals $D output]
+foreach p [concat $INPUTS $OUTPUTS] {
+    if {$p in {AG SAMPLE END}} { simlib::die "$desc: pin $p has the name of a vector event" }
+}
+set EN [expr {$CLASS eq "latch" ? [dict get $D latch enable] : ""}]
+if {$vec eq ""} { set vec [dict get $D vectors] }
+if {$out eq ""} { set out [file join build $cell vecsim.rpt] }
+if {$run eq ""} { set run [file join build $cell vec] }
 simlib::use_table $table
 if {$corners eq ""} { set corners [simlib::corners] }
 foreach cn $corners { simlib::corner $cn }
@@ -35,10 +61,12 @@ if {![string is integer -strict $jobs] || $jobs < 1} { simlib::die "-jobs must b
 set cloadf [simlib::num $cload]
 if {$cloadf <= 0} { simlib::die "-cload $cload is not a capacitance > 0" }
 if {$model eq ""} { set model [file join cells $cell ${lib}__$cell.functional.v] }
+set TOP ${lib}__$cell
 
 # ------------------------------------------------------------------ vector file
 # Returns a list of events {t kind arg line} with times evaluated for unit m (ns).
 proc read_vec {path m {ts 1.0}} {
+    global INPUTS
     if {![file exists $path]} { simlib::die "vector file $path not found" }
     set f [open $path]; set lines [split [read $f] \n]; close $f
     set ev {}
@@ -59,18 +87,21 @@ proc read_vec {path m {ts 1.0}} {
         }
         if {$t < $last - 1e-12} { simlib::die "$path:$n: time goes back" }
         set last $t
-        switch -- $kind {
-            BL - WL - AG { if {$arg ni {0 1}} { simlib::die "$path:$n: level must be 0 or 1" } }
-            S { if {![regexp {^[A-Za-z0-9_]+$} $arg]} { simlib::die "$path:$n: bad label" } }
-            END {}
-            default { simlib::die "$path:$n: unknown event $kind" }
+        if {$kind in $INPUTS || $kind eq "AG"} {
+            if {$arg ni {0 1}} { simlib::die "$path:$n: level must be 0 or 1" }
+        } elseif {$kind eq "SAMPLE"} {
+            if {![regexp {^[A-Za-z0-9_]+$} $arg]} { simlib::die "$path:$n: bad label" }
+        } elseif {$kind ne "END"} {
+            simlib::die "$path:$n: unknown event $kind (inputs: $INPUTS; AG, SAMPLE, END)"
         }
         lappend ev [list $t $kind $arg $n]
     }
     if {[lindex $ev end 1] ne "END"} { simlib::die "$path: last event must be END" }
-    set pins {BL WL}
-    foreach e $ev { if {[lindex $e 1] eq "AG"} { set pins {BL WL AG}; break } }
-    foreach pin $pins {
+    set need {}
+    foreach pin [concat $INPUTS AG] {
+        foreach e $ev { if {[lindex $e 1] eq $pin} { lappend need $pin; break } }
+    }
+    foreach pin $need {
         set ok 0
         foreach e $ev { if {[lindex $e 1] eq $pin && [lindex $e 0] == 0} { set ok 1 } }
         if {!$ok} { simlib::die "$path: $pin needs a start level at time 0" }
@@ -105,8 +136,8 @@ proc pwl {ev pin vdd r} {
     return "PWL([join $pts { }])"
 }
 
-# Aggressor as charge injection (no load on Q/Q_N): each AG edge after time 0 drives a current pulse of width r
-# (10 ps edges) carrying qinj fC into Q and into Q_N, positive for AG 1, negative for AG 0.
+# Aggressor as charge injection (no load on the outputs): each AG edge after time 0 drives a current pulse of width r
+# (10 ps edges) carrying qinj fC into every output, positive for AG 1, negative for AG 0.
 proc inj_pwl {ev r} {
     global qinj
     set i [expr {$qinj * 1e-15 / $r / 1e-9}]
@@ -127,9 +158,17 @@ proc inj_pwl {ev r} {
     return "PWL([join $pts { }])"
 }
 
+# deck node of a port: supplies by pg_type (VPWR and VPB at vpwr, VGND and VNB at 0), signals i_<pin> / o_<pin>
+proc port_node {p} {
+    global D
+    set a [dict get $D pins $p]
+    if {[dict exists $a pg_type]} { return [expr {[dict get $a pg_type] in {primary_power nwell} ? "vpwr" : "0"}] }
+    return [expr {[dict get $a direction] eq "input" ? "i_$p" : "o_$p"}]
+}
+
 # ------------------------------------------------------------------ ngspice deck of one corner
 proc spice_deck {nl cn tag cl ev} {
-    global run slew qinj
+    global run slew qinj PORTS INPUTS OUTPUTS
     set c [simlib::corner $cn]
     set vdd [dict get $c vdd]
     set r [expr {$slew / 0.6}]
@@ -140,17 +179,17 @@ proc spice_deck {nl cn tag cl ev} {
     lappend d [simlib::spice_header $c]
     lappend d ".include [file tail $cellf]"
     lappend d "VPWR vpwr 0 $vdd"
-    lappend d "Xdut bl wl 0 0 vpwr vpwr q qn [dict get $nl name]"
-    lappend d "VBL bl 0 [pwl $ev BL $vdd $r]"
-    lappend d "VWL wl 0 [pwl $ev WL $vdd $r]"
-    lappend d [format "CQ q 0 %.6e" $cl]
-    lappend d [format "CQN qn 0 %.6e" $cl]
-    set hasag 0
-    foreach e $ev { if {[lindex $e 1] eq "AG"} { set hasag 1 } }
-    if {$hasag} {
+    lappend d "Xdut [join [lmap p $PORTS {port_node $p}]] [dict get $nl name]"
+    set used {}
+    foreach e $ev { lappend used [lindex $e 1] }
+    foreach p $INPUTS {
+        if {$p ni $used} { simlib::die "input $p has no event in the vector file" }
+        lappend d "V_$p i_$p 0 [pwl $ev $p $vdd $r]"
+    }
+    foreach p $OUTPUTS { lappend d [format "C_%s o_%s 0 %.6e" $p $p $cl] }
+    if {"AG" in $used} {
         set inj [inj_pwl $ev $r]
-        lappend d "IAGQ 0 q $inj"
-        lappend d "IAGQN 0 qn $inj"
+        foreach p $OUTPUTS { lappend d "IAG_$p 0 o_$p $inj" }
     }
     lappend d ".control"
     lappend d "set num_threads=1"
@@ -158,19 +197,106 @@ proc spice_deck {nl cn tag cl ev} {
     set i 0
     foreach e $ev {
         lassign $e t kind arg
-        if {$kind ne "S"} continue
-        lappend d [format "meas tran sq%d find v(q) at=%.5fn" $i $t]
-        lappend d [format "meas tran sn%d find v(qn) at=%.5fn" $i $t]
-        lappend d "echo \"VSAMPLE $arg \$&sq$i \$&sn$i\""
+        if {$kind ne "SAMPLE"} continue
+        set echo "echo \"VSAMPLE $arg"
+        set k 0
+        foreach p $OUTPUTS {
+            lappend d [format "meas tran s%d_%d find v(o_%s) at=%.5fn" $i $k $p $t]
+            append echo " \$&s${i}_$k"
+            incr k
+        }
+        lappend d "$echo\""
         incr i
     }
     lappend d "set wr_singlescale"
-    lappend d "wrdata wave_${cn}_$tag.txt v(q) v(qn)"
+    lappend d "wrdata wave_${cn}_$tag.txt [join [lmap p $OUTPUTS {string cat "v(o_$p)"}]]"
     lappend d ".endc"
     lappend d ".end"
     set deck [file join $run vec_${cn}_$tag.sp]
     set f [open $deck w]; puts $f [join $d \n]; close $f
     return $deck
+}
+
+# ------------------------------------------------------------------ Icarus bench of the model, from the description
+# Inputs change at the event times (the 50 % points of the ngspice ramps); each sample prints
+# "SAMPLE <label> <time_ns> <output>..." in the order of the description's outputs.
+proc verilog_bench {path} {
+    global INPUTS OUTPUTS TOP D
+    set v {}
+    lappend v "// written by sim/vecsim.tcl for $TOP (its description's pins); vvp -n tb +vec=FILE +mpw=NS \[+tscale=K\]"
+    lappend v "`timescale 1ns / 1ps"
+    lappend v "module vec_tb;"
+    lappend v "  reg [join $INPUTS {, }];"
+    lappend v "  wire [join $OUTPUTS {, }];"
+    set conn {}
+    dict for {p a} [dict get $D pins] {
+        if {[dict exists $a pg_type]} {
+            set sup [expr {[dict get $a pg_type] in {primary_power nwell} ? "supply1" : "supply0"}]
+            lappend v "  $sup s_$p;"
+            lappend conn ".$p\(s_$p\)"
+        } else {
+            lappend conn ".$p\($p\)"
+        }
+    }
+    lappend v "  $TOP dut ([join $conn {, }]);"
+    lappend v {  reg [8*1024-1:0] fname;
+  reg [8*256-1:0]  line;
+  reg [8*64-1:0]   ttok, kind, arg;
+  integer fd, n, lineno;
+  real mpw, tscale, a, b, t, last;
+  // first character of a right-aligned string held in a vector (0 if empty)
+  function [7:0] first_char(input [8*64-1:0] s);
+    integer i;
+    begin
+      first_char = 0;
+      for (i = 63; i >= 0; i = i - 1)
+        if (first_char == 0 && s[8*i +: 8] != 0) first_char = s[8*i +: 8];
+    end
+  endfunction
+  initial begin}
+    foreach p $INPUTS { lappend v "    $p = 1'bx;" }
+    lappend v {    if (!$value$plusargs("vec=%s", fname)) begin $display("ERROR no +vec="); $finish; end
+    if (!$value$plusargs("mpw=%f", mpw)) begin $display("ERROR no +mpw="); $finish; end
+    if (!$value$plusargs("tscale=%f", tscale)) tscale = 1.0;
+    if (tscale <= 0.0) begin $display("ERROR +tscale must be > 0"); $finish; end
+    fd = $fopen(fname, "r");
+    if (fd == 0) begin $display("ERROR cannot open vector file"); $finish; end
+    last = 0.0;
+    lineno = 0;
+    while (!$feof(fd)) begin
+      line = 0;
+      n = $fgets(line, fd);
+      lineno = lineno + 1;
+      ttok = 0; kind = 0; arg = 0;
+      n = $sscanf(line, "%s %s %s", ttok, kind, arg);
+      if (n >= 1 && first_char(ttok) != "#") begin
+        if (n < 3) begin $display("ERROR line %0d: need <time> <what> <arg>", lineno); $finish; end
+        b = 0.0;
+        n = $sscanf(ttok, "%f+%fm", a, b);
+        if (n < 1) begin $display("ERROR line %0d: bad time", lineno); $finish; end
+        t = a * tscale + b * mpw;
+        if (t < last) begin $display("ERROR line %0d: time goes back", lineno); $finish; end
+        #(t - $realtime);
+        last = t;}
+    set first 1
+    foreach p $INPUTS {
+        lappend v "        [expr {$first ? "if" : "else if"}] (kind == \"$p\") $p = (arg == \"1\");"
+        set first 0
+    }
+    lappend v {        else if (kind == "AG") ;  // the aggressor exists only in the ngspice bench
+        else if (kind == "SAMPLE") begin
+          #0;  // let the model settle on inputs applied at this time step}
+    lappend v "          \$display(\"SAMPLE %0s %0.4f[string repeat { %b} [llength $OUTPUTS]]\", arg, t, [join $OUTPUTS {, }]);"
+    lappend v {        end
+        else if (kind == "END") begin $display("END %0.4f", t); $finish; end
+        else begin $display("ERROR line %0d: unknown event", lineno); $finish; end
+      end
+    end
+    $display("ERROR no END line");
+    $finish;
+  end
+endmodule}
+    set f [open $path w]; puts $f [join $v \n]; close $f
 }
 
 # times where a waveform column crosses a level (linear interpolation), with direction
@@ -190,14 +316,21 @@ proc crossings {rows col lvl} {
 
 # ------------------------------------------------------------------ main
 lassign [simlib::open_netlist $netlist $cell $lib $run $out] netlist nlkind nl
-if {[dict get $nl pins] ne $simlib::pins} {
+# the published port order (the hand schematic's), every port a described pin
+set PORTS [simlib::ports $cell $lib]
+if {[lsort $PORTS] ne [lsort [dict keys [dict get $D pins]]]} {
+    simlib::die "the ports of cells/$cell/${lib}__$cell.spice ($PORTS) are not the pins of $desc"
+}
+if {[dict get $nl pins] ne $PORTS} {
     # not an error: the bench connects by position, as a user of the cell would; report the order seen
-    puts "note: subckt pin order is '[dict get $nl pins]', the bench connects '$simlib::pins' by position"
+    puts "note: subckt pin order is '[dict get $nl pins]', the bench connects '$PORTS' by position"
 }
 
 # Verilog bench, compiled once
 set tbexe [file join $run tb.vvp]
-if {[catch {exec iverilog -g2005 -o $tbexe [file join $here cfglat_vec_tb.v] $model 2>@1} err]} {
+set tbv [file join $run vec_tb.v]
+verilog_bench $tbv
+if {[catch {exec iverilog -g2005 -o $tbexe $tbv $model 2>@1} err]} {
     simlib::die "iverilog failed: $err"
 }
 
@@ -209,17 +342,22 @@ foreach cn $corners {
     set m $mpw
     set msrc "given on the command line"
     if {$m eq ""} {
-        set m [simlib::liberty_mpw $libf $slew]
-        set msrc "WL min_pulse_width of $libf at slew $slew ns"
-        if {$m eq ""} { set m 1.0; set msrc "no min_pulse_width in $libf: 1 ns used" }
+        set m ""
+        if {$EN ne ""} {
+            set m [simlib::liberty_mpw $libf $TOP $EN $slew]
+            set msrc "$EN min_pulse_width of $libf at slew $slew ns"
+        }
+        if {$m eq ""} { set m 1.0; set msrc [expr {$EN eq "" ? "1 ns (no enable)" : "no min_pulse_width in $libf: 1 ns used"}] }
     }
     lappend RUNS [dict create cn $cn tag use cl $cloadf clsrc "$cload, stated" ts 1.0 m $m msrc $msrc]
     if {$maxcap} {
-        set mq [simlib::liberty_max_cap $libf Q]
-        set mn [simlib::liberty_max_cap $libf Q_N]
-        if {$mq eq "" || $mn eq ""} { simlib::die "$libf: no max_capacitance on Q or Q_N (give -maxcap 0 to skip that load)" }
-        set cm [expr {max($mq, $mn) * 1e-12}]
-        lappend RUNS [dict create cn $cn tag max cl $cm clsrc "max_capacitance of $libf" ts $tscale m $m msrc $msrc]
+        set cm 0
+        foreach p $OUTPUTS {
+            set v [simlib::liberty_max_cap $libf $TOP $p]
+            if {$v eq ""} { simlib::die "$libf: no max_capacitance on $p of $TOP (give -maxcap 0 to skip that load)" }
+            set cm [expr {max($cm, $v)}]
+        }
+        lappend RUNS [dict create cn $cn tag max cl [expr {$cm * 1e-12}] clsrc "max_capacitance of $libf" ts $tscale m $m msrc $msrc]
     }
 }
 set decks {}
@@ -268,14 +406,15 @@ cd $home
 set L {}
 set fail 0
 set ramp [expr {$slew / 0.6}]
-lappend L "Vector simulation of [dict get $nl name] (sim/vecsim.tcl)"
+set NO [llength $OUTPUTS]
+lappend L "Vector simulation of [dict get $nl name] (sim/vecsim.tcl, class $CLASS)"
 lappend L "netlist: $netlist ($nlkind); vectors: $vec; model: $model ([lindex [split [exec iverilog -V 2>@1] \n] 0])"
-lappend L "bench: BL, WL ideal PWL sources, linear ramps $slew ns 20-80 % (full [format %.3f $ramp] ns) centred on each event;"
-lappend L "  loads, the same on Q and on Q_N: $cload (stated)[expr {$maxcap ? " and the covering Liberty's max_capacitance (fixed times there x $tscale)" : ""}];"
+lappend L "bench: [join $INPUTS {, }] ideal PWL sources, linear ramps $slew ns 20-80 % (full [format %.3f $ramp] ns) centred on each event;"
+lappend L "  loads, the same on every output ([join $OUTPUTS {, }]): $cload (stated)[expr {$maxcap ? " and the covering Liberty's max_capacitance (fixed times there x $tscale)" : ""}];"
 lappend L "  corners: $corners (table $table), m from the Liberty covering each corner."
 lappend L "  ngspice gear, gmin 1e-15, step <= 5 ps. Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X (fails)."
-lappend L [format "  aggressor (AG events): %s fC injected into Q and into Q_N over one ramp per edge (+ on rise, - on fall)," $qinj]
-lappend L "  ngspice only. A sample passes when ngspice and the Verilog model give the same 0/1 on both outputs."
+lappend L [format "  aggressor (AG events): %s fC injected into every output over one ramp per edge (+ on rise, - on fall)," $qinj]
+lappend L "  ngspice only. A sample passes when ngspice and the Verilog model give the same 0/1 on every output."
 set nsamp 0
 set RES {}
 set CROSS {}
@@ -284,64 +423,77 @@ foreach rn $RUNS {
     set vdd [dict get [simlib::corner $cn] vdd]
     set ev [read_vec $vec $m $ts]
     lappend L ""
-    lappend L [format "%s, %s on Q and on Q_N (%s): m = %.4f ns (%s); fixed times x %s" $cn \
+    lappend L [format "%s, %s on every output (%s): m = %.4f ns (%s); fixed times x %s" $cn \
         [format "%.1f fF" [expr {$cl * 1e15}]] $clsrc $m $msrc $ts]
     set txt [dict get $spout vec_${cn}_$tag]
     set sp {}
-    foreach {- lab vq vqn} [regexp -all -inline -line {^VSAMPLE\s+(\S+)\s+(\S+)\s+(\S+)} $txt] {
-        if {![string is double $vq] || ![string is double $vqn]} { simlib::die "$cn $tag: bad sample $lab ($vq $vqn), see $run/vec_${cn}_$tag.out" }
-        dict set sp $lab [list $vq $vqn]
+    foreach line [regexp -all -inline -line {^VSAMPLE\s+.*$} $txt] {
+        set vals [lassign [regexp -all -inline {\S+} $line] - lab]
+        if {[llength $vals] != $NO} { simlib::die "$cn $tag: sample $lab has [llength $vals] values, see $run/vec_${cn}_$tag.out" }
+        foreach x $vals {
+            if {![string is double -strict $x]} { simlib::die "$cn $tag: bad sample $lab ($vals), see $run/vec_${cn}_$tag.out" }
+        }
+        dict set sp $lab $vals
     }
     # Verilog
     if {[catch {exec vvp -n $tbexe +vec=$vec +mpw=$m +tscale=$ts 2>@1} vout]} { simlib::die "vvp failed: $vout" }
     set f [open [file join $run tb_${cn}_$tag.out] w]; puts $f $vout; close $f
     if {[regexp -line {^ERROR.*$} $vout e]} { simlib::die "Verilog bench: $e" }
     set vs {}
-    foreach {- lab tv q qn} [regexp -all -inline -line {^SAMPLE\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $vout] {
-        dict set vs $lab [list $tv $q $qn]
+    foreach line [regexp -all -inline -line {^SAMPLE\s+.*$} $vout] {
+        set vals [lassign [regexp -all -inline {\S+} $line] - lab tv]
+        dict set vs $lab [list $tv $vals]
     }
-    lappend L [format "  %-10s %9s  %8s %8s  %-7s  %-7s  %s" sample t_ns "Q V" "Q_N V" spice verilog result]
+    lappend L [format "  %-10s %9s  %s  %-*s  %-*s  %s" sample t_ns [join [lmap p $OUTPUTS {format "%8s" "$p V"}] " "] \
+        [expr {4 * $NO + 8}] spice [expr {4 * $NO + 8}] verilog result]
     foreach e $ev {
         lassign $e t kind lab
-        if {$kind ne "S"} continue
+        if {$kind ne "SAMPLE"} continue
         incr nsamp
         if {![dict exists $sp $lab] || ![dict exists $vs $lab]} {
             lappend L "  $lab: missing in the [expr {[dict exists $sp $lab] ? "Verilog" : "ngspice"}] output"
             set fail 1
             continue
         }
-        lassign [dict get $sp $lab] vq vqn
-        lassign [dict get $vs $lab] tv q qn
-        set dq [simlib::level $vq $vdd]; set dqn [simlib::level $vqn $vdd]
+        set vv [dict get $sp $lab]
+        lassign [dict get $vs $lab] tv mv
+        set dg [lmap x $vv {simlib::level $x $vdd}]
         if {abs($tv - $t) > 0.0015} { simlib::die "$lab: Verilog sampled at $tv, ngspice at $t" }
-        if {"X" in [list $dq $dqn]} {
+        if {"X" in $dg} {
             set res "FAIL X"
-        } elseif {[string tolower $q$qn] ni {01 10}} {
-            set res "FAIL model $q$qn"
-        } elseif {$dq ne $q || $dqn ne $qn} {
+        } elseif {[llength $mv] != $NO || [lsearch -all -inline -not -regexp [string tolower $mv] {^[01]$}] ne ""} {
+            set res "FAIL model [join $mv {}]"
+        } elseif {$dg ne $mv} {
             set res "FAIL differ"
         } else {
             set res OK
         }
         if {$res ne "OK"} { set fail 1 }
-        lappend L [format "  %-10s %9.4f  %8.4f %8.4f  Q=%s QN=%s  Q=%s QN=%s  %s" $lab $t $vq $vqn $dq $dqn $q $qn $res]
+        set sps [join [lmap p $OUTPUTS x $dg {string cat $p = $x}] " "]
+        set vls [join [lmap p $OUTPUTS x $mv {string cat $p = $x}] " "]
+        lappend L [format "  %-10s %9.4f  %s  %-*s  %-*s  %s" $lab $t [join [lmap x $vv {format %8.4f $x}] " "] \
+            [expr {4 * $NO + 8}] $sps [expr {4 * $NO + 8}] $vls $res]
         lappend RES [list $cn $tag $lab $res]
     }
-    # crossings of Q and Q_N (from the waveform)
+    # crossings of every output (from the waveform: time, then a value column per output)
     set wf [file join $run wave_${cn}_$tag.txt]
     if {[file exists $wf]} {
         set f [open $wf]; set rows {}
         foreach l [split [read $f] \n] {
             set tk [regexp -all -inline {\S+} $l]
-            if {[llength $tk] >= 3 && [string is double [lindex $tk 0]]} { lappend rows [list [expr {[lindex $tk 0] * 1e9}] [lindex $tk 1] [lindex $tk 2]] }
+            if {[llength $tk] >= $NO + 1 && [string is double [lindex $tk 0]]} {
+                lappend rows [concat [expr {[lindex $tk 0] * 1e9}] [lrange $tk 1 $NO]]
+            }
         }
         close $f
-        foreach {col name} {1 Q 2 Q_N} {
+        set col 1
+        foreach name $OUTPUTS {
             foreach frac {0.2 0.5 0.8} {
                 foreach c [crossings $rows $col [expr {$frac * $vdd}]] {
                     lappend CROSS [format "CROSS %s %s %s %.1f %.5f %s" $cn $name [lindex $c 1] $frac [lindex $c 0] $tag]
                 }
             }
+            incr col
         }
     }
 }

@@ -1,9 +1,10 @@
-# sim/writefight.tcl: write-fight study and gate of the cfglat cell (ngspice on the extracted netlist, every corner of
+# sim/writefight.tcl: write-fight study and gate of a latch cell (ngspice on the extracted netlist, every corner of
 # the project's corner table spec/corners.tcl, both ends of the promised load range; one process per corner, -jobs
-# at once).
+# at once). The cell's description must be class latch with the pins of the latch benches (simlib::latch_bench:
+# data_in BL, enable WL, outputs Q and Q_N, the storage nodes); any other is refused.
 #
-#   tclsh sim/writefight.tcl [-netlist F] [-cell cfglat_1] [-desc cells/<cell>/cell.tcl] [-views views]
-#                            [-out build/<cell>/writefight.rpt] [-run build/wf] [-corners "all of the table"]
+#   tclsh sim/writefight.tcl -cell CELL [-netlist F] [-desc cells/CELL/cell.tcl] [-views views]
+#                            [-out build/CELL/writefight.rpt] [-run build/CELL/wf] [-corners "all of the table"]
 #                            [-loads "min max"] [-jobs 2] [-table spec/corners.tcl] [-steps 12] [-margin 0.20]
 #                            [-pwmargin 1.20] [-gatesections "ss fs"] [-pwscan 1] [-holders 1]
 #
@@ -41,14 +42,18 @@ set here [file dirname [file normalize [info script]]]
 set SELF [file normalize [info script]]
 source [file join $here simlib.tcl]
 
-set o [simlib::opts $argv [dict create netlist "" out "" run build/wf desc "" views views corners "" \
+set o [simlib::opts $argv [dict create netlist "" out "" run "" desc "" views views corners "" \
     loads "min max" jobs 2 table spec/corners.tcl steps 12 margin 0.20 pwmargin 1.20 gatesections "ss fs" \
-    pwscan 1 holders 1 cell cfglat_1 lib sky130_mz_ef slew "" blslew 0.1 settle 3.0 settlepf 100 grid 0.005 \
+    pwscan 1 holders 1 cell "" lib sky130_mz_ef slew "" blslew 0.1 settle 3.0 settlepf 100 grid 0.005 \
     hmaxf 10.0 wmaxw 4.0 mode main corner "" part ""]]
 dict with o {}
 simlib::use_table $table
+if {$cell eq ""} { simlib::die "-cell is required (the Makefile's CELL)" }
 if {$out eq ""} { set out [file join build $cell writefight.rpt] }
+if {$run eq ""} { set run [file join build $cell wf] }
 if {$desc eq ""} { set desc [file join cells $cell cell.tcl] }
+simlib::latch_bench [simlib::cell_desc $desc] $desc writefight
+set TOP ${lib}__$cell
 if {$corners eq ""} { set corners [simlib::corners] }
 foreach cn $corners { simlib::corner $cn }
 foreach k {pwscan holders} {
@@ -411,7 +416,7 @@ proc start_next {} {
     set queue [lrange $queue 1 end]
     set part [file join $run part_$cn.tcl]
     file delete $part
-    set cmd [list [info nameofexecutable] $::SELF -mode corner -corner $cn -part $part -netlist $netlist \
+    set cmd [list [info nameofexecutable] $::SELF -mode corner -corner $cn -part $part -netlist $netlist -cell $::cell \
         -run $run -steps $steps -slew $slew -blslew $blslew -settle $settle -settlepf $settlepf -grid $grid \
         -hmaxf $hmaxf -wmaxw $wmaxw -lib $lib -desc $desc -pwscan $pwscan -holders $holders -margin $margin \
         -pwmargin $pwmargin -loads $loads -table $table]
@@ -534,7 +539,7 @@ foreach cn $corners {
     lappend L [format "  %s: promise %s ns at WL slews %s ns, loads %s to %s on Q and Q_N; at the bench slew %s ns: %.4f ns" \
         $cn [join $pvs /] [join $pxs /] [fF $cmin] [fF $cmax] $slew [dict get $r pw]]
     # Liberty: its min_pulse_width may not exceed the promise at any slew of either table
-    set lt [simlib::liberty_mpw_table $libf]
+    set lt [simlib::liberty_mpw_table $libf $TOP WL]
     if {$lt eq ""} {
         lappend L "    Liberty $libf: no WL min_pulse_width"
         chk liberty_mpw_$cn 0 "no WL min_pulse_width in $libf (the Liberty must state the pulse)"
@@ -554,7 +559,7 @@ foreach cn $corners {
     set mc {}
     set bad {}
     foreach pin {Q Q_N} {
-        set v [simlib::liberty_max_cap $libf $pin]
+        set v [simlib::liberty_max_cap $libf $TOP $pin]
         if {$v eq ""} { lappend bad "$pin has none"; lappend mc "$pin none"; continue }
         lappend mc "$pin [fF $v]"
         if {$v > $cmax + 1e-12} { lappend bad [format "%s %s > %s" $pin [fF $v] [fF $cmax]] }

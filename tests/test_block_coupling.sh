@@ -1,15 +1,17 @@
 #!/usr/bin/env bash
 # test_block_coupling: `make block-coupling` (OpenRCX with coupling kept, flow/block/coupling.tcl) must pass on the
 # routed block: no storage net (Q, Q_N of a config latch) couples to any one other net more than the BOUND of
-# cells/cfglat_1/coupling.rpt. Each case of tests/cases/block/coupling_*.case ("spef <corner>", "inject VICTIM
+# the cells' coupling.rpt (MZ_CASE_CELL's, cfglat_1, for the cases). Each case of tests/cases/block/coupling_*.case ("spef <corner>", "inject VICTIM
 # AGGRESSOR TOTAL PARTS" lines: that pair's coupling set to TOTAL x the bound in PARTS capacitors, "expect PASS|FAIL")
 # is a copy of that corner's SPEF, checked beside the other corners' SPEFs, and must get its verdict.
 set -u
 cd "$(dirname "$0")/.."
 name=test_block_coupling
 . flow/block/testlib.sh
-STORAGE='sky130_mz_ef__cfglat_*:Q,Q_N'
-BOUND_RPT=cells/cfglat_1/coupling.rpt
+. tests/cells.sh
+# the cases were drawn on MZ_CASE_CELL's storage nodes and bound
+STORAGE="${MZ_LIB}__$MZ_CASE_CELL:Q,Q_N"
+BOUND_RPT=cells/$MZ_CASE_CELL/coupling.rpt
 make --no-print-directory block > $BLK_T/$name.block.log 2>&1   # the gates of `block` are test_block_flow's
 [ -s $BLK/orfs.ok ] || fail "no routed block (make block did not get that far; see $BLK_T/$name.block.log)"
 blk_make block-coupling $BLK/coupling.rpt

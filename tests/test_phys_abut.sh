@@ -5,5 +5,7 @@
 # KLayout hvtp.1/hvtp.2 (Magic has no hvtp rule across cells and passes).
 # Cases: tests/cases/phys/abut_*.case; details: build/phys/cases/test_phys_abut.log
 cd "$(dirname "$0")/.." || exit 1
+. tests/cells.sh
+gate_cells test_phys_abut all all
 . phys/testlib.sh
 phys_run test_phys_abut tests/cases/phys/abut_*.case

@@ -6,5 +6,7 @@
 # 0.19 passes.
 # Cases: tests/cases/phys/edge_*.case; details: build/phys/cases/test_phys_edgerule.log
 cd "$(dirname "$0")/.." || exit 1
+. tests/cells.sh
+gate_cells test_phys_edgerule all all
 . phys/testlib.sh
 phys_run test_phys_edgerule tests/cases/phys/edge_*.case

@@ -6,5 +6,7 @@
 # area on a net without diffusion fails.
 # Cases: tests/cases/phys/lef_*.case; details: build/phys/cases/test_phys_lefcheck.log
 cd "$(dirname "$0")/.." || exit 1
+. tests/cells.sh
+gate_cells test_phys_lefcheck all all
 . phys/testlib.sh
 phys_run test_phys_lefcheck tests/cases/phys/lef_*.case

@@ -6,5 +6,7 @@
 # hvtp past the top edge and a boundary 5 nm off fail.
 # Cases: tests/cases/phys/row_*.case; details: build/phys/cases/test_phys_row.log
 cd "$(dirname "$0")/.." || exit 1
+. tests/cells.sh
+gate_cells test_phys_row all all
 . phys/testlib.sh
 phys_run test_phys_row tests/cases/phys/row_*.case

@@ -1,8 +1,10 @@
 #!/bin/bash
 # tests/test_sim_vecsim.sh: the vector-simulation gate (sim/vecsim.tcl) on the extracted netlist, damaged copies
 # of it and samples placed on Q's edge. Run from the repo root. Cases:
-#   real      the extracted netlist, every corner of spec/corners.tcl, 5 fF and the covering Liberty's
-#             max_capacitance on Q and Q_N, m = the covering Liberty's min_pulse_width   -> PASS
+#   real      every cell the gate applies to (tests/cells.sh: every class but physical; it handles combinational and
+#             latch): the extracted netlist, every corner of spec/corners.tcl, 5 fF and the covering Liberty's
+#             max_capacitance on every output, m = a latch's enable min_pulse_width there                -> PASS
+# The damaged and limit cases, on MZ_CASE_CELL (cfglat_1, the cell they were drawn on):
 #   swap      BL and WL swapped in the subckt pin list                -> FAIL   (tt, ss, fs at 5 fF)
 #   noN2      Q_N's storage pull-down (nfet Q_N-VGND, gate Q) removed -> FAIL (X at hold1_agr: the aggressor
 #             lifts Q_N, which nothing pulls back down)
@@ -19,9 +21,11 @@
 # Two ngspice at once; about 40 s here.
 name=sim_vecsim
 BUILD=${BUILD:-build}
-NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
-VEC=tests/cases/sim/cfglat_1.vec
-T=$BUILD/vec/test
+. tests/cells.sh
+CC=$MZ_CASE_CELL
+NET=$BUILD/$CC/${MZ_LIB}__$CC.pex.spice
+VEC=$(tclsh cells/desc.tcl $CC vectors)
+T=$BUILD/$CC/vec/test
 LOG=$T/test.log
 TT=tt_025C_1v80
 . sim/testlib.sh
@@ -30,20 +34,28 @@ TT=tt_025C_1v80
 # returns its exit code
 vs() {
     if [ "${4:-}" = all ]; then
-        tclsh sim/vecsim.tcl -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -jobs 2 >> $LOG 2>&1
+        tclsh sim/vecsim.tcl -cell ${VS_CELL:-$CC} -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -jobs 2 >> $LOG 2>&1
     else
-        tclsh sim/vecsim.tcl -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -jobs 2 -maxcap 0 \
+        tclsh sim/vecsim.tcl -cell $CC -netlist "$2" -vec "$3" -out $T/$1.rpt -run $T/run_$1 -jobs 2 -maxcap 0 \
             -corners "${4:-$TT ss_100C_1v60 fs_025C_1v80}" >> $LOG 2>&1
     fi
 }
 sample() { awk -v s=$1 '$1==s {print $NF}' $T/$2.rpt | head -1; }
 
 t_start=$(date +%s)
-vs real "$NET" $VEC all; rc=$?
-[ $rc -eq 0 ] || fail "real: exit $rc, want 0 (see $T/real.rpt)"
-n=$(grep -c "^[a-z].* m = " $T/real.rpt)
-[ "$n" -ge 12 ] || fail "real: $n corner/load runs in the report, want 6 corners x 2 loads"
-grep -E '^checked' $T/real.rpt
+gate_cells $name "combinational latch three_state" "combinational latch"
+ncorner=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(words $(ALL_CORNERS))') p)
+for c in $GATE_CELLS; do
+    net=$BUILD/$c/${MZ_LIB}__$c.pex.spice
+    [ -f "$net" ] || make --no-print-directory -s layout CELL=$c >> $LOG 2>&1 || fail "make layout CELL=$c failed"
+    VS_CELL=$c timed $c vs real_$c "$net" $(tclsh cells/desc.tcl $c vectors) all; rc=$?
+    [ $rc -eq 0 ] || fail "real $c: exit $rc, want 0 (see $T/real_$c.rpt)"
+    n=$(grep -c "^[a-z].* m = " $T/real_$c.rpt)
+    [ "$n" -ge $((2 * ncorner)) ] || fail "real $c: $n corner/load runs in the report, want $ncorner corners x 2 loads"
+    echo "$c: $(grep -E '^checked' $T/real_$c.rpt)"
+done
+[ -f $T/real_$CC.rpt ] || fail "the case cell $CC was not run"
+cp $T/real_$CC.rpt $T/real.rpt; rm -rf $T/run_real; cp -r $T/run_real_$CC $T/run_real
 
 tclsh sim/damage.tcl -in "$NET" -out $T/swap.spice -swap BL,WL >> $LOG || fail "damage.tcl"
 vs swap $T/swap.spice $VEC; rc=$?
@@ -68,8 +80,8 @@ for c in mid before after; do
         before) t=$(awk -v t=$t80 'BEGIN{printf "%.5f", t - 0.010}') ;;
         after)  t=$(awk -v t=$t80 'BEGIN{printf "%.5f", t + 0.010}') ;;
     esac
-    awk -v t=$t '{print} $1=="3.0" && $2=="WL" && $3=="1" {printf "%s S probe\n", t}' $VEC > $T/$c.vec
-    grep -q " S probe" $T/$c.vec || fail "$c: could not insert the probe"
+    awk -v t=$t '{print} $1=="3.0" && $2=="WL" && $3=="1" {printf "%s SAMPLE probe\n", t}' $VEC > $T/$c.vec
+    grep -q " SAMPLE probe" $T/$c.vec || fail "$c: could not insert the probe"
     vs $c "$NET" $T/$c.vec $TT; rc=$?
     got=$(awk '$1=="probe" {print $(NF-1), $NF}' $T/$c.rpt)
     if [ $c = after ]; then
@@ -79,13 +91,13 @@ for c in mid before after; do
     fi
 done
 # the corner table is the one given: an extra row is simulated, a bad table refused by both gates
-tclsh sim/vecsim.tcl -netlist "$NET" -vec $VEC -out $T/hot.rpt -run $T/run_hot -table tests/cases/sim/corners_hot.tcl \
+tclsh sim/vecsim.tcl -cell $CC -netlist "$NET" -vec $VEC -out $T/hot.rpt -run $T/run_hot -table tests/cases/sim/corners_hot.tcl \
     -corners tt_100C_1v80 -jobs 2 >> $LOG 2>&1; rc=$?
 [ $rc -eq 0 ] && grep -q "^tt_100C_1v80, .* m = .*tt_025C_1v80.lib" $T/hot.rpt \
     || fail "hot (table with tt_100C_1v80): exit $rc, want 0 and the corner at the tt Liberty's m in $T/hot.rpt"
 echo "inside: hot: $(grep -c '^tt_100C_1v80, ' $T/hot.rpt) runs of tt_100C_1v80 from tests/cases/sim/corners_hot.tcl pass"
-tclsh sim/vecsim.tcl -netlist "$NET" -vec $VEC -out $T/bad.rpt -run $T/run_bad -table tests/cases/char/corners_bad.tcl > $T/bad_vec.log 2>&1; rv=$?
-tclsh sim/writefight.tcl -netlist "$NET" -out $T/bad_wf.rpt -run $T/run_badwf -table tests/cases/char/corners_bad.tcl > $T/bad_wf.log 2>&1; rw=$?
+tclsh sim/vecsim.tcl -cell $CC -netlist "$NET" -vec $VEC -out $T/bad.rpt -run $T/run_bad -table tests/cases/char/corners_bad.tcl > $T/bad_vec.log 2>&1; rv=$?
+tclsh sim/writefight.tcl -cell $CC -netlist "$NET" -out $T/bad_wf.rpt -run $T/run_badwf -table tests/cases/char/corners_bad.tcl > $T/bad_wf.log 2>&1; rw=$?
 [ $rv -eq 2 ] && [ $rw -eq 2 ] || fail "badtable: vecsim exit $rv, writefight exit $rw; want 2, 2"
 echo "caught badtable: $(head -1 $T/bad_vec.log)"
 
@@ -94,7 +106,7 @@ FS=fs_025C_1v80
 m=$(awk -v c=$FS '$1==c"," && / m = / {for (i=1;i<=NF;i++) if ($i=="m") {print $(i+2); exit}}' $T/real.rpt)
 [ -n "$m" ] || fail "real: no m at $FS"
 ms=$(awk -v m=$m 'BEGIN{printf "%.4f", 0.75*m}')
-tclsh sim/vecsim.tcl -netlist "$NET" -vec $VEC -out $T/short.rpt -run $T/run_short -jobs 2 -corners $FS -mpw $ms >> $LOG 2>&1; rc=$?
+tclsh sim/vecsim.tcl -cell $CC -netlist "$NET" -vec $VEC -out $T/short.rpt -run $T/run_short -jobs 2 -corners $FS -mpw $ms >> $LOG 2>&1; rc=$?
 # failing samples per run (a run starts at its "<corner>, <load> ..." line)
 read fuse fmax < <(awk '/ m = / {r = ($0 ~ /max_capacitance/) ? "max" : "use"} /^  [a-z0-9_]+ .* FAIL/ {n[r]++} END {print n["use"]+0, n["max"]+0}' $T/short.rpt)
 [ $rc -eq 1 ] && [ "$fuse" = 0 ] && [ "$fmax" -gt 0 ] \

@@ -1,6 +1,7 @@
 #!/bin/bash
 # tests/test_sim_writefight.sh: the write-fight gate (sim/writefight.tcl) on damaged and limit copies of the
-# extracted netlist, of the cell's description (cells/cfglat_1/cell.tcl) and of the committed Liberty. Every case is
+# extracted netlist, of the cell's description and of the committed Liberty, on MZ_CASE_CELL (tests/cells.sh: cfglat_1,
+# the cell the cases were drawn on; the gate on every latch is tests/test_sim_writefight_cell.sh). Every case is
 # judged at the WL pulse and loads the description promises, at ss_100C_1v60 and fs_025C_1v80 (the holder-margin
 # corners; fs decides the tt Liberty's min_pulse_width). Run from the repo root. Per corner C (ss, fs):
 #   real       the extracted netlist, both corners in one run (full gate)                   -> PASS; LIMIT and PULSE lines
@@ -23,10 +24,13 @@
 # does not look at.
 name=sim_writefight
 BUILD=${BUILD:-build}
-NET=$BUILD/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice
-DESC=cells/cfglat_1/cell.tcl
-LIB=sky130_mz_ef
-T=$BUILD/wf/test
+. tests/cells.sh
+CC=$MZ_CASE_CELL
+LIB=$MZ_LIB
+TOP=${LIB}__$CC
+NET=$BUILD/$CC/$TOP.pex.spice
+DESC=cells/$CC/cell.tcl
+T=$BUILD/$CC/wf/test
 LOG=$T/test.log
 SS=ss_100C_1v60
 FS=fs_025C_1v80
@@ -37,7 +41,7 @@ t_start=$(date +%s)
 # gate <case> <corner(s)> <netlist> [options]: runs the gate, leaves $T/<case>.rpt and $T/<case>.rc (its exit code)
 gate() {
     local c=$1 cn=$2 n=$3; shift 3
-    tclsh sim/writefight.tcl -netlist "$n" -out $T/$c.rpt -run $T/run_$c -corners "$cn" -desc $DESC -jobs 1 "$@" > $T/$c.log 2>&1
+    tclsh sim/writefight.tcl -cell $CC -netlist "$n" -out $T/$c.rpt -run $T/run_$c -corners "$cn" -desc $DESC -jobs 1 "$@" > $T/$c.log 2>&1
     echo $? > $T/$c.rc
 }
 rc() { cat $T/$1.rc 2>/dev/null || echo none; }
@@ -48,7 +52,7 @@ num() { awk "BEGIN{printf \"%.4f\", $1}"; }
 
 # ---- real (both corners, one process each) and the 0.6 um damaged copy
 tclsh sim/damage.tcl -in "$NET" -out $T/h060.spice -width P1=0.6,P2=0.6 >> $LOG || fail "damage.tcl"
-tclsh sim/writefight.tcl -netlist "$NET" -out $T/real.rpt -run $T/run_real -corners "$SS $FS" -desc $DESC -jobs 2 > $T/real.log 2>&1
+tclsh sim/writefight.tcl -cell $CC -netlist "$NET" -out $T/real.rpt -run $T/run_real -corners "$SS $FS" -desc $DESC -jobs 2 > $T/real.log 2>&1
 echo $? > $T/real.rc
 [ "$(rc real)" = 0 ] || fail "real: gate exit $(rc real), want 0 (see $T/real.rpt, $T/real.log)"
 for C in $SS $FS; do
@@ -95,15 +99,15 @@ done
 # ---- the covering Liberty against the promise: copies of views/ with one figure of the ss Liberty changed
 mkdir -p $T
 cat > $T/mklib.tcl <<'TCL'
-# mklib.tcl IN OUT DESC CORNER WHAT ARG: WHAT = mpw (min_pulse_width table = the promise; ARG: slew raised 1 ps or -)
-# or cap (max_capacitance of Q and Q_N = the promise's largest load; ARG: pin raised 0.1 fF or -)
+# mklib.tcl IN OUT DESC CORNER WHAT ARG TOP: WHAT = mpw (WL min_pulse_width table of cell TOP = the promise; ARG:
+# slew raised 1 ps or -) or cap (max_capacitance of Q and Q_N = the promise's largest load; ARG: pin raised 0.1 fF or -)
 source sim/simlib.tcl
-lassign $argv in out desc corner what arg
+lassign $argv in out desc corner what arg top
 set d [simlib::cell_desc $desc]
 set f [open $in]; set t [read $f]; close $f
 if {$what eq "mpw"} {
     lassign [simlib::promised_pulse $d $corner $desc] pxs pvs
-    lassign [simlib::liberty_mpw_table $in] lxs
+    lassign [simlib::liberty_mpw_table $in $top WL] lxs
     set vals {}
     foreach x $lxs {
         set v [simlib::interp $pxs $pvs $x]
@@ -111,13 +115,16 @@ if {$what eq "mpw"} {
         lappend vals [format %.10f $v]
     }
     set re {(rise_constraint\s*\([^)]*\)\s*\{\s*index_1\([^)]*\);\s*values\(")[^"]*("\);\s*\}\s*timing_type\s*:\s*"min_pulse_width")}
-    if {[regsub $re $t "\\1[join $vals {, }]\\2" t] != 1} { puts stderr "no min_pulse_width table in $in"; exit 1 }
+    set c0 [string first "cell (\"$top\")" $t]
+    set ct [string range $t $c0 end]
+    if {$c0 < 0 || [regsub $re $ct "\\1[join $vals {, }]\\2" ct] != 1} { puts stderr "no min_pulse_width table of $top in $in"; exit 1 }
+    set t [string range $t 0 [expr {$c0 - 1}]]$ct
 } else {
     set cmax [lindex [simlib::promised_load $d $corner $desc] 1]
     foreach pin {Q Q_N} {
         set v [expr {$pin eq $arg ? $cmax + 0.0001 : $cmax}]
         # the first max_capacitance after the pin's head, before the next pin
-        set i [string first "pin (\"$pin\")" $t]
+        set i [string first "pin (\"$pin\")" $t [string first "cell (\"$top\")" $t]]
         set e [string first "pin (" $t [expr {$i + 1}]]
         if {$e < 0} { set e [string length $t] }
         if {$i < 0 || ![regexp -indices -start $i {max_capacitance : ([0-9.]+)} $t - m] || [lindex $m 0] > $e} {
@@ -130,7 +137,7 @@ set f [open $out w]; puts -nonewline $f $t; close $f
 TCL
 mklib() {  # mklib <case> <mpw|cap> <arg>: writes $T/<case>/<lib>__<ss>.lib
     mkdir -p $T/$1
-    tclsh $T/mklib.tcl views/${LIB}__$SS.lib $T/$1/${LIB}__$SS.lib $DESC $SS $2 $3 >> $LOG 2>&1
+    tclsh $T/mklib.tcl views/${LIB}__$SS.lib $T/$1/${LIB}__$SS.lib $DESC $SS $2 $3 $TOP >> $LOG 2>&1
 }
 echo 'source sim/simlib.tcl; puts [lindex [simlib::promised_pulse [simlib::cell_desc [lindex $argv 0]] [lindex $argv 1] x] 0]' > $T/slews.tcl
 slews=$(tclsh $T/slews.tcl $DESC $SS)

@@ -6,7 +6,8 @@
 #       matches MASTER_GLOB. Coupling between two nets = the sum of every coupling capacitor between a node of one
 #       and a node of the other (a SPEF may list a capacitor in both nets' *CAP sections: each section is summed on
 #       its own and the two sums must agree). Fails if a storage net has more coupling than the bound to any one
-#       other net, in any of the SPEF files. -bound_rpt reads the line "BOUND <x> fF" of sim/coupling.tcl's report.
+#       other net, in any of the SPEF files. -bound_rpt reads the line "BOUND <x> fF" of sim/coupling.tcl's report
+#       (of several reports, space-separated: the smallest).
 #       Prints one "net ..." line per storage net and SPEF (its worst aggressor) and a last line "PASS coupling: ..."
 #       or "FAIL coupling: ..."; exit 0 PASS, 1 FAIL, 2 bad use or unreadable SPEF.
 #   tclsh flow/block/coupling.tcl inject -in SPEF -out SPEF -storage ... (-bound FF | -bound_rpt RPT)
@@ -191,10 +192,14 @@ proc bound_of { o } {
     if { ![string is double -strict $b] || $b <= 0 } { die "-bound must be a positive number of fF" }
     return [list $b "given"]
   }
-  set p [dict get $o bound_rpt]
-  if { $p eq "" } { die "give -bound FF or -bound_rpt RPT" }
-  if { ![regexp -line {^BOUND\s+([0-9.]+)\s+fF} [rd $p] -> b] || $b <= 0 } { die "$p: no line 'BOUND <x> fF'" }
-  return [list $b "BOUND of [file tail [file dirname $p]]/[file tail $p]"]
+  # one report per storage cell: the smallest bound holds for every storage net
+  set best ""
+  foreach p [dict get $o bound_rpt] {
+    if { ![regexp -line {^BOUND\s+([0-9.]+)\s+fF} [rd $p] -> b] || $b <= 0 } { die "$p: no line 'BOUND <x> fF'" }
+    if { $best eq "" || $b < [lindex $best 0] } { set best [list $b "BOUND of [file tail [file dirname $p]]/[file tail $p]"] }
+  }
+  if { $best eq "" } { die "give -bound FF or -bound_rpt RPT" }
+  return $best
 }
 
 proc opts { argv defaults } {

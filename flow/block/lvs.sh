@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# lvs.sh RESULTS_DIR TOP CELL_SPICE WORKDIR REPORT: LVS of the routed block (no `make lvs` of the flow).
+# lvs.sh RESULTS_DIR TOP "CELL_SPICE..." WORKDIR REPORT: LVS of the routed block (no `make lvs` of the flow).
 # layout   : Magic extracts RESULTS_DIR/6_final.gds (flow/block/lvs_extract.tcl)
 # schematic: write_verilog -include_pwr_gnd of 6_final.odb without tap/fill (flow/block/lvs_verilog.tcl)
-#            + CELL_SPICE, the cell's hand schematic (transistors, independent of the layout)
+#            + CELL_SPICE, the hand schematics of our cells in the block (transistors, independent of the layout)
 # netgen with the kit's sky130A_setup.tcl (which ignores hs fill/tap classes); gate: unique match.
 set -u
 res=$1; top=$2; spice=$3; work=$4; rpt=$5
@@ -19,17 +19,23 @@ gdsabs=$(cd "$(dirname "$gds")" && pwd)/$(basename "$gds")
 ( cd "$work" && rm -f *.ext && MZ_GDS=$gdsabs MZ_TOP=$top MZ_OUT=$work/$top.lay.spice \
   magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "$OLDPWD/flow/block/lvs_extract.tcl" \
   > "$work/extract.log" 2>&1 < /dev/null )
-spiceabs=$(cd "$(dirname "$spice")" && pwd)/$(basename "$spice")
+# the schematics of our cells (one or more files, space-separated), read into one netlist with the block's Verilog
+rd=""; first=1
+for sp in $spice; do
+  spabs=$(cd "$(dirname "$sp")" && pwd)/$(basename "$sp")
+  if [ $first = 1 ]; then rd="set sch [readnet spice $spabs]"; first=0; else rd="$rd
+readnet spice $spabs \$sch"; fi
+done
 cat > "$work/lvs.tcl" <<NG
 set lay [readnet spice $work/$top.lay.spice]
-set sch [readnet spice $spiceabs]
+$rd
 readnet verilog $work/$top.sch.v \$sch
 lvs "\$lay $top" "\$sch $top" $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl $work/lvs.out
 NG
 if [ -s "$work/$top.lay.spice" ] && [ -s "$work/$top.sch.v" ]; then
   ( cd "$work" && netgen -batch source "$work/lvs.tcl" > "$work/netgen.log" 2>&1 < /dev/null )
 fi
-{ echo "# lvs.rpt: $top, $(basename "$gds") (Magic extraction) vs $(basename "$res")/6_final.odb write_verilog + $(basename "$spice") (flow/block/lvs.sh)"
+{ echo "# lvs.rpt: $top, $(basename "$gds") (Magic extraction) vs $(basename "$res")/6_final.odb write_verilog + $(for sp in $spice; do basename "$sp"; done | paste -sd' ' -) (flow/block/lvs.sh)"
   lay=$work/$top.lay.spice
   echo "layout: $(awk '/^\.subckt/{c=($2!="'$top'")} c&&/^X/{n++} END{print n+0}' "$lay" 2>/dev/null) transistors in cell subcircuits," \
        "$(awk '/^\.subckt/{t=($2=="'$top'")} t&&/^X/{n++} END{print n+0}' "$lay" 2>/dev/null) instances in $top;" \

@@ -1,0 +1,51 @@
+# tests/cells.sh: sourced by the tests that run a gate per cell (from the repo root).
+#
+# The cells are the Makefile's: every cells/<cell>/cell.tcl. The rule for a gate and a cell's class:
+#   - the gate APPLIES to some classes by nature (a write-fight or a storage-node coupling study to latches only; a
+#     Liberty, its checks and the vector simulation to every class but physical; layout gates to every class);
+#     a cell of another class is skipped with a line "n/a <cell>: class <class> (...)", never a failure;
+#   - the gate HANDLES the classes its scripts implement today; a cell it applies to but does not handle FAILS
+#     ("class <class> is not handled by this gate yet"): a new class must come with its gate, or the test says so.
+# The damaged and limit cases of tests/cases/ were drawn on one cell, MZ_CASE_CELL; they run on it alone.
+#
+#   gate_cells NAME "APPLIES" "HANDLES"   sets GATE_CELLS (the cells to run), prints n/a lines, and prints
+#                                          "FAIL NAME: ..." and exits 1 for a cell it applies to but does not handle
+#                                          (APPLIES/HANDLES: class names, or "all")
+#   cell_class CELL                        its class (cells/desc.tcl)
+#   timed CELL CMD...                      runs CMD (its output appended to $TIMED_LOG when set), then prints
+#                                          "time CELL: N s" (the per-cell figure); returns CMD's exit code
+MZ_CASE_CELL=${MZ_CASE_CELL:-cfglat_1}
+MZ_LIB=${MZ_LIB:-sky130_mz_ef}
+MZ_CELLS=$(ls cells/*/cell.tcl 2>/dev/null | sed 's|^cells/\([^/]*\)/cell.tcl$|\1|' | sort | tr '\n' ' ')
+MZ_ALL_CLASSES="combinational latch three_state physical"
+
+cell_class() { tclsh cells/desc.tcl "$1" class; }
+
+gate_cells() {
+  local name=$1 applies=$2 handles=$3 c k
+  [ "$applies" = all ] && applies=$MZ_ALL_CLASSES
+  [ "$handles" = all ] && handles=$MZ_ALL_CLASSES
+  GATE_CELLS=""
+  [ -n "$MZ_CELLS" ] || { echo "FAIL $name: no cells (cells/*/cell.tcl)"; exit 1; }
+  for c in $MZ_CELLS; do
+    k=$(cell_class $c) || { echo "FAIL $name: $c: $k"; exit 1; }
+    if [[ " $applies " != *" $k "* ]]; then
+      echo "n/a $c: class $k (this gate applies to: $applies)"
+    elif [[ " $handles " != *" $k "* ]]; then
+      echo "FAIL $name: $c: class $k is not handled by this gate yet (handled: $handles)"; exit 1
+    else
+      GATE_CELLS="$GATE_CELLS $c"
+    fi
+  done
+  GATE_CELLS=${GATE_CELLS# }
+  [ -n "$GATE_CELLS" ] || echo "n/a: no cell of the classes this gate applies to ($applies)"
+}
+
+timed() {
+  local c=$1 t0 rc
+  shift
+  t0=$(date +%s)
+  if [ -n "${TIMED_LOG:-}" ]; then "$@" >> "$TIMED_LOG" 2>&1; else "$@"; fi; rc=$?
+  echo "time $c: $(( $(date +%s) - t0 )) s"
+  return $rc
+}
