@@ -49,3 +49,22 @@ timed() {
   echo "time $c: $(( $(date +%s) - t0 )) s"
   return $rc
 }
+
+# case_lib LIB CELL OUT: OUT = LIB with only the cell CELL (<lib>__<cell>): the library's text before its first cell,
+# then CELL's group as written, then the closing brace (the slicing of indep/liberty.tcl's lib::read), so that the
+# perturbation cases and text readers (which take a Liberty's first cell) see the case cell whatever else the library
+# holds
+case_lib() {
+  mkdir -p "$(dirname "$3")"
+  tclsh <(cat <<'TCL'
+source indep/liberty.tcl
+lassign $argv in cell out
+set f [open $in]; set t [read $f]; close $f
+if {![regexp -indices {\n\s*cell\s*\(} $t m]} { puts stderr "case_lib: no cell in $in"; exit 1 }
+set head [string range $t 0 [lindex $m 0]]
+if {![regexp -indices "\\n\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $t m]} { puts stderr "case_lib: no cell $cell in $in"; exit 1 }
+set end [lib::brace_end $t [string first "\{" $t [lindex $m 1]]]
+set f [open $out w]; puts -nonewline $f "$head[string range $t [expr {[lindex $m 0] + 1}] $end]\n\}\n"; close $f
+TCL
+) "$1" "$2" "$3"
+}

@@ -1,8 +1,19 @@
 #!/usr/bin/env bash
-# netgen LVS of the extracted layout against the hand schematic: unique match, pins included;
-# and every damaged copy in tests/cases/lvs/ (contact removed, BL/WL swapped, inner node cut) fails.
+# netgen LVS of the extracted layout against the hand schematic, for every cell: unique match, pins included; and
+# every damaged copy of the cell's layout in tests/cases/lvs/<cell>/ fails (each cell needs at least one; cfglat_1's:
+# contact removed, BL/WL swapped, inner node cut). Time per cell printed.
 set -u
-make --no-print-directory lvs > /dev/null 2>&1 || { echo "FAIL cell_lvs: $(cat build/cfglat_1/lvs.rpt 2>/dev/null | head -3)"; exit 1; }
-out=$(make --no-print-directory lvs-damaged 2>&1) || { echo "FAIL cell_lvs: damaged copy not caught: $(echo "$out" | grep FAIL)"; exit 1; }
-n=$(echo "$out" | grep -c '^caught'); [ $n -ge 3 ] || { echo "FAIL cell_lvs: only $n damaged copies ran"; exit 1; }
-echo "PASS cell_lvs (match; $n damaged copies caught)"
+cd "$(dirname "$0")/.." || exit 1
+name=cell_lvs
+. tests/cells.sh
+gate_cells $name all all
+for c in $GATE_CELLS; do
+  t0=$(date +%s)
+  make --no-print-directory lvs CELL=$c > /dev/null 2>&1 || { echo "FAIL $name: $c: $(head -3 build/$c/lvs.rpt 2>/dev/null)"; exit 1; }
+  out=$(make --no-print-directory lvs-damaged CELL=$c 2>&1) || { echo "FAIL $name: $c: damaged copy not caught: $(echo "$out" | grep -E 'FAIL|no damaged' | head -n 2)"; exit 1; }
+  n=$(echo "$out" | grep -c '^caught'); k=$(ls tests/cases/lvs/$c/*.tcl 2>/dev/null | wc -l)
+  [ $n -ge 1 ] && [ $n -eq $k ] || { echo "FAIL $name: $c: $n of $k damaged copies ran"; exit 1; }
+  echo "$out" | sed "s/^caught /caught $c /"
+  echo "time $c: $(( $(date +%s) - t0 )) s (match; $n damaged copies caught)"
+done
+echo "PASS cell_lvs ($GATE_CELLS: match; damaged copies caught)"

@@ -14,7 +14,8 @@ set -u
 cd "$(dirname "$0")/.."
 name=test_char_dontuse
 LIB=${LIB:-sky130_mz_ef}
-CELL=${CELL:-cfglat_1}
+. tests/cells.sh
+CELL=${CELL:-$MZ_CASE_CELL}
 W=${BUILD:-build}/char/tests/dontuse; rm -rf "$W"; mkdir -p "$W"
 fail() { echo "FAIL $name: $1"; exit 1; }
 HS=$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
@@ -49,7 +50,8 @@ echo "caught no-dont_use copy of $ref: $(grep -m1 "cells to .${LIB}__" $W/nodont
 ymap withhs "$ref" "$HS"
 grep -qE "mapped 2 .* cells to .sky130_fd_sc_hs__dlxtp_1" "$W/withhs.log" || fail "with the hs Liberty the latches did not land on dlxtp_1 (see $W/withhs.log)"
 # OpenROAD: the Liberty with the smallest max_capacitance on Q
-small=$(for f in $libs; do awk -v f="$f" '/pin \("Q"\)/ { p=1 } p && /max_capacitance/ { gsub(/;/, "", $3); print $3, f; exit }' "$f"; done | sort -g | head -1)
+small=$(for f in $libs; do o=$W/one_$(basename $(dirname "$f"))_$(basename "$f"); case_lib "$f" ${LIB}__$CELL "$o"
+  awk -v f="$o" '/pin \("Q"\)/ { p=1 } p && /max_capacitance/ { gsub(/;/, "", $3); print $3, f; exit }' "$o"; done | sort -g | head -1)
 set -- $small; cm=$1; slib=$2
 [ -n "$slib" ] || fail "no max_capacitance on Q in $libs"
 LEF=${BUILD:-build}/$CELL/${LIB}__$CELL.lef

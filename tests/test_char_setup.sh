@@ -11,10 +11,12 @@
 set -u
 cd "$(dirname "$0")/.."
 name=test_char_setup
-CELL=${CELL:-cfglat_1}; LIB=${LIB:-sky130_mz_ef}; TOP=${LIB}__$CELL
+. tests/cells.sh
+# the bench drives the pins of MZ_CASE_CELL (cfglat_1): data BL, enable WL, outputs Q and Q_N
+CELL=${CELL:-$MZ_CASE_CELL}; LIB=${LIB:-sky130_mz_ef}; TOP=${LIB}__$CELL
 B=${BUILD:-build}; W=$B/char/tests/setup; rm -rf "$W"; mkdir -p "$W"
 fail() { echo "FAIL $name: $1"; exit 1; }
-make --no-print-directory -s layout models > "$W/make.log" 2>&1 || fail "make layout models: $(tail -n 2 $W/make.log)"
+make --no-print-directory -s layout models CELL=$CELL > "$W/make.log" 2>&1 || fail "make layout models: $(tail -n 2 $W/make.log)"
 NET=$(realpath "$B/$CELL/$TOP.pex.spice")
 printf 'set ng_nomodcheck\nset num_threads=1\n' > "$W/.spiceinit"
 # deck nodes in the order of the subckt's ports
@@ -53,8 +55,9 @@ while read -r corner old; do
   read -r sec temp vdd cover < <(awk -v c="$corner" '$1 == c { for (i = 2; i < NF; i++) { k = $i; v = $(i+1); gsub(/[{}]/, "", k);
     gsub(/[{}]/, "", v); r[k] = v } print r["section"], r["temp"], r["vdd"], r["liberty"]; exit }' spec/corners.tcl)
   [ -n "${cover:-}" ] || fail "corner $corner is not in spec/corners.tcl"
-  lib=views/${LIB}__$cover.lib
-  [ -f "$lib" ] || fail "$lib missing"
+  [ -f views/${LIB}__$cover.lib ] || fail "views/${LIB}__$cover.lib missing"
+  # the cell alone (the awk readers below take the first timing group and pin Q they see)
+  lib=$W/${LIB}__$cover.lib; [ -f "$lib" ] || case_lib views/${LIB}__$cover.lib $TOP $lib
   sf=$(libval "$lib" setup_falling fall_constraint); sr=$(libval "$lib" setup_falling rise_constraint); cm=$(maxcap "$lib")
   [ -n "$sf" ] && [ -n "$sr" ] && [ -n "$cm" ] || fail "$lib: no setup_falling tables or max_capacitance of Q"
   loads=$cm; [ "$old" = - ] || loads="0.005 $cm"

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Gate: OpenSTA reads each Liberty of the library without error or warning, finds the cell, and
+# Gate: OpenSTA reads each Liberty of the library without error or warning, finds every cell with a Liberty (every
+# described cell but the physical ones: one Liberty per corner holds them all), and
 # every table has the shape of its indices (OpenSTA does not check that: char/tablecheck.tcl).
 # Libraries: views/*.lib (committed) and build/lib/*.lib (when built).
 # Cases that must FAIL: a truncated copy (syntax error), an unknown timing_type (STA warning),
@@ -9,6 +10,9 @@ cd "$(dirname "$0")/.."
 name=test_char_sta_reads
 W=build/char/tests/sta; rm -rf "$W"; mkdir -p "$W"
 fail() { echo "FAIL $name: $1"; exit 1; }
+. tests/cells.sh
+gate_cells $name "combinational latch three_state" all
+ncells=$(echo $GATE_CELLS | wc -w)
 # readlib FILE: 0 when sta reads it cleanly and the shapes are right
 readlib() {
   local f=$1 lib
@@ -18,7 +22,7 @@ readlib() {
   echo "$out" > "$W/last.log"
   [ $rc -eq 0 ] || return 1
   echo "$out" | grep -qiE '^(error|warning)' && return 1
-  echo "$out" | grep -q '^CELLS 1$' || return 1
+  echo "$out" | grep -q "^CELLS $ncells\$" || { echo "want $ncells cells ($GATE_CELLS): $(echo "$out" | grep '^CELLS')" >> "$W/last.log"; return 1; }
   tclsh char/tablecheck.tcl "$f" >> "$W/last.log" 2>&1 || return 1
   return 0
 }
@@ -37,4 +41,4 @@ for k in truncated badtype short; do
   cmp -s "$ref" "$W/$k.lib" && fail "case $k did not change the file"
   if readlib "$W/$k.lib"; then fail "damaged case $k was read cleanly"; fi
 done
-echo "PASS $name ($n libraries read; 3 damaged copies caught)"
+echo "PASS $name ($n libraries read, $ncells cell(s) each; 3 damaged copies caught)"

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Gate under test: `make funccheck` (indep/funccheck.tcl): each output's Liberty function string and
+# Gate under test: `make funccheck` (indep/funccheck.tcl), for every cell with a Liberty (time per cell; the cases on
+# MZ_CASE_CELL, the cell they were drawn on): each output's Liberty function string and
 # the latch group (enable, data_in) evaluated over every reachable stored state and input vector,
 # against the Verilog model simulated by Icarus over the same sequence; each arc's timing_sense
 # against the model's moves; each specify path's polarity (+=> -=> =>, edge paths' +: -:) against
@@ -14,25 +15,35 @@
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_function
-LIB=sky130_mz_ef; CELL=cfglat_1; C=${LIB}__$CELL
+. tests/cells.sh
+LIB=$MZ_LIB
 VV=views/$LIB.v
-MODEL=cells/$CELL/$C.functional.v
 W=build/indep/cases/function; rm -rf "$W"; mkdir -p "$W"
 fail() { echo "FAIL $name: $1"; exit 1; }
 [ -f "$VV" ] || fail "$VV missing (make verilog)"
 
-# the committed views pass: the view at each corner, the functional model at tt
+# the committed views pass for every cell with a Liberty (funccheck reads any function, latch or flip-flop): the
+# view at each corner, the functional model at tt
 CORNERS=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(LIB_CORNERS)') p)
 [ $(echo $CORNERS | wc -w) -ge 3 ] || fail "Liberty corners '$CORNERS' (want tt, ss, ff)"
-for c in $CORNERS; do
-  L=views/${LIB}__$c.lib; [ -f "$L" ] || fail "$L missing"
-  tclsh indep/funccheck.tcl -lib "$L" -cell $C -v "$VV" -rundir "$W/clean_$c" > "$W/clean_$c.log" 2>&1 \
-    || fail "committed view at $c: $(sed -n '/^FAIL/,$p' "$W/clean_$c.log" | head -n 3 | tr '\n' ' ')"
-done
 TT=views/${LIB}__tt_025C_1v80.lib
-tclsh indep/funccheck.tcl -lib "$TT" -cell $C -v "$MODEL" -checks "function sense" -rundir "$W/clean_model" \
-  > "$W/clean_model.log" 2>&1 || fail "functional model: $(sed -n '/^FAIL/,$p' "$W/clean_model.log" | head -n 3 | tr '\n' ' ')"
-grep -q '6 known (state, inputs) pairs, 12 input changes' "$W/clean_tt_025C_1v80.log" \
+gate_cells $name "combinational latch three_state" all
+for CELL in $GATE_CELLS; do
+  t0=$(date +%s); C=${LIB}__$CELL
+  for c in $CORNERS; do
+    L=views/${LIB}__$c.lib; [ -f "$L" ] || fail "$L missing"
+    tclsh indep/funccheck.tcl -lib "$L" -cell $C -v "$VV" -rundir "$W/clean_${CELL}_$c" > "$W/clean_${CELL}_$c.log" 2>&1 \
+      || fail "committed view, $CELL at $c: $(sed -n '/^FAIL/,$p' "$W/clean_${CELL}_$c.log" | head -n 3 | tr '\n' ' ')"
+  done
+  tclsh indep/funccheck.tcl -lib "$TT" -cell $C -v cells/$CELL/$C.functional.v -checks "function sense" -rundir "$W/clean_${CELL}_model" \
+    > "$W/clean_${CELL}_model.log" 2>&1 || fail "functional model of $CELL: $(sed -n '/^FAIL/,$p' "$W/clean_${CELL}_model.log" | head -n 3 | tr '\n' ' ')"
+  echo "ok $CELL: view at $(echo $CORNERS | tr ' ' ','), model at tt"
+  echo "time $CELL: $(( $(date +%s) - t0 )) s"
+done
+# the cases, on MZ_CASE_CELL (the cell they were drawn on)
+CELL=$MZ_CASE_CELL; C=${LIB}__$CELL
+MODEL=cells/$CELL/$C.functional.v
+grep -q '6 known (state, inputs) pairs, 12 input changes' "$W/clean_${CELL}_tt_025C_1v80.log" \
   || fail "the latch was not taken through its 6 reachable states and 12 input changes"
 
 # the expression reader
@@ -60,7 +71,8 @@ ne=$(grep -cvE '^\s*(#|$)' tests/cases/lib/expr.cases)
 echo "$out" | grep -q "^expr: $ne cases, 0 wrong\$" || fail "expression reader ($ne cases): $(echo "$out" | grep -m1 -E 'WRONG|ERROR|expr:')"
 
 # damaged and limit cases
-tclsh indep/funccases.tcl -cases tests/cases/lib/function.cases -lib "$TT" -model "$MODEL" -view "$VV" -cell $C \
+case_lib "$TT" $C "$W/base/$(basename "$TT")"
+tclsh indep/funccases.tcl -cases tests/cases/lib/function.cases -lib "$W/base/$(basename "$TT")" -model "$MODEL" -view "$VV" -cell $C \
   -dir "$W/cases" > "$W/cases.log" 2>&1; rc=$?
 sed 's/^ok    /ok /' "$W/cases.log" | sed -E 's/^ok (\S+) +fail  caught: /caught \1: /'
 [ $rc -eq 0 ] || fail "cases: $(grep -m1 -E 'WRONG|ERROR|error' "$W/cases.log")"

@@ -1,18 +1,28 @@
 #!/usr/bin/env bash
 # Gate under test: the one-arc independent check (indep/compare.tcl -only arc): BL -> Q at 0.1 ns
 # input slew and 5 fF, rise and fall, re-simulated by indep/sim.tcl on the extracted netlist (tt),
-# within max(5 %, 2 ps) of the committed Liberty's bilinear value. Limits on perturbed copies
+# within max(5 %, 2 ps) of the committed Liberty's bilinear value, for every cell it applies to (every class but
+# physical; the latch benches handle class latch; time per cell). Limits on perturbed copies of MZ_CASE_CELL's cell
 # (tests/cases/lib/arc.cases): Liberty at 1.055 / 0.945 x the simulation FAIL, 1.045 / 0.955 PASS,
 # a halved delay FAIL, the clean Liberty PASS.
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_arc
-V=views/sky130_mz_ef__tt_025C_1v80.lib
-M=build/indep/tt_025C_1v80/meas.txt
-[ -f "$V" ] || { echo "FAIL $name: $V missing"; exit 1; }
+. tests/cells.sh
+VV=views/sky130_mz_ef__tt_025C_1v80.lib
+[ -f "$VV" ] || { echo "FAIL $name: $VV missing"; exit 1; }
 mkdir -p build/indep
-make --no-print-directory -j2 indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
+gate_cells $name "combinational latch three_state" latch
+for c in $GATE_CELLS; do
+  M=build/indep/$c/tt_025C_1v80/meas.txt
+  TIMED_LOG=build/indep/make-sim-$c.log timed $c make --no-print-directory -j2 indep-sim CELL=$c \
+    || { tail -n 5 build/indep/make-sim-$c.log; echo "FAIL $name: make indep-sim CELL=$c failed"; exit 1; }
+  out=$(tclsh indep/compare.tcl -lib $VV -cell ${MZ_LIB}__$c -meas $M -only arc 2>&1) || { echo "$out"; echo "FAIL $name: $c: $(echo "$out" | tail -n 1)"; exit 1; }
+  echo "ok $c: $(echo "$out" | tail -n 1)"
+done
+M=build/indep/$MZ_CASE_CELL/tt_025C_1v80/meas.txt
 W=build/indep/cases/arc; rm -rf "$W"
+V=$W/base/sky130_mz_ef__tt_025C_1v80.lib; case_lib $VV ${MZ_LIB}__$MZ_CASE_CELL $V
 out=$(tclsh indep/runcases.tcl -cases tests/cases/lib/arc.cases -base "$V" -dir "$W" -meas "$M" \
       -check "tclsh indep/compare.tcl -lib %LIB% -meas $M -only arc" 2>&1); rc=$?
 echo "$out"

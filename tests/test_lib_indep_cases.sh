@@ -7,7 +7,8 @@
 # (build/indep/<corner>/meas.txt, `make -j2 indep-sim`): both outputs loaded at every arc point, at
 # the reference point (0.1 ns, 5 fF), the four corners and middle of every table and the both-loaded
 # points (20 fF, max_capacitance); setup, hold and min pulse width by the bench's functional criterion
-# at every covered corner. Five case files, each at every Liberty corner:
+# at every covered corner. On MZ_CASE_CELL (cfglat_1, the cell the cases were drawn on; its cell alone from each
+# committed Liberty). Five case files, each at every Liberty corner:
 #  - damage.cases: factor of 2, rise/fall swapped (setup with hold for the constraints), unateness
 #    swapped, min for max; each damaged copy must FAIL on the damaged entry, the clean one PASS.
 #  - limits.cases: the tolerance of each kind of two-sided entry (indep/tolerances.tcl), each on the
@@ -35,14 +36,16 @@ CORNERS=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(
 for C in $CORNERS; do [ -f views/sky130_mz_ef__$C.lib ] || { echo "FAIL $name: views/sky130_mz_ef__$C.lib missing"; exit 1; }; done
 mkdir -p build/indep
 [ -n "$CORNERS" ] || { echo "FAIL $name: no Liberty corner in spec/corners.tcl"; exit 1; }
-make --no-print-directory -j2 indep-sim > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
+. tests/cells.sh
+CC=$MZ_CASE_CELL
+make --no-print-directory -j2 indep-sim CELL=$CC > build/indep/make-sim.log 2>&1 || { tail -n 5 build/indep/make-sim.log; echo "FAIL $name: make indep-sim failed"; exit 1; }
 rc=0; why=""
 
 # --- options: each bad command line must exit 2 with a message matching the pattern
 V=views/sky130_mz_ef__tt_025C_1v80.lib
-M=build/indep/tt_025C_1v80/meas.txt
+M=build/indep/$CC/tt_025C_1v80/meas.txt
 O=build/indep/cases/opts; rm -rf "$O"; mkdir -p "$O"
-SIM="tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist build/cfglat_1/sky130_mz_ef__cfglat_1.pex.spice -models build/models/tt.spice -lib $V -dir $O -out $O/meas.txt"
+SIM="tclsh indep/sim.tcl -corner tt_025C_1v80 -cell ${MZ_LIB}__$CC -netlist build/$CC/${MZ_LIB}__$CC.pex.spice -models build/models/tt.spice -lib $V -dir $O -out $O/meas.txt"
 refused() {  # case pattern command...
   local c=$1 pat=$2; shift 2
   local out r; out=$("$@" 2>&1); r=$?
@@ -65,9 +68,12 @@ refused sim_covered_only  "runs only constraints and drive" $SIM -corner fs_025C
 refused sim_wrong_lib     "is covered by the Liberty of ss_100C_1v60" $SIM -corner ss_n40C_1v60 -models build/models/ss.spice
 refused sim_bad_table     'corner table .*no such file'  $SIM -corners $O/none.tcl
 refused sim_only          "unknown bench 'arc'"          $SIM -only arc
-refused sim_required      '-lib is required'             tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist x -models y -dir $O -out $O/meas.txt
+refused sim_required      '-lib is required'             tclsh indep/sim.tcl -corner tt_025C_1v80 -cell ${MZ_LIB}__$CC -netlist x -models y -dir $O -out $O/meas.txt
+refused sim_no_cell       '-cell is required'            tclsh indep/sim.tcl -corner tt_025C_1v80 -netlist x -models y -lib x -dir $O -out $O/meas.txt
+# the class comes from the description: one the benches do not handle yet is refused before anything runs
+refused sim_class         'is class combinational: indep/sim.tcl has benches for class latch only' $SIM -cell ${MZ_LIB}__tgmux2_1 -desc tests/cases/char/tgmux2_1/cell.tcl
 refused runcases_unknown  'unknown option -case'         tclsh indep/runcases.tcl -case tests/cases/lib/points.cases -base $V -dir $O -check true
-refused peer_unknown      'unknown option -cel'          tclsh indep/peer.tcl -lib $V -cel x -hd x -hs x -peers x -out $O/peer.md
+refused peer_unknown      'unknown option -cel'          tclsh indep/peer.tcl -lib $V -cel x -desc x -hd x -hs x -peers x -out $O/peer.md
 refused libcheck_args     'want COMMITTED.lib'           tclsh indep/libcheck.tcl $V
 # the same commands without the fault are accepted (the clean case of each case file runs compare.tcl)
 out=$(tclsh indep/compare.tcl -lib $V -meas $M -only arc 2>&1) || { rc=1; why="compare -only arc refused a good command line"; }
@@ -75,9 +81,9 @@ echo "accepted: compare.tcl -only arc: $(echo "$out" | tail -n 1)"
 
 for K in damage limits points constraint drive; do
   for C in $CORNERS; do
-    V=views/sky130_mz_ef__$C.lib
-    M=build/indep/$C/meas.txt
     W=build/indep/cases/${K}_$C; rm -rf "$W"
+    V=$W/base/sky130_mz_ef__$C.lib; case_lib views/sky130_mz_ef__$C.lib ${MZ_LIB}__$CC $V
+    M=build/indep/$CC/$C/meas.txt
     out=$(tclsh indep/runcases.tcl -cases tests/cases/lib/$K.cases -base "$V" -dir "$W" -meas "$M" \
           -check "tclsh indep/compare.tcl -lib %LIB% -meas $M" 2>&1) || { rc=1; why="$K $C: $(echo "$out" | grep -m1 -E 'WRONG|ERROR|error')"; }
     echo "== $K $C"; echo "$out"

@@ -7,9 +7,12 @@
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_libcheck
-V=views/sky130_mz_ef__tt_025C_1v80.lib
-[ -f "$V" ] || { echo "FAIL $name: $V missing"; exit 1; }
+VV=views/sky130_mz_ef__tt_025C_1v80.lib
+[ -f "$VV" ] || { echo "FAIL $name: $VV missing"; exit 1; }
 W=build/indep/cases/libcheck; rm -rf "$W"
+# the cases were drawn on MZ_CASE_CELL: its cell alone from the committed Liberty
+. tests/cells.sh
+V=$W/base/sky130_mz_ef__tt_025C_1v80.lib; case_lib $VV ${MZ_LIB}__$MZ_CASE_CELL $V
 out=$(tclsh indep/runcases.tcl -cases tests/cases/lib/libcheck.cases -base "$V" -dir "$W" \
       -check "tclsh indep/libcheck.tcl $V %LIB%" 2>&1); rc=$?
 echo "$out"

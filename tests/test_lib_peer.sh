@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Gate under test: `make peer` (indep/peer.tcl): the kit figures it reads from the hd and hs
+# Gate under test: `make peer` (indep/peer.tcl), for every cell with a Liberty (its description's peers; the committed
+# cells/<cell>/peer.md equal to the regenerated one): the kit figures it reads from the hd and hs
 # Liberty files (same reader and bilinear interpolation as our views) must agree with the shared
 # peer table (delays and setup within 0.5 ps; area, leakage, pin counts). Limits on copies of the
 # peer table: the hd dlxtp_1 D->Q rise written as our value +-0.6 ps FAIL, +-0.4 ps PASS; a table
@@ -15,7 +16,20 @@ W=build/indep/cases/peer; rm -rf "$W"; mkdir -p "$W/peers"
 fail() { echo "FAIL $name: $1"; exit 1; }
 for f in "$V" "$PT" "$HD" "$HS"; do [ -f "$f" ] || fail "$f missing"; done
 cp ../shared/peers/constraints.csv "$W/peers/" 2>/dev/null
-run() { tclsh indep/peer.tcl -lib "$V" -cell sky130_mz_ef__cfglat_1 -lef views/sky130_mz_ef__cfglat_1.lef \
+. tests/cells.sh
+# every cell with a Liberty beside its peers (the description's), the committed cells/<cell>/peer.md = regenerated
+gate_cells $name "combinational latch three_state" all
+for c in $GATE_CELLS; do
+  t0=$(date +%s)
+  tclsh indep/peer.tcl -lib "$V" -cell ${MZ_LIB}__$c -desc cells/$c/cell.tcl -lef views/${MZ_LIB}__$c.lef \
+    -hd "$HD" -hs "$HS" -peers "$PT" -out "$W/peer_$c.md" > "$W/peer_$c.log" 2>&1 || fail "$c: $(grep -m1 FAIL "$W/peer_$c.log")"
+  diff -q "$W/peer_$c.md" cells/$c/peer.md > /dev/null || fail "$c: committed cells/$c/peer.md differs from the regenerated one (make peer CELL=$c)"
+  echo "ok $c: $(tail -n 1 "$W/peer_$c.log"); peer.md committed = regenerated"
+  echo "time $c: $(( $(date +%s) - t0 )) s"
+done
+# the limit cases, on MZ_CASE_CELL (the cell they were drawn on)
+CC=$MZ_CASE_CELL
+run() { tclsh indep/peer.tcl -lib "$V" -cell ${MZ_LIB}__$CC -desc cells/$CC/cell.tcl -lef views/${MZ_LIB}__$CC.lef \
           -hd "$HD" -hs "$HS" -peers "$1" -out "$W/peer.md" > "$2" 2>&1; }
 run "$PT" "$W/clean.log" || fail "clean: $(grep -m1 FAIL "$W/clean.log")"
 ours=$(awk '/hd D->Q rise/ {for (i=1;i<=NF;i++) if ($i=="ours") print $(i+1)}' "$W/clean.log")

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Gate under test: the Verilog view (views/sky130_mz_ef.v, `make verilog`) against the committed tt
-# Liberty (indep/vcheck.tcl): every specify number equals the Liberty's bilinear value at 0.1 ns /
+# Gate under test: the Verilog view (views/sky130_mz_ef.v, `make verilog`: every cell with a Liberty; committed =
+# regenerated) against the committed tt Liberty (indep/vcheck.tcl): every specify number equals the Liberty's bilinear value at 0.1 ns /
 # 5 fF (constraints 0.1 ns) within 0.0005 ns, every Liberty arc and check is in the specify block,
 # the view compiles with Icarus (-gspecify) and the testbench tests/cases/lib/tb_cfglat.v sees the
 # Liberty's delays. Limits on damaged copies: the BL => Q rise number moved to the Liberty value
@@ -19,6 +19,13 @@ fail() { echo "FAIL $name: $1"; exit 1; }
 [ -f "$VV" ] || fail "$VV missing (make verilog)"
 check() { tclsh indep/vcheck.tcl -lib "$V" -v "$1" -tb "$TB" -rundir "$W/run" > "$W/$(basename "$1").log" 2>&1; }
 check "$VV" || fail "committed view: $(grep -m1 -A1 '^FAIL' "$W/sky130_mz_ef.v.log" | tail -n 1)"
+# the committed view holds every cell with a Liberty and equals the one regenerated from the committed tt Liberty
+. tests/cells.sh
+gate_cells $name "combinational latch three_state" all
+funcs=$(for c in $GATE_CELLS; do echo cells/$c/${MZ_LIB}__$c.functional.v; done)
+tclsh indep/mkverilog.tcl -lib "$V" -out "$W/regen.v" $funcs > "$W/regen.log" 2>&1 || fail "mkverilog: $(tail -n 1 "$W/regen.log")"
+cmp -s "$W/regen.v" "$VV" || fail "committed $VV differs from the one regenerated with $(echo $GATE_CELLS | tr ' ' ',') (make verilog)"
+echo "ok $VV = regenerated, modules: $(grep -oE '^module \w+' "$VV" | cut -d' ' -f2 | paste -sd' ' -)"
 # the Liberty value of the BL => Q rise entry, from the clean report
 lv=$(awk '/\(BL => Q\) rise/ && !/icarus/ {for (i=1;i<=NF;i++) if ($i=="liberty") print $(i+1)}' "$W/sky130_mz_ef.v.log" | head -n 1)
 [ -n "$lv" ] || fail "no BL => Q rise line in the report"
