@@ -75,7 +75,7 @@ proc desc::check {d path} {
             if {[catch {dict size $a}]} { fail $path "arc '$a' is not a dict" }
             foreach k {from to type} { if {![dict exists $a $k]} { fail $path "arc '$a' has no $k" } }
             foreach k {from to} { if {![dict exists $pins [dict get $a $k]]} { fail $path "arc '$a': $k is not a pin" } }
-            if {[dict get $a type] ni $arc_types} { fail $path "arc '$a': type '[dict get $a type]' (known: $arc_types)" }
+            if {[dict get $a type] ni $arc_types} { fail $path "arc '$a': type '[dict get $a type]' (known: [join $arc_types])" }
             foreach k [dict keys $a] {
                 if {$k ni {from to type sense when}} { fail $path "arc '$a': unknown key '$k' (known: from to type sense when)" }
             }
