@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Run every sign-off gate in CI order: central cells, the routed block, sequential cells with
-# their Liberty arcs, more cells. Each test prints PASS/FAIL; the summary line counts them;
+# their Liberty arcs, more cells. Each test prints PASS/FAIL (and the gates that run per cell their
+# "time <cell>: N s" lines, echoed under the test's line); the summary line counts them;
 # the unmet list is printed last. Exit non-zero if any test failed.
 #
 # A test passes only when all three hold: it exits 0, it prints no line starting with FAIL, and
@@ -38,7 +39,8 @@ for st in "${stages[@]}"; do
       grep -qE '^PASS' "$log" || why="${why:+$why, }printed no PASS line"
       last=$(grep -E '^(PASS|FAIL)' "$log" | tail -n 1)
       dt=$(( $(date +%s) - t1 ))
-      if [ -z "$why" ]; then pass=$((pass+1)); echo "$last  [${dt} s]"
+      # the per-cell times a gate prints (tests/cells.sh: "time <cell>: N s")
+      if [ -z "$why" ]; then pass=$((pass+1)); echo "$last  [${dt} s]"; grep -E '^time ' "$log" | sed 's/^/    /'
       else fail=$((fail+1)); failed+=("$n")
         echo "FAIL $n: $why  [${dt} s]"
         grep -E '^FAIL' "$log" | head -n 5 | sed 's/^/    /'

@@ -11,18 +11,28 @@
 
 Corners come from the project's one corner table, `spec/corners.tcl`: a row whose `liberty` is its own name is a
 Liberty corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); the other rows are corners that Liberty *covers*
-(tt covers sf_025C_1v80 and fs_025C_1v80, ss 100 C covers ss_n40C_1v60). `make lib` builds one target per Liberty
-corner (`build/lib/sky130_mz_ef__<corner>.lib`), so `make -j2 lib` runs corners in parallel, one ngspice thread
-each. Each writes a summary `build/char/<corner>.report`, a log `build/char/<corner>.log`, and decks and outputs
-under `build/char/<corner>/`. `make libcheck` (indep/libcheck.tcl) compares the regenerated files with `views/`;
+(tt covers sf_025C_1v80 and fs_025C_1v80, ss 100 C covers ss_n40C_1v60). `make lib` builds one Liberty per corner
+holding every cell (`build/lib/sky130_mz_ef__<corner>.lib`): one make target per (cell, corner) writes a fragment
+`build/char/<cell>/<corner>.lib` (a Liberty of that cell alone), with a summary `build/char/<cell>/<corner>.report`,
+a log `build/char/<cell>/<corner>.log` and decks under `build/char/<cell>/<corner>/`; `char/mergelib.tcl` then writes
+each corner's library from its fragments (one header: the statements must agree; each cell's method notes before
+its group). So `make -j$(nproc) lib` runs every (cell, corner) at once, one ngspice thread each; `make char
+CELL=<cell>` just that cell's. `make libcheck` (indep/libcheck.tcl) compares the regenerated files with `views/`;
 `make lib-commit` copies them to `views/`.
+
+**Classes.** char/char.tcl is the common part (arguments, corner table, the description `cells/<cell>/cell.tcl`,
+netlist ports against the description's pins, area, the deck runner, the library header and the fragment); the
+characteriser of the cell's class is `char/<class>.tcl`, sourced by it (it sets the cell's notes, its cell group and
+the report lines). Today `char/latch.tcl`: the roles (data_in, enable, the stored-bit output and its complement) come
+from the description's latch group and functions, and its arcs must be the description's. A class without its file
+(combinational so far) is refused before anything runs; physical cells have no Liberty.
 
 Runtime on one core (this machine, 2 corners at a time): tt 186 s (3 covered corners), ss 130 s (2), ff 66 s (1);
 `make -j2 lib` 3 min 17 s wall (sequential `make all`: about 6.5 min).
 
 ```
-tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-corners spec/corners.tcl]
-                    [-models build/models] [-netlist F] [-lef F] [-out F] [-work D] [-check]
+tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-desc cells/cfglat_1/cell.tcl]
+                    [-corners spec/corners.tcl] [-models build/models] [-netlist F] [-lef F] [-out F] [-work D] [-check]
 ```
 
 The cell comes from `-cell` (the Makefile's `CELL`); the subckt is `<lib>__<cell>`. Netlist: the extracted

@@ -34,10 +34,13 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   left of the smallest margin, the promise at 1.2 x the longest failing / shortest writing pulse; at ss the covering
   Liberty's min_pulse_width 1 ps over the promise at each slew and its max_capacitance 0.1 fF over the promised load
   on Q and on Q_N.
-- `make vecsim` (sim/vecsim.tcl, sim/cfglat_vec_tb.v): tests/cases/sim/cfglat_1.vec drives ngspice (extracted
-  netlist) and the functional model in Icarus Verilog (`iverilog`/`vvp`) at every corner of the table, with 5 fF (the
-  stated load in use) and with the covering Liberty's max_capacitance on Q and on Q_N; the vector file's unit m is the
-  covering Liberty's WL min_pulse_width at the bench slew (0.1 ns). Every sample must be a clean 0/1 (>0.8 / <0.2 VDD)
+- `make vecsim CELL=<cell>` (sim/vecsim.tcl; classes combinational and latch): the vector file of the cell's
+  description (cfglat_1: tests/cases/sim/cfglat_1.vec) drives ngspice (extracted netlist, connected by position in the
+  hand schematic's port order) and the functional model in Icarus Verilog (`iverilog`/`vvp`, a bench written from the
+  description's pins into the run folder) at every corner of the table, with 5 fF (the stated load in use) and with
+  the covering Liberty's max_capacitance on every output; the vector file's unit m is a latch's enable
+  min_pulse_width in the covering Liberty at the bench slew (0.1 ns), 1 ns for a combinational cell. Events: an input
+  pin (0|1), AG, SAMPLE label, END. Every sample must be a clean 0/1 (>0.8 / <0.2 VDD)
   and equal in both. 12 ngspice runs, 2 at once, about 7 s. Report build/cfglat_1/vecsim.rpt. The vector times are
   not stretched at max_capacitance (`-tscale`, default 1: every output settles within them). The margin on m at fs,
   45.4 fF: 1.45 ns passes, 1.29 ns loses the back-to-back writes (Liberty: 1.6466 ns).
@@ -47,7 +50,10 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
 - sim/damage.tcl writes damaged copies (pins swapped, devices removed or resized; devices found by connectivity)
   for tests/test_sim_writefight.sh and tests/test_sim_vecsim.sh (`make test-sim`).
 - Models: build/models/<section>.spice for every section of the table from `make models` (else the combined
-  library, slower). ngspice runs with one thread, gear, gmin 1e-15, step <= 5 ps. Run folders: build/wf, build/vec.
+  library, slower). ngspice runs with one thread, gear, gmin 1e-15, step <= 5 ps. Run folders: build/<cell>/wf,
+  build/<cell>/vec, build/<cell>/cpl.
+- The write-fight and coupling studies (and sim/damage.tcl's roles) are a latch's: they read the description and
+  refuse another class, or a latch without the pins of their benches (data_in BL, enable WL, outputs Q, Q_N).
 - `make coupling` (sim/coupling.tcl): the coupling capacitance from one aggressor that flips a stored bit, at every
   corner of spec/corners.tcl: both stored values, an aggressor on Q and on Q_N, rising (after being low) and falling
   (after being high), ideal ramps of 0.01 ns (the tables' smallest slew) and 0.05 ns 20-80 %, through Cc; 5 fF on the
