@@ -20,6 +20,8 @@
 #   make indep-sim  just the simulations: one make job per (Liberty corner, simulated corner) part,
 #                   one ngspice thread each, so `make -j2 indep-sim` runs two at a time
 #                   -> build/indep/$(CELL)/<Liberty corner>/part_<corner>.txt, merged into meas.txt
+#   make indep-sim-all / indep-all  the same for every cell with a Liberty: one make job per (cell, Liberty corner,
+#                   simulated corner), so `make -j$(nproc) indep-all` fills the machine
 #   make peer       cells/$(CELL)/peer.md: the cell beside its hd/hs peers of the description (tt)
 #                   -> build/$(CELL)/peer.rpt
 
@@ -35,15 +37,20 @@ indep_parts    = $(foreach p,$(INDEP_PAIRS),$(if $(filter %:$(1),$(p)),$(firstwo
 indep_lib      = $(firstword $(wildcard views/$(LIB)__$(1).lib) $(BUILD)/lib/$(LIB)__$(1).lib)
 INDEP_LIB_TT  := $(call indep_lib,$(INDEP_TT))
 INDEP_LIBS    := $(foreach c,$(INDEP_CORNERS),$(call indep_lib,$(c)))
-INDEP_PEX     := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
-INDEP_DIR     := $(BUILD)/indep/$(CELL)
+# the simulations of a cell $(1): its extracted netlist, its run folder, its merged figures per Liberty corner;
+# every cell gets its rules, so `make -j indep-sim-all` runs every (cell, Liberty corner, corner) part at once
+indep_pex      = $(BUILD)/$(1)/$(LIB)__$(1).pex.spice
+indep_dir      = $(BUILD)/indep/$(1)
+indep_meases   = $(foreach c,$(INDEP_CORNERS),$(call indep_dir,$(1))/$(c)/meas.txt)
+INDEP_PEX     := $(call indep_pex,$(CELL))
+INDEP_DIR     := $(call indep_dir,$(CELL))
 INDEP_DESC    := cells/$(CELL)/cell.tcl
-INDEP_MEASES  := $(foreach c,$(INDEP_CORNERS),$(INDEP_DIR)/$(c)/meas.txt)
+INDEP_MEASES  := $(call indep_meases,$(CELL))
 # flattened models of a corner's section (the part of the corner name before the first _, as the
 # table's section column)
 indep_models   = $(BUILD)/models/$(firstword $(subst _, ,$(1))).spice
 INDEP_SRC     := indep/sim.tcl indep/points.tcl indep/liberty.tcl indep/opts.tcl indep/cornertab.tcl indep/desc.tcl \
-                 $(INDEP_DESC) $(CORNER_TABLE)
+                 $(CORNER_TABLE)
 INDEP_COMBINED = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 INDEP_FUNC    := cells/$(CELL)/$(LIB)__$(CELL).functional.v
 # every cell with a Liberty has a functional model; the view holds them all
@@ -55,7 +62,7 @@ INDEP_PEERS   := ../shared/peers/peer_table.md
 INDEP_HD_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 INDEP_HS_LIB   = $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
-.PHONY: libcheck verilog vcheck funccheck indep indep-sim peer
+.PHONY: libcheck verilog vcheck funccheck indep indep-sim indep-all indep-sim-all peer
 
 libcheck: lib
 	@mkdir -p $(BUILD)/lib
@@ -91,7 +98,7 @@ funccheck:
 
 # simulation of the extracted netlist (written by the layout step with the GDS); never the hand
 # schematic, which has no junction or wiring capacitance (its delays are 5-19 % short)
-$(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
+$(foreach c,$(CELLS),$(eval $(call indep_pex,$(c)): $(call cell_gds,$(c))))
 # One make job per part (Liberty corner L, simulated corner S): at L every bench, at a covered S
 # only the function and drive benches (indep/sim.tcl -only auto); each writes part_<S>.txt or
 # nothing. meas.txt of L is its parts merged (keys are distinct: a covered corner's carry its name).
@@ -100,26 +107,33 @@ $(INDEP_PEX): $(BUILD)/$(CELL)/$(LIB)__$(CELL).gds
 # 3 s, inputs 6 s, guard), a covered corner's 52-59 s (function searches and drive trials only, no
 # arcs); 6 parts, 406 s of CPU, `make -j2 indep-sim` about 3.5-4 min wall from nothing (before the
 # covered corners and ff: 2 corners x 84 s in parallel). The own parts are started first.
+# $(1) simulated corner S, $(2) Liberty corner L, $(3) the cell (indep/sim.tcl refuses a class it has no benches for)
 define indep_part_rule
-$(INDEP_DIR)/$(2)/part_$(1).txt: $(INDEP_SRC) $(call indep_models,$(1)) $(INDEP_PEX) $(call indep_lib,$(2))
-	@mkdir -p $(INDEP_DIR)/$(2); rm -f $$@
-	@echo "indep-sim $(CELL) $(2): part $(1) (log $(INDEP_DIR)/$(2)/sim_$(1).log)"
-	@tclsh indep/sim.tcl -corner $(1) -cell $(LIB)__$(CELL) -desc $(INDEP_DESC) -corners $(CORNER_TABLE) -netlist $(INDEP_PEX) -models $(call indep_models,$(1)) \
-	   -lib $(call indep_lib,$(2)) $(if $(filter $(1),$(2)),-guard $(INDEP_COMBINED)) -dir $(INDEP_DIR)/$(2)/$(1) -out $$@ \
-	   > $(INDEP_DIR)/$(2)/sim_$(1).log 2>&1 || { tail -n 5 $(INDEP_DIR)/$(2)/sim_$(1).log; rm -f $$@; exit 1; }
-	@echo "indep-sim $(CELL) $(2): $$$$(tail -n 1 $(INDEP_DIR)/$(2)/sim_$(1).log)"
+$(call indep_dir,$(3))/$(2)/part_$(1).txt: $(INDEP_SRC) cells/$(3)/cell.tcl $(call indep_models,$(1)) $(call indep_pex,$(3)) $(call indep_lib,$(2))
+	@mkdir -p $(call indep_dir,$(3))/$(2); rm -f $$@
+	@echo "indep-sim $(3) $(2): part $(1) (log $(call indep_dir,$(3))/$(2)/sim_$(1).log)"
+	@tclsh indep/sim.tcl -corner $(1) -cell $(LIB)__$(3) -desc cells/$(3)/cell.tcl -corners $(CORNER_TABLE) -netlist $(call indep_pex,$(3)) \
+	   -models $(call indep_models,$(1)) -lib $(call indep_lib,$(2)) $(if $(filter $(1),$(2)),-guard $(INDEP_COMBINED)) \
+	   -dir $(call indep_dir,$(3))/$(2)/$(1) -out $$@ > $(call indep_dir,$(3))/$(2)/sim_$(1).log 2>&1 \
+	   || { tail -n 5 $(call indep_dir,$(3))/$(2)/sim_$(1).log; rm -f $$@; exit 1; }
+	@echo "indep-sim $(3) $(2): $$$$(tail -n 1 $(call indep_dir,$(3))/$(2)/sim_$(1).log)"
 endef
 define indep_meas_rule
-$(INDEP_DIR)/$(1)/meas.txt: $(foreach S,$(call indep_parts,$(1)),$(INDEP_DIR)/$(1)/part_$(S).txt)
+$(call indep_dir,$(2))/$(1)/meas.txt: $(foreach S,$(call indep_parts,$(1)),$(call indep_dir,$(2))/$(1)/part_$(S).txt)
 	@cat $$^ > $$@.tmp && mv $$@.tmp $$@
 endef
-$(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(eval $(call indep_part_rule,$(S),$(L)))))
-$(foreach L,$(INDEP_CORNERS),$(eval $(call indep_meas_rule,$(L))))
-# the own parts (the longest) first, so that two jobs stay busy
-indep-sim: $(foreach L,$(INDEP_CORNERS),$(INDEP_DIR)/$(L)/part_$(L).txt) \
-           $(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(INDEP_DIR)/$(L)/part_$(S).txt)) $(INDEP_MEASES)
+$(foreach c,$(CELLS),$(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(eval $(call indep_part_rule,$(S),$(L),$(c))))))
+$(foreach c,$(CELLS),$(foreach L,$(INDEP_CORNERS),$(eval $(call indep_meas_rule,$(L),$(c)))))
+# the parts of a cell, the own parts (the longest) first, so that the jobs stay busy
+indep_parts_of = $(foreach L,$(INDEP_CORNERS),$(call indep_dir,$(1))/$(L)/part_$(L).txt) \
+                 $(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(call indep_dir,$(1))/$(L)/part_$(S).txt))
+indep-sim: $(call indep_parts_of,$(CELL)) $(INDEP_MEASES)
+# every cell with a Liberty: `make -j$(nproc) indep-sim-all` fills the machine; indep-all then compares each
+indep-sim-all: $(foreach c,$(CHAR_CELLS),$(call indep_parts_of,$(c))) $(foreach c,$(CHAR_CELLS),$(call indep_meases,$(c)))
+indep-all: indep-sim-all
+	@s=0; for c in $(CHAR_CELLS); do $(MAKE) --no-print-directory indep CELL=$$c || s=1; done; exit $$s
 
-# each corner's Liberty against that corner's simulation; one report per corner
+# each corner's Liberty against that corner's simulation (of CELL); one report per corner
 indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/tolerances.tcl indep/figures.tcl indep/cornertab.tcl
 	@mkdir -p $(INDEP_DIR); rm -f $(BUILD)/$(CELL)/indep.rpt; s=0; \
 	for cl in $(foreach c,$(INDEP_CORNERS),$(c):$(call indep_lib,$(c))); do c=$${cl%%:*}; lib=$${cl#*:}; \

@@ -54,7 +54,7 @@ phys_run() {
         echo "FAIL $name: no cases"
         exit 1
     elif [ $nbad -eq 0 ]; then
-        echo "PASS $name ($n cases; clean on ${GATE_CELLS:-$PHYS_NAME}, damaged on ${MZ_CASE_CELL:-$PHYS_NAME})"
+        echo "PASS $name ($n cases; clean on ${GATE_CELLS:-${PHYS_NAME:-none here}}, damaged on ${MZ_CASE_CELL:-$PHYS_NAME})"
         exit 0
     else
         echo "FAIL $name: $nbad of $n cases wrong, first: $first (see $log)"
