@@ -397,17 +397,22 @@ def main(argv):
             obs_check(tag, m, ly, cell, errs, lines)
             antenna_check(tag, m, ant, dup, errs, lines)
 
-    with open(rpt, "w") as f:
-        f.write("lefcheck %s: GDS %s, LEF %s\n" % (name, gds.split("/")[-1], " ".join(l.split("/")[-1] for l in lefs)))
-        if bb is not None:
-            f.write("boundary %.3f x %.3f (layer %s)\n" % (bb.width() * DBU, bb.height() * DBU, blayers))
-        f.write("errors %d\n" % len(errs))
-        for e in errs:
-            f.write("error " + e + "\n")
-        for l in lines:
+    head = ["lefcheck %s: GDS %s, LEF %s" % (name, gds.split("/")[-1], " ".join(l.split("/")[-1] for l in lefs))]
+    if bb is not None:
+        head.append("boundary %.3f x %.3f (layer %s)" % (bb.width() * DBU, bb.height() * DBU, blayers))
+    return write_report(rpt, "lefcheck %s" % name, head, errs, lines)
+
+
+def write_report(rpt, tag, head, errs, lines, extra=()):
+    """The report of a LEF gate: head lines, 'errors N', extra lines, 'error ...' lines, the 'ok' lines, then
+    PASS or FAIL; written whole (a temporary file renamed). Prints a summary; returns the exit code."""
+    tmp = rpt + ".tmp"
+    with open(tmp, "w") as f:
+        for l in list(head) + ["errors %d" % len(errs)] + list(extra) + ["error " + e for e in errs] + list(lines):
             f.write(l + "\n")
         f.write("PASS\n" if not errs else "FAIL\n")
-    print("lefcheck %s: %d errors, %d checks ok" % (name, len(errs), len(lines)))
+    os.replace(tmp, rpt)
+    print("%s: %d errors, %d checks ok" % (tag, len(errs), len(lines)))
     for e in errs[:5]:
         print("  " + e)
     return 0 if not errs else 1

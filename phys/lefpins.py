@@ -15,7 +15,7 @@
 import os
 import re
 import sys
-from lefcheck import parse_macro, tokens
+from lefcheck import parse_macro, tokens, write_report
 
 PG_USE = {"primary_power": "POWER", "backup_power": "POWER", "internal_power": "POWER",
           "nwell": "POWER", "deepnwell": "POWER",
@@ -198,23 +198,10 @@ def main(argv):
                     wrong.add((tag, pin))
                 else:
                     lines.append("ok %s: pin %s DIRECTION %s USE %s (%s: %s)" % (tag, pin, wdir, wuse, ltag, why))
-    tmp = rpt + ".tmp"
-    with open(tmp, "w") as f:
-        f.write("lefpins %s: LEF %s, Liberty %s\n" % (name, " ".join(os.path.basename(l) for l in lefs),
-                                                      " ".join(t for t, _ in wants)))
-        f.write("errors %d\n" % len(errs))
-        # pins found wrong (LEF, pin), however many Liberty files say so
-        f.write("wrong pins %d\n" % len(wrong))
-        for e in errs:
-            f.write("error " + e + "\n")
-        for l in lines:
-            f.write(l + "\n")
-        f.write("PASS\n" if not errs else "FAIL\n")
-    os.replace(tmp, rpt)
-    print("lefpins %s: %d errors, %d pin checks ok" % (name, len(errs), len(lines)))
-    for e in errs[:5]:
-        print("  " + e)
-    return 0 if not errs else 1
+    head = ["lefpins %s: LEF %s, Liberty %s" % (name, " ".join(os.path.basename(l) for l in lefs),
+                                                " ".join(t for t, _ in wants))]
+    # pins found wrong (LEF, pin), however many Liberty files say so
+    return write_report(rpt, "lefpins %s" % name, head, errs, lines, ["wrong pins %d" % len(wrong)])
 
 
 if __name__ == "__main__":
