@@ -8,6 +8,9 @@
 # it prints at least one line starting with PASS (a test that prints nothing has proven nothing).
 # Its output goes to a file and its exit status is taken from the command itself, never through
 # a pipe (tests/test_runner_self.sh runs this script on tests that break each rule).
+# Each test's line ends with its wall time and its CPU time (user + sys of everything it ran and waited for), each
+# stage's with both summed: the CPU seconds, not the wall time of a machine with more cores, tell what a 2-core
+# machine will take.
 #
 #   tests/run.sh                 every stage below
 #   MZ_TESTS_DIR=DIR tests/run.sh   the tests of DIR instead (the runner's own tests use this)
@@ -24,15 +27,21 @@ out_dir=${MZ_TESTS_OUT:-build/tests}
 mkdir -p "$out_dir"
 pass=0; fail=0; failed=()
 t_all=$(date +%s)
+# cpu_read: CPU = CPU seconds (user + sys) of the children this shell has waited for (bash's `times`, second line;
+# `times` must run in this shell, not in a command substitution's subshell, which starts from zero)
+cpu_tmp=$out_dir/.times.$$
+cpu_read() { times > "$cpu_tmp"; CPU=$(awk 'NR == 2 { s = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); s += a[1] * 60 + a[2] } printf "%d", s }' "$cpu_tmp"); }
+cpu_read; cpu_all=$CPU
 for st in "${stages[@]}"; do
   name=${st%%:*}; prefixes=${st#*:}
-  t0=$(date +%s)
+  t0=$(date +%s); cpu_read; c0=$CPU
   echo "== stage $name"
   for p in $prefixes; do
     for t in "$dir"/${p}*.sh; do
       [ -e "$t" ] || continue
-      n=$(basename "$t" .sh); log=$out_dir/$n.out; t1=$(date +%s)
+      n=$(basename "$t" .sh); log=$out_dir/$n.out; t1=$(date +%s); cpu_read; c1=$CPU
       bash "$t" > "$log" 2>&1; rc=$?
+      cpu_read; cpu=$(( CPU - c1 ))
       why=""
       [ $rc -eq 0 ] || why="exit $rc"
       grep -qE '^FAIL' "$log" && why="${why:+$why, }printed FAIL"
@@ -40,18 +49,18 @@ for st in "${stages[@]}"; do
       last=$(grep -E '^(PASS|FAIL)' "$log" | tail -n 1)
       dt=$(( $(date +%s) - t1 ))
       # the per-cell times a gate prints (tests/cells.sh: "time <cell>: N s")
-      if [ -z "$why" ]; then pass=$((pass+1)); echo "$last  [${dt} s]"; grep -E '^time ' "$log" | sed 's/^/    /'
+      if [ -z "$why" ]; then pass=$((pass+1)); echo "$last  [${dt} s, ${cpu} cpu-s]"; grep -E '^time ' "$log" | sed 's/^/    /'
       else fail=$((fail+1)); failed+=("$n")
-        echo "FAIL $n: $why  [${dt} s]"
+        echo "FAIL $n: $why  [${dt} s, ${cpu} cpu-s]"
         grep -E '^FAIL' "$log" | head -n 5 | sed 's/^/    /'
         tail -n 8 "$log" | sed 's/^/    | /'
       fi
     done
   done
-  echo "== stage $name: $(( $(date +%s) - t0 )) s"
+  cpu_read; echo "== stage $name: $(( $(date +%s) - t0 )) s, $(( CPU - c0 )) cpu-s"
 done
 [ -n "${MZ_TESTS_DIR:-}" ] || make --no-print-directory unmet
 [ ${#failed[@]} -eq 0 ] || echo "failed: ${failed[*]}"
-echo "tests: $(( $(date +%s) - t_all )) s"
+cpu_read; rm -f "$cpu_tmp"; echo "tests: $(( $(date +%s) - t_all )) s, $(( CPU - cpu_all )) cpu-s"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ]

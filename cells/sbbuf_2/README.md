@@ -92,7 +92,8 @@ only and TE_B on pfets only: two fan-outs to wire across the strips.
 Not met: area (8 sites), A->Z (schematic and extracted). Sign-off: LVS (netgen unique match, pins), Magic drc(full)
 and the kit deck between taps and in the abutment array, rowcheck, lefcheck, xor (no equal kit cell); damaged copies
 (`tests/cases/lvs/sbbuf_2/`: A<->TE labels, TE<->TE_B pins, Z's label moved to pg) fail LVS. Liberty: char/three_state.tcl (char/README.md, "Three-state
-cells"); the vector file `tests/cases/sim/sbbuf_2.vec` waits for vecsim to handle class three_state.
+cells"). Vector simulation (`make vecsim`, test_sim_vecsim): `tests/cases/sim/sbbuf_2.vec` on the extracted netlist at
+every corner of the corner table against the functional model, Z read as z through a 100 kOhm divider to VDD/2.
 
 ### Liberty (views, tt 25 C 1.8 V; 0.1 ns input slew; ns, fF, nW)
 
@@ -105,4 +106,5 @@ cells"); the vector file `tests/cases/sim/sbbuf_2.vec` waits for vecsim to handl
 Off-state Z capacitance 1.61 fF (ss 1.50, ff 1.72; hd ebufn_2 2.75, hs 4.52); input capacitance A 5.4, TE 3.0,
 TE_B 3.0; max_capacitance 138 fF (ss 101, ff 152); leakage 0.0028-0.0058 per legal state, mean 0.0037 (hd ebufn_2
 0.0034, hs 0.143: target <= 0.5 x hs met). Runtime per corner tt / ss / ff: 20 / 21 / 23 s on one core.
-Pin access (>= 2 met1 points per pin) is by construction, not yet checked by `make pinaccess` (needs the block).
+Pin access: `make pinaccess` (test_block_pinaccess) checks every signal pin of sbbuf_2 in the routed block for >= 2 met1
+access points in every placed orientation.
