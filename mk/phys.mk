@@ -5,7 +5,9 @@
 #                  -> $(BUILD)/$(CELL)/abut_magic.rpt, abut_klayout.rpt
 #   make kitabut   every cell of KITABUT_CELLS beside every cell of the hs platform GDS, in all four
 #                  left/right edge pairings, rows sharing VPWR/VGND: one array, Magic drc(full) + kit
-#                  KLayout deck; only errors touching our cells count (kit faults listed apart)
+#                  KLayout deck; only errors touching our cells count (kit faults listed apart); Magic reads the
+#                  array's hierarchical copy kitabut_hier.gds (phys/mkarray.py), KLayout the flat one; the two
+#                  tools run at once (Magic one thread, KLayout two)
 #                  -> $(BUILD)/lib/kitabut_magic.rpt, kitabut_klayout.rpt  (about 70 s for one cell)
 #   make xor       diff/poly/li1/met1 XOR against every hd and hs kit cell -> xor.rpt
 #   make lefcheck  LEF pins on same-net layout shapes, SIZE = boundary box, OBS over every li1/met1
@@ -61,9 +63,10 @@ kitabut: kitabut-layouts
 	@mkdir -p $(KITABUT_WORK) $(KITABUT_RPT)
 	$(PYTHON_EXE) phys/mkarray.py kitabut $(call kitabut_gds,$(firstword $(KITABUT_CELLS))) $(PHYS_HS_GDS) \
 	  $(KITABUT_WORK)/kitabut.gds $(call kitabut_gds,$(wordlist 2,$(words $(KITABUT_CELLS)),$(KITABUT_CELLS)))
-	@s=0; for t in magic klayout; do \
-	  $(PHYS_DRC) -tool $$t -gds $(KITABUT_WORK)/kitabut.gds -top phys_kitabut -rpt $(KITABUT_RPT)/kitabut_$$t.rpt \
-	    -work $(KITABUT_WORK) -own $(KITABUT_WORK)/kitabut.gds.own || s=1; done; exit $$s
+	@s=0; pids=""; for t in magic:kitabut_hier.gds klayout:kitabut.gds; do \
+	  $(PHYS_DRC) -tool $${t%%:*} -gds $(KITABUT_WORK)/$${t#*:} -top phys_kitabut -rpt $(KITABUT_RPT)/kitabut_$${t%%:*}.rpt \
+	    -work $(KITABUT_WORK) -own $(KITABUT_WORK)/kitabut.gds.own & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || s=1; done; exit $$s
 
 rowcheck: $(PHYS_GDS)
 	@mkdir -p $(PHYS_RPT)

@@ -145,9 +145,10 @@ switch -- $gate {
     kitabut {
         set extra [expr {[llength $kitcells] ? [list -kitcells [lindex $kitcells 0]] : {}}]
         if {[run $py $here/mkarray.py kitabut $gds $name $kit(hs) $work/array.gds {*}$extra]} { bad "array not built" }
-        foreach tool {magic klayout} {
+        # Magic reads the hierarchical copy (phys/mkarray.py), KLayout the flat array
+        foreach tool {magic klayout} agds [list $work/array_hier.gds $work/array.gds] {
             set r $work/$tool.rpt
-            lappend outcomes $tool [run tclsh $here/drc.tcl -tool $tool -gds $work/array.gds \
+            lappend outcomes $tool [run tclsh $here/drc.tcl -tool $tool -gds $agds \
                 -top phys_kitabut -rpt $r -work $work -own $work/array.gds.own]
             lappend reports $tool $r
         }

@@ -22,7 +22,10 @@
 #             and OUT_GDS.cells: the boundary box of every instance, kit cells included.
 #                                                                (top cell phys_kitabut)
 #
-# The array is written flat (one cell).
+# The array is written flat (one cell): KLayout's deck counts each fault once there. Beside it OUT_GDS with
+# .gds replaced by _hier.gds: the same array with its cells as instances (Magic, which flattens it itself, reads
+# it in seconds where the flat file of a kitabut array, about 0.9 million shapes, takes two minutes: the same
+# errors, box for box).
 # Cells are placed by their boundary box (236/0 or Magic's 235/4), which must start at 0,0.
 # Kit cells are only instanced from the kit GDS into the array under build/.
 import sys
@@ -33,6 +36,11 @@ TAP = "sky130_fd_sc_hs__tapvpwrvgnd_1"
 INV = "sky130_fd_sc_hs__inv_1"
 TAP_RUN = 26.0      # um from one tap's right edge to the end of the last cell before the next tap
 ROW_LEN = 300.0     # um: a kitabut row is closed after the first group that ends past this
+
+
+def hier_name(out_gds):
+    """The hierarchical copy of the array OUT_GDS (x.gds -> x_hier.gds)."""
+    return (out_gds[:-4] if out_gds.endswith(".gds") else out_gds) + "_hier.gds"
 
 
 def fail(msg):
@@ -210,8 +218,9 @@ def main(argv):
         with open(out_gds + ".cells", "w") as f:
             f.write("\n".join(every) + "\n")
 
-    # flat: the kit deck in deep mode reports one fault once per cell context,
+    # hierarchical for Magic; flat: the kit deck in deep mode reports one fault once per cell context,
     # so a flat array makes its <item> count the number of faults
+    out.write(hier_name(out_gds))
     top.flatten(-1, True)
     out.write(out_gds)
     if mode == "kitabut":
