@@ -48,6 +48,9 @@ else
 class_of       = $(patsubst $(1):%,%,$(filter $(1):%,$(CELL_CLASSES)))
 cells_of       = $(foreach p,$(CELL_CLASSES),$(if $(filter $(addprefix %:,$(1)),$(p)),$(firstword $(subst :, ,$(p)))))
 cells_not_of   = $(filter-out $(call cells_of,$(1)),$(CELLS))
+# the cells, the most input states first: the order make starts their characterisation and independent simulations
+# in (the longest jobs first, so that a 2-core run does not end on one long job)
+CELLS_BY_STATES := $(shell tclsh cells/desc.tcl -by-states $(CELLS))
 # the GDS of a cell (the LEF and extracted netlists are written with it)
 cell_gds       = $(BUILD)/$(1)/$(LIB)__$(1).gds
 

@@ -1,6 +1,9 @@
 # cells/desc.tcl: reader of the cell descriptions cells/<cell>/cell.tcl (the format: cells/README.md).
 #   source cells/desc.tcl; set d [desc::read cells/<cell>/cell.tcl]     checked; errors name the file and the key
 #   tclsh cells/desc.tcl -classes CELL...     prints "CELL:CLASS" per cell (the Makefile reads it once)
+#   tclsh cells/desc.tcl -by-states CELL...   prints the cells, the most input states (2^inputs) first, ties by name:
+#                                             the order in which make starts their simulations (the longest first,
+#                                             so that the last job to end is a short one)
 #   tclsh cells/desc.tcl CELL KEY [KEY...]    prints that value of cells/CELL/cell.tcl (dict get), for make and tests
 #   tclsh cells/desc.tcl CELL -pins DIR       prints the signal pins of direction DIR (input|output), in order
 # Sourced by char/, sim/ and mk/ (through the command line). indep/ keeps its own reader (indep/desc.tcl): the
@@ -143,7 +146,7 @@ proc desc::signals {d {dir *}} {
 # command line
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    if {[llength $argv] == 0} { puts stderr "usage: tclsh cells/desc.tcl -classes CELL... | CELL KEY... | CELL -pins DIR"; exit 2 }
+    if {[llength $argv] == 0} { puts stderr "usage: tclsh cells/desc.tcl -classes CELL... | -by-states CELL... | CELL KEY... | CELL -pins DIR"; exit 2 }
     if {[catch {
         if {[lindex $argv 0] eq "-classes"} {
             set out {}
@@ -156,6 +159,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 lappend out $c:[dict get $d class]
             }
             puts [join $out " "]
+        } elseif {[lindex $argv 0] eq "-by-states"} {
+            set keyed {}
+            foreach c [lrange $argv 1 end] {
+                lappend keyed [list $c [llength [desc::signals [desc::read [file join $root cells $c cell.tcl]] input]]]
+            }
+            puts [join [lmap k [lsort -integer -decreasing -index 1 [lsort -index 0 $keyed]] { lindex $k 0 }] " "]
         } elseif {[lindex $argv 1] eq "-pins"} {
             puts [desc::signals [desc::read [file join $root cells [lindex $argv 0] cell.tcl]] [lindex $argv 2]]
         } else {

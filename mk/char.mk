@@ -27,7 +27,8 @@ models: $(CHAR_MODELS)
 $(BUILD)/models/%.spice: char/flatten_models.tcl
 	tclsh char/flatten_models.tcl $(BUILD)/models $*
 
-lib: $(CHAR_LIBS)
+# the fragments first, the cells with the most input states first (CELLS_BY_STATES: their jobs are the longest)
+lib: $(foreach c,$(filter $(CHAR_CELLS),$(CELLS_BY_STATES)),$(foreach k,$(CHAR_CORNERS),$(call char_frag,$(c),$(k)))) $(CHAR_LIBS)
 char: $(foreach c,$(CHAR_CORNERS),$(call char_frag,$(CELL),$(c)))
 
 # one (cell, corner): the Liberty corner's tables plus the constraints of every corner it covers; char.tcl uses the

@@ -140,7 +140,11 @@ indep_parts_of = $(foreach L,$(INDEP_CORNERS),$(call indep_dir,$(1))/$(L)/part_$
                  $(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(call indep_dir,$(1))/$(L)/part_$(S).txt))
 indep-sim: $(call indep_parts_of,$(CELL)) $(INDEP_MEASES)
 # every cell with a Liberty: `make -j$(nproc) indep-sim-all` fills the machine; indep-all then compares each
-indep-sim-all: $(foreach c,$(CHAR_CELLS),$(call indep_parts_of,$(c))) $(foreach c,$(CHAR_CELLS),$(call indep_meases,$(c)))
+# (every cell's own parts first, the cells with the most input states first, then the covered corners' parts: the
+# longest jobs start first)
+INDEP_CELLS_BY_STATES := $(filter $(CHAR_CELLS),$(CELLS_BY_STATES))
+indep-sim-all: $(foreach c,$(INDEP_CELLS_BY_STATES),$(foreach L,$(INDEP_CORNERS),$(call indep_dir,$(c))/$(L)/part_$(L).txt)) \
+               $(foreach c,$(INDEP_CELLS_BY_STATES),$(call indep_parts_of,$(c))) $(foreach c,$(CHAR_CELLS),$(call indep_meases,$(c)))
 indep-all: indep-sim-all
 	@s=0; for c in $(CHAR_CELLS); do $(MAKE) --no-print-directory indep CELL=$$c || s=1; done; exit $$s
 

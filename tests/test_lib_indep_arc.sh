@@ -13,11 +13,17 @@ VV=$INDEP_VIEWS/sky130_mz_ef__tt_025C_1v80.lib
 [ -f "$VV" ] || { echo "FAIL $name: $VV missing"; exit 1; }
 mkdir -p build/indep
 gate_cells $name "combinational latch three_state" "latch combinational three_state"
+for c in $GATE_CELLS; do has_lib_cell $VV $c || exit 1; done
+# every cell's simulations (each Liberty corner and covered corner) in one pool of make jobs, the longest first
+# (mk/indep.mk indep-sim-all), so that the cores stay busy to the end; the later indep gates find them made
+t0=$(date +%s)
+make --no-print-directory -j$MZ_JOBS indep-sim-all > build/indep/make-sim-all.log 2>&1 \
+  || { tail -n 5 build/indep/make-sim-all.log; echo "FAIL $name: make indep-sim-all failed"; exit 1; }
+echo "indep-sim-all: $(( $(date +%s) - t0 )) s wall, $MZ_JOBS jobs"
 for c in $GATE_CELLS; do
-  has_lib_cell $VV $c || exit 1
+  # the cell's simulation time: the sum over its parts (each part's log ends "N figures in S s")
+  echo "time $c: $(cat build/indep/$c/*/sim_*.log 2>/dev/null | sed -n 's/.* figures in \([0-9.]*\) s .*/\1/p' | awk '{ s += $1 } END { printf "%d", s }') s of simulation (its parts, one ngspice each)"
   M=build/indep/$c/tt_025C_1v80/meas.txt
-  TIMED_LOG=build/indep/make-sim-$c.log timed $c make --no-print-directory -j$MZ_JOBS indep-sim CELL=$c \
-    || { tail -n 5 build/indep/make-sim-$c.log; echo "FAIL $name: make indep-sim CELL=$c failed"; exit 1; }
   out=$(tclsh indep/compare.tcl -lib $VV -cell ${MZ_LIB}__$c -meas $M -only arc 2>&1) || { echo "$out"; echo "FAIL $name: $c: $(echo "$out" | tail -n 1)"; exit 1; }
   echo "ok $c: $(echo "$out" | tail -n 1)"
 done
