@@ -3,9 +3,9 @@
 * IS0, IS1 make the select complements; I1, IX restore X. The data pins are the level-1 diffusions
 * (static configuration bits in a LUT). 0.36 nfets are the sc special_nfet_01v8; pfets hvt.
 .subckt sky130_mz_ef__lutmux4_1 A0 A1 A2 A3 S0 S1 VGND VNB VPB VPWR X
-XIS0n s0b S0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XIS0n s0b S0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
 XIS0p s0b S0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
-XIS1n s1b S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XIS1n s1b S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
 XIS1p s1b S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 XT0n A0 s0b m0 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XT0p A0 S0 m0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
