@@ -42,6 +42,17 @@ proc swap_pins {a b} {
         select clear
     }
 }
+# Exchange the port indices of two pins, labels and nets untouched: the layout publishes the two in the other order
+# (its LEF and extracted .subckt line), netgen still matches them by name (gen/portorder.tcl must catch it).
+proc swap_port_index {a b} {
+    set ia [port_index $a]; set ib [port_index $b]
+    foreach bx [list [label_box $a] [label_box $b]] idx [list $ib $ia] {
+        box {*}$bx
+        select area label
+        port index $idx
+        select clear
+    }
+}
 tech unlock *
 load $env(MZ_TOP)
 source $env(MZ_CASE)
