@@ -12,7 +12,8 @@
 #   make block-drc  merged 6_final.gds: routing on the kit layers, pins x/16 copied to x/20, kit KLayout deck
 #                   (feol beol offgrid floating_met) and Magic drc(full) -> build/block/drc.rpt
 #   make block-lvs  Magic extracts 6_final.gds; netgen compares it with write_verilog -include_pwr_gnd
-#                   (tap/fill removed) + every cell's hand schematic -> build/block/lvs.rpt
+#                   (tap/fill removed) + every cell's hand schematic: unique match, pins, no property error; each
+#                   schematic's port order = its cell's extraction's = its description's -> build/block/lvs.rpt
 #   make pinaccess  pin_access on the placed block, per cell of the block, pin and placed orientation: access
 #                   points and those reaching met1, and the pins with met1 points on one met1 track ("track" lines)
 #                   -> build/block/pinaccess/<cell>.rpt, all in build/block/pinaccess.rpt
@@ -169,9 +170,10 @@ $(BLK_OUT)/drc.ok: $(BLK_OUT)/orfs.ok flow/block/gds_prep.py flow/block/drc.sh f
 	@rm -f $@; mkdir -p $(BLK_OUT)/drc
 	@BLK_CHECK='$(BLK_CHECK)' flow/block/drc.sh $(BLK_RES)/6_final.gds $(BLK_DESIGN) $(BLK_OUT)/drc $(BLK_OUT)/drc.rpt && touch $@
 
-$(BLK_OUT)/lvs.ok: $(BLK_OUT)/orfs.ok $(BLK_SPICE) flow/block/lvs.sh flow/block/lvs_extract.tcl flow/block/lvs_verilog.tcl flow/block/check.tcl
+$(BLK_OUT)/lvs.ok: $(BLK_OUT)/orfs.ok $(BLK_SPICE) $(BLK_GDS) flow/block/lvs.sh flow/block/lvs_extract.tcl flow/block/lvs_verilog.tcl flow/block/check.tcl \
+    gen/netgen_result.tcl gen/portorder.tcl $(foreach c,$(BLK_CELLS),cells/$(c)/cell.tcl)
 	@rm -f $@; mkdir -p $(BLK_OUT)/lvs
-	@BLK_CHECK='$(BLK_CHECK)' flow/block/lvs.sh $(BLK_RES) $(BLK_DESIGN) '$(BLK_SPICE)' $(BLK_OUT)/lvs $(BLK_OUT)/lvs.rpt && touch $@
+	@BLK_CHECK='$(BLK_CHECK)' LVS_BUILD='$(BUILD)' flow/block/lvs.sh $(BLK_RES) $(BLK_DESIGN) '$(BLK_SPICE)' $(BLK_OUT)/lvs $(BLK_OUT)/lvs.rpt && touch $@
 
 # one run per cell of the block (its LEF, its master); pinaccess.rpt: every cell's report, then the verdict
 $(BLK_OUT)/pinaccess.ok: $(BLK_OUT)/orfs.ok $(BLK_LEF) flow/block/pinaccess.tcl flow/block/pinaccess.sh flow/block/check.tcl

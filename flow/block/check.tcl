@@ -16,7 +16,9 @@
 #   pinaccess RPT MIN       every "pin <master> <pin> <orient> aps N met1 M" line has M >= MIN (access points that
 #                           reach met1; at least one line)
 #   drc RPT                 every "<tool> errors N" line has N == 0 (at least one such line)
-#   lvs NETGEN_OUT          netgen's final result is a unique match, no pin mismatch
+#   lvs NETGEN_OUT          the rules of gen/netgen_result.tcl (shared with the cell gate gen/lvs.sh): netgen's final
+#                           result is a unique match, pin lists equivalent, no property error (a device's W or L past
+#                           the kit setup's tolerance in any subcircuit); a FAIL line per failure, the last one the gate's
 proc rd { p } { set f [open $p]; set t [read $f]; close $f; return $t }
 proc done { ok gate msg } {
   puts "[expr { $ok ? "PASS" : "FAIL" }] $gate: $msg"
@@ -150,11 +152,14 @@ switch -- $gate {
   }
   lvs {
     lassign $argv outf
-    set t [rd $outf]
-    if { ![regexp {Final result:\s*([^\n]*)} $t -> fin] } { done 0 lvs "no final result in [file tail $outf]" }
-    if { ![string match "Circuits match uniquely*" $fin] } { done 0 lvs "final result: $fin" }
-    if { [regexp {Cells have no pins in common|pin mismatch|Pin mismatch|port errors|altered to match|Netlists do not match|do not match} $t m] } { done 0 lvs "match, but netgen says: $m" }
-    done 1 lvs "circuits match uniquely"
+    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] gen netgen_result.tcl]
+    if { ![file readable $outf] } { done 0 lvs "no netgen output [file tail $outf]" }
+    set fails [netgen_result::failures [rd $outf]]
+    if { [llength $fails] } {
+      foreach x [lrange $fails 0 end-1] { puts "FAIL lvs: $x" }
+      done 0 lvs "[lindex $fails end] ([llength $fails] failure(s))"
+    }
+    done 1 lvs "circuits match uniquely, pin lists equivalent, no property error"
   }
   default { puts "usage: check.tcl drt|cells|cover|liberty|sta|pinaccess|drc|lvs ..."; exit 2 }
 }
