@@ -22,7 +22,7 @@ X = {S1,S0} selects A0..A3 (00: A0, 01: A1, 10: A2, 11: A3).
 
 | candidate | devices | S0->X r/f ns | S1->X r/f ns | A0->X r/f ns | leakage nW |
 |---|---|---|---|---|---|
-| **M2, sizes drawn** (chosen) | 20 | .210 / .219 | .183 / .188 | .168 / .166 | 0.0187 |
+| **M2, sizes drawn** (chosen) | 20 | .210 / .218 | .182 / .187 | .168 / .166 | 0.0187 |
 | M2 wide (`study/M2_wide.spice`: TG .55/.84, IS .64/1.0, I1 .42/.64, IX .42/1.12) | 20 | .190 / .217 | .164 / .183 | .163 / .163 | 0.0140 |
 | M1 (`study/M1_wide.spice`): inverters on the data pins, one output inverter | 26 | .198 / .213 | .159 / .163 | .149 / .214 | 0.0186 |
 | M0 single level (`study/M0_single_level.spice`): S0b, S1b, 2:4 NOR decoder + complements, 4 TGs, buffer | 40 | .247 / .249 | .265 / .267 | .138 / .153 | 0.0271 |
@@ -71,14 +71,16 @@ poly gates over vertical data strips (the FPGA-style tree); not attempted here.
 
 | netlist | S0->X r/f | S1->X r/f | A0->X r/f | leakage nW |
 |---|---|---|---|---|
-| hand schematic | .210 / .219 | .183 / .188 | .168 / .166 | 0.0187 |
+| hand schematic | .210 / .218 | .182 / .187 | .168 / .166 | 0.0187 |
 | extracted (`build/lutmux4_1/*.pex.spice`, C only) | .355 / .346 | .258 / .281 | .241 / .236 | 0.0184 |
 | target | .194 / .227 | .194 / .227 | | < 0.1087 (0.5 x hs mux4_1 0.2174) |
 
 Extracted wiring: about 2.1 fF on s0b, 2.0 fF on y, 1.6 fF on S0, 1.2-1.3 fF on m0/m1 (long poly select lines and the
-met1 links). Met: leakage (0.085x hs mux4_1). Not met: area (18 sites), S0->X and S1->X. Sign-off: LVS (unique match,
-pins), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, edgerule, xor, lefcheck;
-damaged copies S0<->A0, S0<->S1, A1<->A2 (labels only) fail LVS.
+met1 links). Met: leakage (0.085x hs mux4_1). Not met: area (18 sites), S0->X and S1->X. Sign-off: LVS (`gen/lvs.sh`: netgen unique match with the kit setup, pins, no property error: every device's W and L within
+the setup's 1 %; the .subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, edgerule, xor,
+lefcheck; damaged copies S0<->A0, S0<->S1, A1<->A2 (labels only) and S1/X's port indices exchanged fail LVS
+(`tests/cases/lvs/lutmux4_1/`), as do schematics with one W or L just past the tolerance or A1/A2, VPB/VPWR swapped
+in the .subckt line (`tests/cases/lvs_sch/lutmux4_1/`).
 
 Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 screened, 9 tabled; ideal drivers on
 every pin, 0.1 ns / 5 fF): tt S0->X .355/.345, S1->X .259/.280, A0->X .242/.236 ns (S0, S1 non_unate); ss A0->X

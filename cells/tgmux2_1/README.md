@@ -67,16 +67,18 @@ in 2 / 4 fingers and DRC-clean between taps (both tools); their sizing (IA, IS) 
 
 | netlist | A0->X r/f | A1->X r/f | S->X r/f | leakage nW |
 |---|---|---|---|---|
-| hand schematic | .124 / .179 | .123 / .181 | .158 / .168 | 0.0097 |
+| hand schematic | .124 / .185 | .122 / .187 | .158 / .171 | 0.0096 |
 | extracted (`build/tgmux2_1/*.pex.spice`, C only) | .154 / .235 | .152 / .239 | .222 / .227 | 0.0095 |
 | target (hs mux2_1) | .113 / .171 | | .171 / .199 | < 0.0429 |
 
 Wiring capacitance (the poly lines and the Sb met1 L, about 1.7 fF on Sb, 0.9 fF on Y) and the junctions of the gap
 columns make the extracted netlist 25-40 % slower than the schematic. Met: leakage (0.11x the hs peer). Not met: area
-(8 sites), A->X and S->X (extracted). Sign-off so far: LVS (netgen unique match, pins), Magic drc(full) and the kit deck
-between taps and in the abutment array, rowcheck, edgerule, xor, lefcheck; damaged copies S<->A0 and S<->A1 (labels
-only) fail LVS (`tests/cases/lvs/tgmux2_1/`); S<->A0 swapped in layout and schematic together (LVS matches) fails the
-vector simulation (`tests/cases/sim/tgmux2_1/`).
+(8 sites), A->X and S->X (extracted). Sign-off so far: LVS (`gen/lvs.sh`: netgen unique match with the kit setup, pins, no property error: every device's W and L within
+the setup's 1 %; the .subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, edgerule, xor,
+lefcheck; damaged copies S<->A0 and S<->A1 (labels only) and A0/A1's port indices exchanged fail LVS
+(`tests/cases/lvs/tgmux2_1/`), as do schematics with one W or L just past the tolerance or S and X swapped in the
+.subckt line (`tests/cases/lvs_sch/tgmux2_1/`; W and L just inside it pass); S<->A0 swapped in layout and schematic
+together (LVS matches) fails the vector simulation (`tests/cases/sim/tgmux2_1/`).
 
 Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc, 0.1 ns / 5 fF): tt A0->X .153/.234,
 A1->X .151/.238, S->X .222/.226 ns (S->X non_unate); ss .237/.372 (A0), .330/.362 (S); ff .114/.162, .172/.161.
