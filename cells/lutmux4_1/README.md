@@ -59,7 +59,8 @@ IS0 [VGND] IS0 [s0b] | B [A2] T2 [m1+gap] T3 [A3]`.
   and y to I1's gate (y = 1.295 and 1.58) and m1 to C's left column along the track y = 2.775: four met1 nets inside.
 * Every pin's li1 covers an li1 track: the data straps (segments shift right until they do), S0/S1 bars, X strap.
 * The drive (from the cell name) sets the output inverter's fingers. Built outside the library, drive 2 is 19 sites and
-  drive 4 21 sites, each an LVS match (IX in 2 / 4 fingers) and DRC-clean between taps; only drive 1 is in the library.
+  drive 4 21 sites, each an LVS match (IX in 2 / 4 fingers; re-checked with the gate of issue 13: no property error,
+  one port order) and DRC-clean between taps; only drive 1 is in the library.
 
 Why 18 sites and not 12: a TG pair's gate nets cross, and between its outer straps there is room neither for the
 crossing nor for the contacts at the contacted pitch; feeding each pair from one side needs its select inverter next to
@@ -76,11 +77,12 @@ poly gates over vertical data strips (the FPGA-style tree); not attempted here.
 | target | .194 / .227 | .194 / .227 | | < 0.1087 (0.5 x hs mux4_1 0.2174) |
 
 Extracted wiring: about 2.1 fF on s0b, 2.0 fF on y, 1.6 fF on S0, 1.2-1.3 fF on m0/m1 (long poly select lines and the
-met1 links). Met: leakage (0.085x hs mux4_1). Not met: area (18 sites), S0->X and S1->X. Sign-off: LVS (`gen/lvs.sh`: netgen unique match with the kit setup, pins, no property error: every device's W and L within
-the setup's 1 %; the .subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, edgerule, xor,
-lefcheck; damaged copies S0<->A0, S0<->S1, A1<->A2 (labels only) and S1/X's port indices exchanged fail LVS
-(`tests/cases/lvs/lutmux4_1/`), as do schematics with one W or L just past the tolerance or A1/A2, VPB/VPWR swapped
-in the .subckt line (`tests/cases/lvs_sch/lutmux4_1/`).
+met1 links). Met: leakage (0.085x hs mux4_1). Not met: area (18 sites), S0->X and S1->X. Sign-off: LVS (`gen/lvs.sh`:
+netgen unique match with the kit setup, pins, no property error: every device's W and L within the setup's 1 %; the
+.subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between
+taps and in the abutment array, rowcheck, edgerule, xor, lefcheck; damaged copies S0<->A0, S0<->S1, A1<->A2 (labels
+only) and S1/X's port indices exchanged fail LVS (`tests/cases/lvs/lutmux4_1/`), as do schematics with one W or L just
+past the tolerance or A1/A2, VPB/VPWR swapped in the .subckt line (`tests/cases/lvs_sch/lutmux4_1/`).
 
 Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 screened, 9 tabled; ideal drivers on
 every pin, 0.1 ns / 5 fF): tt S0->X .355/.345, S1->X .259/.280, A0->X .242/.236 ns (S0, S1 non_unate); ss A0->X

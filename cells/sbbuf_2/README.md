@@ -89,11 +89,12 @@ only and TE_B on pfets only: two fan-outs to wire across the strips.
 | extracted (`build/sbbuf_2/*.pex.spice`, C only) | .127 / .162 | .162 / .180 | .161 / .170 |
 | target (hs ebufn_2) | | .112 / .116 | TE_B->Z .099 / .096 |
 
-Not met: area (8 sites), A->Z (schematic and extracted). Sign-off: LVS (`gen/lvs.sh`: netgen unique match with the kit setup, pins, no property error: every device's W and L within
-the setup's 1 %; the .subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, lefcheck, xor (no
-equal kit cell); damaged copies (`tests/cases/lvs/sbbuf_2/`: A<->TE labels, TE<->TE_B pins, Z's label moved to pg)
-fail LVS, as do schematics with one W or L just past the tolerance or A and Z swapped in the .subckt line
-(`tests/cases/lvs_sch/sbbuf_2/`). Liberty: char/three_state.tcl (char/README.md, "Three-state
+Not met: area (8 sites), A->Z (schematic and extracted). Sign-off: LVS (`gen/lvs.sh`: netgen unique match with the kit
+setup, pins, no property error: every device's W and L within the setup's 1 %; the .subckt port order of schematic,
+extracted layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array,
+rowcheck, lefcheck, xor (no equal kit cell); damaged copies (`tests/cases/lvs/sbbuf_2/`: A<->TE labels, TE<->TE_B
+pins, Z's label moved to pg) fail LVS, as do schematics with one W or L just past the tolerance or A and Z swapped in
+the .subckt line (`tests/cases/lvs_sch/sbbuf_2/`). Liberty: char/three_state.tcl (char/README.md, "Three-state
 cells"). Vector simulation (`make vecsim`, test_sim_vecsim): `tests/cases/sim/sbbuf_2.vec` on the extracted netlist at
 every corner of the corner table against the functional model, Z read as z through a 100 kOhm divider to VDD/2.
 

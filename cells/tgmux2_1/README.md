@@ -60,8 +60,9 @@ target is not met.
 
 Drive 2 and 4: the layout source takes the drive from the cell name (`mz::cell_drive`); it sets the output inverter's
 fingers (`mz::fingers`) and the width follows the strips. Only drive 1 is in the library; built outside it (the same
-source as tgmux2_2 / tgmux2_4), drive 2 is 9 sites and drive 4 11 sites, each an LVS match against the schematic with IX
-in 2 / 4 fingers and DRC-clean between taps (both tools); their sizing (IA, IS) is not revisited.
+source as tgmux2_2 / tgmux2_4), drive 2 is 9 sites and drive 4 11 sites, each an LVS match against the schematic with
+IX in 2 / 4 fingers (re-checked with the gate of issue 13: no property error, one port order) and DRC-clean between
+taps (both tools); their sizing (IA, IS) is not revisited.
 
 ## Measured (tt 25 C, 0.1 ns input, 5 fF, `gen/topo_bench.tcl`)
 
@@ -73,9 +74,10 @@ in 2 / 4 fingers and DRC-clean between taps (both tools); their sizing (IA, IS) 
 
 Wiring capacitance (the poly lines and the Sb met1 L, about 1.7 fF on Sb, 0.9 fF on Y) and the junctions of the gap
 columns make the extracted netlist 25-40 % slower than the schematic. Met: leakage (0.11x the hs peer). Not met: area
-(8 sites), A->X and S->X (extracted). Sign-off so far: LVS (`gen/lvs.sh`: netgen unique match with the kit setup, pins, no property error: every device's W and L within
-the setup's 1 %; the .subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, edgerule, xor,
-lefcheck; damaged copies S<->A0 and S<->A1 (labels only) and A0/A1's port indices exchanged fail LVS
+(8 sites), A->X and S->X (extracted). Sign-off so far: LVS (`gen/lvs.sh`: netgen unique match with the kit setup,
+pins, no property error: every device's W and L within the setup's 1 %; the .subckt port order of schematic, extracted
+layout and description one list), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck,
+edgerule, xor, lefcheck; damaged copies S<->A0 and S<->A1 (labels only) and A0/A1's port indices exchanged fail LVS
 (`tests/cases/lvs/tgmux2_1/`), as do schematics with one W or L just past the tolerance or S and X swapped in the
 .subckt line (`tests/cases/lvs_sch/tgmux2_1/`; W and L just inside it pass); S<->A0 swapped in layout and schematic
 together (LVS matches) fails the vector simulation (`tests/cases/sim/tgmux2_1/`).
