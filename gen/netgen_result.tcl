@@ -3,9 +3,9 @@
 # gate (gen/lvs.sh, circuit 1 = the extracted layout, circuit 2 = the schematic) and the routed block's
 # (flow/block/check.tcl lvs, which sources this file). Rules, in netgen 1.5's own words:
 #   result    the final result is "Circuits match uniquely."
-#   pins      "Cell pin lists are equivalent." and none of "altered to match", "pin mismatch", "Cells have no pins in
-#             common", "port errors", "do not match" (netgen matches pins by name: the ORDER of a .subckt line is
-#             gen/portorder.tcl's rule)
+#   pins      "Cell pin lists are equivalent." after the last pin table (the top cell's) and none of "altered to
+#             match", "pin mismatch", "Cells have no pins in common", "port errors", "do not match", "no matching pin"
+#             (netgen matches pins by name: the ORDER of a .subckt line is gen/portorder.tcl's rule)
 #   property  no property error: netgen prints "Netlists match uniquely with property errors." for a subcircuit and
 #             "Property errors were found." after the final result when a device property differs by more than the
 #             setup's tolerance (the kit's sky130A_setup.tcl: `tolerance {w 0.01} {l 0.01}` for every MOS device,
@@ -25,8 +25,12 @@ proc netgen_result::failures {t} {
     } elseif {![string match "Circuits match uniquely.*" $fin]} {
         lappend fails "result: final result: $fin"
     }
-    if {![string match "*Cell pin lists are equivalent.*" $t]} { lappend fails "pins: netgen never says \"Cell pin lists are equivalent.\"" }
-    foreach m [regexp -all -inline {[^\n]*(?:altered to match|[Pp]in mismatch|Cells have no pins in common|port errors|do not match)[^\n]*} $t] {
+    # the top cell's pin verdict: after the last "Subcircuit pins:" table (the device black boxes print their own)
+    set last [string last "Subcircuit pins:" $t]
+    if {$last < 0 || ![string match "*Cell pin lists are equivalent.*" [string range $t $last end]]} {
+        lappend fails "pins: the top cell's pin lists are not \"equivalent\" (netgen's last pin table)"
+    }
+    foreach m [regexp -all -inline {[^\n]*(?:altered to match|[Pp]in mismatch|Cells have no pins in common|port errors|do not match|no matching pin)[^\n]*} $t] {
         lappend fails "pins: netgen says: [string trim $m]"
     }
     set props [property_errors $t]
