@@ -6,7 +6,8 @@
 # cases were drawn on), beside the hs cells that carry npc up to their edge (a221o_1 a211o_1 a311o_1 nor2_2), npc
 # 0.135 (cfglat_1 before the fix) or 0.265 inside the edge fails KLayout's npc.2 (Magic has no npc rule), 0.27
 # passes (the built cell); an li1 tab 0.08 from the edge fails both tools' li.3, 0.085 passes.
-# Runtime: the array about 70 s for one cell (KLayout ~20 s, Magic ~50 s), more with more cells; the cases ~30 s.
+# Runtime: four cells' array 100-125 s wall (Magic ~100 s on the array's hierarchical copy, KLayout ~50 s on two
+# threads, at once; Magic read the flat array for two minutes before it checked it), the cases ~30 s.
 # Cases: tests/cases/phys/kitabut_*.case; details: build/phys/cases/test_phys_kitabut.log
 cd "$(dirname "$0")/.." || exit 1
 . tests/cells.sh
