@@ -18,7 +18,11 @@
 # 0.5 % of VDD of a rail (else the run stops: -combsettle too short). Points: the reference point (SLEW 0.1 ns, LOAD 5 fF), the four corners and
 # middle of every table of the arc set (the Liberty's own indices), and, where the output pin has a
 # max_capacitance, every index_1 slew of its transition tables at the two load indices around it
-# (indep/figures.tcl finds the bench's own drive limit there).
+# (indep/figures.tcl finds the bench's own drive limit there): these drive points are simulated in a second
+# process with only the states whose rise_transition and fall_transition are the slowest at the table point of the
+# largest load (drivestates/R/O), and record the output transitions only (at a large load the output stage sets the
+# transition: the transitions agreed within 0.1 % with every state simulated; the delays did not, and are not
+# compared there).
 # Timing sense: sense/R/O is the output function's unateness in R over every sensitising state
 # (positive_unate, negative_unate, non_unate); sense/R/O/<when> the one seen over the arc set's
 # states (a group per when-state of S -> X may state either).
@@ -205,13 +209,14 @@ proc comb::maxcap {} {
     return [expr {[llength $m] ? [tcl::mathfunc::max {*}$m] : ""}]
 }
 
-# points of an arc set: the reference point, the sampled points of its tables, the drive points
-proc comb::points {recs O {refonly 0}} {
+# points of an arc set: the reference point, the sampled points of its tables, the drive points; PART all (every
+# one), table (the reference point and the sampled points) or drive (the drive points that are not table points)
+proc comb::points {recs O {refonly 0} {part all}} {
     set L $sim::L
     set u [lib::units $L]
     set ref [dict create slew [pts::fmt $sim::opt(slew)] load [pts::fmt $sim::opt(load)]]
     set out [list $ref]
-    if {$refonly} { return $out }
+    if {$refonly} { return [expr {$part eq "drive" ? {} : $out}] }
     set cand {}
     foreach rec $recs {
         if {$sim::opt(points) eq "all"} {
@@ -224,6 +229,7 @@ proc comb::points {recs O {refonly 0}} {
             foreach p [pts::points $L $rec] { lappend cand [lindex $p 2] }
         }
     }
+    set dcand {}
     set mc [comb::maxcap_of $O]
     if {$mc ne ""} {
         foreach rec $recs {
@@ -232,19 +238,24 @@ proc comb::points {recs O {refonly 0}} {
             set j [lindex [lib::seg [dict get $t idx2] [expr {$mc / [dict get $u cap]}]] 0]
             foreach s [dict get $t idx1] {
                 foreach c [lrange [dict get $t idx2] $j [expr {$j + 1}]] {
-                    lappend cand [dict create slew [pts::fmt [expr {$s * [dict get $u time]}]] load [pts::fmt [expr {$c * [dict get $u cap]}]]]
+                    lappend dcand [dict create slew [pts::fmt [expr {$s * [dict get $u time]}]] load [pts::fmt [expr {$c * [dict get $u cap]}]]]
                 }
             }
         }
     }
     set seen [list [pts::key delay "" $ref]]
-    foreach c $cand {
+    set drive {}
+    foreach c [concat $cand $dcand] {
         set k [pts::key delay "" $c]
         if {$k in $seen} continue
         lappend seen $k
-        lappend out $c
+        if {[lsearch -exact $dcand $c] >= 0 && [lsearch -exact $cand $c] < 0} { lappend drive $c } else { lappend out $c }
     }
-    return $out
+    switch -- $part {
+        table { return $out }
+        drive { return $drive }
+        default { return [concat $out $drive] }
+    }
 }
 
 # the netlist of n copies: copy k has input nodes <pin>_k (lowercase), output nodes, its own VPWR
@@ -357,59 +368,50 @@ proc comb::bench_arcs {{refonly 0}} {
         if {![llength $ss]} { error "sim: arc $R->$O[expr {$W eq "" ? "" : " when $W"}]: no state of the other inputs makes $O depend on $R" }
         sim::put arcstates/$R/$O$wk [join [lmap s $ss { comb::bits [lindex $s 0] }] ,]
         if {$W ne ""} { sim::put sense/$R/$O$wk [comb::sense $ss] }
-        set points [comb::points $recs $O $refonly]
-        lassign [comb::wave [lindex $points 0]] pw
-        set srcs {}
-        foreach s $ss {
-            set src [dict create $R [sim::pwl $pw]]
-            dict for {p v} [lindex $s 0] { dict set src $p [expr {$v * [sim::vdd]}] }
-            lappend srcs $src
-        }
-        set net [comb::copies [llength $ss] $srcs $sim::opt(load)]
-        set runs {}
-        set i 0
-        foreach pt $points {
-            lassign [comb::wave $pt] pw evs tend
-            set C [dict get $pt load]
-            set alters ""
-            set meas ""
-            set k 0
-            foreach s $ss {
-                append alters [sim::alter_pwl V[string toupper $R]_$k $pw]
-                foreach OO $outs { append alters "alter CL${OO}_$k = [expr {max($C, 1e-21)}]\n" }
-                set sg [lindex $s 1]
-                foreach ev $evs {
-                    set oe [expr {([lindex $ev 0] eq "r") == ($sg > 0) ? "rise" : "fall"}]
-                    append meas [comb::event_meas p$i $k $R $O $ev $oe]
-                }
-                incr k
-            }
-            lappend runs [list p$i $alters [comb::tstep $pt] $tend $meas]
-            incr i
-        }
+        set points [comb::points $recs $O $refonly table]
         set name arcs_[string map {/ _ ( "" ) "" ! n & a | o " " "" "\t" "" ^ x * a + o} $R$O$wk]
-        set r [sim::sweep $name "$R->$O[expr {$W eq "" ? "" : " when $W"}], [llength $ss] state(s)" $net $runs]
-        set vdd [sim::vdd]
-        set i 0
-        foreach pt $points {
-            set C [dict get $pt load]
-            set fig {}
-            set k 0
-            foreach s $ss {
-                set sg [lindex $s 1]
-                foreach tag {r f} {
-                    set oe [expr {($tag eq "r") == ($sg > 0) ? "rise" : "fall"}]
-                    set n ${tag}_$k
-                    comb::check_levels $r p$i $n $O [expr {$oe eq "rise" ? 0 : 1}] [expr {$oe eq "rise" ? 1 : 0}]
-                    set e [expr {-$vdd * [dict get $r p$i/e/$n] - $C * $vdd * $vdd / 2}]
-                    foreach {t v} [list cell_$oe [dict get $r p$i/d/$n] ${oe}_transition [dict get $r p$i/s/$n] ${oe}_power $e] {
-                        if {![dict exists $fig $t] || $v > [dict get $fig $t]} { dict set fig $t $v }
-                        # each state's figure at the reference point (compare.tcl's "min" column: the best
-                        # state's figure in place of the worst)
-                        if {$i == 0} { sim::put state/$R/$O/$t$wk/[comb::bits [lindex $s 0]] $v }
-                    }
+        set title "$R->$O[expr {$W eq "" ? "" : " when $W"}]"
+        set res [comb::arc_sweep $name "$title, [llength $ss] state(s)" $R $O $ss $points]
+        # the drive points (at the two loads around max_capacitance, for indep/figures.tcl's drive limit): only the
+        # states whose rise_transition and fall_transition are the slowest at the table point of the largest load
+        # (then slew): a large load's transition is the output stage's, and every state at every drive point cost
+        # lutmux4_1 three quarters of its arc benches
+        set dpoints [comb::points $recs $O $refonly drive]
+        set dres {}
+        set ds {}
+        if {[llength $dpoints]} {
+            set far 0
+            for {set i 1} {$i < [llength $points]} {incr i} {
+                set a [lindex $points $i]; set f [lindex $points $far]
+                if {[dict get $a load] > [dict get $f load] || ([dict get $a load] == [dict get $f load] && [dict get $a slew] > [dict get $f slew])} { set far $i }
+            }
+            set pick {}
+            foreach t {rise_transition fall_transition} {
+                set best ""
+                set k 0
+                foreach fk [lindex $res $far] {
+                    if {[dict exists $fk $t] && ($best eq "" || [dict get $fk $t] > [lindex $best 1])} { set best [list $k [dict get $fk $t]] }
+                    incr k
                 }
-                incr k
+                if {$best ne ""} { lappend pick [lindex $best 0] }
+            }
+            set ds [lmap k [lsort -integer -unique $pick] { lindex $ss $k }]
+            sim::put drivestates/$R/$O$wk [join [lmap x $ds { comb::bits [lindex $x 0] }] ,]
+            set dres [comb::arc_sweep ${name}_drive "$title, drive points, [llength $ds] state(s)" $R $O $ds $dpoints]
+        }
+        set i 0
+        foreach pt [concat $points $dpoints] perstate [concat $res $dres] {
+            set fig {}
+            set drive [expr {$i >= [llength $points]}]
+            foreach fk $perstate s [expr {$drive ? $ds : $ss}] {
+                dict for {t v} $fk {
+                    # a drive point records the transitions (what it is simulated for) only
+                    if {$drive && ![string match *_transition $t]} continue
+                    if {![dict exists $fig $t] || $v > [dict get $fig $t]} { dict set fig $t $v }
+                    # each state's figure at the reference point (compare.tcl's "min" column: the best
+                    # state's figure in place of the worst)
+                    if {$i == 0} { sim::put state/$R/$O/$t$wk/[comb::bits [lindex $s 0]] $v }
+                }
             }
             dict for {t v} $fig {
                 set base [expr {[string match *_power $t] ? "pow" : "arc"}]/$R/$O/$t$wk
@@ -420,6 +422,69 @@ proc comb::bench_arcs {{refonly 0}} {
             incr i
         }
     }
+}
+
+# one ngspice process for the arc R -> O: a copy per state of ss (each {state-of-the-other-inputs sign}) at every
+# point of points; returns per point the list, per state, of its figures {cell_<e> d <e>_transition s <e>_power E}
+# for the output's two edges (each event's levels checked)
+proc comb::arc_sweep {name title R O ss points} {
+    variable outs
+    lassign [comb::wave [lindex $points 0]] pw
+    set srcs {}
+    foreach s $ss {
+        set src [dict create $R [sim::pwl $pw]]
+        dict for {p v} [lindex $s 0] { dict set src $p [expr {$v * [sim::vdd]}] }
+        lappend srcs $src
+    }
+    set net [comb::copies [llength $ss] $srcs $sim::opt(load)]
+    set runs {}
+    set i 0
+    foreach pt $points {
+        lassign [comb::wave $pt] pw evs tend
+        set C [dict get $pt load]
+        set alters ""
+        set meas ""
+        set k 0
+        foreach s $ss {
+            append alters [sim::alter_pwl V[string toupper $R]_$k $pw]
+            foreach OO $outs { append alters "alter CL${OO}_$k = [expr {max($C, 1e-21)}]\n" }
+            set sg [lindex $s 1]
+            foreach ev $evs {
+                set oe [expr {([lindex $ev 0] eq "r") == ($sg > 0) ? "rise" : "fall"}]
+                append meas [comb::event_meas p$i $k $R $O $ev $oe]
+            }
+            incr k
+        }
+        lappend runs [list p$i $alters [comb::tstep $pt] $tend $meas]
+        incr i
+    }
+    set r [sim::sweep $name $title $net $runs]
+    set vdd [sim::vdd]
+    set out {}
+    set i 0
+    foreach pt $points {
+        set C [dict get $pt load]
+        set perstate {}
+        set k 0
+        foreach s $ss {
+            set sg [lindex $s 1]
+            set fk {}
+            foreach tag {r f} {
+                set oe [expr {($tag eq "r") == ($sg > 0) ? "rise" : "fall"}]
+                set n ${tag}_$k
+                comb::check_levels $r p$i $n $O [expr {$oe eq "rise" ? 0 : 1}] [expr {$oe eq "rise" ? 1 : 0}]
+                set e [expr {-$vdd * [dict get $r p$i/e/$n] - $C * $vdd * $vdd / 2}]
+                dict set fk cell_$oe [dict get $r p$i/d/$n]
+                dict set fk ${oe}_transition [dict get $r p$i/s/$n]
+                dict set fk ${oe}_power $e
+            }
+            lappend perstate $fk
+            incr k
+        }
+        lappend out $perstate
+        incr i
+    }
+    return $out
 }
 
 # ---- inputs: capacitance and input internal power ----------------------------------------------
