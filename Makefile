@@ -36,6 +36,11 @@ CELL_CLASSES := $(shell tclsh cells/desc.tcl -classes $(CELLS) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 REFUSE := cell description: $(CELL_CLASSES)
 endif
+# the drivers of the descriptions' driven_by (cells/README.md): <cell>:<driver> per cell that has one
+CELL_DRIVERS := $(shell tclsh cells/desc.tcl -drivers $(CELLS) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+REFUSE := cell description: $(CELL_DRIVERS)
+endif
 endif
 
 ifneq ($(REFUSE),)
@@ -48,6 +53,8 @@ else
 class_of       = $(patsubst $(1):%,%,$(filter $(1):%,$(CELL_CLASSES)))
 cells_of       = $(foreach p,$(CELL_CLASSES),$(if $(filter $(addprefix %:,$(1)),$(p)),$(firstword $(subst :, ,$(p)))))
 cells_not_of   = $(filter-out $(call cells_of,$(1)),$(CELLS))
+# the driver of a cell's driven pins (driven_by), empty when it has none
+driver_of      = $(patsubst $(1):%,%,$(filter $(1):%,$(CELL_DRIVERS)))
 # the GDS of a cell (the LEF and extracted netlists are written with it)
 cell_gds       = $(BUILD)/$(1)/$(LIB)__$(1).gds
 

@@ -3,6 +3,7 @@
 #   tclsh cells/desc.tcl -classes CELL...     prints "CELL:CLASS" per cell (the Makefile reads it once)
 #   tclsh cells/desc.tcl CELL KEY [KEY...]    prints that value of cells/CELL/cell.tcl (dict get), for make and tests
 #   tclsh cells/desc.tcl CELL -pins DIR       prints the signal pins of direction DIR (input|output), in order
+#   tclsh cells/desc.tcl -drivers CELL...     prints "CELL:DRIVER" per cell whose description has driven_by
 # Sourced by char/, sim/ and mk/ (through the command line). indep/ keeps its own reader (indep/desc.tcl): the
 # independent benches share no code with the characteriser.
 
@@ -10,7 +11,7 @@ namespace eval desc {
     # the repo root (the parent of this file's folder): vector paths are relative to it
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable classes {combinational latch three_state physical}
-    variable keys {name base drive class pins latch arcs peers vectors write_pulse write_load dont_use}
+    variable keys {name base drive class pins latch arcs peers vectors write_pulse write_load dont_use driven_by}
     variable directions {input output inout}
     variable uses {signal clock power ground}
     variable pg_types {primary_power primary_ground nwell pwell}
@@ -121,12 +122,55 @@ proc desc::check {d path} {
     if {[dict exists $d dont_use] && [string trim [dict get $d dont_use]] eq ""} {
         fail $path "dont_use needs the reason (a text): its presence marks the cell dont_use in the Liberty"
     }
+    if {[dict exists $d driven_by]} { check_driven_by $d $path }
     if {[dict exists $d peers]} {
         foreach k [dict keys [dict get $d peers]] {
             if {$k ni {hd hs arcs setup sites sites_stretch leakage note}} {
                 fail $path "peers: unknown key '$k' (known: hd hs arcs setup sites sites_stretch leakage note)"
             }
         }
+    }
+}
+
+# driven_by {pins {P ...} cell DRIVER pin OUT}: the contract that input pins P ... are only ever driven by output OUT
+# of cell DRIVER of cells/ (class combinational or three_state). The driver must be a latch (char/ and indep/ write a
+# bit into it through its latch group's enable and data_in, its only inputs) and OUT an output whose function is the
+# latch's stored bit or its complement.
+proc desc::check_driven_by {d path} {
+    variable root
+    set class [dict get $d class]
+    set pins [dict get $d pins]
+    set db [dict get $d driven_by]
+    if {$class ni {combinational three_state}} { fail $path "driven_by belongs to class combinational or three_state, not $class" }
+    if {[catch {dict size $db}]} { fail $path "driven_by is not a dict {pins {P ...} cell CELL pin OUT}" }
+    foreach k {pins cell pin} { if {![dict exists $db $k]} { fail $path "driven_by has no $k ({pins {P ...} cell CELL pin OUT})" } }
+    foreach k [dict keys $db] { if {$k ni {pins cell pin}} { fail $path "driven_by: unknown key '$k' (known: pins cell pin)" } }
+    set dp [dict get $db pins]
+    if {![llength $dp]} { fail $path "driven_by: pins is empty" }
+    if {[llength [lsort -unique $dp]] != [llength $dp]} { fail $path "driven_by: pins {$dp} names a pin twice" }
+    foreach p $dp {
+        if {![dict exists $pins $p] || [dict get $pins $p direction] ne "input" || [dict get $pins $p use] ne "signal"} {
+            fail $path "driven_by: '$p' is not a signal input pin"
+        }
+        if {[dict exists $pins $p complement]} { fail $path "driven_by: '$p' is a complement by contract (its partner's driver drives it)" }
+    }
+    set c [dict get $db cell]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*_[0-9]+$} $c] || ![file readable [file join $root cells $c cell.tcl]]} {
+        fail $path "driven_by: cell '$c' is not a cell of cells/ (no cells/$c/cell.tcl)"
+    }
+    if {[catch {desc::read [file join $root cells $c cell.tcl]} dd]} { fail $path "driven_by: cell $c: $dd" }
+    if {[dict get $dd class] ne "latch"} {
+        fail $path "driven_by: cell $c is class [dict get $dd class]: a bit is written into a latch only (its latch group's enable and data_in)"
+    }
+    set lg [dict get $dd latch]
+    set dins [signals $dd input]
+    if {[lsort $dins] ne [lsort [list [dict get $lg enable] [dict get $lg data_in]]]} {
+        fail $path "driven_by: cell $c has inputs {$dins}: a driver's only inputs are its latch enable and data_in"
+    }
+    set o [dict get $db pin]
+    if {$o ni [signals $dd output]} { fail $path "driven_by: '$o' is not an output of cell $c" }
+    if {[dict get $dd pins $o function] ni [dict get $lg state]} {
+        fail $path "driven_by: output $o of $c has function '[dict get $dd pins $o function]', not the stored bit or its complement ([join [dict get $lg state] { or }])"
     }
 }
 
@@ -154,6 +198,14 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                     error "cells/$c/cell.tcl: base '[dict get $d base]' and drive '[dict get $d drive]' do not make the folder's name '$c'"
                 }
                 lappend out $c:[dict get $d class]
+            }
+            puts [join $out " "]
+        } elseif {[lindex $argv 0] eq "-drivers"} {
+            # CELL:DRIVER for every cell whose description has driven_by (the Makefile's dependencies)
+            set out {}
+            foreach c [lrange $argv 1 end] {
+                set d [desc::read [file join $root cells $c cell.tcl]]
+                if {[dict exists $d driven_by]} { lappend out $c:[dict get $d driven_by cell] }
             }
             puts [join $out " "]
         } elseif {[lindex $argv 1] eq "-pins"} {

@@ -7,7 +7,7 @@
 #
 # usage (from the repo root, or anywhere: paths are resolved from this file):
 #   tclsh char/char.tcl -corner NAME -cell CELL [-lib LIB] [-desc FILE] [-corners FILE] [-models DIR]
-#                       [-netlist FILE] [-lef FILE] [-out FILE] [-work DIR] [-check]
+#                       [-netlist FILE] [-lef FILE] [-out FILE] [-work DIR] [-drivernet FILE] [-check]
 #   -corner   a Liberty corner of the corner table (a row whose liberty is its own name)
 #   -cell     the cell (the Makefile's CELL, e.g. <base>_<drive>); the subckt is LIB__CELL
 #   -lib      library name (default sky130_mz_ef)
@@ -21,6 +21,8 @@
 #             char/mergelib.tcl merges the cells' fragments of a corner into build/lib/LIB__<corner>.lib
 #   -work     scratch folder for decks and logs (default build/char/CELL/<corner>); the summary
 #             goes to <work>/../<corner>.report
+#   -drivernet the extracted netlist of the driver of the description's driven_by (default
+#             build/<driver>/LIB__<driver>.pex.spice; the class file wires it, char/combinational.tcl)
 #   -check    validate the arguments and the description (the class file's checks) and exit (no simulation)
 #
 # Every ngspice run is single-threaded, gear integration, gmin 1e-15. A class file characterises the cell
@@ -78,15 +80,15 @@ proc all_states {pins} {
 proc state_text {pins st} { return [join [lmap p $pins { expr {[dict get $st $p] ? $p : "!$p"} }] &] }
 
 # ---------------------------------------------------------------- arguments
-set USAGE "usage: char.tcl -corner NAME -cell CELL \[-lib LIB\] \[-desc F\] \[-corners F\] \[-models D\] \[-netlist F\] \[-lef F\] \[-out F\] \[-work D\] \[-check\]"
-foreach k {corner cell desc netlist lef out work models} { set opt($k) "" }
+set USAGE "usage: char.tcl -corner NAME -cell CELL \[-lib LIB\] \[-desc F\] \[-corners F\] \[-models D\] \[-netlist F\] \[-lef F\] \[-out F\] \[-work D\] \[-drivernet F\] \[-check\]"
+foreach k {corner cell desc netlist lef out work models drivernet} { set opt($k) "" }
 set opt(lib) sky130_mz_ef
 set opt(corners) [file join $ROOT spec corners.tcl]
 set opt(check) 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
-        -corner - -cell - -lib - -desc - -corners - -models - -netlist - -lef - -out - -work {
+        -corner - -cell - -lib - -desc - -corners - -models - -netlist - -lef - -out - -work - -drivernet {
             incr i
             if {$i >= [llength $argv]} { die "$a needs a value" 2 }
             set opt([string range $a 1 end]) [lindex $argv $i]
@@ -314,14 +316,14 @@ proc pwl {v0 events} {
 
 set NDECK 0
 # Run a deck of trials at the current corner; returns dict id -> dict name -> value. The deck's text before its
-# .control block is [HEADER name] (default the class file's deck_header).
+# .control block is [HEADER name] (default the class file's deck_header; HEADER may be a command with arguments).
 proc run_deck {name trials {header deck_header}} {
     global WORK NDECK CUR
     incr NDECK
     set name ${CUR}_$name
     set deck [file join $WORK $name.sp]
     set f [open $deck w]
-    puts $f [$header $name]
+    puts $f [{*}$header $name]
     foreach t $trials { puts -nonewline $f $t }
     puts $f "quit\n.endc\n.end"
     close $f

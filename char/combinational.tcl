@@ -25,6 +25,16 @@
 #              input internal power = E(VPWR) on the edges that switch no output, mean over those states; time
 #              step at most the input ramp / 20 (1 to 5 ps).
 #   leakage  : one DC operating point, one instance per input state: power from the supplies and the inputs.
+# Driven pins (the description's driven_by {pins {P ...} cell DRIVER pin OUT}: P is only ever driven by DRIVER's OUT):
+#   in every timing deck (probe, screen, tables) each driven pin that is static during the event is an instance of
+#   DRIVER (its extracted netlist, -drivernet) whose OUT holds the state's bit, instead of an ideal source; a driven pin
+#   that is the switching input keeps the ideal ramp (the Liberty's input slew is at the pin). The bit is written
+#   through DRIVER's latch group: enable high and data_in at the bit (OUT's function the stored bit) or its complement
+#   (OUT the complement) from the DC operating point, the enable falling at DRV_WL (FAST ramp); the events start at
+#   DRV_T1, and every driven pin must be within DRV_TOL of VDD of its bit's rail at the start of each input ramp (else
+#   the run stops). The drivers have their own supplies (vdpwr, vdpb): internal power is E(VPWR) of the cell alone, as
+#   an ideal source's charge was not counted either. One deck per switching input (the drivers differ). Input
+#   capacitance and leakage keep ideal sources on every pin.
 
 # ---------------------------------------------------------------- pins and functions from the description
 set INS [desc::signals $DESC input]
@@ -90,6 +100,52 @@ foreach p $PORTS {
 }
 log "ports $PORTS -> $INST_NODES; arcs: [join [lmap a $ARCS { lassign $a o p s sts; format {%s->%s %s (%d states)} $p $o $s [llength $sts] }] {, }]"
 
+# ---------------------------------------------------------------- driven pins (the description's driven_by)
+# DRIVEN: the input pins a driver holds in the timing decks; DRV: the driver {cell subckt netlist ports node}, node
+# mapping each driver port to its deck node (%P: the driven pin's name), and its bit -> data_in level (inv)
+set DRIVEN {}
+set DRV_WL 0.05     ;# ns: the drivers' enable starts falling (FAST ramp), the bits written from the DC operating point
+set DRV_T1 0.3      ;# ns: the first input event starts (at ss the driver's stored 1 is back within 0.3 % of VDD by 0.2 ns)
+set DRV_TOL 0.02    ;# a driven pin within 2 % of VDD of its bit's rail at the start of each input ramp
+if {[dict exists $DESC driven_by]} {
+    set db [dict get $DESC driven_by]
+    set DRIVEN [dict get $db pins]
+    set dcell [dict get $db cell]
+    set ddesc [desc::read [file join $ROOT cells $dcell cell.tcl]]
+    set dsub ${LIBNAME}__$dcell
+    set dnet [expr {$opt(drivernet) ne "" ? [rel $opt(drivernet)] : [file join $ROOT build $dcell $dsub.pex.spice]}]
+    set lg [dict get $ddesc latch]
+    set dout [dict get $db pin]
+    set inv [expr {[dict get $ddesc pins $dout function] eq [lindex [dict get $lg state] 1]}]
+    set DRV [dict create cell $dcell subckt $dsub netlist $dnet inv $inv]
+    log "driven pins [join $DRIVEN {, }]: $dcell's $dout (netlist $dnet), written through [dict get $lg enable] / [dict get $lg data_in]"
+    if {![info exists CHECK_ONLY]} {
+        if {![file readable $dnet]} { die "driver netlist $dnet not readable (make layout CELL=$dcell; or -drivernet)" }
+        set dports [subckt_ports $dnet $dsub]
+        if {$dports eq ""} { die "no .subckt $dsub in $dnet" }
+        set nodes {}
+        foreach p $dports {
+            if {![dict exists $ddesc pins $p]} { die "port '$p' of $dsub in $dnet is not a pin of cells/$dcell/cell.tcl" }
+            set a [dict get $ddesc pins $p]
+            if {[dict exists $a pg_type]} {
+                set n [dict get {primary_power vdpwr nwell vdpb primary_ground vgnd pwell vnb} [dict get $a pg_type]]
+            } elseif {$p eq [dict get $lg enable]} {
+                set n dw
+            } elseif {$p eq [dict get $lg data_in]} {
+                set n d_%P
+            } elseif {$p eq $dout} {
+                set n i_%P
+            } else {
+                set n dx_%P_$p
+            }
+            lappend nodes $n
+        }
+        dict set DRV nodes $nodes
+    }
+}
+# the driven pins a driver holds while input sw switches (every driven pin but sw)
+proc drv_live {sw} { global DRIVEN; return [lsearch -all -inline -exact -not $DRIVEN $sw] }
+
 # char.tcl -check: the description is checked, nothing is simulated
 if {[info exists CHECK_ONLY]} return
 
@@ -107,15 +163,39 @@ set SCREEN_TOL 0.005 ;# a candidate state is within 0.5 % of the worst state's v
 set SCREEN_ABS {cell_rise 0 cell_fall 0 rise_transition 0 fall_transition 0 rise_power 3e-5 fall_power 3e-5}
                      ;# or within this many ns / pJ of it (0.03 fJ: internal energies cross zero, where 0.5 % is nothing)
 
-proc deck_header {title} {
-    global MODELS NETLIST TEMP VDD INST_NODES CELL INS OUTS
-    set l [list "* $title (written by char/char.tcl, char/combinational.tcl)" ".include \"$MODELS\"" ".include \"$NETLIST\"" \
-        ".temp $TEMP" ".option gmin=1e-15 method=gear" "VPWR vpwr 0 $VDD" "VPB vpb 0 $VDD" "VGND vgnd 0 0" "VNB vnb 0 0"]
-    foreach p $INS { lappend l "VI_$p i_$p 0 pwl(0 0 1 0)" }
+# The deck's netlist: ideal sources VI_P on every input but those of live, the driven pins held by drivers (each an
+# instance XD_P of the driver, its data_in from source VI_P_d, the enable dw shared, its own supplies vdpwr vdpb)
+proc comb_header {title live} {
+    global MODELS NETLIST TEMP VDD INST_NODES CELL INS OUTS DRV DRV_WL FAST
+    set l [list "* $title (written by char/char.tcl, char/combinational.tcl)" ".include \"$MODELS\"" ".include \"$NETLIST\""]
+    if {[llength $live]} { lappend l ".include \"[dict get $DRV netlist]\"" }
+    lappend l ".temp $TEMP" ".option gmin=1e-15 method=gear" "VPWR vpwr 0 $VDD" "VPB vpb 0 $VDD" "VGND vgnd 0 0" "VNB vnb 0 0"
+    foreach p $INS { if {$p ni $live} { lappend l "VI_$p i_$p 0 pwl(0 0 1 0)" } }
+    if {[llength $live]} {
+        lappend l "VDPWR vdpwr 0 $VDD" "VDPB vdpb 0 $VDD" \
+            "VDW dw 0 pwl(0 $VDD [sec $DRV_WL] $VDD [sec [expr {$DRV_WL + [ramp $FAST]}]] 0)"
+        foreach p $live {
+            lappend l "VI_${p}_d d_$p 0 pwl(0 0 1 0)"
+            lappend l "XD_$p [string map [list %P $p] [dict get $DRV nodes]] [dict get $DRV subckt]"
+        }
+    }
     lappend l "X1 $INST_NODES $CELL"
     foreach o $OUTS { lappend l "CO_$o o_$o 0 1f" }
     lappend l ".control" "set noaskquit"
     return [join $l \n]
+}
+# every input an ideal source (input capacitance, the class file's own decks)
+proc deck_header {title} { return [comb_header $title {}] }
+# the deck of the arcs from input sw: the drivers hold the driven pins but sw
+proc arc_header {sw title} { return [comb_header $title [drv_live $sw]] }
+# Run the arc trials of a phase, bypin: dict switching input -> trials. One deck when no pin is driven; else one deck
+# per switching input (arc_header: its drivers).
+proc run_arc_decks {name bypin} {
+    global DRIVEN
+    if {![llength $DRIVEN]} { return [run_deck $name [concat {*}[dict values $bypin]]] }
+    set res {}
+    dict for {p ts} $bypin { set res [dict merge $res [run_deck ${name}_$p $ts [list arc_header $p]]] }
+    return $res
 }
 
 # One trial: a PWL per input (dict pin -> pwl text), the load C on every output, tran, measurements (list of
@@ -158,34 +238,50 @@ proc ev_event {what d tag rampin vend C} {
 }
 
 # a state of the other inputs plus the arc's pin at level v: PWLs holding every other input, the pin rising at t1
-# and falling at t2 (ramp r)
-proc arc_pwls {pin st t1 t2 r} {
-    global VDD INS
+# and falling at t2 (ramp r); with drivers (an arc deck, arc_header), a driven pin but the arc's is held by its driver,
+# whose data_in source (key P_d) is at the level that writes the state's bit
+proc arc_pwls {pin st t1 t2 r {drivers 0}} {
+    global VDD INS DRV
+    set live [expr {$drivers ? [drv_live $pin] : {}}]
     set w {}
     foreach p $INS {
         if {$p eq $pin} {
             dict set w $p [pwl 0 [list [list $t1 $r $VDD] [list $t2 $r 0]]]
+        } elseif {$p in $live} {
+            dict set w ${p}_d [pwl [expr {([dict get $st $p] ^ [dict get $DRV inv]) ? $VDD : 0}] {}]
         } else {
             dict set w $p [pwl [expr {[dict get $st $p] ? $VDD : 0}] {}]
         }
     }
     return $w
 }
-# one arc trial: the pin rises at t1 (the output moves in its sense) and falls at t2; window W after each ramp
+# one arc trial: the pin rises at t1 (the output moves in its sense) and falls at t2; window W after each ramp. Each
+# driven pin a driver holds is read at the start of both ramps (k<a|b><bit>_<pin>, checked by arc_eval).
 proc arc_trial {id out pin st dir C s W} {
-    global VDD
+    global VDD DRIVEN DRV_T1
     set r [ramp $s]
-    set t1 0.05
+    set t1 [expr {[llength $DRIVEN] ? $DRV_T1 : 0.05}]
     set t2 [expr {$t1 + $r + $W}]
     set tend [expr {$t2 + $r + $W}]
     set d1 [expr {$dir eq "pos" ? "rise" : "fall"}]
     set d2 [expr {$dir eq "pos" ? "fall" : "rise"}]
     set m [concat [m_event a $out $d1 $t1 $t2 $pin $r] [m_event b $out $d2 $t2 $tend $pin $r]]
-    return [list [trial $id [arc_pwls $pin $st $t1 $t2 $r] $C $tend $m] $r]
+    foreach p [drv_live $pin] {
+        set b [dict get $st $p]
+        lappend m [m_at ka${b}_$p i_$p $t1] [m_at kb${b}_$p i_$p $t2]
+    }
+    return [list [trial $id [arc_pwls $pin $st $t1 $t2 $r 1] $C $tend $m] $r]
 }
-# evaluate an arc trial: dict cell_rise cell_fall rise_transition fall_transition rise_power fall_power
+# evaluate an arc trial: dict cell_rise cell_fall rise_transition fall_transition rise_power fall_power; every driven
+# pin held by a driver must be at its bit's rail (within DRV_TOL) at the start of each input ramp
 proc arc_eval {what d dir r C} {
-    global VDD
+    global VDD DRV_TOL
+    dict for {k v} $d {
+        if {![regexp {^k([ab])([01])_(.+)$} $k -> e b p]} continue
+        if {abs($v - $b * $VDD) > $DRV_TOL * $VDD} {
+            die "$what: driven pin $p does not hold its bit $b at the start of the input [expr {$e eq "a" ? "rise" : "fall"}] ($v V; the driver's bit lost or not written)"
+        }
+    }
     set va [expr {$dir eq "pos" ? $VDD : 0}]
     lassign [ev_event "$what (input rise)" $d ao $r $va $C] da ta ea
     lassign [ev_event "$what (input fall)" $d bo $r [expr {$VDD - $va}] $C] db tb eb
@@ -223,7 +319,7 @@ proc window {C s} { return [expr {0.2 + [ramp $s] + 1.5 * [dslow $C] + 4.0 * [ts
 # probe
 proc comb_probe {} { uplevel #0 {
 # ---- probe: the first sensitising state of each arc and sense, fastest slew, smallest and largest load
-set trials {}; set pinfo {}
+set trials {}; set bypin {}; set pinfo {}
 set ai 0
 foreach a $ARCS {
     lassign $a o p sense sts
@@ -235,13 +331,13 @@ foreach a $ARCS {
             set id "p$ai.$dir.$C"
             # long windows (the transitions are not known yet): 5 ns at the smallest load, 40 ns at the largest
             lassign [arc_trial $id $o $p $st $dir $C $FAST [expr {$C == $CMIN ? 5.0 : 40.0}]] txt r
-            lappend trials $txt
+            lappend trials $txt; dict lappend bypin $p $txt
             dict set pinfo $id [list $o $p $dir $r $C]
         }
     }
     incr ai
 }
-set res [run_deck probe $trials]
+set res [run_arc_decks probe $bypin]
 set tmin 0.0; set tmax 0.0; set dmin 0.0; set dmax 0.0
 dict for {id d} $res {
     lassign [dict get $pinfo $id] o p dir r C
@@ -261,7 +357,7 @@ say "  probe: T20-80 max [format %.3f $tmin] ns @ $CMIN pF, [format %.3f $tmax] 
 proc comb_screen {} { uplevel #0 {
 # ---- screen: every sensitising state of every arc at the SCREEN points
 set t0 [clock milliseconds]
-set trials {}; set sinfo {}
+set trials {}; set bypin {}; set sinfo {}
 set ai 0
 foreach a $ARCS {
     lassign $a o p sense sts
@@ -273,14 +369,14 @@ foreach a $ARCS {
             set s [lindex $SLEWS $i]; set C [lindex $LOADS $j]
             set id "s$ai.$si.$i.$j"
             lassign [arc_trial $id $o $p $st $dir $C $s [window $C $s]] txt r
-            lappend trials $txt
+            lappend trials $txt; dict lappend bypin $p $txt
             dict set sinfo $id [list $ai $si $dir $r $C $pt]
         }
         incr si
     }
     incr ai
 }
-set res [run_deck screen $trials]
+set res [run_arc_decks screen $bypin]
 # SCR(ai,si,pt) = evaluation dict
 dict for {id d} $res {
     lassign [dict get $sinfo $id] ai si dir r C pt
@@ -329,7 +425,7 @@ say "  screen: $NSCREEN trials ([llength $ARCS] arcs, [expr {$NSCREEN / [llength
 proc comb_tables {} { uplevel #0 {
 # ---- tables: 7x7 per candidate state; TAB(ai,q) = rows (per slew) of values (per load), worst over candidates
 set t0 [clock milliseconds]
-set trials {}; set tinfo {}
+set trials {}; set bypin {}; set tinfo {}
 set ai 0
 foreach a $ARCS {
     lassign $a o p sense sts
@@ -341,7 +437,7 @@ foreach a $ARCS {
             foreach C $LOADS {
                 set id "t$ai.$si.$i.$j"
                 lassign [arc_trial $id $o $p $st $dir $C $s [window $C $s]] txt r
-                lappend trials $txt
+                lappend trials $txt; dict lappend bypin $p $txt
                 dict set tinfo $id [list $ai $si $dir $r $C $i $j]
                 incr j
             }
@@ -350,7 +446,7 @@ foreach a $ARCS {
     }
     incr ai
 }
-set res [run_deck tables $trials]
+set res [run_arc_decks tables $bypin]
 dict for {id d} $res {
     lassign [dict get $tinfo $id] ai si dir r C i j
     set e [arc_eval "table $id" $d $dir $r $C]
@@ -581,7 +677,18 @@ append NOTES "[join [lmap pt $SCREEN { lassign $pt i j; string cat [lindex $SLEW
 append NOTES "states whose delays, transitions and internal energies come within [expr {$SCREEN_TOL * 100}] % (energies: or 0.03 fJ) of the\n"
 append NOTES "worst state's at every one of those points\n"
 append NOTES "(the candidates); each entry the worst over the candidates.\n"
-append NOTES "Ideal (PWL) sources drive every input, the other inputs held at their levels.\n"
+if {[llength $DRIVEN]} {
+    set dd [dict get $DESC driven_by]
+    append NOTES "Drivers (the description's driven_by: [join $DRIVEN {, }] are only ever driven by [dict get $dd cell]'s\n"
+    append NOTES "[dict get $dd pin]): in every arc simulation each of those pins that is static is the output of an instance\n"
+    append NOTES "of [dict get $DRV subckt] ([file tail [dict get $DRV netlist]]) holding the state's bit, written through its\n"
+    append NOTES "enable and data_in before the event and checked to be within [expr {round($DRV_TOL * 100)}] % of VDD of its rail at\n"
+    append NOTES "the start of each input ramp; the drivers have their own supplies (internal power is the cell's VPWR alone).\n"
+    append NOTES "The switching input is an ideal (PWL) ramp, the other inputs ideal sources at their levels. Input\n"
+    append NOTES "capacitance and leakage: ideal sources on every input.\n"
+} else {
+    append NOTES "Ideal (PWL) sources drive every input, the other inputs held at their levels.\n"
+}
 append NOTES "internal_power of an arc: E(VPWR) - C V^2/2 of its output edge (the kit's convention), worst over the\n"
 append NOTES "same states. Input capacitance: charge between 20 % and 80 % of an input ramp / (0.6 VDD), worst over\n"
 append NOTES "every state of the other inputs and the seven slews (switching or not; $CMIN pF on the outputs); input\n"

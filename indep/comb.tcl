@@ -22,6 +22,14 @@
 # Timing sense: sense/R/O is the output function's unateness in R over every sensitising state
 # (positive_unate, negative_unate, non_unate); sense/R/O/<when> the one seen over the arc set's
 # states (a group per when-state of S -> X may state either).
+# Drivers (the description's driven_by {pins {P ...} cell DRIVER pin OUT}, read by indep/desc.tcl): in the arc
+# benches every driven pin but R is the output OUT of its own instance of DRIVER (its extracted netlist, -drvnetlist,
+# parasitic C) holding the state's bit, not a source: the bit is written through DRIVER's latch group, its enable high
+# from the DC operating point (data_in at the bit, or its complement when OUT is the stored bit's complement) and
+# falling at DRVWL (a FAST ramp), 0.2 ns or more before the first event's window opens; at the start of every event
+# window each driven pin must be within DRVTOL (3 %) of VDD of its bit's rail, else the run stops. The drivers share
+# their own supply (vdrv: the copy's VPWR energy is the cell's alone). R itself, when driven, is the ideal ramp (the
+# Liberty's input slew is at the pin). The input and leakage benches keep sources on every pin.
 # Inputs: each input pin P toggled (rise, then fall) at every state of the other inputs, one copy per
 # state, C0 (the smallest table load) on the outputs, at each slew of CAPSLEWS and of P's input power
 # tables. Capacitance = charge drawn between 20 % and 80 % of the ramp / (0.6 VDD), the worst over
@@ -51,6 +59,9 @@ namespace eval comb {
     variable tsfuncs {}
     variable partner {}
     variable skip {}
+    # the driver of the driven pins (indep/desc.tcl desc::driver; "" when none) and its subckt's ports
+    variable drv ""
+    variable drvports {}
 }
 
 proc comb::init {D} {
@@ -247,12 +258,65 @@ proc comb::points {recs O {refonly 0}} {
     return $out
 }
 
+# the driver's subckt ports (from its netlist: the order its instance lines need)
+proc comb::init_driver {} {
+    variable drv
+    variable drvports
+    if {$drv eq ""} return
+    set sub [regsub {__.*$} $sim::opt(cell) ""]__[dict get $drv cell]
+    set f [open $sim::opt(drvnetlist)]; set t [read $f]; close $f
+    regsub -all {\n\+} $t " " t
+    if {![regexp -nocase -line "^\\.subckt\\s+$sub\\s+(.*)$" $t -> p]} { error "sim: no .subckt $sub in $sim::opt(drvnetlist)" }
+    set drvports [lmap x $p { if {[string match *=* $x]} break; set x }]
+    dict set drv subckt $sub
+}
+
+# the driven pins a driver holds while R switches
+proc comb::held {R} {
+    variable drv
+    if {$drv eq ""} { return {} }
+    return [lsearch -all -inline -not -exact [dict get $drv pins] $R]
+}
+
+# a driver instance on pin p of copy k holding bit b: its data_in at the level that writes b, its enable the shared
+# dwl, its supplies the shared vdrv (power and nwell), vgnd and vnb
+proc comb::driver {p k b} {
+    variable drv
+    variable drvports
+    set vdd [sim::vdd]
+    set dd [dict get $drv desc]
+    set n "d[string tolower $p]_$k"
+    set l "XD$n"
+    foreach q $drvports {
+        set a [dict get $dd pins $q]
+        if {[dict exists $a pg_type]} {
+            append l " [dict get {primary_power vdrv nwell vdrv primary_ground vgnd pwell vnb} [dict get $a pg_type]]"
+        } elseif {$q eq [dict get $drv enable]} {
+            append l " dwl"
+        } elseif {$q eq [dict get $drv data]} {
+            append l " data_$n"
+        } elseif {$q eq [dict get $drv out]} {
+            append l " [string tolower $p]_$k"
+        } else {
+            append l " [string tolower $q]_$n"
+        }
+    }
+    append l " [dict get $drv subckt]\nVDATA_$n data_$n 0 [expr {($b ^ [dict get $drv inv]) * $vdd}]\n"
+    return $l
+}
+
 # the netlist of n copies: copy k has input nodes <pin>_k (lowercase), output nodes, its own VPWR
-# source vsup_k and a load cl<O>_k on each output; srcs: per copy, dict pin -> source text
-proc comb::copies {n srcs load} {
+# source vsup_k and a load cl<O>_k on each output; srcs: per copy, dict pin -> source text; held: the
+# driven pins a driver holds (comb::driver), each at the copy's level of srcs (0 or VDD)
+proc comb::copies {n srcs load {held {}}} {
     set pins $sim::pins
     set vdd [sim::vdd]
     set net ""
+    if {[llength $held]} {
+        set e [expr {$sim::opt(drvwl) + $sim::opt(fast) / 0.6}]
+        append net ".include $sim::opt(drvnetlist)\nVDRV vdrv 0 $vdd\n"
+        append net "VDWL dwl 0 pwl(0 $vdd [format %.7e $sim::opt(drvwl)] $vdd [format %.7e $e] 0)\n"
+    }
     for {set k 0} {$k < $n} {incr k} {
         set l "X$k"
         foreach p $pins {
@@ -265,7 +329,13 @@ proc comb::copies {n srcs load} {
             }
         }
         append net "$l $sim::opt(cell)\nVSUP_$k vpwr_$k 0 $vdd\n"
-        dict for {p src} [lindex $srcs $k] { append net "V[string toupper $p]_$k [string tolower $p]_$k 0 $src\n" }
+        dict for {p src} [lindex $srcs $k] {
+            if {$p in $held} {
+                append net [comb::driver $p $k [expr {$src > $vdd / 2}]]
+            } else {
+                append net "V[string toupper $p]_$k [string tolower $p]_$k 0 $src\n"
+            }
+        }
         foreach O $comb::outs { append net "CL${O}_$k [string tolower $O]_$k 0 [expr {max($load, 1e-21)}]\n" }
     }
     return $net
@@ -331,6 +401,18 @@ proc comb::check_levels {r p n O want_b want_a} {
     }
 }
 
+# every held pin at its bit's rail (within DRVTOL of VDD) at the start of event n's window
+proc comb::check_held {r p n env held} {
+    set vdd [sim::vdd]
+    foreach q $held {
+        set v [dict get $r $p/h/$n/$q]
+        set b [dict get $env $q]
+        if {abs($v - $b * $vdd) > $sim::opt(drvtol) * $vdd} {
+            error "sim: $p event $n: driven pin $q at $v V at the window start, its driver's bit is $b (not within [expr {100 * $sim::opt(drvtol)}] % of VDD)"
+        }
+    }
+}
+
 # ---- arcs: every arc set of the Liberty --------------------------------------------------------
 proc comb::bench_arcs {{refonly 0}} {
     variable ins
@@ -365,7 +447,8 @@ proc comb::bench_arcs {{refonly 0}} {
             dict for {p v} [lindex $s 0] { dict set src $p [expr {$v * [sim::vdd]}] }
             lappend srcs $src
         }
-        set net [comb::copies [llength $ss] $srcs $sim::opt(load)]
+        set held [comb::held $R]
+        set net [comb::copies [llength $ss] $srcs $sim::opt(load) $held]
         set runs {}
         set i 0
         foreach pt $points {
@@ -381,6 +464,11 @@ proc comb::bench_arcs {{refonly 0}} {
                 foreach ev $evs {
                     set oe [expr {([lindex $ev 0] eq "r") == ($sg > 0) ? "rise" : "fall"}]
                     append meas [comb::event_meas p$i $k $R $O $ev $oe]
+                    # each held pin at the window's start
+                    foreach p $held {
+                        set n h_[lindex $ev 0]_${k}_[string tolower $p]
+                        append meas "meas tran $n find v([string tolower $p]_$k) at=[lindex $ev 2]\necho RES p$i/h/[lindex $ev 0]_$k/$p \$&$n\n"
+                    }
                 }
                 incr k
             }
@@ -401,6 +489,7 @@ proc comb::bench_arcs {{refonly 0}} {
                     set oe [expr {($tag eq "r") == ($sg > 0) ? "rise" : "fall"}]
                     set n ${tag}_$k
                     comb::check_levels $r p$i $n $O [expr {$oe eq "rise" ? 0 : 1}] [expr {$oe eq "rise" ? 1 : 0}]
+                    comb::check_held $r p$i $n [lindex $s 0] $held
                     set e [expr {-$vdd * [dict get $r p$i/e/$n] - $C * $vdd * $vdd / 2}]
                     foreach {t v} [list cell_$oe [dict get $r p$i/d/$n] ${oe}_transition [dict get $r p$i/s/$n] ${oe}_power $e] {
                         if {![dict exists $fig $t] || $v > [dict get $fig $t]} { dict set fig $t $v }

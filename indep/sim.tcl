@@ -5,8 +5,9 @@
 #                       [-only "arcs enable constraints drive inputs leak"] ...
 # NAME is the Liberty cell (<lib>__<cell>); its description (default cells/<cell>/cell.tcl, read by indep/desc.tcl)
 # gives the class: the benches here are a latch's (data_in BL, enable WL, outputs Q and Q_N); a combinational
-# cell's are in indep/comb.tcl (-only "arcs inputs leak", -points sampled|all, -combsettle, -loadstep, -leakreltol, -leakabstol; its
-# covered corners run no bench); any other class is refused.
+# cell's are in indep/comb.tcl (-only "arcs inputs leak", -points sampled|all, -combsettle, -loadstep, -leakreltol, -leakabstol,
+# -drvnetlist, -drvwl, -drvtol for the drivers of a description's driven_by; its covered corners run no bench); any
+# other class is refused.
 # Unknown options are refused (exit 2). MEAS gets one "key value" line per figure, SI units (s, F, J, W).
 #
 # Corners: every corner, its model section, temperature and supply come from the project's corner
@@ -102,7 +103,8 @@ namespace eval sim {
         slew 0.1e-9 load 5e-15 both 20e-15 c0 0.5e-15 cslew 0.01e-9 fast 0.01e-9 capslews {0.01e-9 0.1e-9 1.5e-9} \
         cell "" desc "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
         judge {3e-9 8e4 1e-9} reach 6e4 searchn 5 searchres 1e-12 searchrel 0.003 searchrounds 20 \
-        only auto points sampled combsettle {1e-9 6e4} loadstep 50 leakreltol 1e-5 leakabstol 1e-15]
+        only auto points sampled combsettle {1e-9 6e4} loadstep 50 leakreltol 1e-5 leakabstol 1e-15 \
+        drvnetlist "" drvwl 0.05e-9 drvtol 0.03]
     variable benches {arcs enable constraints drive inputs leak}
     # the benches of a combinational cell (indep/comb.tcl); a covered corner needs none (its
     # Liberty has no function figures): its part only records that it was reached
@@ -1017,10 +1019,14 @@ proc sim::benches_for {d usage} {
     set class [dict get $d class]
     if {$class eq "combinational"} {
         if {[catch {comb::init $d} msg]} { opts::refuse $msg $usage }
+        if {[catch {desc::driver $d $sim::opt(desc)} comb::drv]} { opts::refuse $comb::drv $usage }
         set need [concat $comb::ins $comb::outs]
         return
     }
     if {$class eq "three_state"} {
+        if {[dict exists $d driven_by]} {
+            opts::refuse "[dict get $d name]: driven_by on a three_state cell: the enable and disable benches (indep/tristate.tcl) do not wire drivers yet" $usage
+        }
         if {[catch {tri::init $d} msg]} { opts::refuse $msg $usage }
         set need [concat $comb::ins $comb::outs]
         return
@@ -1077,6 +1083,15 @@ proc sim::main {argv} {
     if {$opt(points) eq "all" && $class ni {combinational three_state}} { opts::refuse "-points all: only the combinational and three-state benches sample every entry" $usage }
     foreach k {netlist models lib} {
         if {![file exists $opt($k)]} { puts stderr "sim: -$k $opt($k): no such file"; exit 2 }
+    }
+    # the driver of the driven pins: its extracted netlist (default beside the cell's: build/<driver>/)
+    if {$class eq "combinational" && $comb::drv ne ""} {
+        if {$opt(drvnetlist) eq ""} {
+            set dc [dict get $comb::drv cell]
+            set opt(drvnetlist) [file join [file dirname [file dirname $opt(netlist)]] $dc [regsub {__.*$} $opt(cell) ""]__$dc.pex.spice]
+        }
+        if {![file exists $opt(drvnetlist)]} { puts stderr "sim: -drvnetlist $opt(drvnetlist): no such file"; exit 2 }
+        comb::init_driver
     }
     if {$opt(out) eq ""} { set opt(out) [file join $opt(dir) meas.txt] }
     # only this cell of the Liberty (a library of many cells)

@@ -30,6 +30,10 @@
 #   mpw         [low x W, high x W] = [1.2 W, 1.5 W], W the shortest writing pulse: the issue's target
 #               (>= 20 % over every covered corner's shortest writing pulse, at every table slew) and
 #               at most 50 % over it
+#   inuse       low x B: a delay of an arc from an input no driver holds, at 0.1 ns / 5 fF, against B, the in-use
+#               bench's worst over every sensitising state with every driven pin driven by its driver cell
+#               (indep/inuse.tcl): at most 5 % optimistic for the driver the cell is specified for (issue 14;
+#               limit cases tests/cases/lib/inuse.cases: 0.94 B FAIL, 0.96 B PASS)
 namespace eval tol {
     variable table {
         delay      {0.05 2e-12    ps 1e-12}
@@ -44,6 +48,7 @@ namespace eval tol {
     variable bounds {
         constraint {rel 0.5 abs 50e-12}
         mpw        {low 1.2 high 1.5}
+        inuse      {low 0.95}
     }
 }
 

@@ -31,15 +31,18 @@ lib: $(CHAR_LIBS)
 char: $(foreach c,$(CHAR_CORNERS),$(call char_frag,$(CELL),$(c)))
 
 # one (cell, corner): the Liberty corner's tables plus the constraints of every corner it covers; char.tcl uses the
-# extracted netlist and the LEF (both written by the layout step with the GDS)
+# extracted netlist and the LEF (both written by the layout step with the GDS), and, for a cell with driven_by, its
+# driver's extracted netlist and description
 define char_rule
 $(call char_frag,$(1),$(2)): char/char.tcl $(wildcard char/$(call class_of,$(1)).tcl) \
     $(if $(filter three_state,$(call class_of,$(1))),char/combinational.tcl) cells/desc.tcl cells/$(1)/cell.tcl \
-    $(CORNER_TABLE) cells/$(1)/$(LIB)__$(1).spice $(call cell_gds,$(1)) $(CHAR_MODELS)
+    $(CORNER_TABLE) cells/$(1)/$(LIB)__$(1).spice $(call cell_gds,$(1)) $(CHAR_MODELS) \
+    $(foreach d,$(call driver_of,$(1)),$(call cell_gds,$(d)) cells/$(d)/cell.tcl)
 	@mkdir -p $(BUILD)/char/$(1)
 	@echo "char $(1) $(2): running (log $(BUILD)/char/$(1)/$(2).log)"
 	@tclsh char/char.tcl -corner $(2) -cell $(1) -lib $(LIB) -corners $(CORNER_TABLE) -models $(BUILD)/models \
 	   -netlist $(BUILD)/$(1)/$(LIB)__$(1).pex.spice -lef $(BUILD)/$(1)/$(LIB)__$(1).lef -out $$@ \
+	   $(foreach d,$(call driver_of,$(1)),-drivernet $(BUILD)/$(d)/$(LIB)__$(d).pex.spice) \
 	   -work $(BUILD)/char/$(1)/$(2) > $(BUILD)/char/$(1)/$(2).log 2>&1 || { tail -n 5 $(BUILD)/char/$(1)/$(2).log; exit 1; }
 	@grep -E '^(drive:|  smallest margin|runtime)' $(BUILD)/char/$(1)/$(2).report | sed 's/^/char $(1) $(2): /'
 endef

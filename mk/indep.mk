@@ -118,13 +118,16 @@ $(foreach c,$(CELLS),$(eval $(call indep_pex,$(c)): $(call cell_gds,$(c))))
 # inputs 4 s, leakage 0.2 s, guard 5 s); lutmux4_1 with worst-case groups (A0..A3 over 8 states each, S0 and S1
 # over 16 each) about 4.6 min (arcs 129 s, inputs 144 s: 24 quiet states per data pin x 4 slews, guard 6 s);
 # covered parts 0 s. CI (2 cores): both muxes at three Liberty corners about 14.5 min of CPU, ~7.5 min wall.
-# $(1) simulated corner S, $(2) Liberty corner L, $(3) the cell (indep/sim.tcl refuses a class it has no benches for)
+# $(1) simulated corner S, $(2) Liberty corner L, $(3) the cell (indep/sim.tcl refuses a class it has no benches for);
+# a cell with driven_by also needs its driver's extracted netlist and description (indep/comb.tcl wires the driver)
 define indep_part_rule
-$(call indep_dir,$(3))/$(2)/part_$(1).txt: $(INDEP_SRC) cells/$(3)/cell.tcl $(call indep_models,$(1)) $(call indep_pex,$(3)) $(call indep_lib,$(2))
+$(call indep_dir,$(3))/$(2)/part_$(1).txt: $(INDEP_SRC) cells/$(3)/cell.tcl $(call indep_models,$(1)) $(call indep_pex,$(3)) $(call indep_lib,$(2)) \
+    $(foreach d,$(call driver_of,$(3)),$(call indep_pex,$(d)) cells/$(d)/cell.tcl)
 	@mkdir -p $(call indep_dir,$(3))/$(2); rm -f $$@
 	@echo "indep-sim $(3) $(2): part $(1) (log $(call indep_dir,$(3))/$(2)/sim_$(1).log)"
 	@tclsh indep/sim.tcl -corner $(1) -cell $(LIB)__$(3) -desc cells/$(3)/cell.tcl -corners $(CORNER_TABLE) -netlist $(call indep_pex,$(3)) \
 	   -models $(call indep_models,$(1)) -lib $(call indep_lib,$(2)) $(if $(filter $(1),$(2)),-guard $(INDEP_COMBINED)) \
+	   $(foreach d,$(call driver_of,$(3)),-drvnetlist $(call indep_pex,$(d))) \
 	   -dir $(call indep_dir,$(3))/$(2)/$(1) -out $$@ > $(call indep_dir,$(3))/$(2)/sim_$(1).log 2>&1 \
 	   || { tail -n 5 $(call indep_dir,$(3))/$(2)/sim_$(1).log; rm -f $$@; exit 1; }
 	@echo "indep-sim $(3) $(2): $$$$(tail -n 1 $(call indep_dir,$(3))/$(2)/sim_$(1).log)"
@@ -156,3 +159,30 @@ peer: $(INDEP_LIB_TT)
 	tclsh indep/peer.tcl -lib $(INDEP_LIB_TT) -cell $(LIB)__$(CELL) -desc $(INDEP_DESC) -lef views/$(LIB)__$(CELL).lef \
 	  -hd $(INDEP_HD_LIB) -hs $(INDEP_HS_LIB) -peers $(INDEP_PEERS) \
 	  -out cells/$(CELL)/peer.md -report $(BUILD)/$(CELL)/peer.rpt
+
+# The in-use check (indep/inuse.tcl) of every cell whose description has driven_by: its arcs from the inputs no driver
+# holds, with each driven pin driven by its driver cell (extracted), every sensitising state, 0.1 ns / 5 fF, against
+# each Liberty corner's Liberty (at least 0.95 x the bench; tests/test_lib_inuse.sh). One make job per (cell, Liberty
+# corner): build/indep/<cell>/<corner>/inuse.txt, about 1 min each for lutmux4_1.
+#   make inuse-sim   the simulations of every such cell at every Liberty corner
+#   make inuse       each against its corner's Liberty (INDEP_VIEWS) -> build/<cell>/inuse_<corner>.rpt
+INUSE_CELLS   := $(foreach p,$(CELL_DRIVERS),$(firstword $(subst :, ,$(p))))
+inuse_meas     = $(call indep_dir,$(1))/$(2)/inuse.txt
+define inuse_rule
+$(call inuse_meas,$(1),$(2)): indep/inuse.tcl indep/desc.tcl indep/libexpr.tcl indep/liberty.tcl indep/opts.tcl indep/cornertab.tcl \
+    cells/$(1)/cell.tcl $(CORNER_TABLE) $(call indep_models,$(2)) $(call indep_pex,$(1)) \
+    $(call indep_pex,$(call driver_of,$(1))) cells/$(call driver_of,$(1))/cell.tcl
+	@mkdir -p $(call indep_dir,$(1))/$(2); rm -f $$@
+	@tclsh indep/inuse.tcl -mode sim -corner $(2) -cell $(LIB)__$(1) -desc cells/$(1)/cell.tcl -corners $(CORNER_TABLE) \
+	   -netlist $(call indep_pex,$(1)) -drvnetlist $(call indep_pex,$(call driver_of,$(1))) -models $(call indep_models,$(2)) \
+	   -dir $(call indep_dir,$(1))/$(2)/inuse -out $$@ > $(call indep_dir,$(1))/$(2)/inuse.log 2>&1 \
+	   || { tail -n 5 $(call indep_dir,$(1))/$(2)/inuse.log; rm -f $$@; exit 1; }
+	@echo "inuse-sim $(1) $(2): $$$$(tail -n 1 $(call indep_dir,$(1))/$(2)/inuse.log)"
+endef
+$(foreach c,$(INUSE_CELLS),$(foreach L,$(INDEP_CORNERS),$(eval $(call inuse_rule,$(c),$(L)))))
+.PHONY: inuse-sim inuse
+inuse-sim: $(foreach c,$(INUSE_CELLS),$(foreach L,$(INDEP_CORNERS),$(call inuse_meas,$(c),$(L))))
+inuse: inuse-sim indep/tolerances.tcl
+	@s=0; for c in $(INUSE_CELLS); do for cl in $(foreach L,$(INDEP_CORNERS),$(L):$(call indep_lib,$(L))); do L=$${cl%%:*}; \
+	  tclsh indep/inuse.tcl -mode check -lib $${cl#*:} -cell $(LIB)__$$c -meas $(BUILD)/indep/$$c/$$L/inuse.txt > $(BUILD)/$$c/inuse_$$L.rpt 2>&1 || s=1; \
+	  echo "inuse $$c $$L: $$(tail -n 1 $(BUILD)/$$c/inuse_$$L.rpt)"; done; done; exit $$s

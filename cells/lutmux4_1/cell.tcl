@@ -28,8 +28,13 @@ peers {
     leakage 0.5
 }
 vectors tests/cases/sim/lutmux4_1.vec
+# driven_by: the contract that A0..A3 are only ever driven by cfglat_1's Q (the LUT's configuration bits). char/ and
+# indep/ time every arc with a cfglat_1 (extracted) on each data pin that is static during the event, holding the
+# state's bit (written through its WL and BL before the event); the switching input keeps the ideal ramp.
+driven_by {pins {A0 A1 A2 A3} cell cfglat_1 pin Q}
 # dont_use (the Liberty marks the cell dont_use; the text is stated in its notes): synthesis must not pick it as a
 # general 4:1 mux
-dont_use {the data pins A0..A3 are transmission-gate diffusions (no input inverters): the Liberty's A->X and S->X
-figures hold for ideal drivers, and a select edge shares charge with whatever drives a data pin (README: a stored 1 of
-cfglat_1 dips to 0.50 V at sf). It is a LUT's mux, instantiated structurally with its configuration bits on A0..A3.}
+dont_use {the data pins A0..A3 are transmission-gate diffusions (no input inverters): a select edge shares charge with
+whatever drives a data pin, so the tables hold for the driver of the description's driven_by only, cfglat_1's Q on
+every data pin (a stored 1 of cfglat_1 dips to 0.50 V at sf, README). It is a LUT's mux, instantiated structurally
+with cfglat_1 Q on A0..A3.}
