@@ -25,7 +25,8 @@
 #              input internal power = E(VPWR) on the edges that switch no output, mean over those states; time
 #              step at most the input ramp / 20 (1 to 5 ps).
 #   leakage  : one DC operating point, one instance per input state: power from the supplies and the inputs.
-# Driven pins (the description's driven_by {pins {P ...} cell DRIVER pin OUT}: P is only ever driven by DRIVER's OUT):
+# Driven pins (the description's driven_by {pins {P ...} cell DRIVER pin OUT}: P is driven by DRIVER's OUT, the weakest
+# driver it may have):
 #   in every timing deck (probe, screen, tables) each driven pin that is static during the event is an instance of
 #   DRIVER (its extracted netlist, -drivernet) whose OUT holds the state's bit, instead of an ideal source; a driven pin
 #   that is the switching input keeps the ideal ramp (the Liberty's input slew is at the pin). The bit is written
@@ -679,8 +680,8 @@ append NOTES "worst state's at every one of those points\n"
 append NOTES "(the candidates); each entry the worst over the candidates.\n"
 if {[llength $DRIVEN]} {
     set dd [dict get $DESC driven_by]
-    append NOTES "Drivers (the description's driven_by: [join $DRIVEN {, }] are only ever driven by [dict get $dd cell]'s\n"
-    append NOTES "[dict get $dd pin]): in every arc simulation each of those pins that is static is the output of an instance\n"
+    append NOTES "Drivers (the description's driven_by: [join $DRIVEN {, }] are driven by [dict get $dd cell]'s [dict get $dd pin], the\n"
+    append NOTES "weakest driver they may have): in every arc simulation each of those pins that is static is the output of an instance\n"
     append NOTES "of [dict get $DRV subckt] ([file tail [dict get $DRV netlist]]) holding the state's bit, written through its\n"
     append NOTES "enable and data_in before the event and checked to be within [expr {round($DRV_TOL * 100)}] % of VDD of its rail at\n"
     append NOTES "the start of each input ramp; the drivers have their own supplies (internal power is the cell's VPWR alone).\n"

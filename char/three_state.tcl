@@ -41,6 +41,11 @@
 set INS [desc::signals $DESC input]
 set OUTS [desc::signals $DESC output]
 if {![llength $INS] || ![llength $OUTS]} { die "$DESCFILE: a three_state cell needs inputs and outputs" 2 }
+# driven_by: combinational.tcl's phases (the data arcs) would wire the drivers, but the enable, disable and off-state
+# decks below hold every input with an ideal source: refused until they wire them too
+if {[dict exists $DESC driven_by]} {
+    die "$DESCFILE: driven_by on a three_state cell: the enable and disable decks of char/three_state.tcl do not wire drivers yet" 2
+}
 set TSX {}
 foreach o $OUTS {
     if {![dict exists $PINS $o three_state]} {

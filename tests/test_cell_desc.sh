@@ -4,7 +4,9 @@
 # tests/cases/desc/damage.cases is refused with its own message (an unknown key, class, direction, use, pin key, pg_type,
 # a missing function, pg_type, latch group, vectors; a latch enable that is no input, a one-element state, a latch
 # group on a combinational cell, an arc with an unknown pin, type or key, an unknown peers key, a name or drive that
-# does not fit), and the untouched copy and a physical variant without latch and vectors read. Under 1 s.
+# does not fit; a driven_by on a latch, not a dict, without pin, with an unknown key, empty or repeated pins, an
+# output as a driven pin, a driver that is no cell or no latch or has no such output), and the untouched copy, a
+# physical variant without latch and vectors and a combinational variant with driven_by (Q or Q_N) read. Under 1 s.
 set -u
 cd "$(dirname "$0")/.." || exit 1
 name=cell_desc

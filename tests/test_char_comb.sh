@@ -3,6 +3,7 @@
 # combinational cell holds what the method promises.
 # Descriptions (tests/cases/char/comb/, tgmux2_1's with one change; char.tcl -check, nothing simulated):
 #   arc_ok     its arcs written out as the function gives them            -> accepted
+#   driven_ok  A0, A1 driven by cfglat_1's Q (driven_by)                  -> accepted
 #   arc_sense  S->X declared positive_unate (the function makes it non_unate) -> refused (exit 2), names the arcs
 #   fn_syntax  function "S ? A1 : A0" (no Liberty operator)               -> refused, names the '?'
 #   fn_pin     function naming a pin the cell does not have (B)           -> refused, names B
@@ -22,6 +23,8 @@ D=tests/cases/char/comb
 ch() { tclsh char/char.tcl -corner tt_025C_1v80 -cell tgmux2_1 -desc $D/$1.tcl -check 2>&1; }
 out=$(ch arc_ok) || fail "arc_ok refused: $out"
 echo "ok arc_ok: accepted"
+out=$(ch driven_ok) || fail "driven_ok refused: $out"
+echo "ok driven_ok: accepted"
 for k in "arc_sense:are not those of the functions" "fn_syntax:'?' is not understood" "fn_pin:'B' is not an input pin"; do
   c=${k%%:*}; want=${k#*:}
   out=$(ch $c); rc=$?

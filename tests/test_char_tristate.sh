@@ -14,6 +14,7 @@
 #   comp_notenable  TE_B complement A (A is no enable pin)                                         -> refused
 #   comp_named      the condition on the complement TE_B (its pin TE then named by none)           -> refused
 #   fn_enable       function "A&TE" (the function names an enable pin)                             -> refused
+#   driven          driven_by {pins {A} cell cfglat_1 pin Q} (the enable decks do not wire drivers)   -> refused
 # Liberty (views/*.lib and build/lib/*.lib when built), every three_state cell, each corner: each output's three_state
 # = the description's; one combinational group per data input; one three_state_enable and one three_state_disable group
 # from each enable pin and each complement, the disable's cell_rise/cell_fall flat in load (one value per slew) and
@@ -40,7 +41,8 @@ for k in "arc_sense:are not those of the functions and three_state conditions" \
          "ts_syntax:'?' is not understood" "ts_on_comb:three_state belongs to class three_state, not combinational" \
          "comp_notenable:complement 'A' is named by no three_state condition" \
          "comp_named:complement 'TE' is named by no three_state condition" \
-         "fn_enable:must name data inputs only"; do
+         "fn_enable:must name data inputs only" \
+         "driven:driven_by on a three_state cell: the enable and disable decks of char/three_state.tcl do not wire drivers yet"; do
   c=${k%%:*}; want=${k#*:}
   out=$(ch $c); rc=$?
   [ $rc -eq 2 ] || fail "$c: exit $rc, want 2 ($out)"

@@ -28,13 +28,16 @@ peers {
     leakage 0.5
 }
 vectors tests/cases/sim/lutmux4_1.vec
-# driven_by: the contract that A0..A3 are only ever driven by cfglat_1's Q (the LUT's configuration bits). char/ and
-# indep/ time every arc with a cfglat_1 (extracted) on each data pin that is static during the event, holding the
-# state's bit (written through its WL and BL before the event); the switching input keeps the ideal ramp.
+# driven_by: the contract that A0..A3 are driven by cfglat_1's Q (a LUT's configuration bits), the weakest driver they
+# meet: char/ and indep/ time every arc with a cfglat_1 (extracted) on each data pin that is static during the event,
+# holding the state's bit (written through its WL and BL before the event); the switching input keeps the ideal ramp.
+# In the tile (flow/tile/README.md) the LUT leaves' data pins are cfglat_1 Q; the LUT roots' are leaf outputs X and
+# the switches' are tracks, stronger drivers: tt S0->X with lutmux4_1 X on A0..A3 is .414 ns worst over the 16
+# states, against .473 with cfglat_1 and .355 with ideal sources (README).
 driven_by {pins {A0 A1 A2 A3} cell cfglat_1 pin Q}
 # dont_use (the Liberty marks the cell dont_use; the text is stated in its notes): synthesis must not pick it as a
 # general 4:1 mux
 dont_use {the data pins A0..A3 are transmission-gate diffusions (no input inverters): a select edge shares charge with
-whatever drives a data pin, so the tables hold for the driver of the description's driven_by only, cfglat_1's Q on
-every data pin (a stored 1 of cfglat_1 dips to 0.50 V at sf, README). It is a LUT's mux, instantiated structurally
-with cfglat_1 Q on A0..A3.}
+whatever drives a data pin, so the tables hold for the driver of the description's driven_by, cfglat_1's Q (the tables
+are timed with it on every static data pin), or a stronger one. It is a LUT's mux, instantiated structurally with
+cfglat_1 Q on A0..A3 (a LUT leaf) or with outputs of its own kind or tracks (a LUT root, a switch).}

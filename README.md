@@ -25,7 +25,7 @@ cell; `make test` checks each against the regenerated one.
 |---|---|---|---|---|---|
 | `cfglat_1` | latch | configuration bit: WL writes BL, Q and Q_N | 6 (9.59) | dlxtp_1 (25.57) | 7 devices, pull-down-only write, hvt holders |
 | `tgmux2_1` | combinational | X = S ? A1 : A0 | 8 (12.79) | mux2_1 (14.39) | input inverters, transmission-gate pair, output inverter |
-| `lutmux4_1` | combinational | X = A[{S1,S0}] | 18 (28.77) | mux4_1 (31.97) | two-level pass-gate tree; dont_use (data pins are diffusions) |
+| `lutmux4_1` | combinational | X = A[{S1,S0}] | 18 (28.77) | mux4_1 (31.97) | two-level pass-gate tree; dont_use (data pins are diffusions: timed with cfglat_1 Q holding every static data pin, its `driven_by`) |
 | `sbbuf_2` | three_state | Z = A while TE (TE_B its complement), else high impedance | 8 (12.79) | ebufn_2 (14.39) | NAND/NOR-driven output stage; dont_use (TE/TE_B from one bit) |
 
 Figures not yet met (area, delay, the tile's density) are in `unmet.tsv`, which CI prints.

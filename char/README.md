@@ -123,7 +123,23 @@ the dont_use instance and buffers a bit past max_capacitance).
   (greedy cover); each entry is the worst over those candidates. tgmux2_1: 1-2 states per arc of 2; lutmux4_1: 9
   states of 64.
 - Indices: slews as the latch (0.01..1.5 ns); loads sky130_fd_sc_hd__mux2_1's index_2 (0.5 fF .. 0.173 pF, 7 points
-  geometric; hs mux2_1 spans 0 .. 0.208 pF in 19). Ideal PWL sources on every input, the other inputs held.
+  geometric; hs mux2_1 spans 0 .. 0.208 pF in 19). Ideal PWL sources on every input, the other inputs held, except:
+- **Driven pins** (the description's `driven_by {pins {P ...} cell DRIVER pin OUT}`, cells/README.md: P is only ever
+  driven by DRIVER's OUT; lutmux4_1's A0..A3 by cfglat_1's Q). In every timing deck (probe, screen, tables) each driven
+  pin that is static during the event is an instance of DRIVER (its extracted netlist, `-drivernet`, the Makefile
+  passes `build/DRIVER/<lib>__DRIVER.pex.spice` and makes the fragment depend on DRIVER's layout) holding the state's
+  bit instead of an ideal source; a driven pin that is itself the switching input keeps the ideal ramp (the Liberty's
+  input slew is at the pin). The bit is written through DRIVER's latch group: the DC operating point with the enable
+  high and data_in at the bit (at its complement when OUT is the complement of the stored bit), the enable falling at
+  0.05 ns (a 0.01 ns table slew); the events start at 0.3 ns (at ss 100 C cfglat_1's stored 1, pulled down 30 mV by
+  the enable's coupling, is back within 0.3 % of VDD 0.2 ns after it), and every driven pin must be within 2 % of VDD
+  of its bit's rail at the start of each input ramp, or the run stops. The drivers have their own supply sources
+  (vdpwr, vdpb): internal power stays E(VPWR) of the cell alone (an ideal source's charge was not counted either).
+  One deck per switching input (its drivers differ). Input capacitance and leakage keep ideal sources on every pin.
+  Why: a transmission-gate data pin shares charge with its driver on a select edge; with cfglat_1's weak hvt holder
+  driving, lutmux4_1's S0->X was 19-30 % slower than with ideal sources (issue 14, shared/cases/c-lut-driver), and
+  the block's STA reads these tables. Cost: lutmux4_1's screen and tables 2.2-2.6x (four 7-device drivers beside a
+  20-device cell), see the runtimes above.
 - Windows: the input ramp + 1.5 D(C) + 0.2 ns + 4 T(C), D(C) and T(C) the slowest 50 % delay and 20-80 % output
   transition at load C (linear between probes at 0.5 fF and 173 fF); every event window must end with the output
   within 2 % of its rail, or the run stops.
@@ -139,8 +155,8 @@ the dont_use instance and buffers a bit past max_capacitance).
 - Characterised at the Liberty corner only: a combinational cell has no constraints; the corners the Liberty covers
   are signed off by the vector simulation (sim/vecsim.tcl) at every corner of the table.
 - dont_use from the description (`dont_use` with its reason): lutmux4_1 is dont_use (its data pins are
-  transmission-gate diffusions: the tables hold for ideal drivers, and a select edge shares charge with the data pin's
-  driver; a LUT instantiates it structurally); tgmux2_1 is not (every input a gate, X restored: the tables hold for
+  transmission-gate diffusions: a select edge shares charge with the data pin's driver, so the tables hold for the
+  driver of its driven_by, cfglat_1's Q, only; a LUT instantiates it structurally); tgmux2_1 is not (every input a gate, X restored: the tables hold for
   any driver, synthesis may use it as a 2:1 mux).
 
 ## Three-state cells (char/three_state.tcl; stated again before each cell's group)

@@ -15,8 +15,12 @@ block's config (flow/block/config.mk and its hooks; spec/block.spec's SDC values
 
 Ports: inputs BL, WL (the frame), I[4 NL-1:0] (LUT inputs: the select nets of the LUT trees), TI[NT-1:0] (tracks
 in, NT = NS by default); outputs LO[NL-1:0] (LUT outputs) and TO[NS-1:0] (tracks out, three-state). Every select of
-the switches comes from a latch; the LUT mux4 data pins are latch outputs (Mazlat's lutmux4_1 takes pass-gate
-diffusion inputs: it is driven from latches there; in the switches its data pins are the tracks in).
+the switches comes from a latch. The data pins of the LUT leaves' mux4 are latch outputs (Q), those of the LUT roots
+are the leaves' outputs and those of the switches the tracks in. Mazlat's lutmux4_1 takes pass-gate diffusion inputs:
+a select edge shares charge with the data pins' drivers, so its Liberty is timed with cfglat_1's Q, the weakest of
+these drivers, holding every static data pin (its description's `driven_by`; tt S0->X worst .473 ns with cfglat_1,
+.414 with lutmux4_1 X as a root's drivers, .355 with ideal sources); `tests/test_lib_inuse.sh` checks the Liberty
+against the cfglat_1-driven bench at every Liberty corner.
 The enable bit drives the track while it equals EN_ON: 1 for Mazlat (sbbuf_2 TE = Q, TE_B = Q_N of one cfglat_1),
 0 for the kit (dlxtp_1 has no Q_N, ebufn_2 only TE_B: TE_B = Q). The module's second line
 `// tile nl .. ns .. nt .. cols .. rows .. bits .. en_on ..` gives these to the test bench (tests/cases/tile/tb_tile.v).
