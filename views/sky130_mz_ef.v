@@ -68,15 +68,17 @@ module sky130_mz_ef__lutmux4_1 (A0, A1, A2, A3, S0, S1, X, VPWR, VGND, VPB, VNB)
     (A1 +=> X) = (0.245, 0.233);
     (A2 +=> X) = (0.256, 0.242);
     (A3 +=> X) = (0.261, 0.238);
-    (S0 => X) = (0.355, 0.345);
-    (S1 => X) = (0.259, 0.280);
+    (S0 => X) = (0.474, 0.375);
+    (S1 => X) = (0.295, 0.297);
   endspecify
 endmodule
 `endcelldefine
 // sky130_mz_ef__sbbuf_2: configured switch-box buffer, functional model (hand-written).
 // Z = A while enabled (TE = 1, TE_B = 0), high impedance while disabled (TE = 0, TE_B = 1). TE and TE_B are one
 // configuration bit's Q and Q_N; a pair that is not complementary (or unknown) gives x: the cell then drives one
-// side only (TE = TE_B = 1: the nfet pulls Z low while A = 0; TE = TE_B = 0: the pfet pulls Z high while A = 1).
+// side only (pg = NAND(A, TE) drives the output pfet, ng = NOR(A, TE_B) the output nfet: TE = TE_B = 1, the pfet
+// pulls Z high while A = 1 and Z floats while A = 0; TE = TE_B = 0, the nfet pulls Z low while A = 0 and Z floats
+// while A = 1).
 `timescale 1ns / 1ps
 `celldefine
 module sky130_mz_ef__sbbuf_2 (A, TE, TE_B, Z, VPWR, VGND, VPB, VNB);
