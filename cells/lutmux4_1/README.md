@@ -40,9 +40,29 @@ X = {S1,S0} selects A0..A3 (00: A0, 01: A1, 10: A2, 11: A3).
 charge between the tree's nodes and the bit's storage node. Measured with cfglat_1's hand schematic on A0..A3 (WL = 0,
 patterns 1001 and 0110, S0 toggling, S1 = 0), extracted lutmux4_1: the storage node of a stored 1 dips to 0.88 V at tt,
 0.50 V at sf, 0.83 V at ss -40 C, 1.24 V at fs, and recovers (no bit flipped in these runs); the stored 0 rises to
-0.23 V. S0->X with the latch driving is .27-.40 ns instead of .23-.35 ns with ideal sources: the Liberty's S->X (ideal
-sources) is optimistic for a LUT built of cfglat_1 + lutmux4_1. The margin at sf is thin; a LUT should buffer its
-configuration bits, or use M1. This needs a sign-off check in sim/ (not written here).
+0.23 V. S0->X with the latch driving is slower than with ideal sources, so the Liberty is characterised for the
+driver: the description's `driven_by {pins {A0 A1 A2 A3} cell cfglat_1 pin Q}` (issue 14; cells/README.md). char/ and
+indep/ time every arc with an extracted cfglat_1 holding each static data pin's bit (written through WL and BL before
+the event); the in-use check (`indep/inuse.tcl`, `tests/test_lib_inuse.sh`) times S0->X and S1->X with the latches set
+as the tile holds them (WL = BL = 0, the bits by initial condition), every sensitising state, at every Liberty corner.
+Extracted, 0.1 ns / 5 fF, worst over the 16 sensitising states, ns (rise / fall):
+
+| corner | drivers on A0..A3 | S0->X | S1->X |
+|---|---|---|---|
+| tt | ideal sources (the Liberty before issue 14) | .355 / .345 | .259 / .280 |
+| tt | cfglat_1 Q (in-use bench; Liberty now .474 / .375, .296 / .297) | .473 / .375 | .296 / .297 |
+| tt | lutmux4_1 X (a LUT root's drivers; the in-use deck with the latches swapped by hand) | .414 (the slower edge) | |
+| ss 100 C | ideal sources | .636 / .586 | .475 / .468 |
+| ss 100 C | cfglat_1 Q (Liberty now .927 / .669, .573 / .514) | .928 / .673 | .574 / .515 |
+| ff -40 C | ideal sources | .238 / .244 | .187 / .198 |
+| ff -40 C | cfglat_1 Q (Liberty now .279 / .257, .195 / .206) | .279 / .257 | .195 / .207 |
+
+The worst state is not the c-lut-driver case's (S1 = 0, data 0100 / 1000: tt .424 / .362, ss .826 / .647, which
+the bench reproduces to 1 ps): S0 falling with S1 = 1 and A2 = 1, A3 = 0 (the other pair 01). A stored 1 on a data pin
+moves by up to 0.83 V (tt), 0.57 V (ss), 0.93 V (ff) during a select edge and recovers. cfglat_1 is the weakest
+driver the data pins meet in the tile (the LUT roots take the leaves' X, the switches the tracks in): the Liberty is
+pessimistic for those (tt S0->X .414 with lutmux4_1 X driving). The margin at sf is thin; a LUT should buffer its
+configuration bits, or use M1; a bit-flip sign-off at the covered corners (sf, fs, ss -40 C) is not written.
 
 ## Layout (layout.tcl)
 
@@ -72,7 +92,8 @@ poly gates over vertical data strips (the FPGA-style tree); not attempted here.
 | netlist | S0->X r/f | S1->X r/f | A0->X r/f | leakage nW |
 |---|---|---|---|---|
 | hand schematic | .210 / .219 | .183 / .188 | .168 / .166 | 0.0187 |
-| extracted (`build/lutmux4_1/*.pex.spice`, C only) | .355 / .346 | .258 / .281 | .241 / .236 | 0.0184 |
+| extracted (`build/lutmux4_1/*.pex.spice`, C only), ideal sources | .355 / .346 | .258 / .281 | .241 / .236 | 0.0184 |
+| extracted, cfglat_1 Q on the static data pins (the Liberty) | .474 / .375 | .296 / .297 | .242 / .236 | 0.0184 |
 | target | .194 / .227 | .194 / .227 | | < 0.1087 (0.5 x hs mux4_1 0.2174) |
 
 Extracted wiring: about 2.1 fF on s0b, 2.0 fF on y, 1.6 fF on S0, 1.2-1.3 fF on m0/m1 (long poly select lines and the
@@ -80,10 +101,11 @@ met1 links). Met: leakage (0.085x hs mux4_1). Not met: area (18 sites), S0->X an
 pins), Magic drc(full) and the kit deck between taps and in the abutment array, rowcheck, edgerule, xor, lefcheck;
 damaged copies S0<->A0, S0<->S1, A1<->A2 (labels only) fail LVS.
 
-Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 screened, 9 tabled; ideal drivers on
-every pin, 0.1 ns / 5 fF): tt S0->X .355/.345, S1->X .259/.280, A0->X .242/.236 ns (S0, S1 non_unate); ss A0->X
-.484/.416; ff A0->X .130/.163. max_capacitance 133 / 97 / 149 fF (tt / ss / ff). Input capacitance (tt, worst over
-states and slews): A0..A3 6.6-8.5 fF (a selected data pin charges the tree through the TGs), S0 6.1, S1 4.1 fF;
-leakage 0.0184 nW (64 states). dont_use, with the reason in cell.tcl (data pins are diffusions: the tables hold for
-ideal drivers). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector simulation passes at every corner of
+Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 screened, 10-12 tabled; cfglat_1 Q
+holding every static data pin (driven_by), the switching input an ideal ramp, 0.1 ns / 5 fF): tt S0->X .474/.375,
+S1->X .296/.297, A0->X .242/.236 ns (S0, S1 non_unate); ss S0->X .927/.669, S1->X .573/.514, A0->X .484/.416; ff
+S0->X .279/.257, S1->X .195/.206, A0->X .130/.163. max_capacitance 133 / 97 / 149 fF (tt / ss / ff). Input
+capacitance (tt, worst over states and slews, ideal sources): A0..A3 6.6-8.5 fF (a selected data pin charges the tree
+through the TGs), S0 6.1, S1 4.1 fF; leakage 0.0184 nW (64 states). dont_use, with the reason in cell.tcl (data pins
+are diffusions: the tables hold for cfglat_1's Q or a stronger driver). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector simulation passes at every corner of
 spec/corners.tcl at 5 fF and at max_capacitance; lefpins passes.
