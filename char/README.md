@@ -32,8 +32,8 @@ the off-state output (below). A class without its file is refused before anythin
 Liberty.
 
 Runtime on one core (this machine, shared, 2 jobs at a time), per corner tt / ss / ff: cfglat_1 192 / 136 / 70 s
-(3, 2 and 1 corners covered); tgmux2_1 34 / 34 / 31 s; lutmux4_1 266 / 296 / 250 s (64 sensitising states screened, 9 tabled, 192
-input runs); sbbuf_2 20 / 21 / 23 s (3 jobs at a time, machine shared; 54 data-arc, 98 enable, 2 x 14 disable, 4 off-state and 12 input trials). `make -j3 lib` from a clean build/ (layouts made): about 16 min wall, lutmux4_1 the longest job. Every (cell, corner) is one make job: `make -j2 lib` about 11 min wall (1310 s of CPU; cfglat_1 alone was 3 min 17 s).
+(3, 2 and 1 corners covered); tgmux2_1 34 / 34 / 31 s; lutmux4_1 491 / 528 / 460 s (64 sensitising states screened, 10-12 tabled, 192
+input runs; cfglat_1 on its static data pins: 253 / 284 / 247 s with ideal sources, the screen and tables 2.2-2.8x); sbbuf_2 20 / 21 / 23 s (3 jobs at a time, machine shared; 54 data-arc, 98 enable, 2 x 14 disable, 4 off-state and 12 input trials). `make -j3 lib` from a clean build/ (layouts made): about 16 min wall, lutmux4_1 the longest job. Every (cell, corner) is one make job: `make -j2 lib` about 11 min wall (1310 s of CPU; cfglat_1 alone was 3 min 17 s).
 
 ```
 tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-desc cells/cfglat_1/cell.tcl]
