@@ -30,9 +30,10 @@ From the shell: `tclsh cells/desc.tcl CELL class`, `tclsh cells/desc.tcl CELL -p
 Which gates apply to which class: `tests/cells.sh` (`gate_cells`) and each test's header. char/ handles classes
 `latch` (char/latch.tcl), `combinational` (char/combinational.tcl: arcs, senses and sensitising states from the
 functions) and `three_state` (char/three_state.tcl: the data arcs by the combinational method with the cell enabled,
-three_state_enable / _disable from the enable pins and their complements, the off-state output capacitance); indep/sim.tcl handles latch and combinational (the combinational benches in indep/comb.tcl: the arcs are the Liberty's own
-timing and internal_power groups, their states the description's function strings; compared by
-indep/compare_comb.tcl); sim/writefight.tcl and sim/coupling.tcl handle `latch`; the vector simulation handles
+three_state_enable / _disable from the enable pins and their complements, the off-state output capacitance); indep/sim.tcl handles latch, combinational and three_state (the combinational benches in indep/comb.tcl: the arcs are
+the Liberty's own timing and internal_power groups, their states the description's function strings; compared by
+indep/compare_comb.tcl; a three_state cell's data arcs by the same benches, its enable and disable arcs and off-state
+capacitance by indep/tristate.tcl); sim/writefight.tcl and sim/coupling.tcl handle `latch`; the vector simulation handles
 `combinational`, `latch` and `three_state` (a floating output held at VDD/2 by a 100 kOhm divider, read as z). A script refuses a class it does not handle with an error saying so.
 
 ## Example: a combinational cell (tgmux2_1, X = S ? A1 : A0)
