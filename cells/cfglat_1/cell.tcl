@@ -56,10 +56,10 @@ vectors tests/cases/sim/cfglat_1.vec
 # write_load: {min max} pF per corner: 0.5 fF (the Liberty's smallest load) to the max_capacitance of the Liberty
 #   that covers the corner (tt 0.0454, ss 0.0215, ff 0.0750 pF on each output).
 #
-# Why these figures (2026-12-18, a change of the library's promise): the Liberty now allows max_capacitance on both
+# Why these figures (2026-12-16, a change of the library's promise): the Liberty now allows max_capacitance on both
 # outputs, and a write at that load is slower (Q_N or Q must rise through a weak hvt pull-up into the load before WL
 # closes). char/char.tcl sets each Liberty's min_pulse_width to 1.25 x the shortest writing pulse, worst over both
-# loads, both values and every corner the Liberty covers (build/char/<corner>.report):
+# loads, both values and every corner the Liberty covers (build/char/cfglat_1/<corner>.report):
 #     tt Liberty (covers tt, sf, fs): 1.5427 2.1086 3.4680 ns, decided by fs at 45.4 fF (shortest 1.2341 1.6869 2.7744)
 #     ss Liberty (covers ss 100 C, ss -40 C): 1.0011 1.5823 2.9187, decided by ss 100 C at 21.5 fF
 #     ff Liberty: 0.9016 1.2776 2.0150 ns at 75 fF

@@ -22,7 +22,7 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   load and slew a pulse of promise / 1.2 writes and the shortest writing pulse (bisection, 1 ps) is <= promise / 1.2;
   the covering Liberty's WL min_pulse_width does not exceed the corner's promise at any slew and its max_capacitance
   (Q and Q_N) does not exceed the promise's largest load.
-  Measured (2026-12-18): promise / shortest >= 1.25 everywhere (fs and ss 100 C at max_capacitance decide: 1.251,
+  Measured (2026-12-16): promise / shortest >= 1.25 everywhere (fs and ss 100 C at max_capacitance decide: 1.251,
   1.250); holder margins ss 100 C 23.8 %, ss -40 C 97.6 %, fs 34.5 % (all: the opposing pull-up alone against a write
   of 0 at max_capacitance); at 0.5 fF the smallest is 127 % (fs). The sharpest WL slew decides the holder margin: at
   max_capacitance ss 100 C / fs give 38.1 / 40.5 % at 0.5 ns and 58.3 / 54.8 % at 1.5 ns.
@@ -41,10 +41,11 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   the covering Liberty's max_capacitance on every output; the vector file's unit m is a latch's enable
   min_pulse_width in the covering Liberty at the bench slew (0.1 ns), 1 ns for a combinational cell. Events: an input
   pin (0|1), AG, SAMPLE label, END. Every sample must be a clean 0/1 (>0.8 / <0.2 VDD)
-  and equal in both. 12 ngspice runs, 2 at once, about 7 s. Report build/cfglat_1/vecsim.rpt. The vector times are
+  and equal in both. 12 ngspice runs, 2 at once, about 5 s for cfglat_1 (tgmux2_1 7 s, sbbuf_2 20 s, lutmux4_1 61 s).
+  Report build/cfglat_1/vecsim.rpt. The vector times are
   not stretched at max_capacitance (`-tscale`, default 1: every output settles within them). The margin on m at fs,
   45.4 fF: 1.45 ns passes, 1.29 ns loses the back-to-back writes (Liberty: 1.6466 ns).
-  tests/test_sim_vecsim.sh (about 15 s): pins swapped, a storage pull-down or the write stack removed (tt, ss, fs),
+  tests/test_sim_vecsim.sh (about 2 min with every cell's real run: 121 s on 2026-12-17): pins swapped, a storage pull-down or the write stack removed (tt, ss, fs),
   samples on Q's edge, m = 0.75 x the Liberty's at fs (passes at 5 fF, fails at max_capacitance), a corner table with
   one more row (tests/cases/sim/corners_hot.tcl: simulated) and a bad one (refused by vecsim and writefight).
   Three-state outputs (`three_state EXPR` in the description, sbbuf_2's Z) are held by a resistor divider to VDD/2

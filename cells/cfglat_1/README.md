@@ -55,9 +55,9 @@ straps over 4-7 met1 tracks, each touching an li1 track (x = 0.24 + 0.48k).
 
 Q and Q_N are the storage nodes and the outputs: routing coupled to them can flip the bit. `make coupling` measures,
 at every corner, the smallest aggressor coupling that flips it (5 fF on the attacked output, the other loaded or open):
-13.56 fF at worst (sf, a rising aggressor on the low Q_N with Q open); 17-25 fF with the other output open at the
-other corners, 20-39 fF with both loaded. The routed block's gate (`make block-coupling`) holds every storage net's
-coupling to any one other net to half of that, 6.78 fF (the 4x4 block: 0.64 fF at worst).
+13.56 fF at worst (sf, a rising aggressor on the low Q_N with Q open); the smallest per corner 15-25 fF with the other
+output open at the other corners, 20-32 fF with both loaded. The routed block's gate (`make block-coupling`) holds every storage net's
+coupling to any one other net to half of that, 6.78 fF (the tile block mz_tile_nl2_ns8: 4.79 fF at worst, tt).
 
 ## Liberty: loads, drive, constraints (char/README.md has the method)
 
