@@ -1,7 +1,8 @@
 # indep/compare.tcl: compare a Liberty with the independent simulation (indep/sim.tcl output).
 #   tclsh indep/compare.tcl -lib LIB -meas MEAS [-cell NAME] [-report FILE] [-only all|arc] [-corners TABLE]
 #   (NAME: the Liberty cell simulated, of a library of many cells; default the meas file's info/cell, else the first)
-# -only arc: just the BL->Q cell_rise / cell_fall entries at the reference point (the one-arc check).
+# -only arc: just the BL->Q cell_rise / cell_fall entries at the reference point (the one-arc check; a combinational or
+# three_state cell: every timing group's, indep/compare_comb.tcl).
 # Unknown options, a missing -lib/-meas or a file that does not exist are refused (exit 2).
 # MEAS holds the parts of one Liberty corner (make merges them): that corner's full simulation and
 # the function figures of every corner the corner table (-corners, spec/corners.tcl) says it covers;

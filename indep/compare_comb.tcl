@@ -1,6 +1,6 @@
 # indep/compare_comb.tcl: the comparison of a combinational cell's Liberty with its independent
 # simulation (indep/comb.tcl), sourced by indep/compare.tcl, which calls it when the simulation says
-# info/class combinational. Every entry type a combinational cell's Liberty holds:
+# info/class combinational or three_state (indep/tristate.tcl). Every entry type a combinational cell's Liberty holds:
 #   - every timing group (related pin R, output O, when W if any): cell_rise, cell_fall,
 #     rise_transition, fall_transition at the reference point (bilinear) and at the sampled points
 #     (compare.tcl's cmp::sampled), against the worst over the group's states (W's sensitising states;

@@ -6,8 +6,8 @@
 # NAME is the Liberty cell (<lib>__<cell>); its description (default cells/<cell>/cell.tcl, read by indep/desc.tcl)
 # gives the class: the benches here are a latch's (data_in BL, enable WL, outputs Q and Q_N); a combinational
 # cell's are in indep/comb.tcl (-only "arcs inputs leak", -points sampled|all, -combsettle, -loadstep, -leakreltol, -leakabstol,
-# -drvnetlist, -drvwl, -drvtol for the drivers of a description's driven_by; its covered corners run no bench); any
-# other class is refused.
+# -drvnetlist, -drvwl, -drvtol for the drivers of a description's driven_by; its covered corners run no bench), a
+# three_state cell's in indep/tristate.tcl (its data arcs on comb.tcl's benches); any other class is refused.
 # Unknown options are refused (exit 2). MEAS gets one "key value" line per figure, SI units (s, F, J, W).
 #
 # Corners: every corner, its model section, temperature and supply come from the project's corner

@@ -17,7 +17,8 @@
 #                   min_pulse_width by the bench's own functional criterion at the Liberty corner and
 #                   every corner it covers; drive (max_capacitance, max_transition) -> build/$(CELL)/indep_<corner>.rpt
 #                   (indep/sim.tcl dispatches on the description's class: latch benches, combinational
-#                   benches in indep/comb.tcl, compared by indep/compare_comb.tcl; others refused)
+#                   benches in indep/comb.tcl, compared by indep/compare_comb.tcl, three_state benches in
+#                   indep/tristate.tcl (its data arcs on comb.tcl's benches); physical refused)
 #   make indep-sim  just the simulations: one make job per (Liberty corner, simulated corner) part,
 #                   one ngspice thread each, so `make -j2 indep-sim` runs two at a time
 #                   -> build/indep/$(CELL)/<Liberty corner>/part_<corner>.txt, merged into meas.txt
@@ -116,8 +117,9 @@ $(foreach c,$(CELLS),$(eval $(call indep_pex,$(c)): $(call cell_gds,$(c))))
 # state, inputs, leakage, the guard); a covered corner's part only records the corner (no function figures).
 # Per Liberty corner on one ngspice thread (this machine): tgmux2_1 (4 timing groups, 6 states) 12-17 s (arcs 8 s,
 # inputs 4 s, leakage 0.2 s, guard 5 s); lutmux4_1 with worst-case groups (A0..A3 over 8 states each, S0 and S1
-# over 16 each) about 4.6 min (arcs 129 s, inputs 144 s: 24 quiet states per data pin x 4 slews, guard 6 s);
-# covered parts 0 s. CI (2 cores): both muxes at three Liberty corners about 14.5 min of CPU, ~7.5 min wall.
+# over 16 each), cfglat_1 on its static data pins (driven_by) and the drive points at the slowest states only:
+# 6.5-7.5 min (2026-12-17, machine loaded: ff 387 s, ss 455 s = arcs 188 s, inputs 259 s: 24 quiet states per data
+# pin x 4 slews); covered parts 0 s.
 # $(1) simulated corner S, $(2) Liberty corner L, $(3) the cell (indep/sim.tcl refuses a class it has no benches for);
 # a cell with driven_by also needs its driver's extracted netlist and description (indep/comb.tcl wires the driver)
 define indep_part_rule

@@ -8,7 +8,7 @@
 #                  KLayout deck; only errors touching our cells count (kit faults listed apart); Magic reads the
 #                  array's hierarchical copy kitabut_hier.gds (phys/mkarray.py), KLayout the flat one; the two
 #                  tools run at once (Magic one thread, KLayout two)
-#                  -> $(BUILD)/lib/kitabut_magic.rpt, kitabut_klayout.rpt  (about 70 s for one cell)
+#                  -> $(BUILD)/lib/kitabut_magic.rpt, kitabut_klayout.rpt  (four cells: 100-125 s wall)
 #   make xor       diff/poly/li1/met1 XOR against every hd and hs kit cell -> xor.rpt
 #   make lefcheck  LEF pins on same-net layout shapes, SIZE = boundary box, OBS over every li1/met1
 #                  shape that is not a pin, antenna areas = the GDS's gate/diffusion areas -> lefcheck.rpt

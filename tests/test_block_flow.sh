@@ -6,8 +6,9 @@
 # (tests/cases/block/{drt,cells,cover,liberty,sta}_*.{pass,fail}.*; the sta cases are checked for the spec's corners,
 # sta_tri_* with the three-state enable lines required (-tristate, as make block for a block with a three-state cell),
 # the liberty cases as the one file of every corner, against every cell of cells/).
-# Until the views hold every cell's Liberty, `make block` stops at the liberty gate (no fallback); a trial run
-# names stand-ins: BLK_STANDIN=1 bash tests/test_block_flow.sh.
+# The views hold every cell's Liberty; a cell without its group would stop `make block` at the liberty gate (no
+# fallback), and a trial run would name stand-ins (BLK_STANDIN=1 bash tests/test_block_flow.sh, refused while the
+# views hold every cell).
 set -u
 cd "$(dirname "$0")/.."
 name=test_block_flow

@@ -12,7 +12,7 @@
 # description gives a reason; area = the committed LEF's SIZE; one timing group per (input the function depends on,
 # output). Damaged copies of the tt Liberty (the case cell: the first combinational cell) must FAIL: a leakage state
 # dropped, a leakage state doubled, the footprint of another cell, dont_use flipped, a timing group dropped.
-# Runtime: about 3 s.
+# Runtime: under 1 s.
 set -u
 cd "$(dirname "$0")/.."
 name=test_char_comb

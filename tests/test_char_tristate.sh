@@ -23,7 +23,7 @@
 # dont_use as the description says; area = the committed LEF's SIZE. Damaged copies of the tt Liberty (on
 # MZ_TS_CASE_CELL) must FAIL: three_state dropped, negated, a disable group dropped, the output capacitance dropped, a
 # disable table not flat in load, a leakage state dropped.
-# Runtime: about 3 s.
+# Runtime: about 1 s.
 set -u
 cd "$(dirname "$0")/.."
 name=test_char_tristate

@@ -4,7 +4,7 @@
 # internal power of outputs and inputs, leakage per state and of the cell) against the independent
 # simulation (indep/sim.tcl), at every Liberty corner of spec/corners.tcl (tt, ss, ff), each corner's
 # committed Liberty against that corner's simulation merged with the corners it covers
-# (build/indep/<corner>/meas.txt, `make -j$MZ_JOBS indep-sim`): both outputs loaded at every arc point, at
+# (build/indep/<cell>/<corner>/meas.txt, `make -j$MZ_JOBS indep-sim`): both outputs loaded at every arc point, at
 # the reference point (0.1 ns, 5 fF), the four corners and middle of every table and the both-loaded
 # points (20 fF, max_capacitance); setup, hold and min pulse width by the bench's functional criterion
 # at every covered corner. On MZ_CASE_CELL (cfglat_1, the cell the cases were drawn on; its cell alone from each
@@ -41,7 +41,7 @@
 # missing value or required option, and a bad -only / -corner, libcheck.tcl a wrong argument count,
 # with exit 2 and a message (sim.tcl before it simulates anything or writes its output).
 # Runtime: the simulations are shared with the other indep tests (make -j$MZ_JOBS indep-sim, about 4 min for cfglat_1
-# and 45 s of CPU for tgmux2_1 when nothing is built); the cases about 2 min, the combinational ones 25 s.
+# and 45 s of CPU for tgmux2_1 when nothing is built); the cases about 1 min in all (60 s on 2026-12-17).
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_cases

@@ -1,8 +1,8 @@
 #!/bin/bash
 # tests/test_sim_vecsim.sh: the vector-simulation gate (sim/vecsim.tcl) on the extracted netlist, damaged copies
 # of it and samples placed on Q's edge. Run from the repo root. Cases:
-#   real      every cell the gate applies to (tests/cells.sh: every class but physical; it handles combinational and
-#             latch): the extracted netlist, every corner of spec/corners.tcl, 5 fF and the covering Liberty's
+#   real      every cell the gate applies to (tests/cells.sh: every class but physical; it handles combinational,
+#             latch and three_state): the extracted netlist, every corner of spec/corners.tcl, 5 fF and the covering Liberty's
 #             max_capacitance on every output, m = a latch's enable min_pulse_width there                -> PASS
 # The damaged and limit cases, on MZ_CASE_CELL (cfglat_1, the cell they were drawn on):
 #   swap      BL and WL swapped in the subckt pin list                -> FAIL   (tt, ss, fs at 5 fF)
@@ -30,7 +30,7 @@
 #   LVS of the damaged layout against the damaged schematic matches (LVS cannot see it) and against the cell's own
 #   schematic fails; the vector simulation of the damaged extracted netlist (tt, ss, fs at 5 fF) -> FAIL.
 #   tgmux2_1/swap_s_a0: S and A0 swapped (issue 7 item 5, second half).
-# Two ngspice at once; about 40 s here.
+# Two ngspice at once; about 2 min here (121 s on 2026-12-17, lutmux4_1's real run 61 s of it).
 name=sim_vecsim
 BUILD=${BUILD:-build}
 . tests/cells.sh

@@ -2,7 +2,7 @@
 # tests/test_sim_writefight_cell.sh: the write-fight gate (make writefight: extracted netlist, every corner, WL pulse =
 # the promise of the cell's description) on every cell it applies to: class latch (a write fight between a latch's
 # writers and its holders; other classes are n/a, tests/cells.sh). PASS only if, for each, every drawn-size write
-# passes, the smallest ss holder margin is >= 20 %, the promise is >= 1.2 x the shortest writing pulse at every corner
+# passes, the smallest holder margin at the ss and fs corners is >= 20 %, the promise is >= 1.2 x the shortest writing pulse at every corner
 # and slew, and the committed Liberty's min_pulse_width does not exceed the promise. Reports: build/<cell>/writefight.rpt.
 # Time per cell printed (cfglat_1: 85-130 s under this machine's load).
 cd "$(dirname "$0")/.." || exit 1

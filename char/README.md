@@ -33,7 +33,7 @@ Liberty.
 
 Runtime on one core (this machine, shared, 2 jobs at a time), per corner tt / ss / ff: cfglat_1 192 / 136 / 70 s
 (3, 2 and 1 corners covered); tgmux2_1 34 / 34 / 31 s; lutmux4_1 491 / 528 / 460 s (64 sensitising states screened, 10-12 tabled, 192
-input runs; cfglat_1 on its static data pins: 253 / 284 / 247 s with ideal sources, the screen and tables 2.2-2.8x); sbbuf_2 20 / 21 / 23 s (3 jobs at a time, machine shared; 54 data-arc, 98 enable, 2 x 14 disable, 4 off-state and 12 input trials). `make -j3 lib` from a clean build/ (layouts made): about 16 min wall, lutmux4_1 the longest job. Every (cell, corner) is one make job: `make -j2 lib` about 11 min wall (1310 s of CPU; cfglat_1 alone was 3 min 17 s).
+input runs; cfglat_1 on its static data pins: 253 / 284 / 247 s with ideal sources, the screen and tables 2.2-2.8x); sbbuf_2 20 / 21 / 23 s (3 jobs at a time, machine shared; 54 data-arc, 98 enable, 2 x 14 disable, 4 off-state and 12 input trials). Every (cell, corner) is one make job, the cells with the most input states first (lutmux4_1's are the longest jobs): the runtimes above add up to about 2040 s of CPU, lutmux4_1 1479 s of it.
 
 ```
 tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-desc cells/cfglat_1/cell.tcl]
@@ -120,8 +120,8 @@ the dont_use instance and buffers a bit past max_capacitance).
   0.5 fF and 65 fF (the largest, 173 fF, is past every max_capacitance and 2.5x as slow to simulate), and the middle
   point 0.122 ns / 9.3 fF); 7x7 tables are simulated for the fewest states whose
   cell_rise, cell_fall, rise_ and fall_transition come within 0.5 % of the worst state's at every screen point
-  (greedy cover); each entry is the worst over those candidates. tgmux2_1: 1-2 states per arc of 2; lutmux4_1: 9
-  states of 64.
+  (greedy cover); each entry is the worst over those candidates. tgmux2_1: 1-2 states per arc of 2; lutmux4_1: 10-12
+  states of 64 (S0->X 4-6 of 16).
 - Indices: slews as the latch (0.01..1.5 ns); loads sky130_fd_sc_hd__mux2_1's index_2 (0.5 fF .. 0.173 pF, 7 points
   geometric; hs mux2_1 spans 0 .. 0.208 pF in 19). Ideal PWL sources on every input, the other inputs held, except:
 - **Driven pins** (the description's `driven_by {pins {P ...} cell DRIVER pin OUT}`, cells/README.md: P is only ever
@@ -138,7 +138,7 @@ the dont_use instance and buffers a bit past max_capacitance).
   One deck per switching input (its drivers differ). Input capacitance and leakage keep ideal sources on every pin.
   Why: a transmission-gate data pin shares charge with its driver on a select edge; with cfglat_1's weak hvt holder
   driving, lutmux4_1's S0->X was 19-30 % slower than with ideal sources (issue 14, shared/cases/c-lut-driver), and
-  the block's STA reads these tables. Cost: lutmux4_1's screen and tables 2.2-2.6x (four 7-device drivers beside a
+  the block's STA reads these tables. Cost: lutmux4_1's screen and tables 2.2-2.8x (four 7-device drivers beside a
   20-device cell), see the runtimes above.
 - Windows: the input ramp + 1.5 D(C) + 0.2 ns + 4 T(C), D(C) and T(C) the slowest 50 % delay and 20-80 % output
   transition at load C (linear between probes at 0.5 fF and 173 fF); every event window must end with the output

@@ -49,8 +49,9 @@ only a tt hs Liberty (no ss/ff STA), and the cells/cover gates are the rule for 
 
 Variables: TILE_NL (2), TILE_NS (8), TILE_NT (TILE_NS), TILE_SERIES (mazlat kit), TILE_UTILS (40 .. 95 by 5),
 TILE_STOP (2: consecutive failing points that end a series), TILE_CORES (NUM_CORES of each run, 2), TILE_LB_ADDON
-(0.20: PLACE_DENSITY_LB_ADDON), TILE_TARGET (finish). Until sbbuf_2's Liberty is in the views, add BLK_STANDIN=1
-(the block's trial stand-ins, flow/block/standin_lib.tcl).
+(0.20: PLACE_DENSITY_LB_ADDON), TILE_TARGET (finish). The views hold every cell's Liberty, sbbuf_2's included, so
+BLK_STANDIN=1 (the block's trial stand-ins, flow/block/standin_lib.tcl: for a cell laid out but not characterised) is
+refused.
 
 A point's record (tile_point.tcl): status clean (ORFS ran through, last DRT-0199 count 0) or fail with the first
 failing stage (the first stage log holding an `[ERROR ...]`, or left unfinished) and its message id; the last
