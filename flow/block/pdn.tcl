@@ -1,6 +1,7 @@
-# pdn.tcl (PDN_TCL) for the small test block: the platform's grid has met4/met5 straps at a
-# 27 um pitch, wider than the block (PDN-0185). Same nets and met1 follow-pin rails as the platform,
-# met4 straps at a pitch that fits a block of about 20 um; block power pins on met4.
+# pdn.tcl (PDN_TCL) for the test block, written when it was about 20 um a side: the platform's grid has
+# met4/met5 straps at a 27 um pitch, wider than that block (PDN-0185). The tile block (die 2274 um^2 at
+# CORE_UTILIZATION 70, about 48 um a side) keeps it. Same nets and met1 follow-pin rails as the platform,
+# met4 straps at a 9.6 um pitch; block power pins on met4.
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground

@@ -37,8 +37,8 @@ min_pulse_width are judged by the bench's own functional criterion (the intended
 Q_N within 10 % of their rails over a window 3 ns + 80 ns/pF x load after the last ramp, 1 ns
 long), at 0.5 fF and at max_capacitance on both outputs, at every covered corner; the Liberty must
 lie in [b, b + 0.5|b| + 50 ps] (hold: or ramps/2 + 50 ps), the pulse width in [1.2 W, 1.5 W]. Every
-case file runs at all three Liberty corners except the arc cases, the Verilog view and the peer
-report (tt).
+case file of `make indep` and the in-use cases run at all three Liberty corners; the arc, libcheck and
+function cases, the Verilog view and the peer report at tt.
 
 | file | gate under test | test |
 |---|---|---|
