@@ -26,7 +26,8 @@
 #   this bench's figure over the same states and the Liberty's, and the Liberty checked against it with the same bound.
 # Exit 0 and a last line "PASS ..." when every entry is within the bound, 1 and "FAIL ..." otherwise; 2 for a bad
 # command line (indep/opts.tcl).
-# Runtime (one ngspice thread): lutmux4_1 about 1 min per corner (two arcs, 16 copies each, two transients).
+# Runtime (one ngspice thread): lutmux4_1 80-95 s per corner on 2026-12-17, machine shared (two arcs, 16 copies each,
+# two transients).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]

@@ -169,7 +169,7 @@ peer: $(INDEP_LIB_TT)
 # The in-use check (indep/inuse.tcl) of every cell whose description has driven_by: its arcs from the inputs no driver
 # holds, with each driven pin driven by its driver cell (extracted), every sensitising state, 0.1 ns / 5 fF, against
 # each Liberty corner's Liberty (at least 0.95 x the bench; tests/test_lib_inuse.sh). One make job per (cell, Liberty
-# corner): build/indep/<cell>/<corner>/inuse.txt, about 1 min each for lutmux4_1.
+# corner): build/indep/<cell>/<corner>/inuse.txt, 80-95 s each for lutmux4_1 (2026-12-17, machine shared).
 #   make inuse-sim   the simulations of every such cell at every Liberty corner
 #   make inuse       each against its corner's Liberty (INDEP_VIEWS) -> build/<cell>/inuse_<corner>.rpt
 INUSE_CELLS   := $(foreach p,$(CELL_DRIVERS),$(firstword $(subst :, ,$(p))))
