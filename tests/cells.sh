@@ -6,7 +6,8 @@
 #     a cell of another class is skipped with a line "n/a <cell>: class <class> (...)", never a failure;
 #   - the gate HANDLES the classes its scripts implement today; a cell it applies to but does not handle FAILS
 #     ("class <class> is not handled by this gate yet"): a new class must come with its gate, or the test says so.
-# The damaged and limit cases of tests/cases/ were drawn on one cell, MZ_CASE_CELL; they run on it alone.
+# The damaged and limit cases of tests/cases/ were drawn on one cell per set and run on it alone: MZ_CASE_CELL (most),
+# MZ_COMB_CASE_CELL, MZ_TS_CASE_CELL / MZ_TRI_CASE_CELL (below), MZ_INUSE_CASE_CELL (tests/test_lib_inuse.sh).
 #
 #   gate_cells NAME "APPLIES" "HANDLES"   sets GATE_CELLS (the cells to run), prints n/a lines, and prints
 #                                          "FAIL NAME: ..." and exits 1 for a cell it applies to but does not handle
