@@ -118,8 +118,8 @@ the dont_use instance and buffers a bit past max_capacitance).
   (`(S => X)` for non_unate, IEEE 1364's unknown polarity). The states behind each table are in the report.
 - **Screen, then tables.** Every sensitising state is simulated at five table points (slews 0.01 and 1.5 ns x loads
   0.5 fF and 65 fF (the largest, 173 fF, is past every max_capacitance and 2.5x as slow to simulate), and the middle
-  point 0.122 ns / 9.3 fF); 7x7 tables are simulated for the fewest states whose
-  cell_rise, cell_fall, rise_ and fall_transition come within 0.5 % of the worst state's at every screen point
+  point 0.122 ns / 9.3 fF); 7x7 tables are simulated for the fewest states whose cell_rise, cell_fall, rise_ and
+  fall_transition, rise_ and fall_power come within 0.5 % (energies: or 0.03 fJ) of the worst state's at every screen point
   (greedy cover); each entry is the worst over those candidates. tgmux2_1: 1-2 states per arc of 2; lutmux4_1: 10-12
   states of 64 (S0->X 4-6 of 16).
 - Indices: slews as the latch (0.01..1.5 ns); loads sky130_fd_sc_hd__mux2_1's index_2 (0.5 fF .. 0.173 pF, 7 points
