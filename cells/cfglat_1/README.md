@@ -88,7 +88,7 @@ Liberty corners tt_025C_1v80 (covers sf and fs at 25 C 1.8 V), ss_100C_1v60 (cov
   decided by fs; ss 1.001 / 1.582 / 2.919 ns; ff 0.902 / 1.278 / 2.015 ns): >= 25 % over the shortest writing pulse at
   every slew of every covered corner (build/char/cfglat_1/<corner>.report lists them). setup_falling is the time BL must lead
   WL's fall for the write to complete within 10 % of its WL-open time (tt 1.44 / 1.53 ns writing 0 / 1 at the
-  smallest slews, decided by fs at 45 fF; ss 1.02 / 1.00 ns); hold_falling at the smallest slews <= 4 ps (up to
+  smallest slews, decided by fs at 45 fF; ss 1.02 / 1.00 ns); hold_falling at the smallest slews <= 12 ps (tt 4.5 ps, ss 11.8 ps; up to
   0.69 ns with a 1.5 ns BL slew, whose 50 % point comes late). Setup and pulse width grow
   with the allowed load (about 30 ps per fF at fs); a tighter max_capacitance would shrink both.
   Before (5 fF only, 50 %-crossing setup): tt setup 0.129 / 0.136 ns (the 0 was not stored there), min_pulse_width
