@@ -84,7 +84,7 @@ Liberty corners tt_025C_1v80 (covers sf and fs at 25 C 1.8 V), ss_100C_1v60 (cov
   buffered by the flow (repair_design honours max_capacitance: tests/test_char_dontuse.sh); in a tile where 78 of 616
   bits drive 4-5 mux select pins (~41 fF), those bits are past the ss limit.
 * **Write and hold at that load.** min_pulse_width (WL high) is 1.25 x the shortest writing pulse of the worst covered
-  corner at max_capacitance on both outputs (tt table 1.543 / 2.109 / 3.466 ns at WL slews 0.01 / 0.5 / 1.5 ns,
+  corner at max_capacitance on both outputs (tt table 1.543 / 2.109 / 3.468 ns at WL slews 0.01 / 0.5 / 1.5 ns,
   decided by fs; ss 1.001 / 1.582 / 2.919 ns; ff 0.902 / 1.278 / 2.015 ns): >= 25 % over the shortest writing pulse at
   every slew of every covered corner (build/char/cfglat_1/<corner>.report lists them). setup_falling is the time BL must lead
   WL's fall for the write to complete within 10 % of its WL-open time (tt 1.44 / 1.53 ns writing 0 / 1 at the
