@@ -2,8 +2,9 @@
 # Gate under test: the one-arc independent check (indep/compare.tcl -only arc): a latch's BL -> Q, a combinational
 # or three_state cell's every timing group (per when; sbbuf_2's enable and disable groups too), at 0.1 ns input slew
 # and 5 fF, rise and fall, re-simulated by indep/sim.tcl
-# on the extracted netlist (tt), within max(5 %, 2 ps) of the committed Liberty's bilinear value, for every cell it
-# applies to (every class but physical; handled: latch, combinational, three_state; time per cell). Limits on perturbed copies of MZ_CASE_CELL's cell
+# on the extracted netlist (every Liberty and covered corner simulated, tt compared), within max(5 %, 2 ps) of the
+# committed Liberty's bilinear value, for every cell it applies to (every class but physical; handled: latch,
+# combinational, three_state; per cell its simulation time, the sum over its parts). Limits on perturbed copies of MZ_CASE_CELL's cell
 # (tests/cases/lib/arc.cases): Liberty at 1.055 / 0.945 x the simulation FAIL, 1.045 / 0.955 PASS,
 # a halved delay FAIL, the clean Liberty PASS.
 set -u
