@@ -20,7 +20,7 @@
 # transmission-gate select pair): -cload (the stated load in use) and, with -maxcap 1, the largest max_capacitance of
 # the outputs in the Liberty covering the corner. At max_capacitance the fixed part A of every vector time A+Bm may
 # be stretched by -tscale (default 1: not stretched; the outputs settle within the vector file's times at every
-# corner, measured 2026-12-18); the m part never is (the bursts stay at the Liberty's pulse width).
+# corner, measured 2026-12-17); the m part never is (the bursts stay at the Liberty's pulse width).
 # Digital: > 0.8 VDD = 1, < 0.2 VDD = 0, else X. Icarus: the model's outputs at the same times (a bench generated
 # from the description, in the run folder).
 # m (the vector file's time unit) = for a latch, its enable's min_pulse_width at the bench slew in the Liberty

@@ -44,7 +44,8 @@ export DONT_BUFFER_PORTS      = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
 # log the per-corner RC the flow loaded (for tests/test_block_spec.sh)
 export POST_FLOORPLAN_TCL     = $(MZ_ROOT)/flow/block/post_floorplan.tcl
-# the platform's met4/met5 strap pitch (27 um) is wider than this block
+# the platform's met4/met5 straps (27 um pitch) would give a block of about 48 um a side (the tile at 70 %) one or
+# two straps: flow/block/pdn.tcl uses a 9.6 um pitch
 export PDN_TCL                = $(MZ_ROOT)/flow/block/pdn.tcl
 
 # Floorplan/placement: change from the make command line for a utilisation sweep
