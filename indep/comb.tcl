@@ -26,7 +26,8 @@
 # benches every driven pin but R is the output OUT of its own instance of DRIVER (its extracted netlist, -drvnetlist,
 # parasitic C) holding the state's bit, not a source: the bit is written through DRIVER's latch group, its enable high
 # from the DC operating point (data_in at the bit, or its complement when OUT is the stored bit's complement) and
-# falling at DRVWL (a FAST ramp), 0.2 ns or more before the first event's window opens; at the start of every event
+# falling at DRVWL (a FAST ramp), 0.2 ns or more before the first event's window opens; each event's settle window is
+# DRVSETTLE (1 ns) longer (the driver recovers from the select edge's charge sharing); at the start of every event
 # window each driven pin must be within DRVTOL (3 %) of VDD of its bit's rail, else the run stops. The drivers share
 # their own supply (vdrv: the copy's VPWR energy is the cell's alone). R itself, when driven, is the ideal ramp (the
 # Liberty's input slew is at the pin). The input and leakage benches keep sources on every pin.
@@ -357,10 +358,13 @@ proc comb::settle {C} {
     return [expr {$s0 + $k * $C}]
 }
 
-proc comb::wave {pt} {
+# extra: added to the settle window (a driver holding a data pin recovers from a select edge's charge sharing more
+# slowly than the output settles: at ss 100 C cfglat_1's stored 1 on lutmux4_1 is 4 % of VDD off 1 ns after the edge,
+# 0.7 % after 1.5 ns, 0.1 % after 2 ns; bench_arcs adds DRVSETTLE when drivers hold pins)
+proc comb::wave {pt {extra 0}} {
     set s [dict get $pt slew]
     set f [expr {$s / 0.6}]
-    set S [comb::settle [dict get $pt load]]
+    set S [expr {[comb::settle [dict get $pt load]] + $extra}]
     set t1 [expr {0.5e-9 + $f / 2}]
     set a1 [expr {$t1 + $f / 2 + $S}]
     set t2 [expr {$a1 + 0.3e-9 + $f / 2}]
@@ -440,19 +444,20 @@ proc comb::bench_arcs {{refonly 0}} {
         sim::put arcstates/$R/$O$wk [join [lmap s $ss { comb::bits [lindex $s 0] }] ,]
         if {$W ne ""} { sim::put sense/$R/$O$wk [comb::sense $ss] }
         set points [comb::points $recs $O $refonly]
-        lassign [comb::wave [lindex $points 0]] pw
+        set held [comb::held $R]
+        set extra [expr {[llength $held] ? $sim::opt(drvsettle) : 0}]
+        lassign [comb::wave [lindex $points 0] $extra] pw
         set srcs {}
         foreach s $ss {
             set src [dict create $R [sim::pwl $pw]]
             dict for {p v} [lindex $s 0] { dict set src $p [expr {$v * [sim::vdd]}] }
             lappend srcs $src
         }
-        set held [comb::held $R]
         set net [comb::copies [llength $ss] $srcs $sim::opt(load) $held]
         set runs {}
         set i 0
         foreach pt $points {
-            lassign [comb::wave $pt] pw evs tend
+            lassign [comb::wave $pt $extra] pw evs tend
             set C [dict get $pt load]
             set alters ""
             set meas ""

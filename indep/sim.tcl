@@ -6,7 +6,7 @@
 # NAME is the Liberty cell (<lib>__<cell>); its description (default cells/<cell>/cell.tcl, read by indep/desc.tcl)
 # gives the class: the benches here are a latch's (data_in BL, enable WL, outputs Q and Q_N); a combinational
 # cell's are in indep/comb.tcl (-only "arcs inputs leak", -points sampled|all, -combsettle, -loadstep, -leakreltol, -leakabstol,
-# -drvnetlist, -drvwl, -drvtol for the drivers of a description's driven_by; its covered corners run no bench); any
+# -drvnetlist, -drvwl, -drvtol, -drvsettle for the drivers of a description's driven_by; its covered corners run no bench); any
 # other class is refused.
 # Unknown options are refused (exit 2). MEAS gets one "key value" line per figure, SI units (s, F, J, W).
 #
@@ -104,7 +104,7 @@ namespace eval sim {
         cell "" desc "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
         judge {3e-9 8e4 1e-9} reach 6e4 searchn 5 searchres 1e-12 searchrel 0.003 searchrounds 20 \
         only auto points sampled combsettle {1e-9 6e4} loadstep 50 leakreltol 1e-5 leakabstol 1e-15 \
-        drvnetlist "" drvwl 0.05e-9 drvtol 0.03]
+        drvnetlist "" drvwl 0.05e-9 drvtol 0.03 drvsettle 1e-9]
     variable benches {arcs enable constraints drive inputs leak}
     # the benches of a combinational cell (indep/comb.tcl); a covered corner needs none (its
     # Liberty has no function figures): its part only records that it was reached
