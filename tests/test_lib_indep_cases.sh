@@ -37,7 +37,7 @@
 #    minimum); a when-state dropped (a leakage state, a select arc's timing or power group): each FAIL, the clean
 #    copy PASS; delay, select delay, transition, output power, capacitance and leakage at the simulation +-1.1 x
 #    the tolerance FAIL, +-0.9 x PASS, at the reference point and at the sampled points.
-# And the command lines: compare.tcl, sim.tcl, runcases.tcl and peer.tcl refuse an unknown option, a
+# And the command lines: compare.tcl, sim.tcl, runcases.tcl, peer.tcl and inuse.tcl refuse an unknown option, a
 # missing value or required option, and a bad -only / -corner, libcheck.tcl a wrong argument count,
 # with exit 2 and a message (sim.tcl before it simulates anything or writes its output).
 # Runtime: the simulations are shared with the other indep tests (make -j$MZ_JOBS indep-sim, about 4 min for cfglat_1
@@ -98,6 +98,11 @@ refused sim_class         'is class physical: indep/sim.tcl has benches for clas
 sed 's/^class .*/class three_state/' cells/$KC/cell.tcl > $O/three_state.tcl
 refused sim_tri_no_cond   'is class three_state but no output has a three_state condition' $SIM -cell ${MZ_LIB}__$KC -desc $O/three_state.tcl
 refused sim_comb_only     "unknown bench 'constraints' in -only for class combinational" $SIM -cell ${MZ_LIB}__$KC -desc cells/$KC/cell.tcl -only constraints
+# driven_by on a three_state cell: indep/tristate.tcl's enable and disable benches do not wire drivers
+{ grep -v '^#' cells/$TC/cell.tcl; echo "driven_by {pins {A} cell $CC pin Q}"; } > $O/tri_driven.tcl
+refused sim_tri_driven    'driven_by on a three_state cell' $SIM -cell ${MZ_LIB}__$TC -desc $O/tri_driven.tcl
+refused inuse_mode        '-mode simulate: want sim or check' tclsh indep/inuse.tcl -mode simulate
+refused inuse_required    '-meas is required with -mode check' tclsh indep/inuse.tcl -mode check -lib $V
 refused sim_points        '-points all: only the combinational and three-state benches' $SIM -points all
 refused sim_points_bad    '-points some: want sampled or all' $SIM -cell ${MZ_LIB}__$KC -desc cells/$KC/cell.tcl -points some
 refused runcases_unknown  'unknown option -case'         tclsh indep/runcases.tcl -case tests/cases/lib/points.cases -base $V -dir $O -check true
