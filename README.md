@@ -16,16 +16,17 @@ make test       # run every sign-off gate; prints "N passed, N failed" and the u
 ```
 
 `.ci/run` installs missing tools (apt), then runs these two commands. It prints the wall and CPU seconds of the build,
-of each test (tests/run.sh) and each stage, and each gate's time per cell.
+of each test (tests/run.sh) and each stage, and each gate's time per cell. The committed views are refreshed with
+`make lib-commit verilog` and, per cell, `make lef-commit peer writefight-commit CELL=<cell>` after a change to a
+cell; `make test` checks each against the regenerated one.
 
 **CI time: not within 60 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c
 0,1`, so that `nproc` says 2) took 96 minutes on 2026-12-17 and passed (43 passed, 0 failed): build 29 min, stages
 cells 16, block 11, liberty 40; on all 8 cores of this machine it took 62 minutes and 9775 CPU seconds, so even two
-cores kept busy throughout would need about 81. Most of it is lutmux4_1, characterised and independently simulated with cfglat_1
-holding its data pins (issue 14): 13-15 min of characterisation and 15-19 min of independent simulation per Liberty
-corner on one core. The figure is a row of `unmet.tsv` until it is met (the row says what was cut and what is left). The committed views are refreshed with
-`make lib-commit verilog` and, per cell, `make lef-commit peer writefight-commit CELL=<cell>` after a change to a
-cell; `make test` checks each against the regenerated one.
+cores kept busy throughout would need about 81. Most of it is lutmux4_1, characterised and independently simulated
+with cfglat_1 holding its data pins (issue 14): 13-15 min of characterisation and 15-19 min of independent simulation
+per Liberty corner on one core. The figure is a row of `unmet.tsv` until it is met (the row says what was cut and
+what is left).
 
 ## The cells (tt, 0.1 ns input, 5 fF; each beside its kit peers in `cells/<cell>/peer.md`)
 
