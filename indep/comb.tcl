@@ -370,7 +370,7 @@ proc comb::settle {C} {
 }
 
 # extra: added to the settle window (a driver holding a data pin recovers from a select edge's charge sharing more
-# slowly than the output settles: at ss 100 C cfglat_1's stored 1 on lutmux4_1 is 4 % of VDD off 1 ns after the edge,
+# slowly than the output settles: at ss 100 C the latch driver's stored 1 on the LUT mux is 4 % of VDD off 1 ns after the edge,
 # 0.7 % after 1.5 ns, 0.1 % after 2 ns; bench_arcs adds DRVSETTLE when drivers hold pins)
 proc comb::wave {pt {extra 0}} {
     set s [dict get $pt slew]
@@ -461,7 +461,7 @@ proc comb::bench_arcs {{refonly 0}} {
         # the drive points (at the two loads around max_capacitance, for indep/figures.tcl's drive limit): only the
         # states whose rise_transition and fall_transition are the slowest at the table point of the largest load
         # (then slew): a large load's transition is the output stage's, and every state at every drive point cost
-        # lutmux4_1 three quarters of its arc benches
+        # the 6-input LUT mux three quarters of its arc benches
         set dpoints [comb::points $recs $O $refonly drive]
         set dres {}
         set ds {}

@@ -117,7 +117,7 @@ $(foreach c,$(CELLS),$(eval $(call indep_pex,$(c)): $(call cell_gds,$(c))))
 # state, inputs, leakage, the guard); a covered corner's part only records the corner (no function figures).
 # Per Liberty corner on one ngspice thread (this machine): tgmux2_1 (4 timing groups, 6 states) 12-17 s (arcs 8 s,
 # inputs 4 s, leakage 0.2 s, guard 5 s); lutmux4_1 with worst-case groups (A0..A3 over 8 states each, S0 and S1
-# over 16 each), cfglat_1 on its static data pins (driven_by: three or four 7-device drivers beside each copy's 20
+# over 16 each), its driven_by latch on its static data pins (three or four 7-device drivers beside each copy's 20
 # devices, windows 1 ns longer) and the drive points at the slowest states only: tt 1131 s, ss 1165 s, ff 910 s
 # (arcs 715-860 s, inputs 184-306 s: 24 quiet states per data pin x 4 slews), measured 2026-12-17 in the 2-core CI run
 # (README.md, CI time); with ideal sources and the drive points at the slowest states 387-455 s, with every state
