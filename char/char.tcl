@@ -393,12 +393,28 @@ proc m_max {name node from to} { return [list $name "max v($node) from=[sec $fro
 proc m_min {name node from to} { return [list $name "min v($node) from=[sec $from] to=[sec $to]" ""] }
 
 
+# Time step of the combinational and three-state decks: ngspice's local truncation error control sets it, at most
+# STEP_TMAX ns (the trial's own step, the old cap, is the first step). Its charge tolerance chgtol is STEP_CHGTOL
+# (coulomb): ngspice's default, 1e-14 C, is more than a 5 fF load's whole swing (9 fC at 1.8 V), so the control never
+# acted and the cap set every step (up to 2600 steps per trial, most of them in quiet windows); STEP_TRTOL is its
+# trtol. Measured on lutmux4_1's tt decks (with its drivers; a reference at a quarter of the old step with chgtol
+# 1e-19, trtol 0.25): 49 table points, delays within 0.08 % (old step 0.44 %), transitions 2.0 % (0.8 ps of 39 ps;
+# old 2.4 %), energies 0.5 % (old 1.4 %), in 0.59x the Newton iterations; input capacitance 0.3 % and energy 0.6 %
+# (old 0.3 / 0.2 %) in 0.32x. The latch method (char/latch.tcl) keeps its fixed step.
+set STEP_CHGTOL 1e-18
+set STEP_TRTOL 1
+set STEP_TMAX 0.05
+set STEP_OPTIONS "chgtol=$STEP_CHGTOL trtol=$STEP_TRTOL"
+
 # The .control text of one trial: the alter lines, tran with step up to tend (ns), the measurements (list of
 # {name spec ref}) and their echo "RES id name value ...". A measurement with a reference time ref (ns) is echoed
 # as (value - ref) in ps.
-proc trial_text {id alters step tend meas} {
+# tmax (ns): the largest step, when it is not step itself (a deck whose header sets STEP_OPTIONS: the truncation error
+# sets the step below tmax)
+proc trial_text {id alters step tend meas {tmax ""}} {
     set s $alters
-    append s "tran [sec $step] [sec $tend] 0 [sec $step]\n"
+    if {$tmax eq ""} { set tmax $step }
+    append s "tran [sec $step] [sec $tend] 0 [sec $tmax]\n"
     set echo "echo RES $id"
     foreach m $meas {
         lassign $m name spec ref

@@ -23,7 +23,7 @@
 #   inputs   : each input rises and falls at each table slew under every state of the other inputs (CMIN on the
 #              outputs): capacitance = charge in 20-80 % of the ramp / (0.6 VDD), worst over states and slews;
 #              input internal power = E(VPWR) on the edges that switch no output, mean over those states; time
-#              step at most the input ramp / 20 (1 to 5 ps).
+#              first step the input ramp / 20 (1 to 5 ps), then the truncation error's (char/char.tcl: STEP_OPTIONS).
 #   leakage  : one DC operating point, one instance per input state: power from the supplies and the inputs.
 # Driven pins (the description's driven_by {pins {P ...} cell DRIVER pin OUT}: P is driven by DRIVER's OUT, the weakest
 # driver it may have):
@@ -167,10 +167,10 @@ set SCREEN_ABS {cell_rise 0 cell_fall 0 rise_transition 0 fall_transition 0 rise
 # The deck's netlist: ideal sources VI_P on every input but those of live, the driven pins held by drivers (each an
 # instance XD_P of the driver, its data_in from source VI_P_d, the enable dw shared, its own supplies vdpwr vdpb)
 proc comb_header {title live} {
-    global MODELS NETLIST TEMP VDD INST_NODES CELL INS OUTS DRV DRV_WL FAST
+    global MODELS NETLIST TEMP VDD INST_NODES CELL INS OUTS DRV DRV_WL FAST STEP_OPTIONS
     set l [list "* $title (written by char/char.tcl, char/combinational.tcl)" ".include \"$MODELS\"" ".include \"$NETLIST\""]
     if {[llength $live]} { lappend l ".include \"[dict get $DRV netlist]\"" }
-    lappend l ".temp $TEMP" ".option gmin=1e-15 method=gear" "VPWR vpwr 0 $VDD" "VPB vpb 0 $VDD" "VGND vgnd 0 0" "VNB vnb 0 0"
+    lappend l ".temp $TEMP" ".option gmin=1e-15 method=gear $STEP_OPTIONS" "VPWR vpwr 0 $VDD" "VPB vpb 0 $VDD" "VGND vgnd 0 0" "VNB vnb 0 0"
     foreach p $INS { if {$p ni $live} { lappend l "VI_$p i_$p 0 pwl(0 0 1 0)" } }
     if {[llength $live]} {
         lappend l "VDPWR vdpwr 0 $VDD" "VDPB vdpb 0 $VDD" \
@@ -201,18 +201,19 @@ proc run_arc_decks {name bypin} {
 
 # One trial: a PWL per input (dict pin -> pwl text), the load C on every output, tran, measurements (list of
 # {name spec ref}), echo. A measurement with a reference time ref (ns) is echoed as (value - ref) in ps.
-# Time step: at most tend/1000, and 5 ps or 1 % of the slowest output transition at that load (once the probe has
-# measured it), whichever is longer: 20 ps steps on a 1.9 ns transition at the largest load, 5 ps elsewhere.
-# A trial may give its own largest step (maxstep, ns) instead.
+# Time step: the truncation error sets it (char/char.tcl: STEP_OPTIONS in the header), at most STEP_TMAX; the first
+# step is tend/1000, at most 5 ps or 1 % of the slowest output transition at that load (once the probe has measured
+# it), whichever is longer. A trial may give its own first step (maxstep, ns) instead.
 proc trial {id pwls C tend meas {maxstep ""}} {
-    global OUTS TPROBE
+    global OUTS TPROBE STEP_TMAX
     set cap [expr {[info exists TPROBE] ? max(0.005, [tslow $C] / 100.0) : 0.005}]
     if {$maxstep ne ""} { set cap $maxstep }
     set c [format %.6e [expr {$C * 1e-12}]]
     set s ""
     dict for {p w} $pwls { append s "alter @vi_$p\[pwl\] = $w\n" }
     foreach o $OUTS { append s "alter co_$o = $c\n" }
-    return [trial_text $id $s [expr {min($tend / 1000.0, $cap)}] $tend $meas]
+    set step [expr {min($tend / 1000.0, $cap)}]
+    return [trial_text $id $s $step $tend $meas [expr {max($step, $STEP_TMAX)}]]
 }
 
 # An output event on node o_O starting at tev in direction dir: crossings at 20/50/80 %, the value just before tend,
@@ -528,9 +529,10 @@ proc dmax {i} {
     }
     return $w
 }
-# The largest time step of an input edge of slew s: its ramp / INSTEP_PER_RAMP, within INSTEP_MIN..INSTEP_MAX ns. A
-# 5 ps step across a 17 ps ramp (slew 0.01 ns) put the input energy of a quiet edge 15 % (0.11 fJ) low at ff; the
-# slews of one step run in one trial (4 trials per input state, the fast ones short).
+# The first time step of an input edge of slew s: its ramp / INSTEP_PER_RAMP, within INSTEP_MIN..INSTEP_MAX ns (with
+# a fixed step, 5 ps across a 17 ps ramp (slew 0.01 ns) put the input energy of a quiet edge 15 % (0.11 fJ) low at ff;
+# the truncation error control now sets the later steps); the slews of one first step run in one trial (4 trials per
+# input state, the fast ones short).
 set INSTEP_PER_RAMP 20.0
 set INSTEP_MIN 0.001
 set INSTEP_MAX 0.005

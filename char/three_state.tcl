@@ -180,9 +180,9 @@ set DATA_STATES [all_states $DATA]
 # output, (TS_IC) the outputs' initial levels, (TS_ZSRC) a PWL source on every output instead of its load
 set TS_PULL 0; set TS_IC {}; set TS_ZSRC 0
 proc ts_header {title} {
-    global MODELS NETLIST TEMP VDD INST_NODES CELL INS OUTS TS_PULL TS_IC TS_ZSRC R_PULL
+    global MODELS NETLIST TEMP VDD INST_NODES CELL INS OUTS TS_PULL TS_IC TS_ZSRC R_PULL STEP_OPTIONS
     set l [list "* $title (written by char/char.tcl, char/three_state.tcl)" ".include \"$MODELS\"" ".include \"$NETLIST\"" \
-        ".temp $TEMP" ".option gmin=1e-15 method=gear" "VPWR vpwr 0 $VDD" "VPB vpb 0 $VDD" "VGND vgnd 0 0" "VNB vnb 0 0"]
+        ".temp $TEMP" ".option gmin=1e-15 method=gear $STEP_OPTIONS" "VPWR vpwr 0 $VDD" "VPB vpb 0 $VDD" "VGND vgnd 0 0" "VNB vnb 0 0"]
     foreach p $INS { lappend l "VI_$p i_$p 0 pwl(0 0 1 0)" }
     lappend l "X1 $INST_NODES $CELL"
     foreach o $OUTS {
@@ -201,7 +201,9 @@ proc ts_trial {id pwls extra C tend meas {tcap 0.005}} {
     dict for {p w} $pwls { append s "alter @vi_$p\[pwl\] = $w\n" }
     append s $extra
     if {$C ne ""} { foreach o $OUTS { append s "alter co_$o = [format %.6e [expr {$C * 1e-12}]]\n" } }
-    return [trial_text $id $s [expr {min($tend / 1000.0, max(0.005, $tcap))}] $tend $meas]
+    global STEP_TMAX
+    set step [expr {min($tend / 1000.0, max(0.005, $tcap))}]
+    return [trial_text $id $s $step $tend $meas [expr {max($step, $STEP_TMAX)}]]
 }
 # PWLs: every input held at its level in state st, except the enable pin p's group, which switches at the given events
 # (p to the enabling level lv at t1, back at t2 when t2 > 0; its complements the opposite)

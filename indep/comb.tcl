@@ -548,7 +548,7 @@ proc comb::arc_sweep {name title R O ss points} {
             }
             incr k
         }
-        lappend runs [list p$i $alters [comb::tstep $pt] $tend $meas]
+        lappend runs [list p$i $alters [comb::tstep $pt] $tend $meas 1]
         incr i
     }
     set r [sim::sweep $name $title $net $runs]
@@ -649,7 +649,7 @@ proc comb::bench_inputs {} {
                     }
                 }
             }
-            lappend runs [list p$i $alters [sim::tstep $s] $tend $meas]
+            lappend runs [list p$i $alters [sim::tstep $s] $tend $meas 1]
             incr i
         }
         set r [sim::sweep inputs_$P "input $P: capacitance and energy, [llength $qs] state(s)" $net $runs]

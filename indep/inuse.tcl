@@ -26,8 +26,8 @@
 #   this bench's figure over the same states and the Liberty's, and the Liberty checked against it with the same bound.
 # Exit 0 and a last line "PASS ..." when every entry is within the bound, 1 and "FAIL ..." otherwise; 2 for a bad
 # command line (indep/opts.tcl).
-# Runtime (one ngspice thread): lutmux4_1 80-95 s per corner on 2026-12-17, machine shared (two arcs, 16 copies each,
-# two transients).
+# Runtime (one ngspice thread): lutmux4_1 17 s at tt (two arcs, 16 copies each, two transients; 82 s with the old
+# fixed 2 ps step, every figure within 0.14 % of the new one), 2026-12-17, machine shared.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
@@ -40,7 +40,7 @@ source [file join $here tolerances.tcl]
 namespace eval use {
     variable defaults [list mode "" corner "" cell "" desc "" corners [file join [file dirname $here] spec corners.tcl] \
         netlist "" drvnetlist "" models "" dir "" out "" lib "" meas "" case "" \
-        slew 0.1e-9 load 5e-15 window 6e-9 tstep 2e-12 settletol 0.02 holdtol 0.03]
+        slew 0.1e-9 load 5e-15 window 6e-9 tstep 2e-12 tmax 50e-12 settletol 0.02 holdtol 0.03]
     variable opt
     variable R {}
 }
@@ -79,7 +79,9 @@ proc use::run_arc {D drv R O states others} {
     set tend [expr {$t1 + $full + $opt(window)}]
     set n "* in-use bench $R -> $O ($opt(corner)), written by indep/inuse.tcl\n"
     append n ".include $opt(models)\n.include $opt(netlist)\n.include $opt(drvnetlist)\n.temp [dict get $opt(row) temp]\n"
-    append n ".option gmin=1e-15 method=gear reltol=1e-4\n"
+    # the step: ngspice's truncation error control (charges counted from 1e-17 C: its default chgtol, 1e-14 C, is more
+    # than a 5 fF load's swing, and the control never acted), first TSTEP, at most TMAX
+    append n ".option gmin=1e-15 method=gear reltol=1e-3 chgtol=1e-17 trtol=1\n"
     append n "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\nVHI vhi 0 $vdd\nVDRV vdrv 0 $vdd\n"
     append n "VR r 0 pwl(0 0 [format %.6e $t1] 0 [format %.6e [expr {$t1 + $full}]] $vdd)\n"
     set ic {}
@@ -138,7 +140,7 @@ proc use::run_arc {D drv R O states others} {
         if {$run eq "f"} {
             append n "alter @VR\[pwl\] = \[ 0 $vdd [format %.6e $t1] $vdd [format %.6e [expr {$t1 + $full}]] 0 \]\n"
         }
-        append n "tran $opt(tstep) [format %.6e $tend] 0 $opt(tstep)\n"
+        append n "tran $opt(tstep) [format %.6e $tend] 0 $opt(tmax)\n"
         set e [expr {$run eq "r" ? "rise" : "fall"}]
         for {set k 0} {$k < [llength $states]} {incr k} {
             set o o${k}_[string tolower $O]

@@ -104,7 +104,7 @@ namespace eval sim {
         cell "" desc "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
         judge {3e-9 8e4 1e-9} reach 6e4 searchn 5 searchres 1e-12 searchrel 0.003 searchrounds 20 \
         only auto points sampled combsettle {1e-9 6e4} loadstep 50 leakreltol 1e-5 leakabstol 1e-15 \
-        drvnetlist "" drvwl 0.05e-9 drvtol 0.03 drvsettle 1e-9]
+        drvnetlist "" drvwl 0.05e-9 drvtol 0.03 drvsettle 1e-9 ltereltol 1e-3 ltechgtol 1e-17 ltetrtol 1 ltetmax 50e-12]
     variable benches {arcs enable constraints drive inputs leak}
     # the benches of a combinational cell (indep/comb.tcl); a covered corner needs none (its
     # Liberty has no function figures): its part only records that it was reached
@@ -249,16 +249,27 @@ proc sim::run {name deck} {
     return $res
 }
 
-# one process for many points: the netlist, then per run {tag alters tstep tend meas}: the alter
+# one process for many points: the netlist, then per run {tag alters tstep tend meas ?lte?}: the alter
 # lines, a tran, the meas/echo lines (their keys start with tag/), how far the tran fell short of
 # tend, and the plot dropped. A tran that stopped before tend (ngspice: "timestep too small") leaves partial
 # figures: its keys are dropped and the run is repeated once, in a second deck, at half the step.
+# A run with lte 1 (the combinational and three-state benches) has tstep as its first step only: ngspice's truncation
+# error control sets the step, up to LTETMAX, with the charge tolerance LTECHGTOL (ngspice's default chgtol, 1e-14 C,
+# is more than a 5 fF load's whole swing, so the control never acted and tstep set every step), trtol LTETRTOL and
+# reltol LTERELTOL (instead of the header's 1e-4); the deck then carries them (a deck's runs are all lte or all not).
+# Measured on lutmux4_1's tt benches against a quarter of the old step with chgtol 1e-19, trtol 0.25: A0->X (8 state
+# copies with their drivers, 6 points) delays within 0.27 % (old step 0.05 %), transitions 2.3 % (0.6 ps; old 0.6 %),
+# energies 0.9 % (old 0.04 %) in 0.16x the Newton iterations; S0->X (16 copies, 2 points) delays 0.05 %, transitions
+# 1.2 %, energies 0.3 %; input A0 (32 copies, 4 slews) capacitance within 0.2 % and energy 0.9 % of the old step's in
+# 0.28x. The tolerances (indep/tolerances.tcl) are 5 % or 2 ps, 10 % for input energy.
 proc sim::sweep {name title net runs {retry 1}} {
+    variable opt
     set d [sim::header $title]
+    if {[lindex $runs 0 5] eq "1"} { append d ".option reltol=$opt(ltereltol) chgtol=$opt(ltechgtol) trtol=$opt(ltetrtol)\n" }
     append d $net ".control\n"
     foreach r $runs {
-        lassign $r tag alters tstep tend meas
-        append d $alters "tran $tstep $tend\n" $meas
+        lassign $r tag alters tstep tend meas lte
+        append d $alters "tran $tstep $tend[expr {$lte eq "1" ? " 0 [expr {max($tstep, $opt(ltetmax))}]" : ""}]\n" $meas
         append d "let tgap = $tend - time\[length(time)-1\]\necho RES $tag/tgap \$&tgap\ndestroy all\n"
     }
     append d "quit\n.endc\n.end\n"

@@ -271,7 +271,7 @@ proc tri::bench_enable {} {
                 append meas "echo RES p$i/d/en_$k \$&d_en_$k\necho RES p$i/s/en_$k \$&s_en_$k\n"
                 incr k
             }
-            lappend runs [list p$i $alters [comb::tstep $pt] $tend $meas]
+            lappend runs [list p$i $alters [comb::tstep $pt] $tend $meas 1]
             incr i
         }
         set r [sim::sweep enable_$R$O "$R->$O three_state_enable, [llength $copies] state(s)" $net $runs]
@@ -310,7 +310,7 @@ proc tri::bench_enable {} {
                 append meas "echo RES p$i/dd/$k \$&dd_$k\necho RES p$i/db/$k \$&db_$k\n"
                 incr k
             }
-            lappend druns [list p$i $alters [comb::tstep [dict create slew [dict get $pt slew] load $C_DIS]] $ta $meas]
+            lappend druns [list p$i $alters [comb::tstep [dict create slew [dict get $pt slew] load $C_DIS]] $ta $meas 1]
             incr i
         }
         set rd [sim::sweep disable_$R$O "$R->$O three_state_disable (pull $R_PULL Ohm, [expr {$C_DIS / 1e-15}] fF), [llength $copies] state(s)" "$dnet" $druns]
@@ -480,7 +480,7 @@ proc tri::bench_offcap {} {
                     append meas "meas tran c_${tag}_$k integ i(VO_z$k) from=$a to=$b\necho RES p$i/c/${tag}_$k \$&c_${tag}_$k\n"
                 }
             }
-            lappend runs [list p$i $alters [sim::tstep $s] $tend $meas]
+            lappend runs [list p$i $alters [sim::tstep $s] $tend $meas 1]
             incr i
         }
         set r [sim::sweep offcap_$O "$O off-state capacitance, [llength $states] state(s)" $net $runs]

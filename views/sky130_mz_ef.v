@@ -69,7 +69,7 @@ module sky130_mz_ef__lutmux4_1 (A0, A1, A2, A3, S0, S1, X, VPWR, VGND, VPB, VNB)
     (A2 +=> X) = (0.256, 0.242);
     (A3 +=> X) = (0.261, 0.238);
     (S0 => X) = (0.474, 0.375);
-    (S1 => X) = (0.295, 0.297);
+    (S1 => X) = (0.296, 0.297);
   endspecify
 endmodule
 `endcelldefine
@@ -98,8 +98,8 @@ module sky130_mz_ef__sbbuf_2 (A, TE, TE_B, Z, VPWR, VGND, VPB, VNB);
   assign Z = z_r;
   specify
     (A +=> Z) = (0.127, 0.161);
-    (TE => Z) = (0.121, 0.148, 0.083, 0.121, 0.120, 0.148);
-    (TE_B => Z) = (0.121, 0.148, 0.083, 0.121, 0.120, 0.148);
+    (TE => Z) = (0.121, 0.148, 0.082, 0.121, 0.120, 0.148);
+    (TE_B => Z) = (0.121, 0.148, 0.082, 0.121, 0.120, 0.148);
   endspecify
 endmodule
 `endcelldefine
@@ -123,7 +123,7 @@ module sky130_mz_ef__tgmux2_1 (A0, A1, S, X, VPWR, VGND, VPB, VNB);
     else x_r = (A0 === A1) ? A0 : 1'bx;
   assign X = x_r;
   specify
-    (A0 +=> X) = (0.153, 0.234);
+    (A0 +=> X) = (0.154, 0.234);
     (A1 +=> X) = (0.151, 0.238);
     (S => X) = (0.222, 0.226);
   endspecify

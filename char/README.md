@@ -31,9 +31,12 @@ tables, drive, inputs, leakage, Liberty text, summary) are procs that `char/thre
 the off-state output (below). A class without its file is refused before anything runs; physical cells have no
 Liberty.
 
-Runtime on one core (this machine, shared, 2 jobs at a time), per corner tt / ss / ff: cfglat_1 192 / 136 / 70 s
-(3, 2 and 1 corners covered); tgmux2_1 34 / 34 / 31 s; lutmux4_1 491 / 528 / 460 s (64 sensitising states screened, 10-12 tabled, 192
-input runs; cfglat_1 on its static data pins: 253 / 284 / 247 s with ideal sources, the screen and tables 2.2-2.8x); sbbuf_2 20 / 21 / 23 s (3 jobs at a time, machine shared; 54 data-arc, 98 enable, 2 x 14 disable, 4 off-state and 12 input trials). Every (cell, corner) is one make job, the cells with the most input states first (lutmux4_1's are the longest jobs): the runtimes above add up to about 2040 s of CPU, lutmux4_1 1479 s of it.
+Runtime on one core (this machine, shared, 3 to 8 jobs at a time, 2026-12-17), per corner tt / ss / ff: cfglat_1 166 /
+106 / 54 s (3, 2 and 1 corners covered); tgmux2_1 17 / 17 / 16 s; lutmux4_1 296 / 284 / 293 s (64 sensitising states
+screened, 10-12 tabled, 192 input runs; cfglat_1 on its static data pins; 496-540 s with the old fixed time step);
+sbbuf_2 12 / 11 / 11 s (54 data-arc, 98 enable, 2 x 14 disable, 4 off-state and 12 input trials). Every (cell,
+corner) is one make job, the cells with the most input states first (lutmux4_1's are the longest jobs): the runtimes
+above add up to about 1600 s of CPU, lutmux4_1 873 s of it.
 
 ```
 tclsh char/char.tcl -corner tt_025C_1v80 -cell cfglat_1 [-lib sky130_mz_ef] [-desc cells/cfglat_1/cell.tcl]
@@ -143,7 +146,9 @@ the dont_use instance and buffers a bit past max_capacitance).
 - Windows: the input ramp + 1.5 D(C) + 0.2 ns + 4 T(C), D(C) and T(C) the slowest 50 % delay and 20-80 % output
   transition at load C (linear between probes at 0.5 fF and 173 fF); every event window must end with the output
   within 2 % of its rail, or the run stops.
-  Time step min(tend/1000, max(5 ps, T(C)/100)).
+  Time step: ngspice's truncation error control (chgtol 1e-18 C, trtol 1), at most 50 ps, the first step
+  min(tend/1000, max(5 ps, T(C)/100)) (char/char.tcl: STEP_OPTIONS, with what it was measured against; the old fixed
+  step of that size cost 1.7-3x the Newton iterations and was no more accurate).
 - internal_power of an arc: E(VPWR) - C V^2/2 of its output edge (kit convention), worst over the same states.
 - Input capacitance: charge in 20-80 % of each input ramp / (0.6 VDD), each input rising and falling at the seven
   slews under every state of the other inputs (0.5 fF on the outputs; switching or not), the worst; input
