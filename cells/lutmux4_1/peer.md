@@ -10,9 +10,9 @@ there (hd 5 fF, hs 5 fF): agree.
 | figure | lutmux4_1 | hd mux4_1 | hs mux4_1 |
 |---|---|---|---|
 | area um^2 (sites of 0.48 x 3.33) | 28.7712 (18) | 26.2752 | 31.9680 |
-| A0 -> X rise / fall ps | 241.7 / 236.0 | 241.0 / 520.7 | 160.5 / 252.8 |
-| S0 -> X rise / fall ps | 473.5 / 374.7 | 361.2 / 570.3 | 242.1 / 284.4 |
-| S1 -> X (kit: not in the peer table) rise / fall ps | 295.5 / 296.7 | 241.6 / 298.1 | 157.3 / 144.1 |
+| A0 -> X rise / fall ps | 241.6 / 236.0 | 241.0 / 520.7 | 160.5 / 252.8 |
+| S0 -> X rise / fall ps | 473.6 / 374.8 | 361.2 / 570.3 | 242.1 / 284.4 |
+| S1 -> X (kit: not in the peer table) rise / fall ps | 295.5 / 296.8 | 241.6 / 298.1 | 157.3 / 144.1 |
 | A0 -> X internal energy, output rise / fall fJ | 9.7 / 7.0 | 19.5 / -0.5 | 30.8 / 36.1 |
 | S0 -> X internal energy, output rise / fall fJ | 31.0 / 26.7 | 31.3 / 11.6 | 61.3 / 56.4 |
 | S1 -> X internal energy, output rise / fall fJ | 24.0 / 14.8 | 19.9 / 1.6 | 39.1 / 22.9 |

@@ -10,13 +10,13 @@ against shared/peers/peer_table.md, each at its own load point there (hd 7.754 f
 | figure | sbbuf_2 | hd ebufn_2 | hs ebufn_2 |
 |---|---|---|---|
 | area um^2 (sites of 0.48 x 3.33) | 12.7872 (8) | 11.2608 | 14.3856 |
-| A -> Z rise / fall ps | 126.5 / 160.7 | 137.9 / 151.2 | 83.6 / 101.2 |
-| TE_B -> Z enable rise / fall ps | 121.3 / 148.2 | 112.4 / 124.6 | 69.5 / 83.1 |
+| A -> Z rise / fall ps | 126.6 / 160.8 | 137.9 / 151.2 | 83.6 / 101.2 |
+| TE_B -> Z enable rise / fall ps | 121.3 / 148.4 | 112.4 / 124.6 | 69.5 / 83.1 |
 | TE_B -> Z disable 0->Z / 1->Z ps | 82.5 / 120.4 | 77.0 / 35.7 | 82.1 / 140.3 |
-| A -> Z rise / fall ps at 9.52 fF | 161.3 / 179.3 | 179.2 / 170.5 | 112.2 / 116.5 |
-| TE_B -> Z enable rise / fall ps at 9.52 fF | 155.4 / 166.8 | 151.2 / 141.1 | 98.8 / 96.4 |
+| A -> Z rise / fall ps at 9.52 fF | 161.4 / 179.4 | 179.2 / 170.5 | 112.2 / 116.5 |
+| TE_B -> Z enable rise / fall ps at 9.52 fF | 155.4 / 167.0 | 151.2 / 141.1 | 98.8 / 96.4 |
 | TE_B -> Z disable 0->Z / 1->Z ps at 9.52 fF | 82.5 / 120.4 | 77.0 / 35.8 | 82.1 / 140.3 |
-| A -> Z internal energy, output rise / fall fJ | 14.1 / 24.3 | 14.7 / -0.8 | 13.9 / 21.4 |
+| A -> Z internal energy, output rise / fall fJ | 14.1 / 24.2 | 14.7 / -0.8 | 13.9 / 21.4 |
 | TE_B -> Z internal energy, output rise / fall fJ | 7.5 / 6.0 | 35.9 / 20.0 | 13.9 / 21.4 |
 | A -> Z internal energy, output rise / fall fJ at 9.52 fF | 21.6 / 17.1 | 22.4 / -7.5 | 21.6 / 14.5 |
 | TE_B -> Z internal energy, output rise / fall fJ at 9.52 fF | 11.1 / 6.0 | 43.1 / 12.8 | 21.6 / 14.5 |
@@ -29,7 +29,7 @@ against shared/peers/peer_table.md, each at its own load point there (hd 7.754 f
 |---|---|---|
 | area <= 11.19 um^2 (7 sites) | 12.7872 um^2, 8 sites | UNMET |
 | leakage <= 0.5 x hs ebufn_2 (0.0716 nW) | 0.0037 nW | met |
-| A -> Z rise / fall <= hs ebufn_2 A -> Z at 0.1 ns / 9.52 fF (112.2 / 116.5 ps) | 161.3 / 179.3 ps | UNMET |
+| A -> Z rise / fall <= hs ebufn_2 A -> Z at 0.1 ns / 9.52 fF (112.2 / 116.5 ps) | 161.4 / 179.4 ps | UNMET |
 
 sbbuf_2 has TE and TE_B (4 signal pins); ebufn_2 has TE_B only. TE and TE_B switch together and the Liberty
 splits each enable or disable event's internal energy equally between them (char/README.md): the TE_B -> Z energy

@@ -10,8 +10,8 @@ there (hd 5 fF, hs 5 fF): agree.
 | figure | tgmux2_1 | hd mux2_1 | hs mux2_1 |
 |---|---|---|---|
 | area um^2 (sites of 0.48 x 3.33) | 12.7872 (8) | 11.2608 | 14.3856 |
-| A0 -> X rise / fall ps | 153.4 / 233.7 | 148.9 / 313.0 | 113.2 / 171.0 |
-| S -> X rise / fall ps | 222.2 / 226.4 | 229.5 / 340.5 | 170.5 / 198.8 |
+| A0 -> X rise / fall ps | 153.6 / 233.8 | 148.9 / 313.0 | 113.2 / 171.0 |
+| S -> X rise / fall ps | 222.3 / 226.5 | 229.5 / 340.5 | 170.5 / 198.8 |
 | A0 -> X internal energy, output rise / fall fJ | 16.5 / 6.9 | 16.6 / 2.9 | 18.3 / 17.5 |
 | S -> X internal energy, output rise / fall fJ | 29.0 / 11.0 | 17.4 / 4.5 | 40.4 / 38.6 |
 | A0 input capacitance fF | 2.0 (r 2.0 / f 1.9) | 1.6 (r 1.6 / f 1.5) | 3.1 |
