@@ -41,7 +41,7 @@
 # missing value or required option, and a bad -only / -corner, libcheck.tcl a wrong argument count,
 # with exit 2 and a message (sim.tcl before it simulates anything or writes its output).
 # Runtime: the simulations are shared with the other indep tests (make -j$MZ_JOBS indep-sim, about 4 min for cfglat_1
-# and 45 s of CPU for tgmux2_1 when nothing is built); the cases about 1 min in all (60 s on 2026-12-17).
+# and about 35 s of CPU for tgmux2_1 when nothing is built); the cases about 1 min in all (60 s on 2026-12-17).
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_indep_cases

@@ -5,7 +5,7 @@
 # set by an initial condition, enable and data_in at 0, as the tile holds it), every sensitising state of the other
 # inputs (16 for lutmux4_1), both directions of the input: the committed Liberty's bilinear cell_rise and cell_fall
 # there must be at least 0.95 x the bench's worst (indep/tolerances.tcl, bounds inuse). Simulations: `make
-# -j$MZ_JOBS inuse-sim` (one job per cell and Liberty corner, 80-95 s each for lutmux4_1). A cell without driven_by is n/a.
+# -j$MZ_JOBS inuse-sim` (one job per cell and Liberty corner, 17-39 s each for lutmux4_1). A cell without driven_by is n/a.
 # On MZ_INUSE_CASE_CELL (lutmux4_1), each corner:
 #  - the c-lut-driver bench's conditions (shared/cases/c-lut-driver, carried over in tests/cases/lib/inuse_clut.cases:
 #    S1 = 0 with data 0100 / 1000 for S0, S0 = 0 with 0010 / 1000 for S1): its figure printed beside this bench's over

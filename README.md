@@ -20,13 +20,18 @@ of each test (tests/run.sh) and each stage, and each gate's time per cell. The c
 `make lib-commit verilog` and, per cell, `make lef-commit peer writefight-commit CELL=<cell>` after a change to a
 cell; `make test` checks each against the regenerated one.
 
-**CI time: not within 60 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c
-0,1`, so that `nproc` says 2) took 96 minutes on 2026-12-17 and passed (43 passed, 0 failed): build 29 min, stages
-cells 16, block 11, liberty 40; on all 8 cores of this machine it took 62 minutes and 9775 CPU seconds, so even two
-cores kept busy throughout would need about 81. Most of it is lutmux4_1, characterised and independently simulated
-with cfglat_1 holding its data pins (issue 14): 13-15 min of characterisation and 15-19 min of independent simulation
-per Liberty corner on one core. The figure is a row of `unmet.tsv` until it is met (the row says what was cut and
-what is left).
+**CI time: 45 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, so
+that `nproc` says 2, the other six cores of this machine lightly used) took 2700 s on 2026-12-17 (4473 CPU seconds):
+build 10.2 min, stages cells 12.3, block 9.1, liberty 13.5 (test_lib_indep_arc 10.4). It was 96 minutes before the
+combinational and three-state decks of `char/` and `indep/` (and indep/inuse.tcl) let ngspice's truncation error
+control set the time step: its default charge tolerance (1e-14 C) exceeds a 5 fF load's whole swing, so the control
+never acted and a fixed cap of 1-5 ps set every step, most of them in quiet windows (`char/char.tcl`: STEP_OPTIONS,
+`indep/sim.tcl`: sweep, each with its accuracy against a step four times finer; lutmux4_1 with its cfglat_1
+drivers: characterisation 5 min per Liberty corner, was 8-9; independent simulation 4 min, was 15-16). The latch
+method (cfglat_1) keeps its fixed step: there the error control moved hold constraints by 2 ps and internal
+energies by up to 13 % against the finer step. The machine's speed varies with its load: in a loaded hour of the
+same day single-threaded gates ran 1.6-1.9x slower than on the idle machine; the figure above is of a lightly loaded
+hour.
 
 ## The cells (tt, 0.1 ns input, 5 fF; each beside its kit peers in `cells/<cell>/peer.md`)
 

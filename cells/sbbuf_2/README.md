@@ -108,6 +108,6 @@ every corner of the corner table against the functional model, Z read as z throu
 
 Off-state Z capacitance 1.61 fF (ss 1.50, ff 1.72; hd ebufn_2 2.75, hs 4.52); input capacitance A 5.4, TE 3.0,
 TE_B 3.0; max_capacitance 138 fF (ss 101, ff 152); leakage 0.0028-0.0058 per legal state, mean 0.0037 (hd ebufn_2
-0.0034, hs 0.143: target <= 0.5 x hs met). Runtime per corner tt / ss / ff: 20 / 21 / 23 s on one core.
+0.0034, hs 0.143: target <= 0.5 x hs met). Runtime per corner tt / ss / ff: 12 / 11 / 11 s on one core (20-23 s with the old fixed time step).
 Pin access: `make pinaccess` (test_block_pinaccess) checks every signal pin of sbbuf_2 in the routed block for >= 2 met1
 access points in every placed orientation.
