@@ -3,7 +3,7 @@
 #      (optional: the LEFs of the block's other cells, a list; one named <MZ_MASTER>.lef is skipped for MZ_CELL_LEF),
 #      MZ_DEF (placed block), MZ_MASTER (our cell),
 #      MZ_MIN_AP (pin_access -min_access_points), MZ_KEEP (optional: one instance of MZ_MASTER to keep;
-#      the others of MZ_MASTER are removed before pin_access), MZ_ORIENT (optional, with MZ_KEEP: give the kept
+#      every other instance of the block is removed before pin_access), MZ_ORIENT (optional, with MZ_KEEP: give the kept
 #      instance this orientation at the same lower-left corner, for an orientation the block did not place).
 # Pin access stores the points per unique instance (master, orientation, track offset) and per master
 # pin; walking odb::dbAccessPoint_getAccessPoint (ids from 1 while valid) and grouping by getMPin
@@ -29,8 +29,11 @@ set master $env(MZ_MASTER)
 set keep [expr { [info exists env(MZ_KEEP)] ? $env(MZ_KEEP) : "" }]
 if { $keep ne "" } {
   if { [$block findInst $keep] eq "NULL" } { error "pinaccess: no instance $keep" }
+  # every other instance goes, of every master: the points of one unique instance are made from its own master and
+  # the tracks (the same "pin" and "ap" lines with the block around it, every cell's every class, 2026-12-17), and
+  # pin_access on the rest of the block took 2.4 s of each 3 s run
   foreach inst [$block getInsts] {
-    if { [[$inst getMaster] getName] eq $master && [$inst getName] ne $keep } { odb::dbInst_destroy $inst }
+    if { [$inst getName] ne $keep } { odb::dbInst_destroy $inst }
   }
   if { [info exists env(MZ_ORIENT)] && $env(MZ_ORIENT) ne "" } {
     set ki [$block findInst $keep]
