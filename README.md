@@ -21,8 +21,9 @@ of each test (tests/run.sh) and each stage, and each gate's time per cell. The c
 cell; `make test` checks each against the regenerated one.
 
 **CI time: 45 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, so
-that `nproc` says 2, the other six cores of this machine lightly used) took 2700 s on 2026-12-17 (4473 CPU seconds):
-build 10.2 min, stages cells 12.3, block 9.1, liberty 13.5 (test_lib_indep_arc 10.4). It was 96 minutes before the
+that `nproc` says 2, the other six cores of this machine lightly used) took 2700 s on 2026-12-17 at commit 68cdfd7
+(4473 CPU seconds): build 10.2 min, stages cells 12.3, block 9.1, liberty 13.5 (test_lib_indep_arc 10.4); since then
+test_block_pinaccess has dropped from 254 to about 45 s (a kept instance's run removes the rest of the block). It was 96 minutes before the
 combinational and three-state decks of `char/` and `indep/` (and indep/inuse.tcl) let ngspice's truncation error
 control set the time step: its default charge tolerance (1e-14 C) exceeds a 5 fF load's whole swing, so the control
 never acted and a fixed cap of 1-5 ps set every step, most of them in quiet windows (`char/char.tcl`: STEP_OPTIONS,
