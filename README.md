@@ -20,19 +20,19 @@ of each test (tests/run.sh) and each stage, and each gate's time per cell. The c
 `make lib-commit verilog` and, per cell, `make lef-commit peer writefight-commit CELL=<cell>` after a change to a
 cell; `make test` checks each against the regenerated one.
 
-**CI time: 45 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, so
-that `nproc` says 2, the other six cores of this machine lightly used) took 2700 s on 2026-12-17 at commit 68cdfd7
-(4473 CPU seconds): build 10.2 min, stages cells 12.3, block 9.1, liberty 13.5 (test_lib_indep_arc 10.4); since then
-test_block_pinaccess has dropped from 254 to about 45 s (a kept instance's run removes the rest of the block). It was 96 minutes before the
-combinational and three-state decks of `char/` and `indep/` (and indep/inuse.tcl) let ngspice's truncation error
-control set the time step: its default charge tolerance (1e-14 C) exceeds a 5 fF load's whole swing, so the control
-never acted and a fixed cap of 1-5 ps set every step, most of them in quiet windows (`char/char.tcl`: STEP_OPTIONS,
-`indep/sim.tcl`: sweep, each with its accuracy against a step four times finer; lutmux4_1 with its cfglat_1
-drivers: characterisation 5 min per Liberty corner, was 8-9; independent simulation 4 min, was 15-16). The latch
-method (cfglat_1) keeps its fixed step: there the error control moved hold constraints by 2 ps and internal
-energies by up to 13 % against the finer step. The machine's speed varies with its load: in a loaded hour of the
-same day single-threaded gates ran 1.6-1.9x slower than on the idle machine; the figure above is of a lightly loaded
-hour.
+**CI time: 48 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, so that
+`nproc` says 2, the other six cores of this machine idle) took 2901 s on 2026-12-17 at commit 4888b96 (the code of
+this commit; 4760 CPU seconds, 43 passed): build 11.1 min, stages cells 14.4, block 7.0, liberty 15.9
+(test_lib_indep_arc 12.4). An earlier run at 68cdfd7, before the pinaccess cut (test_block_pinaccess 254 -> 92 s),
+took 2700 s in a faster hour. It was 96 minutes before the combinational and three-state decks of `char/` and `indep/`
+(and indep/inuse.tcl) let ngspice's truncation error control set the time step: its default charge tolerance (1e-14 C)
+exceeds a 5 fF load's whole swing, so the control never acted and a fixed cap of 1-5 ps set every step, most of them
+in quiet windows (`char/char.tcl`: STEP_OPTIONS, `indep/sim.tcl`: sweep, each with its accuracy against a step four
+times finer; lutmux4_1 with its cfglat_1 drivers: characterisation 5 min per Liberty corner, was 8-9; independent
+simulation 4 min, was 15-16). The latch method (cfglat_1) keeps its fixed step: there the error control moved hold
+constraints by 2 ps and internal energies by up to 13 % against the finer step. The machine's speed varies with its
+load: in a loaded hour of the same day single-threaded gates ran 1.6-1.9x slower than on the idle machine; both runs
+above had the other cores idle or lightly used.
 
 ## The cells (tt, 0.1 ns input, 5 fF; each beside its kit peers in `cells/<cell>/peer.md`)
 
