@@ -397,10 +397,12 @@ proc m_min {name node from to} { return [list $name "min v($node) from=[sec $fro
 # STEP_TMAX ns (the trial's own step, the old cap, is the first step). Its charge tolerance chgtol is STEP_CHGTOL
 # (coulomb): ngspice's default, 1e-14 C, is more than a 5 fF load's whole swing (9 fC at 1.8 V), so the control never
 # acted and the cap set every step (up to 2600 steps per trial, most of them in quiet windows); STEP_TRTOL is its
-# trtol. Measured on lutmux4_1's tt decks (with its drivers; a reference at a quarter of the old step with chgtol
-# 1e-19, trtol 0.25): 49 table points, delays within 0.08 % (old step 0.44 %), transitions 2.0 % (0.8 ps of 39 ps;
-# old 2.4 %), energies 0.5 % (old 1.4 %), in 0.59x the Newton iterations; input capacitance 0.3 % and energy 0.6 %
-# (old 0.3 / 0.2 %) in 0.32x. The latch method (char/latch.tcl) keeps its fixed step.
+# trtol. Measured at tt on the cell with driven_by (its drivers beside it) against a quarter of the old step with
+# chgtol 1e-19, trtol 0.25: 49 table points, delays within 0.08 % (old step 0.44 %), transitions 2.0 % (0.8 ps of
+# 39 ps; old 2.4 %), energies 0.5 % (old 1.4 %), in 0.59x the Newton iterations; input capacitance 0.3 % and energy
+# 0.6 % (old 0.3 / 0.2 %) in 0.32x; the three-state cell's enable energies 0.2 % (old 4.6 %). The latch method
+# (char/latch.tcl) keeps its fixed step: there the control moved hold constraints by 1.8 ps (optimistic) and
+# internal energies by up to 13 %.
 set STEP_CHGTOL 1e-18
 set STEP_TRTOL 1
 set STEP_TMAX 0.05

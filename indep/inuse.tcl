@@ -26,7 +26,7 @@
 #   this bench's figure over the same states and the Liberty's, and the Liberty checked against it with the same bound.
 # Exit 0 and a last line "PASS ..." when every entry is within the bound, 1 and "FAIL ..." otherwise; 2 for a bad
 # command line (indep/opts.tcl).
-# Runtime (one ngspice thread): lutmux4_1 17 s at tt (two arcs, 16 copies each, two transients; 82 s with the old
+# Runtime (one ngspice thread): the cell with driven_by 17 s at tt (two arcs, 16 copies each, two transients; 82 s with the old
 # fixed 2 ps step, every figure within 0.14 % of the new one), 2026-12-17, machine shared.
 
 set here [file dirname [file normalize [info script]]]

@@ -257,7 +257,7 @@ proc sim::run {name deck} {
 # error control sets the step, up to LTETMAX, with the charge tolerance LTECHGTOL (ngspice's default chgtol, 1e-14 C,
 # is more than a 5 fF load's whole swing, so the control never acted and tstep set every step), trtol LTETRTOL and
 # reltol LTERELTOL (instead of the header's 1e-4); the deck then carries them (a deck's runs are all lte or all not).
-# Measured on lutmux4_1's tt benches against a quarter of the old step with chgtol 1e-19, trtol 0.25: A0->X (8 state
+# Measured at tt on the cell with driven_by (its drivers beside each copy) against a quarter of the old step with chgtol 1e-19, trtol 0.25: A0->X (8 state
 # copies with their drivers, 6 points) delays within 0.27 % (old step 0.05 %), transitions 2.3 % (0.6 ps; old 0.6 %),
 # energies 0.9 % (old 0.04 %) in 0.16x the Newton iterations; S0->X (16 copies, 2 points) delays 0.05 %, transitions
 # 1.2 %, energies 0.3 %; input A0 (32 copies, 4 slews) capacitance within 0.2 % and energy 0.9 % of the old step's in

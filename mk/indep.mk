@@ -116,11 +116,11 @@ $(foreach c,$(CELLS),$(eval $(call indep_pex,$(c)): $(call cell_gds,$(c))))
 # A combinational cell (indep/comb.tcl): its Liberty corner's part runs every bench (arcs per Liberty group and
 # state, inputs, leakage, the guard); a covered corner's part only records the corner (no function figures).
 # Per Liberty corner on one ngspice thread (this machine, 8 jobs at a time, 2026-12-17; the combinational and
-# three-state benches step by ngspice's truncation error control, indep/sim.tcl's sweep): tgmux2_1 (4 timing groups,
-# 6 states) 11-12 s; sbbuf_2 14-17 s; lutmux4_1 with worst-case groups (A0..A3 over 8 states each, S0 and S1 over 16
-# each), its driven_by latch on its static data pins (three or four 7-device drivers beside each copy's 20 devices,
-# windows 1 ns longer) and the drive points at the slowest states only: 232-248 s (arcs 142-147 s, inputs 90-100 s: 24
-# quiet states per data pin x 4 slews; 931-976 s with the old fixed step the same day); covered parts 0 s.
+# three-state benches step by ngspice's truncation error control, indep/sim.tcl's sweep): the 2-input mux (4 timing
+# groups, 6 states) 11-12 s; the three-state buffer 14-17 s; the cell with driven_by (worst-case groups: four data
+# arcs over 8 states each, two select arcs over 16 each; three or four 7-device drivers beside each copy's 20
+# devices, windows 1 ns longer; the drive points at the slowest states only) 232-248 s (arcs 142-147 s, inputs
+# 90-100 s: 24 quiet states per data pin x 4 slews; 931-976 s with the old fixed step the same day); covered parts 0 s.
 # $(1) simulated corner S, $(2) Liberty corner L, $(3) the cell (indep/sim.tcl refuses a class it has no benches for);
 # a cell with driven_by also needs its driver's extracted netlist and description (indep/comb.tcl wires the driver)
 define indep_part_rule
@@ -170,7 +170,7 @@ peer: $(INDEP_LIB_TT)
 # The in-use check (indep/inuse.tcl) of every cell whose description has driven_by: its arcs from the inputs no driver
 # holds, with each driven pin driven by its driver cell (extracted), every sensitising state, 0.1 ns / 5 fF, against
 # each Liberty corner's Liberty (at least 0.95 x the bench; tests/test_lib_inuse.sh). One make job per (cell, Liberty
-# corner): build/indep/<cell>/<corner>/inuse.txt, 17-39 s each for lutmux4_1 (2026-12-17, machine shared).
+# corner): build/indep/<cell>/<corner>/inuse.txt, 17-39 s each (2026-12-17, machine shared).
 #   make inuse-sim   the simulations of every such cell at every Liberty corner
 #   make inuse       each against its corner's Liberty (INDEP_VIEWS) -> build/<cell>/inuse_<corner>.rpt
 INUSE_CELLS   := $(foreach p,$(CELL_DRIVERS),$(firstword $(subst :, ,$(p))))
