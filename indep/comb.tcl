@@ -229,6 +229,8 @@ proc comb::points {recs O {refonly 0} {part all}} {
     set ref [dict create slew [pts::fmt $sim::opt(slew)] load [pts::fmt $sim::opt(load)]]
     set out [list $ref]
     if {$refonly} { return [expr {$part eq "drive" ? {} : $out}] }
+    # a simulation-only corner's arcs serve the corner-bound check (indep/bound.tcl): its region's points, no drive points
+    if {![sim::own]} { return [expr {$part eq "drive" ? {} : [sim::bound_points]}] }
     set cand {}
     foreach rec $recs {
         if {$sim::opt(points) eq "all"} {

@@ -255,3 +255,39 @@ proc pts::sampled_in {t part} {
     }
     return $out
 }
+
+# The corner-bound check (indep/bound.tcl) at a simulation-only corner samples the region every Liberty corner allows:
+# input slews from the first to the last index_1 of the cell's timing tables, loads from the first index_2 to CB, the
+# smallest max_capacitance of any output in any Liberty corner's file (a larger load is a max_capacitance violation
+# at that corner). pts::bound_cap: CB (SI) of the Liberty dicts in libs (each read for the one cell);
+# pts::bound_points: the reference point ref, then the region's four corners (coordinate dicts, SI, as pts::key reads).
+proc pts::bound_cap {libs} {
+    set m {}
+    foreach L $libs {
+        set u [lib::units $L]
+        foreach pin [lib::children [lindex [lib::children $L cell] 0] pin] {
+            if {[lib::attr $pin direction] ne "output"} continue
+            set v [lib::attr $pin max_capacitance]
+            if {![string is double -strict $v]} { error "points: [lib::name $pin] has no max_capacitance: the bound region has no largest load" }
+            lappend m [expr {$v * [dict get $u cap]}]
+        }
+    }
+    if {![llength $m]} { error "points: no output pin in the Liberty files" }
+    return [pts::fmt [tcl::mathfunc::min {*}$m]]
+}
+proc pts::bound_points {L cb ref} {
+    set u [lib::units $L]
+    set t ""
+    foreach rec [pts::tables $L] {
+        if {[dict get $rec kind] eq "delay"} { set t [lib::table $L [dict get $rec group]]; break }
+    }
+    if {$t eq ""} { error "points: the Liberty has no delay table" }
+    set out [list $ref]
+    foreach s [list [lindex [dict get $t idx1] 0] [lindex [dict get $t idx1] end]] {
+        foreach c [list [pts::fmt [expr {[lindex [dict get $t idx2] 0] * [dict get $u cap]}]] $cb] {
+            set p [dict create slew [pts::fmt [expr {$s * [dict get $u time]}]] load $c]
+            if {$p ni $out} { lappend out $p }
+        }
+    }
+    return $out
+}

@@ -12,12 +12,17 @@
 #
 # Corners: every corner, its model section, temperature and supply come from the project's corner
 # table (-corners, spec/corners.tcl); none is named here. A corner is either a Liberty corner (its
-# liberty column is its own name) or a corner that a Liberty covers. -lib is the Liberty of the
-# corner that covers C (for a Liberty corner, its own): its indices, max_capacitance, setup, hold and
+# liberty column is its own name) or a simulation-only corner whose row names the Liberty corner whose
+# constraint figures (setup, hold, min_pulse_width) include it ("covered": those figures only). -lib is
+# that Liberty (for a Liberty corner, its own): its indices, max_capacitance, setup, hold and
 # min_pulse_width are where the benches sample. At a Liberty corner every bench runs (-only auto);
-# at a covered corner only the benches its Liberty's constraint and pulse-width figures need
-# (constraints, drive), its keys carrying the corner's name, so that `make` can merge the parts of
+# at a simulation-only corner (-only auto) only the benches its Liberty's constraint and pulse-width figures
+# need (constraints, drive), its keys carrying the corner's name, so that `make` can merge the parts of
 # one Liberty corner into one meas.txt (indep/compare.tcl checks that every covered corner is there).
+# -only bound at a simulation-only corner: the class's delay benches (latch: arcs enable; combinational and
+# three_state: arcs) at the points of the corner-bound check only (pts::bound_points: the reference point and the
+# corners of the slew and load region every Liberty corner allows; -boundlibs names every Liberty corner's file),
+# no drive points; indep/bound.tcl compares them with every Liberty corner's tables.
 #
 # Where: every table of the Liberty is sampled at its four corners and its middle, at the Liberty's
 # own index values (indep/points.tcl says which tables and how the keys read); the reference point
@@ -104,7 +109,7 @@ namespace eval sim {
         cell "" desc "" tstep 1e-12 tstepmax 5e-12 settle {1e-9 1.5e5} settletol 0.005 \
         judge {3e-9 8e4 1e-9} reach 6e4 searchn 5 searchres 1e-12 searchrel 0.003 searchrounds 20 \
         only auto points sampled combsettle {1e-9 6e4} loadstep 50 leakreltol 1e-5 leakabstol 1e-15 \
-        drvnetlist "" drvwl 0.05e-9 drvtol 0.03 drvsettle 1e-9 ltereltol 1e-3 ltechgtol 1e-17 ltetrtol 1 ltetmax 50e-12]
+        boundlibs "" drvnetlist "" drvwl 0.05e-9 drvtol 0.03 drvsettle 1e-9 ltereltol 1e-3 ltechgtol 1e-17 ltetrtol 1 ltetmax 50e-12]
     variable benches {arcs enable constraints drive inputs leak}
     # the benches of a combinational cell (indep/comb.tcl); a covered corner needs none (its
     # Liberty has no function figures): its part only records that it was reached
@@ -394,6 +399,8 @@ proc sim::arc_points {in} {
     variable opt
     variable L
     set ref [dict create slew [pts::fmt $opt(slew)] load [pts::fmt $opt(load)]]
+    # a simulation-only corner's arcs serve the corner-bound check (indep/bound.tcl): its region's points only
+    if {![sim::own]} { return [sim::bound_points] }
     set out [list $ref]
     set seen [list [pts::key delay "" $ref]]
     foreach c [concat [pts::union $L {delay transition power} [list arc/$in/* pow/$in/*]] [sim::drive_points $in]] {
@@ -403,6 +410,20 @@ proc sim::arc_points {in} {
         lappend out $c
     }
     return $out
+}
+
+# the points of the corner-bound check at a simulation-only corner (pts::bound_points): the reference point and the
+# corners of the region of slews and loads that every Liberty corner allows (-boundlibs: every Liberty corner's file)
+proc sim::bound_points {} {
+    variable opt
+    variable L
+    variable boundpts
+    if {[info exists boundpts]} { return $boundpts }
+    set libs {}
+    foreach f $opt(boundlibs) { lappend libs [lib::read $f [list $opt(cell)]] }
+    set ref [dict create slew [pts::fmt $opt(slew)] load [pts::fmt $opt(load)]]
+    set boundpts [pts::bound_points $L [pts::bound_cap $libs] $ref]
+    return $boundpts
 }
 
 # One cell copy with the point's load on Q and on Q_N, one run per point.
@@ -1073,11 +1094,16 @@ proc sim::main {argv} {
     sim::benches_for $D $usage
     variable class
     variable comb_benches
+    # -only bound: the delay benches of the class (the corner-bound check at a simulation-only corner, indep/bound.tcl)
+    if {$opt(only) eq "bound"} {
+        if {[sim::own]} { opts::refuse "-only bound at $opt(corner): a Liberty corner's delays are compared with its own Liberty (-only auto)" $usage }
+        set opt(only) [expr {$class eq "latch" ? {arcs enable} : {arcs}}]
+    }
     if {$class in {combinational three_state}} {
         if {$opt(only) eq "auto"} { set opt(only) [expr {[sim::own] ? $comb_benches : {}}] }
         foreach b $opt(only) {
             if {$b ni $comb_benches} { opts::refuse "unknown bench '$b' in -only for class $class (known: auto $comb_benches)" $usage }
-            if {![sim::own]} { opts::refuse "bench '$b' at $opt(corner): a covered corner (Liberty [sim::libcorner]) of a $class cell runs no bench" $usage }
+            if {![sim::own] && $b ne "arcs"} { opts::refuse "bench '$b' at $opt(corner): a simulation-only corner (Liberty [sim::libcorner]) of a $class cell runs only the delay bench arcs (the corner-bound check)" $usage }
         }
     } else {
         if {$opt(only) eq "auto"} {
@@ -1085,10 +1111,14 @@ proc sim::main {argv} {
         }
         foreach b $opt(only) {
             if {$b ni $benches} { opts::refuse "unknown bench '$b' in -only (known: auto $benches)" $usage }
-            if {![sim::own] && $b ni {constraints drive}} {
-                opts::refuse "bench '$b' at $opt(corner): a covered corner (Liberty [sim::libcorner]) runs only constraints and drive" $usage
+            if {![sim::own] && $b ni {constraints drive arcs enable}} {
+                opts::refuse "bench '$b' at $opt(corner): a simulation-only corner (Liberty [sim::libcorner]) runs only constraints and drive, and the delay benches arcs and enable (the corner-bound check)" $usage
             }
         }
+    }
+    if {![sim::own] && ([lsearch -exact $opt(only) arcs] >= 0 || [lsearch -exact $opt(only) enable] >= 0)} {
+        if {![llength $opt(boundlibs)]} { opts::refuse "bench arcs at the simulation-only corner $opt(corner): -boundlibs (every Liberty corner's file) is required: the points are the region they all allow" $usage }
+        foreach f $opt(boundlibs) { if {![file exists $f]} { puts stderr "sim: -boundlibs $f: no such file"; exit 2 } }
     }
     if {$opt(points) ni {sampled all}} { opts::refuse "-points $opt(points): want sampled or all" $usage }
     if {$opt(points) eq "all" && $class ni {combinational three_state}} { opts::refuse "-points all: only the combinational and three-state benches sample every entry" $usage }

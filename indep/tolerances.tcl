@@ -34,6 +34,10 @@
 #               bench's worst over every sensitising state with every driven pin driven by its driver cell
 #               (indep/inuse.tcl): at most 5 % optimistic for the driver the cell is specified for (issue 14;
 #               limit cases tests/cases/lib/inuse.cases: 0.94 B FAIL, 0.96 B PASS)
+#   corner      rel, abs: the corner-bound check (indep/bound.tcl): a simulation-only corner's delay or transition
+#               at a point is bounded when it is <= max((1 + rel) x, + abs) the slowest Liberty corner's value
+#               there and >= min((1 - rel) x, - abs) the fastest's: the project's 5 % or 2 ps, the Liberty side
+#               (limit cases tests/cases/lib/bound.cases: 1.051 x and 0.949 x past, 1.049 x and 0.951 x inside)
 namespace eval tol {
     variable table {
         delay      {0.05 2e-12    ps 1e-12}
@@ -49,6 +53,7 @@ namespace eval tol {
         constraint {rel 0.5 abs 50e-12}
         mpw        {low 1.2 high 1.5}
         inuse      {low 0.95}
+        corner     {rel 0.05 abs 2e-12}
     }
 }
 

@@ -141,6 +141,38 @@ $(call indep_dir,$(2))/$(1)/meas.txt: $(foreach S,$(call indep_parts,$(1)),$(cal
 endef
 $(foreach c,$(CELLS),$(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(eval $(call indep_part_rule,$(S),$(L),$(c))))))
 $(foreach c,$(CELLS),$(foreach L,$(INDEP_CORNERS),$(eval $(call indep_meas_rule,$(L),$(c)))))
+# The corner-bound check (indep/bound.tcl; tests/test_lib_indep_bound.sh): the delays and transitions of every cell
+# with a Liberty at every simulation-only corner of the table (BOUND_CORNERS), simulated at the reference point and
+# the corners of the slew and load region every Liberty corner allows (indep/sim.tcl -only bound), against every
+# Liberty corner's committed tables: within them (5 % or 2 ps), or a listed row of unmet.tsv.
+#   make indep-bound-sim  the simulations -> build/indep/<cell>/bound/part_<corner>.txt (one make job each)
+#   make indep-bound      the check of every cell -> build/lib/bound.rpt
+# Runtime per corner on one ngspice thread (2026-12-18, machine shared): the latch 4-5 s, the 2-input mux 3 s, the
+# three-state buffer 5 s, the cell with driven_by (its drivers wired as in its arc benches) about 120 s.
+BOUND_CORNERS := $(filter-out $(LIB_CORNERS),$(ALL_CORNERS))
+INDEP_CELLS_BY_STATES := $(filter $(CHAR_CELLS),$(CELLS_BY_STATES))
+bound_part     = $(call indep_dir,$(1))/bound/part_$(2).txt
+bound_cover    = $(patsubst $(1):%,%,$(filter $(1):%,$(INDEP_PAIRS)))
+define indep_bound_rule
+$(call bound_part,$(2),$(1)): $(INDEP_SRC) cells/$(2)/cell.tcl $(call indep_models,$(1)) $(call indep_pex,$(2)) $(INDEP_LIBS) \
+    $(foreach d,$(call driver_of,$(2)),$(call indep_pex,$(d)) cells/$(d)/cell.tcl)
+	@mkdir -p $(call indep_dir,$(2))/bound; rm -f $$@
+	@echo "indep-bound-sim $(2): $(1) (log $(call indep_dir,$(2))/bound/sim_$(1).log)"
+	@tclsh indep/sim.tcl -corner $(1) -cell $(LIB)__$(2) -desc cells/$(2)/cell.tcl -corners $(CORNER_TABLE) -netlist $(call indep_pex,$(2)) \
+	   -models $(call indep_models,$(1)) -lib $(call indep_lib,$(call bound_cover,$(1))) -boundlibs "$(INDEP_LIBS)" -only bound \
+	   $(foreach d,$(call driver_of,$(2)),-drvnetlist $(call indep_pex,$(d))) \
+	   -dir $(call indep_dir,$(2))/bound/$(1) -out $$@ > $(call indep_dir,$(2))/bound/sim_$(1).log 2>&1 \
+	   || { tail -n 5 $(call indep_dir,$(2))/bound/sim_$(1).log; rm -f $$@; exit 1; }
+endef
+$(foreach c,$(CHAR_CELLS),$(foreach S,$(BOUND_CORNERS),$(eval $(call indep_bound_rule,$(S),$(c)))))
+BOUND_PARTS := $(foreach c,$(INDEP_CELLS_BY_STATES),$(foreach S,$(BOUND_CORNERS),$(call bound_part,$(c),$(S))))
+.PHONY: indep-bound-sim indep-bound
+indep-bound-sim: $(BOUND_PARTS)
+indep-bound: $(BOUND_PARTS) indep/bound.tcl indep/points.tcl indep/tolerances.tcl unmet.tsv
+	@mkdir -p $(BUILD)/lib
+	tclsh indep/bound.tcl -views $(INDEP_VIEWS) -lib $(LIB) -corners $(CORNER_TABLE) -unmet unmet.tsv -out $(BUILD)/lib/bound.rpt \
+	  $(foreach c,$(CHAR_CELLS),$(foreach S,$(BOUND_CORNERS),$(c):$(S):$(call bound_part,$(c),$(S))))
+
 # the parts of a cell, the own parts (the longest) first, so that the jobs stay busy
 indep_parts_of = $(foreach L,$(INDEP_CORNERS),$(call indep_dir,$(1))/$(L)/part_$(L).txt) \
                  $(foreach L,$(INDEP_CORNERS),$(foreach S,$(call indep_parts,$(L)),$(call indep_dir,$(1))/$(L)/part_$(S).txt))
@@ -148,8 +180,9 @@ indep-sim: $(call indep_parts_of,$(CELL)) $(INDEP_MEASES)
 # every cell with a Liberty: `make -j$(nproc) indep-sim-all` fills the machine; indep-all then compares each
 # (every cell's own parts first, the cells with the most input states first, then the covered corners' parts: the
 # longest jobs start first)
-INDEP_CELLS_BY_STATES := $(filter $(CHAR_CELLS),$(CELLS_BY_STATES))
+# (the corner-bound parts after the own parts: the driven cell's are the next longest jobs)
 indep-sim-all: $(foreach c,$(INDEP_CELLS_BY_STATES),$(foreach L,$(INDEP_CORNERS),$(call indep_dir,$(c))/$(L)/part_$(L).txt)) \
+               $(BOUND_PARTS) \
                $(foreach c,$(INDEP_CELLS_BY_STATES),$(call indep_parts_of,$(c))) $(foreach c,$(CHAR_CELLS),$(call indep_meases,$(c)))
 indep-all: indep-sim-all
 	@s=0; for c in $(CHAR_CELLS); do $(MAKE) --no-print-directory indep CELL=$$c || s=1; done; exit $$s

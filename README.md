@@ -76,9 +76,19 @@ to is n/a, a cell of a class it applies to but does not handle yet fails.
 ## Conventions
 
 * Cell names `sky130_mz_ef__<cell>_<drive>`; library `sky130_mz_ef`.
-* Corners: one table, `spec/corners.tcl`. Liberty corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; simulation
-  sign-off (write fight, vectors, coupling) also at ss_n40C_1v60, sf_025C_1v80 and fs_025C_1v80, each covered by a
-  Liberty (tt covers sf and fs, ss 100 C covers ss -40 C).
+* Corners: one table, `spec/corners.tcl`. Liberty corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: **the block's
+  timing is signed off at these three only.** Simulation sign-off (write fight, vectors, coupling) also runs at
+  ss_n40C_1v60, sf_025C_1v80 and fs_025C_1v80. Each of these rows names a Liberty (tt for sf and fs, ss 100 C for
+  ss -40 C) whose *constraints* include it: cfglat_1's setup, hold and min_pulse_width there are the worst over the
+  Liberty corner and its rows, and the write fight and vectors at the row use that Liberty's min_pulse_width and
+  max_capacitance. **No committed Liberty bounds the delays and transitions at ss -40 C, sf or fs.** The corner-bound
+  check (`make indep-bound`, `tests/test_lib_indep_bound.sh`, with `../shared/cases/c-cold-ss`) simulates every arc
+  there at 0.1 ns / 5 fF and at the corners of the slew and load region all Liberty corners allow, and compares each
+  with the slowest and the fastest Liberty corner (5 % or 2 ps): ss -40 C is slower than the ss 100 C Liberty at 151
+  of 360 points (at 0.1 ns / 5 fF up to 24 %: tgmux2_1 A0->X fall .452 ns against .372, lutmux4_1 S0->X rise 1.146
+  against .928; at 1.6 V the ss devices are slower cold than hot), and sf and fs lie outside [ff, ss] at a few points
+  of slow input ramps and the largest loads. Each such side is a row of `unmet.tsv` (its worst figure checked); a
+  design that must meet timing at those corners cannot be signed off with these views.
 * Body pins VNB/VPB appear in the LEF as 0.25 um met1 squares on the rails, as in the hs cells' LEF
   (the platform's tech LEF has no well layers); in the layout they are the pwell and nwell.
 * The routed block uses every cell of `cells/` and each cell's Liberty from the committed views, no fallback: while a

@@ -10,8 +10,12 @@
 ## Liberty
 
 Corners come from the project's one corner table, `spec/corners.tcl`: a row whose `liberty` is its own name is a
-Liberty corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); the other rows are corners that Liberty *covers*
-(tt covers sf_025C_1v80 and fs_025C_1v80, ss 100 C covers ss_n40C_1v60). `make lib` builds one Liberty per corner
+Liberty corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); the other rows are simulation-only corners, each naming
+the Liberty whose *constraint* figures include it (tt: sf_025C_1v80 and fs_025C_1v80; ss 100 C: ss_n40C_1v60): a
+latch's setup, hold and min_pulse_width are the worst over the Liberty corner and those rows ("covered" below means
+this and nothing more). Delays, transitions, power and max_capacitance are the Liberty corner's own: no Liberty bounds
+the delays at ss -40 C, sf or fs (`make indep-bound` measures how far they lie outside every Liberty corner's tables;
+ss -40 C is slower than ss 100 C at 1.6 V; the misses are rows of unmet.tsv). `make lib` builds one Liberty per corner
 holding every cell (`build/lib/sky130_mz_ef__<corner>.lib`): one make target per (cell, corner) writes a fragment
 `build/char/<cell>/<corner>.lib` (a Liberty of that cell alone), with a summary `build/char/<cell>/<corner>.report`,
 a log `build/char/<cell>/<corner>.log` and decks under `build/char/<cell>/<corner>/`; `char/mergelib.tcl` then writes
@@ -157,8 +161,9 @@ the dont_use instance and buffers a bit past max_capacitance).
 - Leakage: one DC operating point, one instance per input state (tgmux2_1 8, lutmux4_1 64), power from the supplies
   and the inputs (a data pin of lutmux4_1 is a diffusion: current flows between data pins through off gates);
   `leakage_power` per state with its `when`, cell_leakage_power the mean.
-- Characterised at the Liberty corner only: a combinational cell has no constraints; the corners the Liberty covers
-  are signed off by the vector simulation (sim/vecsim.tcl) at every corner of the table.
+- Characterised at the Liberty corner only: a combinational cell has no constraints. The simulation-only corners are
+  checked for function by the vector simulation (sim/vecsim.tcl) at every corner of the table, and their delays
+  against every Liberty corner by the corner-bound check (indep/bound.tcl): no Liberty holds them.
 - dont_use from the description (`dont_use` with its reason): lutmux4_1 is dont_use (its data pins are
   transmission-gate diffusions: a select edge shares charge with the data pin's driver, so the tables hold for the
   driver of its driven_by, cfglat_1's Q, only; a LUT instantiates it structurally); tgmux2_1 is not (every input a gate, X restored: the tables hold for

@@ -2,8 +2,10 @@
 
 Every gate here takes its corners from the project's one corner table, `spec/corners.tcl` (read by
 `simlib::table`; `-table` chooses another file): tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (Liberty corners) and
-ss_n40C_1v60, sf_025C_1v80, fs_025C_1v80 (covered by the ss and tt Liberty). A corner's Liberty figures come from the
-Liberty that covers it (`views/<lib>__<liberty>.lib`).
+ss_n40C_1v60, sf_025C_1v80, fs_025C_1v80 (simulation-only: each names the ss or tt Liberty, whose constraint figures
+include it). A corner's Liberty figures here (min_pulse_width, max_capacitance) come from the Liberty its row names
+(`views/<lib>__<liberty>.lib`, "the covering Liberty" below: it covers those figures, not the corner's delays, which no
+Liberty bounds; indep/bound.tcl).
 
 - `make writefight` (sim/writefight.tcl): ngspice on the extracted netlist at every corner of the table, one process
   per corner, 2 at once (`SIM_JOBS`). The WL pulse is the one the cell's description promises (`write_pulse` in

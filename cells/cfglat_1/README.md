@@ -61,7 +61,10 @@ coupling to any one other net to half of that, 6.78 fF (the tile block mz_tile_n
 
 ## Liberty: loads, drive, constraints (char/README.md has the method)
 
-Liberty corners tt_025C_1v80 (covers sf and fs at 25 C 1.8 V), ss_100C_1v60 (covers ss -40 C), ff_n40C_1v95.
+Liberty corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95. The setup, hold and min_pulse_width of the tt Liberty are
+the worst over tt, sf and fs at 25 C 1.8 V, those of the ss Liberty over ss 100 C and ss -40 C ("covered" below: the
+constraints only). The delays and transitions are each Liberty corner's own; at ss -40 C, sf and fs no Liberty bounds
+them (the corner-bound check, `make indep-bound`; misses in unmet.tsv).
 
 * **Both outputs loaded.** Q and Q_N are the two storage nodes: a load on one slows the other's edges. Every arc is
   characterised with the index_2 load on Q *and* on Q_N (the same load on both, as when the bit drives a
