@@ -73,4 +73,13 @@ while read -r cname want role corner key spec urow; do
   k=$((k + 1))
 done < <(grep -v '^#' tests/cases/lib/bound.cases | awk 'NF { u = "-"; if (NF > 7) u = $7" "$8" "$9; print $1, $2, $3, $4, $5, $6, u }')
 [ $k -gt 0 ] || fail "no limit case read from tests/cases/lib/bound.cases"
+# bad input is refused (exit 2), never a verdict: a figure missing from a simulation, a Liberty corner as a part
+d=$W/clean
+grep -v '^arc/A0/X/cell_fall@1e-10@5e-15 ' $d/part.txt > $W/missing.txt
+for bad in "missing:$MZ_COMB_CASE_CELL:sf_025C_1v80:$W/missing.txt:not simulated" "libcorner:$MZ_COMB_CASE_CELL:tt_025C_1v80:$d/part.txt:is a Liberty corner"; do
+  IFS=: read -r bn bc bs bf bp <<< "$bad"
+  out=$(tclsh indep/bound.tcl -views $INDEP_VIEWS -lib $MZ_LIB -corners spec/corners.tcl -out $W/$bn.rpt $bc:$bs:$bf 2>&1); r=$?
+  [ $r -eq 2 ] && echo "$out" | grep -q "$bp" || fail "bad input $bn: exit $r, '$out' (want exit 2, '$bp')"
+  echo "ok refused $bn: $out"
+done
 echo "PASS $name: $(grep -c '^corner' $RPT) corner sides checked ($(grep -c '^listed' $RPT) listed in unmet.tsv), c-cold-ss $n points, $k limit cases"

@@ -84,7 +84,10 @@ refused compare_no_file   'no such file'                 tclsh indep/compare.tcl
 refused sim_unknown       'unknown option -slews'        $SIM -slews 0.2e-9
 refused sim_not_option    "'tt' is not an option"        $SIM tt 1
 refused sim_corner        'unknown corner nokit'         $SIM -corner nokit
-refused sim_covered_only  "runs only constraints and drive" $SIM -corner fs_025C_1v80 -models build/models/fs.spice -only arcs
+refused sim_covered_only  "runs only constraints and drive" $SIM -corner fs_025C_1v80 -models build/models/fs.spice -only inputs
+refused sim_bound_libs    "-boundlibs .* is required"   $SIM -corner fs_025C_1v80 -models build/models/fs.spice -only bound
+refused sim_bound_own     "-only bound at tt_025C_1v80"  $SIM -only bound
+refused sim_bound_nofile  "-boundlibs $O/none.lib: no such file" $SIM -corner fs_025C_1v80 -models build/models/fs.spice -only arcs -boundlibs "$V $O/none.lib"
 refused sim_wrong_lib     "is covered by the Liberty of ss_100C_1v60" $SIM -corner ss_n40C_1v60 -models build/models/ss.spice
 refused sim_bad_table     'corner table .*no such file'  $SIM -corners $O/none.tcl
 refused sim_only          "unknown bench 'arc'"          $SIM -only arc
