@@ -135,7 +135,7 @@ if {![dict exists $CTAB $corner]} {
     die "unknown corner '$corner'; known corners: [join $LIBCORNERS {, }]" 2
 }
 if {[dict get $CTAB $corner liberty] ne $corner} {
-    die "corner '$corner' is simulation-only: the [dict get $CTAB $corner liberty] Liberty covers it; known corners: [join $LIBCORNERS {, }]" 2
+    die "corner '$corner' is simulation-only (its constraints are in the [dict get $CTAB $corner liberty] Liberty; no Liberty holds its delays); known corners: [join $LIBCORNERS {, }]" 2
 }
 # the Liberty corner first, then the corners it covers, in table order
 set COVERED [list $corner]

@@ -76,7 +76,7 @@ proc simlib::table {} {
 # every corner of the table, in table order
 proc simlib::corners {} { return [dict keys [table]] }
 
-# one corner: dict name section temp vdd liberty (the Liberty corner that covers it; its own name for a Liberty corner)
+# one corner: dict name section temp vdd liberty (the Liberty corner whose constraints include it; its own name for a Liberty corner)
 proc simlib::corner {name} {
     set tab [table]
     if {![dict exists $tab $name]} { die "unknown corner $name (corner table: [join [dict keys $tab] {, }])" }

@@ -3,7 +3,7 @@
 # from -cell, and refuses bad input with a clear error (exit 2) before simulating.
 # Cases that must be accepted (-check): the three Liberty corners of the table.
 # Cases that must be refused: near misses (tt_025C_1v8, TT_025C_1V80, ss_100C_1v6, ff_n40C_1v9), a
-# simulation-only corner (sf_025C_1v80: the tt Liberty covers it), no corner, no cell, a cell name without
+# simulation-only corner (sf_025C_1v80: its constraints are in the tt Liberty), no corner, no cell, a cell name without
 # a drive, an unknown option, and a corner table whose row is covered by a corner that has no Liberty
 # (tests/cases/char/corners_bad.tcl), a description of a class that has no Liberty (physical:
 # tests/cases/char/tgmux2_1/cell.tcl; every other class has its char/<class>.tcl since three_state landed) and a
@@ -32,7 +32,7 @@ refuse() {
 for c in tt_025C_1v8 TT_025C_1V80 ss_100C_1v6 ff_n40C_1v9; do
   refuse "unknown corner '$c'; known corners: $known" -corner $c -cell cfglat_1
 done
-refuse "corner 'sf_025C_1v80' is simulation-only: the tt_025C_1v80 Liberty covers it" -corner sf_025C_1v80 -cell cfglat_1
+refuse "corner 'sf_025C_1v80' is simulation-only (its constraints are in the tt_025C_1v80 Liberty" -corner sf_025C_1v80 -cell cfglat_1
 refuse "corner is required; known corners: $known" -cell cfglat_1
 refuse "-cell is required" -corner tt_025C_1v80
 refuse "cell name 'cfglat' is not <base>_<drive>" -corner tt_025C_1v80 -cell cfglat
