@@ -53,7 +53,7 @@ Extracted, 0.1 ns / 5 fF, worst over the 16 sensitising states, ns (rise / fall)
 | tt | cfglat_1 Q (in-use bench; Liberty now .474 / .375, .296 / .297) | .473 / .375 | .296 / .297 |
 | tt | lutmux4_1 X (a LUT root's drivers; the in-use deck with the latches swapped by hand) | .414 (the slower edge) | |
 | ss 100 C | ideal sources | .636 / .586 | .475 / .468 |
-| ss 100 C | cfglat_1 Q (Liberty now .927 / .669, .573 / .514) | .928 / .673 | .574 / .515 |
+| ss 100 C | cfglat_1 Q (Liberty now .928 / .670, .574 / .514) | .928 / .673 | .574 / .515 |
 | ff -40 C | ideal sources | .238 / .244 | .187 / .198 |
 | ff -40 C | cfglat_1 Q (Liberty now .279 / .257, .195 / .206) | .279 / .257 | .195 / .207 |
 
@@ -107,7 +107,7 @@ past the tolerance or A1/A2, VPB/VPWR swapped in the .subckt line (`tests/cases/
 
 Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 screened, 10-12 tabled; cfglat_1 Q
 holding every static data pin (driven_by), the switching input an ideal ramp, 0.1 ns / 5 fF): tt S0->X .474/.375,
-S1->X .296/.297, A0->X .242/.236 ns (S0, S1 non_unate); ss S0->X .927/.669, S1->X .573/.514, A0->X .484/.416; ff
+S1->X .296/.297, A0->X .242/.236 ns (S0, S1 non_unate); ss S0->X .928/.670, S1->X .574/.514, A0->X .484/.416; ff
 S0->X .279/.257, S1->X .195/.206, A0->X .130/.163. max_capacitance 133 / 97 / 149 fF (tt / ss / ff). Input
 capacitance (tt, worst over states and slews, ideal sources): A0..A3 6.6-8.5 fF (a selected data pin charges the tree
 through the TGs), S0 6.1, S1 4.1 fF; leakage 0.0184 nW (64 states). dont_use, with the reason in cell.tcl (data pins

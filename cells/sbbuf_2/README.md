@@ -106,7 +106,7 @@ every corner of the corner table against the functional model, Z read as z throu
 | TE, TE_B -> Z enable Z->1 / Z->0 (both edges together) | .121 / .148 | .155 / .167 |
 | TE, TE_B -> Z disable 0->Z / 1->Z (100 kohm pull, 0.5 fF, 10 % move; flat in load) | .083 / .120 | |
 
-Off-state Z capacitance 1.61 fF (ss 1.50, ff 1.72; hd ebufn_2 2.75, hs 4.52); input capacitance A 5.4, TE 3.0,
+Off-state Z capacitance 1.61 fF (ss 1.72, ff 1.50; hd ebufn_2 2.75, hs 4.52); input capacitance A 5.4, TE 3.0,
 TE_B 3.0; max_capacitance 138 fF (ss 101, ff 152); leakage 0.0028-0.0058 per legal state, mean 0.0037 (hd ebufn_2
 0.0034, hs 0.143: target <= 0.5 x hs met). Runtime per corner tt / ss / ff: 12 / 11 / 11 s on one core (20-23 s with the old fixed time step).
 Pin access: `make pinaccess` (test_block_pinaccess) checks every signal pin of sbbuf_2 in the routed block for >= 2 met1
