@@ -1,6 +1,6 @@
 # indep/peer.tcl: the cell beside its hd and hs peers (the peers of its description), tt corner.
 #   tclsh indep/peer.tcl -lib OURS.lib -cell NAME -desc cells/<cell>/cell.tcl -lef OURS.lef -hd HD.lib -hs HS.lib
-#                        -peers peer_table.md -out peer.md [-report FILE]   (unknown options: exit 2)
+#                        -peers peer_table.md -out peer.md [-report FILE] [-libs "LIB ..."]   (unknown options: exit 2)
 # The description's peers: the hd and hs cells, the arcs set side by side, optionally a setup pair, the targets
 # (sites, stretch sites, leakage as a fraction of the hs peer's) and a note (cells/README.md). Per arc: delays and the
 # output's internal energy per transition; per input pin of the arcs and setup pair: the input capacitance.
@@ -18,6 +18,14 @@
 # timing_type arcs.csv gives for its row. Exit 1 when a cross-check fails. Targets are reported met/unmet (an unmet
 # target does not fail the run): sites, stretch sites, leakage, and for a cell of class three_state each data arc's
 # rise and fall at the hs peer's load point against the hs peer's there.
+# -libs: the cell's Liberty of every corner (the views, one file per corner, in the table's column order): a second
+# table, the cell alone at each corner, its corner read from each file's library name (<lib>__<corner>): per output
+# and related pin the delays of each kind (as above) at 0.1 ns / 5 fF; each constraint group's rise / fall at its
+# table's smallest slews (setup, hold) or at every slew of its one-dimensional table (min_pulse_width); each output's
+# max_capacitance; each input's capacitance (rise / fall) and an output's own (a three-state output's off-state
+# load); cell_leakage_power (the mean) and the smallest and largest state. The cell's README quotes none of these
+# figures: it points here, and this file is regenerated and compared (tests/test_lib_peer.sh). A file without the
+# cell, two files of one corner or a file whose library name names no corner is refused (FAIL).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
@@ -25,7 +33,7 @@ source [file join $here opts.tcl]
 source [file join $here desc.tcl]
 
 # unknown options and missing required ones are refused (exit 2)
-foreach {k v} [opts::parse $argv [set pdef {lib "" cell "" desc "" lef "" hd "" hs "" peers "" out "" report ""}] [opts::usage peer.tcl $pdef] {lib cell desc hd hs peers out}] { set o(-$k) $v }
+foreach {k v} [opts::parse $argv [set pdef {lib "" cell "" desc "" lef "" hd "" hs "" peers "" out "" report "" libs ""}] [opts::usage peer.tcl $pdef] {lib cell desc hd hs peers out}] { set o(-$k) $v }
 set slew 0.1
 # the reference load of the views (pF)
 set load 0.005
@@ -345,11 +353,17 @@ set para "Delays and internal energy at input slew $slew ns and load [ff $load] 
     Kit figures cross-checked against shared/peers/peer_table.md[expr {$SETUP ne "" ? " and constraints.csv" : ""}], each at\
     its own load point there (hd [ff [dict get $LOADS hd]] fF, hs [ff [dict get $LOADS hs]] fF):\
     [expr {[llength $fails] ? "MISMATCH" : "agree"}]."
-set line ""
-foreach w [regexp -all -inline {\S+} $para] {
-    if {$line ne "" && [string length "$line $w"] > 118} { lappend L $line; set line $w } else { set line [string trim "$line $w"] }
+# a paragraph wrapped at the width of the other reports (118)
+proc wrap {para} {
+    set out {}
+    set line ""
+    foreach w [regexp -all -inline {\S+} $para] {
+        if {$line ne "" && [string length "$line $w"] > 118} { lappend out $line; set line $w } else { set line [string trim "$line $w"] }
+    }
+    lappend out $line
+    return $out
 }
-lappend L $line
+lappend L {*}[wrap $para]
 lappend L ""
 lappend L "| figure | $OURS | hd $HDS | hs $HSS |"
 lappend L "|---|---|---|---|"
@@ -417,6 +431,130 @@ foreach t $targets {
 if {[dict exists $PEERS note]} {
     lappend L ""
     foreach l [split [dict get $PEERS note] \n] { lappend L [string trim $l] }
+}
+
+# --- the cell alone at every Liberty corner (-libs)
+proc fF2 {x} { format %.2f [expr {$x * 1000}] }
+# rows of one corner's Liberty: an ordered dict label -> text
+proc corner_rows {L c cellname} {
+    global slew load
+    set P [lib::point $slew $load]
+    set R [dict create]
+    set kindlab {data "rise / fall" enable "enable rise / fall" disable "disable 0->Z / 1->Z"}
+    # delays: per output and related pin, the max over the groups of each kind
+    foreach p [lib::children $c pin] {
+        if {[lib::attr $p direction] ne "output"} continue
+        set O [lib::name $p]
+        set rel {}
+        foreach g [lib::children $p timing] { if {[lib::attr $g related_pin] ni $rel} { lappend rel [lib::attr $g related_pin] } }
+        foreach r $rel {
+            dict for {kind groups} [arc_kinds $c $cellname $r $O] {
+                set v {}
+                foreach t {cell_rise cell_fall} {
+                    set m ""
+                    foreach g $groups {
+                        if {![llength [lib::children $g $t]]} continue
+                        set x [lib::eval_table $L [lib::child $g $t] $P]
+                        set m [expr {$m eq "" ? $x : max($m, $x)}]
+                    }
+                    lappend v [expr {$m eq "" ? "-" : [ps $m]}]
+                }
+                dict set R "$r -> $O [dict get $kindlab $kind] ps" [join $v " / "]
+            }
+        }
+    }
+    # constraints on the input pins: per (pin, related pin, timing_type) the max over its groups
+    foreach p [lib::children $c pin] {
+        if {[lib::attr $p direction] ne "input"} continue
+        set N [lib::name $p]
+        set keys {}
+        foreach g [lib::children $p timing] {
+            set k [list [lib::attr $g related_pin] [lib::attr $g timing_type combinational]]
+            if {$k ni $keys} { lappend keys $k }
+        }
+        foreach k $keys {
+            lassign $k r tt
+            set groups [lib::timings $p $r $tt]
+            # per table the max over the groups, entry by entry: {table {idx1 idx2 values}}
+            set tabs [dict create]
+            foreach t {rise_constraint fall_constraint} {
+                foreach g $groups {
+                    if {![llength [lib::children $g $t]]} continue
+                    set T [lib::table $L [lib::child $g $t]]
+                    set one [expr {[llength [dict get $T vars]] == 1}]
+                    # one dimension (min_pulse_width): every slew; two: the smallest slews
+                    set vals [expr {$one ? [lindex [dict get $T rows] 0] : [list [lindex [dict get $T rows] 0 0]]}]
+                    if {[dict exists $tabs $t]} { set vals [lmap a [lindex [dict get $tabs $t] 2] b $vals {expr {max($a, $b)}}] }
+                    dict set tabs $t [list [dict get $T idx1] [expr {$one ? "" : [dict get $T idx2]}] $vals]
+                }
+            }
+            if {![dict size $tabs]} continue
+            lassign [lindex [dict values $tabs] 0] i1 i2
+            if {$i2 ne ""} {
+                # setup, hold: rise / fall at (related slew, constrained slew) = the first index values
+                set v [lmap t {rise_constraint fall_constraint} {expr {[dict exists $tabs $t] ? [ps [lindex [dict get $tabs $t] 2 0]] : "-"}}]
+                dict set R "$N $tt vs $r rise / fall ps at the smallest slews ($r [format %g [lindex $i1 0]], $N [format %g [lindex $i2 0]] ns)" [join $v " / "]
+            } else {
+                dict for {t x} $tabs {
+                    dict set R "$N $tt vs $r ($t) ps at $r slews [join [lmap y [lindex $x 0] {format %g $y}] { / }] ns" [join [lmap y [lindex $x 2] {ps $y}] " / "]
+                }
+            }
+        }
+    }
+    foreach p [lib::children $c pin] {
+        set N [lib::name $p]
+        if {[lib::attr $p direction] eq "output" && [lib::attr $p max_capacitance] ne ""} {
+            dict set R "$N max_capacitance fF" [format %.1f [expr {[lib::attr $p max_capacitance] * 1000}]]
+        }
+    }
+    foreach p [lib::children $c pin] {
+        set N [lib::name $p]
+        if {[lib::attr $p capacitance] eq ""} continue
+        set lab [expr {[lib::attr $p direction] eq "input" ? "$N input capacitance fF" : ([lib::attr $p three_state] ne "" ? "$N off-state capacitance fF" : "$N capacitance fF")}]
+        set r [lib::attr $p rise_capacitance]; set f [lib::attr $p fall_capacitance]
+        dict set R $lab [expr {$r eq "" ? [fF2 [lib::attr $p capacitance]] : "[fF2 [lib::attr $p capacitance]] (r [fF2 $r] / f [fF2 $f])"}]
+    }
+    set st [lsort -real [lmap g [lib::children $c leakage_power] {lib::attr $g value}]]
+    dict set R "leakage nW: cell_leakage_power (the mean); smallest - largest state" \
+        [format "%.4f; %s" [lib::attr $c cell_leakage_power] [expr {[llength $st] ? [format "%.4f - %.4f (%d states)" [lindex $st 0] [lindex $st end] [llength $st]] : "-"}]]
+    return $R
+}
+if {$o(-libs) ne ""} {
+    set CORNERS {}
+    set CR [dict create]
+    foreach f $o(-libs) {
+        if {![file exists $f]} { refuse "-libs: no file $f" }
+        # the corner from the library's name, read before the cell
+        set h [open $f r]; set head [read $h 100000]; close $h
+        regexp {library\s*\(\s*"?([^")\s]+)} $head -> lname
+        if {![info exists lname] || ![regexp {__([a-z]+_[n0-9]+C_[0-9]v[0-9]+)$} $lname -> corner]} {
+            refuse "-libs: $f: its library's name names no corner (<lib>__<corner>)"
+        }
+        unset lname
+        if {$corner in $CORNERS} { refuse "-libs: two files of corner $corner" }
+        if {[catch {lib::read $f [list $o(-cell)]} Lc] || [catch {lib::cell $Lc $o(-cell)} cc]} { refuse "-libs: $f holds no cell $o(-cell)" }
+        lappend CORNERS $corner
+        dict set CR $corner [corner_rows $Lc $cc $o(-cell)]
+    }
+    set labels {}
+    foreach k $CORNERS { foreach lab [dict keys [dict get $CR $k]] { if {$lab ni $labels} { lappend labels $lab } } }
+    lappend L ""
+    lappend L "## $OURS at every Liberty corner (views)"
+    lappend L ""
+    lappend L {*}[wrap "Each Liberty corner's file alone (no kit cell), input slew $slew ns and load [ff $load] fF, bilinear:\
+        per output and related pin the delays of each kind as above (max over its groups); a constraint at its table's\
+        smallest slews, min_pulse_width at every slew of its table; each output's max_capacitance; each pin's\
+        capacitance (rise / fall; a three-state output's is its own load on the net while off); leakage:\
+        cell_leakage_power (the mean over the states) and the smallest and largest state. The cell's README quotes\
+        none of these: it points here."]
+    lappend L ""
+    lappend L "| figure | [join $CORNERS { | }] |"
+    lappend L "|[string repeat ---| [expr {[llength $CORNERS] + 1}]]"
+    foreach lab $labels {
+        set cells {}
+        foreach k $CORNERS { lappend cells [expr {[dict exists $CR $k $lab] ? [dict get $CR $k $lab] : "-"}] }
+        lappend L "| $lab | [join $cells { | }] |"
+    }
 }
 set text [join $L \n]
 file mkdir [file dirname $o(-out)]

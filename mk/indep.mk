@@ -24,7 +24,8 @@
 #                   -> build/indep/$(CELL)/<Liberty corner>/part_<corner>.txt, merged into meas.txt
 #   make indep-sim-all / indep-all  the same for every cell with a Liberty: one make job per (cell, Liberty corner,
 #                   simulated corner), so `make -j$(nproc) indep-all` fills the machine
-#   make peer       cells/$(CELL)/peer.md: the cell beside its hd/hs peers of the description (tt; reads the
+#   make peer       cells/$(CELL)/peer.md: the cell beside its hd/hs peers of the description (tt), and the cell
+#                   alone at every Liberty corner (the figures its README would otherwise quote; reads the
 #                   committed views' Liberty and LEF only, no layout build)
 #                   -> build/$(CELL)/peer.rpt
 
@@ -162,9 +163,9 @@ indep: $(INDEP_MEASES) $(INDEP_LIBS) indep/compare.tcl indep/compare_comb.tcl in
 	    > $(INDEP_DIR)/compare_$$c.log 2>&1 || s=1; echo "indep $(CELL) $$c: $$(tail -n 1 $(INDEP_DIR)/compare_$$c.log)"; \
 	done; exit $$s
 
-peer: $(INDEP_LIB_TT)
+peer: $(INDEP_LIBS)
 	tclsh indep/peer.tcl -lib $(INDEP_LIB_TT) -cell $(LIB)__$(CELL) -desc $(INDEP_DESC) -lef views/$(LIB)__$(CELL).lef \
-	  -hd $(INDEP_HD_LIB) -hs $(INDEP_HS_LIB) -peers $(INDEP_PEERS) \
+	  -hd $(INDEP_HD_LIB) -hs $(INDEP_HS_LIB) -peers $(INDEP_PEERS) -libs "$(INDEP_LIBS)" \
 	  -out cells/$(CELL)/peer.md -report $(BUILD)/$(CELL)/peer.rpt
 
 # The in-use check (indep/inuse.tcl) of every cell whose description has driven_by: its arcs from the inputs no driver

@@ -8,8 +8,13 @@
 # last digit: it prints 4 significant digits and cuts some, hd mux4_1 26.2752 as 26.27); the hd dlxtp_1 D->Q internal
 # energy rise at our value +-0.06 fJ FAIL, +-0.04 fJ PASS; the hs ebufn_2 load point in the table 0.06 fF off
 # arcs.csv's 9.52 fF FAIL, 0.04 fF PASS. The three-state cases of tests/cases/lib/peer_tristate.cases on
-# MZ_TS_CASE_CELL (an enable arc's delays from a disable table, or enable and disable groups mixed: FAIL). Writes only
-# under build/.
+# MZ_TS_CASE_CELL (an enable arc's delays from a disable table, or enable and disable groups mixed: FAIL). The table of
+# the cell at every Liberty corner (-libs, the views; the figures the cell's README points to instead of quoting them):
+# committed = regenerated like the rest of peer.md, so a committed copy of MZ_TS_CASE_CELL's with the ss and ff
+# off-state Z capacitance exchanged (issue 22's swap) differs (FAIL); the files given in another order (tt ff ss) give
+# the columns in that order, each corner's figures under its own name (read from the file's library name); a file
+# without the cell, or two files of one corner, FAIL. An exact comparison: no tolerance, so no case inside one. Writes
+# only under build/.
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_peer
@@ -22,16 +27,51 @@ fail() { echo "FAIL $name: $1"; exit 1; }
 for f in "$V" "$PT" "$HD" "$HS"; do [ -f "$f" ] || fail "$f missing"; done
 cp ../shared/peers/constraints.csv ../shared/peers/arcs.csv "$W/peers/" 2>/dev/null
 . tests/cells.sh
+# the Liberty corners of the corner table (mk/corners.mk) and their views, in the table's order (as make peer)
+CORNERS=$(make --no-print-directory -s -f mk/corners.mk -f <(echo 'p: ; @echo $(LIB_CORNERS)') p)
+[ $(echo $CORNERS | wc -w) -ge 3 ] || fail "Liberty corners '$CORNERS' (want tt, ss, ff)"
+LIBS=$(for k in $CORNERS; do echo views/${MZ_LIB}__$k.lib; done | tr '\n' ' ')
 # every cell with a Liberty beside its peers (the description's), the committed cells/<cell>/peer.md = regenerated
 gate_cells $name "combinational latch three_state" all
 for c in $GATE_CELLS; do
   t0=$(date +%s)
   tclsh indep/peer.tcl -lib "$V" -cell ${MZ_LIB}__$c -desc cells/$c/cell.tcl -lef views/${MZ_LIB}__$c.lef \
-    -hd "$HD" -hs "$HS" -peers "$PT" -out "$W/peer_$c.md" > "$W/peer_$c.log" 2>&1 || fail "$c: $(grep -m1 FAIL "$W/peer_$c.log")"
-  diff -q "$W/peer_$c.md" cells/$c/peer.md > /dev/null || fail "$c: committed cells/$c/peer.md differs from the regenerated one (make peer CELL=$c)"
-  echo "ok $c: $(tail -n 1 "$W/peer_$c.log"); peer.md committed = regenerated"
+    -hd "$HD" -hs "$HS" -peers "$PT" -libs "$LIBS" -out "$W/peer_$c.md" > "$W/peer_$c.log" 2>&1 || fail "$c: $(grep -m1 FAIL "$W/peer_$c.log")"
+  diff -q "$W/peer_$c.md" cells/$c/peer.md > /dev/null || fail "$c: committed cells/$c/peer.md differs from the regenerated one (make peer CELL=$c): $(diff "$W/peer_$c.md" cells/$c/peer.md | grep '^[<>]' | head -n 2 | cut -c1-160 | paste -sd' ' -)"
+  grep -q "^| figure | $(echo $CORNERS | sed 's/ / | /g') |\$" cells/$c/peer.md || fail "$c: peer.md has no table of every Liberty corner ($CORNERS)"
+  echo "ok $c: $(tail -n 1 "$W/peer_$c.log"); peer.md committed = regenerated (every Liberty corner)"
   echo "time $c: $(( $(date +%s) - t0 )) s"
 done
+# the table of every corner, on MZ_TS_CASE_CELL: a committed copy with the ss and ff off-state Z capacitance exchanged
+TC=$MZ_TS_CASE_CELL
+G=$W/peer_$TC.md
+[ -s "$G" ] || fail "the case cell $TC was not run"
+col() { awk -F'|' -v k="$2" '/^\| figure \|/ { for (i = 3; i < NF; i++) { x = $i; gsub(/ /, "", x); if (x == k) c = i } }
+  /off-state capacitance/ && c { x = $c; gsub(/^ +| +$/, "", x); print x; exit }' "$1"; }
+SS=$(echo $CORNERS | tr ' ' '\n' | grep '^ss_'); FF=$(echo $CORNERS | tr ' ' '\n' | grep '^ff_')
+vs=$(col "$G" $SS); vf=$(col "$G" $FF)
+[ -n "$vs" ] && [ -n "$vf" ] && [ "$vs" != "$vf" ] || fail "no off-state capacitance row of $TC at $SS and $FF in $G ('$vs', '$vf')"
+awk -F'|' -v OFS='|' -v s=$SS -v f=$FF '/^\| figure \|/ { for (i = 3; i < NF; i++) { x = $i; gsub(/ /, "", x); if (x == s) cs = i; if (x == f) cf = i } }
+  /off-state capacitance/ && cs && cf { t = $cs; $cs = $cf; $cf = t } { print }' "$G" > "$W/swapped.md"
+[ "$(col "$W/swapped.md" $SS)" = "$vf" ] && [ "$(col "$W/swapped.md" $FF)" = "$vs" ] || fail "could not exchange the ss and ff off-state capacitance"
+diff -q "$G" "$W/swapped.md" > /dev/null && fail "a peer.md with the ss and ff off-state Z capacitance exchanged equals the regenerated one"
+echo "caught $TC peer.md with $SS and $FF off-state Z capacitance exchanged ($vf / $vs for $vs / $vf)"
+# the files in another order: the columns follow them, each corner's figures under its own name
+tsr() { tclsh indep/peer.tcl -lib "$V" -cell ${MZ_LIB}__$TC -desc cells/$TC/cell.tcl -lef views/${MZ_LIB}__$TC.lef \
+          -hd "$HD" -hs "$HS" -peers "$PT" -libs "$1" -out "$2" > "$2.log" 2>&1; }
+TT=$(echo $CORNERS | tr ' ' '\n' | grep '^tt_')
+tsr "views/${MZ_LIB}__$TT.lib views/${MZ_LIB}__$FF.lib views/${MZ_LIB}__$SS.lib" "$W/order.md" || fail "order: $(grep -m1 FAIL "$W/order.md.log")"
+grep -q "^| figure | $TT | $FF | $SS |\$" "$W/order.md" || fail "order: the columns do not follow the files (tt ff ss)"
+[ "$(col "$W/order.md" $SS)" = "$vs" ] && [ "$(col "$W/order.md" $FF)" = "$vf" ] || fail "order: a corner's figure under another corner's name"
+echo "order tt ff ss: columns follow the files, $SS $vs and $FF $vf under their own names"
+tsr "views/${MZ_LIB}__$TT.lib views/${MZ_LIB}__$SS.lib views/${MZ_LIB}__$SS.lib" "$W/twice.md" && fail "two files of corner $SS passed"
+grep -q "two files of corner" "$W/twice.md.log" || fail "two files of one corner: not refused for that: $(grep -m1 FAIL "$W/twice.md.log")"
+# a file of corner tt without the cell (lutmux4_1's slice of an old tt Liberty), a file whose library names no corner
+tsr "tests/cases/lib/inuse_ideal_$TT.lib views/${MZ_LIB}__$SS.lib" "$W/nocell.md" && fail "a -libs file without the cell passed"
+grep -q "holds no cell" "$W/nocell.md.log" || fail "a file without the cell: not refused for that: $(grep -m1 FAIL "$W/nocell.md.log")"
+tsr "views/${MZ_LIB}__$TT.lib tests/cases/lib/reader_small.lib" "$W/noname.md" && fail "a -libs file whose library names no corner passed"
+grep -q "names no corner" "$W/noname.md.log" || fail "a library naming no corner: not refused for that: $(grep -m1 FAIL "$W/noname.md.log")"
+echo "refused: two files of one corner, a file without the cell, a library naming no corner"
 # the limit cases, on MZ_CASE_CELL (the cell they were drawn on)
 CC=$MZ_CASE_CELL
 run() { tclsh indep/peer.tcl -lib "$V" -cell ${MZ_LIB}__$CC -desc cells/$CC/cell.tcl -lef views/${MZ_LIB}__$CC.lef \
@@ -119,4 +159,4 @@ while IFS= read -r line; do
   echo "case $cn ($side): $got as expected"; n=$((n + 1))
 done < tests/cases/lib/peer_tristate.cases
 [ $n -gt 0 ] || fail "no case in tests/cases/lib/peer_tristate.cases"
-echo "PASS $name: kit figures agree with the peer table; 10 limit cases, a missing row and $n three-state cases as expected"
+echo "PASS $name: kit figures agree with the peer table; peer.md (every Liberty corner) committed = regenerated, the ss/ff swap caught; 10 limit cases, a missing row and $n three-state cases as expected"

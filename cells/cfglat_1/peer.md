@@ -28,3 +28,26 @@ and constraints.csv, each at its own load point there (hd 5 fF, hs 5 fF): agree.
 
 cfglat_1 has Q and Q_N (4 signal pins); dlxtp_1 has Q only. Every arc of cfglat_1 is with the same load on Q and on Q_N
 (the Liberty's convention): a design that loads one output only is faster than these figures.
+
+## cfglat_1 at every Liberty corner (views)
+
+Each Liberty corner's file alone (no kit cell), input slew 0.1 ns and load 5 fF, bilinear: per output and related pin
+the delays of each kind as above (max over its groups); a constraint at its table's smallest slews, min_pulse_width at
+every slew of its table; each output's max_capacitance; each pin's capacitance (rise / fall; a three-state output's is
+its own load on the net while off); leakage: cell_leakage_power (the mean over the states) and the smallest and
+largest state. The cell's README quotes none of these: it points here.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| BL -> Q rise / fall ps | 183.4 / 94.6 | 418.5 / 152.2 | 106.1 / 70.2 |
+| WL -> Q rise / fall ps | 188.8 / 88.5 | 428.6 / 149.4 | 115.7 / 61.1 |
+| BL -> Q_N rise / fall ps | 291.3 / 111.3 | 523.4 / 223.2 | 206.8 / 71.1 |
+| WL -> Q_N rise / fall ps | 284.1 / 115.0 | 517.3 / 233.1 | 197.4 / 75.9 |
+| BL setup_falling vs WL rise / fall ps at the smallest slews (WL 0.01, BL 0.01 ns) | 1531.3 / 1437.3 | 1003.2 / 1023.9 | 697.6 / 896.6 |
+| BL hold_falling vs WL rise / fall ps at the smallest slews (WL 0.01, BL 0.01 ns) | 1.2 / 4.5 | -5.8 / 11.8 | 0.1 / -6.7 |
+| WL min_pulse_width vs WL (rise_constraint) ps at WL slews 0.01 / 0.5 / 1.5 ns | 1542.7 / 2108.6 / 3468.0 | 1001.1 / 1582.3 / 2918.7 | 901.6 / 1277.6 / 2015.0 |
+| Q max_capacitance fF | 45.4 | 21.5 | 75.0 |
+| Q_N max_capacitance fF | 45.4 | 21.5 | 75.0 |
+| BL input capacitance fF | 1.55 (r 1.55 / f 1.55) | 1.52 (r 1.52 / f 1.52) | 1.58 (r 1.58 / f 1.58) |
+| WL input capacitance fF | 2.25 (r 2.28 / f 2.21) | 2.13 (r 2.16 / f 2.10) | 2.36 (r 2.42 / f 2.31) |
+| leakage nW: cell_leakage_power (the mean); smallest - largest state | 0.0042; 0.0041 - 0.0043 (6 states) | 0.0059; 0.0049 - 0.0082 (6 states) | 0.0094; 0.0093 - 0.0094 (6 states) |

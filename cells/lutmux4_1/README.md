@@ -50,12 +50,15 @@ Extracted, 0.1 ns / 5 fF, worst over the 16 sensitising states, ns (rise / fall)
 | corner | drivers on A0..A3 | S0->X | S1->X |
 |---|---|---|---|
 | tt | ideal sources (the Liberty before issue 14) | .355 / .345 | .259 / .280 |
-| tt | cfglat_1 Q (in-use bench; Liberty now .474 / .375, .296 / .297) | .473 / .375 | .296 / .297 |
+| tt | cfglat_1 Q (in-use bench) | .473 / .375 | .296 / .297 |
 | tt | lutmux4_1 X (a LUT root's drivers; the in-use deck with the latches swapped by hand) | .414 (the slower edge) | |
 | ss 100 C | ideal sources | .636 / .586 | .475 / .468 |
-| ss 100 C | cfglat_1 Q (Liberty now .928 / .670, .574 / .514) | .928 / .673 | .574 / .515 |
+| ss 100 C | cfglat_1 Q (in-use bench) | .928 / .673 | .574 / .515 |
 | ff -40 C | ideal sources | .238 / .244 | .187 / .198 |
-| ff -40 C | cfglat_1 Q (Liberty now .279 / .257, .195 / .206) | .279 / .257 | .195 / .207 |
+| ff -40 C | cfglat_1 Q (in-use bench) | .279 / .257 | .195 / .207 |
+
+tests/test_lib_inuse.sh holds the Liberty (its figures: `peer.md`) at >= 0.95 x the in-use bench at every Liberty
+corner.
 
 The worst state is not the c-lut-driver case's (S1 = 0, data 0100 / 1000: tt .424 / .362, ss .826 / .647, which
 the bench reproduces to 1 ps): S0 falling with S1 = 1 and A2 = 1, A3 = 0 (the other pair 01). A stored 1 on a data pin
@@ -94,11 +97,12 @@ poly gates over vertical data strips (the FPGA-style tree); not attempted here.
 |---|---|---|---|---|
 | hand schematic | .210 / .218 | .182 / .187 | .168 / .166 | 0.0187 |
 | extracted (`build/lutmux4_1/*.pex.spice`, C only), ideal sources | .355 / .346 | .258 / .281 | .241 / .236 | 0.0184 |
-| extracted, cfglat_1 Q on the static data pins (the Liberty) | .474 / .375 | .296 / .297 | .242 / .236 | 0.0184 |
 | target | .194 / .227 | .194 / .227 | | < 0.1087 (0.5 x hs mux4_1 0.2174) |
 
+With cfglat_1 Q on the static data pins (the Liberty's condition) the figures are the Liberty's: `peer.md`.
+
 Extracted wiring: about 2.1 fF on s0b, 2.0 fF on y, 1.6 fF on S0, 1.2-1.3 fF on m0/m1 (long poly select lines and the
-met1 links). Met: leakage (0.085x hs mux4_1). Not met: area (18 sites), S0->X and S1->X. Sign-off: LVS (`gen/lvs.sh`:
+met1 links). Met: leakage (`peer.md`). Not met: area (18 sites), S0->X and S1->X. Sign-off: LVS (`gen/lvs.sh`:
 netgen unique match with the kit setup, pins, no property error: every device's W and L within the setup's 1 %; the
 .subckt port order of schematic, extracted layout and description one list), Magic drc(full) and the kit deck between
 taps and in the abutment array, rowcheck, edgerule, xor, lefcheck; damaged copies S0<->A0, S0<->S1, A1<->A2 (labels
@@ -106,10 +110,10 @@ only) and S1/X's port indices exchanged fail LVS (`tests/cases/lvs/lutmux4_1/`),
 past the tolerance or A1/A2, VPB/VPWR swapped in the .subckt line (`tests/cases/lvs_sch/lutmux4_1/`).
 
 Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 screened, 10-12 tabled; cfglat_1 Q
-holding every static data pin (driven_by), the switching input an ideal ramp, 0.1 ns / 5 fF): tt S0->X .474/.375,
-S1->X .296/.297, A0->X .242/.236 ns (S0, S1 non_unate); ss S0->X .928/.670, S1->X .574/.514, A0->X .484/.416; ff
-S0->X .279/.257, S1->X .195/.206, A0->X .130/.163. max_capacitance 133 / 97 / 149 fF (tt / ss / ff). Input
-capacitance (tt, worst over states and slews, ideal sources): A0..A3 6.6-8.5 fF (a selected data pin charges the tree
-through the TGs), S0 6.1, S1 4.1 fF; leakage 0.0184 nW (64 states). dont_use, with the reason in cell.tcl (data pins
+holding every static data pin (driven_by), the switching input an ideal ramp; S0, S1 non_unate; input capacitance
+with ideal sources, worst over states and slews: a selected data pin charges the tree through the TGs; leakage over
+64 states): its figures of every corner (delays at 0.1 ns / 5 fF, max_capacitance, input capacitances, leakage) are in
+`peer.md` (written by `make peer` from the views, compared with the regenerated one by tests/test_lib_peer.sh; quoted
+nowhere else). dont_use, with the reason in cell.tcl (data pins
 are diffusions: the tables hold for cfglat_1's Q or a stronger driver). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector simulation passes at every corner of
 spec/corners.tcl at 5 fF and at max_capacitance; lefpins passes.

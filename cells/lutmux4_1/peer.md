@@ -27,3 +27,28 @@ there (hd 5 fF, hs 5 fF): agree.
 | area <= 19.18 um^2 (12 sites) | 28.7712 um^2, 18 sites | UNMET |
 | area stretch <= 17.58 um^2 (11 sites) | 28.7712 um^2, 18 sites | UNMET |
 | leakage <= 0.5 x hs mux4_1 (0.1087 nW) | 0.0184 nW | met |
+
+## lutmux4_1 at every Liberty corner (views)
+
+Each Liberty corner's file alone (no kit cell), input slew 0.1 ns and load 5 fF, bilinear: per output and related pin
+the delays of each kind as above (max over its groups); a constraint at its table's smallest slews, min_pulse_width at
+every slew of its table; each output's max_capacitance; each pin's capacitance (rise / fall; a three-state output's is
+its own load on the net while off); leakage: cell_leakage_power (the mean over the states) and the smallest and
+largest state. The cell's README quotes none of these: it points here.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A0 -> X rise / fall ps | 241.6 / 236.0 | 483.9 / 415.7 | 129.9 / 162.7 |
+| A1 -> X rise / fall ps | 245.0 / 233.0 | 489.6 / 408.9 | 132.5 / 160.8 |
+| A2 -> X rise / fall ps | 255.9 / 241.6 | 515.2 / 426.9 | 135.6 / 166.4 |
+| A3 -> X rise / fall ps | 261.0 / 237.6 | 523.5 / 418.2 | 139.2 / 164.0 |
+| S0 -> X rise / fall ps | 473.6 / 374.8 | 927.5 / 669.6 | 279.4 / 257.0 |
+| S1 -> X rise / fall ps | 295.5 / 296.8 | 573.6 / 513.8 | 194.8 / 205.8 |
+| X max_capacitance fF | 133.1 | 96.9 | 148.7 |
+| A0 input capacitance fF | 7.08 (r 6.59 / f 7.56) | 5.90 (r 4.99 / f 6.81) | 7.46 (r 7.13 / f 7.79) |
+| A1 input capacitance fF | 7.03 (r 6.55 / f 7.52) | 5.87 (r 4.95 / f 6.80) | 7.42 (r 7.08 / f 7.76) |
+| A2 input capacitance fF | 7.91 (r 7.32 / f 8.50) | 6.42 (r 5.38 / f 7.46) | 8.34 (r 7.99 / f 8.69) |
+| A3 input capacitance fF | 7.88 (r 7.28 / f 8.48) | 6.40 (r 5.33 / f 7.48) | 8.31 (r 7.95 / f 8.68) |
+| S0 input capacitance fF | 6.05 (r 6.12 / f 5.97) | 5.61 (r 5.84 / f 5.39) | 6.33 (r 6.36 / f 6.30) |
+| S1 input capacitance fF | 4.02 (r 4.09 / f 3.96) | 3.81 (r 3.91 / f 3.70) | 4.22 (r 4.25 / f 4.19) |
+| leakage nW: cell_leakage_power (the mean); smallest - largest state | 0.0184; 0.0044 - 0.0322 (64 states) | 0.0297; 0.0245 - 0.0330 (64 states) | 0.0444; 0.0093 - 0.0794 (64 states) |

@@ -98,16 +98,14 @@ the .subckt line (`tests/cases/lvs_sch/sbbuf_2/`). Liberty: char/three_state.tcl
 cells"). Vector simulation (`make vecsim`, test_sim_vecsim): `tests/cases/sim/sbbuf_2.vec` on the extracted netlist at
 every corner of the corner table against the functional model, Z read as z through a 100 kOhm divider to VDD/2.
 
-### Liberty (views, tt 25 C 1.8 V; 0.1 ns input slew; ns, fF, nW)
+### Liberty (views)
 
-| figure | 5 fF | 9.52 fF |
-|---|---|---|
-| A->Z rise / fall (TE = 1, TE_B = 0) | .127 / .161 | .161 / .179 |
-| TE, TE_B -> Z enable Z->1 / Z->0 (both edges together) | .121 / .148 | .155 / .167 |
-| TE, TE_B -> Z disable 0->Z / 1->Z (100 kohm pull, 0.5 fF, 10 % move; flat in load) | .083 / .120 | |
-
-Off-state Z capacitance 1.61 fF (ss 1.72, ff 1.50; hd ebufn_2 2.75, hs 4.52); input capacitance A 5.4, TE 3.0,
-TE_B 3.0; max_capacitance 138 fF (ss 101, ff 152); leakage 0.0028-0.0058 per legal state, mean 0.0037 (hd ebufn_2
-0.0034, hs 0.143: target <= 0.5 x hs met). Runtime per corner tt / ss / ff: 12 / 11 / 11 s on one core (20-23 s with the old fixed time step).
+The Liberty's figures of every corner are in `peer.md` (written by `make peer` from the views, compared with the
+regenerated one by tests/test_lib_peer.sh; quoted nowhere else, so that none goes stale): A->Z (TE = 1, TE_B = 0);
+TE, TE_B -> Z enable Z->1 / Z->0 (both edges together); disable 0->Z / 1->Z (100 kohm pull, 0.5 fF, 10 % move: flat in
+load); at tt also at 9.52 fF beside the hd and hs ebufn_2; the off-state Z capacitance (the track's load from a
+disabled driver; the kit's ebufn_2 Z: char/README.md); input capacitances; max_capacitance; leakage per legal state.
+Targets there: leakage <= 0.5 x hs met, A->Z at 9.52 fF not met (unmet.tsv). Runtime per corner tt / ss / ff: 12 / 11
+/ 11 s on one core (20-23 s with the old fixed time step).
 Pin access: `make pinaccess` (test_block_pinaccess) checks every signal pin of sbbuf_2 in the routed block for >= 2 met1
 access points in every placed orientation.

@@ -35,3 +35,25 @@ sbbuf_2 has TE and TE_B (4 signal pins); ebufn_2 has TE_B only. TE and TE_B swit
 splits each enable or disable event's internal energy equally between them (char/README.md): the TE_B -> Z energy
 above is half of the event's, TE's groups hold the other half. The disable rows are flat in load (a driver letting go
 of the track has no transition of its own).
+
+## sbbuf_2 at every Liberty corner (views)
+
+Each Liberty corner's file alone (no kit cell), input slew 0.1 ns and load 5 fF, bilinear: per output and related pin
+the delays of each kind as above (max over its groups); a constraint at its table's smallest slews, min_pulse_width at
+every slew of its table; each output's max_capacitance; each pin's capacitance (rise / fall; a three-state output's is
+its own load on the net while off); leakage: cell_leakage_power (the mean over the states) and the smallest and
+largest state. The cell's README quotes none of these: it points here.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A -> Z rise / fall ps | 126.6 / 160.8 | 187.2 / 231.3 | 96.8 / 125.8 |
+| TE -> Z enable rise / fall ps | 121.3 / 148.4 | 177.4 / 211.8 | 92.2 / 116.1 |
+| TE -> Z disable 0->Z / 1->Z ps | 82.5 / 120.4 | 102.4 / 137.3 | 65.7 / 107.5 |
+| TE_B -> Z enable rise / fall ps | 121.3 / 148.4 | 177.4 / 211.8 | 92.2 / 116.1 |
+| TE_B -> Z disable 0->Z / 1->Z ps | 82.5 / 120.4 | 102.4 / 137.3 | 65.7 / 107.5 |
+| Z max_capacitance fF | 138.3 | 100.7 | 151.6 |
+| A input capacitance fF | 5.42 (r 5.44 / f 5.41) | 5.22 (r 5.28 / f 5.15) | 5.54 (r 5.57 / f 5.52) |
+| TE input capacitance fF | 2.96 (r 2.97 / f 2.96) | 2.88 (r 2.89 / f 2.88) | 3.02 (r 3.02 / f 3.01) |
+| TE_B input capacitance fF | 3.04 (r 3.07 / f 3.01) | 2.91 (r 2.98 / f 2.83) | 3.11 (r 3.15 / f 3.07) |
+| Z off-state capacitance fF | 1.61 (r 1.61 / f 1.61) | 1.72 (r 1.72 / f 1.72) | 1.50 (r 1.50 / f 1.50) |
+| leakage nW: cell_leakage_power (the mean); smallest - largest state | 0.0037; 0.0028 - 0.0058 (4 states) | 0.0154; 0.0111 - 0.0221 (4 states) | 0.0123; 0.0097 - 0.0197 (4 states) |

@@ -82,8 +82,7 @@ edgerule, xor, lefcheck; damaged copies S<->A0 and S<->A1 (labels only) and A0/A
 .subckt line (`tests/cases/lvs_sch/tgmux2_1/`; W and L just inside it pass); S<->A0 swapped in layout and schematic
 together (LVS matches) fails the vector simulation (`tests/cases/sim/tgmux2_1/`).
 
-Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc, 0.1 ns / 5 fF): tt A0->X .154/.234,
-A1->X .151/.238, S->X .222/.226 ns (S->X non_unate); ss .237/.372 (A0), .330/.362 (S); ff .114/.162, .172/.161.
-max_capacitance 133 / 97 / 149 fF (tt / ss / ff), input capacitance A0 2.0, A1 2.0, S 4.0 fF (tt), leakage 0.0095 nW.
-Not dont_use (gates only on its inputs, X restored). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector
+Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc; S->X non_unate): its figures of every
+corner (delays at 0.1 ns / 5 fF, max_capacitance, input capacitances, leakage) are in `peer.md` (written by `make peer`
+from the views, compared with the regenerated one by tests/test_lib_peer.sh; quoted nowhere else). Not dont_use (gates only on its inputs, X restored). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector
 simulation passes at every corner of spec/corners.tcl at 5 fF and at max_capacitance; lefpins passes.

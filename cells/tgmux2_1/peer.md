@@ -24,3 +24,22 @@ there (hd 5 fF, hs 5 fF): agree.
 | area <= 11.19 um^2 (7 sites) | 12.7872 um^2, 8 sites | UNMET |
 | area stretch <= 9.59 um^2 (6 sites) | 12.7872 um^2, 8 sites | UNMET |
 | leakage <= 0.5 x hs mux2_1 (0.0429 nW) | 0.0095 nW | met |
+
+## tgmux2_1 at every Liberty corner (views)
+
+Each Liberty corner's file alone (no kit cell), input slew 0.1 ns and load 5 fF, bilinear: per output and related pin
+the delays of each kind as above (max over its groups); a constraint at its table's smallest slews, min_pulse_width at
+every slew of its table; each output's max_capacitance; each pin's capacitance (rise / fall; a three-state output's is
+its own load on the net while off); leakage: cell_leakage_power (the mean over the states) and the smallest and
+largest state. The cell's README quotes none of these: it points here.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A0 -> X rise / fall ps | 153.6 / 233.8 | 237.0 / 372.3 | 113.7 / 162.0 |
+| A1 -> X rise / fall ps | 151.0 / 237.9 | 231.2 / 378.5 | 112.6 / 165.1 |
+| S -> X rise / fall ps | 222.3 / 226.5 | 329.9 / 361.8 | 172.2 / 161.4 |
+| X max_capacitance fF | 133.1 | 96.7 | 148.6 |
+| A0 input capacitance fF | 1.96 (r 1.99 / f 1.93) | 1.89 (r 1.92 / f 1.86) | 2.04 (r 2.05 / f 2.03) |
+| A1 input capacitance fF | 1.95 (r 1.95 / f 1.94) | 1.88 (r 1.88 / f 1.87) | 2.01 (r 2.01 / f 2.00) |
+| S input capacitance fF | 4.02 (r 4.10 / f 3.94) | 3.82 (r 3.96 / f 3.68) | 4.19 (r 4.21 / f 4.17) |
+| leakage nW: cell_leakage_power (the mean); smallest - largest state | 0.0095; 0.0030 - 0.0159 (8 states) | 0.0141; 0.0136 - 0.0151 (8 states) | 0.0224; 0.0095 - 0.0353 (8 states) |
