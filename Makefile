@@ -41,6 +41,18 @@ CELL_DRIVERS := $(shell tclsh cells/desc.tcl -drivers $(CELLS) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 REFUSE := cell description: $(CELL_DRIVERS)
 endif
+# Per-cell targets of one class only, <class>:<target> (a latch's write-fight study, mk/sim.mk, and coupling study,
+# mk/coupling.mk): asked for a CELL of another class, every goal is refused before any runs, so that a list of goals
+# (make lef-commit peer writefight-commit CELL=<cell>) is never half done. `make views-commit` runs each on the cells
+# of its class.
+CLASS_GOALS := latch:writefight latch:writefight-commit latch:coupling latch:coupling-commit
+ifeq ($(REFUSE),)
+CELL_CLASS := $(patsubst $(CELL):%,%,$(filter $(CELL):%,$(CELL_CLASSES)))
+CLASS_REFUSED := $(strip $(foreach p,$(CLASS_GOALS),$(if $(filter $(word 2,$(subst :, ,$(p))),$(MAKECMDGOALS)),$(if $(filter $(word 1,$(subst :, ,$(p))),$(CELL_CLASS)),,$(p)))))
+ifneq ($(CLASS_REFUSED),)
+REFUSE := $(foreach p,$(CLASS_REFUSED),$(word 2,$(subst :, ,$(p))) (class $(word 1,$(subst :, ,$(p))) only)): CELL=$(CELL) is class $(CELL_CLASS); no goal was run, nothing was written (make views-commit refreshes every cell's committed files by its class)
+endif
+endif
 endif
 
 ifneq ($(REFUSE),)
@@ -88,6 +100,23 @@ release: unmet
 
 test:
 	tests/run.sh
+
+# Refresh every committed file a gate compares with a regenerated one, every cell by its class, in this order (each
+# step reads what the one before wrote): the Liberty of every corner (lib-commit: views/<lib>__<corner>.lib), each
+# cell's LEF (lef-commit: views/<lib>__<cell>.lef), the Verilog view (verilog: views/<lib>.v, then checked), each
+# cell with a Liberty's peer report (peer: cells/<cell>/peer.md, from the views), each latch's write-fight and coupling
+# reports (writefight-commit, coupling-commit: cells/<cell>/writefight.rpt, coupling.rpt), the tile netlists the
+# block's tests compare (tile-verilog: tests/cases/tile/<module>_nl<TILE_NL>_ns<TILE_NS>.v). Stops at the first
+# failure. tests/test_cell_viewscommit.sh: every committed generated file is written by it (make -n), or is a record
+# no gate compares.
+.PHONY: views-commit
+views-commit:
+	$(MAKE) --no-print-directory lib-commit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory lef-commit CELL=$$c || exit 1; done
+	$(MAKE) --no-print-directory verilog
+	@for c in $(CHAR_CELLS); do $(MAKE) --no-print-directory peer CELL=$$c || exit 1; done
+	@for c in $(call cells_of,latch); do $(MAKE) --no-print-directory writefight-commit coupling-commit CELL=$$c || exit 1; done
+	$(MAKE) --no-print-directory tile-verilog
 
 include mk/corners.mk
 include $(filter-out mk/corners.mk,$(wildcard mk/*.mk))

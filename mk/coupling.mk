@@ -5,7 +5,8 @@
 #                         (BOUND line: half the smallest flipping Cc), every case in coupling.cases; run folder
 #                         $(BUILD)/$(CELL)/cpl; 2 ngspice processes at once (one thread each): about 35 s (70 s of one
 #                         core). Class latch only (sim/coupling.tcl refuses others).
-#   make coupling-commit  copy the report to cells/$(CELL)/coupling.rpt (committed; the block gate reads its BOUND)
+#   make coupling-commit  copy the report to cells/$(CELL)/coupling.rpt (committed; the block gate reads its BOUND);
+#                         both refused for a cell of another class before anything runs (the top Makefile's CLASS_GOALS)
 
 CPL_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
 CPL_MODELS  := $(foreach s,$(MODEL_SECTIONS),$(BUILD)/models/$(s).spice)

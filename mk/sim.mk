@@ -1,7 +1,8 @@
 # mk/sim.mk: simulation sign-off of a cell (CELL) on its extracted netlist (ngspice driven by Tcl; Icarus for the
 # model), at every corner of the project's corner table (spec/corners.tcl, mk/corners.mk).
 #   make writefight         write-fight study and gate (latches) -> $(BUILD)/$(CELL)/writefight.rpt (run $(BUILD)/$(CELL)/wf)
-#   make writefight-commit  copy that report to cells/$(CELL)/writefight.rpt (committed)
+#   make writefight-commit  run it, then copy the report of a passing run to cells/$(CELL)/writefight.rpt (committed);
+#                           for a cell of another class refused before anything runs (the top Makefile's CLASS_GOALS)
 #   make vecsim             vectors of the description, ngspice vs Verilog -> $(BUILD)/$(CELL)/vecsim.rpt (run .../vec)
 #   make test-sim           the tests of both gates (tests/test_sim_*.sh)
 # writefight (class latch; others refused) writes at the WL pulse the cell's description promises (cells/$(CELL)/cell.tcl, write_pulse) at both ends
@@ -26,8 +27,8 @@ writefight: $(SIM_NETLIST) $(SIM_MODELS) $(SIM_DESC) $(CORNER_TABLE)
 	  -cell $(CELL) -lib $(LIB) -desc $(SIM_DESC) -views views -table $(CORNER_TABLE) -jobs $(SIM_JOBS) > $(BUILD)/$(CELL)/wf.log 2>&1; s=$$?; \
 	  if [ $$s = 2 ]; then tail -3 $(BUILD)/$(CELL)/wf.log; else grep -E '^(CHECK .* FAIL|runtime|GATE)' $(BUILD)/$(CELL)/writefight.rpt || tail -5 $(BUILD)/$(CELL)/wf.log; fi; exit $$s
 
-writefight-commit:
-	-@$(MAKE) --no-print-directory writefight
+# the report of a passing run only (a failing gate stops here: nothing is copied)
+writefight-commit: writefight
 	cp $(BUILD)/$(CELL)/writefight.rpt cells/$(CELL)/writefight.rpt
 
 vecsim: $(SIM_NETLIST) $(SIM_MODELS) $(SIM_DESC) $(CORNER_TABLE)

@@ -16,9 +16,14 @@ make test       # run every sign-off gate; prints "N passed, N failed" and the u
 ```
 
 `.ci/run` installs missing tools (apt), then runs these two commands. It prints the wall and CPU seconds of the build,
-of each test (tests/run.sh) and each stage, and each gate's time per cell. The committed views are refreshed with
-`make lib-commit verilog` and, per cell, `make lef-commit peer writefight-commit CELL=<cell>` after a change to a
-cell; `make test` checks each against the regenerated one.
+of each test (tests/run.sh) and each stage, and each gate's time per cell. After a change, `make views-commit`
+refreshes every committed file that a gate compares with a regenerated one, every cell by its class: the Liberty of
+every corner, each cell's LEF, the Verilog view, each cell's `peer.md`, each latch's `writefight.rpt` and
+`coupling.rpt`, the tile netlists `tests/cases/tile/*_nl2_ns8.v` (tests/test_cell_viewscommit.sh: it leaves none out);
+`make test` checks each against the regenerated one. Of its per-cell steps, `writefight-commit` and `coupling-commit`
+are for class latch: for a cell of another class they refuse every goal before any runs. Not compared by a gate and
+not refreshed by it: the tile sweeps' records `flow/tile/tile_sweep_*.md` and their NL=4 netlists (`make
+tile-sweep-commit`, one ORFS run a utilisation point; flow/tile/README.md).
 
 **CI time: 48 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, so that
 `nproc` says 2, the other six cores of this machine idle) took 2901 s on 2026-12-17 at commit 4888b96 (the code of
@@ -70,7 +75,7 @@ to is n/a, a cell of a class it applies to but does not handle yet fails.
 | `phys/` | DRC (Magic full, kit KLayout deck) between taps, on abutment arrays and beside every hs platform cell (`kitabut`), XOR against kit cells, LEF-against-layout, row template (`rowcheck`: rails, nwell, implants, boundary = hs tap/inv_1), implant edge rule derived from the hs cells (`edgerule`) |
 | `flow/`, `spec/` | OpenROAD-flow-scripts block on sky130hs using every cell: the Mazlat LUT-and-switch tile `mz_tile_nl2_ns8` (`tests/cases/tile/mz_tile_nl2_ns8.v`, at CORE_UTILIZATION 70; `mk/block.mk`); the spec of its netlist, utilisation, ports and timing intent, SDC, derates, limits, corner-RC pairs |
 | `flow/tile/` | the LUT-and-switch tile generator (`tile_gen.tcl`, cell tables `tests/cases/tile/cells_<series>.tcl`: the same tile on Mazlat or kit cells) and its utilisation sweep through the block's ORFS config (`mk/tile.mk`, summaries `flow/tile/tile_sweep_nl*_ns*.md`); `make tile-gates` runs the block's gates on a sweep point |
-| `tests/` | `run.sh` (CI order) and one script per gate; `cases/` inputs we write; `fixtures/` files from elsewhere |
+| `tests/` | `run.sh` (CI order) and one script per gate; `cases/` inputs the project writes; `fixtures/` files from elsewhere |
 | `unmet.tsv` | the one list of figures not yet met; `make release` refuses while it holds a row |
 
 ## Conventions

@@ -15,8 +15,8 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   7.54 ns at 45.4 fF: a loaded output rises slowly through its hvt pull-up). At the sharpest slew the holding hvt
   pull-ups are grown by bisection (5 nm grid, fixed step count), both together and the opposing one alone, at each
   load. Report build/cfglat_1/writefight.rpt (hand divider estimate, Liberty against promise, pulse margins per
-  corner, load and slew, holder margins, CHECK, LIMIT and PULSE lines); `make writefight-commit` copies it to
-  cells/cfglat_1/writefight.rpt.
+  corner, load and slew, holder margins, CHECK, LIMIT and PULSE lines); `make writefight-commit` copies a passing
+  run's to cells/cfglat_1/writefight.rpt (`make views-commit` does it for every latch; another class is refused).
   Gate: every drawn-size write passes at every corner and load; the smallest holder margin (both loads, both
   directions, both ways) at the corners of model section ss and fs (ss 100 C, ss -40 C, fs) >= 20 %; at every corner,
   load and slew a pulse of promise / 1.2 writes and the shortest writing pulse (bisection, 1 ps) is <= promise / 1.2;
@@ -68,7 +68,7 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   >= 0.6 VDD 3 ns after the edge. One ngspice deck per corner and stored value bisects Cc in a `.control` loop
   (Cc 0 holds, 64 fF flips, then 10 steps: 0.0625 fF). Report build/cfglat_1/coupling.rpt (per-case table, per
   corner worst, `BOUND` = half the smallest flipping Cc), every case in coupling.cases; `make coupling-commit`
-  copies it to cells/cfglat_1/coupling.rpt, whose BOUND the routed block's gate reads (`make block-coupling`,
+  (and `make views-commit`, for every latch) copies it to cells/cfglat_1/coupling.rpt, whose BOUND the routed block's gate reads (`make block-coupling`,
   flow/block/coupling.tcl). About 35 s with 2 ngspice at once (70 s of one core). tests/test_sim_coupling.sh: committed = regenerated
   (a BOUND 2 % high and one figure one step high are caught), the smallest threshold's case alone holds at its last
   holding Cc and flips at its first flipping Cc.
