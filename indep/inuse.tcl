@@ -1,11 +1,11 @@
 # indep/inuse.tcl: the in-use check of a cell whose description has driven_by (cells/README.md): its arcs from the
 # inputs no driver holds, timed with every driven pin driven by its driver cell, against the Liberty. No code of char/.
 #   tclsh indep/inuse.tcl -mode sim -corner C -cell NAME -netlist F -drvnetlist F -models F -dir D -out MEAS
-#                         [-desc F] [-corners TABLE]
+#                         [-desc F] [-corners TABLE] [-drvcell CELL]
 #   tclsh indep/inuse.tcl -mode check -lib LIB -meas MEAS [-cell NAME] [-case FILE]
 # sim: at the Liberty corner C (spec/corners.tcl), for every output O and every input R that no driver holds and O
 #   depends on: every sensitising state of the other inputs (every assignment under which O follows or opposes R;
-#   lutmux4_1 S0->X: S1 and the data bits, 16), one cell copy per state, each driven pin the output of its own
+#   a 4:1 mux's first select: the other select and the four data bits, 16), one cell copy per state, each driven pin the output of its own
 #   instance of the driver (its extracted netlist, parasitic C) holding the state's bit, set as the tile holds it:
 #   enable and data_in at 0, the driver's storage nodes (its outputs whose function is the latch state or its
 #   complement) at the bit by an initial condition (.ic), released by the operating point; the other inputs ideal
@@ -17,6 +17,12 @@
 #   cell_fall (the worst over the states and both directions of R), inuse/R/O/<cell_rise|cell_fall>/<bits> per state
 #   (bits: the other inputs in the description's order, = name the order in info/order/R), inuse/R/O/dip/<pin> (the
 #   farthest a driven pin moved from its bit's rail, V), info/slew, info/load, info/corner, info/cell.
+# -drvcell CELL (sim; default the driven_by cell): the same bench with another driver on the driven pins, a
+#   combinational cell of cells/ with one output (-drvnetlist its extracted netlist): each driven pin is that output of
+#   its own instance, whose inputs are ideal levels, the first assignment (its inputs in its description's order, the
+#   first the most significant bit, counting from all 0) under which the output's function is the pin's bit; no .ic.
+#   A study of the drivers the cell meets elsewhere, not the check (the Liberty is specified for driven_by's);
+#   info/driver names it. A cell's README that quotes such a figure gives its command line.
 # check: each inuse/R/O/<table> against the Liberty's bilinear value of group R -> O, table cell_rise / cell_fall, at
 #   (SLEW, LOAD): the Liberty must be at least LOW x the bench (indep/tolerances.tcl, bounds inuse: 0.95: not more than
 #   5 % optimistic for the driver the cell is specified for). The Liberty must declare the bench's corner. -case FILE:
@@ -39,7 +45,7 @@ source [file join $here tolerances.tcl]
 
 namespace eval use {
     variable defaults [list mode "" corner "" cell "" desc "" corners [file join [file dirname $here] spec corners.tcl] \
-        netlist "" drvnetlist "" models "" dir "" out "" lib "" meas "" case "" \
+        netlist "" drvnetlist "" models "" dir "" out "" lib "" meas "" case "" drvcell "" \
         slew 0.1e-9 load 5e-15 window 6e-9 tstep 2e-12 tmax 50e-12 settletol 0.02 holdtol 0.03]
     variable opt
     variable R {}
@@ -72,7 +78,7 @@ proc use::run_arc {D drv R O states others} {
     set cports [use::ports $opt(netlist) $sub]
     set dports [use::ports $opt(drvnetlist) $dsub]
     set dd [dict get $drv desc]
-    set st [dict get $dd latch state]
+    set st [expr {[dict exists $dd latch] ? [dict get $dd latch state] : {}}]
     set held [dict get $drv pins]
     set full [expr {$opt(slew) / 0.6}]
     set t1 0.3e-9
@@ -114,7 +120,8 @@ proc use::run_arc {D drv R O states others} {
                 if {[dict exists $a pg_type]} {
                     append l " [dict get {primary_power vdrv nwell vdrv primary_ground vgnd pwell vnb} [dict get $a pg_type]]"
                 } elseif {[dict get $a direction] eq "input"} {
-                    append l " vgnd"
+                    # a latch: enable and data_in at 0; a combinational driver: the inputs giving the bit
+                    append l [expr {[dict exists $drv vec$b] && [dict get $drv vec$b $q] ? " vhi" : " vgnd"}]
                 } elseif {$q eq [dict get $drv out]} {
                     append l " h$m"
                 } else {
@@ -123,6 +130,7 @@ proc use::run_arc {D drv R O states others} {
             }
             append n "$l $dsub\n"
             # the bit b at the driven output: the stored state is b, or !b when that output is the complement
+            if {[dict exists $drv vec$b]} continue
             set s [expr {$b ^ [dict get $drv inv]}]
             foreach q [desc::pins $dd output] {
                 set f [dict get $dd pins $q function]
@@ -133,7 +141,7 @@ proc use::run_arc {D drv R O states others} {
         }
         incr k
     }
-    append n ".ic [join $ic { }]\n"
+    if {[llength $ic]} { append n ".ic [join $ic { }]\n" }
     append n ".control\nset noaskquit\n"
     set mid [expr {0.5 * $vdd}]
     foreach run {r f} {
@@ -175,6 +183,29 @@ proc use::run_arc {D drv R O states others} {
     return $res
 }
 
+# -drvcell: the driver dict of desc::driver with the combinational cell c instead (its only output; inputs vec0, vec1:
+# the first assignment giving 0, 1 at it); refused (exit 2) for another class or more than one output
+proc use::comb_driver {drv c} {
+    variable opt
+    set usage [opts::usage inuse.tcl $use::defaults]
+    set dp [file join [file dirname [file dirname $opt(desc)]] $c cell.tcl]
+    if {[catch {desc::read $dp} dd]} { opts::refuse "-drvcell $c: $dd" $usage }
+    if {[dict get $dd class] ne "combinational"} { opts::refuse "-drvcell $c: class [dict get $dd class], not combinational" $usage }
+    set outs [desc::pins $dd output]
+    if {[llength $outs] != 1} { opts::refuse "-drvcell $c: outputs {$outs}, not one" $usage }
+    set O [lindex $outs 0]
+    set fn [lexpr::parse [dict get $dd pins $O function]]
+    dict set drv cell $c
+    dict set drv out $O
+    dict set drv desc $dd
+    foreach env [use::vectors [desc::pins $dd input]] {
+        set v [lexpr::eval $fn $env]
+        if {![dict exists $drv vec$v]} { dict set drv vec$v $env }
+    }
+    foreach b {0 1} { if {![dict exists $drv vec$b]} { opts::refuse "-drvcell $c: $O is never $b" $usage } }
+    return $drv
+}
+
 proc use::sim {} {
     variable opt
     variable R
@@ -188,6 +219,7 @@ proc use::sim {} {
     if {[dict get $D name] ne $opt(cell)} { error "inuse: $opt(desc) describes [dict get $D name], not $opt(cell)" }
     set drv [desc::driver $D $opt(desc)]
     if {$drv eq ""} { error "inuse: $opt(cell) has no driven_by: nothing to check in use" }
+    if {$opt(drvcell) ne "" && $opt(drvcell) ne [dict get $drv cell]} { set drv [use::comb_driver $drv $opt(drvcell)] }
     set ins [desc::pins $D input]
     set held [dict get $drv pins]
     set t0 [clock milliseconds]
@@ -245,6 +277,7 @@ proc use::sim {} {
         }
     }
     foreach {k v} [list info/slew $opt(slew) info/load $opt(load) info/corner $opt(corner) info/cell $opt(cell)] { dict set R $k $v }
+    if {[dict exists $drv vec0]} { dict set R info/driver [dict get $drv cell]/[dict get $drv out] }
     file mkdir [file dirname $opt(out)]
     set f [open $opt(out).tmp w]
     dict for {k v} $R { puts $f "$k $v" }

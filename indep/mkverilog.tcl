@@ -1,4 +1,4 @@
-# indep/mkverilog.tcl: Verilog view = hand functional model + specify block from the Liberty.
+# indep/mkverilog.tcl: Verilog view = the cells' source functional models + specify block from the Liberty.
 #   tclsh indep/mkverilog.tcl -lib TT.lib -out FILE.v FUNCTIONAL.v...
 # Point: input slew 0.1 ns, output load 0.005 pF, bilinear interpolation in the tables (linear
 # extrapolation outside); constraints with 0.1 ns on both pins; min pulse width at 0.1 ns.

@@ -92,7 +92,7 @@ vcheck:
 	    -report $(BUILD)/lib/verilog_$$n.rpt > $(BUILD)/lib/vcheck_$$n.log 2>&1 || s=1; echo "vcheck $$n: $$(tail -n 1 $(BUILD)/lib/vcheck_$$n.log)"; \
 	done; exit $$s
 
-# the view (model + specify) against each corner's Liberty, and the hand functional model against
+# the view (model + specify) against each corner's Liberty, and the source functional model against
 # the tt Liberty (function and timing_sense: it has no specify block)
 funccheck:
 	@mkdir -p $(INDEP_DIR) $(BUILD)/$(CELL); s=0; \

@@ -9,7 +9,7 @@
 # of its load range (write_load), and checks that the covering views/$(LIB)__<liberty>.lib's min_pulse_width and
 # max_capacitance do not exceed the promise; 1.5-2.5 min with 2 corner processes at once (SIM_JOBS).
 # vecsim: the description's vector file and pins; its time unit is a latch's enable min_pulse_width in the covering
-# Liberty (1 ns for a combinational cell); 5 fF and max_capacitance on every output; 5-20 s a cell, lutmux4_1 about 1 min.
+# Liberty (1 ns for a combinational cell); 5 fF and max_capacitance on every output; 5-20 s a cell, the 4:1 mux with driven pins about 1 min.
 
 SIM_NETLIST := $(BUILD)/$(CELL)/$(LIB)__$(CELL).pex.spice
 SIM_MODELS  := $(foreach s,$(MODEL_SECTIONS),$(BUILD)/models/$(s).spice)

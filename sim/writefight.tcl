@@ -168,10 +168,10 @@ proc grow_holders {nl dir mode w} {
 }
 
 proc snap {w} { global grid; return [expr {round($w / $grid) * $grid}] }
-# ------------------------------------------------------------------ hand estimate (divider) inputs
+# ------------------------------------------------------------------ divider estimate inputs
 # Measures per corner: Idsat of the drawn nfet (0.36/0.15 special) and hvt pfet (0.42/0.15 special) at |Vgs|=|Vds|=VDD,
 # R = 0.75 VDD / (Idsat/W) in ohm um, and V_M of the storage inverter (hvt pfet 0.42 over nfet 0.36).
-proc hand_inputs {c nmod pmod} {
+proc divider_inputs {c nmod pmod} {
     global run
     set vdd [dict get $c vdd]
     set d {}
@@ -189,17 +189,17 @@ proc hand_inputs {c nmod pmod} {
     lappend d "op"
     lappend d {let idn = -i(VDN)}
     lappend d {let idp = i(VDP)}
-    lappend d {echo "HANDI $&idn $&idp"}
+    lappend d {echo "DIVI $&idn $&idp"}
     lappend d "dc VIN 0 $vdd 0.001"
     lappend d {meas dc vm find v(in) when v(out)=v(in)}
-    lappend d {echo "HANDVM $&vm"}
+    lappend d {echo "DIVVM $&vm"}
     lappend d ".endc"
     lappend d ".end"
-    set deck [file join $run hand_[dict get $c name].sp]
+    set deck [file join $run divider_[dict get $c name].sp]
     set f [open $deck w]; puts $f [join $d \n]; close $f
     set out [simlib::ngspice $deck]
-    if {![regexp {HANDI\s+(\S+)\s+(\S+)} $out -> idn idp] || ![regexp {HANDVM\s+(\S+)} $out -> vm]} {
-        simlib::die "hand-estimate deck failed: $deck"
+    if {![regexp {DIVI\s+(\S+)\s+(\S+)} $out -> idn idp] || ![regexp {DIVVM\s+(\S+)} $out -> vm]} {
+        simlib::die "divider-estimate deck failed: $deck"
     }
     set rn [expr {0.75 * $vdd / ($idn / 0.36)}]
     set rp [expr {0.75 * $vdd / ($idp / 0.42)}]
@@ -210,7 +210,7 @@ proc hand_inputs {c nmod pmod} {
 proc pm_slews {pxs} { return [lsort -real -unique [concat $pxs [list $::slew]]] }
 
 # ------------------------------------------------------------------ one corner
-# Result dict: corner, pw (the promise at the bench slew), hand, loads {min C max C}, and per load end ld and
+# Result dict: corner, pw (the promise at the bench slew), divider, loads {min C max C}, and per load end ld and
 # direction dir under key {ld dir}: drawn {ok vq vqn}, h0, pm {slew {pulse ok|below}}, pwmin {slew {fails writes}},
 # hold_both / hold_one {lo hi trace}, writer {lo hi trace}.
 proc do_corner {nl cname} {
@@ -226,9 +226,9 @@ proc do_corner {nl cname} {
     set body [dict get $nl body]
     set nmod [dict get [lindex $body [lindex [dict get $ro NA] 0]] model]
     set pmod [dict get [lindex $body [lindex [dict get $ro P1] 0]] model]
-    dict set r hand [hand_inputs $c $nmod $pmod]
-    dict set r hand nmod $nmod
-    dict set r hand pmod $pmod
+    dict set r divider [divider_inputs $c $nmod $pmod]
+    dict set r divider nmod $nmod
+    dict set r divider pmod $pmod
     set slews [pm_slews $pxs]
     set t0 [clock milliseconds]
     # -- drawn writes at the promise and the pulse-margin points: one deck per direction
@@ -497,7 +497,7 @@ lappend L "  the smallest over loads, directions and ways at the corners of mode
 lappend L [format "pulse margin: at each slew and load, a pulse of promise / %.2f must write both values at the drawn sizes;" $pwmargin]
 lappend L [format "  the shortest writing pulse (bisection from 0 to promise / %.2f, 1 ps) must be <= promise / %.2f." $pwmargin $pwmargin]
 lappend L ""
-lappend L "Hand estimate (FN19-9 divider V_X = VDD R_down/(R_down + R_up); the notes: NFET pulling down R/W, PFET pulling up 2R/W)"
+lappend L "Divider estimate, computed here (FN19-9 divider V_X = VDD R_down/(R_down + R_up); the notes: NFET pulling down R/W, PFET pulling up 2R/W)"
 lappend L "  R = 0.75 VDD / (Idsat/W) measured on a 0.36/0.15 nfet and a 0.42/0.15 hvt pfet of the netlist's models"
 lappend L "  (notes/KIT-NOTES: R ~ 2.8 kOhm um at tt); k = R_pfet/R_nfet, the hvt pfet's weakness (the notes take 2);"
 lappend L "  V_M of the 0.42 hvt / 0.36 inverter by DC sweep (the notes take VDD/2). Static: says nothing of the load."
@@ -511,7 +511,7 @@ lappend L [format "  (R/%.2f + R/%.2f) against XP2 (kR/%.2f); XNA's weak pull-up
 lappend L "  W_eff = 1/sum(1/W) of the writer."
 foreach cn $corners {
     set r [dict get $res $cn]
-    set h [dict get $r hand]
+    set h [dict get $r divider]
     set vdd [dict get [simlib::corner $cn] vdd]
     lappend L [format "  %s (%s, %s): R_n %.2f kOhm um, R_p %.2f kOhm um, k = %.2f, V_M = %.3f V (VDD/2 = %.2f V)" $cn \
         [dict get $h nmod] [dict get $h pmod] \

@@ -14,6 +14,8 @@
 #    0.96 x PASS (S0 and S1, rise and fall), halved FAIL, the group dropped FAIL, another declared corner FAIL, and the
 #    old ideal-source tables (tests/cases/lib/inuse_ideal_<corner>.lib, views/ before issue 14) FAIL; the clean
 #    copy PASS.
+# indep/inuse.tcl -drvcell (another driver on the driven pins, a study) refuses a driver that is not a combinational
+# cell before anything runs.
 set -u
 cd "$(dirname "$0")/.."
 name=test_lib_inuse
@@ -28,6 +30,15 @@ CELLS=$(for p in $DRV; do echo ${p%%:*}; done | tr '\n' ' ')
 for c in $MZ_CELLS; do [[ " $CELLS " == *" $c "* ]] || echo "n/a $c: no driven_by (every input may be driven by anything)"; done
 [ -n "${CELLS// /}" ] || { echo "PASS $name: no cell has driven_by (n/a)"; exit 0; }
 IC=${MZ_INUSE_CASE_CELL:-lutmux4_1}
+# -drvcell (the bench with another driver: a study, not this gate) refuses a driver that is not a combinational cell of
+# cells/ (MZ_TS_CASE_CELL, three_state; a cell that does not exist) before anything runs (exit 2)
+for d in $MZ_TS_CASE_CELL nosuch_1; do
+  tclsh indep/inuse.tcl -mode sim -corner tt_025C_1v80 -cell ${MZ_LIB}__$IC -desc cells/$IC/cell.tcl -drvcell $d -netlist /dev/null \
+    -drvnetlist /dev/null -models /dev/null -dir build/indep/drvcell_refused -out build/indep/drvcell_refused.txt > build/indep/drvcell.log 2>&1; r=$?
+  [ $r -eq 2 ] && grep -q "^ERROR: -drvcell $d" build/indep/drvcell.log && [ ! -e build/indep/drvcell_refused ] \
+    || { echo "FAIL $name: -drvcell $d: exit $r, $(head -n 1 build/indep/drvcell.log)"; exit 1; }
+  echo "refused -drvcell $d: $(head -n 1 build/indep/drvcell.log)"
+done
 [[ " $CELLS " == *" $IC "* ]] || { echo "FAIL $name: the case cell $IC has no driven_by"; exit 1; }
 t0=$(date +%s)
 make --no-print-directory -j$MZ_JOBS inuse-sim > build/indep/make-inuse.log 2>&1 \

@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# The Liberty reader and interpolation of indep/liberty.tcl on a small hand-written file
+# The Liberty reader and interpolation of indep/liberty.tcl on a small file written for this test
 # (tests/cases/lib/reader_small.lib): comments with braces, a line continuation, templates with and
 # without indices, a scalar table; bilinear values inside the grid and linear extrapolation outside,
-# checked against values worked out by hand; the number count of the parse equals a plain scan
+# checked against the plane through each 2x2 table (the file's comment gives the computation: a 2x2
+# table whose cross term v11 - v10 - v01 + v00 is 0 is a plane, which bilinear interpolation and
+# linear extrapolation both reproduce exactly); the number count of the parse equals a plain scan
 # (the check libcheck makes of every file it reads). A file with an unbalanced brace must be refused.
 set -u
 cd "$(dirname "$0")/.."
@@ -15,7 +17,7 @@ set c [lib::cell $L c1]
 set t [lib::timing [lib::pin $c Y] A]
 set bad {}
 proc near {what got want} { global bad; if {abs($got - $want) > 1e-12} { lappend bad "$what $got != $want" } }
-# cell_rise: grid (0,1)x(0,1) of {1 2; 3 4}: v = 1 + 2 s + c
+# cell_rise: grid (0,1)x(0,1) of {1 2; 3 4}: v = 1 + 2 s + c (s the input slew, index_1; c the load, index_2)
 foreach {s cl want} {0 0 1  1 1 4  0.5 0.5 2.5  0.25 0.75 2.25  2 0 5  -1 0 -1  0 3 4  2 2 7} {
     near "rise($s,$cl)" [lib::eval_table $L [lib::child $t cell_rise] [lib::point $s $cl]] $want
 }

@@ -3,7 +3,7 @@
 // Delays: input slew 0.1 ns, load 0.005 pF, bilinear interpolation; (rise, fall) of the output.
 // Constraints: 0.1 ns on both pins. Timing checks are ignored by Icarus Verilog.
 
-// sky130_mz_ef__cfglat_1: bitline-written configuration latch, functional model (hand-written).
+// sky130_mz_ef__cfglat_1: bitline-written configuration latch, functional model (the cell's source model; the view adds its timing).
 // WL=1: transparent, the stored bit follows BL. WL=0: holds. Q_N is the complement of Q.
 `timescale 1ns / 1ps
 `celldefine
@@ -33,7 +33,7 @@ module sky130_mz_ef__cfglat_1 (BL, WL, Q, Q_N, VPWR, VGND, VPB, VNB);
   endspecify
 endmodule
 `endcelldefine
-// sky130_mz_ef__lutmux4_1: 4:1 transmission-gate LUT mux, functional model (hand-written).
+// sky130_mz_ef__lutmux4_1: 4:1 transmission-gate LUT mux, functional model (the cell's source model; the view adds its timing).
 // X = {S1,S0} selects A0..A3 (S1 = 0, S0 = 0: A0; 0 1: A1; 1 0: A2; 1 1: A3).
 // With a select unknown, X is known only where every data input it could select agrees.
 `timescale 1ns / 1ps
@@ -73,7 +73,7 @@ module sky130_mz_ef__lutmux4_1 (A0, A1, A2, A3, S0, S1, X, VPWR, VGND, VPB, VNB)
   endspecify
 endmodule
 `endcelldefine
-// sky130_mz_ef__sbbuf_2: configured switch-box buffer, functional model (hand-written).
+// sky130_mz_ef__sbbuf_2: configured switch-box buffer, functional model (the cell's source model; the view adds its timing).
 // Z = A while enabled (TE = 1, TE_B = 0), high impedance while disabled (TE = 0, TE_B = 1). TE and TE_B are one
 // configuration bit's Q and Q_N; a pair that is not complementary (or unknown) gives x: the cell then drives one
 // side only (pg = NAND(A, TE) drives the output pfet, ng = NOR(A, TE_B) the output nfet: TE = TE_B = 1, the pfet
@@ -103,7 +103,7 @@ module sky130_mz_ef__sbbuf_2 (A, TE, TE_B, Z, VPWR, VGND, VPB, VNB);
   endspecify
 endmodule
 `endcelldefine
-// sky130_mz_ef__tgmux2_1: transmission-gate 2:1 mux, functional model (hand-written).
+// sky130_mz_ef__tgmux2_1: transmission-gate 2:1 mux, functional model (the cell's source model; the view adds its timing).
 // X = S ? A1 : A0. With S unknown, X is known only where A0 and A1 agree.
 `timescale 1ns / 1ps
 `celldefine

@@ -1,4 +1,4 @@
-// sky130_mz_ef__cfglat_1: bitline-written configuration latch, functional model (hand-written).
+// sky130_mz_ef__cfglat_1: bitline-written configuration latch, functional model (the cell's source model; the view adds its timing).
 // WL=1: transparent, the stored bit follows BL. WL=0: holds. Q_N is the complement of Q.
 `timescale 1ns / 1ps
 `celldefine

@@ -1,4 +1,4 @@
-// sky130_mz_ef__lutmux4_1: 4:1 transmission-gate LUT mux, functional model (hand-written).
+// sky130_mz_ef__lutmux4_1: 4:1 transmission-gate LUT mux, functional model (the cell's source model; the view adds its timing).
 // X = {S1,S0} selects A0..A3 (S1 = 0, S0 = 0: A0; 0 1: A1; 1 0: A2; 1 1: A3).
 // With a select unknown, X is known only where every data input it could select agrees.
 `timescale 1ns / 1ps

@@ -1,4 +1,4 @@
-// sky130_mz_ef__sbbuf_2: configured switch-box buffer, functional model (hand-written).
+// sky130_mz_ef__sbbuf_2: configured switch-box buffer, functional model (the cell's source model; the view adds its timing).
 // Z = A while enabled (TE = 1, TE_B = 0), high impedance while disabled (TE = 0, TE_B = 1). TE and TE_B are one
 // configuration bit's Q and Q_N; a pair that is not complementary (or unknown) gives x: the cell then drives one
 // side only (pg = NAND(A, TE) drives the output pfet, ng = NOR(A, TE_B) the output nfet: TE = TE_B = 1, the pfet

@@ -1,4 +1,4 @@
-// sky130_mz_ef__tgmux2_1: transmission-gate 2:1 mux, functional model (hand-written).
+// sky130_mz_ef__tgmux2_1: transmission-gate 2:1 mux, functional model (the cell's source model; the view adds its timing).
 // X = S ? A1 : A0. With S unknown, X is known only where A0 and A1 agree.
 `timescale 1ns / 1ps
 `celldefine

@@ -14,7 +14,7 @@ Liberty that covers it (`views/<lib>__<liberty>.lib`).
   write passes when Q and Q_N are past 0.8/0.2 VDD 3 ns + 100 ns/pF x load after WL falls (3.05 ns at 0.5 fF,
   7.54 ns at 45.4 fF: a loaded output rises slowly through its hvt pull-up). At the sharpest slew the holding hvt
   pull-ups are grown by bisection (5 nm grid, fixed step count), both together and the opposing one alone, at each
-  load. Report build/cfglat_1/writefight.rpt (hand divider estimate, Liberty against promise, pulse margins per
+  load. Report build/cfglat_1/writefight.rpt (divider estimate from the models, Liberty against promise, pulse margins per
   corner, load and slew, holder margins, CHECK, LIMIT and PULSE lines); `make writefight-commit` copies a passing
   run's to cells/cfglat_1/writefight.rpt (`make views-commit` does it for every latch; another class is refused).
   Gate: every drawn-size write passes at every corner and load; the smallest holder margin (both loads, both

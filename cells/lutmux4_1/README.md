@@ -51,14 +51,20 @@ Extracted, 0.1 ns / 5 fF, worst over the 16 sensitising states, ns (rise / fall)
 |---|---|---|---|
 | tt | ideal sources (the Liberty before issue 14) | .355 / .345 | .259 / .280 |
 | tt | cfglat_1 Q (in-use bench) | .473 / .375 | .296 / .297 |
-| tt | lutmux4_1 X (a LUT root's drivers; the in-use deck with the latches swapped by hand) | .414 (the slower edge) | |
+| tt | lutmux4_1 X (a LUT root's drivers: the in-use bench with `-drvcell lutmux4_1`, command below) | .414 / .375 | .277 / .297 |
 | ss 100 C | ideal sources | .636 / .586 | .475 / .468 |
 | ss 100 C | cfglat_1 Q (in-use bench) | .928 / .673 | .574 / .515 |
 | ff -40 C | ideal sources | .238 / .244 | .187 / .198 |
 | ff -40 C | cfglat_1 Q (in-use bench) | .279 / .257 | .195 / .207 |
 
 tests/test_lib_inuse.sh holds the Liberty (its figures: `peer.md`) at >= 0.95 x the in-use bench at every Liberty
-corner.
+corner. The lutmux4_1 X row: the same bench with each data pin driven by its own extracted lutmux4_1 (inputs at the
+first assignment that puts the bit on its X: all 0 for 0, A3 = S0 = S1 = 1 for 1; every data pin at the bit with
+S0 = S1 = 0 gives S0->X within 0.01 ps: the driver's output inverters isolate its tree), 2.5 min on one core:
+
+    tclsh indep/inuse.tcl -mode sim -corner tt_025C_1v80 -cell sky130_mz_ef__lutmux4_1 -drvcell lutmux4_1 \
+      -netlist build/lutmux4_1/sky130_mz_ef__lutmux4_1.pex.spice -drvnetlist build/lutmux4_1/sky130_mz_ef__lutmux4_1.pex.spice \
+      -models build/models/tt.spice -dir build/indep/lutmux4_1/drv -out build/indep/lutmux4_1/drv.txt
 
 The worst state is not the c-lut-driver case's (S1 = 0, data 0100 / 1000: tt .424 / .362, ss .826 / .647, which
 the bench reproduces to 1 ps): S0 falling with S1 = 1 and A2 = 1, A3 = 0 (the other pair 01). A stored 1 on a data pin

@@ -57,12 +57,12 @@ function cases, the Verilog view and the peer report at tt.
 | `function.cases` | `make funccheck`: function strings and latch group vs the Verilog model (Icarus) over every reachable stored state and input vector; timing_sense vs the model; specify polarity vs timing_sense | `tests/test_lib_function.sh` |
 | `function_tristate.cases` | the same on sbbuf_2 (`-desc`: TE_B = !TE by contract): three_state negated, dropped, constant; function negated; enable/disable senses flipped; a polarity on an enable path | `tests/test_lib_function.sh` |
 | `tristate_damage.cases`, `tristate_limits.cases` | `make indep`, each corner, a three-state cell (MZ_TRI_CASE_CELL, sbbuf_2; indep/tristate.tcl): factor 2 on every entry type, rise/fall and senses swapped, enable for disable, min for max, a when-state dropped, the three_state string changed: each FAIL; data/enable/disable delay, enable transition, off-state and enable capacitance, leakage at +-1.1 x the tolerance FAIL, +-0.9 x PASS | `tests/test_lib_indep_cases.sh` |
-| `expr.cases` | the Liberty boolean expression reader (`indep/libexpr.tcl`): every operator, precedence, unknown values, malformed expressions refused | `tests/test_lib_function.sh` |
+| `expr.cases` | the Liberty boolean expression reader (`indep/libexpr.tcl`): every operator, precedence, unknown values, malformed expressions refused; each expected value from the rules in the file's header (precedence, three-valued logic), the grouping of every precedence case written beside it | `tests/test_lib_function.sh` |
 | `peer_tristate.cases` | `make peer` of a three-state cell (MZ_TS_CASE_CELL, sbbuf_2 beside hd/hs ebufn_2): an enable arc's delays from a disable table (kit side: caught by the peer table), enable and disable groups mixed or retyped (ours and the kit's), a data arc paired with an enable arc: each FAIL, the clean copies PASS | `tests/test_lib_peer.sh` |
 | `inuse.cases` | the in-use check (`indep/inuse.tcl -mode check`, issue 14), each Liberty corner, on MZ_INUSE_CASE_CELL (lutmux4_1): S0->X and S1->X cell_rise / cell_fall at 0.94 x the in-use bench (driven pins driven by cfglat_1, every sensitising state) FAIL, 0.96 x PASS; halved, the S0 group dropped, another declared corner FAIL; the old ideal-source tables (`cellfrom` `inuse_ideal_<corner>.lib`) FAIL; the clean copy PASS | `tests/test_lib_inuse.sh` |
 | `inuse_ideal_<corner>.lib` | lutmux4_1's S0->X and S1->X cell_rise / cell_fall of the committed Liberty before issue 14 (ideal sources on every data pin; views/ at 4eae9ef), the library header kept: the old tables `inuse.cases` must FAIL | `tests/test_lib_inuse.sh` |
 | `inuse_clut.cases` | the c-lut-driver bench's conditions and figures (shared/cases/c-lut-driver, tt and ss): printed beside the in-use bench's figure over the same states and the Liberty's, the Liberty checked against them with the same bound | `tests/test_lib_inuse.sh` |
-| `reader_small.lib` | the Liberty reader and bilinear interpolation, values worked out by hand | `tests/test_lib_reader.sh` |
+| `reader_small.lib` | the Liberty reader and bilinear interpolation; the expected values are the plane through each 2x2 table (a zero cross term makes bilinear interpolation and linear extrapolation exact): the formula and every point in the file's comment | `tests/test_lib_reader.sh` |
 
 Limit cases, each side of each limit:
 
