@@ -119,7 +119,7 @@ Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc: 64 s
 holding every static data pin (driven_by), the switching input an ideal ramp; S0, S1 non_unate; input capacitance
 with ideal sources, worst over states and slews: a selected data pin charges the tree through the TGs; leakage over
 64 states): its figures of every corner (delays at 0.1 ns / 5 fF, max_capacitance, input capacitances, leakage) are in
-`peer.md` (written by `make peer` from the views, compared with the regenerated one by tests/test_lib_peer.sh; quoted
-nowhere else). dont_use, with the reason in cell.tcl (data pins
+`peer.md` (written by `make peer` from the views, compared with the regenerated one by tests/test_lib_peer.sh; this
+README quotes none). dont_use, with the reason in cell.tcl (data pins
 are diffusions: the tables hold for cfglat_1's Q or a stronger driver). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector simulation passes at every corner of
 spec/corners.tcl at 5 fF and at max_capacitance; lefpins passes.

@@ -101,10 +101,10 @@ every corner of the corner table against the functional model, Z read as z throu
 ### Liberty (views)
 
 The Liberty's figures of every corner are in `peer.md` (written by `make peer` from the views, compared with the
-regenerated one by tests/test_lib_peer.sh; quoted nowhere else, so that none goes stale): A->Z (TE = 1, TE_B = 0);
+regenerated one by tests/test_lib_peer.sh; this README quotes none, so that none goes stale): A->Z (TE = 1, TE_B = 0);
 TE, TE_B -> Z enable Z->1 / Z->0 (both edges together); disable 0->Z / 1->Z (100 kohm pull, 0.5 fF, 10 % move: flat in
 load); at tt also at 9.52 fF beside the hd and hs ebufn_2; the off-state Z capacitance (the track's load from a
-disabled driver; the kit's ebufn_2 Z: char/README.md); input capacitances; max_capacitance; leakage per legal state.
+disabled driver; the kit's ebufn_2 Z: char/README.md); input capacitances; max_capacitance; leakage (the mean and the smallest and largest legal state).
 Targets there: leakage <= 0.5 x hs met, A->Z at 9.52 fF not met (unmet.tsv). Runtime per corner tt / ss / ff: 12 / 11
 / 11 s on one core (20-23 s with the old fixed time step).
 Pin access: `make pinaccess` (test_block_pinaccess) checks every signal pin of sbbuf_2 in the routed block for >= 2 met1

@@ -84,5 +84,5 @@ together (LVS matches) fails the vector simulation (`tests/cases/sim/tgmux2_1/`)
 
 Liberty (`char/combinational.tcl`, views/, worst sensitising state per arc; S->X non_unate): its figures of every
 corner (delays at 0.1 ns / 5 fF, max_capacitance, input capacitances, leakage) are in `peer.md` (written by `make peer`
-from the views, compared with the regenerated one by tests/test_lib_peer.sh; quoted nowhere else). Not dont_use (gates only on its inputs, X restored). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector
+from the views, compared with the regenerated one by tests/test_lib_peer.sh; this README quotes none). Not dont_use (gates only on its inputs, X restored). Peer report: `peer.md`; unmet targets in `unmet.tsv`. Vector
 simulation passes at every corner of spec/corners.tcl at 5 fF and at max_capacitance; lefpins passes.
