@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # tests/test_cell_viewscommit.sh: `make views-commit` (the top Makefile; README, "Set up") refreshes every committed file
 # that a gate compares with a regenerated one, every cell by its class. The committed generated files: every tracked
-# file of views/ (LEF, Liberty, Verilog), every tracked report cells/<cell>/*.rpt, and every tracked file whose first
-# five lines say "do not edit" or "generated / written by `make" (peer.md, the tile netlists, the sweep records). Each
+# file of views/ (LEF, Liberty, Verilog), every tracked report cells/<cell>/*.rpt, and every tracked file but a script
+# whose first five lines carry a generator's mark (MARK below: peer.md, the tile netlists, the sweep records). Each
 # must be written by `make -n views-commit` (a `cp` destination or an `-out` file of the commands it prints), or be a
 # record that no gate compares (NOT_COMPARED below, each with what refreshes it; one that a test names is refused: a
 # gate may compare it). Cases that must fail: the committed list with a made-up report cells/<latch>/newstudy.rpt (a
@@ -25,10 +25,11 @@ NOT_COMPARED=(
 )
 not_compared() { local g; for g in "${NOT_COMPARED[@]}"; do [[ $1 == $g ]] && return 0; done; return 1; }
 
-# the committed generated files
+# the committed generated files; MARK: what a generator writes in a file's first lines
+MARK='do not edit|(generated|written) by `make'
 git ls-files | while read -r f; do
-  case $f in views/*|cells/*/*.rpt) echo "$f"; continue ;; esac
-  [ -f "$f" ] && head -n 5 "$f" | grep -qiE 'do not edit|(generated|written) by `make' && echo "$f"
+  case $f in views/*|cells/*/*.rpt) echo "$f"; continue ;; *.sh|*.tcl|*.py|*.mk|Makefile) continue ;; esac
+  [ -f "$f" ] && head -n 5 "$f" | grep -qiE "$MARK" && echo "$f"
 done | sort -u > "$W/committed.txt"
 [ -s "$W/committed.txt" ] || fail "no committed generated file found"
 # the files a dry run writes: cp destinations (DIR/: each source's name in DIR) and -out files
