@@ -10,7 +10,8 @@
 #   make block-liberty  every cell of cells/ has one Liberty group among each corner's files (view, plus stand-ins
 #                   with BLK_STANDIN=1) -> build/block/liberty.rpt; run before ORFS by `make block`
 #   make block-drc  merged 6_final.gds: routing on the kit layers, pins x/16 copied to x/20, kit KLayout deck
-#                   (feol beol offgrid floating_met) and Magic drc(full) -> build/block/drc.rpt
+#                   (feol beol offgrid floating_met) and Magic drc(full) (style read back from Magic, a run in another
+#                   style fails) -> build/block/drc.rpt
 #   make block-lvs  Magic extracts 6_final.gds; netgen compares it with write_verilog -include_pwr_gnd
 #                   (tap/fill removed) + every cell's hand schematic: unique match, pins, no property error; each
 #                   schematic's port order = its cell's extraction's = its description's -> build/block/lvs.rpt

@@ -1,10 +1,11 @@
 # mk/phys.mk: physical sign-off gates of one cell, CELL (scripts in phys/); kitabut puts every cell in one array.
-#   make drc       cell between two hs tap cells: Magic drc(full) + kit KLayout deck
+#   make drc       cell between two hs tap cells: Magic in the kit's drc(full) style + kit KLayout deck
+#                  (phys/drc.tcl reads the style back from Magic, puts it in the report and fails a run in another)
 #                  -> $(BUILD)/$(CELL)/drc_magic.rpt, drc_klayout.rpt
 #   make abut      abutment array (itself, mirrored, rows sharing VPWR/VGND, hs tap, inv_1)
 #                  -> $(BUILD)/$(CELL)/abut_magic.rpt, abut_klayout.rpt
 #   make kitabut   every cell of KITABUT_CELLS beside every cell of the hs platform GDS, in all four
-#                  left/right edge pairings, rows sharing VPWR/VGND: one array, Magic drc(full) + kit
+#                  left/right edge pairings, rows sharing VPWR/VGND: one array, Magic drc(full) (read back) + kit
 #                  KLayout deck; only errors touching our cells count (kit faults listed apart); Magic reads the
 #                  array's hierarchical copy kitabut_hier.gds (phys/mkarray.py), KLayout the flat one; the two
 #                  tools run at once (Magic one thread, KLayout two)

@@ -8,6 +8,8 @@
 #                                    the gate to run (drc/abut/kitabut run Magic and KLayout;
 #                                    lefpins compares the LEFs with the -lib Liberty files)
 #   kitcells A,B,...                 kitabut only: these kit cells instead of all of them
+#   array taps|alone                 drc only: the array phys/mkarray.py builds around the cell (default taps:
+#                                    between two hs tap cells; alone: the cell by itself, no tap)
 #   damage MODE ARGS...              optional damaged copy made by phys/damage.py; several damage
 #                                    lines apply in order, each to the previous one's output:
 #       spacing LAYER DELTA | edgetab LAYER SIDE DIST      (on the cell's GDS)
@@ -51,6 +53,7 @@ set expect ""
 set texts {}
 set notexts {}
 set kitcells {}
+set array taps
 array set tool_expect {}
 set f [open $opt(-case)]
 foreach line [split [read $f] \n] {
@@ -63,6 +66,10 @@ foreach line [split [read $f] \n] {
         damage { lappend damage $rest }
         expect { set expect $rest }
         kitcells { set kitcells $rest }
+        array {
+            if {$rest ni {taps alone}} { bad "array taps|alone" }
+            set array $rest
+        }
         expect_tool {
             if {[llength $rest] != 2 || [lindex $rest 1] ni {pass fail}} { bad "expect_tool TOOL pass|fail" }
             set tool_expect([lindex $rest 0]) [lindex $rest 1]
@@ -81,6 +88,7 @@ foreach line [split [read $f] \n] {
 close $f
 if {$gate ni {drc abut kitabut lefcheck lefpins xor rowcheck edgerule} || $expect ni {pass fail}} { bad "case needs gate and expect" }
 if {[llength $kitcells] && $gate ne "kitabut"} { bad "kitcells is for gate kitabut" }
+if {$array ne "taps" && $gate ne "drc"} { bad "array is for gate drc" }
 
 set gds [file normalize $opt(-gds)]
 set lefs {}
@@ -133,7 +141,7 @@ set outcomes {}
 set reports {}
 switch -- $gate {
     drc - abut {
-        set mode [expr {$gate eq "drc" ? "taps" : "abut"}]
+        set mode [expr {$gate eq "drc" ? $array : "abut"}]
         if {[run $py $here/mkarray.py $mode $gds $name $kit(hs) $work/array.gds]} { bad "array not built" }
         foreach tool {magic klayout} {
             set r $work/$tool.rpt

@@ -3,7 +3,12 @@
 #
 #   tclsh phys/drc.tcl -tool magic|klayout -gds GDS -top TOP -rpt REPORT -work DIR [-own BOXES]
 #
-# magic  : drc(full) on the flattened top cell (phys/magic_drc.tcl)
+# magic  : the kit's drc(full) style on the flattened top cell (phys/magic_drc.tcl). Magic's result names the
+#          style it held after the check (`drc list style`, read back from Magic); the report states it ("style"
+#          line), and a run in any other style is a failed run (exit 2, "RUN FAILED" last line, the rest of the
+#          report as usual), never a pass: drc(fast), Magic's default, skips nwell.4 and the latch-up rules
+#          LU.2/LU.3 (tests/cases/phys/drc_alone_cell.case fails only in drc(full)).
+#          Env PHYS_MAGIC_STYLE (tests only) asks Magic for another style, to show that such a run is refused.
 # klayout: the kit deck sky130A_mr.drc with feol, beol, offgrid and floating_met on,
 #          2 threads; errors = number of <item> in the lyrdb (the deck exits 0 with violations).
 # A tool that fails or leaves no result is a failed gate, never a pass.
@@ -39,6 +44,9 @@ if {![file exists $gds]} {
     exit 2
 }
 
+# the one style the gate accepts from Magic
+set magic_full drc(full)
+
 proc fail_run {msg} {
     global rpt tool
     set f [open $rpt w]
@@ -57,6 +65,8 @@ switch -- $tool {
         set env(PHYS_GDS) $gds
         set env(PHYS_TOP) $top
         set env(PHYS_OUT) $res
+        set want [expr {[info exists env(PHYS_MAGIC_STYLE)] && $env(PHYS_MAGIC_STYLE) ne "" ? $env(PHYS_MAGIC_STYLE) : $magic_full}]
+        set env(PHYS_STYLE) $want
         set script [file normalize [file join [file dirname [info script]] magic_drc.tcl]]
         set log [file join $work $top.magic.log]
         # run in the work folder: Magic may write files beside what it reads
@@ -69,13 +79,18 @@ switch -- $tool {
         set f [open $res]
         set lines [split [string trimright [read $f] \n] \n]
         close $f
-        if {![regexp {^count (\d+)$} [lindex $lines 0] -> n]} { fail_run "bad result file $res" }
-        foreach l [lrange $lines 1 end] {
+        if {![regexp {^style (\S+)$} [lindex $lines 0] -> ran]} { fail_run "no style line in $res" }
+        if {![regexp {^count (\d+)$} [lindex $lines 1] -> n]} { fail_run "bad result file $res" }
+        foreach l [lrange $lines 2 end] {
             lassign [split $l \t] why box
             lappend errs [list $why $box]
         }
         if {[llength $errs] != $n} { fail_run "result count mismatch in $res" }
-        set style "drc(full), flattened; errors = error boxes of drc listall why (tiles: one fault may give several)"
+        set style "flattened; errors = error boxes of drc listall why (tiles: one fault may give several)"
+        set style_line "style $ran (read back from Magic after the check; asked for $want; the gate needs $magic_full)"
+        if {$ran ne $magic_full} {
+            set bad_style "Magic ran DRC style $ran, the gate needs $magic_full (the other styles skip rules)"
+        }
         set detail "log [file join $opt(-work) [file tail $log]]"
     }
     klayout {
@@ -119,7 +134,8 @@ switch -- $tool {
             }
             lappend errs [list $cat $box]
         }
-        set style "sky130A_mr.drc feol beol offgrid floating_met; errors = <item> count of the lyrdb"
+        set style "errors = <item> count of the lyrdb"
+        set style_line "style sky130A_mr.drc feol beol offgrid floating_met (each section found in the log)"
         set detail "lyrdb [file join $opt(-work) [file tail $db]]"
     }
     default usage
@@ -180,6 +196,7 @@ array set kper {}
 foreach e $kits { incr kper([lindex $e 0]) }
 set f [open $rpt w]
 puts $f "drc $tool ($style)"
+puts $f $style_line
 puts $f "input [file tail $gds] top $top"
 if {[llength $own]} {
     puts $f "attribution: an error counts when its box touches one of [llength $own] boxes of our cells ([file tail $opt(-own)])"
@@ -195,7 +212,14 @@ foreach e [lrange $kits 0 19] {
     set where [expr {[llength $cells] ? "\tin [in_cells [lindex $e 1]]" : ""}]
     puts $f "kit_at [lindex $e 1]\t[lindex $e 0]$where"
 }
+if {[info exists bad_style]} {
+    # a run in another style is no verdict on the layout: a failed run, whatever it counted
+    puts $f "drc $tool: RUN FAILED: $bad_style"
+    close $f
+    puts stderr "drc.tcl ($tool): $bad_style ($n errors in that style)"
+    exit 2
+}
 puts $f [expr {$n == 0 ? "PASS" : "FAIL"}]
 close $f
-puts "drc $tool $top: $n errors[expr {[llength $own] ? " touching our cells, [llength $kits] among kit cells only" : ""}] ($secs s)"
+puts "drc $tool $top: $n errors[expr {[llength $own] ? " touching our cells, [llength $kits] among kit cells only" : ""}] ([lindex $style_line 1], $secs s)"
 exit [expr {$n == 0 ? 0 : 1}]

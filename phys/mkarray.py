@@ -3,6 +3,8 @@
 #   python3 phys/mkarray.py MODE CELL_GDS CELL_NAME KIT_GDS OUT_GDS [CELL_GDS CELL_NAME ...] [-kitcells LIST]
 #
 # MODE taps : tapvpwrvgnd_1 | cell | tapvpwrvgnd_1              (top cell phys_taps)
+# MODE alone: the cell by itself, no tap beside it: its nwell holds no N+ tap and its diffusions have no tap within
+#             15 um, which Magic's drc(full) reports (nwell.4, LU.2, LU.3) and drc(fast) does not (top cell phys_alone)
 # MODE abut : three rows sharing rails (row 0 N, row 1 above it flipped in Y
 #             sharing VPWR, row -1 below it flipped in Y sharing VGND); the cell
 #             beside itself in every left/right edge pairing, mirrored in X, and
@@ -60,8 +62,8 @@ def main(argv):
     for a in args:
         if a.startswith("-"):
             fail("unknown option %s" % a)
-    if len(args) < 5 or args[0] not in ("taps", "abut", "kitabut") or (len(args) - 5) % 2:
-        fail("usage: mkarray.py taps|abut|kitabut CELL_GDS CELL_NAME KIT_GDS OUT_GDS "
+    if len(args) < 5 or args[0] not in ("taps", "alone", "abut", "kitabut") or (len(args) - 5) % 2:
+        fail("usage: mkarray.py taps|alone|abut|kitabut CELL_GDS CELL_NAME KIT_GDS OUT_GDS "
              "[CELL_GDS CELL_NAME ...] [-kitcells LIST]")
     mode, cell_gds, cell_name, kit_gds, out_gds = args[:5]
     cells = [(cell_gds, cell_name)] + [tuple(args[i:i + 2]) for i in range(5, len(args), 2)]
@@ -154,6 +156,9 @@ def main(argv):
 
     if mode == "taps":
         row(0, False, "T C T")
+    elif mode == "alone":
+        row(0, False, "C")
+        out.delete_cell(kinds["T"][0])   # read for the height check only: no tap in the file
     elif mode == "abut":
         # Every left|right edge pairing of the cell (R|L, R|R, L|L, L|R) and the cell's
         # both edges against the tap and inv_1; taps at most two cells apart (LU.2/LU.3).

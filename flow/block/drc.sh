@@ -2,9 +2,12 @@
 # drc.sh GDS TOP WORKDIR REPORT: DRC of the block's merged GDS (6_final.gds).
 # 1. flow/block/gds_prep.py: routing on the kit layers (gate), pins x/16 copied to x/20 -> WORKDIR/TOP_drc.gds
 # 2. phys/drc.tcl (the project's DRC driver) with the kit KLayout deck (feol beol offgrid floating_met)
-#    and with Magic drc(full) on the flattened block. Kit cells in the block: hs tap and fill only
+#    and with Magic in the kit's drc(full) style on the flattened block (phys/drc.tcl reads the style back from
+#    Magic and refuses a run in any other: drc(fast) skips nwell.4 and the latch-up rules LU.2/LU.3, which
+#    tests/cases/block/drc_tap_no_diff.case needs). Kit cells in the block: hs tap and fill only
 #    (none of the known kit faults of KIT-NOTES: hs decap_8, dlygate4sd3_1, hd tapvgnd*).
-# REPORT gets "layers PASS|FAIL", "<tool> errors N" and each tool's per-rule counts; then the gate.
+# REPORT gets "layers PASS|FAIL", "<tool> errors N" (N "none" when the tool's run failed: no result, or Magic in
+# another style; then a line "FAIL <tool> run: ..."), each tool's style line and per-rule counts; then the gate.
 set -u
 gds=$1; top=$2; work=$3; rpt=$4
 py=${PYTHON_EXE:-python3}
@@ -18,10 +21,14 @@ for tool in klayout magic; do
   t1=$(date +%s)
   if [ -f "$work/${top}_drc.gds" ]; then
     tclsh phys/drc.tcl -tool $tool -gds "$work/${top}_drc.gds" -top "$top" -rpt "$work/$tool.rpt" -work "$work" > "$work/$tool.out" 2>&1
-  fi
+    rc=$?
+  else rc=2; fi
+  # exit 0 pass, 1 errors; anything else (no result, Magic in a style other than drc(full)) is no count at all
   n=$(sed -n 's/^errors \([0-9]*\)$/\1/p' "$work/$tool.rpt" 2>/dev/null)
+  case $rc in 0|1) ;; *) n=""; s=1 ;; esac
   echo "$tool errors ${n:-none}" >> "$rpt"
-  grep -E '^(rule|at) ' "$work/$tool.rpt" 2>/dev/null | sed "s/^/  $tool /" >> "$rpt"
+  [ -z "$n" ] && echo "FAIL $tool run: $(tail -n 1 "$work/$tool.rpt" 2>/dev/null)" >> "$rpt"
+  grep -E '^(style|rule|at) ' "$work/$tool.rpt" 2>/dev/null | sed "s/^/  $tool /" >> "$rpt"
   echo "  $tool runtime $(( $(date +%s) - t1 )) s" >> "$rpt"
 done
 $check drc "$rpt" >> "$rpt" || s=1

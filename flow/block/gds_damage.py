@@ -6,7 +6,10 @@
 #                               rectangle on L/D (shorts two ports)
 #   stub_rail L D LEN H         add a LEN x H rectangle abutting the left end of the top cell's widest
 #                               shape on L/D (a follow-pin rail): connected metal, no new net
+#   delete_in_cell CELL L D     delete every shape on L/D of the cell CELL (a master: every instance of it loses
+#                               them), e.g. the diffusion and contacts of the hs tap cell
 #   expect PASS|FAIL            what the gate must say (read by the test, ignored here)
+#   expect_text TEXT            the gate's report holds TEXT (read by the test, ignored here)
 import sys
 import klayout.db as db
 
@@ -21,7 +24,7 @@ def main(case, src, top, dst):
     done = []
     for line in open(case):
         w = line.split("#")[0].split()
-        if not w or w[0] == "expect":
+        if not w or w[0] in ("expect", "expect_text"):
             continue
         op, a = w[0], w[1:]
         if op == "add":
@@ -66,6 +69,17 @@ def main(case, src, top, dst):
             r = db.Box(min(p1.x, p2.x) - hw, min(p1.y, p2.y) - hw, max(p1.x, p2.x) + hw, max(p1.y, p2.y) + hw)
             t.shapes(ly.layer(int(a[2]), int(a[3]))).insert(r)
             done.append(f"bridged {n1} and {n2} on {a[2]}/{a[3]} {r}")
+        elif op == "delete_in_cell":
+            c = ly.cell(a[0])
+            if c is None:
+                raise SystemExit(f"no cell {a[0]} in {src}")
+            li = ly.find_layer(int(a[1]), int(a[2]))
+            k = c.shapes(li).size() if li is not None else 0
+            if not k:
+                raise SystemExit(f"no shapes on {a[1]}/{a[2]} in {a[0]}")
+            c.shapes(li).clear()
+            inst = sum(1 for _ in t.each_inst() if _.cell_index == c.cell_index())
+            done.append(f"deleted {k} shape(s) on {a[1]}/{a[2]} of {a[0]} ({inst} instance(s) in {top})")
         else:
             raise SystemExit(f"{case}: unknown operation {op}")
     ly.write(dst)

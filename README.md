@@ -67,7 +67,7 @@ to is n/a, a cell of a class it applies to but does not handle yet fails.
 | `char/` | Liberty characterisation (Tcl driving ngspice): `char.tcl` (common part, per (cell, corner) fragment), `<class>.tcl` (the method of a class: `latch.tcl`), `mergelib.tcl` (one Liberty per corner) |
 | `indep/` | independent checks of the Liberty (benches that share no code with `char/`), Verilog specify from Liberty, the Liberty's function strings and timing_sense against the Verilog model (`funccheck.tcl`, Icarus), peer report |
 | `sim/` | write-fight study, extracted-netlist vector simulation, coupling flip threshold of the storage nodes |
-| `phys/` | DRC (Magic full, kit KLayout deck) between taps, on abutment arrays and beside every hs platform cell (`kitabut`), XOR against kit cells, LEF-against-layout, row template (`rowcheck`: rails, nwell, implants, boundary = hs tap/inv_1), implant edge rule derived from the hs cells (`edgerule`) |
+| `phys/` | DRC (Magic in the kit's drc(full) style, read back from Magic into every report and required: a run in another style fails; kit KLayout deck) between taps, on abutment arrays and beside every hs platform cell (`kitabut`); each cell alone (no tap) must fail Magic's full-only nwell.4 / LU.2 / LU.3, and that case must be refused with Magic forced to drc(fast) (`tests/test_phys_drc.sh`; the block's in `tests/test_block_drc.sh`); XOR against kit cells, LEF-against-layout, row template (`rowcheck`: rails, nwell, implants, boundary = hs tap/inv_1), implant edge rule derived from the hs cells (`edgerule`) |
 | `flow/`, `spec/` | OpenROAD-flow-scripts block on sky130hs using every cell: the Mazlat LUT-and-switch tile `mz_tile_nl2_ns8` (`tests/cases/tile/mz_tile_nl2_ns8.v`, at CORE_UTILIZATION 70; `mk/block.mk`); the spec of its netlist, utilisation, ports and timing intent, SDC, derates, limits, corner-RC pairs |
 | `flow/tile/` | the LUT-and-switch tile generator (`tile_gen.tcl`, cell tables `tests/cases/tile/cells_<series>.tcl`: the same tile on Mazlat or kit cells) and its utilisation sweep through the block's ORFS config (`mk/tile.mk`, summaries `flow/tile/tile_sweep_nl*_ns*.md`); `make tile-gates` runs the block's gates on a sweep point |
 | `tests/` | `run.sh` (CI order) and one script per gate; `cases/` inputs we write; `fixtures/` files from elsewhere |
