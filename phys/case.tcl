@@ -192,7 +192,15 @@ foreach t [array names tool_expect] {
     if {![dict exists $outcomes $t]} { bad "expect_tool: gate $gate has no tool $t" }
 }
 foreach {tool rc} $outcomes {
-    if {$rc ni {0 1}} { bad "$tool run error (rc $rc, see $work)" }
+    if {$rc ni {0 1}} {
+        # the report's last line says why (e.g. "drc magic: RUN FAILED: Magic ran DRC style drc(fast), ...")
+        set why ""
+        if {[dict exists $reports $tool] && ![catch {open [dict get $reports $tool]} fh]} {
+            set why ": [lindex [split [string trimright [read $fh] \n] \n] end]"
+            close $fh
+        }
+        bad "$tool run error (rc $rc$why; see $work)"
+    }
     set got [dict get {0 pass 1 fail} $rc]
     set w [expr {[info exists tool_expect($tool)] ? $tool_expect($tool) : $expect}]
     if {$got ne $w} { bad "$tool gave $got, expected $w (see $work)" }
