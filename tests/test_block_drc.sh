@@ -6,7 +6,7 @@
 # drc(full) finds (drc_tap_no_diff: the hs tap cells without their tap diffusion: nwell.4, LU.2, LU.3) runs again
 # with Magic forced to drc(fast) (PHYS_MAGIC_STYLE, test-only): the gate must fail on the style, read back as
 # drc(fast), Magic's fast run having found 0 errors and KLayout none. Each damaged run ~10 s (the block is 48 um
-# square: Magic ~3 s, KLayout ~6 s); the full-only case and its fast run add ~20 s.
+# square: Magic ~3 s, KLayout ~6 s); the full-only case and its fast run add ~22 s.
 set -u
 cd "$(dirname "$0")/.."
 name=test_block_drc
