@@ -19,6 +19,7 @@ lay=$($py flow/block/gds_prep.py "$gds" "$top" "$work/${top}_drc.gds") || s=1
 { echo "# drc.rpt: $(basename "$gds") top $top (flow/block/drc.sh)"; echo "$lay"; } > "$rpt"
 for tool in klayout magic; do
   t1=$(date +%s)
+  rm -f "$work/$tool.rpt"
   if [ -f "$work/${top}_drc.gds" ]; then
     tclsh phys/drc.tcl -tool $tool -gds "$work/${top}_drc.gds" -top "$top" -rpt "$work/$tool.rpt" -work "$work" > "$work/$tool.out" 2>&1
     rc=$?
@@ -27,7 +28,7 @@ for tool in klayout magic; do
   n=$(sed -n 's/^errors \([0-9]*\)$/\1/p' "$work/$tool.rpt" 2>/dev/null)
   case $rc in 0|1) ;; *) n=""; s=1 ;; esac
   echo "$tool errors ${n:-none}" >> "$rpt"
-  [ -z "$n" ] && echo "FAIL $tool run: $(tail -n 1 "$work/$tool.rpt" 2>/dev/null)" >> "$rpt"
+  [ -z "$n" ] && echo "FAIL $tool run: $(tail -n 1 "$work/$tool.rpt" 2>/dev/null || echo "no report (no $work/${top}_drc.gds)")" >> "$rpt"
   grep -E '^(style|rule|at) ' "$work/$tool.rpt" 2>/dev/null | sed "s/^/  $tool /" >> "$rpt"
   echo "  $tool runtime $(( $(date +%s) - t1 )) s" >> "$rpt"
 done
