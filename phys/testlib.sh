@@ -70,9 +70,16 @@ phys_run() {
 # style read back from Magic, drc(fast); Magic's fast run must have found 0 errors and KLayout none either, so that
 # only drc(full) catches the case. Prints "style <cell>: ..." or "FAIL NAME: ..." and exits 1.
 phys_style_fast() {
-  local name=$1 c=$2 cl out w=$PHYS_CASES/style_fast r
+  local name=$1 c=$2 cl out w=$PHYS_CASES/style_fast r f
   if [ -n "${PHYS_NAME:-}" ]; then cl=$PHYS_NAME; pname=$PHYS_NAME; gds=$PHYS_GDS; lefs=$PHYS_LEF
-  else cl=$MZ_CASE_CELL; phys_views $cl; fi
+  else
+    cl=$MZ_CASE_CELL; phys_views $cl
+    # the layout step's outputs, built when missing (as phys_run)
+    for f in $gds $lefs; do [ -f "$f" ] || { make -s layout CELL=$cl > $PHYS_CASES/$name.style.log 2>&1; break; }; done
+  fi
+  for f in $gds $lefs; do
+    [ -f "$f" ] || { echo "FAIL $name: no $f (make layout did not make it; see $PHYS_CASES/$name.style.log)"; exit 1; }
+  done
   mkdir -p $w
   out=$(PHYS_MAGIC_STYLE='drc(fast)' tclsh phys/case.tcl -case $c -name $pname -gds $gds -lef "$lefs" -lib "$PHYS_LIB" -work $w 2>&1)
   r=$w/$(basename $c .case)
