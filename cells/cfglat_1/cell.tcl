@@ -60,11 +60,12 @@ vectors tests/cases/sim/cfglat_1.vec
 # outputs, and a write at that load is slower (Q_N or Q must rise through a weak hvt pull-up into the load before WL
 # closes). char/char.tcl sets each Liberty's min_pulse_width to 1.25 x the shortest writing pulse, worst over both
 # loads, both values and every corner the Liberty covers (build/char/cfglat_1/<corner>.report):
-#     tt Liberty (covers tt, sf, fs): 1.5427 2.1086 3.4680 ns, decided by fs at 45.4 fF (shortest 1.2341 1.6869 2.7744)
-#     ss Liberty (covers ss 100 C, ss -40 C): 1.0011 1.5823 2.9187, decided by ss 100 C at 21.5 fF
+#     tt Liberty (its constraints cover tt, sf, fs): 1.5427 2.1086 3.4680 ns, decided by fs at 45.4 fF (shortest 1.2341 1.6869 2.7744)
+#     ss Liberty (its constraints cover ss 100 C, ss -40 C): 1.0011 1.5823 2.9187, decided by ss 100 C at 21.5 fF
 #     ff Liberty: 0.9016 1.2776 2.0150 ns at 75 fF
 #   The promise of a Liberty corner and of every corner it covers is that Liberty's table rounded up to 10 ps: a
-#   design times the covered corners with the covering Liberty, so its min_pulse_width must not exceed the promise
+#   design checks the covered corners' write pulse with the covering Liberty (its constraints; no Liberty bounds
+#   those corners' delays: indep/bound.tcl), so its min_pulse_width must not exceed the promise
 #   at any of them. It is >= 1.2 x the shortest writing pulse of every covered corner at both loads (fs, the tightest:
 #   1.25 x); the write-fight gate measures that on the netlist under test.
 #   Before (5 fF on Q and Q_N, tt and ss only; shortest x 1.25, rounded up to 10 ps):

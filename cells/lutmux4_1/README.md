@@ -71,7 +71,7 @@ the bench reproduces to 1 ps): S0 falling with S1 = 1 and A2 = 1, A3 = 0 (the ot
 moves by up to 0.83 V (tt), 0.57 V (ss), 0.93 V (ff) during a select edge and recovers. cfglat_1 is the weakest
 driver the data pins meet in the tile (the LUT roots take the leaves' X, the switches the tracks in): the Liberty is
 pessimistic for those (tt S0->X .414 with lutmux4_1 X driving). The margin at sf is thin; a LUT should buffer its
-configuration bits, or use M1; a bit-flip sign-off at the covered corners (sf, fs, ss -40 C) is not written.
+configuration bits, or use M1; a bit-flip sign-off at the simulation-only corners (sf, fs, ss -40 C) is not written.
 
 ## Layout (layout.tcl)
 
