@@ -148,8 +148,9 @@ $(foreach c,$(CELLS),$(foreach L,$(INDEP_CORNERS),$(eval $(call indep_meas_rule,
 # Liberty corner's committed tables: within them (5 % or 2 ps), or a listed row of unmet.tsv.
 #   make indep-bound-sim  the simulations -> build/indep/<cell>/bound/part_<corner>.txt (one make job each)
 #   make indep-bound      the check of every cell -> build/lib/bound.rpt
-# Runtime per corner on one ngspice thread (2026-12-18, machine shared): the latch 4-5 s, the 2-input mux 3 s, the
-# three-state buffer 5 s, the cell with driven_by (its drivers wired as in its arc benches) about 120 s.
+# Runtime per corner on one ngspice thread (2026-12-18 in CI on 2 cores, a slow hour: the Liberty-corner part of the
+# cell with driven_by took 524 s then, 232-248 s the day before): the latch 4 s, the 2-input mux 3-4 s, the
+# three-state buffer 3 s, the cell with driven_by (its drivers wired as in its arc benches) 158-167 s.
 BOUND_CORNERS := $(filter-out $(LIB_CORNERS),$(ALL_CORNERS))
 INDEP_CELLS_BY_STATES := $(filter $(CHAR_CELLS),$(CELLS_BY_STATES))
 bound_part     = $(call indep_dir,$(1))/bound/part_$(2).txt

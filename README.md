@@ -25,19 +25,18 @@ are for class latch: for a cell of another class they refuse every goal before a
 not refreshed by it: the tile sweeps' records `flow/tile/tile_sweep_*.md` and their NL=4 netlists (`make
 tile-sweep-commit`, one ORFS run a utilisation point; flow/tile/README.md).
 
-**CI time: 48 minutes on a 2-core machine.** `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, so that
-`nproc` says 2, the other six cores of this machine idle) took 2901 s on 2026-12-17 at commit 4888b96 (the code of
-this commit; 4760 CPU seconds, 43 passed): build 11.1 min, stages cells 14.4, block 7.0, liberty 15.9
-(test_lib_indep_arc 12.4). An earlier run at 68cdfd7, before the pinaccess cut (test_block_pinaccess 254 -> 92 s),
-took 2700 s in a faster hour. It was 96 minutes before the combinational and three-state decks of `char/` and `indep/`
-(and indep/inuse.tcl) let ngspice's truncation error control set the time step: its default charge tolerance (1e-14 C)
-exceeds a 5 fF load's whole swing, so the control never acted and a fixed cap of 1-5 ps set every step, most of them
-in quiet windows (`char/char.tcl`: STEP_OPTIONS, `indep/sim.tcl`: sweep, each with its accuracy against a step four
-times finer; lutmux4_1 with its cfglat_1 drivers: characterisation 5 min per Liberty corner, was 8-9; independent
-simulation 4 min, was 15-16). The latch method (cfglat_1) keeps its fixed step: there the error control moved hold
-constraints by 2 ps and internal energies by up to 13 % against the finer step. The machine's speed varies with its
-load: in a loaded hour of the same day single-threaded gates ran 1.6-1.9x slower than on the idle machine; both runs
-above had the other cores idle or lightly used.
+**CI time on a 2-core machine: 82 minutes measured on 2026-12-18, in an hour when this machine ran the same jobs
+1.6-2.2 times slower than on 2026-12-17 (not met: a row of `unmet.tsv`).** `.ci/run` on a clean clone pinned to two
+cores (`taskset -c 0,1`, so that `nproc` says 2, the other cores idle) took 4939 s at commit 14d56f1 (8140 CPU
+seconds, 45 passed, 0 failed): build 19.1 min, stages cells 22.6, block 11.7, liberty 28.9 (test_lib_indep_arc 23.4).
+The same jobs the day before: tgmux2_1's characterisation 17 s per corner (31.6 s on one free core at the time of the
+run), lutmux4_1's 284-296 s (435-453 s), its independent simulation 232-248 s (524 s); the previous commit's run took
+2901 s (48 min) then. What this change adds is about 330 s of that 4939 s (the corner-bound simulations, 520 CPU
+seconds, lutmux4_1's 160 s per corner; the DRC cases only drc(full) finds, about 60 s; the refresh-command test,
+6 s): at the 2026-12-17 speed about 51 minutes. The tests run one at a time (1.2-1.8 of the 2 cores busy per stage);
+the combinational and three-state decks step by ngspice's truncation error control (`char/char.tcl`: STEP_OPTIONS,
+`indep/sim.tcl`: sweep; its default charge tolerance, 1e-14 C, exceeds a 5 fF load's whole swing and had made a fixed
+1-5 ps cap set every step), the latch method keeps its fixed step (the control moved hold constraints by 2 ps).
 
 ## The cells (tt, 0.1 ns input, 5 fF; each beside its kit peers in `cells/<cell>/peer.md`)
 
