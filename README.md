@@ -31,7 +31,7 @@ cores (`taskset -c 0,1`, so that `nproc` says 2, the other cores idle) took 4939
 seconds, 45 passed, 0 failed): build 19.1 min, stages cells 22.6, block 11.7, liberty 28.9 (test_lib_indep_arc 23.4).
 The same jobs the day before: tgmux2_1's characterisation 17 s per corner (31.6 s on one free core at the time of the
 run), lutmux4_1's 284-296 s (435-453 s), its independent simulation 232-248 s (524 s); the previous commit's run took
-2901 s (48 min) then. What this change adds is about 330 s of that 4939 s (the corner-bound simulations, 520 CPU
+2901 s (48 min, 4888b96 on 2026-12-17). What this change adds is about 330 s of that 4939 s (the corner-bound simulations, 520 CPU
 seconds, lutmux4_1's 160 s per corner; the DRC cases only drc(full) finds, about 60 s; the refresh-command test,
 6 s): at the 2026-12-17 speed about 51 minutes. The tests run one at a time (1.2-1.8 of the 2 cores busy per stage);
 the combinational and three-state decks step by ngspice's truncation error control (`char/char.tcl`: STEP_OPTIONS,
