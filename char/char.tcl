@@ -137,7 +137,7 @@ if {![dict exists $CTAB $corner]} {
 if {[dict get $CTAB $corner liberty] ne $corner} {
     die "corner '$corner' is simulation-only (its constraints are in the [dict get $CTAB $corner liberty] Liberty; no Liberty holds its delays); known corners: [join $LIBCORNERS {, }]" 2
 }
-# the Liberty corner first, then the corners it covers, in table order
+# the Liberty corner first, then the simulation-only corners whose constraints it holds, in table order
 set COVERED [list $corner]
 dict for {name row} $CTAB {
     if {$name ne $corner && [dict get $row liberty] eq $corner} { lappend COVERED $name }
@@ -249,7 +249,7 @@ if {$opt(check)} {
     set CHECK_ONLY 1
     proc log {msg} {}
     source $CLASSFILE
-    say "char.tcl: $CELL ($CLASS) corner $corner (section $SECTION, $TEMP C, $VDD V), covers [join $COVERED {, }]; netlist $NETLIST; area $AREA ($AREA_SRC); out $OUT"
+    say "char.tcl: $CELL ($CLASS) corner $corner (section $SECTION, $TEMP C, $VDD V), constraints over [join $COVERED {, }]; netlist $NETLIST; area $AREA ($AREA_SRC); out $OUT"
     exit 0
 }
 
@@ -566,7 +566,7 @@ proc write_fragment {notes cellgroup} {
 }
 
 # ---------------------------------------------------------------- the class
-say "char.tcl: $CELL ($CLASS) $corner ($SECTION, $TEMP C, $VDD V; covers [join $COVERED {, }]) netlist [file tail $NETLIST], area $AREA"
+say "char.tcl: $CELL ($CLASS) $corner ($SECTION, $TEMP C, $VDD V; constraints over [join $COVERED {, }]) netlist [file tail $NETLIST], area $AREA"
 source $CLASSFILE
 # the Liberty describes its own corner
 use_corner $corner

@@ -7,8 +7,8 @@
 # output follows the input (positive) or opposes it (negative); the arc's timing_sense is positive_unate or
 # negative_unate when every sensitising state agrees, else non_unate. The description's arcs, when given, must be
 # these. Deck nodes: input pin P is node i_P (source VI_P), output O is node o_O (load CO_O).
-# Method, at the Liberty corner (a combinational cell has no constraints: nothing is simulated at the corners the
-# Liberty covers); every deck is one ngspice process whose .control block alters the sources and loads, runs tran,
+# Method, at the Liberty corner (a combinational cell has no constraints: nothing is simulated at the
+# simulation-only corners of its row, whose delays no Liberty bounds: indep/bound.tcl); every deck is one ngspice process whose .control block alters the sources and loads, runs tran,
 # measures and echoes "RES <id> name value ...":
 #   probe    : for each arc and sense, its first sensitising state, at the smallest and largest load with a long
 #              window: the slowest 20-80 % output transition T(C) and 50 % delay D(C) set every later window (input
@@ -699,8 +699,8 @@ append NOTES "internal_power: E(VPWR) on the edges that switch no output, mean o
 append NOTES "max_capacitance: the load at which the slowest output transition of these tables reaches $MAXTRAN ns\n"
 append NOTES "(max_transition of the inputs), rounded down to 0.1 fF; the output's max_transition is the slowest there.\n"
 append NOTES "Leakage: DC with gmin 1e-15, one value per input state, power from the supplies and the inputs;\n"
-append NOTES "cell_leakage_power = their mean. Characterised at this corner only (no constraints: the corners this\n"
-append NOTES "Liberty covers are signed off by the vector simulation).\n"
+append NOTES "cell_leakage_power = their mean. Characterised at this corner only (no constraints); the vector\n"
+append NOTES "simulation checks the function at every corner; no Liberty bounds the simulation-only corners' delays.\n"
 if {$DONT_USE} {
     append NOTES "dont_use: [string trim [dict get $DESC dont_use]]\n"
 } else {
