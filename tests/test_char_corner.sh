@@ -18,9 +18,9 @@ for c in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
   out=$(ch -corner $c -cell cfglat_1) || fail "known corner $c refused: $out"
 done
 out=$(ch -corner tt_025C_1v80 -cell cfglat_1)
-echo "$out" | grep -q "covers tt_025C_1v80, sf_025C_1v80, fs_025C_1v80;" || fail "tt does not cover sf and fs: $out"
+echo "$out" | grep -q "constraints over tt_025C_1v80, sf_025C_1v80, fs_025C_1v80;" || fail "the tt Liberty's constraints are not taken over sf and fs: $out"
 out=$(ch -corner ss_100C_1v60 -cell cfglat_1)
-echo "$out" | grep -q "covers ss_100C_1v60, ss_n40C_1v60;" || fail "ss 100 C does not cover ss -40 C: $out"
+echo "$out" | grep -q "constraints over ss_100C_1v60, ss_n40C_1v60;" || fail "the ss 100 C Liberty's constraints are not taken over ss -40 C: $out"
 # refuse <grep pattern> <args...>
 refuse() {
   local want=$1; shift
