@@ -25,15 +25,16 @@ are for class latch: for a cell of another class they refuse every goal before a
 not refreshed by it: the tile sweeps' records `flow/tile/tile_sweep_*.md` and their NL=4 netlists (`make
 tile-sweep-commit`, one ORFS run a utilisation point; flow/tile/README.md).
 
-**CI time on a 2-core machine: 82 minutes measured on 2026-12-18, in an hour when this machine ran the same jobs
-1.6-2.2 times slower than on 2026-12-17 (not met: a row of `unmet.tsv`).** `.ci/run` on a clean clone pinned to two
-cores (`taskset -c 0,1`, so that `nproc` says 2, the other cores idle) took 4939 s at commit 14d56f1 (8140 CPU
-seconds, 45 passed, 0 failed): build 19.1 min, stages cells 22.6, block 11.7, liberty 28.9 (test_lib_indep_arc 23.4).
-The same jobs the day before: tgmux2_1's characterisation 17 s per corner (31.6 s on one free core at the time of the
-run), lutmux4_1's 284-296 s (435-453 s), its independent simulation 232-248 s (524 s); the previous commit's run took
-2901 s (48 min, 4888b96 on 2026-12-17). What this change adds is about 330 s of that 4939 s (the corner-bound simulations, 520 CPU
-seconds, lutmux4_1's 160 s per corner; the DRC cases only drc(full) finds, about 60 s; the refresh-command test,
-6 s): at the 2026-12-17 speed about 51 minutes. The tests run one at a time (1.2-1.8 of the 2 cores busy per stage);
+**CI time on a 2-core machine: 75 minutes measured on 2026-12-18, in hours when this machine ran the same jobs
+1.5-2.2 times slower than on 2026-12-17 (not met: a row of `unmet.tsv`).** `.ci/run` on a clean clone pinned to two
+cores (`taskset -c 0,1`, so that `nproc` says 2) took 4474 s at commit 43b8e21 (7477 CPU seconds, 45 passed, 0
+failed): build 20.3 min, stages cells 21.7, block 9.3, liberty 23.4 (test_lib_indep_arc 18.6); an earlier run of the
+same checks at 14d56f1 took 4939 s (82 min) in a slower hour. The same jobs the day before: tgmux2_1's
+characterisation 17 s per corner (29-31 s in the 43b8e21 run), lutmux4_1's independent simulation 232-248 s per
+Liberty corner (347-393 s); 4888b96, before this change, took 2901 s (48 min) then. What this change adds is about
+300 s of the 4474 (the corner-bound simulations, about 500 CPU seconds, lutmux4_1's 145-155 s per corner; the DRC
+cases only drc(full) finds, about 60 s; the refresh-command test, 6 s): at the 2026-12-17 speed about 51 minutes.
+The tests run one at a time (1.2-1.8 of the 2 cores busy per stage);
 the combinational and three-state decks step by ngspice's truncation error control (`char/char.tcl`: STEP_OPTIONS,
 `indep/sim.tcl`: sweep; its default charge tolerance, 1e-14 C, exceeds a 5 fF load's whole swing and had made a fixed
 1-5 ps cap set every step), the latch method keeps its fixed step (the control moved hold constraints by 2 ps).
