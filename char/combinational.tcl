@@ -8,7 +8,8 @@
 # negative_unate when every sensitising state agrees, else non_unate. The description's arcs, when given, must be
 # these. Deck nodes: input pin P is node i_P (source VI_P), output O is node o_O (load CO_O).
 # Method, at the Liberty corner (a combinational cell has no constraints: nothing is simulated at the
-# simulation-only corners of its row, whose delays no Liberty bounds: indep/bound.tcl); every deck is one ngspice process whose .control block alters the sources and loads, runs tran,
+# simulation-only corners of its row, whose delays no Liberty bounds: indep/bound.tcl); every deck is one ngspice
+# process whose .control block alters the sources and loads, runs tran,
 # measures and echoes "RES <id> name value ...":
 #   probe    : for each arc and sense, its first sensitising state, at the smallest and largest load with a long
 #              window: the slowest 20-80 % output transition T(C) and 50 % delay D(C) set every later window (input

@@ -1,7 +1,7 @@
 # indep/bound.tcl: the corner-bound check. The block's timing is signed off at the Liberty corners of the corner
 # table only (spec/corners.tcl: a row whose liberty is its own name); the other rows are simulation-only corners.
 # This check says, for every simulation-only corner, whether the committed Liberty files bound its delays and output
-# transitions: at every point p of every timing table (indep/sim.tcl at that corner, -only arcs [enable], the worst
+# transitions: at every point p of every timing table (indep/sim.tcl at that corner, -only bound, the worst
 # over the sensitising states, as the Liberty takes it; the points: the reference point 0.1 ns / 5 fF and the four
 # corners of the region every Liberty corner allows, the first and last table slew x the first table load and the
 # smallest max_capacitance of any Liberty corner, indep/points.tcl pts::bound_points), the slow side holds when
